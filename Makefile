@@ -1,0 +1,42 @@
+# saulane
+
+CORNER ?= typical
+BUILD := build
+LANEMEAS := $(BUILD)/meas/lanemeas
+
+.PHONY: all meas test test-meas test-channel lane channel signoff plots clean
+
+all: meas logic
+
+# measurement code
+meas:
+	cmake -S meas -B $(BUILD)/meas -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/meas -j2
+
+test-meas: meas
+	ctest --test-dir $(BUILD)/meas --output-on-failure
+
+# benches at one corner
+lane: all
+	CORNER=$(CORNER) benches/lane/run_lane
+
+channel: meas
+	RUN=$(BUILD)/run/channel benches/channel/run_channel
+
+test-channel: meas
+	benches/channel/pulse_check $(BUILD)/run/channel-pulse
+
+# tests and sign-off
+test: test-meas test-logic test-channel
+
+signoff: all
+	signoff run signoff/saulane.toml
+
+plots:
+	python3 tools/plot_channel.py
+	python3 tools/plot_eye.py
+
+clean:
+	rm -rf $(BUILD)
+
+include mk/logic.mk
