@@ -21,7 +21,7 @@ lane: all
 	CORNER=$(CORNER) benches/lane/run_lane
 
 channel: meas
-	RUN=$(BUILD)/run/channel benches/channel/run_channel
+	RUN=$(BUILD)/run/channel benches/run_deck benches/channel.sp
 
 test-channel: meas
 	benches/channel/pulse_check $(BUILD)/run/channel-pulse
