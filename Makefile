@@ -24,7 +24,9 @@ channel: meas
 	RUN=$(BUILD)/run/channel benches/run_deck benches/channel.sp
 
 test-channel: meas
-	benches/channel/pulse_check $(BUILD)/run/channel-pulse
+	RUN=$(BUILD)/run/channel-pulse benches/run_deck benches/channel_pulse.sp
+	$(LANEMEAS) pulsecheck --ac $(BUILD)/run/channel-pulse/channel_s21.txt \
+	  --tran $(BUILD)/run/channel-pulse/channel_pulse.txt --pulse 500e-12 --edge 16e-12 --start 100e-12
 
 # tests and sign-off
 test: test-meas test-logic test-channel
