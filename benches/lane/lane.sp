@@ -26,7 +26,27 @@ vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 rrst rst_src rst 1k
 
 * Logic in d_cosim, bridged through kit cells
-@LOGIC@
+abridge_in [tclk250 tclk125 rclk250 rst q7 q6 q5 q4 q3 q2 q1 q0]
++ [d_tclk250 d_tclk125 d_rclk250 d_rst d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] bridge_in
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+alogic [d_tclk250 d_tclk125 d_rclk250 d_rst d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
++ [d_tx_word_clk d_tx_word15 d_tx_word14 d_tx_word13 d_tx_word12 d_tx_word11 d_tx_word10 d_tx_word9 d_tx_word8 d_tx_word7 d_tx_word6 d_tx_word5 d_tx_word4 d_tx_word3 d_tx_word2 d_tx_word1 d_tx_word0 d_tx_d7 d_tx_d6 d_tx_d5 d_tx_d4 d_tx_d3 d_tx_d2 d_tx_d1 d_tx_d0]
++ [d_rx_word_clk d_rx_word15 d_rx_word14 d_rx_word13 d_rx_word12 d_rx_word11 d_rx_word10 d_rx_word9 d_rx_word8 d_rx_word7 d_rx_word6 d_rx_word5 d_rx_word4 d_rx_word3 d_rx_word2 d_rx_word1 d_rx_word0] lane_logic
+.model lane_logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=20p
+abridge_txd [d_tx_d0 d_tx_d1 d_tx_d2 d_tx_d3 d_tx_d4 d_tx_d5 d_tx_d6 d_tx_d7] [tx_d_src0 tx_d_src1 tx_d_src2 tx_d_src3 tx_d_src4 tx_d_src5 tx_d_src6 tx_d_src7] bridge_out
+abridge_words [d_tx_word_clk d_tx_word0 d_tx_word1 d_tx_word2 d_tx_word3 d_tx_word4 d_tx_word5 d_tx_word6 d_tx_word7 d_tx_word8 d_tx_word9 d_tx_word10 d_tx_word11 d_tx_word12 d_tx_word13 d_tx_word14 d_tx_word15 d_rx_word_clk d_rx_word0 d_rx_word1 d_rx_word2 d_rx_word3 d_rx_word4 d_rx_word5 d_rx_word6 d_rx_word7 d_rx_word8 d_rx_word9 d_rx_word10 d_rx_word11 d_rx_word12 d_rx_word13 d_rx_word14 d_rx_word15]
++ [tx_word_clk tx_word0 tx_word1 tx_word2 tx_word3 tx_word4 tx_word5 tx_word6 tx_word7 tx_word8 tx_word9 tx_word10 tx_word11 tx_word12 tx_word13 tx_word14 tx_word15 rx_word_clk rx_word0 rx_word1 rx_word2 rx_word3 rx_word4 rx_word5 rx_word6 rx_word7 rx_word8 rx_word9 rx_word10 rx_word11 rx_word12 rx_word13 rx_word14 rx_word15] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
+
+* Logic into the TX launch flops through 200 ohm
+rtxd0 tx_d_src0 d0 200
+rtxd1 tx_d_src1 d1 200
+rtxd2 tx_d_src2 d2 200
+rtxd3 tx_d_src3 d3 200
+rtxd4 tx_d_src4 d4 200
+rtxd5 tx_d_src5 d5 200
+rtxd6 tx_d_src6 d6 200
+rtxd7 tx_d_src7 d7 200
 
 * TX slice, mission mode
 xtx d0 d1 d2 d3 d4 d5 d6 d7 clk0 clk90 0 @PU@ @PD@ txd txckp txckn tclk250 tclk125 vdd 0 tx_slice
@@ -61,8 +81,17 @@ xrxb sdata sckp sckn q0 q1 q2 q3 q4 q5 q6 q7 rclk250 vdd 0 rx_back
 .tran 1p @STOP@ 0 10p
 .control
 set num_threads=1
-save @SAVE@
+save v(tx_word_clk) v(tx_word0) v(tx_word1) v(tx_word2) v(tx_word3) v(tx_word4) v(tx_word5) v(tx_word6) v(tx_word7) v(tx_word8) v(tx_word9) v(tx_word10) v(tx_word11) v(tx_word12) v(tx_word13) v(tx_word14) v(tx_word15)
++ v(rx_word_clk) v(rx_word0) v(rx_word1) v(rx_word2) v(rx_word3) v(rx_word4) v(rx_word5) v(rx_word6) v(rx_word7) v(rx_word8) v(rx_word9) v(rx_word10) v(rx_word11) v(rx_word12) v(rx_word13) v(rx_word14) v(rx_word15)
++ v(rxd) v(txd) v(sdata) v(sckp) v(sckn) @MARGIN_NODES@
 run
-@WRITE@
+
+* Write the words, the RX pad and the capture nodes
+set wr_singlescale
+wrdata tx_words.txt v(tx_word_clk) v(tx_word0) v(tx_word1) v(tx_word2) v(tx_word3) v(tx_word4) v(tx_word5) v(tx_word6) v(tx_word7) v(tx_word8) v(tx_word9) v(tx_word10) v(tx_word11) v(tx_word12) v(tx_word13) v(tx_word14) v(tx_word15)
+wrdata rx_words.txt v(rx_word_clk) v(rx_word0) v(rx_word1) v(rx_word2) v(rx_word3) v(rx_word4) v(rx_word5) v(rx_word6) v(rx_word7) v(rx_word8) v(rx_word9) v(rx_word10) v(rx_word11) v(rx_word12) v(rx_word13) v(rx_word14) v(rx_word15)
+wrdata rx_pad.txt v(rxd)
+wrdata sampler_inputs.txt v(sdata) v(sckp) v(sckn) v(txd)
+wrdata margins.txt @MARGIN_NODES@
 .endc
 .end

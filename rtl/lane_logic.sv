@@ -1,0 +1,51 @@
+// Lane logic for co-simulation
+`timescale 1ps/1ps
+
+module lane_logic (
+  input  logic [11:0] inputs,
+  output logic [24:0] tx_outputs,
+  output logic [16:0] rx_outputs
+);
+
+  logic        tx_clk250, tx_clk125, rx_clk250, rst;
+  logic [7:0]  rx_q;
+  logic [7:0]  tx_d;
+  logic [15:0] tx_word, rx_word;
+  logic        rx_word_clk;
+
+  // Unpack the inputs
+  assign {tx_clk250, tx_clk125, rx_clk250, rst, rx_q} = inputs;
+
+  // Transmit side
+  prbs_gen #(.SEED(15'h7f)) prbs (
+    .clk       (tx_clk125),
+    .rst       (rst),
+    .long_mode (1'b0),
+    .word      (tx_word)
+  );
+
+  tx_gearbox tx_gear (
+    .clk250 (tx_clk250),
+    .clk125 (tx_clk125),
+    .rst    (rst),
+    .word   (tx_word),
+    .data   (tx_d)
+  );
+
+  // Receive side
+  rx_gearbox rx_gear (
+    .clk250   (rx_clk250),
+    .rst      (rst),
+    .slip     (4'd0),
+    .data     (rx_q),
+    .word_clk (rx_word_clk),
+    .word     (rx_word)
+  );
+
+  // Pack the outputs
+  // The TX word clock is inverted so that its rising edge falls in the
+  // middle of the word, as the RX word clock does.
+  assign tx_outputs = {~tx_clk125, tx_word, tx_d};
+  assign rx_outputs = {rx_word_clk, rx_word};
+
+endmodule
