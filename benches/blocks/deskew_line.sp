@@ -120,11 +120,11 @@ let range = range_rise
 if range_fall < range
   let range = range_fall
 end
-let deskew_step_ps = step * 1e12
-let deskew_range_ps = range * 1e12
+let step_max_ps = step * 1e12
+let range_ps = range * 1e12
 let delay_mid_ps = (rise[16] + fall[16]) * 0.5e12
-echo "deskew_step_ps = $&deskew_step_ps"
-echo "deskew_range_ps = $&deskew_range_ps"
+echo "step_max_ps = $&step_max_ps"
+echo "range_ps = $&range_ps"
 echo "delay_mid_ps = $&delay_mid_ps"
 echo "failed_measures = $&failed"
 .endc

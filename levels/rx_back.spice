@@ -1,0 +1,43 @@
+* Lane receive back end
+.subckt rx_back din ckp ckn q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd vss
+
+* even and odd samplers
+xse din ckp vdd evenp evenn vdd vss sampler
+xso din ckn vdd oddp oddn vdd vss sampler
+
+* decision hold
+xle evenn evenp even evenb vdd vss sr_latch
+xlo oddn oddp odd oddb vdd vss sr_latch
+
+* divider and deserialiser
+xdiv ckp clk250 vdd vss rx_divider
+xdes even odd ckp ckn clk250 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss rx_deserializer
+
+* output registers for the logic
+xq0 q0 clk250 p0 vdd vdd vss sg13g2_dfrbpq_1
+xq1 q1 clk250 p1 vdd vdd vss sg13g2_dfrbpq_1
+xq2 q2 clk250 p2 vdd vdd vss sg13g2_dfrbpq_1
+xq3 q3 clk250 p3 vdd vdd vss sg13g2_dfrbpq_1
+xq4 q4 clk250 p4 vdd vdd vss sg13g2_dfrbpq_1
+xq5 q5 clk250 p5 vdd vdd vss sg13g2_dfrbpq_1
+xq6 q6 clk250 p6 vdd vdd vss sg13g2_dfrbpq_1
+xq7 q7 clk250 p7 vdd vdd vss sg13g2_dfrbpq_1
+
+* wire loads
+cw1 din vss {wire_scale*5f}
+cw2 ckp vss {wire_scale*8f}
+cw3 ckn vss {wire_scale*8f}
+cw4 even vss {wire_scale*4f}
+cw5 odd vss {wire_scale*4f}
+cw6 evenb vss {wire_scale*1f}
+cw7 oddb vss {wire_scale*1f}
+cw8 clk250 vss {wire_scale*15f}
+cw9 p0 vss {wire_scale*3f}
+cw10 p1 vss {wire_scale*3f}
+cw11 p2 vss {wire_scale*3f}
+cw12 p3 vss {wire_scale*3f}
+cw13 p4 vss {wire_scale*3f}
+cw14 p5 vss {wire_scale*3f}
+cw15 p6 vss {wire_scale*3f}
+cw16 p7 vss {wire_scale*3f}
+.ends rx_back
