@@ -1,8 +1,13 @@
 # Hand-set lane codes
 
 # set the codes until the logic finds them on the model
-pu_code=16
-pd_code=16
+# Impedance codes are those that tx_driver_z.sp gives 30 ohm with at each corner.
+case ${corner:?} in
+  typical) pu_code=16; pd_code=14 ;;
+  slow)    pu_code=24; pd_code=22 ;;
+  fast)    pu_code=9;  pd_code=9 ;;
+  *) echo "codes: no codes for corner $corner" >&2; exit 1 ;;
+esac
 deskew_code=16
 
 # print the pins of a binary code, LSB first, as rail nets

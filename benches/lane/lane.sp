@@ -22,7 +22,7 @@ vclk90 clk90_src 0 pulse(0 {vdd} 250p 30p 30p 470p 1n)
 rclk90 clk90_src clk90 50
 
 * Logic reset
-vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vrst rst_src 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 rrst rst_src rst 1k
 
 * Logic in d_cosim, bridged through kit cells
