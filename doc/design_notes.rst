@@ -58,3 +58,97 @@ Logic and co-simulation
    * - The bits of a vector came out reversed.
      - ``d_cosim`` maps the first node of a port to its most significant bit.
      - The decks list each port most significant bit first.
+
+TX
+--
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The forwarded clock's CKP and CKN left 61 ps apart.
+     - Each mux's complementary select came from an inverter, 20 ps behind
+       the true select, so the mux edges depended on the data.
+     - The complement comes through a matched pass gate, about 1 ps apart.
+   * - The 0 and 90-degree paths of ``tx_clock_select`` differed by 8 ps.
+     - The two inputs sat at different positions in the merging NAND's
+       stack.
+     - The NMOS stack is split with the inputs swapped, 0.7 ps apart.
+   * - The launch offset moved by 30 ps with the data pattern.
+     - The NOR stack's data device sat at the rail, so the inner node
+       drifted during runs of ones and moved the falling edge.
+     - The data device moved next to the output, 14 ps of spread.
+   * - A single ``sg13g2_buf_16`` predriver rose in 240 ps and fell in
+       207 ps.
+     - One large buffer driving the legs' gates.
+     - A ``buf_8`` driving four ``buf_16``, 177 ps and 176 ps.
+   * - The mux output fell 20 ps slower than it rose.
+     - The PMOS stack was too weak.
+     - Widened from 1.6 to 2.2 um.
+   * - The divider left 100 ps of setup at the last stage at slow.
+     - 465 ps from clock to ``c500``.
+     - Stronger slave stages, with the input buffer kept so that fast keeps
+       its hold margin.
+
+RX front end
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The termination gave 85 ohm instead of 50.
+     - The switches were sized too small against their on-resistance.
+     - 60 um NMOS and 160 um PMOS switches (about 12 ohm each) with rsil of
+       4 um by 49 um.
+   * - The frontend's gain was about 1.
+     - The feedback resistor loaded the inverter.
+     - 3 kohm in and 10.4 kohm feedback with devices twice as wide: gain
+       2.2, bandwidth 2.2 GHz.
+   * - The first deskew unit gave 25 ps steps.
+     - 6 fF behind 3 kohm, with the delay per unit near 1.3 RC.
+     - 3.8 fF behind 1.8 kohm: 11.9 ps worst step at slow.
+   * - The data path showed 26 ps (typical) and 44 ps (slow) between its rise
+       and fall delays.
+     - The trip point of the inverter after each RC node sat below mid-rail
+       on the slow ramps.
+     - That PMOS widened to 4.4 um: -8, -3 and -28 ps at typical, slow and
+       fast.
+   * - The deskew range at fast is 178 ps against the plan's 220 ps.
+     - The step ratio between slow and fast is about 1.75 against an RC floor
+       of 1.51, because the next stage's input inverter adds a
+       slope-dependent part (about 30% of each step).
+     - Open. The specification's 150 ps is met.
+
+Samplers and deserialiser
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The sampler showed 13 mV of hysteresis.
+     - The SR latch's NAND inputs loaded the regeneration nodes with a
+       capacitance that depends on the stored state.
+     - Two inverters per side inside the sampler.
+   * - Decisions alternated over a 5 to 8 mV band near the reference.
+     - Gate charge of the input pair kicked the high-impedance reference by
+       about 20 mV, depending on recent decisions.
+     - 150 fF of ``cap_cmim`` on the reference, about 1 mV left.
+   * - The strobe for the parallel load had 43 ps of setup.
+     - ``clk250`` arrives about 430 ps after CKP and was sampled on CKN.
+     - Sampled on the shift clock, then passed through a latch on the CKN
+       phase.
+   * - The odd stream had 184 ps of setup at its CKP capture.
+     - The odd decision arrives about 305 ps after its CKN edge.
+     - The shift registers run on CKP delayed by about 170 ps, 368 ps of
+       setup.

@@ -13,15 +13,16 @@ xlo oddn oddp odd oddb vdd vss sr_latch
 xdiv ckp clk250 vdd vss rx_divider
 xdes even odd ckp ckn clk250 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss rx_deserializer
 
-* output registers for the logic
-xq0 q0 clk250 p0 vdd vdd vss sg13g2_dfrbpq_1
-xq1 q1 clk250 p1 vdd vdd vss sg13g2_dfrbpq_1
-xq2 q2 clk250 p2 vdd vdd vss sg13g2_dfrbpq_1
-xq3 q3 clk250 p3 vdd vdd vss sg13g2_dfrbpq_1
-xq4 q4 clk250 p4 vdd vdd vss sg13g2_dfrbpq_1
-xq5 q5 clk250 p5 vdd vdd vss sg13g2_dfrbpq_1
-xq6 q6 clk250 p6 vdd vdd vss sg13g2_dfrbpq_1
-xq7 q7 clk250 p7 vdd vdd vss sg13g2_dfrbpq_1
+* output buffers for the logic
+* The deserialiser's words change 1.6 ns after the clk250 rise, so the logic's rising-edge capture needs no register here.
+xq0 q0 p0 vdd vss sg13g2_buf_1
+xq1 q1 p1 vdd vss sg13g2_buf_1
+xq2 q2 p2 vdd vss sg13g2_buf_1
+xq3 q3 p3 vdd vss sg13g2_buf_1
+xq4 q4 p4 vdd vss sg13g2_buf_1
+xq5 q5 p5 vdd vss sg13g2_buf_1
+xq6 q6 p6 vdd vss sg13g2_buf_1
+xq7 q7 p7 vdd vss sg13g2_buf_1
 
 * wire loads
 cw1 din vss {wire_scale*5f}

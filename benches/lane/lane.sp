@@ -30,8 +30,8 @@ abridge_in [tclk250 tclk125 rclk250 rst q7 q6 q5 q4 q3 q2 q1 q0]
 + [d_tclk250 d_tclk125 d_rclk250 d_rst d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 alogic [d_tclk250 d_tclk125 d_rclk250 d_rst d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
-+ [d_tx_word_clk d_tx_word15 d_tx_word14 d_tx_word13 d_tx_word12 d_tx_word11 d_tx_word10 d_tx_word9 d_tx_word8 d_tx_word7 d_tx_word6 d_tx_word5 d_tx_word4 d_tx_word3 d_tx_word2 d_tx_word1 d_tx_word0 d_tx_d7 d_tx_d6 d_tx_d5 d_tx_d4 d_tx_d3 d_tx_d2 d_tx_d1 d_tx_d0]
-+ [d_rx_word_clk d_rx_word15 d_rx_word14 d_rx_word13 d_rx_word12 d_rx_word11 d_rx_word10 d_rx_word9 d_rx_word8 d_rx_word7 d_rx_word6 d_rx_word5 d_rx_word4 d_rx_word3 d_rx_word2 d_rx_word1 d_rx_word0] lane_logic
++ [d_tx_word_clk d_tx_word15 d_tx_word14 d_tx_word13 d_tx_word12 d_tx_word11 d_tx_word10 d_tx_word9 d_tx_word8 d_tx_word7 d_tx_word6 d_tx_word5 d_tx_word4 d_tx_word3 d_tx_word2 d_tx_word1 d_tx_word0 d_tx_d7 d_tx_d6 d_tx_d5 d_tx_d4 d_tx_d3 d_tx_d2 d_tx_d1 d_tx_d0
++ d_rx_word_clk d_rx_word15 d_rx_word14 d_rx_word13 d_rx_word12 d_rx_word11 d_rx_word10 d_rx_word9 d_rx_word8 d_rx_word7 d_rx_word6 d_rx_word5 d_rx_word4 d_rx_word3 d_rx_word2 d_rx_word1 d_rx_word0] lane_logic
 .model lane_logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=20p
 abridge_txd [d_tx_d0 d_tx_d1 d_tx_d2 d_tx_d3 d_tx_d4 d_tx_d5 d_tx_d6 d_tx_d7] [tx_d_src0 tx_d_src1 tx_d_src2 tx_d_src3 tx_d_src4 tx_d_src5 tx_d_src6 tx_d_src7] bridge_out
 abridge_words [d_tx_word_clk d_tx_word0 d_tx_word1 d_tx_word2 d_tx_word3 d_tx_word4 d_tx_word5 d_tx_word6 d_tx_word7 d_tx_word8 d_tx_word9 d_tx_word10 d_tx_word11 d_tx_word12 d_tx_word13 d_tx_word14 d_tx_word15 d_rx_word_clk d_rx_word0 d_rx_word1 d_rx_word2 d_rx_word3 d_rx_word4 d_rx_word5 d_rx_word6 d_rx_word7 d_rx_word8 d_rx_word9 d_rx_word10 d_rx_word11 d_rx_word12 d_rx_word13 d_rx_word14 d_rx_word15]
