@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "check.h"
+#include "signals.h"
 #include "rc.h"
 
 namespace {
@@ -56,18 +57,6 @@ bool has_figures(const Run& result)
 std::string path(const std::string& name)
 {
     return (name.rfind("cli_", 0) == 0 ? output : cases) + "/" + name;
-}
-
-std::string prbs7(std::size_t count)
-{
-    std::string stream;
-    unsigned state = 0x7f;
-    for (std::size_t i = 0; i < count; ++i) {
-        unsigned bit = ((state >> 6) ^ (state >> 5)) & 1;
-        state = ((state << 1) | bit) & 0x7f;
-        stream += bit ? '1' : '0';
-    }
-    return stream;
 }
 
 // 0/1.2 V node with 20 ps linear edges centred on each change

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "check.h"
+#include "signals.h"
 #include "eye.h"
 
 using namespace meas;
@@ -13,18 +14,6 @@ namespace {
 const double ps = 1e-12;
 const double ui = 500 * ps;
 const double ramp = 50 * ps;
-
-std::string prbs7(std::size_t count)
-{
-    std::string stream;
-    unsigned state = 0x7f;
-    for (std::size_t i = 0; i < count; ++i) {
-        unsigned bit = ((state >> 6) ^ (state >> 5)) & 1;
-        state = ((state << 1) | bit) & 0x7f;
-        stream += bit ? '1' : '0';
-    }
-    return stream;
-}
 
 struct Trace {
     std::vector<double> time;
