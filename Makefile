@@ -4,7 +4,7 @@ CORNER ?= typical
 BUILD := build
 LANEMEAS := $(BUILD)/meas/lanemeas
 
-.PHONY: all meas test test-meas test-channel lane channel signoff plots clean
+.PHONY: all meas test test-meas test-channel lane channel deskew sampler match power drift signoff plots clean
 
 all: meas logic
 
@@ -22,6 +22,18 @@ lane: all
 
 channel: meas
 	RUN=$(BUILD)/run/channel benches/run_deck benches/channel.sp
+
+deskew sampler:
+	CORNER=$(CORNER) benches/run_deck benches/blocks/$(if $(filter deskew,$@),deskew_line,sampler_offset).sp
+
+match:
+	CORNER=$(CORNER) benches/match/run_match
+
+power:
+	CORNER=$(CORNER) benches/power/run_power
+
+drift:
+	CORNER=$(CORNER) benches/drift/run_drift
 
 test-channel: meas
 	RUN=$(BUILD)/run/channel-pulse benches/run_deck benches/channel_pulse.sp

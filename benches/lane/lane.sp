@@ -1,6 +1,6 @@
 saulane lane, one data bit and the forwarded clock
-.include lane_header.spice
-.include lane_cells.spice
+.include header.spice
+.include cells.spice
 .include stdcell.spice
 .include levels/params.spice
 .include levels/serializer.spice
