@@ -63,23 +63,36 @@ Alignment align(const std::string& sent, const std::string& received, std::size_
     if (min_bits == 0)
         throw std::runtime_error("min-bits must be at least 1");
 
-    // The received stream lags, so received[i + shift] is compared with sent[i].
+    // A positive shift s compares received[i + s] with sent[i]: the received record
+    // holds s bits from before the first bit sent. A negative shift compares
+    // received[i] with sent[i - s]: the received record starts later in the stream.
     Alignment best;
     std::size_t best_errors = std::numeric_limits<std::size_t>::max();
-    for (std::size_t shift = 0; shift <= max_shift && shift < received.size(); ++shift) {
-        std::size_t overlap = std::min(sent.size(), received.size() - shift);
-        if (overlap < min_bits)
-            continue;
-        std::size_t errors = 0;
-        for (std::size_t i = 0; i < overlap; ++i)
-            errors += sent[i] != received[i + shift];
-        if (errors < best_errors) {
-            best_errors = errors;
-            best = {shift, overlap, errors};
+    const long reach = static_cast<long>(max_shift);
+    for (long magnitude = 0; magnitude <= reach; ++magnitude) {
+        for (long shift : {magnitude, -magnitude}) {
+            if (shift == 0 && magnitude > 0)
+                continue;
+            std::size_t lead_sent = shift < 0 ? static_cast<std::size_t>(-shift) : 0;
+            std::size_t lead_received = shift > 0 ? static_cast<std::size_t>(shift) : 0;
+            if (lead_sent >= sent.size() || lead_received >= received.size())
+                continue;
+            std::size_t overlap = std::min(sent.size() - lead_sent, received.size() - lead_received);
+            if (overlap < min_bits)
+                continue;
+            std::size_t errors = 0;
+            for (std::size_t i = 0; i < overlap; ++i)
+                errors += sent[i + lead_sent] != received[i + lead_received];
+            if (errors < best_errors) {
+                best_errors = errors;
+                best = {shift, overlap, errors};
+            }
+            if (magnitude == 0)
+                break;
         }
     }
     if (best_errors == std::numeric_limits<std::size_t>::max())
-        throw std::runtime_error("no shift up to " + std::to_string(max_shift) + " leaves "
+        throw std::runtime_error("no shift up to " + std::to_string(max_shift) + " either way leaves "
                                  + std::to_string(min_bits) + " bits to compare (sent "
                                  + std::to_string(sent.size()) + ", received "
                                  + std::to_string(received.size()) + ")");

@@ -10,7 +10,7 @@
 namespace meas {
 
 struct Alignment {
-    std::size_t shift = 0;
+    long shift = 0;
     std::size_t bits = 0;
     std::size_t errors = 0;
 };

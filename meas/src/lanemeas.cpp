@@ -156,7 +156,7 @@ int compare(const Options& options)
     std::string received = load_bits(options.text("--received"));
     Alignment best = align(sent, received, options.whole("--min-bits", 127),
                            options.whole("--max-shift", 256));
-    print_count("shift", best.shift);
+    std::printf("shift = %ld\n", best.shift);
     print_count("bits", best.bits);
     print_count("errors", best.errors);
     return 0;

@@ -122,7 +122,7 @@ int main()
     for (char& c : inverted)
         c = c == '1' ? '0' : '1';
     best = align(sent, inverted, 127, 256);
-    std::printf("      inverted: shift %zu, errors %zu of %zu\n", best.shift, best.errors, best.bits);
+    std::printf("      inverted: shift %ld, errors %zu of %zu\n", best.shift, best.errors, best.bits);
     check.expect(best.errors > 50, "an inverted stream shows errors");
 
     // ties go to the smallest shift
@@ -134,6 +134,15 @@ int main()
 
     // short and garbled input
     check.throws([&] { align(sent, sent.substr(0, 100), 127, 256); }, "an overlap below min-bits fails");
+
+    // a received record that starts later in the stream aligns at a negative shift
+    std::string later = sent.substr(72, 160);
+    best = align(sent, later, 127, 256);
+    check.expect(best.shift == -72 && best.bits == 160 && best.errors == 0, "record starting 72 bits in: shift -72");
+    best = align(sent, flip(later, 5), 127, 256);
+    check.expect(best.shift == -72 && best.errors == 1, "and one flipped bit there is one error");
+    best = align(sent, sent.substr(3, 200), 127, 256);
+    check.expect(best.shift == -3 && best.bits == 200, "a small negative shift is not taken for a positive one");
     check.throws([] {
         std::istringstream in("0101 0120");
         read_bits(in, "text");

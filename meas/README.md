@@ -32,11 +32,11 @@ At each active clock edge after `--from`, every listed column is read at the edg
 lanemeas compare --sent FILE --received FILE [--min-bits 127] [--max-shift 256]
 ```
 
-The received stream is taken to lag the sent one by a shift s from 0 to `--max-shift`, and `received[i + s]` is compared with `sent[i]` over their overlap. Only shifts that leave at least `--min-bits` bits to compare are tried, and the shift with the fewest errors wins, the smallest one on a tie. The polarity is never searched, so an inverted link shows about half its bits in error. The command fails when no shift leaves `--min-bits` bits.
+The shift s runs from minus `--max-shift` to `--max-shift`. A positive s compares `received[i + s]` with `sent[i]`, for a record that starts before the first bit sent; a negative s compares `received[i]` with `sent[i - s]`, for a record that starts later in the stream (as the lane bench's does). Only shifts that leave at least `--min-bits` bits to compare are tried, and the shift with the fewest errors wins, the smallest magnitude on a tie and the positive one first. The polarity is never searched, so an inverted link shows about half its bits in error. The command fails when no shift leaves `--min-bits` bits.
 
 | figure | meaning |
 |---|---|
-| shift | bits by which the received stream lags |
+| shift | signed alignment, as above |
 | bits | bits compared at that shift |
 | errors | bits that differ |
 
