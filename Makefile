@@ -47,8 +47,8 @@ signoff: all
 	signoff run signoff/saulane.toml
 
 plots:
-	python3 tools/plot_channel.py
-	python3 tools/plot_eye.py
+	/usr/bin/python3 tools/plot_channel.py
+	/usr/bin/python3 tools/plot_eye.py
 
 clean:
 	rm -rf $(BUILD)

@@ -58,8 +58,9 @@ First review
      - Each deskew stage drives its switched ``cap_cmim`` units through an
        ``rppd`` resistor, so the step is an RC product. The clock path uses
        the same RC stages at the mid code.
-     - ``benches/blocks/deskew_line.sp`` at all three corners. The signed-off
-       ``deskew`` bench is not built yet (``deskew``).
+     - The ``deskew`` bench at every corner: largest step 11.9 ps at slow,
+       range 178 ps at fast (schematic). The plan's own targets (12 ps, 220 ps)
+       are missed on range, the specification's (15 ps, 150 ps) are met.
    * - 5
      - Comparator offset in the impedance calibration moves the pull-up by
        about 4 Vos/VDD, 9% at 25 mV, and the fast corner runs out of codes.
@@ -84,8 +85,9 @@ First review
      - medium
      - Budget recomputed on the worse side with both terms (about 0.2 UI
        left). Leg skew held to 12 ps.
-     - The match bench's leg skew and the model margin rows. Not built yet
-       (``match``, ``model``).
+     - The ``match`` bench prints the leg skew (1.9 ps at typical,
+       schematic, no mismatch). The model margin rows are not built yet
+       (``model``).
    * - 8
      - The even SR output and the RX divider both move on the CKP edge, so the
        even capture lies inside a flop's setup and hold window at some corner.
@@ -93,7 +95,8 @@ First review
      - The even stream is retimed by a latch transparent on the CKN phase and
        captured about 500 ps from its transitions.
      - The ``lane`` bench at every corner prints the deserialiser's least
-       setup and hold margin.
+       setup and hold margin: 371 and 158 ps at typical, 329 and 241 ps at
+       slow (schematic, ``make lane``).
 
 Second review
 -------------
@@ -155,4 +158,6 @@ These cases were found by reading the plan and the specification.
      - medium
      - The signed launch error from the match bench at each corner is a
        model input and a term of the timing budget.
-     - Not built yet (``match``, ``model``).
+     - The ``match`` bench measures the launch error (13.3 ps at the worst
+       edge at typical, schematic). Passing it to the model is not built yet
+       (``launch_error_model``).

@@ -22,9 +22,28 @@ TX die                                                                RX die
 
 ## Results
 
-Figures from the schematic with estimated wire loads (`wire_scale = 1`). The lane figures come from `benches/lane/run_lane` at the typical corner; PRBS7 with two neighbours switching on their own seeds.
+Every figure is from the schematic with estimated wire loads (`wire_scale = 1`), or from the channel model. The lane runs carry PRBS7 through pads and channel with both neighbours switching on their own seeds.
 
-RESULTS_TABLE
+| figure | typical | slow | fast | specification | source and run |
+|---|---|---|---|---|---|
+| PRBS7 errors, bits compared | 0 in 160 | 0 in 160 | FAST_PRBS | 0 errors, at least 127 bits | schematic, `make lane CORNER=...` |
+| RX-pad eye height at the best instant | 374 mV | 465 mV | FAST_HEIGHT | at least 250 mV at slow | schematic, `make lane` |
+| RX-pad eye width at mid-rail | 0.92 UI | 0.88 UI | FAST_WIDTH | at least 0.7 UI at slow | schematic, `make lane` |
+| deserialiser least setup, hold | 371 ps, 158 ps | 329 ps, 241 ps | FAST_MARGIN | none | schematic, `make lane` |
+| channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
+| pad capacitance at VDD/2 | 125.0 fF | 127.8 fF | 122.3 fF | 125 fF | schematic, `benches/blocks/pad_cap.sp` |
+| largest deskew step | 9.2 ps | 11.9 ps | 6.9 ps | at most 15 ps | schematic, `make deskew` |
+| deskew range, code 0 to 31 | 239 ps | 312 ps | 178 ps | at least 150 ps | schematic, `make deskew` |
+| TX launch error, worst edge | 13.3 ps | 21.6 ps | 10.5 ps | at most 50 ps | schematic, `make match` |
+| clock against data path, RX pads to sampler | 2.7 ps | 0.3 ps | 14.7 ps | at most 50 ps | schematic, `make match` |
+| CKP against CKN leg skew | 1.9 ps | 2.6 ps | 1.4 ps | 12 ps planned | schematic, `make match` |
+| sampler offset, no mismatch | 3.5 mV | 4.8 mV | 8.1 mV | 25 mV, mean plus 3 sigma | schematic, `make sampler` |
+| driver impedance at the hand-set codes (pull-up, pull-down) | 29.7, 30.2 ohm | 29.8, 30.1 ohm | 29.8, 29.9 ohm | 27 to 33 ohm after calibration | schematic, `benches/blocks/tx_driver_z.sp` |
+| energy per bit | 8.47 pJ | 6.48 pJ | 11.39 pJ | at most 20 pJ at typical | schematic, `make power` |
+| idle over active power | 8.1% | 7.7% | 8.2% | at most 20% at typical | schematic, `make power` |
+| clock-to-data drift at code 16 | 7.5 ps | 34.7 ps | 13.2 ps | at most 50 ps (stretch 25 ps) | schematic, `make drift` |
+
+The PRBS runs compare 160 bits at each corner. A run this short proves no low error rate. The mismatch runs (20 sampler samples, 10 match samples) are made by `signoff run` and are not in this table. The impedance codes are set by hand at each corner to the codes that give 30 ohm (pull-up and pull-down 16 and 14 at typical, 24 and 22 at slow, 9 and 9 at fast), and the deskew code is 16, until the calibration and training logic find them on the model.
 
 ## Using it
 
