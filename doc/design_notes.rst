@@ -58,6 +58,22 @@ Logic and co-simulation
    * - The bits of a vector came out reversed.
      - ``d_cosim`` maps the first node of a port to its most significant bit.
      - The decks list each port most significant bit first.
+   * - The first lane run sent no words: every logic output stayed at 0 for
+       the whole 140 ns.
+     - The model's ``sim_args`` held a path relative to the project, while
+       ngspice opens it from the run folder. The lane's two output ports
+       were also given as two bracket groups, and the second group of a
+       ``d_cosim`` instance is its inout ports.
+     - An absolute path, and one bracket group holding both output ports. The
+       lane script now stops on ngspice's "Unable to open" and "mismatched"
+       messages.
+   * - The lane's bit compare found 66 errors in 133 bits on a stream that
+       was correct.
+     - The alignment search only tried received records that start before
+       the first bit sent, while the lane records the received words from
+       56 ns on, later in the stream.
+     - The search runs over signed shifts and finds the lane at -72 bits
+       with no error.
 
 TX
 --
@@ -148,6 +164,12 @@ Samplers and deserialiser
      - ``clk250`` arrives about 430 ps after CKP and was sampled on CKN.
      - Sampled on the shift clock, then passed through a latch on the CKN
        phase.
+   * - The sampler's offset is 29.1 mV (mean plus 3 sigma of 20 mismatch
+       samples at typical) against 25 mV.
+     - Sigma is 7.8 mV, more than the 4.4 mV estimated for the input pair
+       alone, so the regenerative latch adds a large share.
+     - Open. The input pair and the latch devices need more area, and the
+       lane must be run again after the change.
    * - The odd stream had 184 ps of setup at its CKP capture.
      - The odd decision arrives about 305 ps after its CKN edge.
      - The shift registers run on CKP delayed by about 170 ps, 368 ps of

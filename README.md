@@ -26,10 +26,10 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 160 | 0 in 160 | FAST_PRBS | 0 errors, at least 127 bits | schematic, `make lane CORNER=...` |
-| RX-pad eye height at the best instant | 374 mV | 465 mV | FAST_HEIGHT | at least 250 mV at slow | schematic, `make lane` |
-| RX-pad eye width at mid-rail | 0.92 UI | 0.88 UI | FAST_WIDTH | at least 0.7 UI at slow | schematic, `make lane` |
-| deserialiser least setup, hold | 371 ps, 158 ps | 329 ps, 241 ps | FAST_MARGIN | none | schematic, `make lane` |
+| PRBS7 errors, bits compared | 0 in 160 | 0 in 160 | 0 in 160 | 0 errors, at least 127 bits | schematic, `make lane CORNER=...` |
+| RX-pad eye height at the best instant | 374 mV | 465 mV | 298 mV | at least 250 mV at slow | schematic, `make lane` |
+| RX-pad eye width at mid-rail | 0.92 UI | 0.88 UI | 0.93 UI | at least 0.7 UI at slow | schematic, `make lane` |
+| deserialiser least setup, hold | 371 ps, 158 ps | 329 ps, 241 ps | 409 ps, 154 ps | none | schematic, `make lane` |
 | channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
 | pad capacitance at VDD/2 | 125.0 fF | 127.8 fF | 122.3 fF | 125 fF | schematic, `benches/blocks/pad_cap.sp` |
 | largest deskew step | 9.2 ps | 11.9 ps | 6.9 ps | at most 15 ps | schematic, `make deskew` |
@@ -38,6 +38,7 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | clock against data path, RX pads to sampler | 2.7 ps | 0.3 ps | 14.7 ps | at most 50 ps | schematic, `make match` |
 | CKP against CKN leg skew | 1.9 ps | 2.6 ps | 1.4 ps | 12 ps planned | schematic, `make match` |
 | sampler offset, no mismatch | 3.5 mV | 4.8 mV | 8.1 mV | 25 mV, mean plus 3 sigma | schematic, `make sampler` |
+| sampler offset, mean plus 3 sigma of 20 mismatch samples | 29.1 mV (missed) | not run | not run | at most 25 mV | schematic, `signoff sim signoff/saulane.toml sampler --samples 20` |
 | driver impedance at the hand-set codes (pull-up, pull-down) | 29.7, 30.2 ohm | 29.8, 30.1 ohm | 29.8, 29.9 ohm | 27 to 33 ohm after calibration | schematic, `benches/blocks/tx_driver_z.sp` |
 | energy per bit | 8.47 pJ | 6.48 pJ | 11.39 pJ | at most 20 pJ at typical | schematic, `make power` |
 | idle over active power | 8.1% | 7.7% | 8.2% | at most 20% at typical | schematic, `make power` |
@@ -65,7 +66,15 @@ The run folder is `build/run/lane-CORNER`. Other benches run the same way (`make
 
 ## Timing of the runs
 
-TIMING_TABLE
+The lane is the longest bench. Each lane run is one ngspice thread simulating 140 ns (280 bits) with about 1,800 transistors; the words compared start at 56 ns, after the logic's reset and the pipeline have settled.
+
+| lane run | wall time | per simulated bit | per compared bit |
+|---|---|---|---|
+| typical | 2,448 s | 8.7 s | 15.3 s |
+| slow | 2,109 s | 7.5 s | 13.2 s |
+| fast | 3,018 s | 10.8 s | 18.9 s |
+
+These runs shared the machine's 8 cores with up to seven other single-threaded runs, so the wall time of each is close to its CPU time; the CPU seconds themselves were not recorded in these runs. The whole of `.ci/run` (build, tests and `signoff run` with every bench, corner and mismatch sample) took CI_WALL on 8 cores, against an aim of 30 minutes; the lane's three corners set that time.
 
 ## Open items
 
