@@ -36,11 +36,12 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | deskew range, code 0 to 31 | 239 ps | 312 ps | 178 ps | at least 150 ps | schematic, `make deskew` |
 | TX launch error, worst edge | 13.3 ps | 21.6 ps | 10.5 ps | at most 50 ps | schematic, `make match` |
 | clock against data path, RX pads to sampler | 2.7 ps | 0.3 ps | 14.7 ps | at most 50 ps | schematic, `make match` |
+| clock against data path, worst of 10 mismatch samples | 12.1 ps | not run | not run | at most 50 ps | schematic, `signoff sim signoff/saulane.toml match --samples 10` |
 | CKP against CKN leg skew | 1.9 ps | 2.6 ps | 1.4 ps | 12 ps planned | schematic, `make match` |
 | sampler offset, no mismatch | 3.5 mV | 4.8 mV | 8.1 mV | 25 mV, mean plus 3 sigma | schematic, `make sampler` |
 | sampler offset, mean plus 3 sigma of 20 mismatch samples | 29.1 mV (missed) | not run | not run | at most 25 mV | schematic, `signoff sim signoff/saulane.toml sampler --samples 20` |
 | driver impedance at the hand-set codes (pull-up, pull-down) | 29.7, 30.2 ohm | 29.8, 30.1 ohm | 29.8, 29.9 ohm | 27 to 33 ohm after calibration | schematic, `benches/blocks/tx_driver_z.sp` |
-| energy per bit | 8.47 pJ | 6.48 pJ | 11.39 pJ | at most 20 pJ at typical | schematic, `make power` |
+| energy per bit | 8.44 pJ | 6.48 pJ | 11.39 pJ | at most 20 pJ at typical | schematic, `make power` |
 | idle over active power | 8.1% | 7.7% | 8.2% | at most 20% at typical | schematic, `make power` |
 | clock-to-data drift at code 16 | 7.5 ps | 34.7 ps | 13.2 ps | at most 50 ps (stretch 25 ps) | schematic, `make drift` |
 
