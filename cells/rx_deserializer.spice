@@ -87,7 +87,8 @@ xm14 ckn3 ckn2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xm15 cknd ckn3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm16 cknd ckn3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * balance the load latch against the nine flops on ckpd
-ccknd cknd vss 20f
+* 3.65 um square: 20 fF of MIM
+xccknd cknd vss cap_cmim w=3.65u l=3.65u
 
 * shift both streams
 xe1 evenr ckpd e1 vdd vss flop

@@ -77,8 +77,9 @@ First review
      - medium
      - RC deskew steps, which move only with ``rppd`` and ``cap_cmim``. The
        model uses the deskew table against supply and temperature.
-     - Model margin rows and the drift bench at codes 0 and 31. Not built yet
-       (``model``, ``drift``).
+     - The ``drift`` bench at codes 0, 16 and 31 (``make drift``): spans of
+       18.9, 7.5 and 25.5 ps at typical (schematic). The model margin rows
+       are not built yet (``model``).
    * - 7
      - The timing budget halved terms that shift the centre and left out the
        CKP against CKN leg mismatch and the Track residual.
