@@ -26,7 +26,7 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 160 | 0 in 160 | 0 in 160 | 0 errors, at least 127 bits | schematic, `make lane CORNER=...` |
+| PRBS7 errors, bits compared | 0 in 160 | 0 in 160 | 0 in 160 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, `make lane CORNER=...` |
 | RX-pad eye height at the best instant | 374 mV | 465 mV | 298 mV | at least 250 mV at slow | schematic, `make lane` |
 | RX-pad eye width at mid-rail | 0.92 UI | 0.88 UI | 0.93 UI | at least 0.7 UI at slow | schematic, `make lane` |
 | deserialiser least setup, hold | 371 ps, 158 ps | 329 ps, 241 ps | 409 ps, 154 ps | none | schematic, `make lane` |
@@ -75,7 +75,7 @@ The lane is the longest bench. Each lane run is one ngspice thread simulating 14
 | slow | 2,109 s | 7.5 s | 13.2 s |
 | fast | 3,018 s | 10.8 s | 18.9 s |
 
-These runs shared the machine's 8 cores with up to seven other single-threaded runs, so the wall time of each is close to its CPU time; the CPU seconds themselves were not recorded in these runs. The whole of `.ci/run` (build, tests and `signoff run` with every bench, corner and mismatch sample) took CI_WALL on 8 cores, against an aim of 30 minutes; the lane's three corners set that time.
+These runs shared the machine's 8 cores with up to seven other single-threaded runs. The same runs inside `.ci/run` took 2,364 CPU seconds at typical and 2,008 at slow, which is 8.4 and 7.2 CPU seconds per simulated bit. The whole of `.ci/run` (build, tests and `signoff run` with every bench, corner and mismatch sample) took 2,878 s (48 minutes) on 8 cores, ending `SIGNOFF OPEN` with 13 of the 30 rows met and every other row on the pending list. That misses the aim of 30 minutes, and the lane's three corners set it.
 
 ## Open items
 
