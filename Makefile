@@ -53,4 +53,4 @@ plots:
 clean:
 	rm -rf $(BUILD)
 
-include mk/logic.mk
+include $(sort $(wildcard mk/*.mk))
