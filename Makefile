@@ -4,9 +4,19 @@ CORNER ?= typical
 BUILD := build
 LANEMEAS := $(BUILD)/meas/lanemeas
 
-.PHONY: all meas test test-meas test-channel lane channel deskew sampler match power drift signoff plots clean
+APT_PACKAGES := cmake g++ make gawk rsync python3-matplotlib python3-numpy
+
+.PHONY: setup all meas test test-meas test-channel lane channel deskew sampler match power drift signoff plots plot-channel plot-eye clean
 
 all: meas logic
+
+# packages the build, benches and plots use
+setup:
+	@if command -v apt-get > /dev/null; then \
+	  echo "setup: installing $(APT_PACKAGES)"; \
+	  apt-get update -qq > /dev/null && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(APT_PACKAGES) > /dev/null; \
+	else echo "setup: no apt-get, install $(APT_PACKAGES) by hand" >&2; exit 1; fi
 
 # measurement code
 meas:
@@ -46,9 +56,15 @@ test: test-meas test-logic test-channel
 signoff: all
 	signoff run signoff/saulane.toml
 
-plots:
-	/usr/bin/python3 tools/plot_channel.py
-	/usr/bin/python3 tools/plot_eye.py
+# remake each committed plot from the run the README names
+plots: plot-channel plot-eye
+
+plot-channel: channel
+	/usr/bin/python3 tools/plot_channel.py $(BUILD)/run/channel doc/channel_loss.png
+
+plot-eye:
+	$(MAKE) lane CORNER=typical
+	/usr/bin/python3 tools/plot_eye.py $(BUILD)/run/lane-typical doc/lane_eye.png
 
 clean:
 	rm -rf $(BUILD)
