@@ -2,9 +2,10 @@
 `timescale 1ps/1ps
 
 module lane_logic (
-  input  logic [11:0] inputs,
+  input  logic [16:0] inputs,
   output logic [24:0] tx_outputs,
-  output logic [16:0] rx_outputs
+  output logic [16:0] rx_outputs,
+  output logic [30:0] deskew_units
 );
 
   logic        tx_clk250, tx_clk125, rx_clk250, rst;
@@ -12,9 +13,10 @@ module lane_logic (
   logic [7:0]  tx_d;
   logic [15:0] tx_word, rx_word;
   logic        rx_word_clk;
+  logic [4:0]  deskew_code;
 
   // Unpack the inputs
-  assign {tx_clk250, tx_clk125, rx_clk250, rst, rx_q} = inputs;
+  assign {tx_clk250, tx_clk125, rx_clk250, rst, rx_q, deskew_code} = inputs;
 
   // Transmit side
   prbs_gen #(.SEED(15'h7f)) prbs (
@@ -40,6 +42,12 @@ module lane_logic (
     .data     (rx_q),
     .word_clk (rx_word_clk),
     .word     (rx_word)
+  );
+
+  // Decode the deskew code into unit enables
+  deskew_decoder deskew (
+    .code  (deskew_code),
+    .units (deskew_units)
   );
 
   // Pack the outputs

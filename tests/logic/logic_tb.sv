@@ -55,13 +55,16 @@ module logic_tb;
   logic [7:0]  launch, loop_q;
   logic [24:0] top_tx;
   logic [16:0] top_rx;
+  logic [4:0]  top_code = 5'd16;
+  logic [30:0] top_units;
 
   assign #40 rx_clk250 = clk250;
 
   lane_logic top (
-    .inputs     ({clk250, clk125, rx_clk250, rst, loop_q}),
-    .tx_outputs (top_tx),
-    .rx_outputs (top_rx)
+    .inputs       ({clk250, clk125, rx_clk250, rst, loop_q, top_code}),
+    .tx_outputs   (top_tx),
+    .rx_outputs   (top_rx),
+    .deskew_units (top_units)
   );
 
   always @(posedge clk250)    launch <= #150 top_tx[7:0];
@@ -164,7 +167,7 @@ module logic_tb;
     #100 rst = 1'b1;
     #1000;
     unknown = $isunknown({word7, word15, tx_data, rx_word, rx_word_clk})
-              || $isunknown(top_tx) || $isunknown(top_rx);
+              || $isunknown(top_tx) || $isunknown(top_rx) || $isunknown(top_units);
     report("reset_known", !unknown, "");
 
     // Check the PRBS7 bit period
@@ -209,6 +212,16 @@ module logic_tb;
     run_words(80, 1);
     lag = find_top_lag(20, 80);
     report("top_loop", lag > -99, $sformatf("(lag %0d words, 60 words)", lag));
+
+    // Check the lane's deskew enables at every code
+    ok = 1'b1;
+    for (int c = 0; c < 32; c++) begin
+      top_code = 5'(c);
+      #10;
+      for (int k = 1; k <= 31; k++)
+        if (top_units[k - 1] !== (c >= k)) ok = 1'b0;
+    end
+    report("top_deskew_units", ok, "(32 codes)");
 
     // Check a wrong slip is caught
     delay_bits = 3;
