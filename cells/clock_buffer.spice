@@ -2,10 +2,11 @@
 .subckt clock_buffer in out vdd vss
 
 * Deskew replica at code 16
-* The data line's own stages with their switches tied, so that every parasitic of the data path is repeated.
-xstage1 in line1 vdd vdd vdd vdd vdd vdd vdd vss vdd vss deskew_stage
+* The data line's own stages, so that every parasitic of the data path is repeated. Code 16 fills
+* stages 1 and 2 and leaves stages 3 and 4 empty, so both polarities carry equal loads as in the data line.
+xstage1 in line1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vss deskew_stage
 xstage2 line1 line2 vdd vdd vdd vdd vdd vdd vdd vdd vdd vss deskew_stage
-xstage3 line2 line3 vdd vss vss vss vss vss vss vss vdd vss deskew_stage
+xstage3 line2 line3 vss vss vss vss vss vss vss vss vdd vss deskew_stage
 xstage4 line3 line4 vss vss vss vss vss vss vss vss vdd vss deskew_stage
 
 * Wire loads

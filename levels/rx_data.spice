@@ -1,4 +1,21 @@
 * RX data path
+
+* Deskew line
+* Each stage inverts, so line1 and line3 carry the data inverted. Units go to the two stages of a
+* pair in turn (stages 1 and 2 for units 1 to 16, then stages 3 and 4), so that every code loads
+* both polarities alike and the RC nodes' rise and fall errors cancel. Stage 4 keeps its last slot off.
+.subckt deskew_line in out t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss
+xstage1 in line1 t1 t3 t5 t7 t9 t11 t13 t15 vdd vss deskew_stage
+xstage2 line1 line2 t2 t4 t6 t8 t10 t12 t14 t16 vdd vss deskew_stage
+xstage3 line2 line3 t17 t19 t21 t23 t25 t27 t29 t31 vdd vss deskew_stage
+xstage4 line3 out t18 t20 t22 t24 t26 t28 t30 vss vdd vss deskew_stage
+cw1 line1 vss {wire_scale*2f}
+cw2 line2 vss {wire_scale*2f}
+cw3 line3 vss {wire_scale*2f}
+cw4 out vss {wire_scale*2f}
+.ends deskew_line
+
 .subckt rx_data pad en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 dout vdd vss
 
@@ -11,15 +28,8 @@ xfront pad en front vdd vss rx_frontend
 cw1 front vss {wire_scale*3f}
 
 * Deskew line
-* The first stage keeps its last unit off so that the 31 units fill in order, one per code step.
-xstage1 front line1 t1 t2 t3 t4 t5 t6 t7 vss vdd vss deskew_stage
-xstage2 line1 line2 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss deskew_stage
-xstage3 line2 line3 t16 t17 t18 t19 t20 t21 t22 t23 vdd vss deskew_stage
-xstage4 line3 line4 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss deskew_stage
-cw2 line1 vss {wire_scale*2f}
-cw3 line2 vss {wire_scale*2f}
-cw4 line3 vss {wire_scale*2f}
-cw5 line4 vss {wire_scale*2f}
+xline front line4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss deskew_line
 
 * Sampler drive
 xdelay line4 dout vdd vss delay_inverter

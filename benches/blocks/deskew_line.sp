@@ -2,6 +2,7 @@ Deskew line delay against code
 .include header.spice
 .include cells.spice
 .include levels/params.spice
+.include levels/rx_data.spice
 
 * Supplies
 vvdd vdd 0 {vdd}
@@ -13,14 +14,8 @@ vin src 0 pulse(0 {vdd} 0.5n 40p 40p 960p 2n)
 rin src in 1k
 
 * Line
-xstage1 in line1 t1 t2 t3 t4 t5 t6 t7 vss vdd vss deskew_stage
-xstage2 line1 line2 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss deskew_stage
-xstage3 line2 line3 t16 t17 t18 t19 t20 t21 t22 t23 vdd vss deskew_stage
-xstage4 line3 line4 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss deskew_stage
-cw1 line1 vss {wire_scale*2f}
-cw2 line2 vss {wire_scale*2f}
-cw3 line3 vss {wire_scale*2f}
-cw4 line4 vss {wire_scale*2f}
+xline in line4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss deskew_line
 
 * Sampler drive and its load
 * 20 fF: two sampler data inputs (about 8 fF each) and 4 fF of wire

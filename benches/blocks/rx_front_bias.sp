@@ -33,14 +33,17 @@ let term_mid_v = v(pad)
 let term_current_ma = i(vtermsupply) * 1e3
 let trip_v = v(xfront.gate)
 let amp_bias_v = v(xfront.amp)
+let trim_v = v(xfront.trim)
 let front_current_ua = i(vfrontsupply) * 1e6
 echo "term_current_ma = $&term_current_ma"
 echo "front_trip_v = $&trip_v"
 echo "front_amp_bias_v = $&amp_bias_v"
+echo "front_trim_v = $&trim_v"
 echo "front_current_ua = $&front_current_ua"
 dc vprobe 0.5 0.7 0.1
 let term_ohm = -0.2 / (i(vprobe)[2] - i(vprobe)[0])
 echo "term_ohm = $&term_ohm"
+set term_value = $&term_ohm
 
 * Front end gain and bandwidth
 ac dec 40 1e7 2e10
@@ -52,6 +55,11 @@ meas ac bandwidth when gain=0.707*gain_low fall=1
 let bandwidth_ghz = bandwidth / 1e9
 echo "front_gain = $&gain_low"
 echo "front_bandwidth_ghz = $&bandwidth_ghz"
+let failed = 0
+if (gain_low <= 0) | (bandwidth <= 0) | ($term_value <= 0)
+  let failed = 1
+end
+set failed_value = $&failed
 
 * Idle currents with the enable low
 alter venable dc = 0
@@ -60,5 +68,6 @@ let term_idle_ua = i(vtermsupply) * 1e6
 let front_idle_ua = i(vfrontsupply) * 1e6
 echo "term_idle_ua = $&term_idle_ua"
 echo "front_idle_ua = $&front_idle_ua"
+echo "failed_measures = $failed_value"
 .endc
 .end

@@ -113,7 +113,9 @@ meas tran pad_high max v(pad) from=4n to=66n
 meas tran pad_low min v(pad) from=4n to=66n
 meas tran idata avg i(vdata) from=4n to=66n
 
-* Delay of every edge pair, counted from the quiet start
+* Delay of edge pairs 3 to 32, counted from the quiet start
+* Skip the first two pairs, because the floating plates of the off units start from the operating point.
+* Under a node that starts high, the first fall drives them far below ground and comes up to 26 ps late.
 let edges = 30
 let rises = vector(edges)
 let falls = vector(edges)
@@ -121,8 +123,8 @@ let failed = 0
 if (pad_high < 0) | (pad_low < 0) | (idata <= 0)
   let failed = 1
 end
-let edge = 1
-while edge <= edges
+let edge = 3
+while edge <= edges + 2
   let trise = -1
   let tfall = -1
   meas tran trise trig v(pad) val=$&half rise=$&edge targ v(dout) val=$&half rise=$&edge
@@ -130,8 +132,8 @@ while edge <= edges
   if (trise <= 0) | (tfall <= 0)
     let failed = failed + 1
   end
-  let rises[edge - 1] = trise
-  let falls[edge - 1] = tfall
+  let rises[edge - 3] = trise
+  let falls[edge - 3] = tfall
   let edge = edge + 1
 end
 let delay_mean = (mean(rises) + mean(falls)) / 2
