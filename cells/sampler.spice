@@ -21,12 +21,14 @@ xm1 xn din tail vss sg13_lv_nmos w=6u l=0.26u ng=3
 xm2 xp vref tail vss sg13_lv_nmos w=6u l=0.26u ng=3
 
 * regenerative latch
-* 2 um: 11 mV sigma, a third of it referred to the input
-xm3 latchn latchp xn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm4 latchp latchn xp vss sg13_lv_nmos w=2u l=0.13u ng=1
-* 1 um: restores the high side within the half period
-xm5 latchn latchp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm6 latchp latchn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* 4 um x 0.26 um: four times the first cut's area, 5.4 mV sigma between the pair.
+* The latch set most of the offset at 2 um x 0.13 um, so area goes here rather than into the input pair,
+* whose extra gate charge would kick the reference further. It costs about 50 ps of decision time.
+xm3 latchn latchp xn vss sg13_lv_nmos w=4u l=0.26u ng=2
+xm4 latchp latchn xp vss sg13_lv_nmos w=4u l=0.26u ng=2
+* 2 um x 0.26 um: four times the area, 4.3 mV sigma between the pair, still restores the high side in the half period
+xm5 latchn latchp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xm6 latchp latchn vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 
 * reset while the clock is low
 * 1 um: both sides back to the rail well inside the half period

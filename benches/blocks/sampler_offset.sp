@@ -55,5 +55,26 @@ echo "offset_down_mv = $&offset_down"
 echo "offset_mv = $&offset"
 let vref_mv = (vref - vdd_seen/2)*1000
 echo "vref_error_mv = $&vref_mv"
+
+* decision time about 40 mV below the reference
+let half = vdd_seen/2
+let tclock = -1
+let tdecide = -1
+meas tran tclock when v(ck)=$&half rise=1 from=2n
+if tclock < 0
+  echo "sampler_offset: no clock edge after 2 ns"
+  quit 1
+end
+meas tran tdecide when v(outp)=$&half fall=1 from=$&tclock
+if tdecide < 0
+  echo "sampler_offset: no decision after the clock edge at $&tclock"
+  quit 1
+end
+let decision = (tdecide - tclock)*1e12
+if decision > 500
+  echo "sampler_offset: first decision after 2 ns took $&decision ps, more than the half period"
+  quit 1
+end
+echo "decision_ps = $&decision"
 .endc
 .end

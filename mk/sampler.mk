@@ -1,0 +1,62 @@
+# Sampler, back end and front-end trip point
+
+SAMPLER_CORNERS ?= typical slow fast
+CROSSED_CORNERS ?= sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
+FRONTEND_SEED ?= 1
+SAMPLER_RUNS ?= $(BUILD)/run
+
+.PHONY: sampler-corners rx-back rx-back-corners frontend frontend-corners frontend-sigma crossed
+
+# Run the sampler offset at the three corners
+sampler-corners:
+	@for c in $(SAMPLER_CORNERS); do \
+	  echo "sampler-corners: $$c"; \
+	  CORNER=$$c RUN=$(SAMPLER_RUNS)/sampler_offset-$$c benches/run_deck benches/blocks/sampler_offset.sp || exit 1; \
+	done
+
+# Run the back end with PRBS7 at one corner or all three
+rx-back:
+	CORNER=$(CORNER) RUN=$(SAMPLER_RUNS)/rx_back-$(CORNER) benches/run_deck benches/blocks/rx_back.sp
+
+rx-back-corners:
+	@for c in $(SAMPLER_CORNERS); do \
+	  echo "rx-back-corners: $$c"; \
+	  CORNER=$$c RUN=$(SAMPLER_RUNS)/rx_back-$$c benches/run_deck benches/blocks/rx_back.sp || exit 1; \
+	done
+
+# Run the front-end trip point without mismatch
+frontend:
+	CORNER=$(CORNER) RUN=$(SAMPLER_RUNS)/frontend_offset-$(CORNER) benches/run_deck benches/blocks/frontend_offset.sp
+
+frontend-corners:
+	@for c in $(SAMPLER_CORNERS); do \
+	  echo "frontend-corners: $$c"; \
+	  CORNER=$$c RUN=$(SAMPLER_RUNS)/frontend_offset-$$c benches/run_deck benches/blocks/frontend_offset.sp || exit 1; \
+	done
+
+# Run the 16-copy spread under the corner's mismatch sections
+# run_deck keeps a header that is already in the run folder only under signoff, so this target runs ngspice itself.
+frontend-sigma:
+	@set -e; run=$(SAMPLER_RUNS)/frontend_sigma-$(CORNER); \
+	tools/runfolder $(CORNER) $$run; \
+	sed -i -E 's/(mos_[a-z]+|res_[a-z]+|cap_[a-z]+|hbt_[a-z]+)$$/\1_mismatch/' $$run/header.spice; \
+	echo ".option seed=$(FRONTEND_SEED)" >> $$run/header.spice; \
+	cp benches/blocks/frontend_sigma.sp $$run/; \
+	echo "frontend-sigma: $(CORNER) in $$run"; \
+	cd $$run; \
+	if ! SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 ngspice -b frontend_sigma.sp > frontend_sigma.log 2>&1; then \
+	  tail -5 frontend_sigma.log; echo "frontend-sigma: ngspice failed"; exit 1; \
+	fi; \
+	if grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!' frontend_sigma.log; then \
+	  echo "frontend-sigma: errors in $$run/frontend_sigma.log"; exit 1; \
+	fi; \
+	grep -E '^frontend_offset_[a-z_]+ = ' frontend_sigma.log
+
+# Run the sampler and the back end once at every crossed corner
+crossed:
+	@for c in $(CROSSED_CORNERS); do \
+	  echo "crossed: sampler_offset at $$c"; \
+	  CORNER=$$c RUN=$(SAMPLER_RUNS)/sampler_offset-$$c benches/run_deck benches/blocks/sampler_offset.sp || exit 1; \
+	  echo "crossed: rx_back at $$c"; \
+	  CORNER=$$c RUN=$(SAMPLER_RUNS)/rx_back-$$c benches/run_deck benches/blocks/rx_back.sp || exit 1; \
+	done
