@@ -5,6 +5,8 @@ saulane drift, clock against data at the sampler inputs
 .include levels/params.spice
 .include levels/serializer.spice
 .include levels/tx_driver.spice
+.include levels/tx_lane.spice
+.include levels/tx_clock.spice
 .include levels/tx_slice.spice
 .include levels/rx_data.spice
 .include levels/rx_clock.spice
@@ -45,8 +47,8 @@ rd6 d_src6 d6 200
 rd7 d_src7 d7 200
 
 * TX slice, mission mode
-* Hold pull-up 16 and pull-down 14 (LSB first), the typical codes, at every point.
-xtx d0 d1 d2 d3 d4 d5 d6 d7 clk0 clk90 0 0 0 0 0 vdd 0 vdd vdd vdd 0 txd txckp txckn tclk250 tclk125 vdd 0 tx_slice
+* The codes are calibrated once at the corner and held at every point.
+xtx d0 d1 d2 d3 d4 d5 d6 d7 clk0 clk90 0 @PU@ @PD@ txd txckp txckn tclk250 tclk125 vdd 0 tx_slice
 
 * Logic clock loads, a flop clock pin and a bridge
 ctclk250 tclk250 0 10f
@@ -67,12 +69,16 @@ rtd2 nb2_far 0 100
 * Data channel, victim in the middle
 xchd nb1 txd nb2 nb1_far rxd nb2_far 0 stripline3
 
-* Clock channel, the pair on adjacent lines, the third line quiet
-xchc txckp txckn ckq rxckp rxckn ckq_far 0 stripline3
-rqu1 vdd ckq 100
-rqd1 ckq 0 100
-rqu2 vdd ckq_far 100
-rqd2 ckq_far 0 100
+* Clock channel, the pair between two quiet lines
+xchc ckq1 txckp txckn ckq2 ckq1_far rxckp rxckn ckq2_far 0 stripline4
+rqu1 vdd ckq1 100
+rqd1 ckq1 0 100
+rqu2 vdd ckq1_far 100
+rqd2 ckq1_far 0 100
+rqu3 vdd ckq2 100
+rqd3 ckq2 0 100
+rqu4 vdd ckq2_far 100
+rqd4 ckq2_far 0 100
 
 * RX paths at deskew code @CODE@
 xrxd rxd vdd @DESKEW@ sdata vdd 0 rx_data

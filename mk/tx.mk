@@ -1,0 +1,36 @@
+# TX block benches
+
+TX_PREFIX  ?=
+TX_CROSSED := sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
+TX_BLOCKS  := tx_divider tx_clock_select tx_driver_z pad_cap
+
+.PHONY: tx-slice tx-park tx-crossed
+
+# TX slice at one corner, codes from calibration
+tx-slice:
+	@run=build/run/$(TX_PREFIX)tx_slice-$(CORNER); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
+	  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
+	     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
+	  RUN=$$run CORNER=$(CORNER) benches/run_deck benches/blocks/tx_slice.sp
+
+# Forwarded clock park and release at one corner
+tx-park:
+	@run=build/run/$(TX_PREFIX)park-$(CORNER); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
+	  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
+	     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
+	  RUN=$$run CORNER=$(CORNER) benches/run_deck benches/power/park.sp
+
+# Every TX block once at each crossed corner, going on past a failure
+tx-crossed:
+	@failed=""; \
+	for corner in $(TX_CROSSED); do \
+	  for block in $(TX_BLOCKS); do \
+	    echo "tx-crossed: $$block at $$corner"; \
+	    RUN=build/run/$(TX_PREFIX)$$block-$$corner CORNER=$$corner benches/run_deck benches/blocks/$$block.sp \
+	      || failed="$$failed $$block-$$corner"; \
+	  done; \
+	  echo "tx-crossed: tx_slice at $$corner"; \
+	  $(MAKE) --no-print-directory tx-slice CORNER=$$corner || failed="$$failed tx_slice-$$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "tx-crossed: failed:$$failed"; exit 1; fi; \
+	echo "tx-crossed: every block ran at every crossed corner"
