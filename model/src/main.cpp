@@ -1,0 +1,351 @@
+// saulane model
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "eye.h"
+#include "slice.h"
+
+using namespace model;
+
+namespace {
+
+const char* usage =
+    "usage: saulane_model COMMAND [options]\n"
+    "\n"
+    "  run       --tables DIR --seed N [--vdd V] [--temp C] [--ramp-words N]\n"
+    "            [--jitter S] [--noise V] [--train-limit N] [--codes FILE]\n"
+    "  padeye    --tables DIR --bits FILE --nb1 FILE --nb2 FILE --ui S --from S [--to S]\n"
+    "            [--delay S] [--nb1-delay S] [--nb2-delay S] [--level V]\n"
+    "  calibrate --tables DIR [--seed N] [--vdd V] [--temp C] [--zq OHM]\n";
+
+class Options {
+public:
+    Options(int argc, char** argv, const std::set<std::string>& known)
+    {
+        for (int i = 2; i < argc; ++i) {
+            std::string name = argv[i];
+            if (!known.count(name))
+                throw std::runtime_error("unknown option '" + name + "'");
+            if (i + 1 >= argc)
+                throw std::runtime_error(name + " needs a value");
+            values_[name] = argv[++i];
+        }
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw std::runtime_error(name + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        std::string value = text(name);
+        std::size_t used = 0;
+        double result = 0;
+        try {
+            result = std::stod(value, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != value.size() || !std::isfinite(result))
+            throw std::runtime_error(name + ": '" + value + "' is not a number");
+        return result;
+    }
+
+    double number(const std::string& name, double fallback) const { return has(name) ? number(name) : fallback; }
+
+    long count(const std::string& name, long fallback) const
+    {
+        double value = number(name, static_cast<double>(fallback));
+        if (value != std::floor(value) || value < 0)
+            throw std::runtime_error(name + " must be a whole number");
+        return static_cast<long>(value);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+void print(const std::string& name, long value)
+{
+    std::printf("%s = %ld\n", name.c_str(), value);
+}
+
+std::vector<bool> read_bits(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot be read");
+    std::vector<bool> bits;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        auto first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos)
+            continue;
+        auto last = line.find_last_not_of(" \t\r");
+        std::string word = line.substr(first, last - first + 1);
+        if (word != "0" && word != "1")
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 0 or 1");
+        bits.push_back(word == "1");
+    }
+    if (bits.size() < 2)
+        throw std::runtime_error(path + ": fewer than two bits");
+    return bits;
+}
+
+// Supply and temperature at the start, from the options
+Environment start_environment(const Options& options)
+{
+    Environment environment;
+    environment.vdd = options.number("--vdd", 1.2);
+    environment.temp_c = options.number("--temp", 25);
+    return environment;
+}
+
+int calibrate(const Options& options)
+{
+    Tables tables = load_tables(options.text("--tables"));
+    Settings settings;
+    settings.seed = options.count("--seed", 1);
+    Slice slice(tables, settings, start_environment(options));
+    if (options.has("--zq"))
+        slice.link.zcal.resistor_ohm = options.number("--zq");
+    std::printf("calibrate: resistor %.2f ohm, comparator offset %.1f mV\n", slice.link.zcal.resistor_ohm,
+                slice.link.zcal.offset_v * 1e3);
+
+    // run until the sequencer leaves calibration
+    slice.reset();
+    const long limit = 8192;
+    while (slice.word_clock() < limit && slice.state_code() <= 1 && !slice.zcal_fail())
+        slice.step();
+    print("calibration_word_clocks", slice.word_clock());
+    print("pu_code", static_cast<long>(slice.pu_code()));
+    print("pd_code", static_cast<long>(slice.pd_code()));
+    print("zcal_fail", static_cast<long>(slice.zcal_fail()));
+    if (slice.word_clock() >= limit || slice.zcal_fail()) {
+        std::fprintf(stderr, "calibrate: the calibration did not finish\n");
+        return 1;
+    }
+    return 0;
+}
+
+int padeye(const Options& options)
+{
+    Tables tables = load_tables(options.text("--tables"));
+    PadResponse response(tables.edges);
+    auto bits = read_bits(options.text("--bits"));
+    std::vector<bool> neighbours[2] = {read_bits(options.text("--nb1")), read_bits(options.text("--nb2"))};
+    const double ui = options.number("--ui");
+    if (!(ui > 0))
+        throw std::runtime_error("--ui must be positive");
+
+    // launch bit n at its lane's delay plus n UI
+    const double delay = options.number("--delay", 0);
+    const double neighbour_delay[2] = {options.number("--nb1-delay", 0), options.number("--nb2-delay", 0)};
+    PadLine line(response);
+    line.set_level(bits[0]);
+    for (std::size_t n = 1; n < bits.size(); ++n)
+        if (bits[n] != bits[n - 1])
+            line.launch(delay + n * ui, bits[n]);
+    for (int side = 0; side < 2; ++side) {
+        line.set_neighbour_level(side, neighbours[side][0]);
+        for (std::size_t n = 1; n < neighbours[side].size(); ++n)
+            if (neighbours[side][n] != neighbours[side][n - 1])
+                line.launch_neighbour(side, neighbour_delay[side] + n * ui, neighbours[side][n]);
+    }
+
+    // sample the pad on a 1 ps grid and fold it
+    const double end = delay + bits.size() * ui;
+    const long points = std::lround(end / 1e-12);
+    std::vector<double> time, value;
+    for (long i = 0; i <= points; ++i) {
+        time.push_back(i * end / points);
+        value.push_back(line.voltage(time.back()));
+    }
+    meas::EyeOptions eye_options;
+    eye_options.ui = ui;
+    eye_options.from = options.number("--from");
+    eye_options.to = options.number("--to", time.back());
+    eye_options.level = options.number("--level", response.mid());
+    meas::Eye eye = meas::measure_eye(time, value, eye_options);
+    print("eye_height_mv", eye.height * 1e3);
+    print("eye_width_ui", eye.width);
+    print("eye_phase_ui", eye.phase);
+    print("eye_crossings", static_cast<long>(eye.crossings));
+    print("eye_level_v", eye_options.level);
+    print("bits", static_cast<long>(bits.size()));
+    return 0;
+}
+
+int run(const Options& options)
+{
+    Tables tables = load_tables(options.text("--tables"));
+    Settings settings;
+    settings.seed = options.count("--seed", 0);
+    if (!options.has("--seed"))
+        throw std::runtime_error("--seed is required");
+    settings.jitter_rms = options.number("--jitter", settings.jitter_rms);
+    settings.noise_rms = options.number("--noise", settings.noise_rms);
+    Environment environment = start_environment(options);
+    const long ramp_words = options.count("--ramp-words", 125000);
+    const long train_limit = options.count("--train-limit", 20000);
+    const double ui = settings.ui;
+    Slice slice(tables, settings, environment);
+    std::printf("run: seed %llu, start at %.3f V and %.1f C\n", static_cast<unsigned long long>(settings.seed),
+                environment.vdd, environment.temp_c);
+
+    // train
+    std::printf("run: training\n");
+    slice.reset();
+    long lock_code = -1, lock_clock = -1;
+    while (!slice.trained() && slice.word_clock() < train_limit) {
+        slice.step();
+        if (lock_code < 0 && slice.track_locked()) {
+            lock_code = slice.code(track_lane);
+            lock_clock = slice.word_clock();
+        }
+    }
+    const long training = slice.word_clock();
+    print("trained", static_cast<long>(slice.trained()));
+    print("training_word_clocks", training);
+    print("pu_code", static_cast<long>(slice.pu_code()));
+    print("pd_code", static_cast<long>(slice.pd_code()));
+    print("zcal_fail", static_cast<long>(slice.zcal_fail()));
+    print("track_lock_code", lock_code);
+    print("track_lock_word_clock", lock_clock);
+    for (int lane = 0; lane < track_lane; ++lane)
+        print("lane_" + std::to_string(lane) + "_code", static_cast<long>(slice.code(lane)));
+    if (!slice.trained()) {
+        std::fprintf(stderr, "run: the slice did not train within %ld word clocks\n", train_limit);
+        return 1;
+    }
+
+    // hand the trained codes of lane 0 to the transistor lane
+    if (options.has("--codes")) {
+        std::ofstream codes(options.text("--codes"));
+        codes << "# written by saulane_model run after training, seed " << settings.seed << "\n"
+              << "pu_code = " << slice.pu_code() << "\npd_code = " << slice.pd_code()
+              << "\ndeskew_code = " << slice.code(0) << "\n";
+        if (!codes)
+            throw std::runtime_error(options.text("--codes") + ": cannot write");
+    }
+
+    // let the marker and the pipeline pass
+    for (int i = 0; i < 64; ++i)
+        slice.step();
+
+    // Ramp 100 C towards the far end of the range and step the supply by 5% of 1.2 V
+    // halfway through, towards the middle of the range or down from 1.2 V.
+    Environment& moving = slice.link.environment;
+    moving.ramp_start = slice.word_clock();
+    moving.ramp_length = ramp_words;
+    moving.ramp_delta_c = environment.temp_c + 100 <= 125 ? 100 : -100;
+    moving.step_at = ramp_words > 0 ? slice.word_clock() + ramp_words / 2 : -1;
+    moving.step_delta_v = environment.vdd > 1.17 ? -0.06 : 0.06;
+    std::printf("run: mission PRBS15 with Track through %+.0f C in %ld word clocks, supply step %+.2f V\n",
+                moving.ramp_delta_c, ramp_words, moving.step_delta_v);
+    slice.link.clear_stats();
+    slice.link.measure(true);
+    const long end = slice.word_clock() + ramp_words + 1000;
+    const long report_every = std::max(1000L, ramp_words / 4);
+    long next_report = slice.word_clock() + report_every;
+    while (slice.word_clock() < end) {
+        slice.step();
+        if (slice.word_clock() >= next_report) {
+            std::printf("run: word clock %ld, %.1f C, %.3f V, Track code %d\n", slice.word_clock(),
+                        slice.link.temp_c(), slice.link.vdd(), slice.code(track_lane));
+            next_report += report_every;
+        }
+    }
+
+    // gather the margins and counts
+    std::vector<LaneStats> lanes;
+    long bits = 0, errors = 0, aperture = 0, missing = 0;
+    for (int lane = 0; lane < track_lane; ++lane) {
+        const LaneStats& stats = slice.link.stats(lane);
+        lanes.push_back(stats);
+        bits += stats.bits;
+        errors += stats.errors;
+        aperture += stats.aperture_hits;
+        missing += stats.missing_edges;
+        if (stats.crossings == 0)
+            continue;
+        print("lane_" + std::to_string(lane) + "_margin_early_ui", stats.early / ui);
+        print("lane_" + std::to_string(lane) + "_margin_late_ui", stats.late / ui);
+    }
+    const Worst worst = worst_margins(lanes);
+    const double early = worst.early, late = worst.late;
+    const double slope = slice.link.response().slope();
+    const double sigma = std::hypot(settings.jitter_rms, settings.noise_rms / slope);
+
+    print("final_track_code", static_cast<long>(slice.code(track_lane)));
+    print("track_saturated", static_cast<long>(slice.track_saturated()));
+    print("lane_timeouts", static_cast<long>(__builtin_popcount(slice.lane_timeout())));
+    print("temp_start_c", environment.temp_c);
+    print("temp_end_c", slice.link.temp_c());
+    print("vdd_start_v", environment.vdd);
+    print("vdd_end_v", slice.link.vdd());
+    print("ramp_word_clocks", ramp_words);
+    print("bits_compared", bits);
+    print("bit_errors", errors);
+    print("aperture_hits", aperture);
+    print("missing_edges", missing);
+    print("jitter_rms_ps", settings.jitter_rms * 1e12);
+    print("noise_rms_mv", settings.noise_rms * 1e3);
+    print("frontend_offset_sigma_mv", tables.sampler.frontend_sigma * 1e3);
+    print("package_skew_max_ps", settings.package_skew * 1e12);
+    print("pad_slope_mv_per_ps", slope * 1e-9);
+    print("sigma_total_ps", sigma * 1e12);
+    print("margin_early_lane", static_cast<long>(worst.early_lane));
+    print("margin_late_lane", static_cast<long>(worst.late_lane));
+    print("margin_early_ui", early / ui);
+    print("margin_late_ui", late / ui);
+    std::printf("error_rate_estimate = %s\n", format_log10(log10_error_estimate(early, late, sigma)).c_str());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    const std::string command = argv[1];
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);
+    try {
+        if (command == "run")
+            return run(Options(argc, argv, {"--tables", "--seed", "--vdd", "--temp", "--ramp-words", "--jitter",
+                                            "--noise", "--train-limit", "--codes"}));
+        if (command == "padeye")
+            return padeye(Options(argc, argv, {"--tables", "--bits", "--nb1", "--nb2", "--ui", "--from", "--to",
+                                               "--delay", "--nb1-delay", "--nb2-delay", "--level"}));
+        if (command == "calibrate")
+            return calibrate(Options(argc, argv, {"--tables", "--seed", "--vdd", "--temp", "--zq"}));
+        std::fputs(usage, stderr);
+        return 2;
+    } catch (const std::exception& problem) {
+        std::fprintf(stderr, "saulane_model %s: %s\n", command.c_str(), problem.what());
+        return 1;
+    }
+}

@@ -1,0 +1,153 @@
+// Slice logic in its analog link
+#include "slice.h"
+
+#include <stdexcept>
+
+#include "Vslice_logic.h"
+#include "verilated.h"
+
+namespace model {
+
+namespace {
+
+template <class Wide>
+unsigned field(const Wide& wide, int lsb, int width)
+{
+    std::uint64_t pair = wide[lsb / 32];
+    if (lsb / 32 + 1 < static_cast<int>(Wide::Words))
+        pair |= static_cast<std::uint64_t>(wide[lsb / 32 + 1]) << 32;
+    return static_cast<unsigned>((pair >> (lsb % 32)) & ((1u << width) - 1));
+}
+
+template <class Wide>
+void set_field(Wide& wide, int lsb, int width, unsigned value)
+{
+    for (int i = 0; i < width; ++i) {
+        int bit = lsb + i;
+        auto mask = 1u << (bit % 32);
+        if ((value >> i) & 1)
+            wide[bit / 32] |= mask;
+        else
+            wide[bit / 32] &= ~mask;
+    }
+}
+
+}  // namespace
+
+std::uint16_t UserData::next()
+{
+    std::uint16_t word = 0;
+    for (int i = 0; i < 16; ++i) {
+        unsigned bit = ((state_ >> 14) ^ (state_ >> 13)) & 1;
+        state_ = static_cast<std::uint16_t>(((state_ << 1) | bit) & 0x7fff);
+        word |= static_cast<std::uint16_t>(bit << i);
+    }
+    return word;
+}
+
+Slice::Slice(const Tables& tables, const Settings& settings, const Environment& environment)
+    : link(tables, settings, environment), context_(std::make_unique<VerilatedContext>())
+{
+    top_ = std::make_unique<Vslice_logic>(context_.get(), "slice_logic");
+    for (int lane = 0; lane < 16; ++lane)
+        user_.emplace_back(static_cast<std::uint16_t>(settings.seed * 31 + lane * 977 + 5));
+}
+
+Slice::~Slice()
+{
+    top_->final();
+}
+
+void Slice::tick()
+{
+    top_->clk = 1;
+    top_->eval();
+    top_->clk = 0;
+    top_->eval();
+}
+
+void Slice::reset()
+{
+    top_->clk = 0;
+    top_->rst = 1;
+    top_->reg_addr = reg::status;
+    top_->eval();
+    for (int i = 0; i < 4; ++i)
+        tick();
+    top_->rst = 0;
+    top_->eval();
+    request_line_.assign(sideband_latency, false);
+    ack_line_.assign(sideband_latency, false);
+}
+
+void Slice::step()
+{
+    // drive the link from the logic's outputs
+    WordInputs in;
+    for (int lane = 0; lane < lane_count; ++lane) {
+        in.tx[lane] = tx_lane_word(lane);
+        in.code[lane] = code(lane);
+    }
+    in.train = top_->tx_train;
+    in.lanes_on = top_->rx_lanes_on;
+    in.pu_code = top_->pu_code;
+    in.pd_code = top_->pd_code;
+    link.step(in);
+
+    // received words and the comparator
+    for (int lane = 0; lane < lane_count; ++lane)
+        set_field(top_->rx_word, lane * 16, 16, link.rx_word(lane, slip(lane)));
+    top_->zcal_comp = link.zcal_comp(top_->zcal_pulldown, top_->zcal_swap, top_->pu_code, top_->pd_code);
+
+    // sideband in loopback
+    request_line_.push_back(top_->sb_req);
+    top_->tx_mission_req = request_line_.front();
+    request_line_.pop_front();
+    ack_line_.push_back(top_->tx_mission_ack);
+    top_->sb_ack = ack_line_.front();
+    ack_line_.pop_front();
+
+    // user words
+    for (int lane = 0; lane < 16; ++lane)
+        set_field(top_->tx_word, lane * 16, 16, user_[lane].next());
+    top_->tx_valid = 1;
+
+    // register bus
+    top_->reg_addr = address_;
+    top_->reg_wdata = wdata_;
+    top_->reg_write = write_;
+    tick();
+    if (address_ == reg::status)
+        status_ = top_->reg_rdata;
+    write_ = false;
+    address_ = reg::status;
+}
+
+void Slice::write_register(int address, int data)
+{
+    address_ = address;
+    wdata_ = data;
+    write_ = true;
+    step();
+}
+
+int Slice::read_register(int address)
+{
+    address_ = address;
+    step();
+    return top_->reg_rdata;
+}
+
+int Slice::code(int lane) const { return field(top_->deskew_code, lane * 5, 5); }
+int Slice::slip(int lane) const { return field(top_->rx_slip, lane * 4, 4); }
+int Slice::pu_code() const { return top_->pu_code; }
+int Slice::pd_code() const { return top_->pd_code; }
+bool Slice::trained() const { return top_->trained; }
+bool Slice::zcal_fail() const { return top_->zcal_fail; }
+bool Slice::track_locked() const { return top_->track_locked; }
+bool Slice::track_saturated() const { return top_->track_saturated; }
+bool Slice::tx_train() const { return top_->tx_train; }
+std::uint32_t Slice::lane_timeout() const { return top_->lane_timeout; }
+std::uint16_t Slice::tx_lane_word(int lane) const { return field(top_->tx_lane_word, lane * 16, 16); }
+
+}  // namespace model

@@ -1,0 +1,85 @@
+// Slice logic in its analog link
+#pragma once
+
+#include <cstdint>
+#include <deque>
+#include <memory>
+
+#include "link.h"
+
+class Vslice_logic;
+class VerilatedContext;
+
+namespace model {
+
+// Register addresses of the slice logic
+namespace reg {
+constexpr int control = 0x00;
+constexpr int status = 0x01;
+constexpr int lane_low = 0x02;
+constexpr int lane_high = 0x03;
+constexpr int zcal_codes = 0x04;
+constexpr int zcal_force = 0x05;
+constexpr int track = 0x06;
+constexpr int code_base = 0x20;
+constexpr int force_base = 0x40;
+constexpr int error_base = 0x60;
+constexpr int slip_base = 0x80;
+}  // namespace reg
+
+// PRBS15 user words, bit 0 first
+class UserData {
+public:
+    explicit UserData(std::uint16_t seed) : state_(seed ? seed & 0x7fff : 1) {}
+    std::uint16_t next();
+
+private:
+    std::uint16_t state_;
+};
+
+class Slice {
+public:
+    Slice(const Tables& tables, const Settings& settings, const Environment& environment);
+    ~Slice();
+
+    Link link;
+    int sideband_latency = 3;  // word clocks each way
+
+    void reset();
+    void step();  // one word clock
+
+    // Register bus: a write takes one word clock, a read two
+    void write_register(int address, int data);
+    int read_register(int address);
+
+    long word_clock() const { return link.word_clock(); }
+    int code(int lane) const;
+    int slip(int lane) const;
+    int pu_code() const;
+    int pd_code() const;
+    bool trained() const;
+    bool zcal_fail() const;
+    bool track_locked() const;
+    bool track_saturated() const;
+    bool tx_train() const;
+    std::uint32_t lane_timeout() const;
+    std::uint16_t tx_lane_word(int lane) const;
+
+    // Status register as read on the last word clock (the bus idles on it)
+    int status() const { return status_; }
+    int state_code() const { return (status_ >> 12) & 0xf; }
+
+private:
+    void tick();
+
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vslice_logic> top_;
+    std::deque<bool> request_line_, ack_line_;
+    std::vector<UserData> user_;
+    int address_ = reg::status;
+    int wdata_ = 0;
+    bool write_ = false;
+    int status_ = 0;
+};
+
+}  // namespace model

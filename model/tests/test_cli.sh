@@ -1,0 +1,80 @@
+#!/usr/bin/env bash
+# Command-line tests of saulane_model
+set -uo pipefail
+[ $# -eq 3 ] || { echo "usage: test_cli.sh MODEL CASES OUT" >&2; exit 2; }
+model=$1; cases=$2; out=$3
+mkdir -p "$out"
+failed=0; passed=0
+
+pass() { echo "pass  $1"; passed=$((passed + 1)); }
+fail() { echo "FAIL  $1"; failed=$((failed + 1)); }
+
+# figure NAME FILE: the value printed as "NAME = value"
+figure() { awk -v name="$1" '$1 == name && $2 == "=" {print $3}' "$2" | tail -1; }
+
+# near NAME FILE WANT TOLERANCE
+near() {
+  local got; got=$(figure "$1" "$2")
+  if [ -n "$got" ] && awk -v g="$got" -v w="$3" -v t="$4" 'BEGIN {exit !((g - w) <= t && (w - g) <= t)}'; then
+    pass "$1 = $got, expected $3 +- $4"
+  else
+    fail "$1 = ${got:-missing}, expected $3 +- $4"
+  fi
+}
+
+# refuses WHAT COMMAND...: the command must exit non-zero
+refuses() {
+  local what=$1; shift
+  if "$@" > "$out/refused.txt" 2>&1; then fail "$what: accepted"; else pass "$what: $(tail -1 "$out/refused.txt")"; fi
+}
+
+# write the pad bits: PRBS7 on the victim and random neighbours
+awk 'BEGIN {s = 127; for (i = 0; i < 400; i++) {b = int(s / 64) % 2; b = (b + int(s / 32)) % 2; s = (s * 2 + b) % 128; print b}}' > "$out/bits.txt"
+awk 'BEGIN {srand(5); for (i = 0; i < 400; i++) print int(rand() * 2)}' > "$out/nb1.txt"
+awk 'BEGIN {srand(9); for (i = 0; i < 400; i++) print int(rand() * 2)}' > "$out/nb2.txt"
+printf '0\n1\n2\n' > "$out/garbled.txt"
+
+# Ramps of 100 ps leave no ISI, so the eye is the full 600 mV at its centre. Its width
+# loses the 20 ps between rise and fall delays plus the crosstalk's 2.5 ps on a rise and
+# 3.04 ps on a fall when both neighbours rise.
+echo "padeye on the unit tables"
+if "$model" padeye --tables "$cases" --bits "$out/bits.txt" --nb1 "$out/nb1.txt" --nb2 "$out/nb2.txt" \
+     --ui 500e-12 --from 5e-9 > "$out/padeye.txt" 2>&1; then
+  near eye_height_mv "$out/padeye.txt" 600 0.5
+  near eye_width_ui "$out/padeye.txt" 0.94892 0.001
+else
+  fail "padeye exited with an error: $(tail -1 "$out/padeye.txt")"
+fi
+refuses "padeye with a garbled bits file" "$model" padeye --tables "$cases" --bits "$out/garbled.txt" \
+  --nb1 "$out/nb1.txt" --nb2 "$out/nb2.txt" --ui 500e-12 --from 5e-9
+refuses "padeye with a missing neighbour file" "$model" padeye --tables "$cases" --bits "$out/bits.txt" \
+  --nb1 "$out/none.txt" --nb2 "$out/nb2.txt" --ui 500e-12 --from 5e-9
+
+# The replica reaches 300 ohm at codes 16 and 14, and the swap cancels the 25 mV offset
+echo "calibrate on the unit tables"
+if "$model" calibrate --tables "$cases" --seed 3 > "$out/calibrate.txt" 2>&1; then
+  near pu_code "$out/calibrate.txt" 16 0
+  near pd_code "$out/calibrate.txt" 14 0
+else
+  fail "calibrate exited with an error: $(tail -1 "$out/calibrate.txt")"
+fi
+refuses "calibrate with the resistor open" "$model" calibrate --tables "$cases" --zq 1e12
+refuses "calibrate on missing tables" "$model" calibrate --tables "$cases/bad"
+
+# a short run trains and measures margins on every lane
+echo "run on the unit tables, 2000 word clocks of ramp"
+if "$model" run --tables "$cases" --seed 4 --ramp-words 2000 > "$out/run.txt" 2>&1; then
+  near trained "$out/run.txt" 1 0
+  near bit_errors "$out/run.txt" 0 0
+  near margin_early_ui "$out/run.txt" 0.44 0.05
+  near margin_late_ui "$out/run.txt" 0.43 0.05
+  [ -n "$(figure error_rate_estimate "$out/run.txt")" ] && pass "error_rate_estimate printed" || fail "no error_rate_estimate"
+else
+  fail "run exited with an error: $(tail -1 "$out/run.txt")"
+fi
+refuses "run without a seed" "$model" run --tables "$cases"
+refuses "run with an unknown option" "$model" run --tables "$cases" --seed 1 --corner typical
+refuses "run outside the table's supply range" "$model" run --tables "$cases" --seed 1 --vdd 1.3 --ramp-words 100
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

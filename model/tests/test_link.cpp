@@ -1,0 +1,155 @@
+// Link timing tests
+#include <string>
+
+#include "check.h"
+#include "link.h"
+
+using namespace model;
+
+namespace {
+
+const double ps = 1e-12;
+
+struct Run {
+    double early = 0, late = 0;
+    long bits = 0, errors = 0, aperture = 0;
+};
+
+// Mission PRBS on every lane at code 16 for a few hundred words
+Run mission(const Tables& tables, double clock_shift, const Environment& environment, int lane = 3)
+{
+    Settings settings;
+    settings.jitter_rms = 0;
+    settings.noise_rms = 0;
+    settings.package_skew = 0;
+    Link link(tables, settings, environment);
+    link.clock_shift = clock_shift;
+    WordInputs in;
+    in.code.fill(16);
+    in.pu_code = 16;
+    in.pd_code = 14;
+    Random data(11);
+    for (int w = 0; w < 400; ++w) {
+        for (auto& word : in.tx)
+            word = static_cast<std::uint16_t>(data.next());
+        link.measure(w >= 10);
+        link.step(in);
+    }
+    Run run;
+    run.early = link.stats(lane).early;
+    run.late = link.stats(lane).late;
+    run.bits = link.stats(lane).bits;
+    run.errors = link.stats(lane).errors;
+    run.aperture = link.stats(lane).aperture_hits;
+    return run;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::printf("usage: test_link CASES\n");
+        return 2;
+    }
+    std::printf("loading %s\n", argv[1]);
+    Tables tables = load_tables(argv[1]);
+    Check check;
+    Environment still;
+
+    // Data crossings at the sampler: rise n UI + 668.5 ps, fall n UI + 697.5 ps; sampling
+    // at m UI + 940 ps (CKP) and 944 ps (CKN); both neighbours rising move the crossings
+    // by -2.5 ps (rise) and +3.04 ps (fall).
+    std::printf("running the mission at the nominal clock\n");
+    Run nominal = mission(tables, 0, still);
+    check.near(nominal.early / ps, 239.46, 0.1, "early margin at the nominal clock");
+    check.near(nominal.late / ps, 222.0, 0.1, "late margin at the nominal clock");
+    check.expect(nominal.bits > 5000 && nominal.errors == 0, "no errors in " + std::to_string(nominal.bits) + " bits");
+
+    std::printf("running the mission with the clock 100 ps late\n");
+    Run late = mission(tables, 100 * ps, still);
+    check.near(late.early / ps, 339.46, 0.1, "a late clock widens the early margin");
+    check.near(late.late / ps, 122.0, 0.1, "and narrows the late margin");
+
+    // A late margin of 1 ps lies inside the 4 ps aperture: counted as errors, though the
+    // level sampled is still right.
+    std::printf("running the mission with the clock 221 ps late\n");
+    Run edge = mission(tables, 221 * ps, still);
+    check.near(edge.late / ps, 1.0, 0.1, "late margin of 1 ps");
+    check.expect(edge.aperture > 0 && edge.errors == edge.aperture,
+                 "edges inside the aperture count as errors: " + std::to_string(edge.aperture));
+
+    std::printf("running the mission with the clock 300 ps late\n");
+    Run wrong = mission(tables, 300 * ps, still);
+    check.expect(wrong.errors > wrong.bits / 10, "sampling in the next bit gives errors: " + std::to_string(wrong.errors));
+
+    // Data and clock tables move alike, so the margins ride through a ramp and a step. The
+    // driver's impedance moves too, and the smaller swing lets crosstalk shift a crossing by
+    // about 0.1 ps.
+    Environment moving;
+    moving.ramp_start = 50;
+    moving.ramp_length = 200;
+    moving.ramp_delta_c = 100;
+    moving.step_at = 150;
+    moving.step_delta_v = -0.06;
+    std::printf("running the mission through a ramp and a step\n");
+    Run drift = mission(tables, 0, moving);
+    check.near(drift.early / ps, 239.46, 0.5, "early margin through the ramp and step");
+    check.near(drift.late / ps, 222.0, 0.5, "late margin through the ramp and step");
+
+    // word alignment and faults
+    {
+        Settings settings;
+        Link link(tables, settings, still);
+        link.fault[5] = Fault::stuck_high;
+        link.fault[6] = Fault::stuck_low;
+        WordInputs in;
+        in.code.fill(16);
+        int aligned = 0, shifted = 0;
+        for (int w = 0; w < 40; ++w) {
+            for (int lane = 0; lane < lane_count; ++lane)
+                in.tx[lane] = static_cast<std::uint16_t>(0x1234 * (w + 1) + 77 * lane);
+            link.step(in);
+            if (w < 8)
+                continue;
+            std::uint16_t expected = static_cast<std::uint16_t>(0x1234 * (w - 2) + 77 * 2);
+            aligned += link.rx_word(2, link.bit_offset[2]) == expected;
+            shifted += link.rx_word(2, (link.bit_offset[2] + 2) % 16) == expected;
+            check.expect(link.rx_word(5, 0) == 0xffff && link.rx_word(6, 3) == 0, "stuck lanes read constant words");
+        }
+        check.expect(aligned == 32, "a slip equal to the lane's offset gives the sent word three words late");
+        check.expect(shifted == 0, "any other slip does not");
+    }
+
+    // worst margins, unequal values in both orders
+    {
+        LaneStats first, second, silent;
+        first.crossings = second.crossings = 10;
+        first.early = 10 * ps;
+        first.late = 30 * ps;
+        second.early = 20 * ps;
+        second.late = 5 * ps;
+        silent.early = silent.late = 1 * ps;
+        Worst forward = worst_margins({first, second, silent});
+        Worst backward = worst_margins({silent, second, first});
+        check.expect(forward.early == 10 * ps && forward.early_lane == 0, "worst early from the first lane");
+        check.expect(forward.late == 5 * ps && forward.late_lane == 1, "worst late from the second lane");
+        check.expect(backward.early == 10 * ps && backward.early_lane == 2, "worst early, lanes reversed");
+        check.expect(backward.late == 5 * ps && backward.late_lane == 1, "worst late, lanes reversed");
+        check.throws([&] { worst_margins({silent}); }, "no crossing at all fails");
+    }
+
+    // calibration comparator through the link
+    {
+        Settings settings;
+        settings.zq_tolerance = 0;
+        settings.zcal_offset = 0;
+        Link link(tables, settings, still);
+        check.expect(!link.zcal_comp(false, false, 10, 0), "pull-up code 10 is too weak: node below mid-rail");
+        check.expect(link.zcal_comp(false, false, 22, 0), "pull-up code 22 is too strong: node above mid-rail");
+        check.expect(!link.zcal_comp(false, true, 22, 0), "swap inverts the reading");
+        check.expect(link.zcal_comp(true, false, 16, 10), "pull-down code 10 is too weak: node above mid-rail");
+        check.expect(!link.zcal_comp(true, false, 16, 20), "pull-down code 20 is too strong: node below mid-rail");
+    }
+    return check.finish();
+}

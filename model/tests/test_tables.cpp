@@ -1,0 +1,56 @@
+// Table loader tests
+#include <string>
+
+#include "check.h"
+#include "tables.h"
+
+using namespace model;
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::printf("usage: test_tables CASES\n");
+        return 2;
+    }
+    const std::string cases = argv[1];
+    const std::string bad = cases + "/bad";
+    Check check;
+
+    // load the whole set
+    std::printf("loading %s\n", cases.c_str());
+    Tables tables = load_tables(cases);
+    check.near(tables.edges.step, 0.5e-12, 1e-18, "edges resampled at 0.5 ps");
+    check.expect(tables.edges.generator.find("make_tables") != std::string::npos, "generator read from the first line");
+    check.near(tables.launch.mission, 10e-12, 1e-18, "mission launch error");
+    check.near(tables.sampler.aperture, 4e-12, 1e-18, "sampler aperture");
+
+    // interpolate on and between grid points
+    check.near(tables.rx_delay.at(1.2, 25)[16].rise, 528e-12, 1e-16, "data rise delay at a grid point");
+    check.near(tables.rx_delay.at(1.2, 25)[16].fall, 538e-12, 1e-16, "data fall delay at a grid point");
+    check.near(tables.rx_delay.at(1.2, 75)[0].rise, 420e-12, 1e-16, "halfway to 125 C takes half the 20 ps kink");
+    check.near(tables.rx_delay.at(1.17, 25)[0].rise, 415e-12, 1e-16, "halfway to 1.14 V");
+    check.near(tables.rx_delay.at(1.23, -7.5)[31].rise, (400 + 248 - 15 - 6.5) * 1e-12, 1e-16,
+               "inside a cell on both axes");
+    check.near(tables.clock_delay.at(1.14, 75).rise, 580e-12, 1e-16, "CKP leg between temperatures");
+    check.near(tables.clock_delay.at(1.14, 75).fall, 584e-12, 1e-16, "CKN leg kept apart");
+    check.near(tables.zcal.at(16, 14, 1.2, 25).replica_pu, 300, 1e-3, "replica pull-up at its 300 ohm code");
+    check.near(tables.zcal.at(16, 14, 1.2, 25).replica_pd, 300, 1e-3, "replica pull-down at its 300 ohm code");
+    check.near(tables.zcal.at(16, 14, 1.2, 25).pu, 30, 1e-4, "driver pull-up a tenth of the replica");
+    check.throws([&] { tables.rx_delay.at(1.3, 25); }, "a supply outside the grid fails");
+    check.throws([&] { tables.rx_delay.at(1.2, 150); }, "a temperature outside the grid fails");
+    check.throws([&] { tables.zcal.at(32, 0, 1.2, 25); }, "a code outside 0 to 31 fails");
+
+    // refuse missing and garbled tables
+    check.throws([&] { load_tables(bad); }, "a folder without the tables fails");
+    check.throws([&] { load_launch(bad + "/none.txt"); }, "a missing file fails");
+    check.throws([&] { load_launch(bad + "/launch_missing.txt"); }, "a missing key fails");
+    check.throws([&] { load_launch(bad + "/launch_garbled.txt"); }, "a garbled number fails");
+    check.throws([&] { load_sampler(bad + "/sampler_no_header.txt"); }, "a table without its generator line fails");
+    check.throws([&] { load_clock_delay(bad + "/clock_incomplete.txt"); }, "an incomplete grid fails");
+    check.throws([&] { load_clock_delay(bad + "/clock_columns.txt"); }, "a short row fails");
+    check.throws([&] { load_clock_delay(bad + "/clock_twice.txt"); }, "a point given twice fails");
+    check.throws([&] { load_edges(bad + "/edges_short.txt"); }, "edges shorter than 4 ns fail");
+    check.throws([&] { load_edges(bad + "/edges_coarse.txt"); }, "edges coarser than 1 ps fail");
+    check.throws([&] { load_rx_delay(cases + "/zcal.txt"); }, "a table of the wrong kind fails");
+    return check.finish();
+}
