@@ -14,6 +14,18 @@ rfb1 b1 0 50
 rfb2 b2 0 50
 rfb3 b3 0 50
 
+* Clock pair line alone, between its two quiet lines
+vpair srcp 0 dc 0 ac 2
+rsp srcp e2 50
+rne1 e1 0 50
+rne3 e3 0 50
+rne4 e4 0 50
+xquad e1 e2 e3 e4 f1 f2 f3 f4 0 stripline4
+rff1 f1 0 50
+rff2 f2 0 50
+rff3 f3 0 50
+rff4 f4 0 50
+
 * Neighbour 1 driven
 vaggressor srca 0 dc 0 ac 2
 rsa srca c1 50
@@ -41,6 +53,14 @@ meas ac fext_db find fextdb at=1e9
 meas ac delay_1g find groupdelay at=1e9
 let loss_db = -s21_db
 echo "loss_db = $&loss_db"
+
+* Pair line against the data line
+* Both models share every per-line value, so the inner line of the four must lose
+* what the victim of the three does.
+let pairdb = db(v(f2))
+meas ac pair_s21_db find pairdb at=1e9
+let pair_loss_db = -pair_s21_db
+echo "pair_loss_db = $&pair_loss_db"
 
 * Figures off 1 GHz
 meas ac s21_100m_db find s21db at=1e8

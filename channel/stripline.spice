@@ -122,3 +122,77 @@ xs7 m61 m62 m63 m71 m72 m73 ref stripline_section
 xs8 m71 m72 m73 out1 out2 out3 ref stripline_section
 + z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
 .ends stripline3
+
+* One section of four lines
+.subckt stripline_section4 in1 in2 in3 in4 out1 out2 out3 out4 ref
++ params: z0=50 tdsec=20p lumped=0.2 kl=0.07 kc=0.05 rdc=1 rs=1e-4 tand=0.015
+.param lsec={z0*tdsec} csec={tdsec/z0}
+.param lx={lumped*lsec} cx={lumped*csec} cm={kc*csec} cd={tand*csec}
+.param cdie={3.7*cd}
+
+* Series loss
+xskin1 in1 a1 stripline_skin rdc={rdc} rs={rs}
+xskin2 in2 a2 stripline_skin rdc={rdc} rs={rs}
+xskin3 in3 a3 stripline_skin rdc={rdc} rs={rs}
+xskin4 in4 a4 stripline_skin rdc={rdc} rs={rs}
+
+* Coupled inductance
+lc1 a1 b1 {lx}
+lc2 a2 b2 {lx}
+lc3 a3 b3 {lx}
+lc4 a4 b4 {lx}
+k12 lc1 lc2 {kl/lumped}
+k23 lc2 lc3 {kl/lumped}
+k34 lc3 lc4 {kl/lumped}
+
+* Shunt capacitance
+cm12 b1 b2 {cm}
+cm23 b2 b3 {cm}
+cm34 b3 b4 {cm}
+cg1 b1 ref {cx-cm-cdie}
+cg2 b2 ref {cx-2*cm-cdie}
+cg3 b3 ref {cx-2*cm-cdie}
+cg4 b4 ref {cx-cm-cdie}
+xdie1 b1 ref stripline_dielectric cd={cd}
+xdie2 b2 ref stripline_dielectric cd={cd}
+xdie3 b3 ref stripline_dielectric cd={cd}
+xdie4 b4 ref stripline_dielectric cd={cd}
+
+* Lossless delay
+t1 b1 ref out1 ref z0={z0} td={(1-lumped)*tdsec} rel=10
+t2 b2 ref out2 ref z0={z0} td={(1-lumped)*tdsec} rel=10
+t3 b3 ref out3 ref z0={z0} td={(1-lumped)*tdsec} rel=10
+t4 b4 ref out4 ref z0={z0} td={(1-lumped)*tdsec} rel=10
+.ends stripline_section4
+
+* Whole line of four
+* Lines 2 and 3 carry a differential pair, and lines 1 and 4 are the pair's
+* outer neighbours, so both legs see one neighbour on each side.
+.subckt stripline4 in1 in2 in3 in4 out1 out2 out3 out4 ref
+
+* Line values for 25 mm, as stripline3
+.param delay=135p z0=50
+.param rdc=30
+.param rskin=1.5e-3
+.param tand=0.015
+.param kl=0.07 kc=0.05
+.param sections=8
+.param tdsec={delay/sections} rsec={rdc/sections} rssec={rskin/sections}
+
+xs1 in1 in2 in3 in4 m11 m12 m13 m14 ref stripline_section4
++ z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
+xs2 m11 m12 m13 m14 m21 m22 m23 m24 ref stripline_section4
++ z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
+xs3 m21 m22 m23 m24 m31 m32 m33 m34 ref stripline_section4
++ z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
+xs4 m31 m32 m33 m34 m41 m42 m43 m44 ref stripline_section4
++ z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
+xs5 m41 m42 m43 m44 m51 m52 m53 m54 ref stripline_section4
++ z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
+xs6 m51 m52 m53 m54 m61 m62 m63 m64 ref stripline_section4
++ z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
+xs7 m61 m62 m63 m64 m71 m72 m73 m74 ref stripline_section4
++ z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
+xs8 m71 m72 m73 m74 out1 out2 out3 out4 ref stripline_section4
++ z0={z0} tdsec={tdsec} kl={kl} kc={kc} rdc={rsec} rs={rssec} tand={tand}
+.ends stripline4
