@@ -140,7 +140,8 @@ RX front end
      - The step ratio between slow and fast is about 1.75 against an RC floor
        of 1.51, because the next stage's input inverter adds a
        slope-dependent part (about 30% of each step).
-     - Open. The specification's 150 ps is met.
+     - 4.8 fF units in the second round: 214 ps at fast with a largest step
+       of 13.7 ps at slow.
 
 Samplers and deserialiser
 -------------------------
@@ -168,9 +169,218 @@ Samplers and deserialiser
        samples at typical) against 25 mV.
      - Sigma is 7.8 mV, more than the 4.4 mV estimated for the input pair
        alone, so the regenerative latch adds a large share.
-     - Open. The input pair and the latch devices need more area, and the
-       lane must be run again after the change.
+     - The latch NMOS went to 4 um by 0.26 um and the latch PMOS to 2 um by
+       0.26 um (four times the area each): 19.7 mV, mean 3.0 mV and sigma
+       5.6 mV. The decision at 40 mV overdrive takes 271 ps instead of
+       221 ps at typical, and the odd stream's setup at slow falls from 320
+       to 247 ps (``rx_back.sp``).
    * - The odd stream had 184 ps of setup at its CKP capture.
      - The odd decision arrives about 305 ps after its CKN edge.
      - The shift registers run on CKP delayed by about 170 ps, 368 ps of
        setup.
+
+Deskew line and front end, second round
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 1010 pattern through the channel split fall minus rise by -131 to
+       -151 ps at sf and +59 to +72 ps at fs, codes 7 to 23 (rise_fall.sp).
+     - Four RC nodes of one polarity, whose reading inverters' trip-point
+       errors add, and a front-end threshold that moved by about 30 mV with
+       the NMOS to PMOS skew.
+     - Each deskew stage inverts, so consecutive RC nodes alternate in
+       polarity, units fill the two stages of a pair in turn, and the front
+       end has a threshold trim loop: -5.3 to +4.5 ps at every code and
+       corner run.
+   * - With only the line alternating, the split stayed at -75 ps at
+       sf_cold, flat over the codes.
+     - The front end's threshold.
+     - The trim loop.
+   * - A trim loop on the foot of the feedback and output inverters took
+       fs_hot from +69 to +85 ps.
+     - The starved foot slowed the falling edges.
+     - The trim current goes into the summing node instead.
+   * - The first trim replica corrected a third of the shift.
+     - A 26 kohm divider sat in series with the replica's input resistor.
+     - The divider's own source resistance is the input resistor.
+   * - The trimmed threshold sat 16 mV below the replica's.
+     - Narrower fingers in the replica shifted its threshold voltage.
+     - The main inverter's fingers are as wide as the replica's.
+   * - The split was -32 ps at typical with the trim aimed at mid-rail.
+     - The pad swing is centred below mid-rail.
+     - The replica divider sits 15 mV under mid-rail.
+   * - The inverting line reached only 166 ps at fast with 3.8 fF units.
+     - A slow-to-fast step ratio of 1.74.
+     - 4.8 fF units: 214 ps at fast, 13.7 ps largest step at slow.
+   * - The first fall of a node that starts high came up to 26 ps late in
+       rx_front_pad.sp.
+     - The off units' floating plates start from the operating point, and
+       the first fall drives them far below ground.
+     - The bench skips the first two edge pairs. After a long static level,
+       such as a wake, the delay is real.
+   * - The trimmed front end spreads the PRBS7 delays by 18.5 and 19.4 ps
+       at ss_cold (3.5 and 2.9 ps before the trim).
+     - Not found.
+     - Open (frontend_trim_pattern in signoff/pending).
+   * - The front end's trip point spreads by 8.75 mV (sigma of 10 samples,
+       mean -5.3 mV), -31.6 mV against the budget's 30 mV.
+     - Not separated by device. An estimate points at the trim's quarter-
+       size replica and the output inverter.
+     - Open (frontend_offset in signoff/pending).
+
+Samplers, second round
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 12 um input pair with a 6 um tail, together with the larger latch,
+       moved the mean offset to 14 mV over 10 copies.
+     - The larger pair's gate charge kicks the high-impedance reference
+       further.
+     - The input pair stays at 6 um by 0.26 um.
+
+Impedance calibration
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Icarus and Verilator refused the zcal_fsm port pulldown.
+     - It is a Verilog gate keyword.
+     - The port is pulldown_phase.
+   * - Singular matrices and slow operating points in the replica.
+     - Strings of legs that are off.
+     - rshunt=1e12 in the zcal decks.
+   * - The reference read 11.8 mV high at the sampling instant, giving
+       pull-up code 19 instead of 16 at typical.
+     - Kickback recovered through the 26 kohm reference, an error the swap
+       can't cancel.
+     - The same RC (26 kohm rppd and 150 fF) on the node side: codes 16 and
+       15 at typical.
+   * - A second d_cosim instance stopped with 'This VVP simulation has
+       already run and can not be reused'.
+     - Icarus runs one design per ngspice process.
+     - One wrapper module holds every search.
+   * - The search took 165 CPU s.
+     - No maximum time step.
+     - A 1 ns maximum step: 31 s.
+   * - With xtrtol=7, 4 of 10 slow samples and 1 of 10 typical samples
+       stopped on a time step too small in the zq pad's ESD diode.
+     - Not established.
+     - Default truncation tolerance. One fast sample still stops
+       (zcal_fast_sample in signoff/pending).
+   * - The zcal table's rows were split by ngspice notes.
+     - Notes on stderr interleaved with the rows in one log.
+     - stderr goes to its own file, which is also checked for errors.
+
+Training logic and model
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Yosys warned 'vector literal too large' on the vote counters.
+     - 1'sd1 is a one-bit signed literal whose value is -1, so votes would
+       have counted with the wrong sign.
+     - Votes are counted with typed constants of the counter's width.
+   * - An incomplete always_comb passed the latch-cell check.
+     - read_slang builds a combinational loop instead of a latch cell.
+     - lint-logic also runs check -assert.
+   * - The first timing estimate of the logic at slow was 20.6 ns against 8
+       ns.
+     - The PRBS mode bit fanned out unbuffered to 17 checkers, and each
+       checker predicted and counted a word in one word clock.
+     - The error count takes the word before: 5.8 ns (Yosys and ABC
+       estimate, not the flow).
+   * - Lanes delayed by 1 to 15 bits came out one word after a lane at 0
+       bits.
+     - The 4-bit slip only takes a word earlier.
+     - None in the logic. The model delivers each lane's words with the
+       early-offset convention.
+   * - The Verilated C++ failed to compile after the logic changed.
+     - CMake's verilate() fixes the generated file list at configure time.
+     - verilator --build runs at build time into a folder that is emptied
+       first.
+   * - Track wandered about 2 codes either way, and training moved 7 codes
+       for 5 steps of drift.
+     - A decision inside the 43 ps aperture was a coin flip, but that
+       window measures regeneration time.
+     - The decision keeps the data level, and an edge inside the aperture
+       counts as an error.
+   * - The model's CKP and CKN delays differed by 37 ps and drifted about 2
+       ps a period.
+     - The clock legs started at the rails, and the channel's slow tail
+       moved each single-ended crossing.
+     - Both legs start at mid-rail in the characterisation deck, and each
+       leg edge is paired near the code-16 data delay.
+   * - The first data-path characterisation deck cost about 165 CPU s a
+       temperature.
+     - PWL pad sources set a breakpoint every few ps.
+     - The pad is driven through the channel from a pulse source, and every
+       code is swept only at the corner's own point.
+
+Lane bench and TX
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane cost about 8 CPU s a simulated bit in CI, with 9,305
+       rejected steps in 140 ns.
+     - XSPICE forces trtol to 1, the reset was held to 10 ns and the
+       compare started at 56 ns.
+     - xtrtol=5 and KLU, reset at 4 ns, compare from 30 ns in a 90 ns run:
+       6.5 CPU s a bit (lane_cpu in signoff/pending).
+   * - A 20 ps maximum step saved 4% of the CPU but tripled the rejected
+       steps and moved edges by 4.7 ps.
+     - The steps at the start of each edge are cut back and rejected.
+     - The maximum step stays at 10 ps.
+   * - CKP rise to CKN rise was 488 ps at the samplers at slow.
+     - The TX launches the CKN rise from clk90's falling edge. The
+       asymmetric routing adds under 0.1 ps.
+     - The pair sits in a four-line model with a quiet line on each side.
+       The TX fix is open (ck_spacing_slow).
+   * - The RX-pad eye from 24 ns was 369 mV and 0.904 UI against 374 mV and
+       0.917 UI from 30 ns in the same run.
+     - The channel was still settling from the long run of zeros before the
+       first PRBS word.
+     - The eye is taken from 30 ns.
+   * - The clock TX drew 6.97 mW in idle at typical.
+     - Stopping clk90 high left CKP high and CKN low, about 5.5 mA through
+       the 100 ohm differential termination.
+     - A latched park on both legs: 0.72 mW, and the slice idles at 6.4% of
+       active.
+   * - The match bench could not see a rise and fall split or the training
+       against mission launch.
+     - It averaged the two edges, used CKP only, drove the RX without a
+       channel and launched in mission mode only.
+     - One TX, channel and RX deck with both launches and the four edge
+       classes.
+   * - At a crossed corner such as sf_cold (1.26 V) the benches would have
+       used the fast codes 9 and 9, while 30 ohm there needs 13 and 13.
+     - Codes and word timing were keyed on the supply.
+     - Codes come from calibration and words from flops on clk250.
+

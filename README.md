@@ -1,8 +1,8 @@
 # saulane
 
-saulane is one slice of a die-to-die PHY for chiplets on an organic package, on IHP SG13G2 1.2 V CMOS. A slice carries 16 single-ended data lanes, a Valid lane and a Track lane at 2 Gb/s NRZ, and a differential forwarded clock at 1 GHz. Clocking is half rate: the even sampler fires on the rising edge of the CKP leg and the odd sampler on the rising edge of the CKN leg. The TX launches the clock 0.5 UI (250 ps) after the data, and the clock and data paths are built from the same cells so that they match at the sampler and move together with supply and temperature. There is no equaliser. Deskew codes centre each lane, and the Track lane is meant to keep them centred.
+saulane is one slice of a die-to-die PHY for chiplets on an organic package, on IHP SG13G2 1.2 V CMOS. A slice carries 16 single-ended data lanes, a Valid lane and a Track lane at 2 Gb/s NRZ, and a differential forwarded clock at 1 GHz. Clocking is half rate: the even sampler fires on the rising edge of the CKP leg and the odd sampler on the rising edge of the CKN leg. The TX launches the clock 0.5 UI (250 ps) after the data, and the clock and data paths are built from the same cells so that they match at the sampler and move together with supply and temperature. There is no equaliser. The slice trains itself: the logic calibrates the driver impedance against an off-chip 300 ohm resistor, centres every lane's deskew code on its own edges, and the Track lane keeps the codes centred.
 
-This release holds one data lane and the forwarded-clock path as first-cut transistors, the lane's gearboxes and PRBS generator in SystemVerilog, the package channel model, and the measurement code. The training logic, the C++ model, the impedance calibration and the drawn cells are not built yet (see [Open items](#open-items)).
+This release holds one data lane and the forwarded-clock path as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. The drawn cells, the OpenROAD flow of the logic, idle and wake, and the datasheet are not built yet (see [Open items](#open-items)).
 
 ## Block diagram
 
@@ -22,60 +22,113 @@ TX die                                                                RX die
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (`wire_scale = 1`), or from the channel model. The lane runs carry PRBS7 through pads and channel with both neighbours switching on their own seeds.
+Every figure is from the schematic with estimated wire loads (`wire_scale = 1`), from the channel model, or from the C++ model, as the source column says. Rows marked CI come from `.ci/run` (`signoff run signoff/saulane.toml`) on a clean clone of this release; the others name their hand run. The lane runs carry PRBS7 through pads and channel with both neighbours switching on their own seeds, with the codes that the logic found on the model at the same corner.
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 160 | 0 in 160 | 0 in 160 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, `make lane CORNER=...` |
-| RX-pad eye height at the best instant | 374 mV | 465 mV | 298 mV | at least 250 mV at slow | schematic, `make lane` |
-| RX-pad eye width at mid-rail | 0.92 UI | 0.88 UI | 0.93 UI | at least 0.7 UI at slow | schematic, `make lane` |
-| deserialiser least setup, hold | 371 ps, 158 ps | 329 ps, 241 ps | 409 ps, 154 ps | none | schematic, `make lane` |
+| PRBS7 errors, bits compared | 0 in 128 | CI | 0 in 128 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, `make lane CORNER=...` |
+| RX-pad eye height at the best instant | 374 mV | CI | CI | at least 250 mV at slow | schematic, `make lane` |
+| RX-pad eye width at mid-rail | 0.92 UI | CI | CI | at least 0.7 UI at slow | schematic, `make lane` |
+| model against transistors, RX-pad eye height, same bits | 7.0% | CI | CI | at most 20% | model and schematic, `make lane` |
+| model against transistors, RX-pad eye width, same bits | 3.3% | CI | CI | at most 20% | model and schematic, `make lane` |
+| model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.385, 0.439 UI | CI | CI | at least 0.15 UI | model, `make model-bench` (34,272,000 bits, 0 errors) |
+| pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 9 of 10 samples 29.8 to 31.3 ohm, 1 stopped | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
+| pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 9 of 10 samples 29.3 to 31.5 ohm, 1 stopped | 27 to 33 ohm | schematic, as above |
 | channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
-| pad capacitance at VDD/2 | 125.0 fF | 127.8 fF | 122.3 fF | 125 fF | schematic, `benches/blocks/pad_cap.sp` |
-| largest deskew step | 9.2 ps | 11.9 ps | 6.9 ps | at most 15 ps | schematic, `make deskew` |
-| deskew range, code 0 to 31 | 239 ps | 312 ps | 178 ps | at least 150 ps | schematic, `make deskew` |
-| TX launch error, worst edge | 13.3 ps | 21.6 ps | 10.5 ps | at most 50 ps | schematic, `make match` |
-| clock against data path, RX pads to sampler | 2.7 ps | 0.3 ps | 14.7 ps | at most 50 ps | schematic, `make match` |
-| clock against data path, worst of 10 mismatch samples | 12.1 ps | not run | not run | at most 50 ps | schematic, `signoff sim signoff/saulane.toml match --samples 10` |
-| CKP against CKN leg skew | 1.9 ps | 2.6 ps | 1.4 ps | 12 ps planned | schematic, `make match` |
-| sampler offset, no mismatch | 3.5 mV | 4.8 mV | 8.1 mV | 25 mV, mean plus 3 sigma | schematic, `make sampler` |
-| sampler offset, mean plus 3 sigma of 20 mismatch samples | 29.1 mV (missed) | not run | not run | at most 25 mV | schematic, `signoff sim signoff/saulane.toml sampler --samples 20` |
-| driver impedance at the hand-set codes (pull-up, pull-down) | 29.7, 30.2 ohm | 29.8, 30.1 ohm | 29.8, 29.9 ohm | 27 to 33 ohm after calibration | schematic, `benches/blocks/tx_driver_z.sp` |
-| energy per bit | 8.44 pJ | 6.48 pJ | 11.39 pJ | at most 20 pJ at typical | schematic, `make power` |
-| idle over active power | 8.1% | 7.7% | 8.2% | at most 20% at typical | schematic, `make power` |
-| clock-to-data drift at code 16 | 7.5 ps | 34.7 ps | 13.2 ps | at most 50 ps (stretch 25 ps) | schematic, `make drift` |
+| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, `make deskew` |
+| deskew range, code 0 to 31 | 285 ps | 369 ps | 214 ps | at least 150 ps | schematic, `make deskew` |
+| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.2 ps | 3.3 ps | 3.5 ps | own row, at most 15 ps | schematic, `benches/blocks/rise_fall.sp` |
+| TX launch error, worst edge | 10.1 ps | 18.3 ps | 8.9 ps | at most 50 ps | schematic, `make match` |
+| launch error in the training and the mission launch | 2.9, -0.3 ps | 5.6, -0.4 ps | 3.1, 0.6 ps | model inputs | schematic, `make match` |
+| clock against data path, worst of data rise and fall against CKP and CKN | 14.8 ps | 20.0 ps | 16.4 ps | at most 50 ps | schematic, `make match` |
+| CKP against CKN leg skew | 3.7 ps | 2.5 ps | 2.6 ps | 12 ps planned | schematic, `make match` |
+| sampler offset, mean plus 3 sigma of 20 mismatch samples | 19.7 mV | 18.3 mV | 20.5 mV | at most 25 mV | schematic, `signoff sim` of the sampler bench |
+| sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler` |
+| front-end trip point, mean minus 3 sigma of 10 mismatch samples | -31.6 mV (missed) | CI | CI | own row, the budget's 30 mV | schematic, `signoff sim` of the frontend bench |
+| front-end trip-point sigma, 16 instances in one deck | 10.2 mV | CI | CI | model input | schematic, `make model-bench` |
+| energy per bit | 8.30 pJ | 6.25 pJ | not run | at most 20 pJ at typical | schematic, `make power` |
+| idle over active power | 6.4% | 6.3% | not run | at most 20% at typical | schematic, `make power` |
+| clock-to-data drift at code 16 | 17.4 ps | 30.1 ps | 8.4 ps | at most 50 ps (stretch 25 ps) | schematic, `make drift` |
 
-The PRBS runs compare 160 bits at each corner. A run this short proves no low error rate. The mismatch runs (20 sampler samples, 10 match samples) are made by `signoff run` and are not in this table. The impedance codes are set by hand at each corner to the codes that give 30 ohm (pull-up and pull-down 16 and 14 at typical, 24 and 22 at slow, 9 and 9 at fast), and the deskew code is 16, until the calibration and training logic find them on the model.
+The hand runs of the deskew, rise and fall, match, power and drift benches were made while other blocks were still changing, so CI's figures of this release (`build/signoff/saulane/report.json`) take precedence where they differ. The calibration's fast sample 5 stops on a time step too small in the zq pad's ESD diode, so the impedance rows are not measured at fast and stay on the pending list.
+
+A lane run compares 128 bits. A run this short proves no low error rate. The model's error rate is an estimate from its least margins with 2 ps rms random jitter and 2 mV rms noise (about 2.1 ps combined) and the front end's seeded offset, and it is no measurement.
+
+## Corners not in the table
+
+The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Each block's shortest bench was also run once by hand at the crossed corners sf and fs at both ends of supply and temperature, ss at 1.26 V and -40 C, ff at 1.14 V and 125 C, and ss and ff with their passives at the opposite ends (`tools/corner_header` names them). No row of the configuration covers them, and the whole lane was not run there.
+
+| block and bench | crossed-corner result (schematic) |
+|---|---|
+| deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps |
+| data path split, `rise_fall.sp` | fall minus rise -5.3 to +4.5 ps at codes 0 to 31 |
+| front end, `rx_front_bias.sp`, `rx_front_pad.sp` | gain 1.80 to 2.34, 0 errors in 125 bits; PRBS7 delay spread 11 to 19 ps at the cold corners (open, `frontend_trim_pattern`) |
+| sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset 1.2 to 6.0 mV, 0 errors in 88 bits, least setup 246 ps, least hold 114 ps |
+| calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm |
+| driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
+| TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 230 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF |
 
 ## Using it
 
-You need ngspice 45 with the SG13G2 kit in `$PDK_ROOT`, Icarus Verilog 13, CMake and a C++17 compiler, and `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/saulane.toml` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+You need ngspice 45 with the SG13G2 kit in `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys with read_slang, CMake and a C++17 compiler, and `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/saulane.toml` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Set up and run the tests:
+Install the packages (Debian), build and run the tests:
 
 ```
+make setup
 make all test
 ```
 
-Run the lane at one corner (typical, slow or fast):
+Run one bench at one corner (typical, slow or fast):
 
 ```
-make lane CORNER=typical
+make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. Other benches run the same way (`make channel`, or `benches/run_deck DECK` with `CORNER` set). `make signoff` runs every bench at every corner. CI runs `.ci/run`, which installs the packages, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from its run. CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+## Training
+
+After reset the logic calibrates the driver, then every data lane and Valid trains in training mode. The TX sends 1010 on the 90 degree clock, so each lane's edges reach its sampling instants, and the even and odd edge codes are found apart by early and late votes and averaged. When every lane has balanced or reached its vote limit and Track has locked, one sideband handshake switches the TX to the mission launch and PRBS7, every lane checks PRBS for 128 words, and a marker word aligns the words. A lane whose votes never balance, or whose PRBS check fails, ends in its time-out flag while the others train. In mission mode the Track lane votes on its even sampler, and each step of 64 votes is added to every data lane, which keeps its trained code and the Track offset apart and clamps only their sum.
+
+| step | time-out (word clocks) | flag |
+|---|---|---|
+| impedance calibration | 1024 | `zcal_fail`, codes held at 16 |
+| sideband acknowledge | 256 | status bit, `trained` stays low |
+| eye training, per lane | 40 vote blocks a edge, 1024 for the barrier | `lane_timeout[n]` |
+| Track lock | 1024 | `lane_timeout[17]` |
+| word alignment | 512 | `lane_timeout[n]` |
+
+## Registers
+
+Reads are registered: `reg_rdata` shows the address given at the previous clock edge. Unmapped addresses read 0.
+
+| address | access | contents |
+|---|---|---|
+| 0x00 | RW | bit 0 restart (write 1, reads 0); bit 1 PRBS15 (0 is PRBS7); bit 2 deskew override; bit 3 impedance override |
+| 0x01 | RO | bit 0 trained, 1 zcal_fail, 2 track_locked, 3 track_saturated, 4 sb_req, 5 tx_train, 6 to 10 step time-outs (calibration, sideband, eye barrier, Track lock, alignment), 11 calibration busy, 15:12 sequencer state |
+| 0x02, 0x03 | RO | `lane_timeout[15:0]`, `lane_timeout[17:16]` |
+| 0x04 | RO | pull-up code [4:0], pull-down code [12:8] |
+| 0x05 | RW | impedance override: pull-up [4:0], pull-down [12:8] (reset 16) |
+| 0x06 | RO | Track code [4:0], Track offset [15:8] (two's complement) |
+| 0x07, 0x08 | RO | lanes 0 to 15: vote limit reached, PRBS check passed |
+| 0x09 | RO | Valid lane: bit 0 vote limit reached, bit 1 PRBS check passed |
+| 0x20 + n | RO | lane n (0 to 17): output code [4:0], trained code [12:8] |
+| 0x40 + n | RW | lane n deskew override code [4:0] (reset 16) |
+| 0x60 + n | RO | lane n (0 to 16) PRBS errors in the check window, saturating at 65535 |
+| 0x80 + n | RO | lane n `rx_slip` |
 
 ## Timing of the runs
 
-The lane is the longest bench. Each lane run is one ngspice thread simulating 140 ns (280 bits) with about 1,800 transistors; the words compared start at 56 ns, after the logic's reset and the pipeline have settled.
+The lane is the longest bench. Each lane run is one ngspice thread simulating 90 ns (180 bits) with about 1,700 transistors and `xtrtol=5` with KLU; the words compared start at 30 ns, after the logic's reset (released at 4 ns) and the pipeline have settled. Its sampler-clock and data edges lie within 1.59 ps (sdata), 1.86 ps (sckp) and 1.74 ps (sckn) of a reference with a 2 ps maximum step and default tolerances, over 30 to 40 ns at typical (`make lane-steps`, hand run `build/run/lane-steps-typical`).
 
-| lane run | wall time | per simulated bit | per compared bit |
-|---|---|---|---|
-| typical | 2,448 s | 8.7 s | 15.3 s |
-| slow | 2,109 s | 7.5 s | 13.2 s |
-| fast | 3,018 s | 10.8 s | 18.9 s |
+| lane deck at typical, hand run on a machine loaded by about 11 other runs | CPU s | simulated ns | compared bits | CPU s a simulated bit | Newton iterations | rejected steps |
+|---|---|---|---|---|---|---|
+| first deck (`build/run/lane-old-typical`) | 3,090 | 140 | 160 | 11.0 | 141,985 | 9,305 |
+| this deck, first lane's circuit (`build/run/lane-new-typical`) | 1,178 | 90 | 128 | 6.5 | 55,776 | 1,636 |
+| this deck, this release's circuit (`build/run/lane-tree-typical`) | 1,310 | 90 | 128 | 7.3 | 56,038 | 1,553 |
 
-These runs shared the machine's 8 cores with up to seven other single-threaded runs. The same runs inside `.ci/run` took 2,364 CPU seconds at typical and 2,008 at slow, which is 8.4 and 7.2 CPU seconds per simulated bit. The whole of `.ci/run` (build, tests and `signoff run` with every bench, corner and mismatch sample) took 2,878 s (48 minutes) on 8 cores, ending `SIGNOFF OPEN` with 13 of the 30 rows met and every other row on the pending list. That misses the aim of 30 minutes, and the lane's three corners set it.
+That misses the aim of 4 CPU seconds a simulated bit (`lane_cpu` in the pending list).
 
 ## Open items
 
@@ -85,8 +138,10 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 
 | file | contents |
 |---|---|
-| `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
+| `doc/model.rst` | the C++ model's equations, inputs and commands |
+| `doc/design_review.rst` | faults found in the plan and the first lane, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/channel_loss.png` | channel insertion loss and crosstalk, made by `tools/plot_channel.py` from `make channel` |
-| `doc/lane_eye.png` | RX-pad eye at typical, made by `tools/plot_eye.py` from `make lane` |
+| `doc/lane_eye.png` | RX-pad eye of the first lane at typical, made by `tools/plot_eye.py` from `make lane` |
 | `meas/README.md` | the `lanemeas` measurement tool |
+| `benches/lane/README.md`, `benches/match/README.md` | the lane and match benches |
