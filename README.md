@@ -26,7 +26,7 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 128 | CI | 0 in 128 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, `make lane CORNER=...` |
+| PRBS7 errors, bits compared | 0 in 128 | CI | CI | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, `make lane CORNER=...` |
 | RX-pad eye height at the best instant | 374 mV | CI | CI | at least 250 mV at slow | schematic, `make lane` |
 | RX-pad eye width at mid-rail | 0.92 UI | CI | CI | at least 0.7 UI at slow | schematic, `make lane` |
 | model against transistors, RX-pad eye height, same bits | 7.0% | CI | CI | at most 20% | model and schematic, `make lane` |
