@@ -26,11 +26,11 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 128 | CI | CI | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, `make lane CORNER=...` |
+| PRBS7 errors, bits compared | CI | CI | 0 in 128 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, `make lane CORNER=...` |
 | RX-pad eye height at the best instant | 374 mV | CI | CI | at least 250 mV at slow | schematic, `make lane` |
 | RX-pad eye width at mid-rail | 0.92 UI | CI | CI | at least 0.7 UI at slow | schematic, `make lane` |
-| model against transistors, RX-pad eye height, same bits | 7.0% | CI | CI | at most 20% | model and schematic, `make lane` |
-| model against transistors, RX-pad eye width, same bits | 3.3% | CI | CI | at most 20% | model and schematic, `make lane` |
+| model against transistors, RX-pad eye height, same bits | CI | CI | 24.2% (missed) | at most 20% | model and schematic, `make lane` |
+| model against transistors, RX-pad eye width, same bits | CI | CI | 34.8% (missed) | at most 20% | model and schematic, `make lane` |
 | model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.385, 0.439 UI | CI | CI | at least 0.15 UI | model, `make model-bench` (34,272,000 bits, 0 errors) |
 | pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 9 of 10 samples 29.8 to 31.3 ohm, 1 stopped | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
 | pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 9 of 10 samples 29.3 to 31.5 ohm, 1 stopped | 27 to 33 ohm | schematic, as above |
