@@ -120,7 +120,7 @@ Reads are registered: `reg_rdata` shows the address given at the previous clock 
 
 ## Timing of the runs
 
-The lane is the longest bench. Each lane run is one ngspice thread simulating 90 ns (180 bits) with about 1,700 transistors and `xtrtol=5` with KLU; the words compared start at 30 ns, after the logic's reset (released at 4 ns) and the pipeline have settled. Its sampler-clock and data edges lie within 1.59 ps (sdata), 1.86 ps (sckp) and 1.74 ps (sckn) of a reference with a 2 ps maximum step and default tolerances, over 30 to 40 ns at typical (`make lane-steps`, hand run `build/run/lane-steps-typical`).
+The lane is the longest bench. Each lane run is one ngspice thread simulating 100 ns (200 bits) with about 1,700 transistors and `xtrtol=5` with KLU; the words compared start at 30 ns, after the logic's reset (released at 4 ns) and the pipeline have settled. Its sampler-clock and data edges lie within 1.59 ps (sdata), 1.86 ps (sckp) and 1.74 ps (sckn) of a reference with a 2 ps maximum step and default tolerances, over 30 to 40 ns at typical (`make lane-steps`, hand run `build/run/lane-steps-typical`).
 
 | lane deck at typical, hand run on a machine loaded by about 11 other runs | CPU s | simulated ns | compared bits | CPU s a simulated bit | Newton iterations | rejected steps |
 |---|---|---|---|---|---|---|

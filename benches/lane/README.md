@@ -24,7 +24,7 @@ Until the model's training writes `codes.txt`, run_lane writes it first from the
 
 ## Run length
 
-The logic's reset is released at 4 ns, and the first PRBS word is registered near 7 ns. At typical it leaves the TX pad near 14.6 ns, and its first edge reaches the RX pad near 17.8 ns. It appears in the RX words at the word clock edge near 31.5 ns. Every figure is taken from 30 ns (`LANE_SETTLE_NS`), and the run stops at 90 ns (`LANE_STOP_NS`), which leaves 8 words (128 bits) for the compare, with the last sample at 88.5 ns. A run that leaves fewer than 127 bits fails in the compare.
+The logic's reset is released at 4 ns, and the first PRBS word is registered near 7 ns. At typical it leaves the TX pad near 14.6 ns, and its first edge reaches the RX pad near 17.8 ns. It appears in the RX words at the word clock edge near 31.5 ns. Every figure is taken from 30 ns (`LANE_SETTLE_NS`), and the run stops at 100 ns (`LANE_STOP_NS`). At typical 90 ns leaves 8 words (128 bits) for the compare, with the last sample at 88.5 ns, but the RX word clock comes later at slow, where 90 ns left 7 words (112 bits), so the run keeps 10 ns spare. A run that leaves fewer than 127 bits fails in the compare.
 
 The RX-pad eye and the capture margins therefore cover 120 UI, 7 bits short of a PRBS7 period. Starting them earlier would make the eye look worse than the link is, because the RX pad still carries the channel's slow settling from the run of zeros before the first PRBS word. From 24 ns the eye at typical was 369 mV and 0.904 UI, against 374 mV and 0.917 UI from 30 ns, in the same run.
 
