@@ -26,29 +26,32 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | CI | CI | 0 in 128 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, `make lane CORNER=...` |
-| RX-pad eye height at the best instant | 374 mV | CI | CI | at least 250 mV at slow | schematic, `make lane` |
-| RX-pad eye width at mid-rail | 0.92 UI | CI | CI | at least 0.7 UI at slow | schematic, `make lane` |
-| model against transistors, RX-pad eye height, same bits | CI | CI | 24.2% (missed) | at most 20% | model and schematic, `make lane` |
-| model against transistors, RX-pad eye width, same bits | CI | CI | 34.8% (missed) | at most 20% | model and schematic, `make lane` |
-| model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.385, 0.439 UI | CI | CI | at least 0.15 UI | model, `make model-bench` (34,272,000 bits, 0 errors) |
+| PRBS7 errors, bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers; typical from CI, fast from `signoff sim ... lane --corner fast`, slow from a 100 ns rerun of CI's slow deck (`build/run/lane-slow100`) |
+| RX-pad eye height at the best instant | 374 mV | 464 mV | 289 mV | at least 250 mV at slow | schematic, as above |
+| RX-pad eye width at mid-rail | 0.915 UI | 0.878 UI | 0.921 UI | at least 0.7 UI at slow | schematic, as above |
+| model against transistors, RX-pad eye height, same bits | 7.2% | 7.1% | 24.2% (missed) | at most 20% | model and schematic, as above |
+| model against transistors, RX-pad eye width, same bits | 3.6% | 6.8% | 34.8% (missed) | at most 20% | model and schematic, as above |
+| model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.385, 0.439 UI | 0.400, 0.408 UI | 0.360, 0.400 UI | at least 0.15 UI | model, `signoff sim ... model --corner typical` (34,272,000 bits, 0 errors) |
+| logic bench failures and cases, reset test unknown and checked bits | 0 and 14, 0 and 504 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI |
 | pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 9 of 10 samples 29.8 to 31.3 ohm, 1 stopped | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
 | pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 9 of 10 samples 29.3 to 31.5 ohm, 1 stopped | 27 to 33 ohm | schematic, as above |
 | channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
-| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, `make deskew` |
-| deskew range, code 0 to 31 | 285 ps | 369 ps | 214 ps | at least 150 ps | schematic, `make deskew` |
+| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI |
+| deskew range, code 0 to 31 | 285 ps | 369 ps | 214 ps | at least 150 ps | schematic, CI |
 | fall minus rise at the sampler input, worst of codes 0 to 31 | 2.2 ps | 3.3 ps | 3.5 ps | own row, at most 15 ps | schematic, `benches/blocks/rise_fall.sp` |
 | TX launch error, worst edge | 10.1 ps | 18.3 ps | 8.9 ps | at most 50 ps | schematic, `make match` |
 | launch error in the training and the mission launch | 2.9, -0.3 ps | 5.6, -0.4 ps | 3.1, 0.6 ps | model inputs | schematic, `make match` |
-| clock against data path, worst of data rise and fall against CKP and CKN | 14.8 ps | 20.0 ps | 16.4 ps | at most 50 ps | schematic, `make match` |
+| clock against data path, worst of data rise and fall against CKP and CKN | 14.8 ps; 17.0 to 56.2 ps over 10 mismatch samples (missed) | 20.0 ps | 16.4 ps | at most 50 ps | schematic, `make match`; samples from CI |
 | CKP against CKN leg skew | 3.7 ps | 2.5 ps | 2.6 ps | 12 ps planned | schematic, `make match` |
 | sampler offset, mean plus 3 sigma of 20 mismatch samples | 19.7 mV | 18.3 mV | 20.5 mV | at most 25 mV | schematic, `signoff sim` of the sampler bench |
 | sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler` |
 | front-end trip point, mean minus 3 sigma of 10 mismatch samples | -31.6 mV (missed) | CI | CI | own row, the budget's 30 mV | schematic, `signoff sim` of the frontend bench |
 | front-end trip-point sigma, 16 instances in one deck | 10.2 mV | CI | CI | model input | schematic, `make model-bench` |
-| energy per bit | 8.30 pJ | 6.25 pJ | not run | at most 20 pJ at typical | schematic, `make power` |
+| energy per bit | 8.30 pJ | 6.25 pJ | not run by hand | at most 20 pJ at typical | schematic, `make power` |
 | idle over active power | 6.4% | 6.3% | not run | at most 20% at typical | schematic, `make power` |
-| clock-to-data drift at code 16 | 17.4 ps | 30.1 ps | 8.4 ps | at most 50 ps (stretch 25 ps) | schematic, `make drift` |
+| clock-to-data drift at code 16 | 17.4 ps | 27.2 ps (misses the stretch) | 8.3 ps | at most 50 ps (stretch 25 ps) | schematic, CI |
+
+CI's run of this release's previous commit ended SIGNOFF FAIL on three items. The slow lane stopped at 90 ns with 7 words (112 bits) received, so the lane now runs to 100 ns; CI's slow deck rerun to 100 ns gives the slow column above. The logic fault's build reused the copied CMake cache, so it now builds from an empty folder. The path_match row, met before, is missed: 2 of 10 mismatch samples at typical exceed 50 ps (56.2 ps at sample 10, where the data path's rise is 1,000.9 ps and its fall 1,075.5 ps). The front end's trip-point offset parts the data path's rise and fall under mismatch, and the match figure now takes the worse of the two against each clock leg. It is a fault of this release to mend first, and CI stays red on it until it is mended.
 
 The hand runs of the deskew, rise and fall, match, power and drift benches were made while other blocks were still changing, so CI's figures of this release (`build/signoff/saulane/report.json`) take precedence where they differ. The calibration's fast sample 5 stops on a time step too small in the zq pad's ESD diode, so the impedance rows are not measured at fast and stay on the pending list.
 
