@@ -1,15 +1,17 @@
 # Block tables for the model
 
 CHAR_CORNERS := typical slow fast
-CHAR_CODES_typical := --pu 16 --pd 14
-CHAR_CODES_slow := --pu 24 --pd 22
-CHAR_CODES_fast := --pu 9 --pd 9
 
 .PHONY: char-tables $(addprefix char-tables-,$(CHAR_CORNERS))
 
 # Regenerate the committed tables, one corner after the other
-# The impedance codes are the hand-set codes that give 30 ohm at each corner.
+# The driver's codes come from the logic's search on the transistor replica at that corner.
 char-tables: $(addprefix char-tables-,$(CHAR_CORNERS))
 
 $(addprefix char-tables-,$(CHAR_CORNERS)): char-tables-%:
-	CORNER=$* RUN=$(BUILD)/run/char-$* benches/model/characterise $(CHAR_CODES_$*) tests/cases/model/$*
+	@mkdir -p $(BUILD)/run/char-$*
+	tools/runfolder $* $(BUILD)/run/char-$*
+	cd $(BUILD)/run/char-$* && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 $(CURDIR)/benches/zcal/calibrate > zcal_codes.txt
+	CORNER=$* RUN=$(BUILD)/run/char-$* benches/model/characterise \
+	  --pu $$(awk '$$1 == "pu_code" {print $$3}' $(BUILD)/run/char-$*/zcal_codes.txt) \
+	  --pd $$(awk '$$1 == "pd_code" {print $$3}' $(BUILD)/run/char-$*/zcal_codes.txt) tests/cases/model/$*

@@ -20,7 +20,7 @@ run_lane reads the impedance and deskew codes from `codes.txt` in its run folder
 | pd_code | pull-down code of every TX driver in the slice |
 | deskew_code | deskew code of the data lane |
 
-Until the model's training writes `codes.txt`, run_lane writes it first from the hand-set table in `codes.sh`, which knows only typical, slow and fast. The impedance codes enter the TX drivers as rail nets. The deskew code enters the logic as five static rails through 1 kohm, and the logic's decoder drives the 31 unit enables of the deskew line through `dac_bridge` and 200 ohm.
+run_lane writes `codes.txt` from the logic's training on the model at the run's corner (`saulane_model run --codes`), after calibrating the driver on the transistor replica and characterising the blocks. The impedance codes enter the TX drivers as rail nets. The deskew code enters the logic as five static rails through 1 kohm, and the logic's decoder drives the 31 unit enables of the deskew line through `dac_bridge` and 200 ohm.
 
 ## Run length
 
