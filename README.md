@@ -31,7 +31,7 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | RX-pad eye width at mid-rail | 0.915 UI | 0.878 UI | 0.921 UI | at least 0.7 UI at slow | schematic, as above |
 | model against transistors, RX-pad eye height, same bits | 7.2% | 7.1% | 24.2% (missed) | at most 20% | model and schematic, as above |
 | model against transistors, RX-pad eye width, same bits | 3.6% | 6.8% | 34.8% (missed) | at most 20% | model and schematic, as above |
-| model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.385, 0.439 UI | 0.400, 0.408 UI | 0.360, 0.400 UI | at least 0.15 UI | model, `signoff sim ... model --corner typical` (34,272,000 bits, 0 errors) |
+| model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.385, 0.439 UI | 0.400, 0.408 UI | 0.360, 0.400 UI | at least 0.15 UI | model, CI of 0fa5faa (typical also `signoff sim ... model --corner typical`, 34,272,000 bits, 0 errors) |
 | logic bench failures and cases, reset test unknown and checked bits | 0 and 14, 0 and 504 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI |
 | pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 9 of 10 samples 29.8 to 31.3 ohm, 1 stopped | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
 | pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 9 of 10 samples 29.3 to 31.5 ohm, 1 stopped | 27 to 33 ohm | schematic, as above |
