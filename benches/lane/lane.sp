@@ -44,6 +44,7 @@ alogic [d_tclk250 d_tclk125 d_rclk250 d_rst d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d
 + [d_tx_word_clk d_tx_word15 d_tx_word14 d_tx_word13 d_tx_word12 d_tx_word11 d_tx_word10 d_tx_word9 d_tx_word8 d_tx_word7 d_tx_word6 d_tx_word5 d_tx_word4 d_tx_word3 d_tx_word2 d_tx_word1 d_tx_word0 d_tx_d7 d_tx_d6 d_tx_d5 d_tx_d4 d_tx_d3 d_tx_d2 d_tx_d1 d_tx_d0
 + d_rx_word_clk d_rx_word15 d_rx_word14 d_rx_word13 d_rx_word12 d_rx_word11 d_rx_word10 d_rx_word9 d_rx_word8 d_rx_word7 d_rx_word6 d_rx_word5 d_rx_word4 d_rx_word3 d_rx_word2 d_rx_word1 d_rx_word0
 + d_unit31 d_unit30 d_unit29 d_unit28 d_unit27 d_unit26 d_unit25 d_unit24 d_unit23 d_unit22 d_unit21 d_unit20 d_unit19 d_unit18 d_unit17 d_unit16 d_unit15 d_unit14 d_unit13 d_unit12 d_unit11 d_unit10 d_unit9 d_unit8 d_unit7 d_unit6 d_unit5 d_unit4 d_unit3 d_unit2 d_unit1] lane_logic
+* The VVP path is relative to the run folder, because ngspice lowercases a path with capitals here
 .model lane_logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=20p
 abridge_txd [d_tx_d0 d_tx_d1 d_tx_d2 d_tx_d3 d_tx_d4 d_tx_d5 d_tx_d6 d_tx_d7] [tx_d_src0 tx_d_src1 tx_d_src2 tx_d_src3 tx_d_src4 tx_d_src5 tx_d_src6 tx_d_src7] bridge_out
 abridge_words [d_tx_word_clk d_tx_word0 d_tx_word1 d_tx_word2 d_tx_word3 d_tx_word4 d_tx_word5 d_tx_word6 d_tx_word7 d_tx_word8 d_tx_word9 d_tx_word10 d_tx_word11 d_tx_word12 d_tx_word13 d_tx_word14 d_tx_word15 d_rx_word_clk d_rx_word0 d_rx_word1 d_rx_word2 d_rx_word3 d_rx_word4 d_rx_word5 d_rx_word6 d_rx_word7 d_rx_word8 d_rx_word9 d_rx_word10 d_rx_word11 d_rx_word12 d_rx_word13 d_rx_word14 d_rx_word15]

@@ -54,7 +54,7 @@ zcal_search() {
   instances+="abridge_out [${digital# }] [${analog# }] bridge_out"$'\n'
 
   zcal_compile "$prefix" $# || { echo "$script: iverilog failed" >&2; return 1; }
-  awk -v searches="$instances" -v nodes="$nodes" -v vvp="$PWD/$prefix.vvp" -v stop="${ZCAL_STOP_NS:-730}n" '
+  awk -v searches="$instances" -v nodes="$nodes" -v vvp="./$prefix.vvp" -v stop="${ZCAL_STOP_NS:-730}n" '
     /@SEARCHES@/ { printf "%s", searches; next }
     { gsub(/@NODES@/, nodes); gsub(/@VVP@/, vvp); gsub(/@STOP@/, stop); print }
   ' "$zcal_root/benches/zcal/zcal.sp" > "$prefix.sp"

@@ -6,6 +6,7 @@ saulane zcal, the calibration logic searching on the transistor replica
 
 * Logic in d_cosim, bridged to the searches
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* The VVP path is relative to the run folder, because ngspice lowercases a path with capitals here
 .model zcal_logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=20p
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
@@ -56,9 +57,10 @@ rrst rst_src rst 1k
 set num_threads=1
 * A shunt of 1 Tohm at every node, because the strings of off legs left the matrix singular
 option rshunt=1e12
-* Keep ngspice's truncation tolerance. With xtrtol=7 some mismatch samples stopped with a timestep
-* too small in the zq pad's ESD diode, with trapezoidal and with Gear steps.
+* Gear steps and ngspice's own truncation tolerance. With trapezoidal steps fast sample 5 stopped on
+* a timestep too small in the zq pad's ESD diode; Gear costs about 25% more CPU.
 option klu
+option method=gear
 run
 let last = length(time) - 1
 foreach node @NODES@
