@@ -26,9 +26,9 @@ xm6 amp gate foot vss sg13_lv_nmos w=4u l=0.13u ng=4
 xm7 amp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Output inverter
-* 1 um: restores the edges into the first deskew buffer
-xm8 out amp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* 2 um: trip point matched to the NMOS
+* 0.85 um: a little under half the PMOS, which levels the rise and fall delays of the data path
+xm8 out amp vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1
+* 2 um: the output edge into the first deskew buffer
 xm9 out amp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Threshold trim at the summing node
@@ -41,28 +41,28 @@ xr3 gate vss vss rppd w=0.5u l=83u
 xm10 gate trim vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * Threshold replica
-* A quarter-size copy of the input resistor, feedback inverter and trim, with the output inverter at full
-* size. The feedback inverter's fingers are as wide as the replica's so that narrow-width shifts match.
-* 24.7 and 23.2 kohm: the divider's 12 kohm source resistance is the input resistor, four times 3 kohm,
-* and it sits 15 mV under mid-rail, near the centre of the pad's swing
-xr4 repup repgate vss rppd w=0.5u l=47.44u
-xr5 repgate repdown vss rppd w=0.5u l=44.56u
-* 4 um PMOS and 2 um NMOS: a few hundred ohm each against 24 kohm, so the switches add about 1 mV
-xm11 repup enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xm12 repdown en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* 41.6 kohm: four times the feedback resistor
-xr6 repamp repgate vss rppd w=0.5u l=80u
-* 172 kohm: four times the sink
-xr7 repgate vss vss rppd w=0.5u l=332u
-* 1 um x 1 um: a quarter of the trim source
-xm13 repgate trim vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-* 4 um, 2 um, 1 um, 2 um: head, PMOS, NMOS and foot at a quarter
-xm14 rephead enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xm15 repamp repgate rephead vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xm16 repamp repgate repfoot vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm17 repfoot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* 1 um and 2 um: the output inverter at full size, because its trip point is part of the threshold
-xm18 repout repamp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* A full-size copy of the input resistor, feedback inverter, trim and output inverter. At a quarter size
+* its own mismatch set most of the threshold's sigma (8.8 mV against 7.6 mV at full size, 10 samples).
+* 6.1 and 6.0 kohm: a 3 kohm source, as the input resistor, that puts the threshold on the termination's
+* mid-rail
+xr4 repup repgate vss rppd w=0.5u l=11.55u
+xr5 repgate repdown vss rppd w=0.5u l=11.3u
+* 16 um PMOS and 8 um NMOS: under 100 ohm each against 6 kohm, about 1 mV
+xm11 repup enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xm12 repdown en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* 10.4 kohm: the feedback resistor
+xr6 repamp repgate vss rppd w=0.5u l=20u
+* 43 kohm: the sink
+xr7 repgate vss vss rppd w=0.5u l=83u
+* 4 um x 1 um: the trim source
+xm13 repgate trim vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* 16 um, 8 um, 4 um, 8 um: head, PMOS, NMOS and foot
+xm14 rephead enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xm15 repamp repgate rephead vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xm16 repamp repgate repfoot vss sg13_lv_nmos w=4u l=0.13u ng=4
+xm17 repfoot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* 0.85 um and 2 um: the output inverter, because its trip point is part of the threshold
+xm18 repout repamp vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1
 xm19 repout repamp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Mid-rail reference
