@@ -4,8 +4,8 @@ LOGIC_BUILD := build/logic
 LOGIC_RTL   := rtl/prbs_gen.sv rtl/tx_gearbox.sv rtl/rx_gearbox.sv rtl/deskew_decoder.sv rtl/lane_logic.sv
 SLICE_RTL   := rtl/prbs_gen.sv rtl/zcal_fsm.sv rtl/deskew_decoder.sv rtl/prbs_check.sv \
                rtl/track_loop.sv rtl/eye_trainer.sv rtl/word_align.sv rtl/tx_launch.sv \
-               rtl/train_seq.sv rtl/regs.sv rtl/slice_logic.sv
-LOGIC_UNITS := deskew_decoder prbs_check track_loop slice
+               rtl/train_seq.sv rtl/regs.sv rtl/idle_ctrl.sv rtl/slice_logic.sv
+LOGIC_UNITS := deskew_decoder prbs_check track_loop idle_ctrl slice
 SLICE_CASES := normal zcal_open track_dead jitter
 IVERILOG    ?= iverilog
 VVP         ?= vvp
@@ -51,6 +51,7 @@ $(LOGIC_BUILD)/logic_tb.vvp: tests/logic/logic_tb.sv $(LOGIC_RTL)
 $(LOGIC_BUILD)/deskew_decoder_tb.vvp: tests/logic/deskew_decoder_tb.sv rtl/deskew_decoder.sv
 $(LOGIC_BUILD)/prbs_check_tb.vvp: tests/logic/prbs_check_tb.sv rtl/prbs_check.sv
 $(LOGIC_BUILD)/track_loop_tb.vvp: tests/logic/track_loop_tb.sv rtl/track_loop.sv
+$(LOGIC_BUILD)/idle_ctrl_tb.vvp: tests/logic/idle_ctrl_tb.sv rtl/idle_ctrl.sv
 $(LOGIC_BUILD)/slice_tb.vvp: tests/logic/slice_tb.sv $(SLICE_RTL)
 
 $(LOGIC_UNITS:%=$(LOGIC_BUILD)/%_tb.vvp):

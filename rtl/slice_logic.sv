@@ -9,11 +9,17 @@ module slice_logic #(
   parameter int VOTE_LIMIT   = 40,
   parameter int TRACK_VOTES  = 6,
   parameter int PRBS_WORDS   = 256,
-  parameter int CHECK_WORDS  = 128
+  parameter int CHECK_WORDS  = 128,
+  parameter int IDLE_WORDS   = 4,
+  parameter int PARK_DELAY   = 8,
+  parameter int PREAMBLE     = 4,
+  parameter int TRACK_RESUME = 8
 ) (
   input  logic              clk,
+  input  logic              tx_clk,
   input  logic              rst,
   input  logic [17:0][15:0] rx_word,
+  output logic              rx_valid,
   output logic [17:0][3:0]  rx_slip,
   output logic [17:0][4:0]  deskew_code,
   output logic              rx_lanes_on,
@@ -29,7 +35,9 @@ module slice_logic #(
   output logic              tx_train,
   input  logic [15:0][15:0] tx_word,
   input  logic              tx_valid,
+  output logic              tx_ready,
   output logic [17:0][15:0] tx_lane_word,
+  output logic              tx_clock_park,
   output logic              trained,
   output logic              zcal_fail,
   output logic              track_locked,
@@ -41,8 +49,12 @@ module slice_logic #(
   output logic [15:0]       reg_rdata
 );
 
-  localparam logic [15:0] MARKER = 16'hed14;
-  localparam int          TRACK  = 17;
+  localparam logic [15:0] MARKER       = 16'hed14;
+  localparam logic [15:0] EDGES        = 16'h5555;
+  localparam int          TRACK        = 17;
+  localparam int          VALID        = 16;
+  localparam int          MARKER_WORDS = 64;
+  localparam logic [7:0]  IDLE_STATUS  = 8'h0a;
 
   // Control from the register block
   logic             restart, prbs_long, deskew_override, zcal_override;
@@ -66,8 +78,13 @@ module slice_logic #(
   logic [4:0]        track_code;
   logic [7:0]        track_offset;
 
-  // Idle is not built, so the lanes stay on
-  assign rx_lanes_on = 1'b1;
+  // Idle and the TX side
+  logic              tx_lanes_quiet, tx_token, tx_preamble;
+  logic              rx_idle, rx_waking;
+  logic [7:0]        idle_entries;
+  logic [17:0][15:0] launch_word;
+  logic [1:0]        long_sync, train_sync;
+  logic [15:0]       regs_rdata, idle_rdata;
 
   // Let the calibration's own time-out fire first, so it reports the failure
   train_seq #(.ZCAL_TIMEOUT(ZCAL_TIMEOUT + 16), .CHECK_WORDS(CHECK_WORDS)) sequencer (
@@ -154,7 +171,8 @@ module slice_logic #(
   end
 
   // Track lane
-  track_loop #(.LANES(17), .VOTE_BITS(TRACK_VOTES), .SETTLE(TRAIN_SETTLE)) track (
+  // Resume Track only once words sampled with the lanes back on have passed the pipeline
+  track_loop #(.LANES(17), .VOTE_BITS(TRACK_VOTES), .SETTLE(TRAIN_SETTLE), .RESUME(TRACK_RESUME)) track (
     .clk          (clk),
     .rst          (rst),
     .start        (track_start),
@@ -179,18 +197,69 @@ module slice_logic #(
     deskew_code[TRACK] = deskew_override ? deskew_override_code[TRACK] : track_code;
   end
 
-  // TX side, driven by the far die's request
-  tx_launch #(.PRBS_WORDS(PRBS_WORDS), .MARKER(MARKER)) launch (
-    .clk         (clk),
+  // TX side, on the TX word clock, driven by the far die's request
+  // tx_clk comes from the PLL divider and keeps running while the forwarded clock,
+  // and with it clk, is parked. Every signal between the two passes two flops.
+  always_ff @(posedge tx_clk or posedge rst) begin
+    if (rst) long_sync <= '0;
+    else     long_sync <= {long_sync[0], prbs_long};
+  end
+
+  tx_launch #(.PRBS_WORDS(PRBS_WORDS), .MARKER_WORDS(MARKER_WORDS), .MARKER(MARKER)) launch (
+    .clk         (tx_clk),
     .rst         (rst),
     .mission_req (tx_mission_req),
-    .long_mode   (prbs_long),
+    .long_mode   (long_sync[1]),
     .user_word   (tx_word),
-    .user_valid  (tx_valid),
+    .user_valid  (tx_valid && tx_ready),
     .train       (tx_train),
     .mission_ack (tx_mission_ack),
-    .lane_word   (tx_lane_word)
+    .lane_word   (launch_word)
   );
+
+  // Idle entry and wake
+  idle_ctrl #(
+    .IDLE_WORDS    (IDLE_WORDS),
+    .PARK_DELAY    (PARK_DELAY),
+    .PREAMBLE      (PREAMBLE),
+    .MISSION_WORDS (PRBS_WORDS + MARKER_WORDS)
+  ) idle (
+    .rst            (rst),
+    .tx_clk         (tx_clk),
+    .tx_mission_req (tx_mission_req),
+    .tx_mission_ack (tx_mission_ack),
+    .tx_valid       (tx_valid),
+    .tx_ready       (tx_ready),
+    .tx_clock_park  (tx_clock_park),
+    .tx_lanes_quiet (tx_lanes_quiet),
+    .tx_token       (tx_token),
+    .tx_preamble    (tx_preamble),
+    .clk            (clk),
+    .trained        (trained),
+    .valid_word     (rx_word[VALID]),
+    .rx_lanes_on    (rx_lanes_on),
+    .rx_valid       (rx_valid),
+    .rx_idle        (rx_idle),
+    .rx_waking      (rx_waking),
+    .idle_entries   (idle_entries)
+  );
+
+  // Hold the lanes low in idle, and send 1010 under the token and the preamble
+  // The edges give the RX front ends a balanced input while they settle.
+  always_comb begin
+    tx_lane_word = launch_word;
+    if (tx_lanes_quiet || tx_token || tx_preamble) begin
+      for (int lane = 0; lane < 16; lane++)
+        tx_lane_word[lane] = tx_lanes_quiet ? 16'h0000 : EDGES;
+      tx_lane_word[VALID] = {16{tx_token}};
+    end
+  end
+
+  // Bring the launch mode across for the status register
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) train_sync <= '0;
+    else     train_sync <= {train_sync[0], tx_train};
+  end
 
   regs registers (
     .clk                  (clk),
@@ -198,7 +267,7 @@ module slice_logic #(
     .reg_addr             (reg_addr),
     .reg_wdata            (reg_wdata),
     .reg_write            (reg_write),
-    .reg_rdata            (reg_rdata),
+    .reg_rdata            (regs_rdata),
     .restart              (restart),
     .prbs_long            (prbs_long),
     .deskew_override      (deskew_override),
@@ -212,7 +281,7 @@ module slice_logic #(
     .track_locked         (track_locked),
     .track_saturated      (track_saturated),
     .sb_req               (sb_req),
-    .tx_train             (tx_train),
+    .tx_train             (train_sync[1]),
     .step_timeout         (step_timeout),
     .state_code           (state_code),
     .lane_timeout         (lane_timeout),
@@ -227,5 +296,14 @@ module slice_logic #(
     .prbs_errors          (prbs_errors),
     .rx_slip              (rx_slip)
   );
+
+  // Read the idle status beside the register block, with the same one-clock latency
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)                          idle_rdata <= '0;
+    else if (reg_addr == IDLE_STATUS) idle_rdata <= {idle_entries, 5'd0, rx_waking, rx_idle, rx_lanes_on};
+    else                              idle_rdata <= '0;
+  end
+
+  assign reg_rdata = regs_rdata | idle_rdata;
 
 endmodule

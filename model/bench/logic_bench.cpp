@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -92,6 +93,93 @@ Mission mission(Slice& slice, long words, std::uint32_t skip = 0, const std::fun
         }
     }
     return result;
+}
+
+// One pass through idle and wake, word clock by word clock
+// Each figure is the word clock at which the event first applied, -1 if never. Codes
+// are watched from the lanes turning off up to the first data word after wake.
+struct IdleRun {
+    long start = -1, ready_low = -1, lanes_off = -1, park = -1, request = -1, token = -1, unpark = -1;
+    long lanes_on = -1, ready_high = -1, first_word = -1, first_right = -1;
+    long parked_clocks = 0, missed_ticks = 0;
+    bool parked_with_lanes_on = false;
+    bool codes_moved = false;
+    bool ready_while_idle = false;
+};
+
+std::vector<int> codes_of(const Slice& slice)
+{
+    std::vector<int> codes;
+    for (int lane = 0; lane < lane_count; ++lane)
+        codes.push_back(slice.code(lane));
+    codes.push_back(slice.pu_code());
+    codes.push_back(slice.pd_code());
+    return codes;
+}
+
+// Drop Valid for low_words, stay idle for idle_clocks more, then ask to send and run on
+IdleRun idle_pass(Slice& slice, int low_words, long idle_clocks, long after_clocks)
+{
+    IdleRun run;
+    for (long k = 0; k < 5000 && !slice.tx_ready(); ++k)
+        slice.step();
+    if (!slice.tx_ready())
+        throw std::runtime_error("tx_ready never rose");
+    std::vector<int> codes;
+    run.start = slice.word_clock();
+    const long request = run.start + low_words + idle_clocks;
+    const long end = request + after_clocks;
+    long received = slice.traffic().received;
+    for (long k = run.start; k < end; ++k) {
+        slice.tx_valid = k >= request;
+        if (k == request)
+            run.request = k;
+
+        // note what applies to this word clock
+        const bool ready = slice.tx_ready(), park = slice.tx_clock_park(), lanes = slice.rx_lanes_on();
+        if (!ready && run.ready_low < 0)
+            run.ready_low = k;
+        if (ready && run.ready_low >= 0 && run.ready_high < 0)
+            run.ready_high = k;
+        if (!lanes && run.lanes_off < 0) {
+            run.lanes_off = k;
+            codes = codes_of(slice);
+        }
+        if (lanes && run.lanes_off >= 0 && run.lanes_on < 0)
+            run.lanes_on = k;
+        if (park && run.park < 0)
+            run.park = k;
+        if (!park && run.park >= 0 && run.unpark < 0)
+            run.unpark = k;
+        if (run.request >= 0 && run.token < 0 && !ready && slice.tx_lane_word(valid_lane) == 0xffff)
+            run.token = k;
+        run.parked_with_lanes_on = run.parked_with_lanes_on || (park && lanes);
+        run.parked_clocks += park;
+        run.ready_while_idle = run.ready_while_idle || (ready && run.ready_low >= 0 && run.request < 0);
+
+        slice.step();
+        run.missed_ticks += !slice.rx_ticked();
+        if (slice.traffic().received > received && run.request >= 0) {
+            if (run.first_word < 0)
+                run.first_word = slice.traffic().last_received;
+            if (run.first_right < 0 && slice.traffic().last_right)
+                run.first_right = slice.traffic().last_received;
+        }
+        received = slice.traffic().received;
+        if (run.lanes_off >= 0 && run.first_word < 0 && codes_of(slice) != codes)
+            run.codes_moved = true;
+    }
+    slice.tx_valid = true;
+    return run;
+}
+
+std::string describe(const IdleRun& run)
+{
+    auto at = [&](long clock) { return clock < 0 ? -1L : clock - run.start; };
+    return text("ready low %ld, lanes off %ld, park %ld, request %ld, token %ld, unpark %ld, lanes on %ld, ready %ld, "
+                "first word %ld, parked %ld, RX ticks missed %ld", at(run.ready_low), at(run.lanes_off),
+                at(run.park), at(run.request), at(run.token), at(run.unpark), at(run.lanes_on), at(run.ready_high),
+                at(run.first_right), run.parked_clocks, run.missed_ticks);
 }
 
 double step_size(const Tables& tables, const Environment& environment)
@@ -334,6 +422,85 @@ int main(int argc, char** argv)
                   slice.lane_timeout() == (1u << lane);
         return Result{ok, text("%d flipped on lane %d, %d counted, %d on the other lanes, timeouts 0x%05x", placed,
                                lane, counted, others, slice.lane_timeout())};
+    });
+
+    // Three low Valid words are not idle
+    bench.run("idle_three_low_words", [&] {
+        Slice slice(bench.typical(), bench.settings(), at(typical));
+        if (!train(slice))
+            return Result{false, "not trained"};
+        IdleRun run = idle_pass(slice, 3, 0, 60);
+        Mission after = mission(slice, 200);
+        const int status = slice.read_register(reg::idle);
+        bool ok = run.ready_low < 0 && run.lanes_off < 0 && run.park < 0 && (status >> 8) == 0 &&
+                  slice.traffic().wrong == 0 && after.errors == 0 && after.bits > 50000;
+        return Result{ok, text("%s; idle entries %d, %ld wrong words, %ld errors in %ld bits", describe(run).c_str(),
+                               status >> 8, slice.traffic().wrong, after.errors, after.bits)};
+    });
+
+    // Four low words enter idle; the clock parks eight word clocks later, after the RX lanes are off
+    // The first data word reaches the RX 9 word clocks after the request: the token a word
+    // later, the four-word preamble, and the model's three words from launch to the logic.
+    bench.run("idle_entry_and_wake", [&] {
+        Slice slice(bench.typical(), bench.settings(), at(typical));
+        if (!train(slice))
+            return Result{false, "not trained"};
+        IdleRun run = idle_pass(slice, 4, 200, 60);
+        Mission after = mission(slice, 400);
+        const UserTraffic& traffic = slice.traffic();
+        const int status = slice.read_register(reg::idle);
+        const long parked = run.unpark - run.park;
+        bool ok = run.ready_low - run.start == 4 && run.park - run.ready_low == 8 && run.lanes_off >= 0 &&
+                  run.lanes_off < run.park && !run.parked_with_lanes_on && run.missed_ticks == parked &&
+                  run.parked_clocks == parked && run.token == run.request + 1 && run.unpark == run.token &&
+                  run.ready_high == run.token + 5 && !run.ready_while_idle && run.first_right == run.first_word &&
+                  run.first_right - run.request == 9 &&
+                  traffic.wrong == 0 && traffic.received > 300 && traffic.taken - traffic.received <= 4 &&
+                  after.errors == 0 && after.bits > 100000 && (status >> 8) == 1 && (status & 1) == 1;
+        return Result{ok, text("%s; wake %ld word clocks, %ld words taken, %ld received, %ld wrong, %ld errors in %ld "
+                               "bits after wake, idle entries %d", describe(run).c_str(), run.first_right - run.request,
+                               traffic.taken, traffic.received, traffic.wrong, after.errors, after.bits, status >> 8)};
+    });
+
+    // A wake request before the clock parks still sends the token and the preamble
+    bench.run("idle_wake_before_park", [&] {
+        Slice slice(bench.typical(), bench.settings(), at(typical));
+        if (!train(slice))
+            return Result{false, "not trained"};
+        IdleRun run = idle_pass(slice, 4, 3, 60);
+        Mission after = mission(slice, 400);
+        bool ok = run.park < 0 && run.missed_ticks == 0 && run.token == run.request + 1 && run.lanes_off >= 0 &&
+                  run.lanes_on > run.lanes_off && run.first_right == run.first_word && run.first_word > 0 &&
+                  slice.traffic().wrong == 0 && after.errors == 0 && after.bits > 100000;
+        return Result{ok, text("%s; %ld wrong words, %ld errors in %ld bits after wake", describe(run).c_str(),
+                               slice.traffic().wrong, after.errors, after.bits)};
+    });
+
+    // Every code survives idle, and Track stays frozen while the lanes are off
+    // The first pass keeps the forwarded clock running, so the RX takes some 2,000 words
+    // from lanes that are off, and the Track sampler reads the front end's constant
+    // output, each word one-sided. Unfrozen, Track would step once every 8 words. Codes
+    // are compared up to the first data word after wake, since Track dithers by a step
+    // once it runs again.
+    bench.run("idle_codes_kept", [&] {
+        Slice slice(bench.typical(), bench.settings(), at(typical));
+        if (!train(slice))
+            return Result{false, "not trained"};
+        mission(slice, 200);
+        const int track_before = slice.code(track_lane);
+        slice.park_pin = false;
+        IdleRun running = idle_pass(slice, 4, 2000, 60);
+        slice.park_pin = true;
+        IdleRun parked = idle_pass(slice, 4, 2000, 60);
+        Mission after = mission(slice, 400);
+        const long off = running.lanes_on - running.lanes_off;
+        bool ok = !running.codes_moved && !parked.codes_moved && running.first_word > 0 && parked.first_word > 0 &&
+                  running.missed_ticks == 0 && running.lanes_off >= 0 && off > 2000 && parked.park >= 0 &&
+                  slice.traffic().wrong == 0 && after.errors == 0 && after.bits > 100000;
+        return Result{ok, text("clock running: %ld word clocks with the lanes off, codes moved %d (Track code %d); "
+                               "clock parked for %ld word clocks, codes moved %d; %ld wrong words, %ld errors in %ld "
+                               "bits after wake", off, running.codes_moved, track_before, parked.parked_clocks,
+                               parked.codes_moved, slice.traffic().wrong, after.errors, after.bits)};
     });
 
     // Register writes and reads

@@ -47,6 +47,10 @@ Link::Link(const Tables& tables, const Settings& settings, const Environment& en
         bit_offset[i] = 2 * static_cast<int>(random.next() % 8);
     }
 
+    parked_.assign(history_words, 0);
+    lanes_on_.assign(history_words, 1);
+    rx_index_.assign(history_words, 0);
+
     // draw the off-chip resistor and the comparator offset
     zcal.resistor_ohm = settings.zq_ohm * (1 + settings.zq_tolerance * (2 * random.uniform() - 1));
     zcal.offset_v = random.bit() ? settings.zcal_offset : -settings.zcal_offset;
@@ -84,6 +88,16 @@ void Link::step(const WordInputs& in)
     const auto delays = tables_.rx_delay.at(vdd, temp);
     const auto clock = tables_.clock_delay.at(vdd, temp);
     const auto impedance = tables_.zcal.at(in.pu_code, in.pd_code, vdd, temp);
+
+    // Number the words that the forwarded clock carries
+    // A parked word is never sampled, and the RX word clock misses its edge.
+    parked_[word_ % history_words] = in.clock_parked;
+    lanes_on_[word_ % history_words] = in.lanes_on;
+    rx_index_[word_ % history_words] = rx_words_;
+    rx_ticked_ = !in.clock_parked;
+    if (rx_ticked_)
+        ++rx_words_;
+
     for (int i = 0; i < lane_count; ++i) {
         if (in.code[i] < 0 || in.code[i] > 31)
             throw std::runtime_error("deskew code out of range");
@@ -156,14 +170,12 @@ void Link::resolve(int index, const WordInputs& in, const std::array<DelayPair, 
                 ++lane.stats.missing_edges;
             continue;
         }
-        if (!in.lanes_on)
-            continue;
 
         // delay to the sampler input at the lane's code
         const auto& delay = delays[in.code[index]];
         double x = *pad + (edge.rising ? delay.rise + sampler_shift : delay.fall - sampler_shift) + extra_delay[index];
         lane.crossings.push_back({x, edge.rising});
-        if (measuring_ && edge.mission && index != track_lane) {
+        if (measuring_ && edge.mission && index != track_lane && front_end_on(index, x)) {
             ++lane.stats.crossings;
             margins(lane, x, clock);
         }
@@ -185,7 +197,16 @@ void Link::margins(Lane& lane, double x, const DelayPair& clock)
     }
 }
 
-void Link::sample(int index, const WordInputs& in, const DelayPair& clock)
+bool Link::front_end_on(int lane, double time) const
+{
+    if (lane == valid_lane)
+        return true;
+    long word = static_cast<long>(std::floor(time / (word_bits * settings_.ui)));
+    word = std::clamp(word, std::max(0L, word_ - history_words + 1), word_);
+    return lanes_on_[word % history_words];
+}
+
+void Link::sample(int index, const WordInputs&, const DelayPair& clock)
 {
     const long word = word_ - 2;
     if (word < 0)
@@ -194,16 +215,22 @@ void Link::sample(int index, const WordInputs& in, const DelayPair& clock)
     const double ui = settings_.ui;
     const double half_aperture = tables_.sampler.aperture / 2;
     const double base = sampling_base();
+    const bool parked = parked_[word % history_words];
+    const long rx_base = rx_index_[word % history_words] * word_bits;
     for (int k = 0; k < word_bits; ++k) {
         const long m = word * word_bits + k;
         const double s = m * ui + base + ((m & 1) ? clock.fall : clock.rise);
 
-        // decide on the level at the clock edge, and note an edge inside the aperture
+        // Follow the front end's output, and decide at the clock edge unless the clock is parked
+        // The output is constant while the lane is off, and is the pad's level again once it is on.
         while (!lane.crossings.empty() && lane.crossings.front().time <= s) {
             lane.level = lane.crossings.front().level;
             lane.last_crossing = lane.crossings.front().time;
             lane.crossings.pop_front();
         }
+        if (parked)
+            continue;
+        const bool on = front_end_on(index, s);
         bool inside = s - lane.last_crossing <= half_aperture ||
                       (!lane.crossings.empty() && lane.crossings.front().time - s <= half_aperture);
         bool decision = lane.level;
@@ -213,12 +240,12 @@ void Link::sample(int index, const WordInputs& in, const DelayPair& clock)
         case Fault::random: decision = lane.random.bit(); break;
         case Fault::none: break;
         }
-        if (!in.lanes_on)
+        if (!on)
             decision = false;
-        lane.samples[m % (history_words * word_bits)] = decision;
+        lane.samples[(rx_base + k) % (history_words * word_bits)] = decision;
 
-        // compare with the bit launched, mission words only
-        if (measuring_ && index != track_lane && lane.mission[word % history_words]) {
+        // compare with the bit launched, mission words only, while the front end is on
+        if (measuring_ && on && index != track_lane && lane.mission[word % history_words]) {
             bool sent = (lane.sent[word % history_words] >> k) & 1;
             ++lane.stats.bits;
             lane.stats.errors += decision != sent || inside;
@@ -229,8 +256,7 @@ void Link::sample(int index, const WordInputs& in, const DelayPair& clock)
 
 std::uint16_t Link::rx_word(int lane, int slip) const
 {
-    const long w = word_ - 1;
-    const long base = (w - 3) * word_bits + bit_offset[lane] - slip;
+    const long base = (rx_words_ - 4) * word_bits + bit_offset[lane] - slip;
     std::uint16_t word = 0;
     for (int k = 0; k < word_bits; ++k) {
         long m = base + k;

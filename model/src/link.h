@@ -35,7 +35,8 @@ struct WordInputs {
     std::array<std::uint16_t, lane_count> tx{};
     bool train = false;
     std::array<int, lane_count> code{};
-    bool lanes_on = true;
+    bool lanes_on = true;       // data and Track front ends; Valid's stays on
+    bool clock_parked = false;  // forwarded clock held for this word, so the RX word clock stops
     int pu_code = 16;
     int pd_code = 16;
 };
@@ -67,6 +68,10 @@ public:
     void step(const WordInputs& in);
 
     long word_clock() const { return word_; }
+
+    // Whether the RX word clock ticked with the last word, and how often it has
+    bool rx_ticked() const { return rx_ticked_; }
+    long rx_word_clock() const { return rx_words_; }
     double vdd() const { return environment.vdd_at(word_); }
     double temp_c() const { return environment.temp_at(word_); }
 
@@ -128,6 +133,7 @@ private:
     void resolve(int lane, const WordInputs& in, const std::array<DelayPair, 32>& delays, const DelayPair& clock);
     void sample(int lane, const WordInputs& in, const DelayPair& clock);
     void margins(Lane& lane, double x, const DelayPair& clock);
+    bool front_end_on(int lane, double time) const;
 
     const Tables& tables_;
     Settings settings_;
@@ -135,6 +141,10 @@ private:
     std::vector<Lane> lanes_;
     std::vector<std::pair<int, long>> flips_;
     long word_ = 0;
+    long rx_words_ = 0;
+    bool rx_ticked_ = true;
+    std::vector<std::uint8_t> parked_, lanes_on_;
+    std::vector<long> rx_index_;
     bool measuring_ = false;
     static constexpr int history_words = 64;
 };

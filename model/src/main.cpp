@@ -20,7 +20,7 @@ const char* usage =
     "usage: saulane_model COMMAND [options]\n"
     "\n"
     "  run       --tables DIR --seed N [--vdd V] [--temp C] [--ramp-words N]\n"
-    "            [--jitter S] [--noise V] [--train-limit N] [--codes FILE]\n"
+    "            [--jitter S] [--noise V] [--train-limit N] [--codes FILE] [--idle-words N]\n"
     "  padeye    --tables DIR --bits FILE --nb1 FILE --nb2 FILE --ui S --from S [--to S]\n"
     "            [--delay S] [--nb1-delay S] [--nb2-delay S] [--level V]\n"
     "  calibrate --tables DIR [--seed N] [--vdd V] [--temp C] [--zq OHM]\n";
@@ -196,6 +196,111 @@ int padeye(const Options& options)
     return 0;
 }
 
+std::vector<int> codes_of(const Slice& slice)
+{
+    std::vector<int> codes;
+    for (int lane = 0; lane < lane_count; ++lane)
+        codes.push_back(slice.code(lane));
+    codes.push_back(slice.pu_code());
+    codes.push_back(slice.pd_code());
+    return codes;
+}
+
+// Idle while supply and temperature move, then wake and count the errors
+// Temperature moves 50 C towards the middle of the range over the first half of the
+// idle, and the supply steps by 5% of 1.2 V halfway, both done before the wake.
+bool idle_and_wake(Slice& slice, long idle_words, double ui)
+{
+    const long limit = 1000;
+
+    // enter idle and wait for the park
+    std::printf("run: idle after four low Valid words\n");
+    slice.tx_valid = false;
+    const long entry = slice.word_clock();
+    std::vector<int> codes;
+    while (!slice.tx_clock_park() && slice.word_clock() < entry + limit) {
+        if (codes.empty() && !slice.rx_lanes_on())
+            codes = codes_of(slice);
+        slice.step();
+    }
+    if (!slice.tx_clock_park() || codes.empty()) {
+        std::fprintf(stderr, "run: the slice did not enter idle within %ld word clocks\n", limit);
+        return false;
+    }
+    print("idle_park_word_clocks", slice.word_clock() - entry);
+
+    // move supply and temperature while parked
+    Environment& moving = slice.link.environment;
+    const double temp = slice.link.temp_c(), vdd = slice.link.vdd();
+    moving.vdd = vdd;
+    moving.temp_c = temp;
+    moving.ramp_start = slice.word_clock();
+    moving.ramp_length = idle_words / 2;
+    moving.ramp_delta_c = temp > 42.5 ? -50 : 50;
+    moving.step_at = slice.word_clock() + idle_words / 2;
+    moving.step_delta_v = vdd > 1.17 ? -0.06 : 0.06;
+    std::printf("run: parked for %ld word clocks through %+.0f C and %+.2f V\n", idle_words, moving.ramp_delta_c,
+                moving.step_delta_v);
+    long missed = 0;
+    for (long i = 0; i < idle_words; ++i) {
+        slice.step();
+        missed += !slice.rx_ticked();
+    }
+
+    // ask to send, and wait for the first right word
+    std::printf("run: wake\n");
+    slice.link.clear_stats();
+    slice.link.measure(true);
+    slice.tx_valid = true;
+    const long request = slice.word_clock();
+    const long received = slice.traffic().received, wrong = slice.traffic().wrong;
+    long first_word = -1, first_right = -1, changed = 0;
+    while (first_right < 0 && slice.word_clock() < request + limit) {
+        slice.step();
+        if (slice.traffic().received > received && first_word < 0)
+            first_word = slice.traffic().last_received;
+        if (slice.traffic().received > received && slice.traffic().last_right)
+            first_right = slice.traffic().last_received;
+    }
+    if (first_right < 0) {
+        std::fprintf(stderr, "run: no right word within %ld word clocks of the wake request\n", limit);
+        return false;
+    }
+    const std::vector<int> after = codes_of(slice);
+    for (std::size_t i = 0; i < codes.size(); ++i)
+        changed += codes[i] != after[i];
+
+    // run on with Track and count the errors
+    const long words = 2000;
+    for (long i = 0; i < words; ++i)
+        slice.step();
+    slice.link.measure(false);
+    std::vector<LaneStats> lanes;
+    long bits = 0, errors = 0;
+    for (int lane = 0; lane < track_lane; ++lane) {
+        lanes.push_back(slice.link.stats(lane));
+        bits += lanes.back().bits;
+        errors += lanes.back().errors;
+    }
+    const Worst worst = worst_margins(lanes);
+    print("idle_word_clocks", idle_words);
+    print("idle_missed_rx_clocks", missed);
+    print("idle_temp_start_c", temp);
+    print("idle_temp_end_c", slice.link.temp_c());
+    print("idle_vdd_start_v", vdd);
+    print("idle_vdd_end_v", slice.link.vdd());
+    print("idle_codes_changed", changed);
+    print("wake_word_clocks", first_right - request);
+    print("wake_first_word_right", static_cast<long>(first_word == first_right));
+    print("wake_bits_compared", bits);
+    print("wake_bit_errors", errors);
+    print("wake_words_received", slice.traffic().received - received);
+    print("wake_words_wrong", slice.traffic().wrong - wrong);
+    print("wake_margin_early_ui", worst.early / ui);
+    print("wake_margin_late_ui", worst.late / ui);
+    return true;
+}
+
 int run(const Options& options)
 {
     Tables tables = load_tables(options.text("--tables"));
@@ -208,6 +313,9 @@ int run(const Options& options)
     Environment environment = start_environment(options);
     const long ramp_words = options.count("--ramp-words", 125000);
     const long train_limit = options.count("--train-limit", 20000);
+    const long idle_words = options.count("--idle-words", 20000);
+    if (idle_words < 100)
+        throw std::runtime_error("--idle-words must be at least 100");
     const double ui = settings.ui;
     Slice slice(tables, settings, environment);
     std::printf("run: seed %llu, start at %.3f V and %.1f C\n", static_cast<unsigned long long>(settings.seed),
@@ -320,7 +428,7 @@ int run(const Options& options)
     print("margin_early_ui", early / ui);
     print("margin_late_ui", late / ui);
     std::printf("error_rate_estimate = %s\n", format_log10(log10_error_estimate(early, late, sigma)).c_str());
-    return 0;
+    return idle_and_wake(slice, idle_words, ui) ? 0 : 1;
 }
 
 }  // namespace
@@ -336,7 +444,7 @@ int main(int argc, char** argv)
     try {
         if (command == "run")
             return run(Options(argc, argv, {"--tables", "--seed", "--vdd", "--temp", "--ramp-words", "--jitter",
-                                            "--noise", "--train-limit", "--codes"}));
+                                            "--noise", "--train-limit", "--codes", "--idle-words"}));
         if (command == "padeye")
             return padeye(Options(argc, argv, {"--tables", "--bits", "--nb1", "--nb2", "--ui", "--from", "--to",
                                                "--delay", "--nb1-delay", "--nb2-delay", "--level"}));

@@ -34,7 +34,7 @@ void set_field(Wide& wide, int lsb, int width, unsigned value)
 
 }  // namespace
 
-std::uint16_t UserData::next()
+std::uint16_t UserData::make()
 {
     std::uint16_t word = 0;
     for (int i = 0; i < 16; ++i) {
@@ -58,30 +58,60 @@ Slice::~Slice()
     top_->final();
 }
 
-void Slice::tick()
+// Tick the TX word clock, and the RX word clock unless the forwarded clock is parked
+void Slice::tick(bool rx_clock)
 {
-    top_->clk = 1;
+    top_->tx_clk = 1;
+    top_->clk = rx_clock;
     top_->eval();
+    top_->tx_clk = 0;
     top_->clk = 0;
     top_->eval();
+}
+
+// Check a word given out with rx_valid against the word taken in its place
+void Slice::receive()
+{
+    if (!top_->rx_valid)
+        return;
+    bool right = !in_flight_.empty();
+    for (int lane = 0; right && lane < 16; ++lane)
+        right = field(top_->rx_word, lane * 16, 16) == in_flight_.front()[lane];
+    if (!in_flight_.empty())
+        in_flight_.pop_front();
+    ++traffic_.received;
+    traffic_.wrong += !right;
+    traffic_.last_received = link.word_clock() - 1;
+    traffic_.last_right = right;
 }
 
 void Slice::reset()
 {
     top_->clk = 0;
+    top_->tx_clk = 0;
     top_->rst = 1;
     top_->reg_addr = reg::status;
     top_->eval();
     for (int i = 0; i < 4; ++i)
-        tick();
+        tick(true);
     top_->rst = 0;
     top_->eval();
     request_line_.assign(sideband_latency, false);
     ack_line_.assign(sideband_latency, false);
+    in_flight_.clear();
+    traffic_ = UserTraffic{};
 }
 
 void Slice::step()
 {
+    // present the user's word, held until it is taken
+    // The TX gearbox takes the lane words at this word clock's edge, so they are
+    // launched from this word clock's inputs.
+    for (int lane = 0; lane < 16; ++lane)
+        set_field(top_->tx_word, lane * 16, 16, user_[lane].word());
+    top_->tx_valid = tx_valid;
+    top_->eval();
+
     // drive the link from the logic's outputs
     WordInputs in;
     for (int lane = 0; lane < lane_count; ++lane) {
@@ -90,13 +120,16 @@ void Slice::step()
     }
     in.train = top_->tx_train;
     in.lanes_on = top_->rx_lanes_on;
+    in.clock_parked = park_pin && top_->tx_clock_park;
     in.pu_code = top_->pu_code;
     in.pd_code = top_->pd_code;
     link.step(in);
 
-    // received words and the comparator
-    for (int lane = 0; lane < lane_count; ++lane)
-        set_field(top_->rx_word, lane * 16, 16, link.rx_word(lane, slip(lane)));
+    // received words, only when the RX word clock ticks, and the comparator
+    const bool rx_clock = link.rx_ticked();
+    if (rx_clock)
+        for (int lane = 0; lane < lane_count; ++lane)
+            set_field(top_->rx_word, lane * 16, 16, link.rx_word(lane, slip(lane)));
     top_->zcal_comp = link.zcal_comp(top_->zcal_pulldown, top_->zcal_swap, top_->pu_code, top_->pd_code);
 
     // sideband in loopback
@@ -107,17 +140,25 @@ void Slice::step()
     top_->sb_ack = ack_line_.front();
     ack_line_.pop_front();
 
-    // user words
-    for (int lane = 0; lane < 16; ++lane)
-        set_field(top_->tx_word, lane * 16, 16, user_[lane].next());
-    top_->tx_valid = 1;
-
     // register bus
     top_->reg_addr = address_;
     top_->reg_wdata = wdata_;
     top_->reg_write = write_;
-    tick();
-    if (address_ == reg::status)
+    top_->eval();
+    if (rx_clock)
+        receive();
+    const bool taken = tx_valid && top_->tx_ready;
+    tick(rx_clock);
+    if (taken) {
+        std::array<std::uint16_t, 16> word{};
+        for (int lane = 0; lane < 16; ++lane) {
+            word[lane] = user_[lane].word();
+            user_[lane].next();
+        }
+        in_flight_.push_back(word);
+        ++traffic_.taken;
+    }
+    if (rx_clock && address_ == reg::status)
         status_ = top_->reg_rdata;
     write_ = false;
     address_ = reg::status;
@@ -149,5 +190,8 @@ bool Slice::track_saturated() const { return top_->track_saturated; }
 bool Slice::tx_train() const { return top_->tx_train; }
 std::uint32_t Slice::lane_timeout() const { return top_->lane_timeout; }
 std::uint16_t Slice::tx_lane_word(int lane) const { return field(top_->tx_lane_word, lane * 16, 16); }
+bool Slice::tx_ready() const { return top_->tx_ready; }
+bool Slice::tx_clock_park() const { return top_->tx_clock_park; }
+bool Slice::rx_lanes_on() const { return top_->rx_lanes_on; }
 
 }  // namespace model

@@ -1,6 +1,7 @@
 // Slice logic in its analog link
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <deque>
 #include <memory>
@@ -21,6 +22,7 @@ constexpr int lane_high = 0x03;
 constexpr int zcal_codes = 0x04;
 constexpr int zcal_force = 0x05;
 constexpr int track = 0x06;
+constexpr int idle = 0x0a;
 constexpr int code_base = 0x20;
 constexpr int force_base = 0x40;
 constexpr int error_base = 0x60;
@@ -30,11 +32,24 @@ constexpr int slip_base = 0x80;
 // PRBS15 user words, bit 0 first
 class UserData {
 public:
-    explicit UserData(std::uint16_t seed) : state_(seed ? seed & 0x7fff : 1) {}
-    std::uint16_t next();
+    explicit UserData(std::uint16_t seed) : state_(seed ? seed & 0x7fff : 1) { word_ = make(); }
+    std::uint16_t word() const { return word_; }
+    void next() { word_ = make(); }
 
 private:
+    std::uint16_t make();
+    std::uint16_t word_ = 0;
+
     std::uint16_t state_;
+};
+
+// User words through the link, taken while tx_ready is high and given out with rx_valid
+struct UserTraffic {
+    long taken = 0;
+    long received = 0;
+    long wrong = 0;             // received words unlike the word taken in that place
+    long last_received = -1;    // word clock of the last word received
+    bool last_right = false;
 };
 
 class Slice {
@@ -44,6 +59,8 @@ public:
 
     Link link;
     int sideband_latency = 3;  // word clocks each way
+    bool tx_valid = true;      // the user's Valid; a word waits while tx_ready is low
+    bool park_pin = true;      // false leaves the forwarded clock running through idle
 
     void reset();
     void step();  // one word clock
@@ -64,18 +81,26 @@ public:
     bool tx_train() const;
     std::uint32_t lane_timeout() const;
     std::uint16_t tx_lane_word(int lane) const;
+    bool tx_ready() const;
+    bool tx_clock_park() const;
+    bool rx_lanes_on() const;
+    bool rx_ticked() const { return link.rx_ticked(); }
+    const UserTraffic& traffic() const { return traffic_; }
 
     // Status register as read on the last word clock (the bus idles on it)
     int status() const { return status_; }
     int state_code() const { return (status_ >> 12) & 0xf; }
 
 private:
-    void tick();
+    void tick(bool rx_clock);
+    void receive();
 
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vslice_logic> top_;
     std::deque<bool> request_line_, ack_line_;
     std::vector<UserData> user_;
+    std::deque<std::array<std::uint16_t, 16>> in_flight_;
+    UserTraffic traffic_;
     int address_ = reg::status;
     int wdata_ = 0;
     bool write_ = false;

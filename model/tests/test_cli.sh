@@ -61,19 +61,25 @@ fi
 refuses "calibrate with the resistor open" "$model" calibrate --tables "$cases" --zq 1e12
 refuses "calibrate on missing tables" "$model" calibrate --tables "$cases/bad"
 
-# a short run trains and measures margins on every lane
-echo "run on the unit tables, 2000 word clocks of ramp"
-if "$model" run --tables "$cases" --seed 4 --ramp-words 2000 > "$out/run.txt" 2>&1; then
+# a short run trains and measures margins on every lane, then idles and wakes
+echo "run on the unit tables, 2000 word clocks of ramp and 1000 of idle"
+if "$model" run --tables "$cases" --seed 4 --ramp-words 2000 --idle-words 1000 > "$out/run.txt" 2>&1; then
   near trained "$out/run.txt" 1 0
   near bit_errors "$out/run.txt" 0 0
   near margin_early_ui "$out/run.txt" 0.44 0.05
   near margin_late_ui "$out/run.txt" 0.43 0.05
   [ -n "$(figure error_rate_estimate "$out/run.txt")" ] && pass "error_rate_estimate printed" || fail "no error_rate_estimate"
+  near idle_codes_changed "$out/run.txt" 0 0
+  near wake_word_clocks "$out/run.txt" 9 0
+  near wake_bit_errors "$out/run.txt" 0 0
+  near wake_words_wrong "$out/run.txt" 0 0
+  near idle_temp_end_c "$out/run.txt" 75 0.01
 else
   fail "run exited with an error: $(tail -1 "$out/run.txt")"
 fi
 refuses "run without a seed" "$model" run --tables "$cases"
 refuses "run with an unknown option" "$model" run --tables "$cases" --seed 1 --corner typical
+refuses "run with too short an idle" "$model" run --tables "$cases" --seed 1 --idle-words 10
 refuses "run outside the table's supply range" "$model" run --tables "$cases" --seed 1 --vdd 1.3 --ramp-words 100
 
 echo "$passed passed, $failed failed"

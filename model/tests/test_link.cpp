@@ -1,5 +1,6 @@
 // Link timing tests
 #include <string>
+#include <vector>
 
 #include "check.h"
 #include "link.h"
@@ -119,6 +120,62 @@ int main(int argc, char** argv)
         }
         check.expect(aligned == 32, "a slip equal to the lane's offset gives the sent word three words late");
         check.expect(shifted == 0, "any other slip does not");
+    }
+
+    // A parked clock drops its words from the RX stream, and the RX word clock misses them
+    {
+        Settings settings;
+        Link link(tables, settings, still);
+        WordInputs in;
+        in.code.fill(16);
+        std::vector<std::uint16_t> carried;
+        int matched = 0, checked = 0, missed = 0;
+        for (int w = 0; w < 40; ++w) {
+            in.clock_parked = w >= 12 && w < 15;
+            for (int lane = 0; lane < lane_count; ++lane)
+                in.tx[lane] = static_cast<std::uint16_t>(0x1234 * (w + 1) + 77 * lane);
+            if (!in.clock_parked)
+                carried.push_back(in.tx[2]);
+            link.step(in);
+            missed += !link.rx_ticked();
+            const long r = link.rx_word_clock();
+            if (w < 8 || !link.rx_ticked())
+                continue;
+            ++checked;
+            matched += link.rx_word(2, link.bit_offset[2]) == carried[r - 4];
+        }
+        check.expect(missed == 3 && link.rx_word_clock() == 37, "three parked words, three RX word clocks missed");
+        check.expect(matched == checked && checked == 29,
+                     "the RX stream skips the parked words: " + std::to_string(matched) + " of " +
+                         std::to_string(checked));
+    }
+
+    // A lane that is off reads 0, Valid's front end stays on, and the lane reads right once on
+    {
+        Settings settings;
+        Link link(tables, settings, still);
+        WordInputs in;
+        in.code.fill(16);
+        int off_zero = 0, on_right = 0, valid_right = 0;
+        for (int w = 0; w < 40; ++w) {
+            in.lanes_on = w < 20 || w > 24;
+            for (int lane = 0; lane < lane_count; ++lane)
+                in.tx[lane] = static_cast<std::uint16_t>(0x5a5a ^ (0x1234 * (w + 1) + 77 * lane));
+            link.step(in);
+            const int sent = w - 3;
+            const auto word = [&](int lane) {
+                return static_cast<std::uint16_t>(0x5a5a ^ (0x1234 * (sent + 1) + 77 * lane));
+            };
+            if (sent >= 20 && sent <= 23)
+                off_zero += link.rx_word(2, link.bit_offset[2]) == 0;
+            if (sent >= 25)
+                on_right += link.rx_word(2, link.bit_offset[2]) == word(2);
+            if (sent >= 8)
+                valid_right += link.rx_word(valid_lane, link.bit_offset[valid_lane]) == word(valid_lane);
+        }
+        check.expect(off_zero == 4, "words sampled with the lane off read 0: " + std::to_string(off_zero) + " of 4");
+        check.expect(on_right == 12, "the lane reads right again once on: " + std::to_string(on_right) + " of 12");
+        check.expect(valid_right == 29, "Valid reads right throughout: " + std::to_string(valid_right) + " of 29");
     }
 
     // worst margins, unequal values in both orders

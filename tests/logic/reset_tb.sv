@@ -4,6 +4,7 @@
 module reset_tb;
 
   logic              clk = 1'b0;
+  logic              tx_clk = 1'b0;
   logic              rst = 1'b0;
   logic [17:0][15:0] rx_word = '0;
   logic              zcal_comp = 1'b0;
@@ -15,6 +16,7 @@ module reset_tb;
   logic [15:0]       reg_wdata = '0;
   logic              reg_write = 1'b0;
 
+  logic              rx_valid, tx_ready, tx_clock_park;
   logic [17:0][3:0]  rx_slip;
   logic [17:0][4:0]  deskew_code;
   logic              rx_lanes_on, zcal_swap, zcal_pulldown;
@@ -25,16 +27,19 @@ module reset_tb;
   logic [17:0]       lane_timeout;
   logic [15:0]       reg_rdata;
 
+  // Run the TX word clock apart from the RX one, as it comes from another source
   always #4000 clk = ~clk;
+  always #3900 tx_clk = ~tx_clk;
 
   slice_logic dut (.*);
 
   // Every output bit, in port order
-  localparam int OUTPUT_BITS = 18 * 4 + 18 * 5 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 1 + 18 * 16 + 1 + 1 + 1 + 1 + 18 + 16;
+  localparam int OUTPUT_BITS = 1 + 18 * 4 + 18 * 5 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 1 + 1 + 18 * 16 + 1
+                              + 1 + 1 + 1 + 1 + 18 + 16;
 
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {rx_slip, deskew_code, rx_lanes_on, zcal_swap, zcal_pulldown, pu_code, pd_code,
-                    sb_req, tx_mission_ack, tx_train, tx_lane_word, trained, zcal_fail,
+  assign outputs = {rx_valid, rx_slip, deskew_code, rx_lanes_on, zcal_swap, zcal_pulldown, pu_code, pd_code,
+                    sb_req, tx_mission_ack, tx_train, tx_ready, tx_lane_word, tx_clock_park, trained, zcal_fail,
                     track_locked, track_saturated, lane_timeout, reg_rdata};
 
   logic [OUTPUT_BITS-1:0] ever_unknown = '0;

@@ -20,6 +20,7 @@ module slice_tb;
   localparam int RANDOM     = 12;
 
   logic              clk = 1'b0;
+  logic              tx_clk;
   logic              rst = 1'b1;
   logic [17:0][15:0] rx_word = '0;
   logic              zcal_comp = 1'b0;
@@ -31,6 +32,7 @@ module slice_tb;
   logic [15:0]       reg_wdata = '0;
   logic              reg_write = 1'b0;
 
+  logic              rx_valid, tx_ready, tx_clock_park;
   logic [17:0][3:0]  rx_slip;
   logic [17:0][4:0]  deskew_code;
   logic              rx_lanes_on, zcal_swap, zcal_pulldown;
@@ -41,7 +43,9 @@ module slice_tb;
   logic [17:0]       lane_timeout;
   logic [15:0]       reg_rdata;
 
+  // Loop back on one word clock; the clock is never parked here
   always #4000 clk = ~clk;
+  assign tx_clk = clk;
 
   slice_logic dut (.*);
 
