@@ -68,9 +68,19 @@ victim step is normalised so that a rise always ends on the long-high level
    V(t) = V_\mathrm{base} + \Delta V \sum_k \pm\, r_\pm(t - t_k)
           + \sum_{\mathrm{neighbours}} \sum_k x_\pm(t - t_k)
 
-The falling crosstalk response is trimmed by a linear ramp over the table, so
-that a neighbour's rise and fall cancel exactly and a long run cannot drift. An
-edge older than the table's length is folded into the base level.
+Each crosstalk response :math:`x_\pm` is measured from the quiet victim of its
+own case and is zero before its edge. Past the end of the table a neighbour's
+rise counts as the level shift
+:math:`x_L = \tfrac{1}{2}\left[x_+(t_\mathrm{end}) - x_-(t_\mathrm{end})\right]`
+and a fall as :math:`-x_L`, and :math:`x_L` is also added while a neighbour is
+held high. A neighbour that rises and falls again therefore leaves the victim
+exactly where it was, however long the run. The model refuses an
+``edges.txt`` whose crosstalk starts more than 0.1 mV from zero, or whose rise
+and fall end more than 0.1 mV from cancelling, because either would add a step
+for every neighbour edge. ``char_edges.sp`` stops in the same way when an RX pad
+moves by more than 50 uV before the first edge reaches it, which is how an
+operating point off its DC solution shows. An edge older than the table's
+length is folded into the base level.
 
 The driver's impedance moves the levels about mid-rail. The high level scales
 with the pull-up and the low level with the pull-down impedance :math:`R` from

@@ -139,6 +139,12 @@ rtdd1 fd1 0 100
 rtud3 vdd fd3 100
 rtdd3 fd3 0 100
 
+* KLU for the operating point
+* Under Sparse the operating point left the crosstalk case's victim line about 3 mV off its DC
+* solution at fast, with millivolts across its series inductors, and the line then relaxed for
+* nanoseconds.
+.options klu
+
 .tran 1p 4.5n 0 5p
 
 .control
@@ -172,6 +178,25 @@ let v_high = -1
 meas tran v_low avg v(rxa) from=0 to=100p
 meas tran v_high avg v(rxb) from=0 to=100p
 
+* Drift of every RX pad before any edge reaches it
+* A transient that starts off its DC solution settles for nanoseconds and would enter the tables
+* as a step, so each pad must hold its operating point until 400 ps.
+let quiet_drift = -1
+let drift_case = 0
+foreach node rxa rxb rxc rxd
+  let v_start = -1
+  let v_later = -1
+  meas tran v_start find v($node) at=0
+  meas tran v_later avg v($node) from=300p to=400p
+  let drift_case = abs(v_later - v_start)
+  if (v_start < 0) | (v_later < 0)
+    let drift_case = 1
+  end
+  if drift_case > quiet_drift
+    let quiet_drift = drift_case
+  end
+end
+
 * Slope at the TX pad crossings
 let slope_rise = -1
 let slope_fall = 1
@@ -193,6 +218,11 @@ if (slope_rise <= 0) | (slope_fall >= 0)
 end
 if failed > 0
   echo "char_edges: a measure did not fire"
+  quit 1
+end
+echo "quiet_drift_v = $&quiet_drift"
+if quiet_drift > 50e-6
+  echo "char_edges: an RX pad drifts by more than 50 uV before the edges, the operating point is not settled"
   quit 1
 end
 echo "supply_v = $&vsupply"

@@ -50,13 +50,22 @@ PadResponse::PadResponse(const Edges& edges)
     const double swing = high_ - low_;
     slope_ = swing * std::min(slope_at(rise_, start_, step_, rise_delay_), slope_at(fall_, start_, step_, fall_delay_));
 
-    // Ramp out the crosstalk residual over the table, so that a neighbour's rise and fall
-    // cancel and a long run does not drift.
+    // check the crosstalk starts from the quiet victim and cancels over a rise and a fall
+    // A table that fails either would shift the victim by a step for every neighbour edge,
+    // so that a long run drifts.
     cross_rise_ = edges.cross_rise;
     cross_fall_ = edges.cross_fall;
-    residual_ = cross_rise_.back() + cross_fall_.back();
-    for (std::size_t i = 0; i < cross_fall_.size(); ++i)
-        cross_fall_[i] -= residual_ * static_cast<double>(i) / (cross_fall_.size() - 1);
+    if (cross_rise_.size() != rise_.size() || cross_fall_.size() != rise_.size())
+        throw std::runtime_error("edge table: the crosstalk columns differ in length from the edges");
+    if (std::abs(cross_rise_.front()) > cross_quiet_limit_v || std::abs(cross_fall_.front()) > cross_quiet_limit_v)
+        throw std::runtime_error("edge table: the crosstalk does not start from the quiet victim");
+    if (std::abs(cross_rise_.back() + cross_fall_.back()) > cross_quiet_limit_v)
+        throw std::runtime_error("edge table: a neighbour's rise and fall do not cancel at the table's end");
+
+    // take the level shift as the odd part of the final values
+    // An edge past the table then counts exactly plus or minus this shift, the same as the
+    // neighbour's level once the edge is folded.
+    cross_level_ = 0.5 * (cross_rise_.back() - cross_fall_.back());
 }
 
 double PadResponse::look(const std::vector<double>& table, double tau) const
@@ -69,6 +78,15 @@ double PadResponse::look(const std::vector<double>& table, double tau) const
         return table.back();
     double f = position - i;
     return table[i] + f * (table[i + 1] - table[i]);
+}
+
+double PadResponse::cross(const std::vector<double>& table, double settled, double tau) const
+{
+    if (tau < start_)
+        return 0;
+    if (tau > length_)
+        return settled;
+    return look(table, tau);
 }
 
 double swing_factor(double driver_ohm)
@@ -107,7 +125,7 @@ double PadLine::voltage(double t) const
     }
     for (const auto& neighbour : neighbours_) {
         if (neighbour.level)
-            v += response_->cross_final();
+            v += response_->cross_level();
         for (const auto& edge : neighbour.active) {
             double tau = t - edge.time;
             v += edge.rising ? response_->cross_rise(tau) : response_->cross_fall(tau);

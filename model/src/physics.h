@@ -29,23 +29,29 @@ public:
     double rise_shape(double tau) const { return look(rise_, tau); }
     double fall_shape(double tau) const { return look(fall_, tau); }
 
-    // Neighbour crosstalk; the fall is trimmed so that a rise and a fall cancel
-    double cross_rise(double tau) const { return look(cross_rise_, tau); }
-    double cross_fall(double tau) const { return look(cross_fall_, tau); }
-    double cross_final() const { return cross_rise_.back(); }
-    double cross_residual() const { return residual_; }
+    // Neighbour crosstalk, zero before the edge and the level shift once past the table
+    double cross_rise(double tau) const { return cross(cross_rise_, cross_level_, tau); }
+    double cross_fall(double tau) const { return cross(cross_fall_, -cross_level_, tau); }
+
+    // Victim shift while a neighbour is high rather than low
+    double cross_level() const { return cross_level_; }
 
     // Mid-rail slope of the isolated edges, V/s, the slower of the two
     double slope() const { return slope_; }
 
 private:
     double look(const std::vector<double>& table, double tau) const;
+    double cross(const std::vector<double>& table, double settled, double tau) const;
 
     double start_ = 0, step_ = 0, length_ = 0;
     double low_ = 0, high_ = 0;
-    double rise_delay_ = 0, fall_delay_ = 0, slope_ = 0, residual_ = 0;
+    double rise_delay_ = 0, fall_delay_ = 0, slope_ = 0, cross_level_ = 0;
     std::vector<double> rise_, fall_, cross_rise_, cross_fall_;
 };
+
+// Largest crosstalk allowed at the start of its table, and between a rise and a fall's
+// final values and exact cancellation
+constexpr double cross_quiet_limit_v = 1e-4;
 
 // Swing factor of a driver impedance against the 30 ohm of the edge table. The load
 // seen by the driver is the 50 ohm termination plus the line's 30 ohm of DC resistance.

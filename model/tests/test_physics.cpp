@@ -1,4 +1,5 @@
 // Pad, calibration and estimate tests
+#include <algorithm>
 #include <cmath>
 #include <string>
 
@@ -78,6 +79,65 @@ int main(int argc, char** argv)
         line.launch_neighbour(0, 1 * ns, false);
         line.fold(20 * ns);
         check.near(line.voltage(20 * ns), 0.30, 1e-9, "folded edges leave no residue");
+    }
+
+    // crosstalk with a level shift: the triangle plus 2 mV reached from 100 to 300 ps
+    Edges shifted = edges;
+    for (std::size_t i = 0; i < shifted.cross_rise.size(); ++i) {
+        double tau = shifted.start + i * shifted.step;
+        double step = 0.002 * std::clamp((tau - 100 * ps) / (200 * ps), 0.0, 1.0);
+        shifted.cross_rise[i] += step;
+        shifted.cross_fall[i] -= step;
+    }
+    PadResponse shifted_response(shifted);
+    check.near(shifted_response.cross_level(), 0.002, 1e-12, "a neighbour high shifts the victim by 2 mV");
+    {
+        Edges nudged = shifted;
+        nudged.cross_rise.front() = 0.5 * cross_quiet_limit_v;
+        PadResponse nudged_response(nudged);
+        PadLine line(nudged_response);
+        line.launch_neighbour(0, 5 * ns, true);
+        check.near(line.voltage(1 * ns), 0.3, 1e-12, "an edge not yet launched adds nothing");
+    }
+    {
+        PadLine line(shifted_response);
+        line.launch_neighbour(0, 0, true);
+        line.launch_neighbour(0, 5 * ns, false);
+        check.near(line.voltage(150 * ps), 0.3 + 0.010 + 0.0005, 1e-9, "a rise adds its table value");
+        check.near(line.voltage(4.5 * ns), 0.302, 1e-9, "a rise past the table keeps the level shift");
+        check.near(line.voltage(10 * ns), 0.3, 1e-9, "a rise then a fall leave the victim where it was");
+        check.near(line.voltage(5.15 * ns), 0.302 - 0.010 - 0.0005, 1e-9, "the fall subtracts its table value");
+    }
+    {
+        PadLine line(shifted_response);
+        line.set_neighbour_level(1, true);
+        check.near(line.voltage(0), 0.302, 1e-12, "a neighbour held high shifts the victim");
+        line.launch_neighbour(1, 1 * ns, false);
+        line.launch_neighbour(1, 3 * ns, true);
+        check.near(line.voltage(2.5 * ns), 0.3, 1e-9, "a fall removes the shift");
+        check.near(line.voltage(9 * ns), 0.302, 1e-9, "a fall then a rise leave the victim where it was");
+        line.fold(9 * ns);
+        check.near(line.voltage(9 * ns), 0.302, 1e-9, "and so do the same edges folded into the level");
+    }
+    {
+        PadLine line(shifted_response);
+        for (int n = 0; n < 200; ++n)
+            line.launch_neighbour(n % 2, n * 1 * ns, n % 4 < 2);
+        check.near(line.voltage(210 * ns), 0.3, 1e-9, "a hundred rise and fall pairs leave no drift");
+    }
+
+    // refuse crosstalk that would drift
+    {
+        Edges offset = edges;
+        for (auto& value : offset.cross_rise)
+            value -= 0.0022;
+        check.throws([&] { PadResponse bad(offset); }, "crosstalk that starts off the quiet victim fails");
+        Edges uneven = shifted;
+        uneven.cross_fall.back() += 0.0029;
+        check.throws([&] { PadResponse bad(uneven); }, "a rise and a fall that do not cancel fail");
+        Edges short_column = edges;
+        short_column.cross_fall.pop_back();
+        check.throws([&] { PadResponse bad(short_column); }, "a short crosstalk column fails");
     }
 
     // driver impedance scales the swing about mid-rail

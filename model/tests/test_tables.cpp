@@ -23,6 +23,8 @@ int main(int argc, char** argv)
     check.expect(tables.edges.generator.find("make_tables") != std::string::npos, "generator read from the first line");
     check.near(tables.launch.mission, 10e-12, 1e-18, "mission launch error");
     check.near(tables.sampler.aperture, 4e-12, 1e-18, "sampler aperture");
+    check.near(tables.edges.cross_rise[300], 0.010, 1e-9, "x_rise read from the fourth column");
+    check.near(tables.edges.cross_fall[300], -0.010, 1e-9, "x_fall read from the fifth column");
 
     // interpolate on and between grid points
     check.near(tables.rx_delay.at(1.2, 25)[16].rise, 528e-12, 1e-16, "data rise delay at a grid point");
