@@ -230,9 +230,50 @@ Deskew line and front end, second round
      - Open (frontend_trim_pattern in signoff/pending).
    * - The front end's trip point spreads by 8.75 mV (sigma of 10 samples,
        mean -5.3 mV), -31.6 mV against the budget's 30 mV.
-     - Not separated by device. An estimate points at the trim's quarter-
-       size replica and the output inverter.
-     - Open (frontend_offset in signoff/pending).
+     - The trim's quarter-size replica: its feedback inverter's own trip
+       mismatch, 1.3 times larger at the pad, was the largest term.
+     - See the third round below.
+
+Front end, third round
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - path_match failed CI at typical: 2 of 10 mismatch samples over 50
+       ps (56.2 ps, data rise 1,000.9 ps against fall 1,075.5 ps).
+     - The front end's trip-point mismatch (frontend_offset -31.6 mV) parts
+       rise from fall at the pad's 3 mV/ps edges.
+     - A full-size replica: sigma 7.6 mV, -23.4 to +22.3 mV (mean plus and
+       minus 3 sigma, 10 samples), and path_match 18.0 to 42.0 ps over 10
+       samples at typical (`signoff sim` of the match bench).
+   * - Doubling both output inverters left the sigma at 7.7 mV.
+     - Their mismatch reaches the pad at about 0.45 times.
+     - They stay at their size.
+   * - With the threshold on the termination's mid-rail the split was -11.5
+       ps at typical (rise_fall.sp).
+     - The feedback stage and the deskew line fall faster than they rise;
+       the replica divider 15 mV under mid-rail had hidden it.
+     - The output inverter's NMOS goes from 1 um to 0.85 um in the front end
+       and its replica: split -2.8, +6.8 and +2.4 ps at typical, slow and
+       fast, and 0.4 to 7.1 ps at the eight crossed corners.
+   * - The match bench's calibration failed in every sample with
+       'mismatched XSPICE/co-simulator output counts: 15/0', and some
+       samples hung.
+     - ngspice lowercases the d_cosim model line, so a run folder whose path
+       has capitals (a scratch folder named matchC3) loads no VVP file.
+     - The decks give the VVP path relative to the run folder.
+   * - In the match bench the RX data path's fall is 21 ps slower than its
+       rise at typical without mismatch (pad to sdata, 1010 part), against
+       +2.6 ps in rise_fall.sp.
+     - The TX driver's falling pad edge is slower: 9.8 mV/ps against 17.3
+       mV/ps at the TX pad, 2.9 against 3.6 mV/ps at the RX pad.
+       rise_fall.sp drives the channel from a symmetric source.
+     - Open (tx_fall_edge in signoff/pending).
 
 Samplers, second round
 ----------------------
@@ -282,8 +323,12 @@ Impedance calibration
    * - With xtrtol=7, 4 of 10 slow samples and 1 of 10 typical samples
        stopped on a time step too small in the zq pad's ESD diode.
      - Not established.
-     - Default truncation tolerance. One fast sample still stops
-       (zcal_fast_sample in signoff/pending).
+     - Default truncation tolerance.
+   * - Fast sample 5 still stopped there at 626 ns, on this machine but not
+       on CI's.
+     - Trapezoidal steps at the diode's sharp turn-on.
+     - Gear steps in the search deck, at about 25% more CPU (142 against
+       177 CPU s for fast sample 4, same codes).
    * - The zcal table's rows were split by ngspice notes.
      - Notes on stderr interleaved with the rows in one log.
      - stderr goes to its own file, which is also checked for errors.
@@ -337,6 +382,23 @@ Training logic and model
      - PWL pad sources set a breakpoint every few ps.
      - The pad is driven through the channel from a pulse source, and every
        code is swept only at the corner's own point.
+   * - The model's RX-pad eye at fast was 219 mV and 0.60 UI against 289 mV
+       and 0.92 UI on the transistors (24.2% and 34.8%).
+     - The sparse solver left char_edges.sp's rising-neighbour case 3 mV
+       off its DC point, with millivolts across the line's series
+       inductors, so x_rise started at -2.2 mV and ended at -2.9 mV. The
+       model added the start value for every future neighbour rise.
+     - KLU, a 50 uV drift check before the first edge, and crosstalk that
+       is zero before its edge and cancels over a rise and a fall: 314 mV
+       and 0.954 UI (8.6% and 3.6%) on the saved fast lane.
+   * - Parking the forwarded clock would stop the whole slice logic.
+     - The RX word clock comes from the forwarded clock, and the TX half ran
+       on it too, so it could not see the wake request.
+     - slice_logic has a TX word clock of its own (tx_clk).
+   * - Codes compared 60 word clocks after a wake differed by one Track
+       step.
+     - A locked Track dithers by a step once it resumes.
+     - The case compares codes from lanes-off to the first data word.
 
 Lane bench and TX
 -----------------

@@ -42,6 +42,15 @@ With ``--codes FILE`` it also writes ``pu_code``, ``pd_code`` and lane 0's
 ``deskew_code`` after training, in the form that the transistor lane reads.
 ``calibrate`` takes ``--zq`` to change the off-chip resistor.
 
+After the mission run, ``run`` sends four low Valid words and lets the slice
+idle for ``--idle-words`` word clocks (20,000 unless given). While it is parked
+the temperature moves by 50 C and the supply by 5% of 1.2 V, both before the
+wake. Valid then rises again, and the model prints ``wake_word_clocks``, the
+word clocks from the wake request to the first right data word, with
+``idle_codes_changed`` (codes that moved across the idle) and the bit errors
+counted after the wake. A parked word clock is never sampled, so the RX word
+clock skips it, and a lane whose front end is off reads a constant 0.
+
 Signal chain
 ------------
 
