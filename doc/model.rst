@@ -215,7 +215,8 @@ input to the next sampling instant, and its late margin the least time from a
 sampling instant to the next crossing. Both are taken over the whole ramp on
 mission data, with each lane's own crossings against its own instants, and
 include the jitter and noise drawn in the run. ``margin_early_ui`` and
-``margin_late_ui`` are the worst over the 17 lanes that carry data.
+``margin_late_ui`` are the worst over the 16 data lanes. Valid has no
+crossings to measure in mission mode.
 
 The estimate is the Gaussian tail of those margins,
 

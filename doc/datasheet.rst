@@ -1,0 +1,935 @@
+saulane datasheet
+=================
+
+saulane is one slice of a die-to-die PHY for chiplets on an organic package,
+on IHP SG13G2 1.2 V CMOS. A slice carries 16 single-ended data lanes, a Valid
+lane and a Track lane at 2 Gb/s NRZ, and a differential forwarded clock at
+1 GHz. Clocking is half rate. The even sampler fires on the rising edge of the
+CKP leg and the odd sampler on the rising edge of the CKN leg. The TX launches
+the clock 250 ps (0.5 UI) after the data, and the clock and data paths are
+built from the same cells so that they match at the sampler and move together
+with supply and temperature. There is no equaliser. The logic calibrates the
+driver impedance against an off-chip 300 ohm resistor, centres every lane's
+deskew code on its own edges, and the Track lane keeps the codes centred in
+the background while data flows.
+
+The supply is 1.2 V within 5% and the junction temperature range is -40 to
+125 C. The channel behind every lane figure is the project's own model of a
+25 mm 50 ohm build-up stripline with two coupled neighbours, about 5 dB of
+loss at 1 GHz and 125 fF of pad capacitance at each end. No compliance with a
+standard is claimed.
+
+Every figure below names its source and its run. The source is the model (the
+C++ slice model around the Verilated logic), the schematic (hand-written
+ngspice netlists with estimated wire loads at ``wire_scale = 1``), the channel
+model, or the logic. No block has been drawn yet, so no figure comes from an
+extracted layout.
+
+Block diagram
+-------------
+
+::
+
+   TX die                                                                 RX die
+    tx_word 16b --> tx_gearbox 16:8 --> 8:1 latch-mux --> tx_driver 30R --> pad
+    @125 MHz         @250 MHz           serialiser        5b pull-up,        |
+                                           ^ last select  5b pull-down       | 25 mm stripline,
+    clk0  1 GHz --> tx_divider /2 /4 /8    | tx_clock_select (0 or 90 deg)   | two neighbours
+    clk90 1 GHz --> tx_clock_select --> replica tx_mux2 --> tx_driver --> txckp/txckn
+                                                                             v
+    rx_word 16b <-- rx_gearbox 8:16 <-- rx_deserializer 2:8 <-- sr_latch <-- sampler x2 <-- delay_inverter x2
+    @125 MHz                              ^ rx_divider             ^ CKP, CKN           <-- deskew_stage x4
+                                                                   |                    <-- rx_frontend
+    rxckp/rxckn --> clock_receiver (100R diff) --> clock_buffer (RC replica, tree)     <-- rx_termination 50R
+
+The Track lane leaves through the same 90 degree path as the forwarded clock
+and is received like a data lane. The Valid lane is a data lane whose words
+carry Valid. The impedance calibration replica (``zcal_replica``) is one tenth
+of the driver with the same codes and compares its node against VDD/2.
+
+Ports
+-----
+
+Pads and clocks of the slice. Data pads are single-ended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Direction
+     - Description
+   * - ``txd[15:0]``, ``txvld``, ``txtrk``
+     - out, pad
+     - Data, Valid and Track lanes, 30 ohm push-pull
+   * - ``txckp``, ``txckn``
+     - out, pad
+     - Forwarded clock, 1 GHz differential
+   * - ``rxd[15:0]``, ``rxvld``, ``rxtrk``
+     - in, pad
+     - Terminated in 50 ohm to VDD/2 (100 ohm of rsil to each rail), off in
+       idle except on Valid
+   * - ``rxckp``, ``rxckn``
+     - in, pad
+     - 100 ohm differential termination
+   * - ``zq``
+     - analog
+     - Off-chip 300 ohm 1% resistor to VSS
+   * - ``clk0``, ``clk90``
+     - in
+     - 1 GHz quadrature clocks from the PLL, which is outside the slice
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V within 5%
+
+Ports of the slice logic (``rtl/slice_logic.sv``). The RX half runs on ``clk``,
+the RX word clock divided from the forwarded clock, and the TX half on
+``tx_clk``, the TX word clock from the PLL divider. Both are 125 MHz. Lane 16
+is Valid and lane 17 is Track wherever a port has 18 entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``, ``tx_clk``, ``rst``
+     - in
+     - RX and TX word clocks, asynchronous reset
+   * - ``tx_word[15:0][15:0]``, ``tx_valid``
+     - in
+     - Your TX words for the 16 data lanes, and Valid. A word is taken only
+       while ``tx_ready`` is high. Valid low for four words enters idle, and
+       Valid high again wakes the link.
+   * - ``tx_ready``
+     - out
+     - High once the mission launch has sent its PRBS and marker words, and
+       low from the fourth low Valid word until the wake preamble ends
+   * - ``tx_lane_word[17:0][15:0]``
+     - out
+     - Words to each lane's ``tx_gearbox``
+   * - ``tx_train``
+     - out
+     - Launch select, high for the 90 degree training launch
+   * - ``tx_clock_park``
+     - out
+     - Parks both forwarded-clock legs at one level
+   * - ``rx_word[17:0][15:0]``
+     - in
+     - Words from each lane's ``rx_gearbox``. The data lanes' words are also
+       your RX data, to be taken while ``rx_valid`` is high.
+   * - ``rx_valid``
+     - out
+     - Trained, out of idle and wake, and the Valid word high
+   * - ``rx_slip[17:0][3:0]``
+     - out
+     - Bit slip of each ``rx_gearbox``, set by word alignment
+   * - ``deskew_code[17:0][4:0]``
+     - out
+     - Deskew code of each lane, decoded to unit enables by
+       ``deskew_decoder``
+   * - ``rx_lanes_on``
+     - out
+     - Enables the data and Track lanes' terminations and front ends
+   * - ``zcal_comp``
+     - in
+     - Decision of the replica's comparator
+   * - ``zcal_swap``, ``zcal_pulldown``
+     - out
+     - Comparator input swap and pull-down phase of the replica
+   * - ``pu_code[4:0]``, ``pd_code[4:0]``
+     - out
+     - Driver pull-up and pull-down codes, shared by every TX lane
+   * - ``sb_req``, ``sb_ack``
+     - out, in
+     - Sideband request for the far TX's mission launch, and its
+       acknowledge
+   * - ``tx_mission_req``, ``tx_mission_ack``
+     - in, out
+     - The far RX's request for this TX's mission launch, and the
+       acknowledge
+   * - ``trained``, ``zcal_fail``, ``track_locked``, ``track_saturated``
+     - out
+     - Status flags
+   * - ``lane_timeout[17:0]``
+     - out
+     - Time-out flag of each lane, bit 17 for Track lock
+   * - ``reg_addr[7:0]``, ``reg_wdata[15:0]``, ``reg_write``, ``reg_rdata[15:0]``
+     - bus
+     - Register block on ``clk``
+
+The sideband that carries ``sb_req`` to the far die's ``tx_mission_req`` and
+``tx_mission_ack`` back to ``sb_ack`` is outside this IP. The model connects it
+with a latency of 3 word clocks each way.
+
+Registers
+---------
+
+Reads are registered, so ``reg_rdata`` shows the address given at the previous
+``clk`` edge. Unmapped addresses read 0. Lane numbers run from 0 to 15 for
+data, 16 for Valid and 17 for Track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 80
+
+   * - Address
+     - Access
+     - Contents
+   * - 0x00
+     - RW
+     - Bit 0 restart from calibration (write 1, reads 0), bit 1 PRBS15 (0 is
+       PRBS7), bit 2 deskew override, bit 3 impedance override
+   * - 0x01
+     - RO
+     - Status, see below
+   * - 0x02, 0x03
+     - RO
+     - ``lane_timeout[15:0]`` and ``lane_timeout[17:16]``
+   * - 0x04
+     - RO
+     - Pull-up code [4:0], pull-down code [12:8]
+   * - 0x05
+     - RW
+     - Impedance override, pull-up [4:0] and pull-down [12:8], reset 16
+   * - 0x06
+     - RO
+     - Track code [4:0], Track offset [15:8] (two's complement)
+   * - 0x07, 0x08
+     - RO
+     - Lanes 0 to 15, vote limit reached and PRBS check passed
+   * - 0x09
+     - RO
+     - Valid lane, bit 0 vote limit reached and bit 1 PRBS check passed
+   * - 0x0A
+     - RO
+     - Idle status. Bit 0 ``rx_lanes_on``, bit 1 RX idle, bit 2 RX waking,
+       bits 15:8 idle entries since reset (saturating at 255)
+   * - 0x20 + n
+     - RO
+     - Lane n (0 to 17), output code [4:0] and trained code [12:8]. Track's
+       trained code reads 0.
+   * - 0x40 + n
+     - RW
+     - Lane n (0 to 17), deskew override code [4:0], reset 16
+   * - 0x60 + n
+     - RO
+     - Lane n (0 to 16), PRBS errors in the check window, saturating at
+       65535
+   * - 0x80 + n
+     - RO
+     - Lane n (0 to 17), ``rx_slip``. Track's reads 0.
+
+The overrides take effect while their bit in 0x00 is set. The deskew override
+applies to all 18 lanes at once. The idle entry count is cleared only by
+``rst``, not by a restart.
+
+Status register 0x01:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Bits
+     - Contents
+   * - 0
+     - ``trained``
+   * - 1
+     - ``zcal_fail``
+   * - 2
+     - ``track_locked``
+   * - 3
+     - ``track_saturated``
+   * - 4
+     - ``sb_req``
+   * - 5
+     - ``tx_train`` of this die's TX, brought across to ``clk``
+   * - 10:6
+     - Step time-outs, from bit 6: calibration, sideband, eye barrier, Track
+       lock, alignment
+   * - 11
+     - Calibration busy
+   * - 15:12
+     - Sequencer state: 0 start, 1 calibration, 2 waiting for the training
+       launch, 3 eye training, 4 Track lock, 5 mission request, 6 settle,
+       7 PRBS check, 8 alignment, 9 marker end, 10 mission, 11 stopped
+
+Modes
+-----
+
+Training
+   After reset or a restart the TX sends 1010 on every lane on the 90 degree
+   clock, so that each lane's edges arrive at its sampling instants. The
+   even sampler then sits on the rising data edge and the odd one on the
+   falling edge, and each lane's deskew code is moved until its early and late
+   votes balance. The edge code found this way is the mission centre, because
+   mission data leaves 0.5 UI before the clock.
+
+Mission
+   One sideband handshake switches the TX to the 0 degree launch. It sends a
+   4-word guard, 256 words of PRBS (PRBS7 unless 0x00 bit 1 is set), 64 marker
+   words (0xED14) and then your words. ``tx_ready`` rises after the marker
+   words. The Track lane keeps sending 1010 on the 90 degree path, and every
+   net 64 of its votes move the Track code one step, which is added to every
+   data lane's trained code. Each lane keeps its trained code and the Track offset
+   apart and clamps only their sum to 0 to 31, so a clamp followed by
+   reversed drift loses no steps. A clamp, or Track held at a rail, raises
+   ``track_saturated``.
+
+Idle
+   The link enters idle after four words with Valid low. The RX turns off the
+   data and Track lanes' terminations and front ends and keeps every code
+   (impedance, deskew and Track offset). The Valid lane and the clock
+   receiver stay on. The TX holds the data lanes and Valid low and keeps the
+   forwarded clock running for eight more word clocks, because the RX sees the
+   fourth low word a few word clocks after it was sent. Both clock legs then
+   park at one level on a word boundary, so that no current flows in the
+   100 ohm differential termination. Track is frozen and its vote count
+   cleared while the lanes are off, and it resumes 8 word clocks after they
+   are back on, because a disabled front end gives constant, one-sided votes.
+
+Idle entry and wake, counted in TX word clocks. The RX events are those of the
+logic bench (``idle_entry_and_wake``), in which the RX sees a word three word
+clocks after it is launched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Word clock
+     - Event
+   * - L - 4 to L - 1
+     - Four words with ``tx_valid`` low
+   * - L
+     - ``tx_ready`` low. Data lanes and Valid held low, clock running
+   * - L + 3
+     - The RX counts its fourth low Valid word. ``rx_lanes_on`` falls and the
+       idle entry count (0x0A) rises by one.
+   * - L + 8
+     - ``tx_clock_park`` high, both clock legs parked on a word boundary
+   * - W
+     - ``tx_valid`` high again, the wake request
+   * - W + 1
+     - Clock restarts. The wake token is sent, one word with Valid high and
+       1010 on the data lanes.
+   * - W + 2 to W + 5
+     - Preamble, four words with Valid low and 1010 on the data lanes. The RX
+       turns its lanes on when it reads the token (W + 5 in the bench) and
+       ignores Valid for four word clocks.
+   * - W + 6
+     - ``tx_ready`` high, the first word of yours is sent
+   * - W + 9
+     - The first word arrives right at the RX (``wake_word_clocks`` = 9)
+
+A wake request that comes before the clock has parked still sends the token
+and the preamble. The RX reads Valid by a majority of the word's 16 bits, so a
+bit lost at the clock restart does not hide the token. It clears its low-word
+count on entering and on leaving idle, so preamble words never count towards
+a new idle.
+
+Training and calibration
+------------------------
+
+The sequencer (``train_seq``) steps through the stages below after reset or a
+restart. Every limit is counted in word clocks of 8 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 16 24
+
+   * - Stage
+     - What happens
+     - Time-out (word clocks)
+     - On time-out or failure
+   * - Impedance calibration
+     - Pull-up searched against ``zq``, then pull-down against the calibrated
+       pull-up, each as a 5-bit binary search done twice with the comparator
+       inputs swapped and the two codes averaged. Each trial waits 4 word
+       clocks for the replica and comparator.
+     - 1024
+     - ``zcal_fail``, both codes held at 16. A search that ends at code 0 or
+       31, or two swapped searches more than 14 codes apart, also fail. The
+       sequencer goes on to training.
+   * - Training launch
+     - Waits for ``sb_ack`` low, so that the far TX sends 1010 on the 90
+       degree clock
+     - 256
+     - Status bit 7, sequencer stopped, ``trained`` stays low
+   * - Eye training, per lane
+     - The even edge is searched from code 16 and the odd edge from the even
+       edge's code, in blocks of 4 words (32 votes) with 3 word clocks of
+       settling after each step. An edge ends on a balanced block or a
+       reversal, and the two edges are averaged to the nearest code.
+     - 40 blocks an edge
+     - The lane's vote-limit bit (0x07, 0x09) and ``lane_timeout[n]``
+   * - Eye barrier
+     - Every lane must balance or reach its vote limit before the launch can
+       change, because the launch mode is shared by the slice
+     - 1024
+     - Status bit 8, the sequencer goes on
+   * - Track lock
+     - Track starts at code 16 and steps every 64 votes of its even sampler.
+       Lock is declared at the first reversal of the step direction, and the
+       data lanes then follow its steps.
+     - 1024
+     - ``lane_timeout[17]``, status bit 9. The data lanes never follow Track.
+   * - Mission request
+     - ``sb_req`` high, waits for ``sb_ack``
+     - 256
+     - Status bit 7, sequencer stopped
+   * - PRBS check
+     - 16 word clocks of settling, then 128 words checked on every lane at its
+       centre code
+     - none
+     - A lane with any error, or one whose checker never locks, sets
+       ``lane_timeout[n]``
+   * - Word alignment
+     - Each lane finds the marker's rotation in three consecutive words, slips
+       by it and confirms three unrotated markers. ``trained`` rises with the
+       first word after the marker.
+     - 512, then 512 for the marker's end
+     - Status bit 10, ``lane_timeout[n]`` for each lane not aligned.
+       ``trained`` is still set.
+
+A lane that times out is left at its code and the other lanes train and run
+normally. The logic bench's ``dead_lane`` cases show this for a lane stuck
+low, stuck high and random. On the model, the sequence from reset to
+``trained`` takes 484 word clocks (3.9 us) at typical and slow and 512 at fast
+(``build/run/model-margins-CORNER``).
+
+Performance
+-----------
+
+The table holds the specification's rows from ``signoff/saulane.limits.toml``
+and the project's two own rows from ``signoff/saulane.toml``. "CI" is a run of
+``.ci/run`` (``signoff run`` on the configuration) on a clean clone. The
+front end's full-size threshold replica (commit 06e8cc4) came after the runs
+of the lane, match (slow and fast), drift, power and model margin rows, which
+are not rerun with it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 13 11 11 11 10 20 10
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+     - Run
+     - Status
+   * - ``prbs_typical``
+     - 0 errors, typical
+     - 0 in 128 bits
+     -
+     -
+     - schematic
+     - CI of 0fa5faa
+     - met
+   * - ``prbs``
+     - 0 errors, extracted samplers
+     - 0 in 128 bits
+     - 0 in 128 bits
+     - 0 in 128 bits
+     - schematic samplers
+     - typical CI of 0fa5faa, slow ``build/run/lane-slow100`` (CI's slow deck
+       run to 100 ns), fast ``signoff sim`` of the lane bench
+     - met on schematic samplers, extracted samplers pending
+   * - ``prbs_bits``
+     - at least 127 bits
+     - 128
+     - 128
+     - 128
+     - schematic
+     - as ``prbs``
+     - met
+   * - ``eye_height``
+     - at least 250 mV, slow
+     - 374 mV
+     - 464 mV
+     - 289 mV
+     - schematic
+     - as ``prbs``
+     - met
+   * - ``eye_width``
+     - at least 0.7 UI, slow
+     - 0.915 UI
+     - 0.878 UI
+     - 0.921 UI
+     - schematic
+     - as ``prbs``
+     - met
+   * - ``model_height_agreement``
+     - at most 20%
+     - 7.2%
+     - 7.1%
+     - 24.2% in CI, 8.6% after the crosstalk fix
+     - model and schematic
+     - as ``prbs``, fast after the fix ``build/run/xtalk-fast-after``
+     - missed at fast in CI, met on the saved fast lane
+   * - ``model_width_agreement``
+     - at most 20%
+     - 3.6%
+     - 6.8%
+     - 34.8% in CI, 3.6% after the crosstalk fix
+     - model and schematic
+     - as above
+     - missed at fast in CI, met on the saved fast lane
+   * - ``drift``
+     - at most 50 ps
+     - 17.4 ps
+     - 27.2 ps
+     - 8.3 ps
+     - schematic, code 16
+     - CI of 0fa5faa
+     - met
+   * - ``drift_stretch``
+     - at most 25 ps (stretch)
+     - 17.4 ps
+     - 27.2 ps
+     - 8.3 ps
+     - schematic, code 16
+     - CI of 0fa5faa
+     - missed at slow
+   * - ``channel_loss``
+     - 4.5 to 5.5 dB, typical
+     - 4.98 dB
+     -
+     -
+     - channel model
+     - ``make channel``, CI of 0fa5faa
+     - met
+   * - ``pullup_impedance``
+     - 27 to 33 ohm, 10 mismatch samples
+     - 29.2 to 31.0 ohm
+     - 29.5 to 31.0 ohm
+     - 29.5 to 31.3 ohm
+     - schematic
+     - ``signoff sim`` of the zcal bench
+     - met
+   * - ``pulldown_impedance``
+     - 27 to 33 ohm, 10 mismatch samples
+     - 29.0 to 30.9 ohm
+     - 29.2 to 30.8 ohm
+     - 29.3 to 31.5 ohm
+     - schematic
+     - ``signoff sim`` of the zcal bench
+     - met
+   * - ``deskew_step``
+     - at most 15 ps
+     - 10.5 ps
+     - 13.7 ps
+     - 7.9 ps
+     - schematic
+     - CI of 0fa5faa
+     - met
+   * - ``deskew_range``
+     - at least 150 ps
+     - 285 ps
+     - 369 ps
+     - 214 ps
+     - schematic
+     - CI of 0fa5faa
+     - met
+   * - ``path_match``
+     - at most 50 ps, 10 mismatch samples
+     - 23.8 ps, 18.0 to 42.0 ps over 10 samples
+     - 20.0 ps
+     - 16.4 ps
+     - schematic
+     - typical ``signoff sim`` of the match bench, slow and fast ``make
+       match`` without mismatch
+     - met in these runs, missed in CI of 0fa5faa (56.2 ps)
+   * - ``launch_offset``
+     - at most 50 ps
+     - 10.1 ps
+     - 18.3 ps
+     - 8.9 ps
+     - schematic
+     - ``make match``
+     - met
+   * - ``sampler_offset``
+     - within 25 mV, mean and 3 sigma of 20 samples
+     - 19.7 mV
+     - 18.3 mV
+     - 20.5 mV
+     - schematic
+     - ``signoff sim`` of the sampler bench
+     - met
+   * - ``energy``
+     - at most 20 pJ/bit, typical
+     - 8.30 pJ/bit
+     - 6.25 pJ/bit
+     - not run
+     - schematic
+     - ``make power``, ``build/run/txbench-power-typical`` and ``-slow``
+     - met
+   * - ``idle_power``
+     - at most 20% of active, typical
+     - 6.4%
+     - 6.2%
+     - not run
+     - schematic
+     - as ``energy``
+     - met
+   * - ``margin_early``
+     - at least 0.15 UI
+     - 0.385 UI
+     - 0.400 UI
+     - 0.360 UI
+     - model
+     - CI of 0fa5faa
+     - met
+   * - ``margin_late``
+     - at least 0.15 UI
+     - 0.439 UI
+     - 0.408 UI
+     - 0.400 UI
+     - model
+     - CI of 0fa5faa
+     - met
+   * - ``wake``
+     - at most 8 word clocks (stretch)
+     - 9
+     - 9
+     - 9
+     - model
+     - ``saulane_model run`` on the committed tables,
+       ``build/run/model-margins-CORNER``
+     - missed (stretch)
+   * - ``logic_failures``
+     - 0
+     - 0
+     -
+     -
+     - logic
+     - ``benches/logic/run_logic``, ``build/run/idle-logic``
+     - met
+   * - ``logic_cases``
+     - at least 7
+     - 18
+     -
+     -
+     - logic
+     - as above
+     - met
+   * - ``reset_unknown``
+     - 0 bits
+     - 0
+     -
+     -
+     - logic, Icarus
+     - as above
+     - met
+   * - ``reset_checked``
+     - at least 1 bit
+     - 507
+     -
+     -
+     - logic, Icarus
+     - as above
+     - met
+   * - ``route_violations``
+     - 0
+     - not run
+     -
+     -
+     - flow
+     -
+     - pending
+   * - ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``,
+       ``hold_slack_fast``
+     - at least 0 ns
+     - not run
+     -
+     -
+     - flow
+     -
+     - pending
+   * - ``flow_derate``
+     - at least 5%
+     - not run
+     -
+     -
+     - flow
+     -
+     - pending
+   * - ``rise_fall_split`` (own row)
+     - at most 15 ps
+     - 2.8 ps
+     - 6.8 ps
+     - 2.4 ps
+     - schematic
+     - ``benches/blocks/rise_fall.sp`` by hand
+     - met
+   * - ``frontend_offset`` (own row)
+     - within 30 mV, mean and 3 sigma of 10 samples
+     - -23.4 to +22.3 mV
+     - not run
+     - not run
+     - schematic
+     - ``signoff sim`` of the frontend bench
+     - met at typical, missed in CI of 0fa5faa (-31.6 mV)
+
+The rows not met, and why:
+
+- ``prbs`` requires the extracted samplers. The sampler, SR latch and delay
+  inverters are not drawn yet, so the row passes on schematic samplers until
+  they are (``layout_sampler`` in ``signoff/pending``). A lane run compares
+  128 bits, which proves no low error rate.
+- ``model_height_agreement`` and ``model_width_agreement`` were missed at fast
+  in CI because the crosstalk step responses of the fast edge table did not
+  return to zero, so the model added an offset for every neighbour edge. The
+  crosstalk now starts from zero and cancels over a rise and a fall, which
+  gives 314 mV and 0.954 UI against 289 mV and 0.921 UI on the same saved
+  fast lane. No CI run of it is recorded yet.
+- ``drift_stretch`` is 27.2 ps at slow against the stretch goal of 25 ps. A
+  stretch row gates nothing.
+- ``wake`` is 9 word clocks against the stretch goal of 8. A 3-word preamble
+  would give 8 but leaves the front ends no time to settle
+  (``wake_stretch``). The model runs use the committed tables, whose
+  front-end offset sigma is 0.
+- ``path_match`` missed in CI of 0fa5faa, where 2 of 10 typical samples
+  exceeded 50 ps (56.2 ps). The front end's trip-point mismatch parted the
+  data path's rise from its fall. The full-size threshold replica brings the
+  typical samples to 18.0 to 42.0 ps and ``frontend_offset`` to -23.4 to
+  +22.3 mV. No CI run with it is recorded yet.
+- The six flow rows wait for the logic's run through the kit's stock OpenROAD
+  flow, which is not built yet (``flow``).
+
+The same model runs (``build/run/model-margins-CORNER``) hold the link idle
+for 20,000 word clocks while the temperature moves by 50 C and the supply by
+5%. No code changed across the idle, and no bit error was counted in about
+545,000 bits after the wake, at typical, slow and fast.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+No row covers the crossed corners sf and fs at both ends of supply and
+temperature, ss at 1.26 V and -40 C, ff at 1.14 V and 125 C, or ss and ff with
+their passives at the opposite ends. Each block's shortest bench was run at
+them once by hand (schematic), and the whole lane was not run there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Block and bench
+     - Result at the eight crossed corners
+   * - Deskew line, ``deskew_line.sp``
+     - Largest step 8.0 to 13.4 ps, range 217 to 362 ps
+   * - Data path split, ``rise_fall.sp``
+     - Fall minus rise 0.4 to 7.1 ps, worst of the codes
+       (``build/run/s3-rise_fall-CORNER``)
+   * - Calibration, ``run_zcal``
+     - Pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm
+   * - Sampler and back end, ``sampler_offset.sp``, ``rx_back.sp``
+     - Offset 1.2 to 6.0 mV, 0 errors in 88 bits, least setup 246 ps, least
+       hold 114 ps
+   * - Driver, ``tx_driver_z.sp``
+     - 30 ohm at codes 11 to 19, at least 5 codes spare at each end
+   * - TX blocks, ``tx_slice.sp``, ``tx_divider.sp``, ``tx_clock_select.sp``,
+       ``pad_cap.sp``
+     - 0 errors in 40 bits, launch 230 to 260 ps, select skew within 2.8 ps,
+       pad 122 to 128 fF
+
+Timing budget at the sampler
+----------------------------
+
+The budget is kept on the worse side of the sampling point for a UI of
+500 ps. Training removes each lane's static skew, so the terms below are the
+deterministic ones that remain. A term that shifts the centre takes its whole
+size from that side. The budget column is the design's allowance, and the
+measured column gives what the runs show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 26 26
+
+   * - Term
+     - Budget
+     - Measured
+     - Source and run
+   * - Half the RX-pad eye width at slow, neighbours switching
+     - 175 ps
+     - 219.5 ps (0.878 UI)
+     - schematic, ``build/run/lane-slow100``
+   * - Front-end trip-point offset on the slowest PRBS7 crossing (1.95 mV/ps)
+     - 15 ps (30 mV)
+     - 12.0 ps (23.4 mV, mean and 3 sigma)
+     - schematic, ``signoff sim`` of the frontend bench
+   * - Sampler aperture and clock-path jitter
+     - 20 ps
+     - half the aperture is 22.3, 32.2 and 12.3 ps at typical, slow and fast
+     - schematic, ``tests/cases/model/CORNER/sampler.txt``
+   * - Deskew quantisation, half the largest step
+     - 7.5 ps
+     - 6.9 ps at slow
+     - schematic, CI of 0fa5faa
+   * - Track dither
+     - 15 ps
+     - not run as a term of its own
+     -
+   * - CKP against CKN leg mismatch
+     - 12.5 ps
+     - 3.7, 2.5 and 2.6 ps without mismatch
+     - schematic, ``make match``
+   * - Track step against a lane's own code over the ramp and supply step
+     - 2 ps
+     - not run as a term of its own
+     -
+   * - Training against mission launch
+     - 22 ps
+     - 3.2, 6.0 and 2.5 ps
+     - schematic, ``make match``
+   * - Rise and fall split at the sampler input
+     - 15 ps
+     - 6.8 ps at slow, 7.1 ps at the crossed corners
+     - schematic, ``rise_fall.sp``
+   * - Left over on the budget, against 0.15 UI
+     - 66 ps (0.13 UI)
+     -
+     -
+
+Half the sampler's aperture at slow is larger than the 20 ps allowed for it
+with the clock jitter. The budget's first line is conservative, because the
+first lane measured about 200 ps a side at the sampler inputs at slow, so the
+model's margin rows decide. They carry the measured tables and the random terms
+below, and give at least 0.360 UI a side at every corner (CI of 0fa5faa).
+
+The random terms are assumptions of the model, because ngspice's devices are
+silent in transient and no transistor run measures jitter or noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Random term in the model
+     - Value
+     - Drawn
+   * - Jitter of each data edge against the clock
+     - 2 ps rms
+     - Gaussian, each edge
+   * - Noise at the front end's threshold
+     - 2 mV rms
+     - Gaussian, each crossing
+   * - Combined, at the pad's slower mid-rail slope
+     - about 2.1 ps rms
+     -
+   * - Front-end offset
+     - sigma of the model bench's own 16-instance mismatch run (10.2 mV at
+       typical before the full-size replica), 0 in the committed tables
+     - Gaussian, each lane
+   * - Package skew
+     - within 20 ps either way
+     - uniform, each lane
+   * - Clock-path jitter
+     - not run
+     -
+
+The model's error rate is the Gaussian tail of its least margins with the
+combined sigma above. It is an estimate, and no measurement.
+
+Energy and power
+----------------
+
+Energy per bit at typical and slow by part, from the power bench
+(``benches/power/``, schematic). It counts one data lane with its termination,
+and the forwarded clock, Valid and Track paths shared over the 16 data lanes.
+The termination's current is drawn partly through the TX supply (the driver
+into the low leg) and partly through the RX supply (the high leg), so it is in
+both lane rows. The logic and the PLL are not included. The bench's RX clock
+tree drives the samplers of three lanes (data, Valid and Track) rather than
+all 18, so the clock RX row is low. Six times that row would be 0.54 pJ/bit
+at typical (an estimate, not run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Part
+     - Typical (pJ/bit)
+     - Slow (pJ/bit)
+   * - Data lane TX (clock buffers, serialiser, predriver, driver)
+     - 3.01
+     - 2.59
+   * - Data lane RX (termination, front end, deskew, samplers, deserialiser)
+     - 3.83
+     - 2.47
+   * - Forwarded clock TX with the divider, over 16 lanes
+     - 0.47
+     - 0.45
+   * - Forwarded clock RX and clock tree, over 16 lanes
+     - 0.09
+     - 0.08
+   * - Valid lane, over 16 lanes
+     - 0.37
+     - 0.25
+   * - Track lane, over 16 lanes
+     - 0.52
+     - 0.42
+   * - Total, against 20 pJ/bit
+     - 8.30
+     - 6.25
+
+The whole slice draws 265.5 mW active and 16.9 mW in idle at typical (6.4%),
+and 200.0 mW and 12.5 mW at slow (6.2%). The runs are
+``build/run/txbench-power-typical`` and ``build/run/txbench-power-slow``
+(``make power``). The fast corner was not run by hand. In idle the Valid lane
+draws 10.8 mW of the 16.9 mW at typical, and the parked clock legs sit 2.2 mV
+apart.
+
+Two gaps remain in the idle figure. The Track TX keeps sending 1010 in idle,
+while the power deck holds it low, so the figure leaves out about 4 mW of
+Track pad switching (an estimate, ``track_idle_power``). The deck sets its own
+idle enables instead of taking them from ``rx_lanes_on`` and
+``tx_clock_park`` (``power_idle_from_logic``).
+
+Plots
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 32 42
+
+   * - Plot
+     - Script
+     - Run
+   * - ``doc/channel_loss.png``
+     - ``tools/plot_channel.py``
+     - Channel model, ``make channel`` (``build/run/channel``)
+   * - ``doc/lane_eye.png``
+     - ``tools/plot_eye.py``
+     - RX-pad eye of the first lane at typical, schematic, ``make lane
+       CORNER=typical`` (``build/run/lane-typical``)
+   * - ``doc/model_margins.png``
+     - ``tools/plot_margins.py``
+     - Each data lane's least margins before and after the sampling point at
+       the three corners, model on the committed tables,
+       ``make plot-margins`` (``build/run/model-margins-CORNER``)
+
+``make plots`` remakes every plot from its run. The margin plot's runs use the
+committed tables, which carry no front-end offset, so its figures are not
+those of the margin rows.
+
+Open items
+----------
+
+Everything not yet built or met stands in ``signoff/pending`` with its reason,
+and CI prints that file. The items that affect an integrator most are these:
+
+- The drawn samplers, SR latches and delay inverters, with DRC, LVS and
+  extraction back into the lane, and the run with every wire load doubled.
+- The logic's run through the stock OpenROAD flow at slow and fast with a 5%
+  derate.
+- The Valid and Track lanes on transistors, a transistor run of a front end
+  waking, and the settling of the front end's threshold trim after enable.
+- CKP rise to the next CKN rise at the samplers is 488 ps at slow against
+  500 ps at typical and fast, set at the TX (``ck_spacing_slow``).
+- The TX driver's falling pad edge is slower than its rising one, so the RX
+  data path's fall is 21 ps slower than its rise in the match bench without
+  mismatch (``tx_fall_edge``).
+- The calibration replica's enable is driven by the bench, because the slice
+  logic has no port for it yet (``zcal_enable``).
