@@ -2,7 +2,7 @@
 
 saulane is one slice of a die-to-die PHY for chiplets on an organic package, on IHP SG13G2 1.2 V CMOS. A slice carries 16 single-ended data lanes, a Valid lane and a Track lane at 2 Gb/s NRZ, and a differential forwarded clock at 1 GHz. Clocking is half rate: the even sampler fires on the rising edge of the CKP leg and the odd sampler on the rising edge of the CKN leg. The TX launches the clock 0.5 UI (250 ps) after the data, and the clock and data paths are built from the same cells so that they match at the sampler and move together with supply and temperature. There is no equaliser. The slice trains itself: the logic calibrates the driver impedance against an off-chip 300 ohm resistor, centres every lane's deskew code on its own edges, and the Track lane keeps the codes centred.
 
-This release holds one data lane and the forwarded-clock path as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. The drawn cells, the OpenROAD flow of the logic, idle and wake, and the datasheet are not built yet (see [Open items](#open-items)).
+This release holds one data lane and the forwarded-clock path as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The drawn cells are not built yet (see [Open items](#open-items)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
 
 ## Block diagram
 
@@ -26,36 +26,37 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers; typical from CI, fast from `signoff sim ... lane --corner fast`, slow from a 100 ns rerun of CI's slow deck (`build/run/lane-slow100`) |
+| PRBS7 errors, bits compared | 0 in 128 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers; typical from CI of 0fa5faa, slow from a 100 ns rerun of that CI's slow deck (`build/run/lane-slow100`), fast from `signoff sim build/scratch/cur.toml lane --corner fast` on this release |
 | RX-pad eye height at the best instant | 374 mV | 464 mV | 289 mV | at least 250 mV at slow | schematic, as above |
 | RX-pad eye width at mid-rail | 0.915 UI | 0.878 UI | 0.921 UI | at least 0.7 UI at slow | schematic, as above |
-| model against transistors, RX-pad eye height, same bits | 7.2% | 7.1% | 24.2% (missed) | at most 20% | model and schematic, as above |
-| model against transistors, RX-pad eye width, same bits | 3.6% | 6.8% | 34.8% (missed) | at most 20% | model and schematic, as above |
+| model against transistors, RX-pad eye height, same bits | 7.2% | 7.1% | 8.55% | at most 20% | model and schematic, as above |
+| model against transistors, RX-pad eye width, same bits | 3.6% | 6.8% | 3.61% | at most 20% | model and schematic, as above |
 | model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.385, 0.439 UI | 0.400, 0.408 UI | 0.360, 0.400 UI | at least 0.15 UI | model, CI of 0fa5faa (typical also `signoff sim ... model --corner typical`, 34,272,000 bits, 0 errors) |
-| logic bench failures and cases, reset test unknown and checked bits | 0 and 14, 0 and 504 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI |
-| pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 9 of 10 samples 29.8 to 31.3 ohm, 1 stopped | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
-| pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 9 of 10 samples 29.3 to 31.5 ohm, 1 stopped | 27 to 33 ohm | schematic, as above |
+| logic bench failures and cases, reset test unknown and checked bits | 0 and 18, 0 and 507 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, `benches/logic/run_logic` by hand (`build/run/idle-logic`) |
+| word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0 in 544,928 bits, 0 codes | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, `benches/model/run_model` at typical (`build/run/idle-modelbench-typical`), committed tables at slow and fast (`build/run/idle-model-CORNER`) |
+| pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 29.5 to 31.3 ohm | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
+| pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 29.3 to 31.5 ohm | 27 to 33 ohm | schematic, as above; fast from `signoff sim build/scratch/cur.toml zcal --corner fast --samples 10` with Gear steps |
 | channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
 | largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI |
 | deskew range, code 0 to 31 | 285 ps | 369 ps | 214 ps | at least 150 ps | schematic, CI |
-| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.2 ps | 3.3 ps | 3.5 ps | own row, at most 15 ps | schematic, `benches/blocks/rise_fall.sp` |
+| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.8 ps | 6.8 ps | 2.4 ps | own row, at most 15 ps | schematic, `signoff sim` of the rise_fall bench with this release's front end |
 | TX launch error, worst edge | 10.1 ps | 18.3 ps | 8.9 ps | at most 50 ps | schematic, `make match` |
 | launch error in the training and the mission launch | 2.9, -0.3 ps | 5.6, -0.4 ps | 3.1, 0.6 ps | model inputs | schematic, `make match` |
-| clock against data path, worst of data rise and fall against CKP and CKN | 14.8 ps; 17.0 to 56.2 ps over 10 mismatch samples (missed) | 20.0 ps | 16.4 ps | at most 50 ps | schematic, `make match`; samples from CI |
+| clock against data path, worst of data rise and fall against CKP and CKN | 23.8 ps; 18.0 to 42.0 ps over 10 mismatch samples | 20.0 ps | 16.4 ps | at most 50 ps | schematic; typical from `signoff sim` of the match bench on this release (`build/scratch/match_c3`), slow and fast from `make match` before the front end's third round |
 | CKP against CKN leg skew | 3.7 ps | 2.5 ps | 2.6 ps | 12 ps planned | schematic, `make match` |
 | sampler offset, mean plus 3 sigma of 20 mismatch samples | 19.7 mV | 18.3 mV | 20.5 mV | at most 25 mV | schematic, `signoff sim` of the sampler bench |
 | sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler` |
-| front-end trip point, mean minus 3 sigma of 10 mismatch samples | -31.6 mV (missed) | CI | CI | own row, the budget's 30 mV | schematic, `signoff sim` of the frontend bench |
+| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.4 and +22.3 mV | | | own row, within 30 mV | schematic, `signoff sim` of the frontend bench on this release |
 | front-end trip-point sigma, 16 instances in one deck | 10.2 mV | CI | CI | model input | schematic, `make model-bench` |
 | energy per bit | 8.30 pJ | 6.25 pJ | not run by hand | at most 20 pJ at typical | schematic, `make power` |
 | idle over active power | 6.4% | 6.3% | not run | at most 20% at typical | schematic, `make power` |
 | clock-to-data drift at code 16 | 17.4 ps | 27.2 ps (misses the stretch) | 8.3 ps | at most 50 ps (stretch 25 ps) | schematic, CI |
 
-CI's run of this release's previous commit ended SIGNOFF FAIL on three items. The slow lane stopped at 90 ns with 7 words (112 bits) received, so the lane now runs to 100 ns; CI's slow deck rerun to 100 ns gives the slow column above. The logic fault's build reused the copied CMake cache, so it now builds from an empty folder. The path_match row, met before, is missed: 2 of 10 mismatch samples at typical exceed 50 ps (56.2 ps at sample 10, where the data path's rise is 1,000.9 ps and its fall 1,075.5 ps). The front end's trip-point offset parts the data path's rise and fall under mismatch, and the match figure now takes the worse of the two against each clock leg. It is a fault of this release to mend first, and CI stays red on it until it is mended.
+CI of 0fa5faa ended SIGNOFF FAIL, and this release mends its failures. The path_match row was missed at typical (56.2 ps at mismatch sample 10): the front end's trip-point mismatch parted the data path's rise and fall. The front end's threshold replica is now full size, which brings the trip point within -23.4 and +22.3 mV and path_match to 42.0 ps at worst over the same 10 samples. The slow lane stopped at 90 ns with 112 bits, so the lane runs to 100 ns. The logic fault's build now starts from an empty folder. The impedance search steps with Gear, because one fast mismatch sample stopped on a time step too small in the zq pad's ESD diode on this machine (not in CI). The model's crosstalk table at fast came from an operating point off its DC solution, and the model now agrees with the fast lane within 8.55% and 3.61%.
 
-The hand runs of the deskew, rise and fall, match, power and drift benches were made while other blocks were still changing, so CI's figures of this release (`build/signoff/saulane/report.json`) take precedence where they differ. The calibration's fast sample 5 stops on a time step too small in the zq pad's ESD diode, so the impedance rows are not measured at fast and stay on the pending list.
+The figures of the rows that this release did not rerun (lane at typical and slow, match at slow and fast, power and drift) come from runs made before the full-size replica, and CI's run of this release (`build/signoff/saulane/report.json`) takes precedence where they differ.
 
-A lane run compares 128 bits. A run this short proves no low error rate. The model's error rate is an estimate from its least margins with 2 ps rms random jitter and 2 mV rms noise (about 2.1 ps combined) and the front end's seeded offset, and it is no measurement.
+A lane run compares 128 to 144 bits. A run this short proves no low error rate. The model's error rate is an estimate from its least margins with 2 ps rms random jitter and 2 mV rms noise (about 2.1 ps combined) and the front end's seeded offset, and it is no measurement.
 
 ## Corners not in the table
 
@@ -64,8 +65,8 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 | block and bench | crossed-corner result (schematic) |
 |---|---|
 | deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps |
-| data path split, `rise_fall.sp` | fall minus rise -5.3 to +4.5 ps at codes 0 to 31 |
-| front end, `rx_front_bias.sp`, `rx_front_pad.sp` | gain 1.80 to 2.34, 0 errors in 125 bits; PRBS7 delay spread 11 to 19 ps at the cold corners (open, `frontend_trim_pattern`) |
+| data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 0.4 to 7.1 ps with this release's front end (`build/run/s3-rise_fall-CORNER`) |
+| front end, `rx_front_bias.sp`, `rx_front_pad.sp` | gain 1.80 to 2.34, 0 errors in 125 bits; PRBS7 delay spread 11 to 19 ps at the cold corners (open, `frontend_trim_pattern`); run before the full-size replica |
 | sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset 1.2 to 6.0 mV, 0 errors in 88 bits, least setup 246 ps, least hold 114 ps |
 | calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
@@ -102,6 +103,8 @@ After reset the logic calibrates the driver, then every data lane and Valid trai
 | Track lock | 1024 | `lane_timeout[17]` |
 | word alignment | 512 | `lane_timeout[n]` |
 
+The slice idles on Valid. After four words with Valid low, `tx_ready` falls and no user word is taken, the RX turns off the data and Track lanes' terminations and front ends (`rx_lanes_on` low) and keeps every code, and the TX parks both forwarded-clock legs low eight word clocks later, on a word boundary (`tx_clock_park`). Valid's front end and the clock receiver stay on. When `tx_valid` rises again the TX restarts the clock, sends one token word (Valid high, data 1010) and a four-word preamble (Valid low, data 1010), and then raises `tx_ready`. The token and preamble are sent even when the clock has not parked yet. Track stays frozen while the lanes are off. The TX half of the logic runs on its own word clock (`tx_clk`), because the RX word clock stops with the parked forwarded clock.
+
 ## Registers
 
 Reads are registered: `reg_rdata` shows the address given at the previous clock edge. Unmapped addresses read 0.
@@ -116,6 +119,7 @@ Reads are registered: `reg_rdata` shows the address given at the previous clock 
 | 0x06 | RO | Track code [4:0], Track offset [15:8] (two's complement) |
 | 0x07, 0x08 | RO | lanes 0 to 15: vote limit reached, PRBS check passed |
 | 0x09 | RO | Valid lane: bit 0 vote limit reached, bit 1 PRBS check passed |
+| 0x0A | RO | bit 0 `rx_lanes_on`, bit 1 RX idle, bit 2 RX waking, bits 15:8 idle entries since reset (saturating at 255) |
 | 0x20 + n | RO | lane n (0 to 17): output code [4:0], trained code [12:8] |
 | 0x40 + n | RW | lane n deskew override code [4:0] (reset 16) |
 | 0x60 + n | RO | lane n (0 to 16) PRBS errors in the check window, saturating at 65535 |
@@ -143,8 +147,10 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 |---|---|
 | `doc/model.rst` | the C++ model's equations, inputs and commands |
 | `doc/design_review.rst` | faults found in the plan and the first lane, their fixes and the runs that cover them |
+| `doc/datasheet.rst` | the slice for the user who integrates it: ports, registers, modes, training, every row with its figure and run, timing budget, energy |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/channel_loss.png` | channel insertion loss and crosstalk, made by `tools/plot_channel.py` from `make channel` |
 | `doc/lane_eye.png` | RX-pad eye of the first lane at typical, made by `tools/plot_eye.py` from `make lane` |
+| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast, made by `tools/plot_margins.py` from `make plot-margins` (the model on the committed tables in `tests/cases/model`, runs in `build/run/model-margins-CORNER`) |
 | `meas/README.md` | the `lanemeas` measurement tool |
 | `benches/lane/README.md`, `benches/match/README.md` | the lane and match benches |
