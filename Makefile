@@ -4,7 +4,7 @@ CORNER ?= typical
 BUILD := build
 LANEMEAS := $(BUILD)/meas/lanemeas
 
-APT_PACKAGES := cmake g++ make gawk rsync python3-matplotlib python3-numpy
+APT_PACKAGES := cmake g++ make gawk rsync tcl python3-matplotlib python3-numpy
 
 .PHONY: setup all meas test test-meas test-channel lane channel deskew sampler match power drift signoff plots plot-channel plot-eye clean
 

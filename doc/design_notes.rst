@@ -400,6 +400,41 @@ Training logic and model
      - A locked Track dithers by a step once it resumes.
      - The case compares codes from lanes-off to the first data word.
 
+Logic through the flow
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - rx_valid missed setup by 1.71 ns at slow, and the post-CTS repair
+       stacked 47 buffers on one rx_word net, taking the Valid trainer's
+       paths to -2.48 ns.
+     - rx_valid is combinational from rx_word[16] through idle_ctrl's
+       count of ones, about 5 ns of logic in 3.8 ns with 2 ns budgeted on
+       each side.
+     - Open: register rx_valid and hold the word back by one clock.
+   * - Other lanes' eye trainer paths missed by up to 0.54 ns.
+     - The votes, the code update and the edge decision happen in the
+       clock that takes rx_word.
+     - Open: register rx_word at the slice's input or the votes.
+   * - 505 register pins were unclocked once tx_clk was added.
+     - The constraints named the RX word clock only.
+     - tx_clk has its own clock, and the crossings are bounded with
+       set_max_delay -ignore_clock_latency.
+   * - The flow started again from synthesis in the middle of a run.
+     - A source under rtl/ changed while the run went on.
+     - run_flow copies the sources into its run folder first.
+   * - Detailed routing left 12,770 violations after its first pass,
+       mostly Metal2 shorts and spacing, with 38% of Metal2 used in global
+       routing.
+     - Not established (the track grid and the filler placed before routing
+       are suspects).
+     - Open (route_violations in signoff/pending).
+
 Lane bench and TX
 -----------------
 

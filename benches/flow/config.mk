@@ -1,0 +1,42 @@
+# Slice logic in the stock flow
+
+# FLOW_BENCH (this folder) and FLOW_RTL (the run's copy of the slice's sources)
+# come from run_flow.
+
+export DESIGN_NAME     = slice_logic
+export DESIGN_NICKNAME = saulane_slice
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(FLOW_RTL)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_BENCH)/constraint.sdc
+
+# Repair at both corners
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY     = 0.60
+
+# Clock tree
+# Liberty's fanout limit of 8 binds the tree's leaves and root too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Repair after the tree is built, against port delays that count from it
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_BENCH)/post_cts.tcl
+export FLOW_SDC               = $(FLOW_BENCH)/constraint.sdc
+
+# Routing
+# The platform's tracks miss the cells' grid, so they are made on it.
+export MAKE_TRACKS   = $(FLOW_BENCH)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_BENCH)/fastroute.tcl
+export DETAILED_ROUTE_END_ITERATION = 20
+
+# Fill with plain filler before detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_BENCH)/pre_route.tcl

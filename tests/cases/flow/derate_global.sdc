@@ -1,0 +1,3 @@
+current_design slice_logic
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
