@@ -399,6 +399,13 @@ Training logic and model
        step.
      - A locked Track dithers by a step once it resumes.
      - The case compares codes from lanes-off to the first data word.
+   * - At the model's Track code the transistor Track lane would see only
+       late votes: its edges sit 46 to 118 ps ahead of the sampler's
+       decision (make lane-track).
+     - The model samples at the clock crossing, while the sampler decides 31
+       to 101 ps later, with a different delay for rising and falling data.
+     - Open: the model is to take the sampler's rise and fall decision
+       delays from char_sampler (char_sampler_decision).
 
 Logic through the flow
 ----------------------

@@ -51,6 +51,8 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | energy per bit | 8.30 pJ | 6.25 pJ | not run by hand | at most 20 pJ at typical | schematic, `make power` |
 | idle over active power | 6.4% | 6.3% | not run | at most 20% at typical | schematic, `make power` |
 | clock-to-data drift at code 16 | 17.4 ps | 27.2 ps (misses the stretch) | 8.3 ps | at most 50 ps (stretch 25 ps) | schematic, CI |
+| deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
+| Track lane edges against the nearest CKP or CKN rise, mean and worst, at the model's Track code | 7.8 and 12.1 ps early | 15.5 and 22.1 ps early | 16.9 and 24.2 ps early | on the sampling instant | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
 CI of 0fa5faa ended SIGNOFF FAIL, and this release mends its failures. The path_match row was missed at typical (56.2 ps at mismatch sample 10): the front end's trip-point mismatch parted the data path's rise and fall. The front end's threshold replica is now full size, which brings the trip point within -23.4 and +22.3 mV and path_match to 42.0 ps at worst over the same 10 samples. The slow lane stopped at 90 ns with 112 bits, so the lane runs to 100 ns. The logic fault's build now starts from an empty folder. The impedance search steps with Gear, because one fast mismatch sample stopped on a time step too small in the zq pad's ESD diode on this machine (not in CI). The model's crosstalk table at fast came from an operating point off its DC solution, and the model now agrees with the fast lane within 8.55% and 3.61%.
 

@@ -1,0 +1,56 @@
+# Lane runs outside CI
+
+Two transistor runs are built on the lane bench (`benches/lane/lane.sp`). Each script trains the slice on the model as `benches/lane/run_lane --deck` does (driver calibration on the replica, block characterisation, the logic's training) and then writes its own deck from the lane deck, so the circuit, the channel, the neighbours and the solver settings are the lane bench's. Neither run is part of CI.
+
+## Deskew step under data
+
+`run_step` steps the data lane's deskew code up by one and back down under PRBS7, and counts the errors with the lane's own compare. The code comes from the logic's training at the run's corner. The five code inputs of the co-simulated logic are driven by PWL sources that change between RX word clock rises, and the logic wrapper `lane_logic_step.sv` takes the new code on the next rise of the RX word clock, so the deskew units switch where the training logic would switch them. The wrapper passes the code straight through while reset is asserted.
+
+```
+make lane-step              # slow
+make lane-step CORNER=typical
+```
+
+The run folder is `build/run/lanevar-step-CORNER`. `run_step --codes FILE` takes the codes from a codes file that an earlier lane run left, instead of training again.
+
+| setting | default | meaning |
+|---|---|---|
+| `STEP_UP_NS`, `STEP_DOWN_NS` | 62, 94 | times at which the code sources change; the code moves at the next RX word clock rise (68.2 and 100.2 ns at slow) |
+| `STEP_STOP_NS` | 142 | end of the transient |
+| `LANE_SETTLE_NS` | 30 | start of the compared words, as in the lane bench |
+
+The step instants are taken from the switched unit enable (`unit` code + 1) crossing VDD/2. Each compared bit is given the time of its sampling instant, found by aligning the decisions of `sdata` at the CKP and CKN rises with the sent bits. A bit sampled within 4 ns of a step counts as during that step. The run fails when a code keeps fewer than 32 compared bits, when the classes do not add up to the compare, or on any error.
+
+| figure | meaning |
+|---|---|
+| `deskew_code`, `step_code` | trained code and the code above it |
+| `step_up_ns`, `step_down_ns` | step instants at the deskew line |
+| `segment_N_bits`, `segment_N_errors` | bits and errors sampled at one code, away from the steps (segments 1 and 3 at the trained code, 2 at the code above) |
+| `step_N_bits`, `step_N_errors` | bits and errors sampled within 4 ns of step N |
+| `segment_N_ckp_setup_ps`, `segment_N_ckp_hold_ps` (and `ckn`) | least time from a data edge at the sampler input to the next CKP (or CKN) rise, and from the rise to the next data edge, over the segment less 1 ns at each step |
+| `segment_N_edge_before_clock_mean_ps`, `segment_N_edge_after_clock_mean_ps` | mean time from each data edge to the next sampling-clock rise and from the previous one |
+| `segment_N_edge_min_ps`, `segment_N_edge_max_ps` | least and largest distance from a data edge to its nearest sampling-clock rise |
+
+The `offset` lines of `edges distance` also appear for each segment. With PRBS7 the nearest rise of a mid-eye edge falls on either side, so their signed means say little there, and the before and after means should be read instead.
+
+## Track lane
+
+`run_track` runs the lane as the Track lane: the TX lane's `train` pin selects the 90 degree launch, its word inputs hold 1010 on rails (d0 high, as the match bench sends in training), and the RX data path runs at `track_lock_code` from the model's training. With the training launch every data edge leaves with a clock crossing, so at the Track code each edge should reach the sampler input at a sampling-clock rise.
+
+```
+make lane-track CORNER=typical
+```
+
+The run folder is `build/run/lanevar-track-CORNER`. `run_track --trained` takes `model.txt`, `codes.txt` and the tables that `run_lane --deck` left in it, and `run_track --measure` measures the finished run in it again. The transient runs to 40 ns and the edges are measured from 20 to 39 ns. The run fails when fewer than 32 edges or 32 RX bits are found. The RX bits are not compared, because at the Track code the samplers sit on the edges and their decisions are the Track loop's early and late votes.
+
+| figure | meaning |
+|---|---|
+| `track_code` | the Track code from the model's training |
+| `rx_bits`, `rx_repeated_bits` | RX bits from 20 ns, and those equal to the bit before, which break 1010 |
+| `track_edge_mean_ps`, `track_edge_min_ps`, `track_edge_max_ps` | distance from each data edge at `sdata` to the nearest CKP or CKN rise |
+| `track_edge_offset_col2_mean_ps`, `track_edge_offset_col3_mean_ps` | data edge less its nearest CKP (column 2) or CKN (column 3) rise, mean |
+| `sampler_aperture_ps`, `sampler_flip_rise_ps`, `sampler_flip_fall_ps` | the sampler's aperture and the delay from the clock crossing to its decision flip, from the corner's `tables/sampler.txt` |
+
+## Tests
+
+`make test-lane-runs` tests `edges` on waveforms with known answers and on the broken files in `tests/cases/lane_runs`, and runs the wrapper's testbench in Icarus.
