@@ -91,7 +91,7 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from its run. CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from its run. Three runs stay outside CI because of their length: `make flow` takes the slice logic through the stock OpenROAD flow (`benches/flow/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
