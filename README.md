@@ -137,7 +137,7 @@ The lane is the longest bench. Each lane run is one ngspice thread simulating 10
 | this deck, first lane's circuit (`build/run/lane-new-typical`) | 1,178 | 90 | 128 | 6.5 | 55,776 | 1,636 |
 | this deck, this release's circuit (`build/run/lane-tree-typical`) | 1,310 | 90 | 128 | 7.3 | 56,038 | 1,553 |
 
-That misses the aim of 4 CPU seconds a simulated bit (`lane_cpu` in the pending list).
+The fast lane of this release took 2,003 CPU s for 100 ns (10.0 CPU s a simulated bit, 71,158 Newton iterations, 2,632 rejected steps) on a machine loaded by about 8 other runs (`signoff sim build/scratch/cur.toml lane --corner fast`). That misses the aim of 4 CPU seconds a simulated bit (`lane_cpu` in the pending list).
 
 ## Open items
 
