@@ -26,37 +26,37 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 128 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers; typical from CI of 0fa5faa, slow from a 100 ns rerun of that CI's slow deck (`build/run/lane-slow100`), fast from `signoff sim build/scratch/cur.toml lane --corner fast` on this release |
-| RX-pad eye height at the best instant | 374 mV | 464 mV | 289 mV | at least 250 mV at slow | schematic, as above |
-| RX-pad eye width at mid-rail | 0.915 UI | 0.878 UI | 0.921 UI | at least 0.7 UI at slow | schematic, as above |
-| model against transistors, RX-pad eye height, same bits | 7.2% | 7.1% | 8.55% | at most 20% | model and schematic, as above |
-| model against transistors, RX-pad eye width, same bits | 3.6% | 6.8% | 3.61% | at most 20% | model and schematic, as above |
-| model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.385, 0.439 UI | 0.400, 0.408 UI | 0.360, 0.400 UI | at least 0.15 UI | model, CI of 0fa5faa (typical also `signoff sim ... model --corner typical`, 34,272,000 bits, 0 errors) |
-| logic bench failures and cases, reset test unknown and checked bits | 0 and 18, 0 and 507 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, `benches/logic/run_logic` by hand (`build/run/idle-logic`) |
+| PRBS7 errors, bits compared | 0 in 144 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, CI of 982c692 |
+| RX-pad eye height at the best instant | 374 mV | 464 mV | 289 mV | at least 250 mV at slow | schematic, CI of 982c692 |
+| RX-pad eye width at mid-rail | 0.915 UI | 0.878 UI | 0.920 UI | at least 0.7 UI at slow | schematic, CI of 982c692 |
+| model against transistors, RX-pad eye height, same bits | 7.2% | 7.1% | 8.55% | at most 20% | model and schematic, CI of 982c692 |
+| model against transistors, RX-pad eye width, same bits | 3.6% | 6.8% | 3.61% | at most 20% | model and schematic, CI of 982c692 |
+| model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.413, 0.431 UI | 0.418, 0.392 UI | 0.413, 0.428 UI | at least 0.15 UI | model, CI of 982c692 |
+| logic bench failures and cases, reset test unknown and checked bits | 0 and 18, 0 and 507 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI of 982c692 |
 | word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0 in 544,928 bits, 0 codes | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, `benches/model/run_model` at typical (`build/run/idle-modelbench-typical`), committed tables at slow and fast (`build/run/idle-model-CORNER`) |
 | pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 29.5 to 31.3 ohm | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
 | pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 29.3 to 31.5 ohm | 27 to 33 ohm | schematic, as above; fast from `signoff sim build/scratch/cur.toml zcal --corner fast --samples 10` with Gear steps |
 | channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
-| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI |
-| deskew range, code 0 to 31 | 285 ps | 369 ps | 214 ps | at least 150 ps | schematic, CI |
-| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.8 ps | 6.8 ps | 2.4 ps | own row, at most 15 ps | schematic, `signoff sim` of the rise_fall bench with this release's front end |
-| TX launch error, worst edge | 10.1 ps | 18.3 ps | 8.9 ps | at most 50 ps | schematic, `make match` |
+| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI of 982c692 |
+| deskew range, code 0 to 31 | 285 ps | 369 ps | 214 ps | at least 150 ps | schematic, CI of 982c692 |
+| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.8 ps | 6.8 ps | 2.4 ps | own row, at most 15 ps | schematic, CI of 982c692 |
+| TX launch error, worst edge | 10.1 ps | 18.6 ps | 8.8 ps | at most 50 ps | schematic, CI of 982c692 |
 | launch error in the training and the mission launch | 2.9, -0.3 ps | 5.6, -0.4 ps | 3.1, 0.6 ps | model inputs | schematic, `make match` |
-| clock against data path, worst of data rise and fall against CKP and CKN | 23.8 ps; 18.0 to 42.0 ps over 10 mismatch samples | 20.0 ps | 16.4 ps | at most 50 ps | schematic; typical from `signoff sim` of the match bench on this release (`build/scratch/match_c3`), slow and fast from `make match` before the front end's third round |
-| CKP against CKN leg skew | 3.7 ps | 2.5 ps | 2.6 ps | 12 ps planned | schematic, `make match` |
+| clock against data path, worst of data rise and fall against CKP and CKN | 23.8 ps; 18.0 to 42.0 ps over 10 mismatch samples | 20.3 ps | 15.2 ps | at most 50 ps | schematic, CI of 982c692 |
+| CKP against CKN leg skew | 3.1 ps | 2.5 ps | 3.2 ps | 12 ps planned | schematic, CI of 982c692 |
 | sampler offset, mean plus 3 sigma of 20 mismatch samples | 19.7 mV | 18.3 mV | 20.5 mV | at most 25 mV | schematic, `signoff sim` of the sampler bench |
 | sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler` |
-| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.4 and +22.3 mV | | | own row, within 30 mV | schematic, `signoff sim` of the frontend bench on this release |
+| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.4 and +22.3 mV | | | own row, within 30 mV | schematic, CI of 982c692 |
 | front-end trip-point sigma, 16 instances in one deck | 10.2 mV | CI | CI | model input | schematic, `make model-bench` |
-| energy per bit | 8.30 pJ | 6.25 pJ | not run by hand | at most 20 pJ at typical | schematic, `make power` |
-| idle over active power | 6.4% | 6.3% | not run | at most 20% at typical | schematic, `make power` |
-| clock-to-data drift at code 16 | 17.4 ps | 27.2 ps (misses the stretch) | 8.3 ps | at most 50 ps (stretch 25 ps) | schematic, CI |
+| energy per bit | 8.41 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, CI of 982c692 at typical, `make power` at slow |
+| idle over active power | 6.5% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, CI of 982c692 at typical, `make power` at slow |
+| clock-to-data drift at code 16 | 18.0 ps | 24.6 ps | 7.3 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 982c692 |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
 | Track lane edges against the nearest CKP or CKN rise, mean and worst, at the model's Track code | 7.8 and 12.1 ps early | 15.5 and 22.1 ps early | 16.9 and 24.2 ps early | on the sampling instant | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
 CI of 0fa5faa ended SIGNOFF FAIL, and this release mends its failures. The path_match row was missed at typical (56.2 ps at mismatch sample 10): the front end's trip-point mismatch parted the data path's rise and fall. The front end's threshold replica is now full size, which brings the trip point within -23.4 and +22.3 mV and path_match to 42.0 ps at worst over the same 10 samples. The slow lane stopped at 90 ns with 112 bits, so the lane runs to 100 ns. The logic fault's build now starts from an empty folder. The impedance search steps with Gear, because one fast mismatch sample stopped on a time step too small in the zq pad's ESD diode on this machine (not in CI). The model's crosstalk table at fast came from an operating point off its DC solution, and the model now agrees with the fast lane within 8.55% and 3.61%.
 
-The figures of the rows that this release did not rerun (lane at typical and slow, match at slow and fast, power and drift) come from runs made before the full-size replica, and CI's run of this release (`build/signoff/saulane/report.json`) takes precedence where they differ.
+CI of 982c692 (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF OPEN: every row that has a bench is met, and the six flow rows are pending. The impedance rows' mismatch samples run at typical in CI (29.2 to 31.0 ohm pull-up and 29.0 to 30.9 ohm pull-down in CI of 982c692). The slow column is from the previous release's hand run and the fast column from `signoff sim` with 10 samples at fast.
 
 A lane run compares 128 to 144 bits. A run this short proves no low error rate. The model's error rate is an estimate from its least margins with 2 ps rms random jitter and 2 mV rms noise (about 2.1 ps combined) and the front end's seeded offset, and it is no measurement.
 
