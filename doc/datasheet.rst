@@ -403,10 +403,9 @@ Performance
 
 The table holds the specification's rows from ``signoff/saulane.limits.toml``
 and the project's two own rows from ``signoff/saulane.toml``. "CI" is a run of
-``.ci/run`` (``signoff run`` on the configuration) on a clean clone. The
-front end's full-size threshold replica (commit 06e8cc4) came after the runs
-of the lane, match (slow and fast), drift, power and model margin rows, which
-are not rerun with it yet.
+``.ci/run`` (``signoff run`` on the configuration) on a clean clone with an
+empty HOME. CI of 982c692 ended SIGNOFF OPEN: every row that has a bench is
+met, and the six flow rows are pending.
 
 .. list-table::
    :header-rows: 1
@@ -422,28 +421,27 @@ are not rerun with it yet.
      - Status
    * - ``prbs_typical``
      - 0 errors, typical
-     - 0 in 128 bits
+     - 0 in 144 bits
      -
      -
      - schematic
-     - CI of 0fa5faa
+     - CI of 982c692
      - met
    * - ``prbs``
      - 0 errors, extracted samplers
+     - 0 in 144 bits
      - 0 in 128 bits
-     - 0 in 128 bits
-     - 0 in 128 bits
+     - 0 in 144 bits
      - schematic samplers
-     - typical CI of 0fa5faa, slow ``build/run/lane-slow100`` (CI's slow deck
-       run to 100 ns), fast ``signoff sim`` of the lane bench
+     - CI of 982c692
      - met on schematic samplers, extracted samplers pending
    * - ``prbs_bits``
      - at least 127 bits
+     - 144
      - 128
-     - 128
-     - 128
+     - 144
      - schematic
-     - as ``prbs``
+     - CI of 982c692
      - met
    * - ``eye_height``
      - at least 250 mV, slow
@@ -451,55 +449,55 @@ are not rerun with it yet.
      - 464 mV
      - 289 mV
      - schematic
-     - as ``prbs``
+     - CI of 982c692
      - met
    * - ``eye_width``
      - at least 0.7 UI, slow
      - 0.915 UI
      - 0.878 UI
-     - 0.921 UI
+     - 0.920 UI
      - schematic
-     - as ``prbs``
+     - CI of 982c692
      - met
    * - ``model_height_agreement``
      - at most 20%
      - 7.2%
      - 7.1%
-     - 24.2% in CI, 8.6% after the crosstalk fix
+     - 8.6%
      - model and schematic
-     - as ``prbs``, fast after the fix ``build/run/xtalk-fast-after``
-     - missed at fast in CI, met on the saved fast lane
+     - CI of 982c692
+     - met
    * - ``model_width_agreement``
      - at most 20%
      - 3.6%
      - 6.8%
-     - 34.8% in CI, 3.6% after the crosstalk fix
+     - 3.6%
      - model and schematic
-     - as above
-     - missed at fast in CI, met on the saved fast lane
+     - CI of 982c692
+     - met
    * - ``drift``
      - at most 50 ps
-     - 17.4 ps
-     - 27.2 ps
-     - 8.3 ps
+     - 18.0 ps
+     - 24.6 ps
+     - 7.3 ps
      - schematic, code 16
-     - CI of 0fa5faa
+     - CI of 982c692
      - met
    * - ``drift_stretch``
      - at most 25 ps (stretch)
-     - 17.4 ps
-     - 27.2 ps
-     - 8.3 ps
+     - 18.0 ps
+     - 24.6 ps
+     - 7.3 ps
      - schematic, code 16
-     - CI of 0fa5faa
-     - missed at slow
+     - CI of 982c692
+     - met
    * - ``channel_loss``
      - 4.5 to 5.5 dB, typical
      - 4.98 dB
      -
      -
      - channel model
-     - ``make channel``, CI of 0fa5faa
+     - CI of 982c692
      - met
    * - ``pullup_impedance``
      - 27 to 33 ohm, 10 mismatch samples
@@ -507,7 +505,7 @@ are not rerun with it yet.
      - 29.5 to 31.0 ohm
      - 29.5 to 31.3 ohm
      - schematic
-     - ``signoff sim`` of the zcal bench
+     - typical CI of 982c692, slow and fast ``signoff sim`` of the zcal bench
      - met
    * - ``pulldown_impedance``
      - 27 to 33 ohm, 10 mismatch samples
@@ -515,7 +513,7 @@ are not rerun with it yet.
      - 29.2 to 30.8 ohm
      - 29.3 to 31.5 ohm
      - schematic
-     - ``signoff sim`` of the zcal bench
+     - as above
      - met
    * - ``deskew_step``
      - at most 15 ps
@@ -523,7 +521,7 @@ are not rerun with it yet.
      - 13.7 ps
      - 7.9 ps
      - schematic
-     - CI of 0fa5faa
+     - CI of 982c692
      - met
    * - ``deskew_range``
      - at least 150 ps
@@ -531,24 +529,23 @@ are not rerun with it yet.
      - 369 ps
      - 214 ps
      - schematic
-     - CI of 0fa5faa
+     - CI of 982c692
      - met
    * - ``path_match``
      - at most 50 ps, 10 mismatch samples
      - 23.8 ps, 18.0 to 42.0 ps over 10 samples
-     - 20.0 ps
-     - 16.4 ps
+     - 20.3 ps
+     - 15.2 ps
      - schematic
-     - typical ``signoff sim`` of the match bench, slow and fast ``make
-       match`` without mismatch
-     - met in these runs, missed in CI of 0fa5faa (56.2 ps)
+     - CI of 982c692
+     - met
    * - ``launch_offset``
      - at most 50 ps
      - 10.1 ps
-     - 18.3 ps
-     - 8.9 ps
+     - 18.6 ps
+     - 8.8 ps
      - schematic
-     - ``make match``
+     - CI of 982c692
      - met
    * - ``sampler_offset``
      - within 25 mV, mean and 3 sigma of 20 samples
@@ -556,19 +553,19 @@ are not rerun with it yet.
      - 18.3 mV
      - 20.5 mV
      - schematic
-     - ``signoff sim`` of the sampler bench
+     - typical CI of 982c692, slow and fast ``signoff sim`` of the sampler bench
      - met
    * - ``energy``
      - at most 20 pJ/bit, typical
-     - 8.30 pJ/bit
+     - 8.41 pJ/bit
      - 6.25 pJ/bit
      - not run
      - schematic
-     - ``make power``, ``build/run/txbench-power-typical`` and ``-slow``
+     - typical CI of 982c692, slow ``make power`` before the full-size replica
      - met
    * - ``idle_power``
      - at most 20% of active, typical
-     - 6.4%
+     - 6.5%
      - 6.2%
      - not run
      - schematic
@@ -576,19 +573,19 @@ are not rerun with it yet.
      - met
    * - ``margin_early``
      - at least 0.15 UI
-     - 0.385 UI
-     - 0.400 UI
-     - 0.360 UI
+     - 0.413 UI
+     - 0.418 UI
+     - 0.413 UI
      - model
-     - CI of 0fa5faa
+     - CI of 982c692
      - met
    * - ``margin_late``
      - at least 0.15 UI
-     - 0.439 UI
-     - 0.408 UI
-     - 0.400 UI
+     - 0.431 UI
+     - 0.392 UI
+     - 0.428 UI
      - model
-     - CI of 0fa5faa
+     - CI of 982c692
      - met
    * - ``wake``
      - at most 8 word clocks (stretch)
@@ -596,8 +593,7 @@ are not rerun with it yet.
      - 9
      - 9
      - model
-     - ``saulane_model run`` on the committed tables,
-       ``build/run/model-margins-CORNER``
+     - CI of 982c692
      - missed (stretch)
    * - ``logic_failures``
      - 0
@@ -605,7 +601,7 @@ are not rerun with it yet.
      -
      -
      - logic
-     - ``benches/logic/run_logic``, ``build/run/idle-logic``
+     - CI of 982c692
      - met
    * - ``logic_cases``
      - at least 7
@@ -613,7 +609,7 @@ are not rerun with it yet.
      -
      -
      - logic
-     - as above
+     - CI of 982c692
      - met
    * - ``reset_unknown``
      - 0 bits
@@ -621,7 +617,7 @@ are not rerun with it yet.
      -
      -
      - logic, Icarus
-     - as above
+     - CI of 982c692
      - met
    * - ``reset_checked``
      - at least 1 bit
@@ -629,32 +625,55 @@ are not rerun with it yet.
      -
      -
      - logic, Icarus
-     - as above
+     - CI of 982c692
      - met
    * - ``route_violations``
      - 0
-     - not run
+     - not measured
      -
      -
      - flow
-     -
+     - ``build/run/flow-3`` by hand: 12,770 after the first detailed-routing pass
      - pending
-   * - ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast``,
-       ``hold_slack_fast``
+   * - ``setup_slack_slow``
      - at least 0 ns
-     - not run
+     - -2.48 ns after global routing
      -
      -
      - flow
+     - ``build/run/flow-3`` by hand
+     - pending
+   * - ``hold_slack_slow``
+     - at least 0 ns
+     - +0.121 ns after global routing
      -
+     -
+     - flow
+     - ``build/run/flow-3`` by hand
+     - pending
+   * - ``setup_slack_fast``
+     - at least 0 ns
+     - +1.532 ns after global routing
+     -
+     -
+     - flow
+     - ``build/run/flow-3`` by hand
+     - pending
+   * - ``hold_slack_fast``
+     - at least 0 ns
+     - +0.057 ns after global routing
+     -
+     -
+     - flow
+     - ``build/run/flow-3`` by hand
      - pending
    * - ``flow_derate``
      - at least 5%
-     - not run
+     - 5.00%
      -
      -
      - flow
-     -
+     - ``build/run/flow-3`` by hand
      - pending
    * - ``rise_fall_split`` (own row)
      - at most 15 ps
@@ -662,42 +681,29 @@ are not rerun with it yet.
      - 6.8 ps
      - 2.4 ps
      - schematic
-     - ``benches/blocks/rise_fall.sp`` by hand
+     - CI of 982c692
      - met
    * - ``frontend_offset`` (own row)
      - within 30 mV, mean and 3 sigma of 10 samples
      - -23.4 to +22.3 mV
-     - not run
-     - not run
+     -
+     -
      - schematic
-     - ``signoff sim`` of the frontend bench
-     - met at typical, missed in CI of 0fa5faa (-31.6 mV)
+     - CI of 982c692
+     - met
 
 The rows not met, and why:
 
 - ``prbs`` requires the extracted samplers. The sampler, SR latch and delay
   inverters are not drawn yet, so the row passes on schematic samplers until
   they are (``layout_sampler`` in ``signoff/pending``). A lane run compares
-  128 bits, which proves no low error rate.
-- ``model_height_agreement`` and ``model_width_agreement`` were missed at fast
-  in CI because the crosstalk step responses of the fast edge table did not
-  return to zero, so the model added an offset for every neighbour edge. The
-  crosstalk now starts from zero and cancels over a rise and a fall, which
-  gives 314 mV and 0.954 UI against 289 mV and 0.921 UI on the same saved
-  fast lane. No CI run of it is recorded yet.
-- ``drift_stretch`` is 27.2 ps at slow against the stretch goal of 25 ps. A
-  stretch row gates nothing.
+  128 to 144 bits, which proves no low error rate.
 - ``wake`` is 9 word clocks against the stretch goal of 8. A 3-word preamble
   would give 8 but leaves the front ends no time to settle
-  (``wake_stretch``). The model runs use the committed tables, whose
-  front-end offset sigma is 0.
-- ``path_match`` missed in CI of 0fa5faa, where 2 of 10 typical samples
-  exceeded 50 ps (56.2 ps). The front end's trip-point mismatch parted the
-  data path's rise from its fall. The full-size threshold replica brings the
-  typical samples to 18.0 to 42.0 ps and ``frontend_offset`` to -23.4 to
-  +22.3 mV. No CI run with it is recorded yet.
-- The six flow rows wait for the logic's run through the kit's stock OpenROAD
-  flow, which is not built yet (``flow``).
+  (``wake_stretch``).
+- The six flow rows wait for a routed layout. The flow bench is built
+  (``make flow``) but is not in the configuration, because one run took over
+  82 minutes on two threads and stopped in detailed routing (``flow``).
 
 The same model runs (``build/run/model-margins-CORNER``) hold the link idle
 for 20,000 word clocks while the temperature moves by 50 C and the supply by
@@ -767,15 +773,15 @@ measured column gives what the runs show.
    * - Deskew quantisation, half the largest step
      - 7.5 ps
      - 6.9 ps at slow
-     - schematic, CI of 0fa5faa
+     - schematic, CI of 982c692
    * - Track dither
      - 15 ps
      - not run as a term of its own
      -
    * - CKP against CKN leg mismatch
      - 12.5 ps
-     - 3.7, 2.5 and 2.6 ps without mismatch
-     - schematic, ``make match``
+     - 3.1, 2.5 and 3.2 ps without mismatch
+     - schematic, CI of 982c692
    * - Track step against a lane's own code over the ramp and supply step
      - 2 ps
      - not run as a term of its own
@@ -797,7 +803,7 @@ Half the sampler's aperture at slow is larger than the 20 ps allowed for it
 with the clock jitter. The budget's first line is conservative, because the
 first lane measured about 200 ps a side at the sampler inputs at slow, so the
 model's margin rows decide. They carry the measured tables and the random terms
-below, and give at least 0.360 UI a side at every corner (CI of 0fa5faa).
+below, and give at least 0.392 UI a side at every corner (CI of 982c692).
 
 The random terms are assumptions of the model, because ngspice's devices are
 silent in transient and no transistor run measures jitter or noise.
