@@ -107,16 +107,6 @@ struct IdleRun {
     bool ready_while_idle = false;
 };
 
-std::vector<int> codes_of(const Slice& slice)
-{
-    std::vector<int> codes;
-    for (int lane = 0; lane < lane_count; ++lane)
-        codes.push_back(slice.code(lane));
-    codes.push_back(slice.pu_code());
-    codes.push_back(slice.pd_code());
-    return codes;
-}
-
 // Drop Valid for low_words, stay idle for idle_clocks more, then ask to send and run on
 IdleRun idle_pass(Slice& slice, int low_words, long idle_clocks, long after_clocks)
 {
@@ -143,7 +133,7 @@ IdleRun idle_pass(Slice& slice, int low_words, long idle_clocks, long after_cloc
             run.ready_high = k;
         if (!lanes && run.lanes_off < 0) {
             run.lanes_off = k;
-            codes = codes_of(slice);
+            codes = slice.codes();
         }
         if (lanes && run.lanes_off >= 0 && run.lanes_on < 0)
             run.lanes_on = k;
@@ -166,7 +156,7 @@ IdleRun idle_pass(Slice& slice, int low_words, long idle_clocks, long after_cloc
                 run.first_right = slice.traffic().last_received;
         }
         received = slice.traffic().received;
-        if (run.lanes_off >= 0 && run.first_word < 0 && codes_of(slice) != codes)
+        if (run.lanes_off >= 0 && run.first_word < 0 && slice.codes() != codes)
             run.codes_moved = true;
     }
     slice.tx_valid = true;

@@ -196,16 +196,6 @@ int padeye(const Options& options)
     return 0;
 }
 
-std::vector<int> codes_of(const Slice& slice)
-{
-    std::vector<int> codes;
-    for (int lane = 0; lane < lane_count; ++lane)
-        codes.push_back(slice.code(lane));
-    codes.push_back(slice.pu_code());
-    codes.push_back(slice.pd_code());
-    return codes;
-}
-
 // Idle while supply and temperature move, then wake and count the errors
 // Temperature moves 50 C towards the middle of the range over the first half of the
 // idle, and the supply steps by 5% of 1.2 V halfway, both done before the wake.
@@ -220,7 +210,7 @@ bool idle_and_wake(Slice& slice, long idle_words, double ui)
     std::vector<int> codes;
     while (!slice.tx_clock_park() && slice.word_clock() < entry + limit) {
         if (codes.empty() && !slice.rx_lanes_on())
-            codes = codes_of(slice);
+            codes = slice.codes();
         slice.step();
     }
     if (!slice.tx_clock_park() || codes.empty()) {
@@ -266,7 +256,7 @@ bool idle_and_wake(Slice& slice, long idle_words, double ui)
         std::fprintf(stderr, "run: no right word within %ld word clocks of the wake request\n", limit);
         return false;
     }
-    const std::vector<int> after = codes_of(slice);
+    const std::vector<int> after = slice.codes();
     for (std::size_t i = 0; i < codes.size(); ++i)
         changed += codes[i] != after[i];
 

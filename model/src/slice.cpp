@@ -183,6 +183,16 @@ int Slice::code(int lane) const { return field(top_->deskew_code, lane * 5, 5); 
 int Slice::slip(int lane) const { return field(top_->rx_slip, lane * 4, 4); }
 int Slice::pu_code() const { return top_->pu_code; }
 int Slice::pd_code() const { return top_->pd_code; }
+
+std::vector<int> Slice::codes() const
+{
+    std::vector<int> all;
+    for (int lane = 0; lane < lane_count; ++lane)
+        all.push_back(code(lane));
+    all.push_back(pu_code());
+    all.push_back(pd_code());
+    return all;
+}
 bool Slice::trained() const { return top_->trained; }
 bool Slice::zcal_fail() const { return top_->zcal_fail; }
 bool Slice::track_locked() const { return top_->track_locked; }

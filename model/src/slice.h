@@ -5,6 +5,7 @@
 #include <cstdint>
 #include <deque>
 #include <memory>
+#include <vector>
 
 #include "link.h"
 
@@ -74,6 +75,7 @@ public:
     int slip(int lane) const;
     int pu_code() const;
     int pd_code() const;
+    std::vector<int> codes() const;  // every deskew code, then pull-up and pull-down
     bool trained() const;
     bool zcal_fail() const;
     bool track_locked() const;
