@@ -138,6 +138,9 @@ is Valid and lane 17 is Track wherever a port has 18 entries.
    * - ``zcal_swap``, ``zcal_pulldown``
      - out
      - Comparator input swap and pull-down phase of the replica
+   * - ``zcal_enable``
+     - out
+     - Turns the replica legs and comparator on while a calibration runs
    * - ``pu_code[4:0]``, ``pd_code[4:0]``
      - out
      - Driver pull-up and pull-down codes, shared by every TX lane

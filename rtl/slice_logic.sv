@@ -26,6 +26,7 @@ module slice_logic #(
   input  logic              zcal_comp,
   output logic              zcal_swap,
   output logic              zcal_pulldown,
+  output logic              zcal_enable,
   output logic [4:0]        pu_code,
   output logic [4:0]        pd_code,
   output logic              sb_req,
@@ -128,6 +129,7 @@ module slice_logic #(
     .fail     (zcal_failed)
   );
 
+  assign zcal_enable = zcal_busy;
   assign pu_code = zcal_override ? pu_override_code : zcal_pu;
   assign pd_code = zcal_override ? pd_override_code : zcal_pd;
 

@@ -130,7 +130,8 @@ void Slice::step()
     if (rx_clock)
         for (int lane = 0; lane < lane_count; ++lane)
             set_field(top_->rx_word, lane * 16, 16, link.rx_word(lane, slip(lane)));
-    top_->zcal_comp = link.zcal_comp(top_->zcal_pulldown, top_->zcal_swap, top_->pu_code, top_->pd_code);
+    // The comparator reads low while the replica is off
+    top_->zcal_comp = top_->zcal_enable && link.zcal_comp(top_->zcal_pulldown, top_->zcal_swap, top_->pu_code, top_->pd_code);
 
     // sideband in loopback
     request_line_.push_back(top_->sb_req);

@@ -35,7 +35,7 @@ module slice_tb;
   logic              rx_valid, tx_ready, tx_clock_park;
   logic [17:0][3:0]  rx_slip;
   logic [17:0][4:0]  deskew_code;
-  logic              rx_lanes_on, zcal_swap, zcal_pulldown;
+  logic              rx_lanes_on, zcal_swap, zcal_pulldown, zcal_enable;
   logic [4:0]        pu_code, pd_code;
   logic              sb_req, tx_mission_ack, tx_train;
   logic [17:0][15:0] tx_lane_word;
@@ -87,8 +87,12 @@ module slice_tb;
     if (zcal_open)          above = 1'b1;
     else if (!zcal_pulldown) above = 300.0 > pullup_ohm(pu_code);
     else                above = pulldown_ohm(pd_code) > pullup_ohm(pu_code);
-    zcal_comp = above ^ zcal_swap;
+    zcal_comp = zcal_enable ? above ^ zcal_swap : 1'b0;
   end
+
+  // Note the replica being enabled
+  bit zcal_enabled = 1'b0;
+  always @(posedge clk) if (zcal_enable === 1'b1) zcal_enabled <= 1'b1;
 
   // Carry the sideband with a fixed latency
   logic [SIDEBAND-1:0] req_line = '0, ack_line = '0;
@@ -195,6 +199,8 @@ module slice_tb;
     for (int k = 0; k < 3000 && !trained; k++) @(negedge clk);
     $display("slice_tb: trained %0d after %0d word clocks", trained, word_index);
     report("slice_trained", trained === 1'b1, $sformatf("(%0d word clocks)", word_index));
+    report("slice_zcal_enable", zcal_enabled && zcal_enable === 1'b0,
+           $sformatf("(enabled during calibration %0d, enable after training %b)", zcal_enabled, zcal_enable));
     if (zcal_open)
       report("slice_zcal_open_fails", zcal_fail === 1'b1 && pu_code == 5'd16 && pd_code == 5'd16,
              $sformatf("(pull-up %0d, pull-down %0d, fail %0d)", pu_code, pd_code, zcal_fail));
