@@ -43,6 +43,8 @@ x14 drivegen pad14 front14 en vdd vss frontend_probe
 x15 drivegen pad15 front15 en vdd vss frontend_probe
 x16 drivegen pad16 front16 en vdd vss frontend_probe
 
+.options klu
+
 .control
 set num_threads=1
 let mids = vector(16)*0
@@ -62,7 +64,8 @@ set undriven = "$curplot"
 echo "frontend_sigma: undriven pads measured"
 
 * ramp every pad through its trip point both ways
-tran 10p 204n
+* The pad ramps 4 mV a ns, so a 100 ps step moves it 0.4 mV, and the crossings are interpolated
+tran 100p 204n
 echo "frontend_sigma: ramp done"
 let half = {$undriven}.half
 let mids = {$undriven}.mids
