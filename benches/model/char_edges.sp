@@ -139,11 +139,12 @@ rtdd1 fd1 0 100
 rtud3 vdd fd3 100
 rtdd3 fd3 0 100
 
-* KLU for the operating point
+* KLU for the operating point, reached by source stepping
 * Under Sparse the operating point left the crosstalk case's victim line about 3 mV off its DC
 * solution at fast, with millivolts across its series inductors, and the line then relaxed for
-* nanoseconds.
-.options klu
+* nanoseconds. Dynamic gmin stepping took about 1,700 iterations to the same operating point,
+* a third of the deck's CPU, and source stepping takes about 270.
+.options klu gminsteps=0
 
 .tran 1p 4.5n 0 5p
 

@@ -174,6 +174,11 @@ void Link::resolve(int index, const WordInputs& in, const std::array<DelayPair, 
         // delay to the sampler input at the lane's code
         const auto& delay = delays[in.code[index]];
         double x = *pad + (edge.rising ? delay.rise + sampler_shift : delay.fall - sampler_shift) + extra_delay[index];
+
+        // Place the crossing on the clock's axis at the sampler's own decision point
+        // The sampler still takes the new level when the edge reaches its input up to the flip
+        // delay after the clock crossing, so the edge counts as that much earlier.
+        x -= edge.rising ? tables_.sampler.flip_rise : tables_.sampler.flip_fall;
         lane.crossings.push_back({x, edge.rising});
         if (measuring_ && edge.mission && index != track_lane && front_end_on(index, x)) {
             ++lane.stats.crossings;

@@ -410,6 +410,8 @@ int run(const Options& options)
     print("jitter_rms_ps", settings.jitter_rms * 1e12);
     print("noise_rms_mv", settings.noise_rms * 1e3);
     print("frontend_offset_sigma_mv", tables.sampler.frontend_sigma * 1e3);
+    print("sampler_flip_rise_ps", tables.sampler.flip_rise * 1e12);
+    print("sampler_flip_fall_ps", tables.sampler.flip_fall * 1e12);
     print("package_skew_max_ps", settings.package_skew * 1e12);
     print("pad_slope_mv_per_ps", slope * 1e-9);
     print("sigma_total_ps", sigma * 1e12);

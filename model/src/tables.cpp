@@ -334,13 +334,21 @@ Launch load_launch(const std::string& path)
 
 Sampler load_sampler(const std::string& path)
 {
-    auto values = read_keys(read_text(path), {"aperture_s", "offset_v", "frontend_offset_sigma_v"});
+    auto values = read_keys(read_text(path), {"aperture_s", "offset_v", "frontend_offset_sigma_v", "flip_rise_s",
+                                              "flip_fall_s"});
     Sampler sampler;
     sampler.aperture = values["aperture_s"];
     sampler.offset = values["offset_v"];
     sampler.frontend_sigma = values["frontend_offset_sigma_v"];
+    sampler.flip_rise = values["flip_rise_s"];
+    sampler.flip_fall = values["flip_fall_s"];
     if (sampler.aperture < 0 || sampler.frontend_sigma < 0)
         fail(path, 0, "aperture and sigma must not be negative");
+
+    // A flip half a bit from the clock crossing would decide on the neighbouring bit
+    for (double flip : {sampler.flip_rise, sampler.flip_fall})
+        if (std::abs(flip) >= 250e-12)
+            fail(path, 0, "a decision flip must lie within 250 ps of the clock crossing");
     return sampler;
 }
 

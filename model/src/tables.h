@@ -66,6 +66,8 @@ struct Sampler {
     double aperture = 0;
     double offset = 0;
     double frontend_sigma = 0;
+    double flip_rise = 0;  // data edge after the clock crossing at which the decision flips, s
+    double flip_fall = 0;
 };
 
 struct Impedance {

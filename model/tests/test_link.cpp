@@ -1,5 +1,6 @@
 // Link timing tests
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "check.h"
@@ -58,24 +59,39 @@ int main(int argc, char** argv)
     Check check;
     Environment still;
 
-    // Data crossings at the sampler: rise n UI + 668.5 ps, fall n UI + 697.5 ps; sampling
-    // at m UI + 940 ps (CKP) and 944 ps (CKN); both neighbours rising move the crossings
-    // by -2.5 ps (rise) and +3.04 ps (fall).
+    // Data crossings at the sampler: rise n UI + 668.5 ps, fall n UI + 697.5 ps; the sampler
+    // decides on edges up to 30 ps (rise) and 10 ps (fall) after the clock crossing, so they count
+    // at 638.5 and 687.5 ps; sampling at m UI + 940 ps (CKP) and 944 ps (CKN); both neighbours
+    // rising move the crossings by -2.5 ps (rise) and +3.04 ps (fall).
     std::printf("running the mission at the nominal clock\n");
     Run nominal = mission(tables, 0, still);
-    check.near(nominal.early / ps, 239.46, 0.1, "early margin at the nominal clock");
-    check.near(nominal.late / ps, 222.0, 0.1, "late margin at the nominal clock");
+    check.near(nominal.early / ps, 249.46, 0.1, "early margin at the nominal clock");
+    check.near(nominal.late / ps, 192.0, 0.1, "late margin at the nominal clock");
     check.expect(nominal.bits > 5000 && nominal.errors == 0, "no errors in " + std::to_string(nominal.bits) + " bits");
+
+    // Without the flip delays the crossings count where they arrive, and with the two swapped
+    // the rise counts at 658.5 ps and the fall at 667.5 ps.
+    std::printf("running the mission without the flip delays and with them swapped\n");
+    Tables no_flip = tables;
+    no_flip.sampler.flip_rise = no_flip.sampler.flip_fall = 0;
+    Run arrival = mission(no_flip, 0, still);
+    check.near(arrival.early / ps, 239.46, 0.1, "early margin with no flip delay");
+    check.near(arrival.late / ps, 222.0, 0.1, "late margin with no flip delay");
+    Tables swapped = tables;
+    std::swap(swapped.sampler.flip_rise, swapped.sampler.flip_fall);
+    Run reversed = mission(swapped, 0, still);
+    check.near(reversed.early / ps, 269.46, 0.1, "early margin with the flips swapped");
+    check.near(reversed.late / ps, 212.0, 0.1, "late margin with the flips swapped");
 
     std::printf("running the mission with the clock 100 ps late\n");
     Run late = mission(tables, 100 * ps, still);
-    check.near(late.early / ps, 339.46, 0.1, "a late clock widens the early margin");
-    check.near(late.late / ps, 122.0, 0.1, "and narrows the late margin");
+    check.near(late.early / ps, 349.46, 0.1, "a late clock widens the early margin");
+    check.near(late.late / ps, 92.0, 0.1, "and narrows the late margin");
 
     // A late margin of 1 ps lies inside the 4 ps aperture: counted as errors, though the
     // level sampled is still right.
-    std::printf("running the mission with the clock 221 ps late\n");
-    Run edge = mission(tables, 221 * ps, still);
+    std::printf("running the mission with the clock 191 ps late\n");
+    Run edge = mission(tables, 191 * ps, still);
     check.near(edge.late / ps, 1.0, 0.1, "late margin of 1 ps");
     check.expect(edge.aperture > 0 && edge.errors == edge.aperture,
                  "edges inside the aperture count as errors: " + std::to_string(edge.aperture));
@@ -95,8 +111,8 @@ int main(int argc, char** argv)
     moving.step_delta_v = -0.06;
     std::printf("running the mission through a ramp and a step\n");
     Run drift = mission(tables, 0, moving);
-    check.near(drift.early / ps, 239.46, 0.5, "early margin through the ramp and step");
-    check.near(drift.late / ps, 222.0, 0.5, "late margin through the ramp and step");
+    check.near(drift.early / ps, 249.46, 0.5, "early margin through the ramp and step");
+    check.near(drift.late / ps, 192.0, 0.5, "late margin through the ramp and step");
 
     // word alignment and faults
     {

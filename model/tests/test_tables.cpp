@@ -23,6 +23,8 @@ int main(int argc, char** argv)
     check.expect(tables.edges.generator.find("make_tables") != std::string::npos, "generator read from the first line");
     check.near(tables.launch.mission, 10e-12, 1e-18, "mission launch error");
     check.near(tables.sampler.aperture, 4e-12, 1e-18, "sampler aperture");
+    check.near(tables.sampler.flip_rise, 30e-12, 1e-18, "decision flip of a rising data edge");
+    check.near(tables.sampler.flip_fall, 10e-12, 1e-18, "decision flip of a falling data edge");
     check.near(tables.edges.cross_rise[300], 0.010, 1e-9, "x_rise read from the fourth column");
     check.near(tables.edges.cross_fall[300], -0.010, 1e-9, "x_fall read from the fifth column");
 
@@ -48,6 +50,9 @@ int main(int argc, char** argv)
     check.throws([&] { load_launch(bad + "/launch_missing.txt"); }, "a missing key fails");
     check.throws([&] { load_launch(bad + "/launch_garbled.txt"); }, "a garbled number fails");
     check.throws([&] { load_sampler(bad + "/sampler_no_header.txt"); }, "a table without its generator line fails");
+    check.throws([&] { load_sampler(bad + "/sampler_no_flip.txt"); }, "a sampler without its fall flip fails");
+    check.throws([&] { load_sampler(bad + "/sampler_flip_garbled.txt"); }, "a garbled flip fails");
+    check.throws([&] { load_sampler(bad + "/sampler_flip_far.txt"); }, "a flip of 300 ps fails");
     check.throws([&] { load_clock_delay(bad + "/clock_incomplete.txt"); }, "an incomplete grid fails");
     check.throws([&] { load_clock_delay(bad + "/clock_columns.txt"); }, "a short row fails");
     check.throws([&] { load_clock_delay(bad + "/clock_twice.txt"); }, "a point given twice fails");
