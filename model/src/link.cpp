@@ -182,24 +182,21 @@ void Link::resolve(int index, const WordInputs& in, const std::array<DelayPair, 
         lane.crossings.push_back({x, edge.rising});
         if (measuring_ && edge.mission && index != track_lane && front_end_on(index, x)) {
             ++lane.stats.crossings;
-            margins(lane, x, clock);
+            margins(lane, x, edge.bit, clock);
         }
     }
 }
 
-void Link::margins(Lane& lane, double x, const DelayPair& clock)
+void Link::margins(Lane& lane, double x, long bit, const DelayPair& clock)
 {
-    // nearest sampling instants before and after the crossing
+    // The crossing ends the eye of the bit before and opens the eye of its own bit, so it
+    // must come after the first one's sampling instant and before the second one's. A
+    // crossing on the wrong side of either gives a negative margin.
     const double ui = settings_.ui;
     const double base = sampling_base();
-    long m0 = static_cast<long>(std::floor((x - base - 0.5 * (clock.rise + clock.fall)) / ui));
-    for (long m = m0 - 2; m <= m0 + 3; ++m) {
-        double s = m * ui + base + ((m & 1) ? clock.fall : clock.rise);
-        if (s <= x)
-            lane.stats.late = std::min(lane.stats.late, x - s);
-        else
-            lane.stats.early = std::min(lane.stats.early, s - x);
-    }
+    auto instant = [&](long m) { return m * ui + base + ((m & 1) ? clock.fall : clock.rise); };
+    lane.stats.late = std::min(lane.stats.late, x - instant(bit - 1));
+    lane.stats.early = std::min(lane.stats.early, instant(bit) - x);
 }
 
 bool Link::front_end_on(int lane, double time) const

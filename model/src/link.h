@@ -132,7 +132,7 @@ private:
     void launch(int lane, const WordInputs& in);
     void resolve(int lane, const WordInputs& in, const std::array<DelayPair, 32>& delays, const DelayPair& clock);
     void sample(int lane, const WordInputs& in, const DelayPair& clock);
-    void margins(Lane& lane, double x, const DelayPair& clock);
+    void margins(Lane& lane, double x, long bit, const DelayPair& clock);
     bool front_end_on(int lane, double time) const;
 
     const Tables& tables_;

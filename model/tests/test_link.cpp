@@ -99,6 +99,8 @@ int main(int argc, char** argv)
     std::printf("running the mission with the clock 300 ps late\n");
     Run wrong = mission(tables, 300 * ps, still);
     check.expect(wrong.errors > wrong.bits / 10, "sampling in the next bit gives errors: " + std::to_string(wrong.errors));
+    check.near(wrong.late / ps, -108.0, 0.1, "and a late margin 108 ps past the crossing");
+    check.near(wrong.early / ps, 549.46, 0.1, "and an early margin of 549.46 ps");
 
     // Data and clock tables move alike, so the margins ride through a ramp and a step. The
     // driver's impedance moves too, and the smaller swing lets crosstalk shift a crossing by
