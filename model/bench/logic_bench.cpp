@@ -3,7 +3,10 @@
 #include <cstdarg>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -193,9 +196,58 @@ public:
             result = {false, problem.what()};
         }
         ++cases_;
-        failures_ += !result.pass;
-        std::printf("case %s: %s (%s)\n", name.c_str(), result.pass ? "pass" : "FAIL", result.detail.c_str());
+
+        // A listed miss that fails is counted apart; one that passes must leave the list
+        auto listed = misses_.find(name);
+        const char* verdict = result.pass ? "pass" : "FAIL";
+        if (listed != misses_.end()) {
+            listed->second.seen = true;
+            if (result.pass) {
+                ++failures_;
+                verdict = "pass, but listed as a miss";
+            } else {
+                ++missed_;
+                verdict = "MISS";
+            }
+        } else {
+            failures_ += !result.pass;
+        }
+        std::printf("case %s: %s (%s)\n", name.c_str(), verdict, result.detail.c_str());
+        if (listed != misses_.end())
+            std::printf("case %s: listed miss: %s\n", name.c_str(), listed->second.reason.c_str());
         std::fflush(stdout);
+    }
+
+    // Read the listed misses: a case name and its reason on each line
+    void read_misses(const std::string& path)
+    {
+        std::ifstream file(path);
+        if (!file)
+            throw std::runtime_error("cannot read " + path);
+        std::string line;
+        int number = 0;
+        while (std::getline(file, line)) {
+            ++number;
+            if (line.empty() || line[0] == '#')
+                continue;
+            std::istringstream fields(line);
+            std::string name, reason;
+            fields >> name;
+            std::getline(fields >> std::ws, reason);
+            if (name.empty() || reason.empty() || misses_.count(name))
+                throw std::runtime_error(path + ":" + std::to_string(number) + ": want a new case name and a reason");
+            misses_[name] = {reason, false};
+        }
+    }
+
+    // A listed case that never ran is a failure too
+    void finish()
+    {
+        for (const auto& [name, miss] : misses_)
+            if (!miss.seen) {
+                std::printf("case %s: listed as a miss, but no such case ran\n", name.c_str());
+                ++failures_;
+            }
     }
 
     const Tables& typical()
@@ -216,6 +268,7 @@ public:
 
     int failures() const { return failures_; }
     int cases() const { return cases_; }
+    int misses() const { return missed_; }
     const std::string& folder() const { return folder_; }
 
 private:
@@ -223,19 +276,39 @@ private:
     std::uint64_t seed_;
     Tables typical_;
     bool typical_loaded_ = false;
+    struct Miss {
+        std::string reason;
+        bool seen;
+    };
+    std::map<std::string, Miss> misses_;
     int failures_ = 0;
     int cases_ = 0;
+    int missed_ = 0;
 };
 
 }  // namespace
 
 int main(int argc, char** argv)
 {
-    if (argc < 2 || argc > 3) {
-        std::fprintf(stderr, "usage: logic_bench CASES [SEED]\n");
+    std::vector<std::string> args(argv + 1, argv + argc);
+    std::string misses;
+    if (args.size() >= 2 && args[0] == "--misses") {
+        misses = args[1];
+        args.erase(args.begin(), args.begin() + 2);
+    }
+    if (args.empty() || args.size() > 2) {
+        std::fprintf(stderr, "usage: logic_bench [--misses FILE] CASES [SEED]\n");
         return 2;
     }
-    Bench bench(argv[1], argc == 3 ? std::stoull(argv[2]) : 1);
+    Bench bench(args[0], args.size() == 2 ? std::stoull(args[1]) : 1);
+    if (!misses.empty()) {
+        try {
+            bench.read_misses(misses);
+        } catch (const std::exception& problem) {
+            std::fprintf(stderr, "logic_bench: %s\n", problem.what());
+            return 1;
+        }
+    }
     const Corner& typical = corners[0];
 
     // Calibration at each corner lands the driver within 27 to 33 ohm
@@ -528,7 +601,9 @@ int main(int argc, char** argv)
         return Result{wrong.empty(), detail};
     });
 
+    bench.finish();
     std::printf("failures = %d\n", bench.failures());
+    std::printf("listed_misses = %d\n", bench.misses());
     std::printf("cases = %d\n", bench.cases());
     return 0;
 }
