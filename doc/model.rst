@@ -132,7 +132,11 @@ the sampling instant of bit :math:`m` is
          + d_\mathrm{CKP|CKN}(V_{DD}, T_j)
 
 with the CKP leg for even and the CKN leg for odd bits, from
-``clock_delay.txt``. The decision is the data level at :math:`s_m`. A crossing
+``clock_delay.txt``. The sampler still takes a new level that reaches its input
+up to its flip delay after the clock crossing (``flip_rise_s`` or
+``flip_fall_s`` of ``sampler.txt``, 31 to 101 ps from fast to slow), so each
+crossing is placed that much earlier, :math:`x' = x - f_\mathrm{rise|fall}`,
+before it is sampled. The decision is the data level at :math:`s_m`. A crossing
 within half the aperture of :math:`s_m` counts as an error in the model's own
 compare (an aperture hit), but the decision is left as it is, so that training
 and Track vote on the data as it arrives.
@@ -210,9 +214,10 @@ sideband between ``sb_req`` and ``tx_mission_req``, and between
 Margins and the error-rate estimate
 -----------------------------------
 
-A lane's early margin is the least time from a data crossing at the sampler
-input to the next sampling instant, and its late margin the least time from a
-sampling instant to the next crossing. Both are taken over the whole ramp on
+A crossing opens the eye of bit :math:`n` and closes the eye of bit
+:math:`n-1`. A lane's early margin is the least of :math:`s_n - x'`, and its
+late margin the least of :math:`x' - s_{n-1}`, so a sampler that takes a
+neighbouring bit gives a negative margin. Both are taken over the whole ramp on
 mission data, with each lane's own crossings against its own instants, and
 include the jitter and noise drawn in the run. ``margin_early_ui`` and
 ``margin_late_ui`` are the worst over the 16 data lanes. Valid has no
@@ -267,9 +272,10 @@ These simplifications are known, and each can hide margin lost on silicon:
 - Lanes differ only by package skew, front-end offset and their own data. RX
   path mismatch between lanes and between the CKP and CKN legs enters only as
   far as the tables carry it.
-- The sampler decides at the clock crossing. A decision point offset from it
-  cancels between training and mission, but a different offset for rising and
-  falling data does not, and the tables do not carry it.
+- The sampler's flip delays are taken at the corner's own supply and
+  temperature and held through the ramp and the step. They are measured on a
+  sampler without mismatch, so they already hold its nominal offset, which the
+  offset term adds again (about 0.2 ps).
 
 Model bench
 -----------
