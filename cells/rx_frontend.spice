@@ -38,7 +38,7 @@ xm9 out amp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * 43 kohm of rppd: a fixed 14 uA sink, so the trim can move the threshold both ways
 xr3 gate vss vss rppd w=0.5u l=83u
 * 4 um x 1 um: a source of some tens of uA under the loop, long for a high output resistance
-xm10 gate trim vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xm10 gate trim trimsource vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * Threshold replica
 * A full-size copy of the input resistor, feedback inverter, trim and output inverter. At a quarter size
@@ -55,7 +55,7 @@ xr6 repamp repgate vss rppd w=0.5u l=20u
 * 43 kohm: the sink
 xr7 repgate vss vss rppd w=0.5u l=83u
 * 4 um x 1 um: the trim source
-xm13 repgate trim vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xm13 repgate trim reptrimsource vdd sg13_lv_pmos w=4u l=1u ng=1
 * 16 um, 8 um, 4 um, 8 um: head, PMOS, NMOS and foot
 xm14 rephead enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xm15 repamp repgate rephead vdd sg13_lv_pmos w=8u l=0.13u ng=4
@@ -67,24 +67,48 @@ xm19 repout repamp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Mid-rail reference
 * 200 squares of rppd each: 52 kohm, 12 uA from the supply
-xr8 vdd ref vss rppd w=0.5u l=100u
-xr9 ref refbottom vss rppd w=0.5u l=100u
-* 2 um: under 1 mV of reference shift
-xm20 refbottom en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xr8 reftop ref vss rppd w=0.5u l=100u
+xr9 ref vss vss rppd w=0.5u l=100u
+* 4 um: about 3 mV of reference shift, a fraction of a mV at the pad after the replica's gain. The switch
+* sits on the supply side so that the reference falls in idle, which turns the amplifier's right-hand device
+* off and keeps its current out of the parked trim node.
+xm20 reftop enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * Trim loop amplifier
 * The trim source turns further on while the replica output sits below mid-rail.
-* 4 um x 0.5 um: pair, a few mV of offset, divided by the replica's gain at the pad
-xm21 mirror repout tail vss sg13_lv_nmos w=4u l=0.5u ng=1
-xm22 trim ref tail vss sg13_lv_nmos w=4u l=0.5u ng=1
+* 1 um x 0.5 um: pair, a light load on the replica output, whose pole near 200 MHz left no phase margin
+* with a 4 um pair at the cold corners; a few mV of offset, divided by the replica's gain at the pad
+xm21 mirror repout tail vss sg13_lv_nmos w=1u l=0.5u ng=1
+xm22 trim ref tail vss sg13_lv_nmos w=1u l=0.5u ng=1
 * 2 um x 0.5 um: mirror load, the diode on the replica side
 xm23 mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xm24 trim mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 * 0.5 um x 4 um: tail of a few uA, which also powers the amplifier down
 xm25 tail en vss vss sg13_lv_nmos w=0.5u l=4u ng=1
-* 1 um: holds the trim sources off in idle
-xm26 trim en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* 20 um square MIM to the supply: 600 fF, the loop's dominant pole, and it holds the trim sources'
-* gate-source voltage when the supply moves
-xc1 trim vdd cap_cmim w=20u l=20u
+
+* Trim park in idle
+* The amplifier's few uA slew the trim node from a rail far too slowly for the wake preamble (58 ns to 1 mV
+* at typical with 600 fF), so in idle the node is held on a diode near the trim sources' typical operating
+* point and wakes a few tens of mV from it.
+* 4 um x 4 um: a trim source at a quarter of its typical 20 uA, the same gate-source voltage
+xm26 park park vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+* 92 kohm: about 5.5 uA, which parks the trim node within 7 mV of its operating point at typical, slow
+* and fast
+xr10 park parkfoot vss rppd w=0.5u l=176u
+* 0.5 um: the park current's switch
+xm27 parkfoot enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 1 um: joins the trim node to the diode
+xm28 trim enb park vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Loop capacitor
+* 28 um square MIM to the supply: 1.2 pF, the loop's dominant pole, for about 50 degrees of phase margin
+* at fast and sf_cold and a 27 MHz crossover at slow. It also holds the trim sources' gate-source voltage
+* when the supply moves.
+xc1 trim vdd cap_cmim w=28u l=28u
+
+* Trim source switches
+* 8 um each: they cut the trim sources' current in idle, where the trim node stays parked, and drop about
+* 8 mV at 20 uA, alike in the front end and the replica
+xm29 trimsource enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm30 reptrimsource enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 .ends rx_frontend

@@ -275,6 +275,38 @@ Front end, third round
        rise_fall.sp drives the channel from a symmetric source.
      - Open (tx_fall_edge in signoff/pending).
 
+Front end, fourth round
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The trimmed front end spread its PRBS7 delays by 18.5 and 19.4 ps at
+       ss_cold (rx_front_pad.sp).
+     - The trim loop's crossover met the pole of the replica output driving
+       the amplifier's 4 um pair: -18 degrees of phase margin with the
+       quarter-size replica, and 0.6, -2 and -4 degrees at ss_cold, fast and
+       sf_cold with the full-size one. Data edges kept the loop ringing.
+     - A 1 um pair and a 1.2 pF loop capacitor: 51 to 83 degrees over eleven
+       corners, trim ripple 0.44 mV, spread 7.3 and 5.1 ps at ss_cold (the
+       path's own intersymbol interference).
+   * - After idle the trip point took 58 and 99 ns to settle at typical and
+       slow (frontend_wake.sp), against a 32 ns preamble.
+     - In idle the trim node sat at the supply, and the amplifier's few uA
+       slewed it back.
+     - The node is parked on a diode near its operating point in idle, the
+       reference switch sits on the supply side, and switches cut the trim
+       sources: 4.5, 10.5 and 2.6 ns at typical, slow and fast.
+   * - The front end wakes in 23.0 ns at fs_hot and 44.1 ns at sf_hot.
+     - The park's gate-source voltage does not follow the NMOS against PMOS
+       skew (0.776 V needed, about 0.66 V parked), and the amplifier slews
+       about 4 mV a ns.
+     - Open (frontend_wake_skewed).
+
 Samplers, second round
 ----------------------
 
