@@ -68,7 +68,7 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 |---|---|
 | deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps |
 | data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 0.4 to 7.1 ps with this release's front end (`build/run/s3-rise_fall-CORNER`) |
-| front end, `rx_front_bias.sp`, `rx_front_pad.sp` | gain 1.80 to 2.34, 0 errors in 125 bits; PRBS7 delay spread 11 to 19 ps at the cold corners (open, `frontend_trim_pattern`); run before the full-size replica |
+| front end, `rx_front_bias.sp`, `rx_front_pad.sp`, `frontend_wake.sp` | gain 1.80 to 2.34 (before the full-size replica); PRBS7 delay spread 3.4/2.3 ps at sf_cold, 3.0/2.5 ps at fs_cold and 7.3/5.1 ps at ss_cold (rise/fall, `build/run/frontend-v3-rx_front_pad-CORNER`, 0 errors); trim loop phase margin 51 to 83 degrees over eleven corners; wake settles in 23.0 ns at fs_hot and 44.1 ns at sf_hot (open, `frontend_wake_skewed`) |
 | sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset 1.2 to 6.0 mV, 0 errors in 88 bits, least setup 246 ps, least hold 114 ps |
 | calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
