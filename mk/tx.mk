@@ -4,7 +4,7 @@ TX_PREFIX  ?=
 TX_CROSSED := sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
 TX_BLOCKS  := tx_divider tx_clock_select tx_driver_z pad_cap
 
-.PHONY: tx-slice tx-park tx-crossed
+.PHONY: tx-slice tx-park tx-crossed tx-spacing tx-spacing-corners
 
 # TX slice at one corner, codes from calibration
 tx-slice:
@@ -34,3 +34,20 @@ tx-crossed:
 	done; \
 	if [ -n "$$failed" ]; then echo "tx-crossed: failed:$$failed"; exit 1; fi; \
 	echo "tx-crossed: every block ran at every crossed corner"
+
+# Forwarded clock leg spacing and launch offset at the TX pads at one corner, codes from calibration
+tx-spacing:
+	@run=build/run/$(TX_PREFIX)tx_clock_spacing-$(CORNER); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
+	  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
+	     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
+	  RUN=$$run CORNER=$(CORNER) benches/run_deck benches/blocks/tx_clock_spacing.sp
+
+# The spacing at the three corners and every crossed corner, going on past a failure
+tx-spacing-corners:
+	@failed=""; \
+	for corner in typical slow fast $(TX_CROSSED); do \
+	  echo "tx-spacing-corners: $$corner"; \
+	  $(MAKE) --no-print-directory tx-spacing CORNER=$$corner || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "tx-spacing-corners: failed:$$failed"; exit 1; fi; \
+	echo "tx-spacing-corners: every corner ran"
