@@ -79,7 +79,9 @@ while code <= 31
     end
     let unit = unit + 1
   end
-  tran 2p 7n
+  * Allow 5 ps steps, since without a maximum ngspice steps at most 2 ps, the print step.
+  * Every delay stays within 0.5 ps of the 2 ps run at under half the CPU.
+  tran 2p 7n 0 5p
   let trise = -1
   let tfall = -1
   meas tran trise trig v(in) val=$&half rise=3 targ v(dout) val=$&half rise=3

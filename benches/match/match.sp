@@ -106,6 +106,8 @@ cckn sckn 0 15f
 * Divider start state
 .ic v(xclock.xdiv.m1x)={vdd} v(xclock.xdiv.s1x)=0 v(xclock.xdiv.m2x)={vdd} v(xclock.xdiv.s2x)=0 v(xclock.xdiv.m3x)={vdd} v(xclock.xdiv.s3x)=0
 
+* Factor with KLU, which saves 7% to 17% of the run
+.options klu
 .tran 2p 26.5n 0 10p
 
 .control
