@@ -323,6 +323,15 @@ Samplers, second round
        further.
      - The input pair stays at 6 um by 0.26 um.
 
+   * - The sampler offset moved by up to 4.4 mV when only the time step
+       changed (sample 3: 5.8 to 1.4 mV with a 10 ps step).
+     - The deck read din when the latch output crossed, about 270 ps after
+       the clock edge, while the sampler's kickback still moved din through
+       the 50 ohm source.
+     - The offset is read from the ideal ramp at the clock edge that made
+       each decision: 18.43 mV (3 sigma of 20 samples, -14.05 to 18.43 mV)
+       against 19.68 mV before (signoff sim, build/signoff/scratch-me.sim.sampler).
+
 Impedance calibration
 ---------------------
 

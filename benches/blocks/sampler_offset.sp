@@ -41,8 +41,13 @@ if tfall < 0
   echo "sampler_offset: no falling decision, offset not measured"
   quit 1
 end
-meas tran vrise find v(din) at=trise
-meas tran vfall find v(din) at=tfall
+* Read the ramp at the clock edge that made each decision
+* At the latch's crossing, about 270 ps later, the sampler's kickback still moves din through the
+* 50 ohm source by up to 5 mV. The clock crosses mid-rail 215 ps into each 1 ns period.
+let tedge_rise = floor((trise - 215p)/1n)*1n + 215p
+let tedge_fall = floor((tfall - 215p)/1n)*1n + 215p
+meas tran vrise find v(inputgen) at=$&tedge_rise
+meas tran vfall find v(inputgen) at=$&tedge_fall
 meas tran vref avg v(xsampler.vref) from=5n to=320n
 meas tran vdd_seen avg v(vdd) from=5n to=320n
 
