@@ -507,16 +507,19 @@ Lane bench and TX
      - The TX launches the CKN rise from clk90's falling edge. The
        asymmetric routing adds under 0.1 ps.
      - The pair sits in a four-line model with a quiet line on each side.
-       The TX fix follows.
+       The TX fix is open (ck_spacing_slow).
    * - CKP rise to CKN rise was 481 ps at the TX pads at slow and 472 ps at
        sf_hot (tx_clock_spacing.sp).
      - The kit's buf_4 on each clock leg delays a clk90 rise 4 to 15 ps more
-       than a fall (output stage P/N ratio 1.5 against 2.3 at its input),
-       and the select's pass-gate branch adds 2 to 13 ps.
-     - tx_clock_buffer, two stages of equal P/N ratio with the second loaded
-       harder, on both legs and on the lanes' select clocks: 495.9 to 501.7
-       ps at every corner, launch classes still matched (launch_error 9.7,
-       17.9 and 8.6 ps in the match deck).
+       than a fall, and the select's pass-gate branch adds 2 to 13 ps. The
+       data lane's own buf_4 does the same to the odd bits, so the clock
+       and data launch stay matched.
+     - A balanced two-stage buffer on both clock legs and on the lanes'
+       select clocks gave 495.9 to 501.7 ps at eleven corners, but in the
+       match bench 3 of 10 typical mismatch samples lost a training edge at
+       the TX pads and one launched an edge 89 ps off, while the same
+       sample passed with the kit buffers. The buffer was taken out
+       (ck_spacing_slow).
    * - The RX-pad eye from 24 ns was 369 mV and 0.904 UI against 374 mV and
        0.917 UI from 30 ns in the same run.
      - The channel was still settling from the long run of zeros before the

@@ -3,12 +3,10 @@
 + c500 c500b c250 c250b clk250 clk125 vdd vss
 
 * Buffer the clocks, one buffer per path so every select input sees the same load
-* buf_4: keeps the edges near 30 ps into the divider input
+* buf_4: keeps the edges near 30 ps into one select or the divider input
 xbclkdiv clkdiv clk0 vdd vss sg13g2_buf_4
-* The CKP rise comes from the clk90 rise and the CKN rise from its fall, so each leg takes the clock
-* through a duty-balanced buffer. The kit's buf_4 delays a rise 4 to 15 ps more than a fall.
-xbclkp clk90p clk90 vdd vss tx_clock_buffer
-xbclkn clk90n clk90 vdd vss tx_clock_buffer
+xbclkp clk90p clk90 vdd vss sg13g2_buf_4
+xbclkn clk90n clk90 vdd vss sg13g2_buf_4
 cw1 clkdiv vss {wire_scale*6f}
 cw2 clk90p vss {wire_scale*6f}
 cw3 clk90n vss {wire_scale*6f}

@@ -3,10 +3,9 @@
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad vdd vss
 
 * Buffer the lane's own clocks
-* The odd bits leave on the clock's fall, so the select takes it through the same duty-balanced
-* buffer as the forwarded clock legs.
-xbclk0 clk0d clk0 vdd vss tx_clock_buffer
-xbclk90 clk90d clk90 vdd vss tx_clock_buffer
+* buf_4: keeps the edges near 30 ps into one select input
+xbclk0 clk0d clk0 vdd vss sg13g2_buf_4
+xbclk90 clk90d clk90 vdd vss sg13g2_buf_4
 cw1 clk0d vss {wire_scale*6f}
 cw2 clk90d vss {wire_scale*6f}
 

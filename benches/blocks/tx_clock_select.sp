@@ -12,8 +12,8 @@ vclk0 clk0s 0 pulse(0 {vdd} 0.5n 30p 30p 470p 1n)
 rclk0 clk0s clk0 50
 vclk90 clk90s 0 pulse(0 {vdd} 0.75n 30p 30p 470p 1n)
 rclk90 clk90s clk90 50
-xb0 c0 clk0 vdd 0 tx_clock_buffer
-xb90 c90 clk90 vdd 0 tx_clock_buffer
+xb0 c0 clk0 vdd 0 sg13g2_buf_4
+xb90 c90 clk90 vdd 0 sg13g2_buf_4
 
 * Mission and training copies
 vlow trainlo 0 0
@@ -56,9 +56,5 @@ echo "select_skew_rise_ps = $&skew_rise"
 echo "select_skew_fall_ps = $&skew_fall"
 echo "delay_clk0_ps = $&delay0"
 echo "delay_clk90_ps = $&delay90"
-
-* Time the true rise to the complement rise, which sets the forwarded clock's CKP to CKN spacing
-let rise_spacing = (triseb - trise) / 1p
-echo "rise_spacing_ps = $&rise_spacing"
 .endc
 .end
