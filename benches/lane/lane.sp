@@ -137,12 +137,13 @@ xrxb sdata sckp sckn q0 q1 q2 q3 q4 q5 q6 q7 rclk250 vdd 0 rx_back
 * than the default solver's, and the first clock edges overwrite them.
 .options klu
 
-.tran 1p @STOP@ 0 10p
+.tran 1p @STOP@ 0 7p
 .control
 set num_threads=1
 * XSPICE devices force trtol to 1, and the lane then rejects about one step in
-* six. xtrtol=5 keeps the data and sampler clock edges within 2 ps of a 2 ps
-* step run, where 7 moved a CKP edge by 2.15 ps.
+* six, so xtrtol=5. The truncation estimate does not shorten the step across a
+* sampler clock edge, so the maximum step sets the edge error: 10 ps left sckp
+* 3.04 ps from a 2 ps step run, and 7 ps keeps every edge within 1.55 ps.
 set xtrtol=5
 save v(tx_word_clk) v(tx_word0) v(tx_word1) v(tx_word2) v(tx_word3) v(tx_word4) v(tx_word5) v(tx_word6) v(tx_word7) v(tx_word8) v(tx_word9) v(tx_word10) v(tx_word11) v(tx_word12) v(tx_word13) v(tx_word14) v(tx_word15)
 + v(rx_word_clk) v(rx_word0) v(rx_word1) v(rx_word2) v(rx_word3) v(rx_word4) v(rx_word5) v(rx_word6) v(rx_word7) v(rx_word8) v(rx_word9) v(rx_word10) v(rx_word11) v(rx_word12) v(rx_word13) v(rx_word14) v(rx_word15)

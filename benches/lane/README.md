@@ -32,7 +32,9 @@ The RX-pad eye and the capture margins therefore cover 120 UI, 7 bits short of a
 
 | figure | meaning |
 |---|---|
-| cpu_seconds, simulated_ns, cpu_per_bit_s | CPU time of the run and CPU seconds for each simulated bit |
+| cpu_seconds, simulated_ns, cpu_per_bit_s | user CPU time of the lane's ngspice run and CPU seconds for each simulated bit |
+| calibrate_cpu_seconds | user CPU time of the driver calibration on the replica |
+| char_cpu_seconds | CPU time of the model's block characterisation (printed by `characterise`) |
 | newton_iterations, rejected_steps | ngspice's transient iterations and rejected time points |
 | shift, bits, errors | bit compare of the RX words against the TX words (`lanemeas compare`) |
 | ck_spacing_ps, ck_spacing_min_ps, ck_spacing_max_ps | time from a CKP rise to the next CKN rise at the samplers, mean and extremes over the window |
@@ -41,14 +43,16 @@ The RX-pad eye and the capture margins therefore cover 120 UI, 7 bits short of a
 
 ## Solver settings
 
-The deck sets `xtrtol=5` and uses KLU. ngspice forces `trtol` to 1 when XSPICE devices are present, which makes the lane reject many time steps. Two checks cover the settings:
+The deck sets `xtrtol=5`, a 7 ps maximum step and KLU. ngspice forces `trtol` to 1 when XSPICE devices are present, which makes the lane reject many time steps. Two checks cover the settings:
 
 ```
 make lane-steps    # edges against a 2 ps step run with the default tolerances, 30 to 40 ns
 make lane-op       # operating point with and without KLU at every corner
 ```
 
-`lane-steps` fails when an edge of `sdata`, `sckp` or `sckn` moves by more than 2 ps. It runs two ngspice processes at once. `lane-op` fails when either operating point fails, and prints the largest node difference between the two at each corner. KLU can first meet a singular matrix and then converge through gmin stepping. At typical and fast its operating point left the odd sampler at its metastable point and latches of the odd path in their other states, which the first clock edges overwrite.
+`lane-steps` fails when an edge of `sdata`, `sckp` or `sckn` moves by more than 2 ps. It runs two ngspice processes at once. The step across a sampler clock edge is held at the maximum step and not cut by the truncation error estimate, so the maximum step sets the edge error: with 10 ps the edges landed up to 3.04 ps (`sckp`) from the reference at typical, and with 7 ps within 1.31 ps (`sdata`), 1.55 ps (`sckp`) and 1.32 ps (`sckn`), at 8.17 CPU s a simulated bit against 6.52 (40 ns runs, `build/run/lanecpu-step7`).
+
+The lane's cost is set by its time points. At typical about 1,600 PSP transistors take about 21 ms of CPU for each Newton iteration, and a time point takes close to 4 iterations. Something in the lane switches at nearly every instant, so most steps sit at the maximum step, and the breakpoints of the bench clocks and the neighbours' PWL corners add about 15%, since ngspice cuts the step to a tenth after each one. Settings that lengthen the steps move the edges further from the reference, and settings that bring them within 2 ps cost more than the present ones. `lane-op` fails when either operating point fails, and prints the largest node difference between the two at each corner. KLU can first meet a singular matrix and then converge through gmin stepping. At typical and fast its operating point left the odd sampler at its metastable point and latches of the odd path in their other states, which the first clock edges overwrite.
 
 ## Tests
 
