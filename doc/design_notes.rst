@@ -503,6 +503,15 @@ Lane bench and TX
        steps and moved edges by 4.7 ps.
      - The steps at the start of each edge are cut back and rejected.
      - The maximum step stays at 10 ps.
+   * - The lane's sampler clock edges landed 3.04 ps (sckp) from a 2 ps step
+       run at typical, against 2 ps allowed.
+     - The truncation estimate does not shorten the step across a sampler
+       clock edge, so the 10 ps maximum step sets the error. Tolerance
+       changes (xtrtol, reltol) barely move it, and chgtol=1e-16 brings it to
+       1.09 ps at 12.4 CPU s a bit.
+     - A 7 ps maximum step: 1.55 ps at 8.17 CPU s a simulated bit (40 ns
+       runs, build/run/lanecpu-step7). Behavioural bench sources without
+       breakpoints saved 15% but moved the edges 3.55 ps.
    * - CKP rise to CKN rise was 488 ps at the samplers at slow.
      - The TX launches the CKN rise from clk90's falling edge. The
        asymmetric routing adds under 0.1 ps.
