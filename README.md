@@ -129,15 +129,18 @@ Reads are registered: `reg_rdata` shows the address given at the previous clock 
 
 ## Timing of the runs
 
-The lane is the longest bench. Each lane run is one ngspice thread simulating 100 ns (200 bits) with about 1,700 transistors and `xtrtol=5` with KLU; the words compared start at 30 ns, after the logic's reset (released at 4 ns) and the pipeline have settled. Its sampler-clock and data edges lie within 1.59 ps (sdata), 1.86 ps (sckp) and 1.74 ps (sckn) of a reference with a 2 ps maximum step and default tolerances, over 30 to 40 ns at typical (`make lane-steps`, hand run `build/run/lane-steps-typical`).
+The lane is the longest bench. Each lane run is one ngspice thread simulating 100 ns (200 bits) with about 1,600 transistors, `xtrtol=5`, a 7 ps maximum step and KLU; the words compared start at 30 ns, after the logic's reset (released at 4 ns) and the pipeline have settled. Its sampler-clock and data edges lie within 1.31 ps (sdata), 1.55 ps (sckp) and 1.32 ps (sckn) of a reference with a 2 ps maximum step and default tolerances, over 30 to 40 ns at typical (the reference deck of `make lane-steps`, run by hand in `build/run/lanecpu-step7` and `build/run/lanecpu-ref`). With a 10 ps maximum step the `sckp` edges were 3.04 ps off.
 
-| lane deck at typical, hand run on a machine loaded by about 11 other runs | CPU s | simulated ns | compared bits | CPU s a simulated bit | Newton iterations | rejected steps |
-|---|---|---|---|---|---|---|
-| first deck (`build/run/lane-old-typical`) | 3,090 | 140 | 160 | 11.0 | 141,985 | 9,305 |
-| this deck, first lane's circuit (`build/run/lane-new-typical`) | 1,178 | 90 | 128 | 6.5 | 55,776 | 1,636 |
-| this deck, this release's circuit (`build/run/lane-tree-typical`) | 1,310 | 90 | 128 | 7.3 | 56,038 | 1,553 |
+| lane deck at typical, hand run on a loaded machine | CPU s | simulated ns | CPU s a simulated bit | Newton iterations | rejected steps |
+|---|---|---|---|---|---|
+| first deck (`build/run/lane-old-typical`) | 3,090 | 140 | 11.0 | 141,985 | 9,305 |
+| 10 ps step, 100 ns (`build/run/lanecpu-full-typical`) | 1,322 | 100 | 6.61 | 62,387 | 1,882 |
+| 10 ps step (`build/run/lanecpu-base`) | 522 | 40 | 6.52 | 24,572 | 658 |
+| 7 ps step, this deck (`build/run/lanecpu-step7`) | 654 | 40 | 8.17 | 26,599 | 75 |
 
-The fast lane of this release took 2,003 CPU s for 100 ns (10.0 CPU s a simulated bit, 71,158 Newton iterations, 2,632 rejected steps) on a machine loaded by about 8 other runs (`signoff sim build/scratch/cur.toml lane --corner fast`). That misses the aim of 4 CPU seconds a simulated bit (`lane_cpu` in the pending list).
+`cpu_seconds` and `cpu_per_bit_s` count the lane deck alone; `calibrate_cpu_seconds` and `char_cpu_seconds` print the replica calibration (about 70 s) and the characterisation (about 350 to 480 s) that come before it. The aim of 4 CPU s a simulated bit is not met (`lane_cpu` in the pending list): each Newton iteration costs about 21 ms for the PSP transistors, a time point takes about 3.8 iterations, and the edges need steps of 7 ps or less.
+
+CI (`.ci/run`) takes about 50 to 60 minutes on 8 cores, against the 30 minutes aimed at. The three lane corners set it: each is one thread of about 2,500 CPU s (calibration, characterisation and the 100 ns deck), and the configuration's other benches add about 14,000 CPU s (the match bench's 13 runs, the drift bench's 18 points, the zcal and sampler mismatch samples, the model bench at three corners and the power bench).
 
 ## Open items
 
