@@ -69,4 +69,12 @@ plot-eye:
 clean:
 	rm -rf $(BUILD)
 
+# Run a deck at each corner of a list: $(call deck_corners,NAME,DECK,CORNERS,RUN_PREFIX)
+define deck_corners
+@for c in $(3); do \
+  echo "$(1): $$c"; \
+  CORNER=$$c RUN=$(4)-$$c benches/run_deck $(2) || exit 1; \
+done
+endef
+
 include $(sort $(wildcard mk/*.mk))

@@ -11,14 +11,8 @@ frontend-wake:
 	CORNER=$(CORNER) RUN=$(FRONTEND_RUNS)/frontend_wake-$(CORNER) benches/run_deck benches/blocks/frontend_wake.sp
 
 frontend-wake-corners:
-	@for c in $(FRONTEND_CORNERS); do \
-	  echo "frontend-wake-corners: $$c"; \
-	  CORNER=$$c RUN=$(FRONTEND_RUNS)/frontend_wake-$$c benches/run_deck benches/blocks/frontend_wake.sp || exit 1; \
-	done
+	$(call deck_corners,frontend-wake-corners,benches/blocks/frontend_wake.sp,$(FRONTEND_CORNERS),$(FRONTEND_RUNS)/frontend_wake)
 
 # Run the data path's PRBS7 delay spread at the corners where the trim loop has the least margin
 frontend-pattern:
-	@for c in $(FRONTEND_PATTERN_CORNERS); do \
-	  echo "frontend-pattern: $$c"; \
-	  CORNER=$$c RUN=$(FRONTEND_RUNS)/rx_front_pad-$$c benches/run_deck benches/blocks/rx_front_pad.sp || exit 1; \
-	done
+	$(call deck_corners,frontend-pattern,benches/blocks/rx_front_pad.sp,$(FRONTEND_PATTERN_CORNERS),$(FRONTEND_RUNS)/rx_front_pad)

@@ -9,30 +9,21 @@ SAMPLER_RUNS ?= $(BUILD)/run
 
 # Run the sampler offset at the three corners
 sampler-corners:
-	@for c in $(SAMPLER_CORNERS); do \
-	  echo "sampler-corners: $$c"; \
-	  CORNER=$$c RUN=$(SAMPLER_RUNS)/sampler_offset-$$c benches/run_deck benches/blocks/sampler_offset.sp || exit 1; \
-	done
+	$(call deck_corners,sampler-corners,benches/blocks/sampler_offset.sp,$(SAMPLER_CORNERS),$(SAMPLER_RUNS)/sampler_offset)
 
 # Run the back end with PRBS7 at one corner or all three
 rx-back:
 	CORNER=$(CORNER) RUN=$(SAMPLER_RUNS)/rx_back-$(CORNER) benches/run_deck benches/blocks/rx_back.sp
 
 rx-back-corners:
-	@for c in $(SAMPLER_CORNERS); do \
-	  echo "rx-back-corners: $$c"; \
-	  CORNER=$$c RUN=$(SAMPLER_RUNS)/rx_back-$$c benches/run_deck benches/blocks/rx_back.sp || exit 1; \
-	done
+	$(call deck_corners,rx-back-corners,benches/blocks/rx_back.sp,$(SAMPLER_CORNERS),$(SAMPLER_RUNS)/rx_back)
 
 # Run the front-end trip point without mismatch
 frontend:
 	CORNER=$(CORNER) RUN=$(SAMPLER_RUNS)/frontend_offset-$(CORNER) benches/run_deck benches/blocks/frontend_offset.sp
 
 frontend-corners:
-	@for c in $(SAMPLER_CORNERS); do \
-	  echo "frontend-corners: $$c"; \
-	  CORNER=$$c RUN=$(SAMPLER_RUNS)/frontend_offset-$$c benches/run_deck benches/blocks/frontend_offset.sp || exit 1; \
-	done
+	$(call deck_corners,frontend-corners,benches/blocks/frontend_offset.sp,$(SAMPLER_CORNERS),$(SAMPLER_RUNS)/frontend_offset)
 
 # Run the 16-copy spread under the corner's mismatch sections
 # run_deck keeps a header that is already in the run folder only under signoff, so this target runs ngspice itself.
