@@ -407,8 +407,9 @@ Performance
 The table holds the specification's rows from ``signoff/saulane.limits.toml``
 and the project's two own rows from ``signoff/saulane.toml``. "CI" is a run of
 ``.ci/run`` (``signoff run`` on the configuration) on a clean clone with an
-empty HOME. CI of 982c692 ended SIGNOFF OPEN: every row that has a bench is
-met, and the six flow rows are pending.
+empty HOME. CI of 668bb3e ended SIGNOFF OPEN: every row that has a bench is
+met except path_match at one of its 10 mismatch samples, and the six flow rows
+are pending.
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +429,7 @@ met, and the six flow rows are pending.
      -
      -
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``prbs``
      - 0 errors, extracted samplers
@@ -436,7 +437,7 @@ met, and the six flow rows are pending.
      - 0 in 128 bits
      - 0 in 144 bits
      - schematic samplers
-     - CI of 982c692
+     - CI of 668bb3e
      - met on schematic samplers, extracted samplers pending
    * - ``prbs_bits``
      - at least 127 bits
@@ -444,55 +445,55 @@ met, and the six flow rows are pending.
      - 128
      - 144
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``eye_height``
      - at least 250 mV, slow
      - 374 mV
-     - 464 mV
-     - 289 mV
+     - 465 mV
+     - 290 mV
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``eye_width``
      - at least 0.7 UI, slow
-     - 0.915 UI
+     - 0.914 UI
      - 0.878 UI
      - 0.920 UI
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``model_height_agreement``
      - at most 20%
      - 7.2%
-     - 7.1%
-     - 8.6%
+     - 6.9%
+     - 8.1%
      - model and schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``model_width_agreement``
      - at most 20%
-     - 3.6%
-     - 6.8%
-     - 3.6%
+     - 3.7%
+     - 6.9%
+     - 3.7%
      - model and schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``drift``
      - at most 50 ps
-     - 18.0 ps
-     - 24.6 ps
-     - 7.3 ps
+     - 17.9 ps
+     - 24.1 ps
+     - 7.2 ps
      - schematic, code 16
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``drift_stretch``
      - at most 25 ps (stretch)
-     - 18.0 ps
-     - 24.6 ps
-     - 7.3 ps
+     - 17.9 ps
+     - 24.1 ps
+     - 7.2 ps
      - schematic, code 16
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``channel_loss``
      - 4.5 to 5.5 dB, typical
@@ -500,7 +501,7 @@ met, and the six flow rows are pending.
      -
      -
      - channel model
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``pullup_impedance``
      - 27 to 33 ohm, 10 mismatch samples
@@ -508,7 +509,7 @@ met, and the six flow rows are pending.
      - 29.5 to 31.0 ohm
      - 29.5 to 31.3 ohm
      - schematic
-     - typical CI of 982c692, slow and fast ``signoff sim`` of the zcal bench
+     - typical CI of 668bb3e, slow and fast ``signoff sim`` of the zcal bench
      - met
    * - ``pulldown_impedance``
      - 27 to 33 ohm, 10 mismatch samples
@@ -524,39 +525,39 @@ met, and the six flow rows are pending.
      - 13.7 ps
      - 7.9 ps
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``deskew_range``
      - at least 150 ps
      - 285 ps
-     - 369 ps
+     - 368 ps
      - 214 ps
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``path_match``
      - at most 50 ps, 10 mismatch samples
-     - 23.8 ps, 18.0 to 42.0 ps over 10 samples
-     - 20.3 ps
-     - 15.2 ps
+     - 23.5 ps, 15.7 to 52.1 ps over 10 samples
+     - 20.0 ps
+     - 14.8 ps
      - schematic
-     - CI of 982c692
-     - met
+     - CI of 668bb3e
+     - missed at sample 2 (pending)
    * - ``launch_offset``
      - at most 50 ps
      - 10.1 ps
      - 18.6 ps
      - 8.8 ps
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``sampler_offset``
      - within 25 mV, mean and 3 sigma of 20 samples
-     - 19.7 mV
+     - 18.4 mV
      - 18.3 mV
      - 20.5 mV
      - schematic
-     - typical CI of 982c692, slow and fast ``signoff sim`` of the sampler bench
+     - typical CI of 668bb3e; slow and fast ``signoff sim`` of the sampler bench, read at the latch crossing before the kickback mend
      - met
    * - ``energy``
      - at most 20 pJ/bit, typical
@@ -564,7 +565,7 @@ met, and the six flow rows are pending.
      - 6.25 pJ/bit
      - not run
      - schematic
-     - typical CI of 982c692, slow ``make power`` before the full-size replica
+     - typical CI of 668bb3e, slow ``make power`` before the full-size replica
      - met
    * - ``idle_power``
      - at most 20% of active, typical
@@ -576,19 +577,19 @@ met, and the six flow rows are pending.
      - met
    * - ``margin_early``
      - at least 0.15 UI
-     - 0.413 UI
-     - 0.418 UI
-     - 0.413 UI
+     - 0.397 UI
+     - 0.378 UI
+     - 0.401 UI
      - model
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``margin_late``
      - at least 0.15 UI
-     - 0.431 UI
-     - 0.392 UI
-     - 0.428 UI
+     - 0.454 UI
+     - 0.429 UI
+     - 0.458 UI
      - model
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``wake``
      - at most 8 word clocks (stretch)
@@ -596,15 +597,15 @@ met, and the six flow rows are pending.
      - 9
      - 9
      - model
-     - CI of 982c692
+     - CI of 668bb3e
      - missed (stretch)
    * - ``logic_failures``
      - 0
-     - 0
+     - 0 (1 listed miss)
      -
      -
      - logic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``logic_cases``
      - at least 7
@@ -612,7 +613,7 @@ met, and the six flow rows are pending.
      -
      -
      - logic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``reset_unknown``
      - 0 bits
@@ -620,15 +621,15 @@ met, and the six flow rows are pending.
      -
      -
      - logic, Icarus
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``reset_checked``
      - at least 1 bit
-     - 507
+     - 508
      -
      -
      - logic, Icarus
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``route_violations``
      - 0
@@ -680,19 +681,19 @@ met, and the six flow rows are pending.
      - pending
    * - ``rise_fall_split`` (own row)
      - at most 15 ps
-     - 2.8 ps
-     - 6.8 ps
-     - 2.4 ps
+     - 3.2 ps
+     - 6.3 ps
+     - 2.1 ps
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
    * - ``frontend_offset`` (own row)
      - within 30 mV, mean and 3 sigma of 10 samples
-     - -23.4 to +22.3 mV
+     - -22.9 to +22.3 mV
      -
      -
      - schematic
-     - CI of 982c692
+     - CI of 668bb3e
      - met
 
 The rows not met, and why:
@@ -776,15 +777,15 @@ measured column gives what the runs show.
    * - Deskew quantisation, half the largest step
      - 7.5 ps
      - 6.9 ps at slow
-     - schematic, CI of 982c692
+     - schematic, CI of 668bb3e
    * - Track dither
      - 15 ps
      - not run as a term of its own
      -
    * - CKP against CKN leg mismatch
      - 12.5 ps
-     - 3.1, 2.5 and 3.2 ps without mismatch
-     - schematic, CI of 982c692
+     - 3.1, 2.5 and 3.3 ps without mismatch
+     - schematic, CI of 668bb3e
    * - Track step against a lane's own code over the ramp and supply step
      - 2 ps
      - not run as a term of its own
@@ -797,6 +798,11 @@ measured column gives what the runs show.
      - 15 ps
      - 6.8 ps at slow, 7.1 ps at the crossed corners
      - schematic, ``rise_fall.sp``
+   * - Sampler decision point, rising against falling data
+     - not in the plan
+     - 26.3, 42.6 and 16.8 ps at typical, slow and fast (rising data is
+       taken 72.5, 100.6 and 48.3 ps after the clock crossing)
+     - schematic, ``tests/cases/model/CORNER/sampler.txt``
    * - Left over on the budget, against 0.15 UI
      - 66 ps (0.13 UI)
      -
@@ -806,7 +812,7 @@ Half the sampler's aperture at slow is larger than the 20 ps allowed for it
 with the clock jitter. The budget's first line is conservative, because the
 first lane measured about 200 ps a side at the sampler inputs at slow, so the
 model's margin rows decide. They carry the measured tables and the random terms
-below, and give at least 0.392 UI a side at every corner (CI of 982c692).
+below, and give at least 0.378 UI a side at every corner (CI of 668bb3e).
 
 The random terms are assumptions of the model, because ngspice's devices are
 silent in transient and no transistor run measures jitter or noise.

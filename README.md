@@ -26,39 +26,35 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 144 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, CI of 982c692 |
-| RX-pad eye height at the best instant | 374 mV | 464 mV | 289 mV | at least 250 mV at slow | schematic, CI of 982c692 |
-| RX-pad eye width at mid-rail | 0.915 UI | 0.878 UI | 0.920 UI | at least 0.7 UI at slow | schematic, CI of 982c692 |
-| model against transistors, RX-pad eye height, same bits | 7.2% | 7.1% | 8.55% | at most 20% | model and schematic, CI of 982c692 |
-| model against transistors, RX-pad eye width, same bits | 3.6% | 6.8% | 3.61% | at most 20% | model and schematic, CI of 982c692 |
-| model margin before and after the sampling point, Track through a 100 C ramp and a 5% supply step | 0.413, 0.431 UI | 0.418, 0.392 UI | 0.413, 0.428 UI | at least 0.15 UI | model, CI of 982c692 |
-| logic bench failures and cases, reset test unknown and checked bits | 0 and 18, 0 and 507 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI of 982c692 |
-| word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0 in 544,928 bits, 0 codes | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, `benches/model/run_model` at typical (`build/run/idle-modelbench-typical`), committed tables at slow and fast (`build/run/idle-model-CORNER`) |
+| PRBS7 errors, bits compared | 0 in 144 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, CI of 668bb3e |
+| RX-pad eye height at the best instant | 374 mV | 465 mV | 290 mV | at least 250 mV at slow | schematic, CI of 668bb3e |
+| RX-pad eye width at mid-rail | 0.914 UI | 0.878 UI | 0.920 UI | at least 0.7 UI at slow | schematic, CI of 668bb3e |
+| model against transistors, RX-pad eye height, same bits | 7.2% | 6.9% | 8.1% | at most 20% | model and schematic, CI of 668bb3e |
+| model against transistors, RX-pad eye width, same bits | 3.7% | 6.9% | 3.7% | at most 20% | model and schematic, CI of 668bb3e |
+| model margin before and after the sampler's decision point, Track through a 100 C ramp and a 5% supply step | 0.397, 0.454 UI | 0.378, 0.429 UI | 0.401, 0.458 UI | at least 0.15 UI | model, CI of 668bb3e |
+| logic bench failures and cases, reset test unknown and checked bits | 0 and 18 (1 listed miss, `training_skews`), 0 and 508 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI of 668bb3e |
+| word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0, 0 | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, CI of 668bb3e |
 | pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 29.5 to 31.3 ohm | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
 | pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 29.3 to 31.5 ohm | 27 to 33 ohm | schematic, as above; fast from `signoff sim build/scratch/cur.toml zcal --corner fast --samples 10` with Gear steps |
 | channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
-| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI of 982c692 |
-| deskew range, code 0 to 31 | 285 ps | 369 ps | 214 ps | at least 150 ps | schematic, CI of 982c692 |
-| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.8 ps | 6.8 ps | 2.4 ps | own row, at most 15 ps | schematic, CI of 982c692 |
-| TX launch error, worst edge | 10.1 ps | 18.6 ps | 8.8 ps | at most 50 ps | schematic, CI of 982c692 |
-| launch error in the training and the mission launch | 2.9, -0.3 ps | 5.6, -0.4 ps | 3.1, 0.6 ps | model inputs | schematic, `make match` |
-| clock against data path, worst of data rise and fall against CKP and CKN | 23.8 ps; 18.0 to 42.0 ps over 10 mismatch samples | 20.3 ps | 15.2 ps | at most 50 ps | schematic, CI of 982c692 |
-| CKP against CKN leg skew | 3.1 ps | 2.5 ps | 3.2 ps | 12 ps planned | schematic, CI of 982c692 |
-| sampler offset, mean plus 3 sigma of 20 mismatch samples | 19.7 mV | 18.3 mV | 20.5 mV | at most 25 mV | schematic, `signoff sim` of the sampler bench |
+| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI of 668bb3e |
+| deskew range, code 0 to 31 | 285 ps | 368 ps | 214 ps | at least 150 ps | schematic, CI of 668bb3e |
+| fall minus rise at the sampler input, worst of codes 0 to 31 | 3.2 ps | 6.3 ps | 2.1 ps | own row, at most 15 ps | schematic, CI of 668bb3e |
+| TX launch error, worst edge | 10.1 ps | 18.6 ps | 8.8 ps | at most 50 ps | schematic, CI of 668bb3e |
+| launch error in the training and the mission launch | 2.9, -0.3 ps | 5.8, -0.2 ps | 3.1, 0.6 ps | model inputs | schematic, CI of 668bb3e |
+| clock against data path, worst of data rise and fall against CKP and CKN | 23.5 ps; 15.7 to 52.1 ps over 10 mismatch samples (missed at sample 2) | 20.0 ps | 14.8 ps | at most 50 ps | schematic, CI of 668bb3e |
+| CKP against CKN leg skew | 3.1 ps | 2.5 ps | 3.3 ps | 12 ps planned | schematic, CI of 668bb3e |
+| sampler offset, mean plus 3 sigma of 20 mismatch samples | 18.4 mV | 18.3 mV | 20.5 mV | at most 25 mV | schematic, typical CI of 668bb3e; slow and fast `signoff sim` of the sampler bench, read at the latch crossing before the kickback mend |
 | sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler` |
-| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.4 and +22.3 mV | | | own row, within 30 mV | schematic, CI of 982c692 |
-| front-end trip-point sigma, 16 instances in one deck | 10.2 mV | CI | CI | model input | schematic, `make model-bench` |
-| energy per bit | 8.41 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, CI of 982c692 at typical, `make power` at slow |
-| idle over active power | 6.5% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, CI of 982c692 at typical, `make power` at slow |
-| clock-to-data drift at code 16 | 18.0 ps | 24.6 ps | 7.3 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 982c692 |
+| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -22.9 and +22.3 mV | | | own row, within 30 mV | schematic, CI of 668bb3e |
+| front-end trip-point sigma, 16 instances in one deck | 10.6 mV | 10.3 mV | 11.1 mV | model input | schematic, CI of 668bb3e |
+| energy per bit | 8.41 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, CI of 668bb3e at typical, `make power` at slow |
+| idle over active power | 6.5% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, CI of 668bb3e at typical, `make power` at slow |
+| clock-to-data drift at code 16 | 17.9 ps | 24.1 ps | 7.2 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 668bb3e |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
-| Track lane edges against the nearest CKP or CKN rise, mean and worst, at the model's Track code | 7.8 and 12.1 ps early | 15.5 and 22.1 ps early | 16.9 and 24.2 ps early | on the sampling instant | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
+| Track lane edges against the nearest CKP or CKN rise, mean and worst, at the model's Track code before the decision point entered the model | 7.8 and 12.1 ps early | 15.5 and 22.1 ps early | 16.9 and 24.2 ps early | on the sampling instant | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
-CI of 0fa5faa ended SIGNOFF FAIL, and this release mends its failures. The path_match row was missed at typical (56.2 ps at mismatch sample 10): the front end's trip-point mismatch parted the data path's rise and fall. The front end's threshold replica is now full size, which brings the trip point within -23.4 and +22.3 mV and path_match to 42.0 ps at worst over the same 10 samples. The slow lane stopped at 90 ns with 112 bits, so the lane runs to 100 ns. The logic fault's build now starts from an empty folder. The impedance search steps with Gear, because one fast mismatch sample stopped on a time step too small in the zq pad's ESD diode on this machine (not in CI). The model's crosstalk table at fast came from an operating point off its DC solution, and the model now agrees with the fast lane within 8.55% and 3.61%.
-
-CI of 982c692 (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF OPEN: every row that has a bench is met, and the six flow rows are pending. The impedance rows' mismatch samples run at typical in CI (29.2 to 31.0 ohm pull-up and 29.0 to 30.9 ohm pull-down in CI of 982c692). The slow column is from the previous release's hand run and the fast column from `signoff sim` with 10 samples at fast.
-
-A lane run compares 128 to 144 bits. A run this short proves no low error rate. The model's error rate is an estimate from its least margins with 2 ps rms random jitter and 2 mV rms noise (about 2.1 ps combined) and the front end's seeded offset, and it is no measurement.
+CI of 668bb3e (`.ci/run` on a clean clone with an empty HOME, 3,226 s on 8 cores) ended SIGNOFF OPEN: every row that has a bench is met except path_match, which is missed at one of its 10 mismatch samples (52.1 ps at sample 2), and the six flow rows are pending. The model now samples at the sampler's decision point, so its trained codes sit 6 to 7 codes above the mid code (`deskew_centre` in the pending list). The front end's trim loop is stable at every corner and wakes within the preamble at typical, slow and fast, and its extra devices draw new mismatch for every device after them, which moved path_match's sample 2 from 35.0 to 52.1 ps. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast.
 
 ## Corners not in the table
 
