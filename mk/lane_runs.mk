@@ -1,6 +1,6 @@
 # Transistor lane runs outside CI
 
-.PHONY: test-lane-runs lane-step lane-track
+.PHONY: test-lane-runs lane-step lane-track lane-track-pattern
 
 test: test-lane-runs
 
@@ -15,3 +15,7 @@ lane-step: all
 # Run the Track lane in the training launch at its Track code
 lane-track: all
 	CORNER=$(CORNER) benches/lane_runs/run_track
+
+# Run the Track code's RX data path under 1010 and under the characterisation pulse
+lane-track-pattern: all
+	CORNER=$(CORNER) benches/lane_runs/run_pattern

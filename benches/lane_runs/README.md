@@ -35,21 +35,44 @@ The `offset` lines of `edges distance` also appear for each segment. With PRBS7 
 
 ## Track lane
 
-`run_track` runs the lane as the Track lane: the TX lane's `train` pin selects the 90 degree launch, its word inputs hold 1010 on rails (d0 high, as the match bench sends in training), and the RX data path runs at `track_lock_code` from the model's training. With the training launch every data edge leaves with a clock crossing, so at the Track code each edge should reach the sampler input at a sampling-clock rise.
+`run_track` runs the lane as the Track lane: the TX lane's `train` pin selects the 90 degree launch, its word inputs hold 1010 on rails (d0 high, as the match bench sends in training), and the RX data path runs at `track_lock_code` from the model's training. With the training launch every data edge leaves with a clock crossing. The Track loop votes with the lane's own samplers and counts only the CKP sampler's decisions (the even word bits), so at the Track code the edges that meet CKP should reach the sampler input at the sampler's decision point. That point is the sampling-clock rise plus the sampler's flip delay, which `benches/model/characterise` writes to `tables/sampler.txt` as `flip_rise_s` and `flip_fall_s` for rising and falling data. The run holds each data sense against its own flip delay, and `track_edge_offset_rise_col2_edges` shows which sense meets CKP.
 
 ```
 make lane-track CORNER=typical
 ```
 
-The run folder is `build/run/lanevar-track-CORNER`. `run_track --trained` takes `model.txt`, `codes.txt` and the tables that `run_lane --deck` left in it, and `run_track --measure` measures the finished run in it again. The transient runs to 40 ns and the edges are measured from 20 to 39 ns. The run fails when fewer than 32 edges or 32 RX bits are found. The RX bits are not compared, because at the Track code the samplers sit on the edges and their decisions are the Track loop's early and late votes.
+The run folder is `build/run/lanevar-track-CORNER`. `run_track --trained` takes `model.txt`, `codes.txt` and the tables that `run_lane --deck` left in it, and `run_track --measure` measures the finished run in it again. The transient runs to 40 ns and the edges are measured from 20 to 39 ns. The run fails when fewer than 32 edges or 32 RX bits are found, when either data sense is missing from the window, or when the corner's tables give no flip delay or no RX delay at the Track code. The RX bits are not compared, because at the Track code the samplers sit on the edges and their decisions are the Track loop's early and late votes.
 
 | figure | meaning |
 |---|---|
 | `track_code` | the Track code from the model's training |
 | `rx_bits`, `rx_repeated_bits` | RX bits from 20 ns, and those equal to the bit before, which break 1010 |
+| `track_votes_late`, `track_votes_early`, `track_votes_net` | the CKP sampler's decisions (even word bits), which the Track loop counts as late for a 1 and early for a 0, and late less early |
+| `track_odd_ones`, `track_odd_zeros` | the CKN sampler's decisions (odd word bits), which the loop does not count |
 | `track_edge_mean_ps`, `track_edge_min_ps`, `track_edge_max_ps` | distance from each data edge at `sdata` to the nearest CKP or CKN rise |
 | `track_edge_offset_col2_mean_ps`, `track_edge_offset_col3_mean_ps` | data edge less its nearest CKP (column 2) or CKN (column 3) rise, mean |
+| `track_edge_offset_rise_mean_ps`, `_min_ps`, `_max_ps` (and `fall`) | rising (or falling) data edge less its nearest CKP or CKN rise |
+| `track_edge_offset_rise_colN_edges` (and `fall`) | rising (or falling) edges whose nearest rise is in column N (2 for CKP, 3 for CKN) |
+| `track_edge_rise_after_decision_mean_ps`, `_min_ps`, `_max_ps` (and `fall`) | the same offsets less the flip delay of that sense, positive when the edge comes after the decision point |
 | `sampler_aperture_ps`, `sampler_flip_rise_ps`, `sampler_flip_fall_ps` | the sampler's aperture and the delay from the clock crossing to its decision flip, from the corner's `tables/sampler.txt` |
+| `deskew_step_rise_ps`, `deskew_step_fall_ps` | RX delay at the Track code plus one less that at the Track code (31 less 30 at code 31), from the corner's row of `tables/rx_delay.txt` |
+
+## RX data path under 1010
+
+The model takes the RX data path's delay at each code from `tables/rx_delay.txt`, which `char_rx` measures with one pulse in every 3.8 ns (1.05 ns high). `run_pattern` checks that delay under the Track lane's 1010. It drives two copies of the RX data path at one code through the channel from a 30 ohm bench driver, as `char_rx` does, one with 1010 at 2 Gb/s and one with `char_rx`'s pulse, and follows every pad edge from 8 to 22 ns through the front end, the four deskew stages and the delay inverter to the sampler input. The pulse path must reproduce the table, so it shows how far the run itself is from `char_rx`.
+
+```
+make lane-track-pattern CORNER=typical
+```
+
+It runs in the Track run's folder, `build/run/lanevar-track-CORNER`, at the `track_lock_code` of the `model.txt` there, or at the code given by `run_pattern --code N`. It fails when a pad edge has no crossing within 450 ps at the next node, or when a path gives fewer edges of either sense than it should (8 for 1010, 3 for the pulse).
+
+| figure | meaning |
+|---|---|
+| `rx_1010_rise_pad_to_front_ps` and the other stage figures (and `fall`, and `rx_pulse`) | mean delay of one stage for rising (or falling) pad edges, from one node's mid-rail crossing to the next |
+| `rx_1010_rise_total_ps`, `_min_ps`, `_max_ps` (and `fall`, and `rx_pulse`) | pad to sampler input |
+| `rx_table_rise_ps`, `rx_table_fall_ps` | the table's delay at the code, at the corner's own supply and temperature |
+| `rx_1010_rise_less_table_ps`, `rx_pulse_rise_less_table_ps` (and `fall`) | each path's total less the table |
 
 ## Tests
 
