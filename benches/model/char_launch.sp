@@ -77,6 +77,11 @@ ctp txckp 0 125f
 rtn txckn vterm 50
 ctn txckn 0 125f
 
+* KLU solver
+* The dividers and latches start in the same states as under Sparse at typical, slow and fast,
+* and the launch errors are the same to the last digit.
+.options klu
+
 .tran 2p 12.1n 0 20p
 
 .control

@@ -15,12 +15,15 @@ saulane characterisation, data path delay against code
 * after two periods at code 0 that let the floating unit plates settle.
 .include char_rx_paths.spice
 
-* Gear integration
-* Gear takes about 15% fewer iterations than the trapezoidal rule here. At the default tolerances
-* both leave the delays up to 7 ps above a run at reltol=1e-4, which is within 1 ps of converged.
-.options method=gear
+* Trapezoidal integration, 10 ps steps at most and trtol=2
+* Gear left the delays up to 7 ps above converged at its default tolerances, and up to 2 ps off
+* at reltol=1e-4. Gear at reltol=1e-4 with 5 ps steps agrees with the trapezoidal rule at the
+* same settings within 0.2 ps, and these settings keep every delay within 0.8 ps of it at typical
+* and slow, for about 30% more iterations than Gear at the default tolerances. Without the step
+* limit the trapezoidal rule is 2.5 ps off.
+.options method=trap trtol=2
 
-.tran 2p @STOP@ 0 20p
+.tran 2p @STOP@ 0 10p
 
 .control
 set num_threads=1
