@@ -1,18 +1,81 @@
 # Front-end wake and PRBS7 delay spread
 
-FRONTEND_CORNERS ?= typical slow fast
-FRONTEND_PATTERN_CORNERS ?= typical slow fast ss_cold sf_cold fs_cold
+FRONTEND_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
+FRONTEND_PATTERN_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
 FRONTEND_RUNS ?= $(BUILD)/run
 
 .PHONY: frontend-wake frontend-wake-corners frontend-pattern
 
-# Wake the termination and front end after a long idle at one corner or all three
+# Wake the termination and front end after a long idle at one corner or at every corner
 frontend-wake:
 	CORNER=$(CORNER) RUN=$(FRONTEND_RUNS)/frontend_wake-$(CORNER) benches/run_deck benches/blocks/frontend_wake.sp
 
 frontend-wake-corners:
 	$(call deck_corners,frontend-wake-corners,benches/blocks/frontend_wake.sp,$(FRONTEND_CORNERS),$(FRONTEND_RUNS)/frontend_wake)
 
-# Run the data path's PRBS7 delay spread at the corners where the trim loop has the least margin
+# Run the data path's PRBS7 delay spread at every corner
 frontend-pattern:
 	$(call deck_corners,frontend-pattern,benches/blocks/rx_front_pad.sp,$(FRONTEND_PATTERN_CORNERS),$(FRONTEND_RUNS)/rx_front_pad)
+
+.PHONY: frontend-loop frontend-loop-corners
+
+# Open the trim loop at the replica trim source's gate and take its gain and phase margin
+# The loop is opened in a copy of the run folder's netlist, so the cell itself stays closed.
+frontend-loop:
+	@set -e; run=$(FRONTEND_RUNS)/rx_front_loop-$(CORNER); \
+	tools/runfolder $(CORNER) $$run; \
+	sed -e 's/^\.subckt rx_frontend in en out vdd vss$$/.subckt rx_frontend_open in en out vdd vss trimr/' \
+	    -e 's/^\.ends rx_frontend$$/.ends rx_frontend_open/' \
+	    -e 's/^xm13 repgate trim /xm13 repgate trimr /' $$run/cells.spice > $$run/cells_open.spice; \
+	if [ $$(grep -c -E '^(\.subckt rx_frontend_open|\.ends rx_frontend_open|xm13 repgate trimr )' $$run/cells_open.spice) -ne 3 ]; then \
+	  echo "frontend-loop: the replica trim source was not found in cells.spice"; exit 1; \
+	fi; \
+	cp benches/blocks/rx_front_loop.sp $$run/; \
+	echo "frontend-loop: $(CORNER) in $$run"; \
+	cd $$run; \
+	if ! SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 ngspice -b rx_front_loop.sp > rx_front_loop.log 2>&1; then \
+	  tail -5 rx_front_loop.log; echo "frontend-loop: ngspice failed"; exit 1; \
+	fi; \
+	if grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!' rx_front_loop.log; then \
+	  echo "frontend-loop: errors in $$run/rx_front_loop.log"; exit 1; \
+	fi; \
+	grep -E '^[a-z_]+ = ' rx_front_loop.log | awk '{print $$1, "=", $$3}'; \
+	grep -q '^failed_measures = 0$$' rx_front_loop.log
+
+frontend-loop-corners:
+	@for c in $(FRONTEND_CORNERS); do \
+	  $(MAKE) --no-print-directory frontend-loop CORNER=$$c || exit 1; \
+	done
+
+FRONTEND_SHARE_GROUPS ?= pair:xm21,xm22 mirror:xm23,xm24 tail:xm25 trim:xm10,xm13,xm29,xm30 sink:xr3,xr7 \
+  inverter:xm3,xm4,xm5,xm6 replica_inverter:xm14,xm15,xm16,xm17 resistors:xr1,xr2,xr4,xr5,xr6 \
+  output:xm8,xm9,xm18,xm19 reference:xr8,xr9,xm20 \
+  switches_park:xm1,xm2,xm7,xm11,xm12,xm26,xr10,xm27,xm28,xc1 termination:termination none:
+
+.PHONY: frontend-shares
+
+# Split the 16-copy spread into device groups, one run each with only that group's mismatch left on
+# Turning a device's mismatch off changes which draws the others get, so each group's sigma is its own
+# 16-sample estimate, and their squares add up to the whole only within the estimates' scatter.
+frontend-shares:
+	@set -e; for group in $(FRONTEND_SHARE_GROUPS); do \
+	  name=$${group%%:*}; keep=$${group#*:}; run=$(FRONTEND_RUNS)/frontend_share-$(CORNER)-$$name; \
+	  tools/runfolder $(CORNER) $$run; \
+	  sed -i -E 's/(mos_[a-z]+|res_[a-z]+|cap_[a-z]+|hbt_[a-z]+)$$/\1_mismatch/' $$run/header.spice; \
+	  echo ".option seed=$(FRONTEND_SEED)" >> $$run/header.spice; \
+	  awk -v keep="$$keep" 'BEGIN { count = split(keep, list, ","); for (i = 1; i <= count; i++) kept[list[i]] = 1 } \
+	    /^\.subckt rx_frontend / { cell = "front" } /^\.subckt rx_termination / { cell = "term" } /^\.ends/ { cell = "" } \
+	    cell != "" && /^x/ && !((cell == "front" && ($$1 in kept)) || (cell == "term" && ("termination" in kept))) { $$0 = $$0 " mm_ok=0" } \
+	    { print }' $$run/cells.spice > $$run/cells_share.spice; \
+	  mv $$run/cells_share.spice $$run/cells.spice; \
+	  cp benches/blocks/frontend_sigma.sp $$run/; \
+	  echo "frontend-shares: $$name at $(CORNER) in $$run"; \
+	  if ! (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 ngspice -b frontend_sigma.sp > frontend_sigma.log 2>&1); then \
+	    tail -5 $$run/frontend_sigma.log; echo "frontend-shares: ngspice failed for $$name"; exit 1; \
+	  fi; \
+	  if grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!' $$run/frontend_sigma.log; then \
+	    echo "frontend-shares: errors in $$run/frontend_sigma.log"; exit 1; \
+	  fi; \
+	  awk -v name=$$name '$$1 == "frontend_offset_sigma_mv" { print "share_" name "_sigma_mv = " $$3; found = 1 } \
+	    END { if (!found) { print "frontend-shares: no sigma for " name; exit 1 } }' $$run/frontend_sigma.log; \
+	done
