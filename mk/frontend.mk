@@ -3,6 +3,7 @@
 FRONTEND_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
 FRONTEND_PATTERN_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
 FRONTEND_RUNS ?= $(BUILD)/run
+FRONTEND_SEED ?= 1
 
 .PHONY: frontend-wake frontend-wake-corners frontend-pattern
 
