@@ -48,6 +48,11 @@ rd7 d_src7 d7 200
 
 * TX slice, mission mode
 * The codes are calibrated once at the corner and held at every point.
+* Start with the negative clock leg's park latch holding park, so that the operating point has both legs
+* low. With one leg high, the lines' slowest skin branch (57 nH across 11 ohm, 5.5 ns in the loop) held
+* about 5 mA, and as it let go the ckp edge moved by 51 ps, still 7 ps at 12 ns. The latch opens on the
+* first seln pulse, about 1 ns in, and the clock runs from then on.
+.ic v(xtx.xclock.runn)=0
 xtx d0 d1 d2 d3 d4 d5 d6 d7 clk0 clk90 0 @PU@ @PD@ txd txckp txckn tclk250 tclk125 vdd 0 tx_slice
 
 * Logic clock loads, a flop clock pin and a bridge
@@ -121,7 +126,7 @@ cdesnb desnb 0 2f
 * Factor with KLU. At slow and -40 C the default solver spent two thirds of the run
 * factoring the 6,600 equations of the channel ladders, and KLU cuts that run to a third.
 .options klu
-.tran 1p 15.6n 0 10p
+.tran 1p 24.1n 0 10p
 
 .control
 set num_threads=1
@@ -133,8 +138,6 @@ run
 let vsupply = -1
 meas tran vsupply avg v(vdd) from=1n to=2n
 let half = vsupply / 2
-let tfrom = 10.9n
-let wanted = 4
 let failed = 0
 if vsupply < 0
   let failed = 1
@@ -143,15 +146,15 @@ end
 * Time every data edge at the sampler to the next ckp rise
 * Look for the rise from 250 ps before the edge, so that a data edge which
 * passes the clock at code 31 reads as a small negative delay, not a whole period.
-let rise_sum = 0
-let fall_sum = 0
-let rises = 0
-let falls = 0
-let spread_min = 1
-let spread_max = -1
-let tnext = tfrom
+* Stop looking 1.9 ns before the end, which leaves room for the next edge and its clock.
+let most = 40
+let delays = vector(most) * 0
+let rising = vector(most) * 0
+let times = vector(most) * 0
 let count = 0
-while count < wanted
+let tnext = 2n
+let tlast = 24.1n - 1.9n
+while (count < most) & (tnext < tlast)
   let tedge = -1
   meas tran tedge when v(sdata)=half td=$&tnext cross=1
   if tedge < 0
@@ -168,29 +171,76 @@ while count < wanted
     let failed = 1
     break
   end
-  let delay = tclock - tedge
+  let delays[count] = tclock - tedge
+  let times[count] = tedge
   if vafter > half
-    let rise_sum = rise_sum + delay
-    let rises = rises + 1
+    let rising[count] = 1
+  end
+  let edge_ns = tedge / 1n
+  let edge_ps = delays[count] / 1p
+  if vafter > half
+    echo "drift: edge $&count rises at $&edge_ns ns, $&edge_ps ps"
   else
-    let fall_sum = fall_sum + delay
-    let falls = falls + 1
-  end
-  if delay < spread_min
-    let spread_min = delay
-  end
-  if delay > spread_max
-    let spread_max = delay
+    echo "drift: edge $&count falls at $&edge_ns ns, $&edge_ps ps"
   end
   let tnext = tedge + 100p
   let count = count + 1
 end
 
+* Average the last five edges, and the five before them for the settling check
+* The data line sits high until the serialiser's first word at about 6.7 ns, and the same skin
+* branch then moves its mean at the RX pad for another 20 ns. At slow and -40 C that still moves
+* rises and falls by about 8 ps at 18 ns, in opposite directions, so the outer edges of the window
+* weigh half and both kinds are centred on the same time. Falls move a little more than rises,
+* which left 0.5 ps in the average at 1.20 V against a 40 ns run.
+let last = count - 1
+let first = count - 5
+let earlier = 0
+let window = 0
+let rise_sum = 0
+let fall_sum = 0
+let spread_min = 1
+let spread_max = -1
+if (count < 6) | (last < 0)
+  let failed = 1
+else
+  if times[first - 1] < 12n
+    let failed = 1
+  end
+  let index = 0
+  while index < 5
+    let weight = 1
+    if (index = 0) | (index = 4)
+      let weight = 0.5
+    end
+    let later = delays[first + index]
+    let before = delays[first - 1 + index]
+    let window = window + weight * later / 4
+    let earlier = earlier + weight * before / 4
+    if rising[first + index] > 0
+      let rise_sum = rise_sum + weight * later / 2
+    else
+      let fall_sum = fall_sum + weight * later / 2
+    end
+    if later < spread_min
+      let spread_min = later
+    end
+    if later > spread_max
+      let spread_max = later
+    end
+    let index = index + 1
+  end
+end
+let settling_ps = (window - earlier) / 1p
+if abs(settling_ps) > 1
+  let failed = 1
+end
+
 * Time every data edge at the TX pad to the next clock crossing
 let launch_sum = 0
 let launches = 0
-let tnext = tfrom
-while launches < wanted
+let tnext = 13.9n
+while launches < 4
   let tedge = -1
   meas tran tedge when v(txd)=half td=$&tnext cross=1
   if tedge < 0
@@ -209,24 +259,23 @@ while launches < wanted
 end
 
 * Report
-if (rises < 2) | (falls < 2) | (launches < 4)
-  let failed = 1
-end
 if failed > 0
-  echo "drift: a measurement failed, $&rises rising and $&falls falling edges"
+  echo "drift: a measurement failed, $&count edges at the sampler, window moved $&settling_ps ps"
 else
-  let delay_rise_ps = rise_sum / rises / 1p
-  let delay_fall_ps = fall_sum / falls / 1p
-  let delay_ps = (delay_rise_ps + delay_fall_ps) / 2
+  let delay_ps = window / 1p
+  let delay_rise_ps = rise_sum / 1p
+  let delay_fall_ps = fall_sum / 1p
   let delay_spread_ps = (spread_max - spread_min) / 1p
   let launch_ps = launch_sum / launches / 1p
-  let edges = rises + falls
+  let window_ns = times[first] / 1n
   echo "delay_ps = $&delay_ps"
   echo "delay_rise_ps = $&delay_rise_ps"
   echo "delay_fall_ps = $&delay_fall_ps"
   echo "delay_spread_ps = $&delay_spread_ps"
+  echo "settling_ps = $&settling_ps"
+  echo "window_ns = $&window_ns"
   echo "launch_ps = $&launch_ps"
-  echo "edges = $&edges"
+  echo "edges = 5"
 end
 echo "failed_measures = $&failed"
 .endc
