@@ -8,9 +8,10 @@ xmpi pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmni pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Gate the pull-up with its enable
-* 1.2 um a unit: turns the output PMOS on in about 25 ps
-xmpa gp in vdd vdd sg13_lv_pmos w={scale*1.2u} l=0.13u ng={scale}
-* 1.2 um a unit: matches the other NAND pull-up
+* 2.4 um a unit: turns the output PMOS off within 12 ps of the NMOS turning on. At 1.2 um its gate
+* rose 38 ps behind the NMOS gate, so the falling pad edge was half as steep as the rising one.
+xmpa gp in vdd vdd sg13_lv_pmos w={scale*2.4u} l=0.13u ng={scale}
+* 1.2 um a unit: holds the PMOS off when disabled
 xmpb gp pu vdd vdd sg13_lv_pmos w={scale*1.2u} l=0.13u ng={scale}
 * 1.4 um a unit: stacked pair, pulls the PMOS gate low as fast as the NOR rises
 xmna gp in nsa vss sg13_lv_nmos w={scale*1.4u} l=0.13u ng={scale}
@@ -24,8 +25,8 @@ xmnb nsa pu vss vss sg13_lv_nmos w={scale*1.4u} l=0.13u ng={scale}
 xmpc gn in psa vdd sg13_lv_pmos w={scale*3u} l=0.13u ng={scale}
 * 3 um a unit: disable device at the rail
 xmpd psa pdb vdd vdd sg13_lv_pmos w={scale*3u} l=0.13u ng={scale}
-* 0.5 um a unit: turns the NMOS off quickly
-xmnc gn in vss vss sg13_lv_nmos w={scale*0.5u} l=0.13u ng={scale}
+* 1 um a unit: turns the output NMOS off before the PMOS comes on
+xmnc gn in vss vss sg13_lv_nmos w={scale*1u} l=0.13u ng={scale}
 * 0.5 um a unit: holds the NMOS off when disabled
 xmnd gn pdb vss vss sg13_lv_nmos w={scale*0.5u} l=0.13u ng={scale}
 

@@ -4,7 +4,7 @@ TX_PREFIX  ?=
 TX_CROSSED := sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
 TX_BLOCKS  := tx_divider tx_clock_select tx_driver_z pad_cap
 
-.PHONY: tx-slice tx-park tx-crossed tx-spacing tx-spacing-corners
+.PHONY: tx-slice tx-park tx-crossed tx-spacing tx-spacing-corners tx-edge tx-edge-corners
 
 # TX slice at one corner, codes from calibration
 tx-slice:
@@ -51,3 +51,20 @@ tx-spacing-corners:
 	done; \
 	if [ -n "$$failed" ]; then echo "tx-spacing-corners: failed:$$failed"; exit 1; fi; \
 	echo "tx-spacing-corners: every corner ran"
+
+# Data edges from the last mux through the driver, pads and channel to sdata at one corner, codes from calibration
+tx-edge:
+	@run=build/run/$(TX_PREFIX)tx_edge-$(CORNER); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
+	  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
+	     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
+	  RUN=$$run CORNER=$(CORNER) benches/run_deck benches/blocks/tx_edge.sp
+
+# The data edges at typical, slow and fast, going on past a failure
+tx-edge-corners:
+	@failed=""; \
+	for corner in typical slow fast; do \
+	  echo "tx-edge-corners: $$corner"; \
+	  $(MAKE) --no-print-directory tx-edge CORNER=$$corner || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "tx-edge-corners: failed:$$failed"; exit 1; fi; \
+	echo "tx-edge-corners: every corner ran"
