@@ -83,28 +83,31 @@ xm22 trim ref tail vss sg13_lv_nmos w=1u l=0.5u ng=1
 * 2 um x 0.5 um: mirror load, the diode on the replica side
 xm23 mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xm24 trim mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-* 0.5 um x 4 um: tail of a few uA, which also powers the amplifier down
-xm25 tail en vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+* 1 um x 0.5 um: tail of 20 to 61 uA, which also powers the amplifier down. The pair runs out of headroom
+* at mid-rail, so its gm grows far less than the tail current, and the current sets the slew rate that the
+* trim node needs after a wake from a park that is off by up to 160 mV at the skewed corners.
+xm25 tail en vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * Trim park in idle
-* The amplifier's few uA slew the trim node from a rail far too slowly for the wake preamble (58 ns to 1 mV
-* at typical with 600 fF), so in idle the node is held on a diode near the trim sources' typical operating
-* point and wakes a few tens of mV from it.
+* From a rail the amplifier would slew the trim node far too slowly for the wake preamble, so in idle the
+* node is held on a diode near the trim sources' operating point. The diode follows the PMOS but not the
+* NMOS against PMOS skew, and the amplifier slews the rest after a wake, up to 160 mV at fs_hot.
 * 4 um x 4 um: a trim source at a quarter of its typical 20 uA, the same gate-source voltage
 xm26 park park vdd vdd sg13_lv_pmos w=4u l=4u ng=1
-* 92 kohm: about 5.5 uA, which parks the trim node within 7 mV of its operating point at typical, slow
-* and fast
-xr10 park parkfoot vss rppd w=0.5u l=176u
+* 73 kohm: about 6.4 uA, which parks the trim node 27 mV under its operating point at typical. The park
+* misses by +83 mV at sf_hot and -156 mV at fs_hot, and this split evens out the two wake times, since the
+* trim node slews faster at fs_hot.
+xr10 park parkfoot vss rppd w=0.5u l=140u
 * 0.5 um: the park current's switch
 xm27 parkfoot enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * 1 um: joins the trim node to the diode
 xm28 trim enb park vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Loop capacitor
-* 28 um square MIM to the supply: 1.2 pF, the loop's dominant pole, for about 50 degrees of phase margin
-* at fast and sf_cold and a 27 MHz crossover at slow. It also holds the trim sources' gate-source voltage
-* when the supply moves.
-xc1 trim vdd cap_cmim w=28u l=28u
+* 44 um square MIM to the supply: 2.9 pF, the loop's dominant pole, for 54 to 83 degrees of phase margin
+* over the eleven corners with the larger tail. It also holds the trim sources' gate-source voltage when
+* the supply moves.
+xc1 trim vdd cap_cmim w=44u l=44u
 
 * Trim source switches
 * 8 um each: they cut the trim sources' current in idle, where the trim node stays parked, and drop about
