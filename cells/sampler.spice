@@ -12,8 +12,10 @@ xm11 foot en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xc1 vref vss cap_cmim w=10u l=10u
 
 * tail
-* 4 um: 0.3 mA peak, latch nodes split within 100 ps
-xm0 tail ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* 12 um: pulls the tail node down early in the clock edge. Against 4 um it brings the decision
+* 17 ps (rising data) and 9 ps (falling data) closer to the clock crossing at typical, and the clock
+* input of the cell grows from 11.6 to 22.0 fF.
+xm0 tail ck vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 
 * input pair
 * 6 um x 0.26 um: 4.4 mV sigma of pair offset
@@ -21,22 +23,23 @@ xm1 xn din tail vss sg13_lv_nmos w=6u l=0.26u ng=3
 xm2 xp vref tail vss sg13_lv_nmos w=6u l=0.26u ng=3
 
 * regenerative latch
-* 4 um x 0.26 um: four times the first cut's area, 5.4 mV sigma between the pair.
-* The latch set most of the offset at 2 um x 0.13 um, so area goes here rather than into the input pair,
-* whose extra gate charge would kick the reference further. It costs about 50 ps of decision time.
-xm3 latchn latchp xn vss sg13_lv_nmos w=4u l=0.26u ng=2
-xm4 latchp latchn xp vss sg13_lv_nmos w=4u l=0.26u ng=2
-* 2 um x 0.26 um: four times the area, 4.3 mV sigma between the pair, still restores the high side in the half period
-xm5 latchn latchp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
-xm6 latchp latchn vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+* 3 um x 0.26 um: three times the first cut's area. The latch set most of the offset at 2 um x 0.13 um,
+* so area goes here rather than into the input pair, whose extra gate charge would kick the reference further.
+* 4 um held a later decision, because the gates and sources load the nodes that the vref side discharges.
+xm3 latchn latchp xn vss sg13_lv_nmos w=3u l=0.26u ng=2
+xm4 latchp latchn xp vss sg13_lv_nmos w=3u l=0.26u ng=2
+* 1 um x 0.26 um: twice the first cut's area, still restores the high side in the half period
+xm5 latchn latchp vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1
+xm6 latchp latchn vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1
 
 * reset while the clock is low
 * 1 um: both sides back to the rail well inside the half period
+* At 0.5 um the latch nodes were not yet reset at slow and the decisions showed 24 mV of hysteresis.
 xm7 latchn ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm8 latchp ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* 0.5 um: clears the memory of the pair drains
-xm9 xn ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm10 xp ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* 0.3 um: clears the memory of the pair drains with less load on the nodes and on the clock
+xm9 xn ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm10 xp ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output buffers
 * Buffer both sides because the SR latch input capacitance follows its stored state,

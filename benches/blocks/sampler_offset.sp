@@ -42,7 +42,7 @@ if tfall < 0
   quit 1
 end
 * Read the ramp at the clock edge that made each decision
-* At the latch's crossing, about 270 ps later, the sampler's kickback still moves din through the
+* At the latch's crossing, about 220 ps later, the sampler's kickback still moves din through the
 * 50 ohm source by up to 5 mV. The clock crosses mid-rail 215 ps into each 1 ns period.
 let tedge_rise = floor((trise - 215p)/1n)*1n + 215p
 let tedge_fall = floor((tfall - 215p)/1n)*1n + 215p
