@@ -122,6 +122,24 @@ bilinearly over supply and temperature, and the sampler offset
 :math:`V_\mathrm{os}` turned into time by ``edge_rate_v_per_s``. A positive
 offset makes a rising crossing later and a falling one earlier.
 
+``rx_delay.txt`` is measured on ``char_rx``'s pulse (1.05 ns high in every
+3.8 ns), so its edges follow settled runs. An edge that follows a short run
+starts nearer mid-rail and passes the front end sooner: at typical a rising
+edge under 1010 is about 27 ps faster. ``rx_history.txt`` gives the 1010 delay
+less the pulse delay, :math:`h_\mathrm{rise|fall}`, at code 16 and the corner's
+own supply and temperature (``char_history.sp``). The model reads the pad's
+fraction of the swing half a UI before the crossing, :math:`p`, and adds
+
+.. math::
+
+   w\,h_\mathrm{rise|fall}, \qquad
+   w = \mathrm{clamp}\!\left(\frac{p - p_\mathrm{pulse}}{p_\mathrm{1010} - p_\mathrm{pulse}}, 0, 1\right)
+
+to :math:`x`, where :math:`p_\mathrm{pulse}` and :math:`p_\mathrm{1010}` are the
+same fraction for the two characterisation patterns, found once on the pad
+response itself. For a fall, :math:`p` is counted down from the high level.
+The term is taken as independent of the code.
+
 The forwarded clock is launched 250 ps after the mission data. Its RX-pad
 crossing is the mean of the isolated rise and fall delays of ``edges.txt``, and
 the sampling instant of bit :math:`m` is

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <optional>
 #include <stdexcept>
 
 namespace model {
@@ -27,9 +28,53 @@ Worst worst_margins(const std::vector<LaneStats>& lanes)
     return worst;
 }
 
+namespace {
+
+// Characterisation pulse of the delay table, 1.05 ns high in every 3.8 ns
+constexpr double table_pulse_high = 1.05e-9;
+constexpr double table_pulse_period = 3.8e-9;
+
+// Start fractions of a repeated pattern, read in its last period once every earlier edge has settled
+auto start_fractions(const PadResponse& response, double ui, double high, double period)
+{
+    PadLine line(response);
+    line.set_level(false);
+    const int periods = static_cast<int>(std::ceil(response.length() / period)) + 2;
+    for (int k = 0; k < periods; ++k) {
+        line.launch(k * period, true);
+        line.launch(k * period + high, false);
+    }
+    const double swing = line.high() - line.low();
+    const double rise_at = (periods - 1) * period;
+    const double fall_at = rise_at + high;
+    auto first_crossing = [&](double from, bool rising) -> std::optional<double> {
+        const double step = ui / 50;
+        for (double t = from; t < from + period; t += step)
+            if (auto x = line.crossing(t, t + step, response.mid(), rising))
+                return x;
+        return std::nullopt;
+    };
+    auto rise = first_crossing(rise_at, true);
+    auto fall = first_crossing(fall_at, false);
+    if (!rise || !fall)
+        throw std::runtime_error("the pad response gives no crossing for the 1010 term's reference patterns");
+    struct {
+        double rise, fall;
+    } fractions{(line.voltage(*rise - ui / 2) - line.low()) / swing, (line.high() - line.voltage(*fall - ui / 2)) / swing};
+    return fractions;
+}
+
+}  // namespace
+
 Link::Link(const Tables& tables, const Settings& settings, const Environment& environment)
     : environment(environment), tables_(tables), settings_(settings), response_(tables.edges)
 {
+    // pad start fractions of the delay table's pulse and of 1010
+    auto pulse = start_fractions(response_, settings.ui, table_pulse_high, table_pulse_period);
+    auto alternating = start_fractions(response_, settings.ui, settings.ui, 2 * settings.ui);
+    pulse_start_ = {pulse.rise, pulse.fall};
+    alternating_start_ = {alternating.rise, alternating.fall};
+
     Random random(settings.seed);
 
     // draw each lane's own skew, offset and word position
@@ -54,6 +99,15 @@ Link::Link(const Tables& tables, const Settings& settings, const Environment& en
     // draw the off-chip resistor and the comparator offset
     zcal.resistor_ohm = settings.zq_ohm * (1 + settings.zq_tolerance * (2 * random.uniform() - 1));
     zcal.offset_v = random.bit() ? settings.zcal_offset : -settings.zcal_offset;
+}
+
+double Link::history_weight(bool rising, double fraction) const
+{
+    double from = rising ? pulse_start_.rise : pulse_start_.fall;
+    double to = rising ? alternating_start_.rise : alternating_start_.fall;
+    if (std::abs(to - from) < 1e-3)
+        return 0;
+    return std::clamp((fraction - from) / (to - from), 0.0, 1.0);
 }
 
 double Link::launch_offset(bool train) const
@@ -172,8 +226,14 @@ void Link::resolve(int index, const WordInputs& in, const std::array<DelayPair, 
         }
 
         // delay to the sampler input at the lane's code
+        // The table's delay follows a long settled run. An edge that starts nearer mid-rail, as under
+        // 1010, passes the front end sooner, so part of the 1010 term is added by the pad's start level.
         const auto& delay = delays[in.code[index]];
         double x = *pad + (edge.rising ? delay.rise + sampler_shift : delay.fall - sampler_shift) + extra_delay[index];
+        const double low = lane.line.low(), high = lane.line.high();
+        const double start = lane.line.voltage(*pad - ui / 2);
+        const double fraction = edge.rising ? (start - low) / (high - low) : (high - start) / (high - low);
+        x += history_weight(edge.rising, fraction) * (edge.rising ? tables_.rx_history.rise : tables_.rx_history.fall);
 
         // Place the crossing on the clock's axis at the sampler's own decision point
         // The sampler still takes the new level when the edge reaches its input up to the flip

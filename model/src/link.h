@@ -99,6 +99,12 @@ public:
 
     const PadResponse& response() const { return response_; }
     double launch_offset(bool train) const;
+
+    // Share of the 1010 term added to an edge whose pad was at this fraction of the swing
+    // half a bit before its crossing
+    double history_weight(bool rising, double fraction) const;
+    double pulse_start(bool rising) const { return rising ? pulse_start_.rise : pulse_start_.fall; }
+    double alternating_start(bool rising) const { return rising ? alternating_start_.rise : alternating_start_.fall; }
     double sampling_base() const;
 
 private:
@@ -138,6 +144,13 @@ private:
     const Tables& tables_;
     Settings settings_;
     PadResponse response_;
+
+    // Fraction of the swing half a bit before a crossing, after the table's pulse and under 1010
+    struct StartFractions {
+        double rise = 0;
+        double fall = 0;
+    };
+    StartFractions pulse_start_, alternating_start_;
     std::vector<Lane> lanes_;
     std::vector<std::pair<int, long>> flips_;
     long word_ = 0;

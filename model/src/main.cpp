@@ -412,6 +412,8 @@ int run(const Options& options)
     print("frontend_offset_sigma_mv", tables.sampler.frontend_sigma * 1e3);
     print("sampler_flip_rise_ps", tables.sampler.flip_rise * 1e12);
     print("sampler_flip_fall_ps", tables.sampler.flip_fall * 1e12);
+    print("rx_1010_rise_ps", tables.rx_history.rise * 1e12);
+    print("rx_1010_fall_ps", tables.rx_history.fall * 1e12);
     print("package_skew_max_ps", settings.package_skew * 1e12);
     print("pad_slope_mv_per_ps", slope * 1e-9);
     print("sigma_total_ps", sigma * 1e12);

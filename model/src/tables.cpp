@@ -352,6 +352,18 @@ Sampler load_sampler(const std::string& path)
     return sampler;
 }
 
+RxHistory load_rx_history(const std::string& path)
+{
+    auto values = read_keys(read_text(path), {"rise_1010_less_pulse_s", "fall_1010_less_pulse_s"});
+    RxHistory history;
+    history.rise = values["rise_1010_less_pulse_s"];
+    history.fall = values["fall_1010_less_pulse_s"];
+    for (double term : {history.rise, history.fall})
+        if (std::abs(term) >= 250e-12)
+            fail(path, 0, "a 1010 term must lie within 250 ps");
+    return history;
+}
+
 Zcal load_zcal(const std::string& path)
 {
     Text text = read_text(path);
@@ -379,6 +391,7 @@ Tables load_tables(const std::string& folder)
     tables.clock_delay = load_clock_delay(folder + "/clock_delay.txt");
     tables.launch = load_launch(folder + "/launch.txt");
     tables.sampler = load_sampler(folder + "/sampler.txt");
+    tables.rx_history = load_rx_history(folder + "/rx_history.txt");
     tables.zcal = load_zcal(folder + "/zcal.txt");
     return tables;
 }

@@ -70,6 +70,12 @@ struct Sampler {
     double flip_fall = 0;
 };
 
+// Data path delay under 1010 less that after the delay table's isolated pulse, s
+struct RxHistory {
+    double rise = 0;
+    double fall = 0;
+};
+
 struct Impedance {
     double pu = 0, pd = 0, replica_pu = 0, replica_pd = 0;
 };
@@ -86,6 +92,7 @@ struct Tables {
     ClockDelay clock_delay;
     Launch launch;
     Sampler sampler;
+    RxHistory rx_history;
     Zcal zcal;
 };
 
@@ -95,6 +102,7 @@ RxDelay load_rx_delay(const std::string& path);
 ClockDelay load_clock_delay(const std::string& path);
 Launch load_launch(const std::string& path);
 Sampler load_sampler(const std::string& path);
+RxHistory load_rx_history(const std::string& path);
 Zcal load_zcal(const std::string& path);
 Tables load_tables(const std::string& folder);
 

@@ -1,4 +1,5 @@
 // Link timing tests
+#include <algorithm>
 #include <string>
 #include <utility>
 #include <vector>
@@ -115,6 +116,82 @@ int main(int argc, char** argv)
     Run drift = mission(tables, 0, moving);
     check.near(drift.early / ps, 249.46, 0.5, "early margin through the ramp and step");
     check.near(drift.late / ps, 192.0, 0.5, "late margin through the ramp and step");
+
+    // 1010 term
+    // The unit table's 100 ps ramps settle within a bit, so no edge gets any of the term.
+    {
+        Settings settings;
+        Link link(tables, settings, still);
+        check.near(link.alternating_start(true), link.pulse_start(true), 1e-9, "settled ramps start 1010 like the pulse");
+        check.near(link.history_weight(true, 0.4), 0, 1e-12, "and add none of the 1010 term");
+    }
+
+    // Linear 800 ps rises and 700 ps falls overlap under 1010. A lone rise crosses mid-rail 400 ps
+    // after its launch, so half a bit before, it has covered 150/800 of the swing.
+    {
+        const double step = 1e-12;
+        Tables slow = tables;
+        slow.edges.step = step;
+        slow.edges.start = 0;
+        const int samples = 5000;
+        slow.edges.rise.assign(samples, 0);
+        slow.edges.fall.assign(samples, 0);
+        slow.edges.cross_rise.assign(samples, 0);
+        slow.edges.cross_fall.assign(samples, 0);
+        auto ramp = [](double t, double length) { return std::clamp(t / length, 0.0, 1.0); };
+        for (int i = 0; i < samples; ++i) {
+            slow.edges.rise[i] = 0.3 + 0.6 * ramp(i * step, 800 * ps);
+            slow.edges.fall[i] = 0.9 - 0.6 * ramp(i * step, 700 * ps);
+        }
+        Settings settings;
+        Link link(slow, settings, still);
+
+        // the same patterns summed ramp by ramp
+        auto start = [&](bool rising, double high, double period) {
+            const int periods = 12;
+            auto level = [&](double t) {
+                double v = 0;
+                for (int k = 0; k < periods; ++k)
+                    v += ramp(t - k * period, 800 * ps) - ramp(t - k * period - high, 700 * ps);
+                return v;
+            };
+            double from = (periods - 1) * period + (rising ? 0 : high);
+            double t = from;
+            while ((rising ? level(t) < 0.5 : level(t) > 0.5) && t < from + period)
+                t += 0.01 * ps;
+            return rising ? level(t - 250 * ps) : 1 - level(t - 250 * ps);
+        };
+        double pulse_rise = start(true, 1.05e-9, 3.8e-9), alternating_rise = start(true, 500 * ps, 1000 * ps);
+        double pulse_fall = start(false, 1.05e-9, 3.8e-9), alternating_fall = start(false, 500 * ps, 1000 * ps);
+        check.near(pulse_rise, 150.0 / 800, 1e-3, "a lone rise starts 150/800 of the swing up");
+        check.near(link.pulse_start(true), pulse_rise, 2e-3, "pulse start of a rise");
+        check.near(link.alternating_start(true), alternating_rise, 2e-3, "1010 start of a rise");
+        check.near(link.pulse_start(false), pulse_fall, 2e-3, "pulse start of a fall");
+        check.near(link.alternating_start(false), alternating_fall, 2e-3, "1010 start of a fall");
+        check.expect(alternating_rise > pulse_rise + 0.05, "a 1010 rise starts nearer mid-rail than the pulse's");
+        check.near(link.history_weight(true, link.alternating_start(true)), 1, 1e-9, "a 1010 rise takes the whole term");
+        check.near(link.history_weight(true, link.pulse_start(true)), 0, 1e-9, "the pulse's rise takes none");
+        check.near(link.history_weight(true, 0.5 * (pulse_rise + alternating_rise)), 0.5, 2e-3, "halfway takes half");
+        check.near(link.history_weight(true, 0.0), 0, 1e-12, "a start below the pulse's is held at none");
+        check.near(link.history_weight(false, link.alternating_start(false)), 1, 1e-9, "a 1010 fall takes the fall's whole term");
+        check.near(alternating_fall, 0.3929, 1e-3, "a 1010 fall starts 0.39 of the swing down");
+        check.expect(link.history_weight(false, link.alternating_start(true)) < 0.9, "the rise's start is not the fall's");
+
+        // An earlier rise under short runs narrows the late margin and leaves the early one
+        std::printf("running the mission on 800 ps edges with and without a 40 ps rise term\n");
+        slow.rx_history = {0, 0};
+        Run none = mission(slow, 0, still);
+        slow.rx_history = {-40 * ps, 0};
+        Run earlier = mission(slow, 0, still);
+        slow.rx_history = {40 * ps, 0};
+        Run later = mission(slow, 0, still);
+        std::printf("late margins %.2f, %.2f and %.2f ps, early %.2f, %.2f and %.2f ps\n", none.late / ps,
+                    earlier.late / ps, later.late / ps, none.early / ps, earlier.early / ps, later.early / ps);
+        check.expect(earlier.late < none.late - 5 * ps && earlier.late > none.late - 40.01 * ps,
+                     "a -40 ps rise term takes 5 to 40 ps of late margin");
+        check.expect(later.early < none.early - 5 * ps && later.early > none.early - 40.01 * ps,
+                     "a +40 ps rise term takes 5 to 40 ps of early margin");
+    }
 
     // word alignment and faults
     {

@@ -25,6 +25,8 @@ int main(int argc, char** argv)
     check.near(tables.sampler.aperture, 4e-12, 1e-18, "sampler aperture");
     check.near(tables.sampler.flip_rise, 30e-12, 1e-18, "decision flip of a rising data edge");
     check.near(tables.sampler.flip_fall, 10e-12, 1e-18, "decision flip of a falling data edge");
+    check.near(tables.rx_history.rise, -25e-12, 1e-18, "1010 term of a rising edge");
+    check.near(tables.rx_history.fall, -3e-12, 1e-18, "1010 term of a falling edge");
     check.near(tables.edges.cross_rise[300], 0.010, 1e-9, "x_rise read from the fourth column");
     check.near(tables.edges.cross_fall[300], -0.010, 1e-9, "x_fall read from the fifth column");
 
@@ -53,6 +55,8 @@ int main(int argc, char** argv)
     check.throws([&] { load_sampler(bad + "/sampler_no_flip.txt"); }, "a sampler without its fall flip fails");
     check.throws([&] { load_sampler(bad + "/sampler_flip_garbled.txt"); }, "a garbled flip fails");
     check.throws([&] { load_sampler(bad + "/sampler_flip_far.txt"); }, "a flip of 300 ps fails");
+    check.throws([&] { load_rx_history(bad + "/rx_history_missing.txt"); }, "a 1010 table without its fall term fails");
+    check.throws([&] { load_rx_history(bad + "/rx_history_far.txt"); }, "a 1010 term of 300 ps fails");
     check.throws([&] { load_clock_delay(bad + "/clock_incomplete.txt"); }, "an incomplete grid fails");
     check.throws([&] { load_clock_delay(bad + "/clock_columns.txt"); }, "a short row fails");
     check.throws([&] { load_clock_delay(bad + "/clock_twice.txt"); }, "a point given twice fails");
