@@ -550,3 +550,87 @@ Lane bench and TX
      - Codes and word timing were keyed on the supply.
      - Codes come from calibration and words from flops on clk250.
 
+
+Driver, sampler, front end and model, fifth round
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The TX pad's falling edge was half as steep as its rising one: 10.5
+       against 20.5 mV/ps at typical and 11.4 against 28.9 at fast
+       (tx_edge.sp, build/run/txedge-ebase-*).
+     - The output PMOS's gate rose through the 1.2 um pull-up of its NAND
+       38 ps behind the NMOS's gate, so the two output devices fought.
+     - xmpa 2.4 um and xmnc 1 um a unit: 20.6 against 20.5 mV/ps at typical
+       and 16.6 against 15.0 at slow, 21.5 against 27.8 at fast. The DC
+       impedance does not move.
+   * - The RX data path's fall stays 21 ps slower than its rise in the match
+       bench at typical with the driver's edges matched.
+     - Not the TX edge rate: a symmetric 30 ohm source in the same deck gives
+       7.6 ps, and pre-driver sizing moves it by 2.5 ps at most. A 30 mV dip
+       at the TX pad before each rise is a candidate, not confirmed.
+     - Open (tx_fall_edge).
+   * - The sampler decided 72.5 ps (rising data) and 46.2 ps (falling data)
+       after its clock crossing at typical, 100.6 and 58.0 ps at slow, so the
+       trained codes sat at 20 to 24.
+     - The 4 um tail reached full drive late in the clock edge. With din low
+       only the vref side discharges its latch node, loaded by 4 um latch
+       devices at 0.26 um, which takes 254 ps against 165 ps.
+     - Tail 12 um, latch NMOS 3 um, latch PMOS 1 um, pair-drain reset 0.3
+       um: 45.9 and 33.8 ps at typical, 67.2 and 48.5 ps at slow, offset
+       22.45 mV (3 sigma of 20 samples). The clock input grows from 11.6 to
+       22.0 fF, and char_clock's leg loads grow by 10 fF with it.
+   * - A latch-node reset of 0.5 um gave 24 mV of hysteresis at slow.
+     - The latch nodes were not back at the rail by the next clock edge.
+     - The reset stays at 1 um.
+   * - After a wake the front end settled in 44.1 ns at sf_hot and 23.0 ns
+       at fs_hot, against the 32 ns preamble (frontend_wake.sp).
+     - The idle park misses the trim node's operating point by up to 160 mV
+       at the skewed corners, and the trim amplifier's few uA slewed the
+       1.2 pF node at 3.8 mV/ns.
+     - Tail 1 um by 0.5 um (20 to 61 uA), 2.9 pF loop capacitor (54 to 83
+       degrees of phase margin over eleven corners) and a 73 kohm park: at
+       most 24.1 ns at every corner. Parks that follow the skew left at
+       least 124 mV of spread or drew 28 uA in idle.
+   * - The front end's trip point spreads by 10.6 mV (sigma over 16 copies)
+       at typical.
+     - The data path's own devices: feedback inverter 4.7 mV, replica
+       inverter 4.7, output inverters 4.3, resistors 3.7. The trim loop
+       adds 0.75 mV, and a 4 um amplifier pair gives 10.57 mV.
+     - Open (frontend_spread). A replica at twice the size gives about
+       8.1 mV for 213 uA more a front end, not run further.
+   * - On transistors the Track lane's rising edges reached the sampler 15,
+       33 and 19 ps ahead of its decision point at the model's Track code,
+       and every CKP vote was late (make lane-track).
+     - rx_delay.txt is measured on an isolated pulse. Under 1010 a rising
+       edge starts about 50 mV nearer mid-rail and passes the front end and
+       first deskew stage 22 to 31 ps sooner (make lane-track-pattern).
+     - The model adds a 1010 term by the pad's level half a UI before each
+       crossing, from char_history.sp: -26.7 ps (rise) and -3.6 ps (fall)
+       at typical. The model's Track lock code at typical went from 22 to 25
+       on the same tables; the transistor estimate was about 24.
+   * - rx_delay.txt lay up to 6.1 ps (typical) and 6.9 ps (slow) off
+       converged delays.
+     - Gear's damping at its default tolerances; at reltol=1e-4 with 20 ps
+       steps it was still 2 ps off.
+     - The trapezoidal rule with trtol=2 and a 10 ps step: within 0.8 ps of
+       Gear at reltol=1e-4 with 5 ps steps, for about 30% more iterations.
+   * - The zcal table took about 40 Newton iterations a point.
+     - Binary code order switched up to ten legs at once, and 1 Tohm shunts
+       left nearly floating nodes.
+     - Gray order and 1 Gohm shunts: 35% fewer iterations at typical (3% at
+       fast), every impedance within 0.012 ohm.
+   * - The drift deck's four-edge window read delays still settling at slow,
+       1.20 V, -40 C, and one edge later it read 204.8 against 200.4 ps.
+     - The channel's slowest skin branch (57 nH across 11 ohm, 5.5 ns) held
+       the operating point's line currents. The clock started with one leg
+       high, and the data line sat high until the first word at 6.7 ns.
+     - Both clock legs parked in the operating point, a 24.1 ns run and a
+       five-edge window checked within 1 ps against the window one edge
+       earlier. Slow now reads 27.7 ps, and 1.20 V, -40 C gives 199.0
+       against 199.5 ps in a 40 ns run.
