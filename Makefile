@@ -77,4 +77,15 @@ define deck_corners
 done
 endef
 
+# Make one target at each of a list of corners, going on past a failure
+define target_corners
+@failed=""; \
+for corner in $(3); do \
+  echo "$(1): $$corner"; \
+  $(MAKE) --no-print-directory $(2) CORNER=$$corner || failed="$$failed $$corner"; \
+done; \
+if [ -n "$$failed" ]; then echo "$(1): failed:$$failed"; exit 1; fi; \
+echo "$(1): every corner ran"
+endef
+
 include $(sort $(wildcard mk/*.mk))

@@ -3,7 +3,6 @@
 FRONTEND_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
 FRONTEND_PATTERN_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
 FRONTEND_RUNS ?= $(BUILD)/run
-FRONTEND_SEED ?= 1
 
 .PHONY: frontend-wake frontend-wake-corners frontend-pattern
 
@@ -59,24 +58,11 @@ FRONTEND_SHARE_GROUPS ?= pair:xm21,xm22 mirror:xm23,xm24 tail:xm25 trim:xm10,xm1
 # Turning a device's mismatch off changes which draws the others get, so each group's sigma is its own
 # 16-sample estimate, and their squares add up to the whole only within the estimates' scatter.
 frontend-shares:
-	@set -e; for group in $(FRONTEND_SHARE_GROUPS); do \
-	  name=$${group%%:*}; keep=$${group#*:}; run=$(FRONTEND_RUNS)/frontend_share-$(CORNER)-$$name; \
-	  tools/runfolder $(CORNER) $$run; \
-	  sed -i -E 's/(mos_[a-z]+|res_[a-z]+|cap_[a-z]+|hbt_[a-z]+)$$/\1_mismatch/' $$run/header.spice; \
-	  echo ".option seed=$(FRONTEND_SEED)" >> $$run/header.spice; \
-	  awk -v keep="$$keep" 'BEGIN { count = split(keep, list, ","); for (i = 1; i <= count; i++) kept[list[i]] = 1 } \
-	    /^\.subckt rx_frontend / { cell = "front" } /^\.subckt rx_termination / { cell = "term" } /^\.ends/ { cell = "" } \
-	    cell != "" && /^x/ && !((cell == "front" && ($$1 in kept)) || (cell == "term" && ("termination" in kept))) { $$0 = $$0 " mm_ok=0" } \
-	    { print }' $$run/cells.spice > $$run/cells_share.spice; \
-	  mv $$run/cells_share.spice $$run/cells.spice; \
-	  cp benches/blocks/frontend_sigma.sp $$run/; \
+	@set -e; mkdir -p $(FRONTEND_RUNS); for group in $(FRONTEND_SHARE_GROUPS); do \
+	  name=$${group%%:*}; run=$(FRONTEND_RUNS)/frontend_share-$(CORNER)-$$name; \
 	  echo "frontend-shares: $$name at $(CORNER) in $$run"; \
-	  if ! (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 ngspice -b frontend_sigma.sp > frontend_sigma.log 2>&1); then \
-	    tail -5 $$run/frontend_sigma.log; echo "frontend-shares: ngspice failed for $$name"; exit 1; \
-	  fi; \
-	  if grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!' $$run/frontend_sigma.log; then \
-	    echo "frontend-shares: errors in $$run/frontend_sigma.log"; exit 1; \
-	  fi; \
+	  $(MAKE) --no-print-directory frontend-sigma CORNER=$(CORNER) FRONTEND_SIGMA_RUN=$$run FRONTEND_SIGMA_GROUP="$$group" \
+	    > $$run.txt || { tail -5 $$run.txt; echo "frontend-shares: $$name failed"; exit 1; }; \
 	  awk -v name=$$name '$$1 == "frontend_offset_sigma_mv" { print "share_" name "_sigma_mv = " $$3; found = 1 } \
-	    END { if (!found) { print "frontend-shares: no sigma for " name; exit 1 } }' $$run/frontend_sigma.log; \
+	    END { if (!found) { print "frontend-shares: no sigma for " name; exit 1 } }' $$run.txt; \
 	done

@@ -27,11 +27,23 @@ frontend-corners:
 
 # Run the 16-copy spread under the corner's mismatch sections
 # run_deck keeps a header that is already in the run folder only under signoff, so this target runs ngspice itself.
+# FRONTEND_SIGMA_GROUP (name:device,device,...) leaves mismatch on those front-end devices alone, or on the
+# termination with the name termination.
+FRONTEND_SIGMA_RUN ?= $(SAMPLER_RUNS)/frontend_sigma-$(CORNER)
+FRONTEND_SIGMA_GROUP ?=
+
 frontend-sigma:
-	@set -e; run=$(SAMPLER_RUNS)/frontend_sigma-$(CORNER); \
+	@set -e; run=$(FRONTEND_SIGMA_RUN); group='$(FRONTEND_SIGMA_GROUP)'; \
 	tools/runfolder $(CORNER) $$run; \
 	sed -i -E 's/(mos_[a-z]+|res_[a-z]+|cap_[a-z]+|hbt_[a-z]+)$$/\1_mismatch/' $$run/header.spice; \
 	echo ".option seed=$(FRONTEND_SEED)" >> $$run/header.spice; \
+	if [ -n "$$group" ]; then \
+	  awk -v keep="$${group#*:}" 'BEGIN { count = split(keep, list, ","); for (i = 1; i <= count; i++) kept[list[i]] = 1 } \
+	    /^\.subckt rx_frontend / { cell = "front" } /^\.subckt rx_termination / { cell = "term" } /^\.ends/ { cell = "" } \
+	    cell != "" && /^x/ && !((cell == "front" && ($$1 in kept)) || (cell == "term" && ("termination" in kept))) { $$0 = $$0 " mm_ok=0" } \
+	    { print }' $$run/cells.spice > $$run/cells_group.spice; \
+	  mv $$run/cells_group.spice $$run/cells.spice; \
+	fi; \
 	cp benches/blocks/frontend_sigma.sp $$run/; \
 	echo "frontend-sigma: $(CORNER) in $$run"; \
 	cd $$run; \

@@ -44,13 +44,7 @@ tx-spacing:
 
 # The spacing at the three corners and every crossed corner, going on past a failure
 tx-spacing-corners:
-	@failed=""; \
-	for corner in typical slow fast $(TX_CROSSED); do \
-	  echo "tx-spacing-corners: $$corner"; \
-	  $(MAKE) --no-print-directory tx-spacing CORNER=$$corner || failed="$$failed $$corner"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "tx-spacing-corners: failed:$$failed"; exit 1; fi; \
-	echo "tx-spacing-corners: every corner ran"
+	$(call target_corners,tx-spacing-corners,tx-spacing,typical slow fast $(TX_CROSSED))
 
 # Data edges from the last mux through the driver, pads and channel to sdata at one corner, codes from calibration
 tx-edge:
@@ -61,10 +55,4 @@ tx-edge:
 
 # The data edges at typical, slow and fast, going on past a failure
 tx-edge-corners:
-	@failed=""; \
-	for corner in typical slow fast; do \
-	  echo "tx-edge-corners: $$corner"; \
-	  $(MAKE) --no-print-directory tx-edge CORNER=$$corner || failed="$$failed $$corner"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "tx-edge-corners: failed:$$failed"; exit 1; fi; \
-	echo "tx-edge-corners: every corner ran"
+	$(call target_corners,tx-edge-corners,tx-edge,typical slow fast)
