@@ -77,6 +77,26 @@ define deck_corners
 done
 endef
 
+# Run a deck in a run folder at one corner after the driver's calibration there: $(call calibrated_deck,RUN,DECK)
+define calibrated_deck
+@run=$(1); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
+  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
+     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
+  RUN=$$run CORNER=$(CORNER) benches/run_deck $(2)
+endef
+
+# Run ngspice on a deck already in the run folder $$run and stop on any error in its log, inside a recipe
+# that has set run: $(call ngspice_here,NAME,DECK)
+define ngspice_here
+cd $$run; \
+if ! SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 ngspice -b $(2).sp > $(2).log 2>&1; then \
+  tail -5 $(2).log; echo "$(1): ngspice failed"; exit 1; \
+fi; \
+if grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!' $(2).log; then \
+  echo "$(1): errors in $$run/$(2).log"; exit 1; \
+fi
+endef
+
 # Make one target at each of a list of corners, going on past a failure
 define target_corners
 @failed=""; \

@@ -32,13 +32,7 @@ frontend-loop:
 	fi; \
 	cp benches/blocks/rx_front_loop.sp $$run/; \
 	echo "frontend-loop: $(CORNER) in $$run"; \
-	cd $$run; \
-	if ! SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 ngspice -b rx_front_loop.sp > rx_front_loop.log 2>&1; then \
-	  tail -5 rx_front_loop.log; echo "frontend-loop: ngspice failed"; exit 1; \
-	fi; \
-	if grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!' rx_front_loop.log; then \
-	  echo "frontend-loop: errors in $$run/rx_front_loop.log"; exit 1; \
-	fi; \
+	$(call ngspice_here,frontend-loop,rx_front_loop); \
 	grep -E '^[a-z_]+ = ' rx_front_loop.log | awk '{print $$1, "=", $$3}'; \
 	grep -q '^failed_measures = 0$$' rx_front_loop.log
 

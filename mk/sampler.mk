@@ -46,13 +46,7 @@ frontend-sigma:
 	fi; \
 	cp benches/blocks/frontend_sigma.sp $$run/; \
 	echo "frontend-sigma: $(CORNER) in $$run"; \
-	cd $$run; \
-	if ! SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 ngspice -b frontend_sigma.sp > frontend_sigma.log 2>&1; then \
-	  tail -5 frontend_sigma.log; echo "frontend-sigma: ngspice failed"; exit 1; \
-	fi; \
-	if grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!' frontend_sigma.log; then \
-	  echo "frontend-sigma: errors in $$run/frontend_sigma.log"; exit 1; \
-	fi; \
+	$(call ngspice_here,frontend-sigma,frontend_sigma); \
 	grep -E '^frontend_offset_[a-z_]+ = ' frontend_sigma.log
 
 # Run the sampler and the back end once at every crossed corner

@@ -8,17 +8,11 @@ TX_BLOCKS  := tx_divider tx_clock_select tx_driver_z pad_cap
 
 # TX slice at one corner, codes from calibration
 tx-slice:
-	@run=build/run/$(TX_PREFIX)tx_slice-$(CORNER); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
-	  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
-	     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
-	  RUN=$$run CORNER=$(CORNER) benches/run_deck benches/blocks/tx_slice.sp
+	$(call calibrated_deck,build/run/$(TX_PREFIX)tx_slice-$(CORNER),benches/blocks/tx_slice.sp)
 
 # Forwarded clock park and release at one corner
 tx-park:
-	@run=build/run/$(TX_PREFIX)park-$(CORNER); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
-	  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
-	     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
-	  RUN=$$run CORNER=$(CORNER) benches/run_deck benches/power/park.sp
+	$(call calibrated_deck,build/run/$(TX_PREFIX)park-$(CORNER),benches/power/park.sp)
 
 # Every TX block once at each crossed corner, going on past a failure
 tx-crossed:
@@ -37,10 +31,7 @@ tx-crossed:
 
 # Forwarded clock leg spacing and launch offset at the TX pads at one corner, codes from calibration
 tx-spacing:
-	@run=build/run/$(TX_PREFIX)tx_clock_spacing-$(CORNER); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
-	  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
-	     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
-	  RUN=$$run CORNER=$(CORNER) benches/run_deck benches/blocks/tx_clock_spacing.sp
+	$(call calibrated_deck,build/run/$(TX_PREFIX)tx_clock_spacing-$(CORNER),benches/blocks/tx_clock_spacing.sp)
 
 # The spacing at the three corners and every crossed corner, going on past a failure
 tx-spacing-corners:
@@ -48,10 +39,7 @@ tx-spacing-corners:
 
 # Data edges from the last mux through the driver, pads and channel to sdata at one corner, codes from calibration
 tx-edge:
-	@run=build/run/$(TX_PREFIX)tx_edge-$(CORNER); mkdir -p $$run && tools/runfolder $(CORNER) $$run && \
-	  (cd $$run && SPICE_USERINIT_DIR=$$PWD PDK=ihp-sg13g2 RUN=$$PWD CORNER=$(CORNER) \
-	     $(CURDIR)/benches/match/zcal_codes > /dev/null) && \
-	  RUN=$$run CORNER=$(CORNER) benches/run_deck benches/blocks/tx_edge.sp
+	$(call calibrated_deck,build/run/$(TX_PREFIX)tx_edge-$(CORNER),benches/blocks/tx_edge.sp)
 
 # The data edges at typical, slow and fast, going on past a failure
 tx-edge-corners:
