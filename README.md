@@ -52,7 +52,7 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | idle over active power | 6.5% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, CI of 668bb3e at typical, `make power` at slow |
 | clock-to-data drift at code 16 | 17.9 ps | 24.1 ps | 7.2 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 668bb3e |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
-| Track lane edges against the nearest CKP or CKN rise, mean and worst, at the model's Track code before the decision point entered the model | 7.8 and 12.1 ps early | 15.5 and 22.1 ps early | 16.9 and 24.2 ps early | on the sampling instant | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
+| Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 3.7 and 7.2 ps early (code 22, step 9.0 ps) | not rerun (33.2 ps early before the 1010 term) | not rerun (18.7 ps early before the 1010 term) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
 CI of 668bb3e (`.ci/run` on a clean clone with an empty HOME, 3,226 s on 8 cores) ended SIGNOFF OPEN: every row that has a bench is met except path_match, which is missed at one of its 10 mismatch samples (52.1 ps at sample 2), and the six flow rows are pending. The model now samples at the sampler's decision point, so its trained codes sit 6 to 7 codes above the mid code (`deskew_centre` in the pending list). The front end's trim loop is stable at every corner and wakes within the preamble at typical, slow and fast, and its extra devices draw new mismatch for every device after them, which moved path_match's sample 2 from 35.0 to 52.1 ps. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast.
 
@@ -63,8 +63,8 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 | block and bench | crossed-corner result (schematic) |
 |---|---|
 | deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps |
-| data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 0.4 to 7.1 ps with this release's front end (`build/run/s3-rise_fall-CORNER`) |
-| front end, `rx_front_bias.sp`, `rx_front_pad.sp`, `frontend_wake.sp` | gain 1.80 to 2.34 (before the full-size replica); PRBS7 delay spread 3.4/2.3 ps at sf_cold, 3.0/2.5 ps at fs_cold and 7.3/5.1 ps at ss_cold (rise/fall, `build/run/frontend-v3-rx_front_pad-CORNER`, 0 errors); trim loop phase margin 51 to 83 degrees over eleven corners; wake settles in 23.0 ns at fs_hot and 44.1 ns at sf_hot (open, `frontend_wake_skewed`) |
+| data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 0.5 to 7.5 ps with this release's front end (`build/run/frontend-new-rise_fall-CORNER`) |
+| front end, `rx_front_bias.sp`, `rx_front_pad.sp`, `rx_front_loop.sp`, `frontend_wake.sp` | PRBS7 delay spread at most 7.3/5.1 ps (rise/fall, at ss_cold, 0 errors, `build/run/frontend-new-rx_front_pad-CORNER`); trim loop phase margin 54 to 83 degrees over eleven corners (`build/run/frontend-new-rx_front_loop-CORNER`); wake settles within 24.1 ns at every corner, sf_hot setting it (`build/run/frontend-r140-frontend_wake-sf_hot`); idle current 5.6 to 7.5 uA a front end |
 | sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset 1.2 to 6.0 mV, 0 errors in 88 bits, least setup 246 ps, least hold 114 ps |
 | calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
@@ -136,7 +136,7 @@ The lane is the longest bench. Each lane run is one ngspice thread simulating 10
 
 `cpu_seconds` and `cpu_per_bit_s` count the lane deck alone; `calibrate_cpu_seconds` and `char_cpu_seconds` print the replica calibration (about 70 s) and the characterisation (about 350 to 480 s) that come before it. The aim of 4 CPU s a simulated bit is not met (`lane_cpu` in the pending list): each Newton iteration costs about 21 ms for the PSP transistors, a time point takes about 3.8 iterations, and the edges need steps of 7 ps or less.
 
-CI (`.ci/run`) takes about 50 to 60 minutes on 8 cores, against the 30 minutes aimed at. The three lane corners set it: each is one thread of about 2,500 CPU s (calibration, characterisation and the 100 ns deck), and the configuration's other benches add about 14,000 CPU s (the match bench's 13 runs, the drift bench's 18 points, the zcal and sampler mismatch samples, the model bench at three corners and the power bench).
+CI (`.ci/run`) takes about 50 to 60 minutes on 8 cores, against the 30 minutes aimed at. The three lane corners set it: each is one thread of about 1,900 to 2,000 CPU s (about 75 s of calibration, 400 s of characterisation and 1,350 to 1,550 s for the 100 ns deck in the CI run of 5510b1e), and the configuration's other benches add about 14,000 CPU s (the match bench's 13 runs, the drift bench's 18 points, the zcal and sampler mismatch samples, the model bench at three corners and the power bench).
 
 ## Open items
 
