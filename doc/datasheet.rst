@@ -407,9 +407,12 @@ Performance
 The table holds the specification's rows from ``signoff/saulane.limits.toml``
 and the project's two own rows from ``signoff/saulane.toml``. "CI" is a run of
 ``.ci/run`` (``signoff run`` on the configuration) on a clean clone with an
-empty HOME. CI of 668bb3e ended SIGNOFF OPEN: every row that has a bench is
-met except path_match at one of its 10 mismatch samples, and the six flow rows
-are pending.
+empty HOME. CI of 09315fd ended SIGNOFF FAIL, in 3,817 s on 8 cores: every
+row that has a bench is met except energy and idle_power, which gave no value
+because the power bench's idle run failed its transient operating point under
+KLU. KLU is taken out of the power deck since, and the two rows below come from
+``signoff sim`` of the power bench at typical on the same cells. The six flow
+rows are pending.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +432,7 @@ are pending.
      -
      -
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``prbs``
      - 0 errors, extracted samplers
@@ -437,7 +440,7 @@ are pending.
      - 0 in 128 bits
      - 0 in 144 bits
      - schematic samplers
-     - CI of 668bb3e
+     - CI of 09315fd
      - met on schematic samplers, extracted samplers pending
    * - ``prbs_bits``
      - at least 127 bits
@@ -445,55 +448,55 @@ are pending.
      - 128
      - 144
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``eye_height``
      - at least 250 mV, slow
      - 374 mV
-     - 465 mV
-     - 290 mV
+     - 467 mV
+     - 292 mV
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``eye_width``
      - at least 0.7 UI, slow
-     - 0.914 UI
-     - 0.878 UI
-     - 0.920 UI
+     - 0.892 UI
+     - 0.849 UI
+     - 0.905 UI
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``model_height_agreement``
      - at most 20%
-     - 7.2%
-     - 6.9%
+     - 7.5%
+     - 6.2%
      - 8.1%
      - model and schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``model_width_agreement``
      - at most 20%
      - 3.7%
-     - 6.9%
-     - 3.7%
+     - 7.3%
+     - 3.6%
      - model and schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``drift``
      - at most 50 ps
-     - 17.9 ps
-     - 24.1 ps
-     - 7.2 ps
+     - 9.4 ps
+     - 16.1 ps
+     - 6.8 ps
      - schematic, code 16
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``drift_stretch``
      - at most 25 ps (stretch)
-     - 17.9 ps
-     - 24.1 ps
-     - 7.2 ps
+     - 9.4 ps
+     - 16.1 ps
+     - 6.8 ps
      - schematic, code 16
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``channel_loss``
      - 4.5 to 5.5 dB, typical
@@ -501,7 +504,7 @@ are pending.
      -
      -
      - channel model
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``pullup_impedance``
      - 27 to 33 ohm, 10 mismatch samples
@@ -509,7 +512,7 @@ are pending.
      - 29.5 to 31.0 ohm
      - 29.5 to 31.3 ohm
      - schematic
-     - typical CI of 668bb3e, slow and fast ``signoff sim`` of the zcal bench
+     - typical CI of 09315fd, slow and fast ``signoff sim`` of the zcal bench
      - met
    * - ``pulldown_impedance``
      - 27 to 33 ohm, 10 mismatch samples
@@ -525,7 +528,7 @@ are pending.
      - 13.7 ps
      - 7.9 ps
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``deskew_range``
      - at least 150 ps
@@ -533,31 +536,31 @@ are pending.
      - 368 ps
      - 214 ps
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``path_match``
      - at most 50 ps, 10 mismatch samples
-     - 23.5 ps, 15.7 to 52.1 ps over 10 samples
-     - 20.0 ps
-     - 14.8 ps
+     - 19.9 ps, 14.5 to 43.0 ps over 10 samples
+     - 28.3 ps
+     - 26.1 ps
      - schematic
-     - CI of 668bb3e
-     - missed at sample 2 (pending)
+     - CI of 09315fd
+     - met
    * - ``launch_offset``
      - at most 50 ps
-     - 10.1 ps
-     - 18.6 ps
-     - 8.8 ps
+     - 14.2 ps
+     - 24.9 ps
+     - 11.8 ps
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``sampler_offset``
      - within 25 mV, mean and 3 sigma of 20 samples
-     - 18.4 mV
-     - 18.3 mV
-     - 20.5 mV
+     - 22.45 mV
+     - not rerun
+     - not rerun
      - schematic
-     - typical CI of 668bb3e; slow and fast ``signoff sim`` of the sampler bench, read at the latch crossing before the kickback mend
+     - CI of 09315fd at typical
      - met
    * - ``energy``
      - at most 20 pJ/bit, typical
@@ -577,19 +580,19 @@ are pending.
      - met
    * - ``margin_early``
      - at least 0.15 UI
-     - 0.397 UI
-     - 0.378 UI
-     - 0.401 UI
+     - 0.351 UI
+     - 0.327 UI
+     - 0.390 UI
      - model
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``margin_late``
      - at least 0.15 UI
-     - 0.454 UI
-     - 0.429 UI
-     - 0.458 UI
+     - 0.466 UI
+     - 0.463 UI
+     - 0.440 UI
      - model
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``wake``
      - at most 8 word clocks (stretch)
@@ -597,7 +600,7 @@ are pending.
      - 9
      - 9
      - model
-     - CI of 668bb3e
+     - CI of 09315fd
      - missed (stretch)
    * - ``logic_failures``
      - 0
@@ -605,7 +608,7 @@ are pending.
      -
      -
      - logic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``logic_cases``
      - at least 7
@@ -613,7 +616,7 @@ are pending.
      -
      -
      - logic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``reset_unknown``
      - 0 bits
@@ -621,7 +624,7 @@ are pending.
      -
      -
      - logic, Icarus
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``reset_checked``
      - at least 1 bit
@@ -629,7 +632,7 @@ are pending.
      -
      -
      - logic, Icarus
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``route_violations``
      - 0
@@ -685,7 +688,7 @@ are pending.
      - 6.3 ps
      - 2.1 ps
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
    * - ``frontend_offset`` (own row)
      - within 30 mV, mean and 3 sigma of 10 samples
@@ -693,7 +696,7 @@ are pending.
      -
      -
      - schematic
-     - CI of 668bb3e
+     - CI of 09315fd
      - met
 
 The rows not met, and why:
@@ -772,20 +775,20 @@ measured column gives what the runs show.
      - schematic, ``signoff sim`` of the frontend bench
    * - Sampler aperture and clock-path jitter
      - 20 ps
-     - half the aperture is 22.3, 32.2 and 12.3 ps at typical, slow and fast
+     - half the aperture is 12.4, 22.3 and 7.3 ps at typical, slow and fast
      - schematic, ``tests/cases/model/CORNER/sampler.txt``
    * - Deskew quantisation, half the largest step
      - 7.5 ps
      - 6.9 ps at slow
-     - schematic, CI of 668bb3e
+     - schematic, CI of 09315fd
    * - Track dither
      - 15 ps
      - not run as a term of its own
      -
    * - CKP against CKN leg mismatch
      - 12.5 ps
-     - 3.1, 2.5 and 3.3 ps without mismatch
-     - schematic, CI of 668bb3e
+     - 2.8, 2.0 and 2.2 ps without mismatch
+     - schematic, CI of 09315fd
    * - Track step against a lane's own code over the ramp and supply step
      - 2 ps
      - not run as a term of its own
@@ -800,9 +803,15 @@ measured column gives what the runs show.
      - schematic, ``rise_fall.sp``
    * - Sampler decision point, rising against falling data
      - not in the plan
-     - 26.3, 42.6 and 16.8 ps at typical, slow and fast (rising data is
-       taken 72.5, 100.6 and 48.3 ps after the clock crossing)
+     - 12.1, 18.7 and 8.0 ps at typical, slow and fast (rising data is
+       taken 45.9, 67.2 and 33.8 ps after the clock crossing)
      - schematic, ``tests/cases/model/CORNER/sampler.txt``
+   * - Data path's run-length term, a rise after 1010 against one after a
+       settled run
+     - not in the plan
+     - 26.6, 27.6 and 24.1 ps for rising and 3.8, 7.7 and 2.7 ps for
+       falling data at typical, slow and fast
+     - schematic, ``tests/cases/model/CORNER/rx_history.txt``
    * - Left over on the budget, against 0.15 UI
      - 66 ps (0.13 UI)
      -
@@ -812,7 +821,7 @@ Half the sampler's aperture at slow is larger than the 20 ps allowed for it
 with the clock jitter. The budget's first line is conservative, because the
 first lane measured about 200 ps a side at the sampler inputs at slow, so the
 model's margin rows decide. They carry the measured tables and the random terms
-below, and give at least 0.378 UI a side at every corner (CI of 668bb3e).
+below, and give at least 0.327 UI a side at every corner (CI of 09315fd).
 
 The random terms are assumptions of the model, because ngspice's devices are
 silent in transient and no transistor run measures jitter or noise.
@@ -834,8 +843,8 @@ silent in transient and no transistor run measures jitter or noise.
      - about 2.1 ps rms
      -
    * - Front-end offset
-     - sigma of the model bench's own 16-instance mismatch run (10.2 mV at
-       typical before the full-size replica), 0 in the committed tables
+     - sigma of the model bench's own 16-instance mismatch run (10.6 mV at
+       typical, CI of 09315fd), 0 in the committed tables
      - Gaussian, each lane
    * - Package skew
      - within 20 ps either way

@@ -632,5 +632,12 @@ Driver, sampler, front end and model, fifth round
        high, and the data line sat high until the first word at 6.7 ns.
      - Both clock legs parked in the operating point, a 24.1 ns run and a
        five-edge window checked within 1 ps against the window one edge
-       earlier. Slow now reads 27.7 ps, and 1.20 V, -40 C gives 199.0
-       against 199.5 ps in a 40 ns run.
+       earlier. On the previous cells slow read 27.7 ps by hand (1.20 V,
+       -40 C gives 199.0 against 199.5 ps in a 40 ns run); CI of 09315fd
+       reads 9.4, 16.1 and 6.8 ps with this release's cells.
+   * - The power bench's idle run stopped at its first time point in CI:
+       NaN in the RX back ends and a timestep too small at a clock pad's
+       diode. The same deck and cells passed by hand.
+     - The transient operating point under KLU, which the deck used to save
+       about 12% of the run.
+     - The deck factors with the default sparse solver again.

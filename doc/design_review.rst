@@ -218,8 +218,9 @@ is the finding's, with the repair's letter.
      - One deck of TX, channel and RX reports data rise and fall against
        CKP and CKN apart, in both launches.
      - match bench at every corner: skew_ps is the worst of the four
-       classes, 14.8, 20.0 and 16.4 ps at typical, slow and fast
-       (schematic).
+       classes, 19.9, 28.3 and 26.1 ps at typical, slow and fast, and 14.5
+       to 43.0 ps over 10 typical mismatch samples (schematic, CI of
+       09315fd).
    * - c
      - The lane showed 488 ps from a CKP rise to the next CKN rise at
        slow against 500 ps at typical and fast, with CKN between CKP and
@@ -249,19 +250,21 @@ is the finding's, with the repair's letter.
      - Attempt 2: the sampler's latch devices have four times the area.
        The front end's trip point gets a 10-sample run, and the model
        bench measures its sigma on 16 instances in one deck.
-     - sampler bench: 19.7 mV, mean plus 3 sigma of 20 samples (met).
-       frontend bench: -31.6 mV, mean minus 3 sigma of 10 samples,
-       against the budget's 30 mV (frontend_offset, pending). model bench
-       prints frontend_sigma_mv.
+     - sampler bench: 22.45 mV, mean plus 3 sigma of 20 samples, with
+       this release's wider tail (met). frontend bench: -23.2 and +22.1 mV,
+       mean and 3 sigma of 10 samples (met). model bench prints
+       frontend_sigma_mv, 10.6 mV at typical (frontend_spread). All
+       schematic, CI of 09315fd.
    * - 13, f
      - The lane cost about 8 CPU s a simulated bit and CI took 48
        minutes.
      - medium
      - xtrtol=5 and KLU, reset at 4 ns and a 90 ns run compared from 30
        ns.
-     - 6.5 CPU s a simulated bit at typical (loaded machine) against the
-       aim of 4, with sdata, sckp and sckn edges within 1.59, 1.86 and
-       1.74 ps of a 2 ps-step reference. Open as lane_cpu.
+     - 7.4, 7.0 and 8.2 CPU s a simulated bit at typical, slow and fast
+       (CI of 09315fd, 7 ps steps) against the aim of 4, with sdata, sckp
+       and sckn edges within 1.31, 1.55 and 1.32 ps of a 2 ps-step
+       reference at typical. Open as lane_cpu; CI takes 3,817 s.
    * - g
      - The power and TX slice benches keyed codes and word timing on the
        supply, and the lane keyed codes on the corner's name.

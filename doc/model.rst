@@ -152,7 +152,7 @@ the sampling instant of bit :math:`m` is
 with the CKP leg for even and the CKN leg for odd bits, from
 ``clock_delay.txt``. The sampler still takes a new level that reaches its input
 up to its flip delay after the clock crossing (``flip_rise_s`` or
-``flip_fall_s`` of ``sampler.txt``, 31 to 101 ps from fast to slow), so each
+``flip_fall_s`` of ``sampler.txt``, 26 to 67 ps from fast to slow), so each
 crossing is placed that much earlier, :math:`x' = x - f_\mathrm{rise|fall}`,
 before it is sampled. The decision is the data level at :math:`s_m`. A crossing
 within half the aperture of :math:`s_m` counts as an error in the model's own

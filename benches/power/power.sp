@@ -177,8 +177,9 @@ cclk_t oclk_t 0 20f
 * Divider start state
 .ic v(xclock.xdiv.m1x)={vdd} v(xclock.xdiv.s1x)=0 v(xclock.xdiv.m2x)={vdd} v(xclock.xdiv.s2x)=0 v(xclock.xdiv.m3x)={vdd} v(xclock.xdiv.s3x)=0
 
-* Factor with KLU, which saves about 12% of the run
-.options klu
+* Sparse 1.3 factoring
+* Under KLU the idle run's transient operating point failed in one CI run (NaN in the RX back ends and
+* a timestep too small at a clock pad's diode), while the same deck passed by hand.
 .tran 20p 24n
 
 .control

@@ -26,35 +26,35 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 144 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, CI of 668bb3e |
-| RX-pad eye height at the best instant | 374 mV | 465 mV | 290 mV | at least 250 mV at slow | schematic, CI of 668bb3e |
-| RX-pad eye width at mid-rail | 0.914 UI | 0.878 UI | 0.920 UI | at least 0.7 UI at slow | schematic, CI of 668bb3e |
-| model against transistors, RX-pad eye height, same bits | 7.2% | 6.9% | 8.1% | at most 20% | model and schematic, CI of 668bb3e |
-| model against transistors, RX-pad eye width, same bits | 3.7% | 6.9% | 3.7% | at most 20% | model and schematic, CI of 668bb3e |
-| model margin before and after the sampler's decision point, Track through a 100 C ramp and a 5% supply step | 0.397, 0.454 UI | 0.378, 0.429 UI | 0.401, 0.458 UI | at least 0.15 UI | model, CI of 668bb3e |
-| logic bench failures and cases, reset test unknown and checked bits | 0 and 18 (1 listed miss, `training_skews`), 0 and 508 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI of 668bb3e |
-| word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0, 0 | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, CI of 668bb3e |
+| PRBS7 errors, bits compared | 0 in 144 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, CI of 09315fd |
+| RX-pad eye height at the best instant | 374 mV | 467 mV | 292 mV | at least 250 mV at slow | schematic, CI of 09315fd |
+| RX-pad eye width at mid-rail | 0.892 UI | 0.849 UI | 0.905 UI | at least 0.7 UI at slow | schematic, CI of 09315fd |
+| model against transistors, RX-pad eye height, same bits | 7.5% | 6.2% | 8.1% | at most 20% | model and schematic, CI of 09315fd |
+| model against transistors, RX-pad eye width, same bits | 3.7% | 7.3% | 3.6% | at most 20% | model and schematic, CI of 09315fd |
+| model margin before and after the sampler's decision point, Track through a 100 C ramp and a 5% supply step | 0.351, 0.466 UI | 0.327, 0.463 UI | 0.390, 0.440 UI | at least 0.15 UI | model, CI of 09315fd |
+| logic bench failures and cases, reset test unknown and checked bits | 0 and 18 (1 listed miss, `training_skews`), 0 and 508 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI of 09315fd |
+| word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0, 0 | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, CI of 09315fd |
 | pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 29.5 to 31.3 ohm | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
 | pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 29.3 to 31.5 ohm | 27 to 33 ohm | schematic, as above; fast from `signoff sim build/scratch/cur.toml zcal --corner fast --samples 10` with Gear steps |
 | channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
-| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI of 668bb3e |
-| deskew range, code 0 to 31 | 285 ps | 368 ps | 214 ps | at least 150 ps | schematic, CI of 668bb3e |
-| fall minus rise at the sampler input, worst of codes 0 to 31 | 3.2 ps | 6.3 ps | 2.1 ps | own row, at most 15 ps | schematic, CI of 668bb3e |
-| TX launch error, worst edge | 10.1 ps | 18.6 ps | 8.8 ps | at most 50 ps | schematic, CI of 668bb3e |
-| launch error in the training and the mission launch | 2.9, -0.3 ps | 5.8, -0.2 ps | 3.1, 0.6 ps | model inputs | schematic, CI of 668bb3e |
-| clock against data path, worst of data rise and fall against CKP and CKN | 23.5 ps; 15.7 to 52.1 ps over 10 mismatch samples (missed at sample 2) | 20.0 ps | 14.8 ps | at most 50 ps | schematic, CI of 668bb3e |
-| CKP against CKN leg skew | 3.1 ps | 2.5 ps | 3.3 ps | 12 ps planned | schematic, CI of 668bb3e |
-| sampler offset, mean plus 3 sigma of 20 mismatch samples | 18.4 mV | 18.3 mV | 20.5 mV | at most 25 mV | schematic, typical CI of 668bb3e; slow and fast `signoff sim` of the sampler bench, read at the latch crossing before the kickback mend |
-| sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler` |
-| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -22.9 and +22.3 mV | | | own row, within 30 mV | schematic, CI of 668bb3e |
-| front-end trip-point sigma, 16 instances in one deck | 10.6 mV | 10.3 mV | 11.1 mV | model input | schematic, CI of 668bb3e |
+| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI of 09315fd |
+| deskew range, code 0 to 31 | 285 ps | 368 ps | 214 ps | at least 150 ps | schematic, CI of 09315fd |
+| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.6 ps | 7.2 ps | 2.6 ps | own row, at most 15 ps | schematic, CI of 09315fd |
+| TX launch error, worst edge | 14.2 ps | 24.9 ps | 11.8 ps | at most 50 ps | schematic, CI of 09315fd |
+| launch error in the training and the mission launch | 2.6, -0.3 ps | 6.5, -1.1 ps | 2.8, 0.7 ps | model inputs | schematic, CI of 09315fd |
+| clock against data path, worst of data rise and fall against CKP and CKN | 19.9 ps; 14.5 to 43.0 ps over 10 mismatch samples | 28.3 ps | 26.1 ps | at most 50 ps | schematic, CI of 09315fd |
+| CKP against CKN leg skew | 2.8 ps | 2.0 ps | 2.2 ps | 12 ps planned | schematic, CI of 09315fd |
+| sampler offset, mean plus 3 sigma of 20 mismatch samples | 22.5 mV | not rerun | not rerun | at most 25 mV | schematic, CI of 09315fd at typical |
+| sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler`, before this release's sampler |
+| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.2 and +22.1 mV | | | own row, within 30 mV | schematic, CI of 09315fd |
+| front-end trip-point sigma, 16 instances in one deck | 10.6 mV | 10.3 mV | 11.1 mV | model input | schematic, CI of 09315fd |
 | energy per bit | 8.41 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, CI of 668bb3e at typical, `make power` at slow |
 | idle over active power | 6.5% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, CI of 668bb3e at typical, `make power` at slow |
-| clock-to-data drift at code 16 | 17.9 ps | 24.1 ps | 7.2 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 668bb3e |
+| clock-to-data drift at code 16 | 9.4 ps | 16.1 ps | 6.8 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 09315fd |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
 | Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 3.7 and 7.2 ps early (code 22, step 9.0 ps) | not rerun (33.2 ps early before the 1010 term) | not rerun (18.7 ps early before the 1010 term) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
-CI of 668bb3e (`.ci/run` on a clean clone with an empty HOME, 3,226 s on 8 cores) ended SIGNOFF OPEN: every row that has a bench is met except path_match, which is missed at one of its 10 mismatch samples (52.1 ps at sample 2), and the six flow rows are pending. The model now samples at the sampler's decision point, so its trained codes sit 6 to 7 codes above the mid code (`deskew_centre` in the pending list). The front end's trim loop is stable at every corner and wakes within the preamble at typical, slow and fast, and its extra devices draw new mismatch for every device after them, which moved path_match's sample 2 from 35.0 to 52.1 ps. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast.
+CI of 09315fd (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF FAIL: every row that has a bench is met, path_match again among them, except energy and idle_power, which gave no value because the power bench's idle run failed its transient operating point under KLU. KLU is taken out of the power deck since, and those two rows come from `signoff sim` of the power bench at typical on the same cells. The six flow rows are pending. The TX driver's falling pad edge now keeps up with its rising one, the sampler decides about a third sooner after its clock crossing, and the model adds the data path's 1010 term, so its trained codes sit 4 to 9 codes above the mid code (`deskew_centre` in the pending list) and its early margin is the smaller one. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's slow and fast columns are not rerun with this release's sampler.
 
 ## Corners not in the table
 
@@ -65,10 +65,10 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 | deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps |
 | data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 0.5 to 7.5 ps with this release's front end (`build/run/frontend-new-rise_fall-CORNER`) |
 | front end, `rx_front_bias.sp`, `rx_front_pad.sp`, `rx_front_loop.sp`, `frontend_wake.sp` | PRBS7 delay spread at most 7.3/5.1 ps (rise/fall, at ss_cold, 0 errors, `build/run/frontend-new-rx_front_pad-CORNER`); trim loop phase margin 54 to 83 degrees over eleven corners (`build/run/frontend-new-rx_front_loop-CORNER`); wake settles within 24.1 ns at every corner, sf_hot setting it (`build/run/frontend-r140-frontend_wake-sf_hot`); idle current 5.6 to 7.5 uA a front end |
-| sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset 1.2 to 6.0 mV, 0 errors in 88 bits, least setup 246 ps, least hold 114 ps |
+| sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset without mismatch 3.0 to 8.8 mV (ff_wcs), 0 errors, least setup 321 ps, least hold 114 ps, with this release's sampler (`build/run/int5-crossed`) |
 | calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
-| TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 230 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF |
+| TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF, with this release's driver (`build/run/int5-BLOCK-CORNER`) |
 
 ## Using it
 
@@ -136,7 +136,7 @@ The lane is the longest bench. Each lane run is one ngspice thread simulating 10
 
 `cpu_seconds` and `cpu_per_bit_s` count the lane deck alone; `calibrate_cpu_seconds` and `char_cpu_seconds` print the replica calibration (about 70 s) and the characterisation (about 350 to 480 s) that come before it. The aim of 4 CPU s a simulated bit is not met (`lane_cpu` in the pending list): each Newton iteration costs about 21 ms for the PSP transistors, a time point takes about 3.8 iterations, and the edges need steps of 7 ps or less.
 
-CI (`.ci/run`) takes about 50 to 60 minutes on 8 cores, against the 30 minutes aimed at. The three lane corners set it: each is one thread of about 1,900 to 2,000 CPU s (about 75 s of calibration, 400 s of characterisation and 1,350 to 1,550 s for the 100 ns deck in the CI run of 5510b1e), and the configuration's other benches add about 14,000 CPU s (the match bench's 13 runs, the drift bench's 18 points, the zcal and sampler mismatch samples, the model bench at three corners and the power bench).
+CI (`.ci/run`) takes about 50 to 65 minutes on 8 cores (3,817 s for CI of 09315fd), against the 30 minutes aimed at. The three lane corners set it: each is one thread of about 1,900 to 2,200 CPU s (about 75 s of calibration, 400 to 480 s of characterisation and 1,400 to 1,640 s for the 100 ns deck, 7.0 to 8.2 CPU s a simulated bit, in CI of 09315fd), and the configuration's other benches add about 14,000 CPU s (the match bench's 13 runs, the drift bench's 18 points, the zcal and sampler mismatch samples, the model bench at three corners and the power bench).
 
 ## Open items
 
