@@ -564,19 +564,19 @@ rows are pending.
      - met
    * - ``energy``
      - at most 20 pJ/bit, typical
-     - 8.41 pJ/bit
+     - 8.40 pJ/bit
      - 6.25 pJ/bit
      - not run
      - schematic
-     - typical CI of 668bb3e, slow ``make power`` before the full-size replica
+     - typical ``signoff sim`` of the power bench on 9a848ea's deck, slow ``make power`` before the full-size replica
      - met
    * - ``idle_power``
      - at most 20% of active, typical
-     - 6.5%
+     - 6.6%
      - 6.2%
      - not run
      - schematic
-     - as ``energy``
+     - typical ``signoff sim`` of the power bench on 9a848ea's deck, slow ``make power`` before the full-size replica
      - met
    * - ``margin_early``
      - at least 0.15 UI
@@ -898,12 +898,13 @@ at typical (an estimate, not run).
      - 8.30
      - 6.25
 
-The whole slice draws 265.5 mW active and 16.9 mW in idle at typical (6.4%),
-and 200.0 mW and 12.5 mW at slow (6.2%). The runs are
-``build/run/txbench-power-typical`` and ``build/run/txbench-power-slow``
-(``make power``). The fast corner was not run by hand. In idle the Valid lane
-draws 10.8 mW of the 16.9 mW at typical, and the parked clock legs sit 2.2 mV
-apart.
+The whole slice draws 268.7 mW active and 17.7 mW in idle at typical (6.6%),
+with this release's cells (``signoff sim`` of the power bench,
+``build/signoff/scratch-int5.sim.power``), and the parked clock legs sit 2.3 mV
+apart. An earlier release drew 200.0 mW and 12.5 mW at slow (6.2%,
+``build/run/txbench-power-slow``, ``make power``). The fast corner was not run
+by hand. In that earlier release the Valid lane drew 10.8 mW of the 16.9 mW
+that the slice drew in idle at typical.
 
 Two gaps remain in the idle figure. The Track TX keeps sending 1010 in idle,
 while the power deck holds it low, so the figure leaves out about 4 mW of

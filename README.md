@@ -48,8 +48,8 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler`, before this release's sampler |
 | front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.2 and +22.1 mV | | | own row, within 30 mV | schematic, CI of 09315fd |
 | front-end trip-point sigma, 16 instances in one deck | 10.6 mV | 10.3 mV | 11.1 mV | model input | schematic, CI of 09315fd |
-| energy per bit | 8.41 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, CI of 668bb3e at typical, `make power` at slow |
-| idle over active power | 6.5% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, CI of 668bb3e at typical, `make power` at slow |
+| energy per bit | 8.40 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, `signoff sim build/scratch/int5.toml power --corner typical` on 9a848ea's power deck and this release's cells at typical, `make power` at slow |
+| idle over active power | 6.6% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, `signoff sim build/scratch/int5.toml power --corner typical` on 9a848ea's power deck and this release's cells at typical, `make power` at slow |
 | clock-to-data drift at code 16 | 9.4 ps | 16.1 ps | 6.8 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 09315fd |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
 | Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 3.7 and 7.2 ps early (code 22, step 9.0 ps) | not rerun (33.2 ps early before the 1010 term) | not rerun (18.7 ps early before the 1010 term) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
