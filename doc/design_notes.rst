@@ -637,7 +637,8 @@ Driver, sampler, front end and model, fifth round
        reads 9.4, 16.1 and 6.8 ps with this release's cells.
    * - The power bench's idle run stopped at its first time point in CI:
        NaN in the RX back ends and a timestep too small at a clock pad's
-       diode. The same deck and cells passed by hand.
+       diode. By hand the same deck and cells got past the operating point
+       (runs stopped before their end).
      - The transient operating point under KLU, which the deck used to save
        about 12% of the run.
      - The deck factors with the default sparse solver again.

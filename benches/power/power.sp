@@ -179,7 +179,7 @@ cclk_t oclk_t 0 20f
 
 * Sparse 1.3 factoring
 * Under KLU the idle run's transient operating point failed in one CI run (NaN in the RX back ends and
-* a timestep too small at a clock pad's diode), while the same deck passed by hand.
+* a timestep too small at a clock pad's diode), while by hand the same deck got past its operating point.
 .tran 20p 24n
 
 .control
