@@ -35,7 +35,7 @@ constexpr double table_pulse_high = 1.05e-9;
 constexpr double table_pulse_period = 3.8e-9;
 
 // Start fractions of a repeated pattern, read in its last period once every earlier edge has settled
-auto start_fractions(const PadResponse& response, double ui, double high, double period)
+StartFractions start_fractions(const PadResponse& response, double ui, double high, double period)
 {
     PadLine line(response);
     line.set_level(false);
@@ -58,10 +58,7 @@ auto start_fractions(const PadResponse& response, double ui, double high, double
     auto fall = first_crossing(fall_at, false);
     if (!rise || !fall)
         throw std::runtime_error("the pad response gives no crossing for the 1010 term's reference patterns");
-    struct {
-        double rise, fall;
-    } fractions{(line.voltage(*rise - ui / 2) - line.low()) / swing, (line.high() - line.voltage(*fall - ui / 2)) / swing};
-    return fractions;
+    return {(line.voltage(*rise - ui / 2) - line.low()) / swing, (line.high() - line.voltage(*fall - ui / 2)) / swing};
 }
 
 }  // namespace
@@ -70,10 +67,8 @@ Link::Link(const Tables& tables, const Settings& settings, const Environment& en
     : environment(environment), tables_(tables), settings_(settings), response_(tables.edges)
 {
     // pad start fractions of the delay table's pulse and of 1010
-    auto pulse = start_fractions(response_, settings.ui, table_pulse_high, table_pulse_period);
-    auto alternating = start_fractions(response_, settings.ui, settings.ui, 2 * settings.ui);
-    pulse_start_ = {pulse.rise, pulse.fall};
-    alternating_start_ = {alternating.rise, alternating.fall};
+    pulse_start_ = start_fractions(response_, settings.ui, table_pulse_high, table_pulse_period);
+    alternating_start_ = start_fractions(response_, settings.ui, settings.ui, 2 * settings.ui);
 
     Random random(settings.seed);
 

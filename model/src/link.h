@@ -60,6 +60,12 @@ struct Worst {
 };
 Worst worst_margins(const std::vector<LaneStats>& lanes);
 
+// Fraction of the swing that a rise has covered, or a fall has fallen, half a bit before its crossing
+struct StartFractions {
+    double rise = 0;
+    double fall = 0;
+};
+
 class Link {
 public:
     Link(const Tables& tables, const Settings& settings, const Environment& environment);
@@ -146,10 +152,6 @@ private:
     PadResponse response_;
 
     // Fraction of the swing half a bit before a crossing, after the table's pulse and under 1010
-    struct StartFractions {
-        double rise = 0;
-        double fall = 0;
-    };
     StartFractions pulse_start_, alternating_start_;
     std::vector<Lane> lanes_;
     std::vector<std::pair<int, long>> flips_;
