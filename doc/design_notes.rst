@@ -305,7 +305,7 @@ Front end, fourth round
      - The park's gate-source voltage does not follow the NMOS against PMOS
        skew (0.776 V needed, about 0.66 V parked), and the amplifier slews
        about 4 mV a ns.
-     - Open (frontend_wake_skewed).
+     - Mended in the fifth round below: at most 24.1 ns at every corner.
 
 Samplers, second round
 ----------------------
