@@ -1,7 +1,7 @@
 * Receive clock divider
-.subckt rx_divider ck clk250 vdd vss
+.subckt rx_divider ck rst clk250 vdd vss
 
-.subckt toggle ck q vdd vss
+.subckt toggle ck rm rs q vdd vss
 * local clock phases
 * 0.5 um: one flop's four transmission gates, 15 fF
 xm1 ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -38,11 +38,19 @@ xm20 s ckd sf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * 0.5 um: charges the master node without disturbing the slave
 xm21 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm22 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* reset of the closed latch
+* 1 um: three times the 0.3 um keeper, which is all that holds a closed latch's node
+xm23 m rm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm24 s rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends toggle
 
 * two toggle stages, 500 and 250 MHz
-xdiv1 ck clk500 vdd vss toggle
-xdiv2 clk500 clk250i vdd vss toggle
+* Reset is released while the forwarded clock is parked low, so every lane's divider starts in one state.
+* With ck low the first stage's slave is closed and is cleared, which sets clk500 high;
+* that closes the second stage's master, which is cleared in turn.
+xdiv1 ck vss rst clk500 vdd vss toggle
+xdiv2 clk500 rst vss clk250i vdd vss toggle
 
 * clock buffer for the logic
 * 1 um then 3 um: 40 ps edges into 60 fF of flops, bridge and wire

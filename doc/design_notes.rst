@@ -642,3 +642,50 @@ Driver, sampler, front end and model, fifth round
      - The transient operating point under KLU, which the deck used to save
        about 12% of the run.
      - The deck factors with the default sparse solver again.
+
+Clock distribution
+------------------
+
+Figures in this section are from the schematic at typical unless an entry
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With 18 lanes of clock pins on the leg, the clock at the samplers
+       came about 200 ps later and swung only 0.16 to 0.88 V.
+     - Each leg ended in one delay_inverter sized for 20 fF, against about
+       18 times 36 fF of pins and 0.2 pF of spine.
+     - A four-stage spine driver in clock_buffer, a TopMetal1 spine driven
+       from its centre and one delay_inverter leaf a lane and leg; the leaves
+       swing from -3.3% to 104.5% of the supply (clock bench,
+       build/run/clock-slow and hand runs).
+   * - The data path's copy of the spine driver ran 37 ps behind it (227
+       against 190 ps, line to spine tap).
+     - The copy's dummies were inverters with open outputs sized as the gate
+       that the next spine stage adds. An open output swings at once, so
+       each dummy took about twice its gate charge.
+     - Dummies of 1.5 and 3.3 um: 190.3 against 189.6 ps at typical, 260.3
+       against 255.1 ps at slow and 142.9 against 144.4 ps at fast.
+   * - The data path's fall into the samplers came 6.9 ps after its rise at
+       the leaf alone.
+     - Two sampler inputs take 29 fF on a rising and 34 fF on a falling
+       edge, by charge (clock_pins.sp method on the data pins).
+     - Leaf output NMOS 6 um instead of 5 um: 2.5 ps. The clock leaf's
+       rise, the only edge the samplers use, moves 2.4 ps later with it.
+   * - A first clock deck showed 8 ps of leg skew in the front ends alone.
+     - Both legs started from the rails, so each front end's trim loop
+       started off its balance and had not settled by 6 ns.
+     - Both legs start at mid-rail in the clock bench: 0.02 ps of leg skew.
+   * - Every lane's divider could start in any of four states, so the 18
+       words could change at four phases of the word clock.
+     - rx_divider had no reset.
+     - A reset transistor on each toggle's closed latch, released while the
+       forwarded clock is parked low. Two lanes' back ends started in
+       opposite states give the same word clock and words with it, and 1 ns
+       apart with 4 of 8 bits different without it (rx_back_start.sp at
+       typical, build/run/rx_back_start-typical).

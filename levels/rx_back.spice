@@ -1,5 +1,5 @@
 * Lane receive back end
-.subckt rx_back din ckp ckn q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd vss
+.subckt rx_back din ckp ckn rst q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd vss
 
 * even and odd samplers
 xse din ckp vdd evenp evenn vdd vss sampler
@@ -10,7 +10,7 @@ xle evenn evenp even evenb vdd vss sr_latch
 xlo oddn oddp odd oddb vdd vss sr_latch
 
 * divider and deserialiser
-xdiv ckp clk250 vdd vss rx_divider
+xdiv ckp rst clk250 vdd vss rx_divider
 xdes even odd ckp ckn clk250 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss rx_deserializer
 
 * output buffers for the logic

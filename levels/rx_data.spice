@@ -31,6 +31,12 @@ cw1 front vss {wire_scale*3f}
 xline front line4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss deskew_line
 
-* Sampler drive
-xdelay line4 dout vdd vss delay_inverter
+* Spine driver copy and sampler drive
+* The clock leaf's own cell behind the spine driver's twin, loaded like a leaf: two sampler
+* inputs take 29 fF rising and 34 fF falling against a leaf's 36 fF.
+xtaper line4 taper vdd vss data_taper
+xdelay taper dout vdd vss delay_inverter
+cw2 taper vss {wire_scale*2f}
+* 3 um: the rest of a leaf's load
+xdummy vss dout vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 .ends rx_data

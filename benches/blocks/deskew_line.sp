@@ -17,10 +17,11 @@ rin src in 1k
 xline in line4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss deskew_line
 
-* Sampler drive and its load
-* 20 fF: two sampler data inputs (about 8 fF each) and 4 fF of wire
-xdelay line4 dout vdd vss delay_inverter
-cload dout vss 20f
+* Spine driver copy, sampler drive and its load
+* 30 fF: two sampler data inputs and their wire, by charge
+xtaper line4 taper vdd vss data_taper
+xdelay taper dout vdd vss delay_inverter
+cload dout vss 30f
 
 * Unit enables
 vt1 t1 0 0
@@ -81,7 +82,7 @@ while code <= 31
   end
   * Allow 5 ps steps, since without a maximum ngspice steps at most 2 ps, the print step.
   * Every delay stays within 0.5 ps of the 2 ps run at under half the CPU.
-  tran 2p 7n 0 5p
+  tran 2p 8.5n 0 5p
   let trise = -1
   let tfall = -1
   meas tran trise trig v(in) val=$&half rise=3 targ v(dout) val=$&half rise=3

@@ -33,8 +33,8 @@ xneighbour2 near2 far2 vdd vss quiet_pair
 xline near1 near near2 far1 pad far2 vss stripline3
 xrx pad en t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 dout vdd vss rx_data
-* 20 fF: two sampler data inputs (about 8 fF each) and 4 fF of wire
-cload dout vss 20f
+* 30 fF: two sampler data inputs and their wire, by charge
+cload dout vss 30f
 .ends rx_channel
 
 venable en 0 {vdd}

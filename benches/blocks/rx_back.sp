@@ -40,7 +40,10 @@ vdata datagen 0 pwl(
 rdata datagen din 50
 
 * receive back end
-xrx din ckp ckn q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd vss rx_back
+* divider reset, released before the first clock edge
+vrst rstgen 0 pwl(0 {vdd} 10p {vdd} 20p 0)
+rrst rstgen rst 1k
+xrx din ckp ckn rst q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd vss rx_back
 
 * logic load estimate, one flop input and wire per bit
 cq0 q0 vss 5f

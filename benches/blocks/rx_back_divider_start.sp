@@ -1,4 +1,4 @@
-Receive divider start from every state
+Receive divider start from every state, through the reset
 .include header.spice
 .include cells.spice
 .include levels/params.spice
@@ -13,8 +13,12 @@ vground vss 0 0
 vckp ckpgen 0 pulse(0 {vdd} 0.5n 30p 30p 470p 1n)
 rckp ckpgen ckp 50
 
+* reset released at 0.3 ns, while the clock is still low
+vrst rstgen 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
+rrst rstgen rst 1k
+
 * divider with the deserialiser strobe and eight output flops as load
-xdiv ckp clk250 vdd vss rx_divider
+xdiv ckp rst clk250 vdd vss rx_divider
 cload clk250 vss 40f
 
 * force both toggle stages into one of their four states
@@ -23,8 +27,9 @@ cload clk250 vss 40f
 
 .control
 set num_threads=1
-let failures = 0
+set divider_failures = 0
 foreach state 0 1 2 3
+  let failures = $divider_failures
   let first = $state - 2*floor($state/2)
   let second = floor($state/2)
   alterparam first = $&first
@@ -47,11 +52,21 @@ foreach state 0 1 2 3
     let failures = failures + 1
   end
   let period = (t3 - t1)/2*1e9
-  echo "divider_start: state $state gives a clk250 period of $&period ns"
+  echo "divider_start: state $state gives a clk250 period of $&period ns and a first rise at $&t1 s"
   if abs(period - 4) gt 0.05
     let failures = failures + 1
   end
+
+  * every state must give the first state's phase
+  if $state = 0
+    set first_rise = $&t1
+  end
+  if abs(t1 - $first_rise) gt 10p
+    echo "divider_start: state $state starts $&t1 s, not at $first_rise s"
+    let failures = failures + 1
+  end
+  set divider_failures = $&failures
 end
-echo "divider_start_failures = $&failures"
+echo "divider_start_failures = $divider_failures"
 .endc
 .end

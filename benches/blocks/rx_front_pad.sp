@@ -91,8 +91,8 @@ von on 0 {vdd}
 voff off 0 0
 
 * Sampler load
-* 20 fF: two sampler data inputs (about 8 fF each) and 4 fF of wire
-cdout dout vss 20f
+* 30 fF: two sampler data inputs and their wire, by charge
+cdout dout vss 30f
 
 .control
 set num_threads=1

@@ -79,7 +79,7 @@ rtd2 nb2_far 0 100
 xchd nb1 txd nb2 nb1_far rxd nb2_far 0 stripline3
 xrxd rxd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdata vdd 0 rx_data
-cdata sdata 0 20f
+cdata sdata 0 30f
 
 * Divider start state
 .ic v(xclock.xdiv.m1x)={vdd} v(xclock.xdiv.s1x)=0 v(xclock.xdiv.m2x)={vdd} v(xclock.xdiv.s2x)=0 v(xclock.xdiv.m3x)={vdd} v(xclock.xdiv.s3x)=0

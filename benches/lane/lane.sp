@@ -129,7 +129,10 @@ rqd4 ckq2_far 0 100
 xrxd rxd vdd unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14 unit15 unit16 unit17 unit18 unit19 unit20 unit21 unit22 unit23 unit24 unit25 unit26 unit27 unit28 unit29 unit30 unit31
 + sdata vdd 0 rx_data
 xrxc rxckp rxckn sckp sckn vdd 0 rx_clock
-xrxb sdata sckp sckn q0 q1 q2 q3 q4 q5 q6 q7 rclk250 vdd 0 rx_back
+* Receive divider reset, released before the first forwarded-clock edge reaches the leaves
+vrxrst rxrst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
+rrxrst rxrst_src rxrst 1k
+xrxb sdata sckp sckn rxrst q0 q1 q2 q3 q4 q5 q6 q7 rclk250 vdd 0 rx_back
 
 * Solver
 * KLU takes about a tenth off each iteration. Its operating point can leave the

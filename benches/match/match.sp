@@ -10,6 +10,7 @@ saulane match, launch and path delays through the channel
 .include levels/tx_clock.spice
 .include levels/rx_data.spice
 .include levels/rx_clock.spice
+.include levels/rx_back.spice
 .include channel/stripline.spice
 .include benches/match/prbs_words.spice
 
@@ -96,12 +97,11 @@ xrxd rxd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdata vdd 0 rx_data
 xrxc rxckp rxckn sckp sckn vdd 0 rx_clock
 
-* Sampler loads
-* sdata 20 fF: two sampler data inputs (about 8 fF each) and 4 fF of wire
-* sckp 20 fF: sampler clock, divider and latch with wire; sckn 15 fF: sampler clock and latch
-cdata sdata 0 20f
-cckp sckp 0 20f
-cckn sckn 0 15f
+* The lane's back end on the far leaves, so the legs and the data path see their real pins
+* Receive divider reset, released before the first forwarded-clock edge reaches the leaves
+vrxrst rxrst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
+rrxrst rxrst_src rxrst 1k
+xrxb sdata sckp sckn rxrst q0 q1 q2 q3 q4 q5 q6 q7 rclk250 vdd 0 rx_back
 
 * Divider start state
 .ic v(xclock.xdiv.m1x)={vdd} v(xclock.xdiv.s1x)=0 v(xclock.xdiv.m2x)={vdd} v(xclock.xdiv.s2x)=0 v(xclock.xdiv.m3x)={vdd} v(xclock.xdiv.s3x)=0

@@ -12,7 +12,7 @@ saulane characterisation, clock path delay
 * Clock paths, one for each supply, written by the characterisation script
 * Each pair is fed through the clock-pair channel from 30 ohm bench drivers with 50 ps edges,
 * and the pair's two outer lines are quiet and terminated like the lane's.
-* ckp carries 20 fF (sampler clock, divider and latch with wire) and ckn 15 fF (sampler clock and latch).
+* The simulated lane's clock pins at the spine's far end are a load cell, as are the other 17 lanes'.
 .include char_clock_paths.spice
 
 .tran 2p @STOP@ 0 20p

@@ -48,8 +48,8 @@ xrxa pada vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 douta vdd 0 rx_data
 xrxb padb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 doutb vdd 0 rx_data
-cla douta 0 20f
-clb doutb 0 20f
+cla douta 0 30f
+clb doutb 0 30f
 
 .options method=gear
 .tran 2p 15n 0 10p

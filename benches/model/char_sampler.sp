@@ -6,14 +6,27 @@ saulane characterisation, sampler aperture and offset
 * Supplies
 vdd vdd 0 {vdd}
 
-* Clock through the clock tree's last stages
-* A 1 GHz edge with 100 ps ramps through 1 kohm into the delay inverters gives the samplers the
-* clock edge they see in the lane.
+* The rest of a lane's pins on a clock leaf
+* The divider's and the deserialiser's first clock inverters and the leg's 8 fF of wire, as on ckp in rx_back
+.subckt lane_clock_pins ck vdd vss
+xm1 divb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm2 divb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm3 desb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm4 desb ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+cw1 ck vss {wire_scale*8f}
+cw2 divb vss 2f
+cw3 desb vss 2f
+.ends lane_clock_pins
+
+* Clock through clock leaves
+* A 1 GHz edge with 100 ps ramps through 1 kohm into a leaf for each sampler, each loaded as a lane's
+* leg is, gives the samplers the clock edge they see in the lane.
 vclock clocksrc 0 pulse(0 {vdd} 0.2n 100p 100p 400p 1n)
 rclock clocksrc clockin 1k
 xclock clockin ck vdd 0 delay_inverter
-* 12 fF: the divider, the retiming latch and the wire beside the two samplers
-cck ck 0 12f
+xclockpins ck vdd 0 lane_clock_pins
+xclock2 clockin ck2 vdd 0 delay_inverter
+xclockpins2 ck2 vdd 0 lane_clock_pins
 
 * Offset sampler, fed a slow ramp through 50 ohm
 * 32 mV up in 36 ns and back, so successive decisions are 0.9 mV apart
@@ -30,7 +43,7 @@ rdata datasrc datain 1k
 xdata datain din vdd 0 delay_inverter
 * 13 fF: the other sampler's input and the wire
 cdin din 0 13f
-xaperture din ck vdd app apn vdd 0 sampler
+xaperture din ck2 vdd app apn vdd 0 sampler
 xaperturelatch apn app apq apqb vdd 0 sr_latch
 capq apq 0 5f
 
@@ -38,7 +51,7 @@ capq apq 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(ck) v(ramp) v(offq) v(din) v(app) v(apn)
+save v(vdd) v(ck) v(ck2) v(ramp) v(offq) v(din) v(app) v(apn)
 echo "char_sampler: transient"
 run
 
@@ -74,7 +87,7 @@ while cycle <= @CYCLES@
   let tclock = -1
   let tdata = -1
   let tsplit = -1
-  meas tran tclock when v(ck)=half rise=$&cycle
+  meas tran tclock when v(ck2)=half rise=$&cycle
   let tlook = tclock - 300p
   meas tran tdata when v(din)=half cross=1 td=$&tlook
   meas tran tsplit when split=half rise=1 td=$&tclock

@@ -127,22 +127,59 @@ rq3 ckq2 vterm 50
 rq4 ckq2_far vterm 50
 
 * Forwarded clock RX
-xrxc rxckp rxckn sckp sckn vdd_ckr 0 rx_clock
+* The data lane is on the spine's far leaves (lane 0) and Valid and Track on the leaves beside the tap
+* (lanes 8 and 9). The other 15 lanes' clock pins are load cells on the clock supply.
+xrxc rxckp rxckn sckp ckp1 ckp2 ckp3 ckp4 ckp5 ckp6 ckp7 sckpv sckpt ckp10 ckp11 ckp12 ckp13 ckp14 ckp15 ckp16 ckp17
++ sckn ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 scknv scknt ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 ckn17 vdd_ckr 0 rx_clock_slice
+xloadp1 ckp1 vdd_ckr 0 clock_load
+xloadn1 ckn1 vdd_ckr 0 clock_load
+xloadp2 ckp2 vdd_ckr 0 clock_load
+xloadn2 ckn2 vdd_ckr 0 clock_load
+xloadp3 ckp3 vdd_ckr 0 clock_load
+xloadn3 ckn3 vdd_ckr 0 clock_load
+xloadp4 ckp4 vdd_ckr 0 clock_load
+xloadn4 ckn4 vdd_ckr 0 clock_load
+xloadp5 ckp5 vdd_ckr 0 clock_load
+xloadn5 ckn5 vdd_ckr 0 clock_load
+xloadp6 ckp6 vdd_ckr 0 clock_load
+xloadn6 ckn6 vdd_ckr 0 clock_load
+xloadp7 ckp7 vdd_ckr 0 clock_load
+xloadn7 ckn7 vdd_ckr 0 clock_load
+xloadp10 ckp10 vdd_ckr 0 clock_load
+xloadn10 ckn10 vdd_ckr 0 clock_load
+xloadp11 ckp11 vdd_ckr 0 clock_load
+xloadn11 ckn11 vdd_ckr 0 clock_load
+xloadp12 ckp12 vdd_ckr 0 clock_load
+xloadn12 ckn12 vdd_ckr 0 clock_load
+xloadp13 ckp13 vdd_ckr 0 clock_load
+xloadn13 ckn13 vdd_ckr 0 clock_load
+xloadp14 ckp14 vdd_ckr 0 clock_load
+xloadn14 ckn14 vdd_ckr 0 clock_load
+xloadp15 ckp15 vdd_ckr 0 clock_load
+xloadn15 ckn15 vdd_ckr 0 clock_load
+xloadp16 ckp16 vdd_ckr 0 clock_load
+xloadn16 ckn16 vdd_ckr 0 clock_load
+xloadp17 ckp17 vdd_ckr 0 clock_load
+xloadn17 ckn17 vdd_ckr 0 clock_load
+
+* Receive divider reset, released before the first forwarded-clock edge reaches the leaves
+vrxrst rxrst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
+rrxrst rxrst_src rxrst 1k
 
 * Data lane RX, off in idle
 xrxd rxd en_d t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on
 + t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off sd vdd_rx 0 rx_data
-xrbd sd sckp sckn od0 od1 od2 od3 od4 od5 od6 od7 oclk_d vdd_rx 0 rx_back
+xrbd sd sckp sckn rxrst od0 od1 od2 od3 od4 od5 od6 od7 oclk_d vdd_rx 0 rx_back
 
 * Valid lane RX, always on
 xrxv rxv en_v t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on
 + t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off sv vdd_vrx 0 rx_data
-xrbv sv sckp sckn ov0 ov1 ov2 ov3 ov4 ov5 ov6 ov7 oclk_v vdd_vrx 0 rx_back
+xrbv sv sckpv scknv rxrst ov0 ov1 ov2 ov3 ov4 ov5 ov6 ov7 oclk_v vdd_vrx 0 rx_back
 
 * Track lane RX, off in idle like the data lanes
 xrxt rxt en_t t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on
 + t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off st vdd_trx 0 rx_data
-xrbt st sckp sckn ot0 ot1 ot2 ot3 ot4 ot5 ot6 ot7 oclk_t vdd_trx 0 rx_back
+xrbt st sckpt scknt rxrst ot0 ot1 ot2 ot3 ot4 ot5 ot6 ot7 oclk_t vdd_trx 0 rx_back
 
 * Logic loads on the RX words, one flop input and wire per bit
 cod0 od0 0 5f

@@ -1,0 +1,28 @@
+# Clock distribution bench
+
+The clock bench runs the RX forwarded-clock path of the slice in transistors: the pads, the clock receiver, both leg buffers with their spine drivers, both spines and all 36 clock leaves. Lane 0, at the far end of the spine, carries its own back end (`rx_back`), and the other 17 lanes' clock pins are `clock_load` cells. The pads are driven from 30 ohm sources with 100 ps edges, about the edge rate that the channel leaves at the RX pads, and both legs start at mid-rail so that the front ends' trim loops start balanced.
+
+The spine is TopMetal1, 2 um wide and 990 um long across 18 lanes at a 55 um pitch (0.018 ohm a square, +0.35%/K, about 0.2 fF/um with the crossings below), and the driver taps it between lanes 8 and 9. The Track lane sits on lane 9, next to the tap, and the simulated data lane on lane 0.
+
+## Running it
+
+```
+make clock CORNER=slow
+```
+
+The run folder is `build/run/clock-CORNER`. The script runs the deck at the corner's own supply and temperature and at the drift bench's six points (1.14, 1.2 and 1.26 V at -40 and 125 C), one after another (`CLOCK_JOBS=N` runs N at once by hand).
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| `ckp_delay_ps`, `ckn_delay_ps` | RX pad pair crossing to the rise of lane 0's leaf output through VDD/2, each stage's edge taken after the one before it |
+| `leg_skew_ps`, `leg_skew_abs_ps` | CKP delay less CKN delay, and its magnitude (row clock_leg_skew) |
+| `spine_rc_ps` | later spine end less the driver tap, at the corner's point |
+| `spread_ckp_ps`, `spread_ckn_ps` | lane 17's leaf against lane 9's, both on load cells, so the spine alone |
+| `lane_spread_ckp_ps`, `lane_spread_ckn_ps` | lane 0's leaf, on its own back end, against lane 9's |
+| `leaf_low_pct`, `leaf_high_pct` | highest low and lowest high level of lanes 0 and 9's leaves over every point, in % of the point's supply (rows clock_leaf_low and clock_leaf_high) |
+| `spread_move_ps` | largest minus smallest `spread` over the seven points, worse leg (row clock_spread_move) |
+| `spine_rc_max_ps` | `spine_rc_ps` at the worst point (row spine_rc) |
+
+Two short decks go with it. `benches/blocks/clock_pins.sp` (bench clock_pins) compares the charge that the load cell and a lane's back end take on each edge of each leg, and `benches/blocks/rx_back_start.sp` (bench back_start) starts two lanes' back ends at the spine's two far ends in opposite divider states and compares their word clocks and words, once with the common reset released while the clock is parked and once without it.
