@@ -19,12 +19,14 @@ vsrcn srcn 0 pwl(0 {half_supply} 0.1n {half_supply} 0.2n 0 0.6n 0 0.7n @VDD@ 1.1
 rsrcp srcp padp 30
 rsrcn srcn padn 30
 
-* Distribution, lane 0 at the far end with its own back end
+* Distribution, lane 0 at the far end
+* Lane 0 has its own back end at the corner's point and a load cell at the others, where only the
+* spread along the spine is read.
 xclock padp padn ckp ckn vdd 0 rx_clock
 vdin din 0 @VDD@
 vrxrst rxrst_src 0 pwl(0 @VDD@ 0.2n @VDD@ 0.25n 0)
 rrxrst rxrst_src rxrst 1k
-xback din ckp ckn rxrst q0 q1 q2 q3 q4 q5 q6 q7 clk250 vdd 0 rx_back
+@LANE0@
 
 .tran 1p 8n 0 5p
 
