@@ -25,6 +25,18 @@ Commands
      - Calibration, eye training, Track lock, word alignment and mission, then
        mission PRBS15 with Track through the temperature ramp and the supply
        step. Prints the codes, the margins and the error-rate estimate.
+   * - ``saulane_model margins --tables DIR --bits F --nb1 F --nb2 F --ui S --from S --code N --pu-code N --pd-code N``
+     - Sampler margins of the given bits at fixed codes, supply (``--vdd``)
+       and temperature (``--temp``), for comparison with the transistor
+       lane. Every victim edge takes the signal chain below with no jitter,
+       noise or front-end offset, and the instants are placed against the
+       data as the mission launch places them. ``--ckp-bit`` gives the parity
+       of the bits that the CKP leg samples (0 unless given). It prints the
+       least early and late margin of the crossings at the sampler input
+       against the clock crossings (``sampler_early_ps``,
+       ``sampler_late_ps``) and of the decision points that ``run`` measures
+       (``decision_early_ps``, ``decision_late_ps``), over the instants
+       between ``--from`` and ``--to``.
    * - ``saulane_model calibrate --tables DIR``
      - The logic's impedance calibration alone. Prints ``pu_code`` and
        ``pd_code`` and exits non-zero if calibration fails.

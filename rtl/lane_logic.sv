@@ -1,7 +1,10 @@
 // Lane logic for co-simulation
 `timescale 1ps/1ps
 
-module lane_logic (
+module lane_logic #(
+  parameter bit          LONG_MODE = 1'b0,
+  parameter logic [14:0] SEED      = 15'h7f
+) (
   input  logic [16:0] inputs,
   output logic [24:0] tx_outputs,
   output logic [16:0] rx_outputs,
@@ -19,10 +22,11 @@ module lane_logic (
   assign {tx_clk250, tx_clk125, rx_clk250, rst, rx_q, deskew_code} = inputs;
 
   // Transmit side
-  prbs_gen #(.SEED(15'h7f)) prbs (
+  // PRBS7 unless LONG_MODE selects PRBS15
+  prbs_gen #(.SEED(SEED)) prbs (
     .clk       (tx_clk125),
     .rst       (rst),
-    .long_mode (1'b0),
+    .long_mode (LONG_MODE),
     .word      (tx_word)
   );
 

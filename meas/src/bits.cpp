@@ -57,6 +57,23 @@ std::string load_bits(const std::string& path)
     return read_bits(file, path);
 }
 
+std::size_t longest_inner_run(const std::string& bits, std::size_t first, std::size_t count)
+{
+    if (first > bits.size() || count > bits.size() - first)
+        throw std::runtime_error("the run search passes the end of the bits");
+    std::size_t longest = 0;
+    std::size_t start = first;
+    const std::size_t end = first + count;
+    for (std::size_t i = first + 1; i <= end; ++i) {
+        if (i < end && bits[i] == bits[start])
+            continue;
+        if (start > first && i < end)
+            longest = std::max(longest, i - start);
+        start = i;
+    }
+    return longest;
+}
+
 Alignment align(const std::string& sent, const std::string& received, std::size_t min_bits,
                 std::size_t max_shift)
 {
@@ -85,7 +102,7 @@ Alignment align(const std::string& sent, const std::string& received, std::size_
                 errors += sent[i + lead_sent] != received[i + lead_received];
             if (errors < best_errors) {
                 best_errors = errors;
-                best = {shift, overlap, errors};
+                best = {shift, overlap, errors, longest_inner_run(sent, lead_sent, overlap)};
             }
             if (magnitude == 0)
                 break;

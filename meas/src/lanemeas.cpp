@@ -28,7 +28,7 @@ const char* usage =
     "             [--threshold V] [--from S]\n"
     "  compare    --sent FILE --received FILE [--min-bits N] [--max-shift N]\n"
     "  eye        --file F --col COL --ui S --from S [--to S] [--level V] [--dump FILE]\n"
-    "  margin     --file F --data COL --clock COL [--edge rise|fall] --threshold V [--from S]\n"
+    "  margin     --file F --data COL --clock COL,... [--edge rise|fall] --threshold V [--from S]\n"
     "  pulsecheck --ac F --tran F [--col COL] --pulse S --edge S [--start S] [--amplitude V]\n"
     "             [--baseline V] [--tol FRACTION]\n"
     "\n"
@@ -101,19 +101,19 @@ private:
     std::map<std::string, std::string> values_;
 };
 
-std::vector<int> column_list(const std::string& text)
+std::vector<int> column_list(const std::string& text, const std::string& name = "--bits")
 {
     std::vector<int> columns;
     std::stringstream list(text);
     std::string item;
     while (std::getline(list, item, ',')) {
-        double number = parse_number(item, "--bits");
+        double number = parse_number(item, name);
         if (number < 1 || number > 1e6 || number != std::floor(number))
-            throw std::runtime_error("--bits: '" + item + "' is not a column number");
+            throw std::runtime_error(name + ": '" + item + "' is not a column number");
         columns.push_back(static_cast<int>(number));
     }
     if (columns.empty())
-        throw std::runtime_error("--bits lists no columns");
+        throw std::runtime_error(name + " lists no columns");
     return columns;
 }
 
@@ -159,6 +159,7 @@ int compare(const Options& options)
     std::printf("shift = %ld\n", best.shift);
     print_count("bits", best.bits);
     print_count("errors", best.errors);
+    print_count("longest_run", best.longest_run);
     return 0;
 }
 
@@ -198,13 +199,27 @@ int margin(const Options& options)
 {
     Waveform wave = load_wrdata(options.text("--file"), options.layout());
     Direction edge = parse_direction(options.has("--edge") ? options.text("--edge") : "rise");
-    Margin result = capture_margin(wave.time, wave.column(options.column("--data")),
-                                   wave.column(options.column("--clock")), edge,
-                                   options.number("--threshold"),
-                                   options.number("--from", wave.time.front()));
-    print("setup_ps", result.setup * 1e12);
-    print("hold_ps", result.hold * 1e12);
-    print_count("margin_edges", result.edges);
+    std::vector<int> columns = column_list(options.text("--clock"), "--clock");
+    std::vector<std::vector<double>> clocks;
+    for (int column : columns)
+        clocks.push_back(wave.column(column));
+    LeastMargin result = least_capture_margin(wave.time, wave.column(options.column("--data")), clocks, edge,
+                                              options.number("--threshold"),
+                                              options.number("--from", wave.time.front()));
+    print("setup_ps", result.least.setup * 1e12);
+    print("hold_ps", result.least.hold * 1e12);
+    print_count("margin_edges", result.least.edges);
+
+    // each clock's own figures when there are several
+    if (columns.size() > 1) {
+        for (std::size_t k = 0; k < columns.size(); ++k) {
+            const std::string column = std::to_string(columns[k]);
+            print("setup_col" + column + "_ps", result.each[k].setup * 1e12);
+            print("hold_col" + column + "_ps", result.each[k].hold * 1e12);
+        }
+        print_count("setup_col", columns[result.setup_clock]);
+        print_count("hold_col", columns[result.hold_clock]);
+    }
     return 0;
 }
 

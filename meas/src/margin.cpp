@@ -42,4 +42,27 @@ Margin capture_margin(const std::vector<double>& time, const std::vector<double>
     return margin;
 }
 
+LeastMargin least_capture_margin(const std::vector<double>& time, const std::vector<double>& data,
+                                 const std::vector<std::vector<double>>& clocks, Direction edge,
+                                 double threshold, double from)
+{
+    if (clocks.empty())
+        throw std::runtime_error("no clock is given");
+    LeastMargin result;
+    for (std::size_t k = 0; k < clocks.size(); ++k) {
+        result.each.push_back(capture_margin(time, data, clocks[k], edge, threshold, from));
+        const Margin& margin = result.each.back();
+        if (k == 0 || margin.setup < result.least.setup) {
+            result.least.setup = margin.setup;
+            result.setup_clock = k;
+        }
+        if (k == 0 || margin.hold < result.least.hold) {
+            result.least.hold = margin.hold;
+            result.hold_clock = k;
+        }
+        result.least.edges += margin.edges;
+    }
+    return result;
+}
+
 }  // namespace meas

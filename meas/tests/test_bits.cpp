@@ -143,6 +143,27 @@ int main()
     check.expect(best.shift == -72 && best.errors == 1, "and one flipped bit there is one error");
     best = align(sent, sent.substr(3, 200), 127, 256);
     check.expect(best.shift == -3 && best.bits == 200, "a small negative shift is not taken for a positive one");
+    // longest run inside the compare, a run cut by either end left out
+    check.expect(longest_inner_run("0001000000000100", 0, 16) == 9, "a run of 9 zeros inside the span");
+    check.expect(longest_inner_run("0000000000010110", 0, 16) == 2, "a run cut by the start is left out");
+    check.expect(longest_inner_run("0110100000000000", 0, 16) == 2, "a run cut by the end is left out");
+    check.expect(longest_inner_run("1111111111011101", 3, 12) == 3, "the span sets the ends, not the string");
+    check.expect(longest_inner_run("0101", 1, 3) == 1, "single bits are runs of 1");
+    check.expect(longest_inner_run("0000", 0, 4) == 0, "a span of one run has no inner run");
+    check.throws([] { longest_inner_run("0101", 2, 3); }, "a span past the end fails");
+    std::string prbs15;
+    for (unsigned state = 0x6c6c, i = 0; i < 200; ++i) {
+        unsigned bit = ((state >> 14) ^ (state >> 13)) & 1;
+        state = ((state << 1) | bit) & 0x7fff;
+        prbs15 += bit ? '1' : '0';
+    }
+    best = align(prbs15, prbs15.substr(20, 160), 127, 256);
+    check.expect(best.shift == -20 && best.longest_run == 15, "compare finds PRBS15's run of 15 ones inside the record");
+    best = align(prbs15, prbs15.substr(70, 130), 127, 256);
+    check.expect(best.shift == -70 && best.longest_run == 14, "and the run of 14 zeros once the ones are cut");
+    best = align(sent, received, 127, 256);
+    check.expect(best.longest_run == 7, "PRBS7's longest run is 7");
+
     check.throws([] {
         std::istringstream in("0101 0120");
         read_bits(in, "text");

@@ -142,12 +142,16 @@ void write_cases()
     }
     write_rows("cli_eye.txt", eye);
 
-    // data worst in setup on the fourth rising edge and in hold on the second
+    // data worst in setup on the fourth rising edge and in hold on the second, and a
+    // second leg rising at k ns against which hold is least on its second edge
     std::vector<double> data_changes{0.2e-9, 1.3e-9, 2.1e-9, 3.45e-9, 4.2e-9};
+    std::vector<double> leg_changes;
+    for (int k = 1; k <= 9; ++k)
+        leg_changes.push_back(k * 0.5e-9 + 0.5e-9);
     std::vector<std::vector<double>> margin;
     for (int i = 0; i <= 1040; ++i) {
         double t = i * 5e-12;
-        margin.push_back({t, node(t, data_changes), node(t, clock_changes)});
+        margin.push_back({t, node(t, data_changes), node(t, clock_changes), node(t, leg_changes)});
     }
     write_rows("cli_margin.txt", margin);
 
@@ -210,6 +214,7 @@ int main(int argc, char** argv)
     check.expect(result.status == 0 && figure(result, "shift") == 3 && figure(result, "bits") == 180
                      && figure(result, "errors") == 2,
                  "compare finds shift 3, 180 bits, 2 errors");
+    check.expect(figure(result, "longest_run") == 7, "and PRBS7's run of 7 among the bits compared");
     result = run("compare --sent " + path("cli_sent.txt") + " --received " + path("cli_inverted.txt"));
     check.expect(result.status == 0 && figure(result, "errors") > 50, "an inverted stream shows errors");
     expect_failure(check, "compare --sent " + path("cli_sent.txt") + " --received " + path("cli_received.txt")
@@ -243,6 +248,18 @@ int main(int argc, char** argv)
     check.expect(result.status == 0 && std::abs(figure(result, "setup_ps") - 550) < 0.5
                      && std::abs(figure(result, "hold_ps") - 100) < 0.5,
                  "margin on falling edges: setup 550 ps, hold 100 ps");
+    for (std::string legs : {"2,3", "3,2"}) {
+        result = run("margin --file " + path("cli_margin.txt") + " --data 1 --clock " + legs + " --threshold 0.6");
+        check.expect(result.status == 0 && std::abs(figure(result, "setup_ps") - 50) < 0.5
+                         && std::abs(figure(result, "hold_ps") - 100) < 0.5 && figure(result, "setup_col") == 2
+                         && figure(result, "hold_col") == 3 && std::abs(figure(result, "setup_col3_ps") - 550) < 0.5
+                         && figure(result, "margin_edges") == 10,
+                     "margin over legs " + legs + ": setup 50 ps on column 2, hold 100 ps on column 3");
+    }
+    expect_failure(check, "margin --file " + path("cli_margin.txt") + " --data 1 --clock 2,4 --threshold 0.6",
+                   "out of range", "margin with a missing leg column fails");
+    expect_failure(check, "margin --file " + path("cli_margin.txt") + " --data 1 --clock 2,x --threshold 0.6",
+                   "--clock", "margin with a garbled leg list fails");
     expect_failure(check, "margin --file " + path("cli_margin.txt") + " --data 1 --clock 2",
                    "--threshold is required", "margin without a threshold fails");
     expect_failure(check, "margin --file " + path("cli_margin.txt") + " --data 1 --clock 2 --threshold 0.6 --from 9e-9",

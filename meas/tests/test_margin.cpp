@@ -80,6 +80,25 @@ int main()
     check.near(margin.hold * 1e12, 700, 0.5, "hold after 3 ns (ps)");
     check.expect(margin.edges == 2, "two rising edges after 3 ns");
 
+    // Two clock legs, the second rising 500 ps after the first, in both orders
+    // Against the first leg setup is least at 1.45 ns (50 ps) and hold at 2.6 ns (100 ps);
+    // against the second leg setup is least at 3.9 ns (100 ps) and hold at 4.06 ns (60 ps).
+    std::vector<double> second_clock = node(grid, {1.0 * ns, 1.5 * ns, 2.0 * ns, 2.5 * ns, 3.0 * ns, 3.5 * ns,
+                                                   4.0 * ns, 4.5 * ns, 5.0 * ns});
+    std::vector<double> legs_data = node(grid, {0.25 * ns, 1.45 * ns, 1.7 * ns, 2.6 * ns, 2.8 * ns, 3.9 * ns,
+                                                4.06 * ns, 4.3 * ns});
+    LeastMargin least = least_capture_margin(grid, legs_data, {clock, second_clock}, Direction::rise, 0.6, 0);
+    check.near(least.least.setup * 1e12, 50, 0.5, "least setup of two legs (ps)");
+    check.near(least.least.hold * 1e12, 60, 0.5, "least hold of two legs (ps)");
+    check.expect(least.setup_clock == 0 && least.hold_clock == 1, "setup set by the first leg, hold by the second");
+    check.near(least.each[1].setup * 1e12, 100, 0.5, "the second leg's own setup (ps)");
+    least = least_capture_margin(grid, legs_data, {second_clock, clock}, Direction::rise, 0.6, 0);
+    check.near(least.least.setup * 1e12, 50, 0.5, "least setup with the legs swapped (ps)");
+    check.near(least.least.hold * 1e12, 60, 0.5, "least hold with the legs swapped (ps)");
+    check.expect(least.setup_clock == 1 && least.hold_clock == 0, "and the setting legs swap too");
+    check.expect(least.least.edges == 10, "ten rising edges over both legs");
+    check.throws([&] { least_capture_margin(grid, legs_data, {}, Direction::rise, 0.6, 0); }, "no clock fails");
+
     // input that cannot be judged
     std::vector<double> quiet(grid.size(), 0.0);
     check.throws([&] { capture_margin(grid, quiet, clock, Direction::rise, 0.6, 0); },

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <set>
 #include <stdexcept>
@@ -23,6 +24,9 @@ const char* usage =
     "            [--jitter S] [--noise V] [--train-limit N] [--codes FILE] [--idle-words N]\n"
     "  padeye    --tables DIR --bits FILE --nb1 FILE --nb2 FILE --ui S --from S [--to S]\n"
     "            [--delay S] [--nb1-delay S] [--nb2-delay S] [--level V]\n"
+    "  margins   --tables DIR --bits FILE --nb1 FILE --nb2 FILE --ui S --from S [--to S]\n"
+    "            [--delay S] [--nb1-delay S] [--nb2-delay S] --code N --pu-code N --pd-code N\n"
+    "            [--vdd V] [--temp C] [--ckp-bit 0|1]\n"
     "  calibrate --tables DIR [--seed N] [--vdd V] [--temp C] [--zq OHM]\n";
 
 class Options {
@@ -148,30 +152,55 @@ int calibrate(const Options& options)
     return 0;
 }
 
+// Given bits of a victim and its neighbours, each placed in time by its bit 0
+struct GivenBits {
+    std::vector<bool> victim;
+    std::vector<bool> neighbours[2];
+    double ui = 0;
+    double delay = 0;
+    double neighbour_delay[2] = {0, 0};
+};
+
+GivenBits read_given_bits(const Options& options)
+{
+    GivenBits given;
+    given.victim = read_bits(options.text("--bits"));
+    given.neighbours[0] = read_bits(options.text("--nb1"));
+    given.neighbours[1] = read_bits(options.text("--nb2"));
+    given.ui = options.number("--ui");
+    if (!(given.ui > 0))
+        throw std::runtime_error("--ui must be positive");
+    given.delay = options.number("--delay", 0);
+    given.neighbour_delay[0] = options.number("--nb1-delay", 0);
+    given.neighbour_delay[1] = options.number("--nb2-delay", 0);
+    return given;
+}
+
+// Launch bit n of each line at its delay plus n UI
+void launch_given(PadLine& line, const GivenBits& given)
+{
+    line.set_level(given.victim[0]);
+    for (std::size_t n = 1; n < given.victim.size(); ++n)
+        if (given.victim[n] != given.victim[n - 1])
+            line.launch(given.delay + n * given.ui, given.victim[n]);
+    for (int side = 0; side < 2; ++side) {
+        const auto& bits = given.neighbours[side];
+        line.set_neighbour_level(side, bits[0]);
+        for (std::size_t n = 1; n < bits.size(); ++n)
+            if (bits[n] != bits[n - 1])
+                line.launch_neighbour(side, given.neighbour_delay[side] + n * given.ui, bits[n]);
+    }
+}
+
 int padeye(const Options& options)
 {
     Tables tables = load_tables(options.text("--tables"));
     PadResponse response(tables.edges);
-    auto bits = read_bits(options.text("--bits"));
-    std::vector<bool> neighbours[2] = {read_bits(options.text("--nb1")), read_bits(options.text("--nb2"))};
-    const double ui = options.number("--ui");
-    if (!(ui > 0))
-        throw std::runtime_error("--ui must be positive");
-
-    // launch bit n at its lane's delay plus n UI
-    const double delay = options.number("--delay", 0);
-    const double neighbour_delay[2] = {options.number("--nb1-delay", 0), options.number("--nb2-delay", 0)};
+    const GivenBits given = read_given_bits(options);
+    const auto& bits = given.victim;
+    const double ui = given.ui, delay = given.delay;
     PadLine line(response);
-    line.set_level(bits[0]);
-    for (std::size_t n = 1; n < bits.size(); ++n)
-        if (bits[n] != bits[n - 1])
-            line.launch(delay + n * ui, bits[n]);
-    for (int side = 0; side < 2; ++side) {
-        line.set_neighbour_level(side, neighbours[side][0]);
-        for (std::size_t n = 1; n < neighbours[side].size(); ++n)
-            if (neighbours[side][n] != neighbours[side][n - 1])
-                line.launch_neighbour(side, neighbour_delay[side] + n * ui, neighbours[side][n]);
-    }
+    launch_given(line, given);
 
     // sample the pad on a 1 ps grid and fold it
     const double end = delay + bits.size() * ui;
@@ -193,6 +222,114 @@ int padeye(const Options& options)
     print("eye_crossings", static_cast<long>(eye.crossings));
     print("eye_level_v", eye_options.level);
     print("bits", static_cast<long>(bits.size()));
+    return 0;
+}
+
+// Sampler margins of given bits at fixed codes, supply and temperature
+// Each victim edge takes the link's chain with no jitter, noise or front-end offset: pad
+// crossing, data path at the code with the 1010 term, and the clock instants placed
+// against the data as the mission launch places them.
+int margins(const Options& options)
+{
+    Tables tables = load_tables(options.text("--tables"));
+    const GivenBits given = read_given_bits(options);
+    const double ui = given.ui;
+    for (const char* name : {"--code", "--pu-code", "--pd-code"})
+        if (!options.has(name) || options.count(name, 0) > 31)
+            throw std::runtime_error(std::string(name) + " from 0 to 31 is required");
+    const long code = options.count("--code", 0);
+    const long pu_code = options.count("--pu-code", 0), pd_code = options.count("--pd-code", 0);
+    const long ckp_bit = options.count("--ckp-bit", 0);
+    if (ckp_bit > 1)
+        throw std::runtime_error("--ckp-bit must be 0 or 1");
+    const double from = options.number("--from");
+    const double to = options.number("--to", given.delay + given.victim.size() * ui);
+    if (!(to > from))
+        throw std::runtime_error("--to must come after --from");
+
+    Settings settings;
+    settings.ui = ui;
+    const Environment environment = start_environment(options);
+    const Link link(tables, settings, environment);
+    const PadResponse& response = link.response();
+    const double vdd = environment.vdd, temp = environment.temp_c;
+    const DelayPair path = tables.rx_delay.at(vdd, temp)[code];
+    const DelayPair clock = tables.clock_delay.at(vdd, temp);
+    const Impedance impedance = tables.zcal.at(pu_code, pd_code, vdd, temp);
+    PadLine line(response);
+    line.set_swing(swing_factor(impedance.pu), swing_factor(impedance.pd));
+    launch_given(line, given);
+
+    // Sampling instant of bit m at the sampler's clock input, CKP for bits of parity ckp_bit
+    const double clock_start = given.delay - link.launch_offset(false) + link.sampling_base();
+    auto instant = [&](long m) {
+        return clock_start + m * ui + ((m & 1) == ckp_bit ? clock.rise : clock.fall);
+    };
+
+    const double inf = std::numeric_limits<double>::infinity();
+    double early = inf, late = inf, decision_early = inf, decision_late = inf;
+    long crossings = 0, missing = 0, early_bit = -1, late_bit = -1;
+    const double sampler_shift = tables.sampler.offset / tables.launch.edge_rate;
+    const auto& bits = given.victim;
+    for (std::size_t index = 1; index < bits.size(); ++index) {
+        if (bits[index] == bits[index - 1])
+            continue;
+        const long n = static_cast<long>(index);
+        const bool rising = bits[index];
+
+        // find the pad crossing and follow it to the sampler input
+        const double launch = given.delay + n * ui;
+        const double predicted = launch + (rising ? response.rise_delay() : response.fall_delay());
+        line.fold(predicted - ui);
+        auto pad = line.crossing(predicted - ui / 2, predicted + ui / 2, response.mid(), rising);
+        if (!pad) {
+            ++missing;
+            continue;
+        }
+        double x = *pad + (rising ? path.rise : path.fall);
+        const double low = line.low(), high = line.high();
+        const double start = line.voltage(*pad - ui / 2);
+        const double fraction = rising ? (start - low) / (high - low) : (high - start) / (high - low);
+        x += link.history_weight(rising, fraction) * (rising ? tables.rx_history.rise : tables.rx_history.fall);
+
+        // The decision point adds the sampler's offset and flip delay, as the link does.
+        const double decision =
+            x + (rising ? sampler_shift - tables.sampler.flip_rise : -sampler_shift - tables.sampler.flip_fall);
+
+        // measure against the instants inside the window
+        bool counted = false;
+        if (instant(n) >= from && instant(n) <= to) {
+            if (instant(n) - x < early)
+                early_bit = n;
+            early = std::min(early, instant(n) - x);
+            decision_early = std::min(decision_early, instant(n) - decision);
+            counted = true;
+        }
+        if (instant(n - 1) >= from && x <= to) {
+            if (x - instant(n - 1) < late)
+                late_bit = n;
+            late = std::min(late, x - instant(n - 1));
+            decision_late = std::min(decision_late, decision - instant(n - 1));
+            counted = true;
+        }
+        crossings += counted;
+    }
+    if (early == inf || late == inf)
+        throw std::runtime_error("no victim crossing lies on both sides of a sampling instant in the window");
+
+    print("sampler_early_ps", early * 1e12);
+    print("sampler_late_ps", late * 1e12);
+    print("decision_early_ps", decision_early * 1e12);
+    print("decision_late_ps", decision_late * 1e12);
+    print("early_bit", early_bit);
+    print("late_bit", late_bit);
+    print("margin_crossings", crossings);
+    print("missing_edges", missing);
+    print("ckp_bit", ckp_bit);
+    print("path_rise_ps", path.rise * 1e12);
+    print("path_fall_ps", path.fall * 1e12);
+    print("clock_ckp_ps", clock.rise * 1e12);
+    print("clock_ckn_ps", clock.fall * 1e12);
     return 0;
 }
 
@@ -442,6 +579,10 @@ int main(int argc, char** argv)
         if (command == "padeye")
             return padeye(Options(argc, argv, {"--tables", "--bits", "--nb1", "--nb2", "--ui", "--from", "--to",
                                                "--delay", "--nb1-delay", "--nb2-delay", "--level"}));
+        if (command == "margins")
+            return margins(Options(argc, argv, {"--tables", "--bits", "--nb1", "--nb2", "--ui", "--from", "--to",
+                                                "--delay", "--nb1-delay", "--nb2-delay", "--code", "--pu-code",
+                                                "--pd-code", "--vdd", "--temp", "--ckp-bit"}));
         if (command == "calibrate")
             return calibrate(Options(argc, argv, {"--tables", "--seed", "--vdd", "--temp", "--zq"}));
         std::fputs(usage, stderr);

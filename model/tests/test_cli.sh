@@ -50,6 +50,44 @@ refuses "padeye with a garbled bits file" "$model" padeye --tables "$cases" --bi
 refuses "padeye with a missing neighbour file" "$model" padeye --tables "$cases" --bits "$out/bits.txt" \
   --nb1 "$out/none.txt" --nb2 "$out/nb2.txt" --ui 500e-12 --from 5e-9
 
+# Under 1100 at code 10, 1.2 V and 25 C a rise reaches the sampler input 630 ps after its
+# launch and a fall 660 ps, and bit m is sampled 950 ps (CKP) or 954 ps (CKN) after its
+# launch. With CKP on the even bits the least early margin is a fall's 290 ps and the least
+# late one a rise's 176 ps; the decision point moves them by the flip delays (30 and 10 ps)
+# and the 0.5 ps sampler offset. With CKP on the odd bits each leg's 4 ps moves to the other side.
+echo "margins on the unit tables"
+awk 'BEGIN {for (i = 0; i < 200; i++) print (i % 4 < 2)}' > "$out/pairs.txt"
+awk 'BEGIN {for (i = 0; i < 200; i++) print 0}' > "$out/quiet.txt"
+margins=("$model" margins --tables "$cases" --bits "$out/pairs.txt" --nb1 "$out/quiet.txt" --nb2 "$out/quiet.txt"
+         --ui 500e-12 --from 5e-9 --code 10 --pu-code 16 --pd-code 14)
+for parity in 0 1; do
+  if "${margins[@]}" --ckp-bit $parity > "$out/margins$parity.txt" 2>&1; then
+    if [ $parity = 0 ]; then early=290 late=176; else early=294 late=180; fi
+    near sampler_early_ps "$out/margins$parity.txt" $early 0.01
+    near sampler_late_ps "$out/margins$parity.txt" $late 0.01
+    near decision_early_ps "$out/margins$parity.txt" $(( early + 10 )).5 0.01
+    near decision_late_ps "$out/margins$parity.txt" $(( late - 30 )).5 0.01
+  else
+    fail "margins exited with an error: $(tail -1 "$out/margins$parity.txt")"
+  fi
+done
+"${margins[@]}" --from 20e-9 --to 30e-9 > "$out/margins_window.txt" 2>&1
+near margin_crossings "$out/margins_window.txt" 10 0
+"${margins[@]}" --code 12 > "$out/margins_code.txt" 2>&1
+near sampler_early_ps "$out/margins_code.txt" 274 0.01
+near sampler_late_ps "$out/margins_code.txt" 192 0.01
+# The unit tables move the clock and data paths together with supply, so only the delays move.
+"${margins[@]}" --delay 100e-12 --vdd 1.26 > "$out/margins_shifted.txt" 2>&1
+near sampler_early_ps "$out/margins_shifted.txt" 290 0.01
+near path_rise_ps "$out/margins_shifted.txt" 450 0.01
+near clock_ckn_ps "$out/margins_shifted.txt" 504 0.01
+refuses "margins without a code" "$model" margins --tables "$cases" --bits "$out/pairs.txt" --nb1 "$out/quiet.txt" \
+  --nb2 "$out/quiet.txt" --ui 500e-12 --from 5e-9 --pu-code 16 --pd-code 14
+refuses "margins at code 32" "${margins[@]}" --code 32
+refuses "margins with CKP on bit parity 2" "${margins[@]}" --ckp-bit 2
+refuses "margins with a garbled bits file" "${margins[@]}" --bits "$out/garbled.txt"
+refuses "margins with a window after the bits" "${margins[@]}" --from 200e-9
+
 # The replica reaches 300 ohm at codes 16 and 14, and the swap cancels the 25 mV offset
 echo "calibrate on the unit tables"
 if "$model" calibrate --tables "$cases" --seed 3 > "$out/calibrate.txt" 2>&1; then

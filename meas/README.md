@@ -39,6 +39,7 @@ The shift s runs from minus `--max-shift` to `--max-shift`. A positive s compare
 | shift | signed alignment, as above |
 | bits | bits compared at that shift |
 | errors | bits that differ |
+| longest_run | longest run of equal sent bits among those compared, counting only a run with a compared bit of the other value on both sides |
 
 ### eye
 
@@ -58,16 +59,18 @@ The waveform between `--from` and `--to` (default its end) is resampled with a s
 ### margin
 
 ```
-lanemeas margin --file F --data COL --clock COL [--edge rise|fall] --threshold V [--from S]
+lanemeas margin --file F --data COL --clock COL[,COL...] [--edge rise|fall] --threshold V [--from S]
 ```
 
-For every active clock edge at or after `--from`, setup is the time from the last data crossing since the previous active edge to this edge, and hold is the time from this edge to the first data crossing before the next active edge. A cycle with no data crossing leaves that side unbounded for that edge. The command fails when there is no active edge, when the data never crosses, or when one side is unbounded at every edge.
+For every active clock edge at or after `--from`, setup is the time from the last data crossing since the previous active edge to this edge, and hold is the time from this edge to the first data crossing before the next active edge. A cycle with no data crossing leaves that side unbounded for that edge. The command fails when there is no active edge, when the data never crosses, or when one side is unbounded at every edge. With several clock columns, such as the CKP and CKN legs of a half-rate sampler pair, each is judged against the data on its own edges and the least setup and hold over all of them are printed, and the command fails when any one of them fails.
 
 | figure | meaning |
 |---|---|
 | setup_ps | least setup over the edges, ps |
 | hold_ps | least hold over the edges, ps |
 | margin_edges | active edges judged |
+| setup_colN_ps, hold_colN_ps | each clock column's own least setup and hold, with several columns only |
+| setup_col, hold_col | the clock column that sets setup_ps and hold_ps, with several columns only |
 
 ### pulsecheck
 
@@ -87,4 +90,4 @@ The command exits with status 1 after printing its figures when the error exceed
 
 ## Tests
 
-Each test executable prints one line for each check and closes with `N passed, N failed`. The signals are built with known answers: PRBS7 streams sampled on both clock edges, NRZ eyes with set levels and two-valued jitter, capture windows whose worst setup and hold fall on early and late edges in turn, and an RC low-pass whose S21 and pulse response are known in closed form. The `cli` test writes its inputs to `tests/cases/meas` and runs the built tool on them and on the hand-written broken files there. The `ngspice_rc` test simulates `tests/cases/meas/rc_pulse.sp` and runs the tool on ngspice's own output, so it needs ngspice and fails without it.
+Each test executable prints one line for each check and closes with `N passed, N failed`. The signals are built with known answers: PRBS7 streams sampled on both clock edges, NRZ eyes with set levels and two-valued jitter, capture windows whose worst setup and hold fall on early and late edges in turn and on either of two clock legs in both orders, runs of equal bits cut by either end of the compare, and an RC low-pass whose S21 and pulse response are known in closed form. The `cli` test writes its inputs to `tests/cases/meas` and runs the built tool on them and on the hand-written broken files there. The `ngspice_rc` test simulates `tests/cases/meas/rc_pulse.sp` and runs the tool on ngspice's own output, so it needs ngspice and fails without it.

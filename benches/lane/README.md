@@ -1,6 +1,6 @@
 # Lane bench
 
-The lane bench simulates one data lane and the forwarded clock on transistors, from the TX launch flops through the pads and the package channel to the RX words. The lane's logic (PRBS generator, gearboxes and the deskew decoder) runs in Icarus through `d_cosim`. Both neighbours of the data line switch on their own PRBS7 seeds. The forwarded clock pair is placed on the two inner lines of a four-line channel (`stripline4`), so each leg has the other leg on one side and a quiet line on the other.
+The lane bench simulates one data lane and the forwarded clock on transistors, from the TX launch flops through the pads and the package channel to the RX words. The lane's logic (PRBS generator, gearboxes and the deskew decoder) runs in Icarus through `d_cosim`. The data lane carries PRBS7, and both neighbours of the data line switch on their own PRBS7 seeds. The forwarded clock pair is placed on the two inner lines of a four-line channel (`stripline4`), so each leg has the other leg on one side and a quiet line on the other.
 
 You run it at one corner with:
 
@@ -8,11 +8,11 @@ You run it at one corner with:
 make lane CORNER=typical
 ```
 
-The run folder is `build/run/lane-CORNER`. Under signoff, `benches/lane/run_lane` uses signoff's folder and corner header instead. With `--deck`, run_lane writes the deck and its inputs into the run folder and stops before the simulation.
+The run folder is `build/run/lane-CORNER`. Under signoff, `benches/lane/run_lane` uses signoff's folder and corner header instead. With `--deck`, run_lane writes the deck and its inputs into the run folder and stops before the simulation. With `--measure`, it takes every figure again from a finished hand run's waveforms, without simulating, and prints the cost that the run recorded in `cost.txt`.
 
 ## Codes
 
-run_lane reads the impedance and deskew codes from `codes.txt` in its run folder. The file holds one `name = value` line for each code, and lines starting with `#` are comments. A missing, repeated or unknown name, a value outside 0 to 31 or any other line stops the run.
+The lane runs with the impedance and deskew codes of a codes file. The file holds one `name = value` line for each code, and lines starting with `#` are comments. A missing, repeated or unknown name, a value outside 0 to 31 or any other line stops the run (`benches/lane/read_codes`).
 
 | name | meaning |
 |---|---|
@@ -20,13 +20,39 @@ run_lane reads the impedance and deskew codes from `codes.txt` in its run folder
 | pd_code | pull-down code of every TX driver in the slice |
 | deskew_code | deskew code of the data lane |
 
-run_lane writes `codes.txt` from the logic's training on the model at the run's corner (`saulane_model run --codes`), after calibrating the driver on the transistor replica and characterising the blocks. The impedance codes enter the TX drivers as rail nets. The deskew code enters the logic as five static rails through 1 kohm, and the logic's decoder drives the 31 unit enables of the deskew line through `dac_bridge` and 200 ohm.
+By default run_lane writes `codes.txt` from the logic's training on the model at the run's corner (`saulane_model run --codes`), after calibrating the driver on the transistor replica and characterising the blocks. The impedance codes enter the TX drivers as rail nets. The deskew code enters the logic as five static rails through 1 kohm, and the logic's decoder drives the 31 unit enables of the deskew line through `dac_bridge` and 200 ohm.
+
+You can give the codes instead:
+
+```
+make lane CORNER=typical CODES=my_codes.txt
+```
+
+The file is checked before anything else runs, and it is read and copied but never written. The driver is still calibrated, the blocks characterised and the slice trained, because the model's figures need the tables, but the trained codes go to `model_codes.txt` and are only printed. With `--deck` and given codes, run_lane writes the deck alone, without calibration, characterisation or training. The codes that the deck was written with are kept in `lane_codes.txt`. Given codes are for hand runs, and run_lane refuses them under signoff, whose lane must run the logic's own codes.
 
 ## Run length
 
-The logic's reset is released at 4 ns, and the first PRBS word is registered near 7 ns. At typical it leaves the TX pad near 14.6 ns, and its first edge reaches the RX pad near 17.8 ns. It appears in the RX words at the word clock edge near 31.5 ns. Every figure is taken from 30 ns (`LANE_SETTLE_NS`), and the run stops at 100 ns (`LANE_STOP_NS`). At typical 90 ns leaves 8 words (128 bits) for the compare, with the last sample at 88.5 ns, but the RX word clock comes later at slow, where 90 ns left 7 words (112 bits), so the run keeps 10 ns spare. A run that leaves fewer than 127 bits fails in the compare.
+The logic's reset is released at 4 ns, and the first PRBS word is registered near 7 ns. At typical it leaves the TX pad near 14.6 ns, and its first edge reaches the RX pad near 17.8 ns. It appears in the RX words at the word clock edge near 31.5 ns. Every figure is taken from 30 ns (`LANE_SETTLE_NS`), and the run stops at 100 ns (`LANE_STOP_NS`). At typical 90 ns leaves 8 words (128 bits) for the compare, with the last sample at 88.5 ns, but the RX word clock comes later at slow, where 90 ns left 7 words (112 bits), so the run keeps 10 ns spare. A run that leaves fewer than 127 bits fails in the compare, and run_lane prints the number of bits compared.
 
 The RX-pad eye and the capture margins therefore cover 120 UI, 7 bits short of a PRBS7 period. Starting them earlier would make the eye look worse than the link is, because the RX pad still carries the channel's slow settling from the run of zeros before the first PRBS word. From 24 ns the eye at typical was 369 mV and 0.904 UI, against 374 mV and 0.917 UI from 30 ns, in the same run.
+
+## PRBS15
+
+The lane bench and its signoff rows run PRBS7. A hand run on PRBS15 (x^15 + x^14 + 1) is made with:
+
+```
+make lane-prbs15 CORNER=typical
+```
+
+Its run folder is `build/run/lane-prbs15-CORNER`, and it takes `CODES` as the lane bench does. The logic is built with `lane_logic`'s `LONG_MODE` parameter set and its seed at 27756 (0x6c6c), and both neighbours switch on PRBS15 with seeds 5471 and 23209, against 19 and 101 on PRBS7. Everything else is the lane bench's, and the bits received are compared with the TX words that the logic sent.
+
+A 100 ns run compares 8 or 9 words, so a PRBS15 run at a seed picked at random would seldom hold one of its long runs. The seed starts the sequence 60 bits before PRBS15's run of 15 ones, which is followed at once by its run of 14 zeros, a lone one and a run of 13 zeros. The 60 bits before it hold runs of one to three bits and end in 1010. The longest runs therefore fall among the compared bits and inside the eye's window, even when the compare starts a word later. `compare` prints the longest run of equal bits among the compared bits whose both ends are compared (`longest_run`), and a PRBS15 run fails when it is shorter than 9 bits.
+
+## Margins at the sampler
+
+The lane's margins at the sampler are taken from the data crossings at the sampler input (`sdata`) against the rising crossings of both sampling clocks (`sckp`, `sckn`), all at VDD/2, from 30 ns (`lanemeas margin` with both legs). The early margin is the least time from a data crossing to the next sampling-clock rise, and the late margin the least time from a rise to the next data crossing.
+
+The model's margins of the same bits are printed beside them. `saulane_model margins` launches the victim's bits at their TX-pad crossings in the lane and the neighbours' bits at their PWL edges, at the lane's codes, supply and temperature, with no jitter, noise or front-end offset. The bits that CKP samples are found from the forwarded clock's rise at the TX pads, half a UI after the data. The model's own clock placement from its tables then sets the instants. `model_sampler_*` are in the same terms as the lane's figures. `model_decision_*` place each crossing at the sampler's decision point as the model's margin rows do (the flip delay earlier, with the sampler offset), so the early margin grows and the late one shrinks by the flip delay.
 
 ## Figures
 
@@ -36,9 +62,16 @@ The RX-pad eye and the capture margins therefore cover 120 UI, 7 bits short of a
 | calibrate_cpu_seconds | user CPU time of the driver calibration on the replica |
 | char_cpu_seconds | CPU time of the model's block characterisation (printed by `characterise`) |
 | newton_iterations, rejected_steps | ngspice's transient iterations and rejected time points |
+| model_margin_early_ui, model_margin_late_ui | the model's margins in its training run (decision point, its own bits and random terms) |
 | shift, bits, errors | bit compare of the RX words against the TX words (`lanemeas compare`) |
+| longest_run | longest run of equal bits among the compared bits, both ends compared |
 | ck_spacing_ps, ck_spacing_min_ps, ck_spacing_max_ps | time from a CKP rise to the next CKN rise at the samplers, mean and extremes over the window |
 | eye_height_mv, eye_width_ui | RX-pad eye with the neighbours switching |
+| model_eye_height_mv, model_eye_width_ui, model_height_error_pct, model_width_error_pct | the model's RX-pad eye of the same bits and its difference from the lane's |
+| sampler_early_ui, sampler_late_ui | the lane's margins at the sampler input, both legs |
+| model_sampler_early_ui, model_sampler_late_ui | the model's margins of the same bits in the same terms |
+| model_less_lane_early_ps, model_less_lane_late_ps | model less lane, ps |
+| model_decision_early_ui, model_decision_late_ui | the model's margins of the same bits at the sampler's decision point |
 | deser_setup_ps, deser_hold_ps | least setup and hold of the deserialiser's capture elements |
 
 ## Solver settings
@@ -56,4 +89,14 @@ The lane's cost is set by its time points. At typical about 1,600 PSP transistor
 
 ## Tests
 
-`make test-lane` tests `crossings` and `read_codes` on signals with known answers and on the broken files in `tests/cases/lane`.
+`make test-lane` runs `benches/lane/test_tools`, which tests:
+
+- `crossings` on clocks with known spacing and edge shifts, and on the broken files in `tests/cases/lane`,
+- `read_codes` on a good codes file and on each broken one there,
+- run_lane with given codes: the deck's driver and deskew pins carry them, the given file is left as it was (also when it is the run folder's own `codes.txt`), every broken codes file stops the run before anything is written, and signoff's run refuses them,
+- the PRBS7 and PRBS15 decks' logic parameters and neighbour seeds,
+- `pwl_prbs` against the two polynomials, PRBS15's period, balance and longest runs, and its refusals,
+- `lane_logic` in Icarus (`lane_logic_tb.sv`): the PRBS7 words at the default parameters and the PRBS15 words at the run's seed follow their recurrences over 2,100 words, and the run of 15 ones starts at bit 60,
+- `model_compare` on written waveforms with the model's unit tables, where the margins and eye are known, with CKP on the even and on the odd bits, and on a clock too far from half a UI, missing or garbled figures, sent bits, codes, tables and waveforms.
+
+The full given-codes run and `--measure` are not run by the tests, because both need a finished transistor run.
