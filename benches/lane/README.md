@@ -48,6 +48,22 @@ Its run folder is `build/run/lane-prbs15-CORNER`, and it takes `CODES` as the la
 
 A 100 ns run compares 8 or 9 words, so a PRBS15 run at a seed picked at random would seldom hold one of its long runs. The seed starts the sequence 60 bits before PRBS15's run of 15 ones, which is followed at once by its run of 14 zeros, a lone one and a run of 13 zeros. The 60 bits before it hold runs of one to three bits and end in 1010. The longest runs therefore fall among the compared bits and inside the eye's window, even when the compare starts a word later. `compare` prints the longest run of equal bits among the compared bits whose both ends are compared (`longest_run`), and a PRBS15 run fails when it is shorter than 9 bits.
 
+The run at typical (`build/run/lane-prbs15-typical`, schematic with estimated wire loads, the cells of f13467c and the lane scripts of 3e790e5) ran at the model's codes (pull-up 15, pull-down 14, deskew 23). Its lane deck took 1,307 CPU s for 100 ns (6.54 CPU s a simulated bit, 66,893 Newton iterations, 133 rejected steps) on a machine whose load average rose from about 4 to about 10 on 8 cores during the run.
+
+| figure | typical | source |
+|---|---|---|
+| errors, bits compared | 0 in 144 | schematic |
+| longest run of equal bits among them | 15 (ones), with runs of 14, 13 and 12 zeros | schematic |
+| RX-pad eye height and width, neighbours switching | 354 mV, 0.905 UI | schematic |
+| model eye of the same bits, and its difference | 398 mV (12.2%), 0.920 UI (1.65%) | model against schematic |
+| early and late margin at the sampler input | 0.287 UI (143.3 ps, on CKN), 0.548 UI (274.1 ps, on CKP) | schematic |
+| the model's margins of the same bits, same terms | 0.303 UI (151.7 ps), 0.585 UI (292.3 ps), so 8.3 and 18.2 ps more than the lane | model |
+| the model's margins of the same bits at the decision point | 0.394 UI, 0.516 UI | model |
+| the model's own margins in its training run (seed 1, no ramp) | 0.373 UI, 0.480 UI | model |
+| deserialiser's least setup and hold | 382.6 ps, 186.1 ps | schematic |
+
+The model's least early margin falls on the rise of the lone one after the 14 zeros, while the lane's four least early margins (143.3 to 148.5 ps) fall on CKN rises elsewhere in the run. `run_lane --measure --prbs15` on the same folder gave the same figures. Slow and fast are not run on PRBS15.
+
 ## Margins at the sampler
 
 The lane's margins at the sampler are taken from the data crossings at the sampler input (`sdata`) against the rising crossings of both sampling clocks (`sckp`, `sckn`), all at VDD/2, from 30 ns (`lanemeas margin` with both legs). The early margin is the least time from a data crossing to the next sampling-clock rise, and the late margin the least time from a rise to the next data crossing.
