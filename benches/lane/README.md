@@ -56,19 +56,27 @@ The run at typical (`build/run/lane-prbs15-typical`, schematic with estimated wi
 | longest run of equal bits among them | 15 (ones), with runs of 14, 13 and 12 zeros | schematic |
 | RX-pad eye height and width, neighbours switching | 354 mV, 0.905 UI | schematic |
 | model eye of the same bits, and its difference | 398 mV (12.2%), 0.920 UI (1.65%) | model against schematic |
-| early and late margin at the sampler input | 0.287 UI (143.3 ps, on CKN), 0.548 UI (274.1 ps, on CKP) | schematic |
-| the model's margins of the same bits, same terms | 0.303 UI (151.7 ps), 0.585 UI (292.3 ps), so 8.3 and 18.2 ps more than the lane | model |
-| the model's margins of the same bits at the decision point | 0.394 UI, 0.516 UI | model |
-| the model's own margins in its training run (seed 1, no ramp) | 0.373 UI, 0.480 UI | model |
 | deserialiser's least setup and hold | 382.6 ps, 186.1 ps | schematic |
 
-The model's least early margin falls on the rise of the lone one after the 14 zeros, while the lane's four least early margins (143.3 to 148.5 ps) fall on CKN rises elsewhere in the run. `run_lane --measure --prbs15` on the same folder gave the same figures. Slow and fast are not run on PRBS15.
+Its margins at the sampler are in the next section. `run_lane --measure --prbs15` on the same folder gave the same figures. Slow and fast are not run on PRBS15.
 
 ## Margins at the sampler
 
 The lane's margins at the sampler are taken from the data crossings at the sampler input (`sdata`) against the rising crossings of both sampling clocks (`sckp`, `sckn`), all at VDD/2, from 30 ns (`lanemeas margin` with both legs). The early margin is the least time from a data crossing to the next sampling-clock rise, and the late margin the least time from a rise to the next data crossing.
 
 The model's margins of the same bits are printed beside them. `saulane_model margins` launches the victim's bits at their TX-pad crossings in the lane and the neighbours' bits at their PWL edges, at the lane's codes, supply and temperature, with no jitter, noise or front-end offset. The bits that CKP samples are found from the forwarded clock's rise at the TX pads, half a UI after the data. The model's own clock placement from its tables then sets the instants. `model_sampler_*` are in the same terms as the lane's figures. `model_decision_*` place each crossing at the sampler's decision point as the model's margin rows do (the flip delay earlier, with the sampler offset), so the early margin grows and the late one shrinks by the flip delay.
+
+The PRBS7 lane bench at typical (`build/run/lane-typical`, `benches/lane/run_lane` of 3e790e5 by hand on the same cells, the same codes, 0 errors in 144 bits, RX-pad eye 374 mV and 0.892 UI, model eye 7.48% and 3.74% off, as in the PRBS7 rows' CI of 09315fd) and the PRBS15 run above gave:
+
+| figure | PRBS7 | PRBS15 | source |
+|---|---|---|---|
+| lane's early and late margin at the sampler input | 0.309 UI (154.6 ps, CKN), 0.538 UI (269.1 ps, CKP) | 0.287 UI (143.3 ps, CKN), 0.548 UI (274.1 ps, CKP) | schematic |
+| model's margins of the same bits, same terms | 0.308 UI (154.0 ps), 0.586 UI (292.9 ps) | 0.303 UI (151.7 ps), 0.585 UI (292.3 ps) | model |
+| model less lane, early and late | -0.6 ps, +23.8 ps | +8.3 ps, +18.2 ps | model against schematic |
+| model's margins of the same bits at the decision point | 0.399 UI, 0.515 UI | 0.394 UI, 0.516 UI | model |
+| model's own margins in its training run (seed 1, no ramp) | 0.373 UI, 0.480 UI | 0.373 UI, 0.480 UI | model |
+
+In both runs the model's late margin lies 18 to 24 ps above the lane's, while the early margins agree within 9 ps. On PRBS15 its least early margin falls on the rise of the lone one after the 14 zeros, while the lane's four least early margins (143.3 to 148.5 ps) fall on CKN rises elsewhere in the run. The PRBS7 lane deck took 1,220 CPU s (6.10 CPU s a simulated bit) with the machine's load average between about 6 and 8 on 8 cores.
 
 ## Figures
 
