@@ -1,19 +1,24 @@
-# Datasheet plots
+# Datasheet plots and results tables
 
-MARGIN_RUNS := build/run/model-margins
+.PHONY: plot-margins results-tables test-records
 
-.PHONY: plot-margins
-
-# Run the model at each corner on the committed tables, then draw the lane margins
-# The supply and temperature are the corners' own, as in the model bench.
+# Run the model bench at each corner, then draw the lane margins
+# The bench draws each lane's front-end offset from its own spread run, as the margin rows do.
 plot-margins: model
-	@for corner in typical:1.2:25 slow:1.14:125 fast:1.26:-40; do \
-	  name=$${corner%%:*}; rest=$${corner#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
-	  run=$(MARGIN_RUNS)-$$name; mkdir -p $$run; \
-	  echo "plot-margins: model at $$name, $$vdd V, $$temp C, in $$run"; \
-	  $(MODEL_BUILD)/saulane_model run --tables tests/cases/model/$$name --seed 1 --vdd $$vdd --temp $$temp \
-	    > $$run/model.txt 2> $$run/model.err || { tail -5 $$run/model.err >&2; exit 1; }; \
-	done
-	/usr/bin/python3 tools/plot_margins.py $(MARGIN_RUNS) doc/model_margins.png
+	$(call target_corners,plot-margins,model-bench,typical slow fast)
+	/usr/bin/python3 tools/plot_margins.py '$(BUILD)/run/model-{corner}' doc/model_margins.png
 
 plots: plot-margins
+
+# Write the results tables of the README and the datasheet from one signoff run
+# make results-tables RESULTS_RUN="CI of NAME" [RESULTS_VALUES=...]
+RESULTS_VALUES ?= $(BUILD)/signoff/saulane/spec/values.csv
+results-tables:
+	@[ -n "$(RESULTS_RUN)" ] || { echo "results-tables: give RESULTS_RUN, the run's name" >&2; exit 1; }
+	/usr/bin/python3 tools/results_tables.py --values $(RESULTS_VALUES) --run "$(RESULTS_RUN)"
+
+# Test the tables' generator
+test-records:
+	tools/test_results_tables
+
+test: test-records

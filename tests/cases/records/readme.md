@@ -1,0 +1,15 @@
+# Test project
+
+The text before the table stays.
+
+## Results
+
+<!-- results table: begin (written by tools/results_tables.py) -->
+
+| figure | typical |
+|---|---|
+| an old row | 1 |
+
+<!-- results table: end -->
+
+The text after the table stays.
