@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 The first table holds the eight faults that review found, the second the five
-cases found by a later reading of the plan. Each row gives the failing case,
-its severity, the fix and the run that covers it. Where that run belongs to a
-part that is not built yet, the part stands in ``signoff/pending`` under the
-key given, and the row says so.
+cases found by a later reading of the plan, the third the cases found in the
+first lane and the training plan, and the fourth those found in the trained
+release. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. A row whose fix is not built
+says so, and names its key in ``signoff/pending`` where it has one. Figures
+marked CI of 09315fd come from ``.ci/run`` on that release.
 
 First review
 ------------
@@ -28,8 +30,12 @@ First review
      - Track leaves through the forwarded clock's 90-degree path (clock select
        held at 90 degrees, replica mux, driver slices). Data lanes take Track
        steps only after Track lock.
-     - Logic-bench case with one-sided votes and the model's Track lock code.
-       Not built yet (``logic``, ``model``).
+     - The logic bench's ``track_one_sided`` case (Track never locks and no
+       data code moves). The model prints ``track_lock_code`` (22, 20 and 22
+       at typical, slow and fast on the committed tables), which no row or
+       test holds near mid. It sits 4 to 6 codes above mid
+       (``deskew_centre``). ``make lane-track`` runs the Track lane on
+       transistors by hand at typical only (``track_lane_transistor``).
    * - 2
      - Parking the forwarded clock at the TX word boundary freezes the RX
        with every termination on (about 73% of active power), and a half-full
@@ -38,8 +44,11 @@ First review
      - The TX keeps the clock 8 word clocks after the fourth low word. The RX
        clears its counter on entering and leaving idle and ignores Valid until
        its lanes are on.
-     - Logic-bench and model idle cases with the RX word clock taken from the
-       forwarded clock. Not built yet (``logic``, ``model``).
+     - The logic bench's ``idle_entry_and_wake``, ``idle_three_low_words``,
+       ``idle_wake_before_park`` and ``idle_codes_kept`` cases, in which the
+       model's RX word clock stops while the forwarded clock is parked. They
+       check that the lanes are off before the clock parks and that wake
+       returns error-free data. ``idle_ctrl_tb`` tests the block alone.
    * - 3
      - The eye at the sampler is wider than the deskew reach, so a trainer
        that searches for the eye's edges finds none for small skews and
@@ -48,9 +57,11 @@ First review
      - In training the last mux of each data lane takes the 90-degree clock
        (``train`` pin of ``tx_slice``) and sends 1010, so the lane's edges
        meet its sampling instants. The trainer locks on the edge.
-     - The ``train`` path is in the lane deck. The logic-bench training cases
-       and the lane run with model-found codes are not built yet (``logic``,
-       ``model``).
+     - The lane bench runs on the codes that the logic found on the model at
+       each corner (CI of 09315fd). The logic bench's ``dead_lane`` cases
+       (stuck low, stuck high, random) end in the lane's time-out flag.
+       ``training_skews``, which trains lanes with seeded skews, stays in as
+       a listed miss, because two lanes run to code 31 (``deskew_centre``).
    * - 4
      - Switched loads on a CMOS buffer step by transistor strength, so the
        step at slow and the range at fast can't both be met.
@@ -59,7 +70,7 @@ First review
        ``rppd`` resistor, so the step is an RC product. The clock path uses
        the same RC stages at the mid code.
      - The ``deskew`` bench at every corner: largest step 13.7 ps at slow,
-       range 214 ps at fast with the second round's 4.8 fF units (schematic).
+       range 214 ps at fast with 4.8 fF units (schematic, CI of 09315fd).
        The fixed plan's targets (15 ps, 200 ps) and the specification's
        (15 ps, 150 ps) are met.
    * - 5
@@ -69,28 +80,32 @@ First review
      - Each search runs twice with the comparator inputs swapped and the codes
        are averaged, rounded to the nearest code, with 5 codes spare at each
        end of the range.
-     - ``zcal`` bench with 10 mismatch samples at typical: pull-up 29.2 to
-       31.0 ohm and pull-down 29.0 to 30.9 ohm (schematic). The logic bench's
-       ``calibration_resistor_open`` and ``calibration_resistor_shorted`` cases
-       end in ``zcal_fail``.
+     - ``zcal`` bench with the resistor at 297 and 303 ohm and 10 mismatch
+       samples at typical: pull-up 29.2 to 31.0 ohm and pull-down 29.0 to
+       30.9 ohm (schematic, CI of 09315fd). Slow and fast run outside CI. The
+       logic bench's ``calibration_resistor_open`` and
+       ``calibration_resistor_shorted`` cases end in ``zcal_fail``.
    * - 6
      - Track steps sized by transistor strength move by 1.32 or 0.76 over
        supply and temperature, so lanes trained apart separate by about 24 ps.
      - medium
      - RC deskew steps, which move only with ``rppd`` and ``cap_cmim``. The
        model uses the deskew table against supply and temperature.
-     - The ``drift`` bench at codes 0, 16 and 31 (``make drift``): spans of
-       18.9, 7.5 and 25.5 ps at typical (schematic). The model margin rows
-       are not built yet (``model``).
+     - The ``drift`` row at code 16: 9.4, 16.1 and 6.8 ps at typical, slow
+       and fast (schematic, CI of 09315fd). ``make drift`` adds codes 0 and
+       31, whose spans (18.9 and 25.5 ps at typical) are from an earlier
+       release and not rerun. The model's margin rows through the ramp and
+       the supply step give at least 0.327 UI a side (model, CI of 09315fd).
    * - 7
      - The timing budget halved terms that shift the centre and left out the
        CKP against CKN leg mismatch and the Track residual.
      - medium
      - Budget recomputed on the worse side with both terms (about 0.2 UI
        left). Leg skew held to 12 ps.
-     - The ``match`` bench prints the leg skew (1.9 ps at typical,
-       schematic, no mismatch). The model margin rows are not built yet
-       (``model``).
+     - The ``match`` bench prints the leg skew, 2.8, 2.0 and 2.2 ps at
+       typical, slow and fast without mismatch (schematic, CI of 09315fd).
+       The model's margin rows decide, at least 0.327 UI a side (model, CI of
+       09315fd).
    * - 8
      - The even SR output and the RX divider both move on the CKP edge, so the
        even capture lies inside a flop's setup and hold window at some corner.
@@ -98,8 +113,10 @@ First review
      - The even stream is retimed by a latch transparent on the CKN phase and
        captured about 500 ps from its transitions.
      - The ``lane`` bench at every corner prints the deserialiser's least
-       setup and hold margin: 371 and 158 ps at typical, 329 and 241 ps at
-       slow (schematic, ``make lane``).
+       setup and hold margin. No row holds them. The last figures written
+       down are 371 and 158 ps at typical and 329 and 241 ps at slow, from an
+       earlier release, and 321 and 114 ps over the crossed corners with this
+       release's sampler (``build/run/int5-crossed``, schematic).
 
 Second review
 -------------
@@ -124,8 +141,10 @@ These cases were found by reading the plan and the specification.
        stage by stage, so a step switches exactly one unit
        (``deskew_stage`` pins ``u0`` to ``u7``, ``rx_data`` pins ``t1`` to
        ``t31``).
-     - Fixed in the cells. The transistor run that steps the code both ways
-       under PRBS data is not built yet (``deskew_step_under_data``).
+     - Fixed in the cells. ``make lane-step`` steps the code from 15 to 16
+       and back under PRBS7: 0 errors in 224 bits at slow
+       (``build/run/lanevar-step-slow``, schematic, outside CI). Typical and
+       fast are not run (``deskew_step_under_data``).
    * - 2
      - A dead lane reading constant 0 balances its early and late votes at
        the first code, and a self-synchronising PRBS checker counts no errors
@@ -147,7 +166,10 @@ These cases were found by reading the plan and the specification.
      - A ``tx_ready`` output, low from the fourth low Valid word until the
        preamble ends. Words are accepted only while it is high, and the token
        and preamble are always sent.
-     - Not built yet (``logic``, ``model``).
+     - Built. The logic bench's ``idle_entry_and_wake`` case checks that
+       ``tx_ready`` falls on the fourth low word and rises after the token and
+       preamble, and that no word is lost. ``idle_wake_before_park`` sends
+       the token and preamble before the clock parks.
    * - 4
      - Frontend offset and leg mismatch make the even and odd samplers vote
        opposite ways over about 42 ps, so training stops at the near end of
@@ -159,8 +181,10 @@ These cases were found by reading the plan and the specification.
      - Built. ``eye_trainer`` finds the even and odd edge codes apart and
        averages them, ``track_loop`` votes on the Track lane's even sampler,
        and the model takes the front-end offset (sigma from 16 instances in
-       the model bench) and the CKP and CKN legs apart. Covered by the logic
-       bench's ``training_skews`` case and the ``model`` bench.
+       the model bench) and the CKP and CKN legs apart. The logic bench's
+       ``training_skews`` case, which would cover it, stays in as a listed
+       miss (two lanes run to code 31, ``deskew_centre``). Every other case
+       trains all lanes this way on the model.
    * - 5
      - Training uses the 90-degree clock on data and clock alike, so a launch
        error between the 0 and 90-degree paths is invisible to training and
@@ -168,10 +192,11 @@ These cases were found by reading the plan and the specification.
      - medium
      - The signed launch error from the match bench at each corner is a
        model input and a term of the timing budget.
-     - The ``match`` bench measures the launch error (13.3 ps at the worst
-       edge at typical, schematic). The match bench now prints the training
-       and mission launch errors apart, and the model takes one term for each
-       from its own characterisation (``launch.txt``).
+     - The ``match`` bench measures the launch error, 14.2, 24.9 and 11.8 ps
+       at the worst edge at typical, slow and fast (row ``launch_offset``),
+       and prints the training and mission launch errors apart (schematic, CI
+       of 09315fd). The model takes one term for each from its own
+       characterisation (``launch.txt``).
 
 Third review
 ------------
@@ -199,9 +224,10 @@ is the finding's, with the repair's letter.
        polarity, and a trim loop holds the front end's threshold. The
        clock replica uses the same stages.
      - rise_fall bench at every corner (row rise_fall_split, at most 15
-       ps). By hand at sf_cold, sf_hot, fs_cold, fs_hot and the other
-       crossed corners: -5.3 to +4.5 ps at codes 0, 7, 16, 23 and 31
-       (schematic, rise_fall.sp).
+       ps): 2.6, 7.2 and 2.6 ps at typical, slow and fast (schematic, CI of
+       09315fd). By hand at the eight crossed corners with this release's
+       front end: 0.5 to 7.5 ps at codes 0, 7, 16, 23 and 31 (schematic,
+       ``build/run/frontend-new-rise_fall-CORNER``).
    * - 18, a
      - Filling one stage after another leaves a code near 7 or 23 loading
        one polarity more than the other.
@@ -230,7 +256,8 @@ is the finding's, with the repair's letter.
        line on each side. The routing adds under 0.1 ps. The 488 ps is
        set at the TX, where the CKN rise comes from clk90's falling edge,
        and stays open.
-     - The lane prints ck_spacing_ps at every corner. Open as
+     - The lane prints ck_spacing_ps at every corner: 480 ps at slow
+       against 493 ps at typical and fast (schematic, CI of 982c692). Open as
        ck_spacing_slow in signoff/pending.
    * - 11, d
      - Idle parked CKP high and CKN low, about 5.5 mA (6.5 mW) through
@@ -239,9 +266,10 @@ is the finding's, with the repair's letter.
      - A park pin on the TX clock level latches both legs low, on the
        leg's own select phase so that no runt pulse leaves. The clock
        receiver's front ends stay on.
-     - power bench: clock TX in idle 0.72 mW against 6.97 mW, slice idle
-       6.4% of active at typical (schematic). The logic that drives the
-       pin is not built (idle_wake).
+     - power bench: the parked legs sit 2.3 mV apart and the slice idles
+       at 6.6% of active at typical (schematic, ``signoff sim`` of the power
+       bench). idle_ctrl drives tx_clock_park in the logic, but the power
+       deck sets its own idle enables (power_idle_from_logic).
    * - 12, e
      - The sampler's offset missed its row, and the lane's real
        threshold, the front end's trip point against the termination's
@@ -285,7 +313,7 @@ is the finding's, with the repair's letter.
        matplotlib.
      - low
      - make setup installs it with the other packages, and each plot
-       target remakes its plot from the run the README names.
+       target remakes its plot from the run that the plot's title names.
      - .ci/run runs make setup.
    * - 17, j
      - The deskew line reached 178 ps at fast against the 200 ps that the
@@ -303,21 +331,185 @@ is the finding's, with the repair's letter.
      - train_seq waits until every lane has balanced or reached its vote
        limit, then one sideband handshake switches the TX, and all lanes
        check PRBS together.
-     - The logic bench's training_skews case with seeded per-lane skews
-       across the reach.
+     - Every logic-bench case that trains all lanes on the model passes
+       through the barrier. training_skews, with seeded per-lane skews
+       across the reach, stays in as a listed miss because two lanes run to
+       code 31 (deskew_centre).
    * - 15
      - Idle feeds the Track sampler a constant value, so false votes move
        every data lane.
      - high
      - track_loop's freeze input clears its votes while the lanes are off
        and resumes a few word clocks after.
-     - track_loop_tb's freeze case. The idle cases of the logic bench and
-       the model wait for idle_ctrl (idle_wake).
+     - track_loop_tb's freeze case, and the logic bench's idle_codes_kept
+       case, which keeps the clock running for 2,000 word clocks with the
+       lanes off and finds no code moved.
    * - 16
      - Training and mission launch through different branches, whose
        difference no single term carries.
      - medium
      - The match bench measures both launches, and the model takes one
        term for each.
-     - match bench: launch_train_ps 2.9, 5.6, 3.1 and launch_mission_ps
-       -0.3, -0.4, 0.6 at typical, slow and fast (schematic).
+     - match bench: launch_train_ps 2.6, 6.5 and 2.8 and
+       launch_mission_ps -0.3, -1.1 and 0.7 at typical, slow and fast
+       (schematic, CI of 09315fd). The timing budget carries the difference
+       as its own line.
+
+Trained release
+---------------
+
+These cases concern the trained release. Their failing cases come from
+transistor runs of the clock path with 18 lanes of clock pins, of the front
+end's threshold at the crossed corners and of the lane on PRBS15, from a
+synthesis of the logic, and from the figures of the plan's changed sections.
+Most of their fixes are not built in this release, and those rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Each clock leg ends in one delay_inverter sized for about 20 fF, and
+       every bench loads it with one to three lanes. With the sampler,
+       deserialiser and divider clock pins of 18 lanes on each leg, the
+       pad-to-sampler clock delay grows by 205 ps (CKP) and 195 ps (CKN) at
+       typical and by 229 and 141 ps at slow, the clock at the samplers
+       swings only 0.16 to 0.88 V at typical, and the legs part by 88 ps at
+       slow. Path match, leg skew and the sampler's reset fail, and the
+       deskew reach can't take it.
+     - high
+     - A spine driver on each leg drives the leg's spine from its centre,
+       with the 18 clock leaves (delay_inverter cells) on it. Every bench
+       that times the clock holds the whole distribution.
+     - Not built in this release. The lane, match, drift and power benches
+       still load each leg with one to three lanes, and no bench prints the
+       distribution's swing, insertion delay or near-to-far spread.
+   * - 20
+     - The match bench loads the legs with 20 and 15 fF, while the
+       sampler's clock input alone is 22 fF. Against one lane's load the
+       clock arrives 4.0 ps (CKP) and 7.3 ps (CKN) early at typical, which
+       would move the worst mismatch sample of path_match from 43.0 ps to
+       about 47 to 50 ps.
+     - medium
+     - The match bench's legs drive the real rx_back clock pins, inside the
+       whole distribution of row 19.
+     - Not built in this release. path_match still runs on the 20 and
+       15 fF loads of ``match.sp``.
+   * - 21
+     - Every deciding function of the logic is built once for each of 17
+       lanes, so it synthesises to about 37,000 cells (28% buffers). The
+       stock flow left 12,770 violations after the first detailed-routing
+       pass, and setup slack at slow was -2.48 ns after global routing,
+       because rx_word enters the trainers unregistered. The constraints
+       also give rx_word 2.0 ns, while the gearbox loads it on the falling
+       word-clock edge.
+     - high
+     - rx_word is registered once, one shared eye trainer trains the lanes
+       in turn, PRBS checking is shared or narrowed, and one marker compare
+       visits the lanes in turn. The constraints take rx_word from its real
+       arrival.
+     - Not built in this release. The six flow rows stay pending, with
+       figures of a hand run of ``make flow`` (``build/run/flow-3``), and
+       the flow is not in the configuration (``flow``).
+   * - 22
+     - Without mismatch the front end's threshold sits -9.8 mV from mid-rail
+       at sf_hot and -2.5 mV at fs_hot. With the 3 sigma of about 32 mV
+       pooled over 16 copies, sf_hot reaches about 42 mV against the
+       budget's 30 mV line, about 6 ps of margin.
+     - medium
+     - A replica that tracks the NMOS against PMOS skew at sf, or a larger
+       replica, and a run of the frontend bench at the crossed corners.
+     - Not built. The frontend row runs at typical alone, and the spread
+       stands open as ``frontend_spread`` (attempt 2; a replica of twice the
+       size gave about 8.1 mV of sigma).
+   * - 23
+     - On PRBS15 at typical (0 errors in 144 bits) a rising edge after a
+       9 to 14 UI run of zeros reaches the sampler input 92 to 105 ps after
+       the data's mid-point, against 56 ps after a 1 UI run. The least early
+       margin falls to 141 ps, the RX-pad eye to 353 mV, and the model's
+       eye-height error rises to 12.4%. PRBS7, which the rows use, has no run
+       longer than 7 bits.
+     - medium
+     - The rows keep PRBS7. A make target runs the lane on PRBS15 at each
+       corner, and its margins and the model's agreement are recorded in the
+       datasheet.
+     - Not built in this release. The lane bench sends PRBS7 only. The
+       timing budget lists the data path's run-length term from the model's
+       tables (``rx_history.txt``).
+   * - 24
+     - The records disagreed. The eye plot's title gave 0.92 UI against
+       0.892 UI in the rows, the margin plot was drawn without front-end
+       offset, the README and the datasheet differed on energy, clock
+       spacing, rise and fall split, front-end offset and the TX fall edge,
+       this table still marked built parts as not built, README rows named
+       configurations that the release does not hold, and ``run_lane
+       --deck`` wrote over a codes file that you gave it.
+     - medium
+     - ``tools/results_tables.py`` writes the results tables of the README
+       and the datasheet from the values of one signoff run and
+       ``doc/results_extra.toml``, and names the run. ``make plots``
+       remakes every plot from the run that its title names, with its limits
+       drawn.
+     - ``tools/test_results_tables`` in ``make test``: a small committed
+       values file against expected tables, a swapped pair of corners, and
+       garbled or incomplete values and missing markers, which must fail.
+       The eye plot is not remade from a slow lane yet
+       (``lane_eye_plot``), and the lane's given codes are not in this
+       release.
+   * - 25
+     - A spine driver that loads the last RC node like the data path's
+       reader and drives about 0.8 pF needs about three tapered stages, so
+       the clock path has about five gates after the RC replica against the
+       data path's two. At about 22 ps a gate that is about 65 ps of static
+       offset, over the 50 ps path-match limit, and about 29 ps of unmatched
+       drift over the supply and temperature range, over the 25 ps stretch
+       row.
+     - high
+     - The data path carries a stage-for-stage copy of the spine taper (the
+       same count, polarity and stage efforts, with scaled dummy loads) ahead
+       of its delay_inverter.
+     - Not built in this release (with row 19).
+   * - 26
+     - Each lane's rx_divider has no reset and its gearbox divides again, so
+       after power-up a lane's word can change 4 to 11 ns after the slice
+       word clock's rising edge, and at 8 ns it changes on the capturing
+       edge. Bit slip can't mend a capture-timing fault, and neither the
+       flow's constraints nor the model, which feeds rx_word with no
+       gearbox phase, can see it.
+     - high
+     - Every lane's divider, deserialiser and gearbox start in one state
+       (one slice divider on the CKP spine, or per-lane dividers with a
+       common reset released while the clock is parked). The flow defines the
+       word clock as a generated clock of the CKP divider, with the
+       gearboxes in it.
+     - Not built in this release. ``rx_divider`` has no reset pin, and no
+       run starts two lanes' back ends from different divider states.
+   * - 27
+     - With about 5 ps of spine RC end to end and the Track lane's leaf at
+       the near end, the metal's temperature coefficient (about +0.35%/K
+       assumed) moves the near-to-far spread by about 3.2 ps over -40 to
+       125 C, past its 3 ps budget line before the far leaf's slower edge is
+       counted.
+     - medium
+     - The spine is driven from its centre, with its RC under 2 ps from the
+       centre to either end.
+     - Not built in this release (with row 19). The timing budget keeps the
+       3 ps line with nothing measured against it.
+   * - 28
+     - The timing budget's first-cut lines left 63 ps against the 75 ps
+       that 0.15 UI needs.
+     - medium
+     - The training against mission launch line and the rise and fall split
+       take their measured values (7.6 ps at slow, and at most 7.5 ps over
+       eleven corners), which leaves about 85 ps. The model's margin rows
+       decide, and a rise of either term past its line is a fault.
+     - The match bench's training and mission launch errors at each corner
+       and the rise_fall_split row (schematic, CI of 09315fd), which the
+       datasheet's budget lists. The model's margin rows, at least 0.327 UI
+       a side (model, CI of 09315fd). No check compares the two terms with
+       their lines.
