@@ -24,6 +24,8 @@ TX die                                                                RX die
 
 Every figure is from the schematic with estimated wire loads (`wire_scale = 1`), from the channel model, or from the C++ model, as the source column says. Rows marked CI come from `.ci/run` (`signoff run signoff/saulane.toml`) on a clean clone of this release; the others name their hand run. The lane runs carry PRBS7 through pads and channel with both neighbours switching on their own seeds, with the codes that the logic found on the model at the same corner.
 
+<!-- results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml) -->
+
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 in 144 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, CI of 09315fd |
@@ -34,8 +36,8 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | model margin before and after the sampler's decision point, Track through a 100 C ramp and a 5% supply step | 0.351, 0.466 UI | 0.327, 0.463 UI | 0.390, 0.440 UI | at least 0.15 UI | model, CI of 09315fd |
 | logic bench failures and cases, reset test unknown and checked bits | 0 and 18 (1 listed miss, `training_skews`), 0 and 508 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI of 09315fd |
 | word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0, 0 | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, CI of 09315fd |
-| pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 29.5 to 31.3 ohm | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
-| pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 29.3 to 31.5 ohm | 27 to 33 ohm | schematic, as above; fast from `signoff sim build/scratch/cur.toml zcal --corner fast --samples 10` with Gear steps |
+| pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 29.5 to 31.3 ohm | 27 to 33 ohm | schematic, CI of 09315fd at typical; slow from a hand run of the zcal bench on an earlier release; fast from `signoff sim` of the zcal bench at fast with 10 samples and Gear steps, on a configuration that the release does not hold |
+| pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 29.3 to 31.5 ohm | 27 to 33 ohm | schematic, as above |
 | channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
 | largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI of 09315fd |
 | deskew range, code 0 to 31 | 285 ps | 368 ps | 214 ps | at least 150 ps | schematic, CI of 09315fd |
@@ -48,13 +50,15 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler`, before this release's sampler |
 | front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.2 and +22.1 mV | | | own row, within 30 mV | schematic, CI of 09315fd |
 | front-end trip-point sigma, 16 instances in one deck | 10.6 mV | 10.3 mV | 11.1 mV | model input | schematic, CI of 09315fd |
-| energy per bit | 8.40 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, `signoff sim build/scratch/int5.toml power --corner typical` on 9a848ea's power deck and this release's cells at typical, `make power` at slow |
-| idle over active power | 6.6% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, `signoff sim build/scratch/int5.toml power --corner typical` on 9a848ea's power deck and this release's cells at typical, `make power` at slow |
+| energy per bit | 8.40 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, `signoff sim signoff/saulane.toml power --corner typical` on this release (`build/signoff/records-power`) at typical, `make power` on an earlier release at slow |
+| idle over active power | 6.6% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, `signoff sim signoff/saulane.toml power --corner typical` on this release (`build/signoff/records-power`) at typical, `make power` on an earlier release at slow |
 | clock-to-data drift at code 16 | 9.4 ps | 16.1 ps | 6.8 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 09315fd |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
 | Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 3.7 and 7.2 ps early (code 22, step 9.0 ps) | not rerun (33.2 ps early before the 1010 term) | not rerun (18.7 ps early before the 1010 term) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
-CI of 09315fd (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF FAIL: every row that has a bench is met, path_match again among them, except energy and idle_power, which gave no value because the power bench's idle run failed its transient operating point under KLU. KLU is taken out of the power deck since, and those two rows come from `signoff sim` of the power bench at typical on the same cells. The six flow rows are pending. The TX driver's falling pad edge now keeps up with its rising one, the sampler decides about a third sooner after its clock crossing, and the model adds the data path's 1010 term, so its trained codes sit 4 to 9 codes above the mid code (`deskew_centre` in the pending list) and its early margin is the smaller one. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's slow and fast columns are not rerun with this release's sampler.
+<!-- results table: end -->
+
+CI of 09315fd (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF FAIL: every row that has a bench is met, path_match again among them, except energy and idle_power, which gave no value because the power bench's idle run failed its transient operating point under KLU. KLU is taken out of the power deck since, and those two rows come from `signoff sim` of the power bench at typical on the same cells. The six flow rows are pending. The TX driver's falling pad edge now keeps up with its rising one at typical and slow (though the RX data path's fall is still 21 to 26 ps slower than its rise in the match bench, `tx_fall_edge`), the sampler decides about a third sooner after its clock crossing, and the model adds the data path's 1010 term, so its trained codes sit 4 to 9 codes above the mid code (`deskew_centre` in the pending list) and its early margin is the smaller one. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's slow and fast columns are not rerun with this release's sampler.
 
 ## Corners not in the table
 
@@ -62,11 +66,11 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 
 | block and bench | crossed-corner result (schematic) |
 |---|---|
-| deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps |
+| deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps, not rerun with this release's cells |
 | data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 0.5 to 7.5 ps with this release's front end (`build/run/frontend-new-rise_fall-CORNER`) |
 | front end, `rx_front_bias.sp`, `rx_front_pad.sp`, `rx_front_loop.sp`, `frontend_wake.sp` | PRBS7 delay spread at most 7.3/5.1 ps (rise/fall, at ss_cold, 0 errors, `build/run/frontend-new-rx_front_pad-CORNER`); trim loop phase margin 54 to 83 degrees over eleven corners (`build/run/frontend-new-rx_front_loop-CORNER`); wake settles within 24.1 ns at every corner, sf_hot setting it (`build/run/frontend-r140-frontend_wake-sf_hot`); idle current 5.6 to 7.5 uA a front end |
 | sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset without mismatch 3.0 to 8.8 mV (ff_wcs), 0 errors, least setup 321 ps, least hold 114 ps, with this release's sampler (`build/run/int5-crossed`) |
-| calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm |
+| calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm, not rerun with this release's cells |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
 | TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF, with this release's driver (`build/run/int5-BLOCK-CORNER`) |
 
@@ -87,7 +91,7 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from its run. Three runs stay outside CI because of their length: `make flow` takes the slice logic through the stock OpenROAD flow (`benches/flow/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). Three runs stay outside CI because of their length: `make flow` takes the slice logic through the stock OpenROAD flow (`benches/flow/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
