@@ -56,15 +56,16 @@ test: test-meas test-logic test-channel test-lane
 signoff: all
 	signoff run signoff/saulane.toml
 
-# remake each committed plot from the run the README names
+# remake each committed plot from the run that its title names
 plots: plot-channel plot-eye
 
 plot-channel: channel
 	/usr/bin/python3 tools/plot_channel.py $(BUILD)/run/channel doc/channel_loss.png
 
+# The limits of the eye hold at slow, so the plot takes the slow lane (about 40 CPU minutes).
 plot-eye:
-	$(MAKE) lane CORNER=typical
-	/usr/bin/python3 tools/plot_eye.py $(BUILD)/run/lane-typical doc/lane_eye.png
+	$(MAKE) lane CORNER=slow
+	/usr/bin/python3 tools/plot_eye.py $(BUILD)/run/lane-slow doc/lane_eye.png
 
 clean:
 	rm -rf $(BUILD)

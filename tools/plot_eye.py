@@ -1,14 +1,20 @@
 #!/usr/bin/python3
-"""RX-pad eye figure from the folded traces of a lane run (lanemeas eye --dump)"""
+"""RX-pad eye figure from the folded traces of a slow-corner lane run (lanemeas eye --dump)"""
 
+import argparse
 import os
+import re
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.patches import Rectangle
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+HEIGHT_LIMIT_MV = 250
+WIDTH_LIMIT_UI = 0.7
 
 
 def read_traces(path):
@@ -39,37 +45,66 @@ def read_figures(path):
             fields = line.split()
             if len(fields) == 3 and fields[1] == "=":
                 figures[fields[0]] = float(fields[2])
+    for name in ("eye_height_mv", "eye_width_ui", "eye_phase_ui"):
+        if name not in figures:
+            raise ValueError(f"{path}: no {name}")
     return figures
 
 
+def read_supply(path):
+    # the limits hold at the slow corner alone, so refuse any other run
+    text = open(path).read()
+    vdd = re.search(r"^\.param vdd=([0-9.]+)", text, re.M)
+    temp = re.search(r"^\.temp (\S+)", text, re.M)
+    if not (vdd and temp and re.search(r"mos_ss\b", text)):
+        raise ValueError(f"{path}: no ss process, .temp and vdd")
+    if float(vdd[1]) != 1.14 or float(temp[1]) != 125:
+        raise ValueError(f"{path}: the run is at {vdd[1]} V and {temp[1]} C, not at the slow corner")
+    return float(vdd[1])
+
+
 def main():
-    run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build/run/lane-typical")
-    output = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "doc/lane_eye.png")
-    print(f"plot_eye: reading {run}/eye_fold.txt")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", nargs="?", default=os.path.join(root, "build/run/lane-slow"))
+    parser.add_argument("output", nargs="?", default=os.path.join(root, "doc/lane_eye.png"))
+    parser.add_argument("--name", help="the run's name for the title (default: its folder)")
+    args = parser.parse_args()
+    name = args.name or os.path.relpath(args.run, root)
+    print(f"plot_eye: reading {args.run}/eye_fold.txt")
     try:
-        traces = read_traces(os.path.join(run, "eye_fold.txt"))
-        figures = read_figures(os.path.join(run, "eye.txt"))
+        traces = read_traces(os.path.join(args.run, "eye_fold.txt"))
+        figures = read_figures(os.path.join(args.run, "eye.txt"))
+        vdd = read_supply(os.path.join(args.run, "header.spice"))
     except (OSError, ValueError) as error:
         sys.exit(f"plot_eye: {error}")
 
-    # draw two unit intervals so the eye sits whole in the middle
+    # Draw two unit intervals so the eye sits whole in the middle
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     for trace in traces:
         phase = [p for p, _ in trace]
         value = [v for _, v in trace]
         for shift in (0, 1):
             axes.plot([p + shift for p in phase], value, color="tab:blue", linewidth=0.4, alpha=0.35)
+
+    # Draw the limits at the best instant, about mid-rail
+    centre = figures["eye_phase_ui"] + (1 if figures["eye_phase_ui"] < 0.5 else 0)
+    middle = vdd / 2
+    height = HEIGHT_LIMIT_MV / 1000
+    axes.add_patch(Rectangle((centre - WIDTH_LIMIT_UI / 2, middle - height / 2), WIDTH_LIMIT_UI, height,
+                             fill=False, edgecolor="black", linestyle="--", linewidth=1.2))
+    axes.annotate(f"limit {HEIGHT_LIMIT_MV} mV by {WIDTH_LIMIT_UI} UI", (centre - WIDTH_LIMIT_UI / 2, middle + height / 2),
+                  textcoords="offset points", xytext=(2, 4))
+    axes.axhline(middle, color="black", linewidth=0.5, alpha=0.5)
+
     axes.set_xlim(0, 2)
     axes.set_xlabel("time (UI of 500 ps)")
     axes.set_ylabel("RX pad (V)")
-    title = "RX-pad eye, typical corner, neighbours switching (schematic)"
-    if "eye_height_mv" in figures and "eye_width_ui" in figures:
-        title += f"\n{figures['eye_height_mv']:.0f} mV high, {figures['eye_width_ui']:.2f} UI wide"
-    axes.set_title(title)
+    axes.set_title(f"RX-pad eye at slow (ss, 1.14 V, 125 C), neighbours switching (schematic)\n"
+                   f"run {name}: {figures['eye_height_mv']:.0f} mV high, {figures['eye_width_ui']:.3f} UI wide")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(output)
-    print(f"plot_eye: wrote {output}")
+    figure.savefig(args.output)
+    print(f"plot_eye: wrote {args.output}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/python3
 """Model margin figure of every data lane at the three corners"""
 
+import argparse
 import os
 import sys
 
@@ -44,13 +45,20 @@ def read_run(path):
 
 
 def main():
-    prefix = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build/run/model-margins")
-    output = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "doc/model_margins.png")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", nargs="?", default=os.path.join(root, "build/run/model-{corner}"),
+                        help="the model bench's run folder of each corner, with {corner} in its place")
+    parser.add_argument("output", nargs="?", default=os.path.join(root, "doc/model_margins.png"))
+    parser.add_argument("--name", help="the runs' name for the title (default: the folder pattern)")
+    args = parser.parse_args()
+    if "{corner}" not in args.runs:
+        sys.exit("plot_margins: the run folders need {corner} in their name")
+    name = args.name or os.path.relpath(args.runs, root).replace("{corner}", "CORNER")
 
     # Read one run a corner
     runs = {}
     for corner in CORNERS:
-        source = f"{prefix}-{corner}/model.txt"
+        source = os.path.join(args.runs.replace("{corner}", corner), "model.txt")
         print(f"plot_margins: reading {source}")
         try:
             runs[corner] = read_run(source)
@@ -62,7 +70,8 @@ def main():
     lanes = range(LANES)
     for corner, style in zip(CORNERS, ("o-", "s-", "^-")):
         margins, figures = runs[corner]
-        label = f"{corner}, {figures['bit_errors']:.0f} errors in {figures['bits_compared']:,.0f} bits"
+        label = (f"{corner}: least {min(m[0] for m in margins):.3f} and {min(m[1] for m in margins):.3f} UI, "
+                 f"{figures['bit_errors']:.0f} errors in {figures['bits_compared']:,.0f} bits")
         early_axes.plot(lanes, [m[0] for m in margins], style, markersize=4, label=label)
         late_axes.plot(lanes, [m[1] for m in margins], style, markersize=4, label=label)
     for axes, side in ((early_axes, "before"), (late_axes, "after")):
@@ -74,11 +83,12 @@ def main():
     early_axes.set_ylabel("least margin over the ramp (UI)")
     early_axes.annotate("limit 0.15 UI", (0, LIMIT_UI), textcoords="offset points", xytext=(2, 4))
     late_axes.legend(loc="lower right", fontsize=8)
-    figure.suptitle("Model, Track through a 100 C ramp and a 5% supply step, committed tables without front-end offset")
+    figure.suptitle(f"Model bench, Track through a 100 C ramp and a 5% supply step, front-end offset from its own spread run\n"
+                    f"run {name}", fontsize=10)
     figure.tight_layout()
 
-    print(f"plot_margins: writing {output}")
-    figure.savefig(output)
+    print(f"plot_margins: writing {args.output}")
+    figure.savefig(args.output)
 
 
 if __name__ == "__main__":
