@@ -398,8 +398,9 @@ restart. Every limit is counted in word clocks of 8 ns.
 A lane that times out is left at its code and the other lanes train and run
 normally. The logic bench's ``dead_lane`` cases show this for a lane stuck
 low, stuck high and random. On the model, the sequence from reset to
-``trained`` takes 484 word clocks (3.9 us) at typical and slow and 512 at fast
-(``build/run/model-margins-CORNER``).
+``trained`` takes 517, 616 and 526 word clocks (4.1, 4.9 and 4.2 us) at
+typical, slow and fast (model bench, ``make model-bench``,
+``build/run/model-CORNER``).
 
 Performance
 -----------
@@ -719,7 +720,7 @@ The rows not met, and why:
   (``make flow``) but is not in the configuration, because one run took over
   82 minutes on two threads and stopped in detailed routing (``flow``).
 
-The same model runs (``build/run/model-margins-CORNER``) hold the link idle
+The model bench's runs (``build/run/model-CORNER``) hold the link idle
 for 20,000 word clocks while the temperature moves by 50 C and the supply by
 5%. No code changed across the idle, and no bit error was counted in about
 545,000 bits after the wake, at typical, slow and fast.
@@ -963,20 +964,25 @@ Plots
      - Run
    * - ``doc/channel_loss.png``
      - ``tools/plot_channel.py``
-     - Channel model, ``make channel`` (``build/run/channel``)
+     - Channel model, ``make plot-channel`` from ``make channel``
+       (``build/run/channel``), with the 4.5 to 5.5 dB limit at 1 GHz
    * - ``doc/lane_eye.png``
      - ``tools/plot_eye.py``
-     - RX-pad eye of the first lane at typical, schematic, ``make lane
-       CORNER=typical`` (``build/run/lane-typical``)
+     - RX-pad eye at slow, schematic, ``make plot-eye`` from ``make lane
+       CORNER=slow`` (``build/run/lane-slow``), with the 250 mV by 0.7 UI
+       limit
    * - ``doc/model_margins.png``
      - ``tools/plot_margins.py``
      - Each data lane's least margins before and after the sampling point at
-       the three corners, model on the committed tables,
-       ``make plot-margins`` (``build/run/model-margins-CORNER``)
+       the three corners, ``make plot-margins`` from the model bench
+       (``make model-bench``, ``build/run/model-CORNER``), with the 0.15 UI
+       limit
 
-``make plots`` remakes every plot from its run. The margin plot's runs use the
-committed tables, which carry no front-end offset, so its figures are not
-those of the margin rows.
+``make plots`` remakes every plot, and each plot's title names its run. The
+margin plot's runs are the model bench's, with the front-end offset drawn
+from the bench's own spread run, as in the margin rows. Their least margins
+are 0.351, 0.327 and 0.390 UI before and 0.466, 0.463 and 0.440 UI after the
+sampling point at typical, slow and fast.
 
 Open items
 ----------

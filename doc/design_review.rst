@@ -31,9 +31,9 @@ First review
        held at 90 degrees, replica mux, driver slices). Data lanes take Track
        steps only after Track lock.
      - The logic bench's ``track_one_sided`` case (Track never locks and no
-       data code moves). The model prints ``track_lock_code`` (22, 20 and 22
-       at typical, slow and fast on the committed tables), which no row or
-       test holds near mid. It sits 4 to 6 codes above mid
+       data code moves). The model prints ``track_lock_code``, 21, 21 and 22
+       at typical, slow and fast (model bench, ``build/run/model-CORNER``),
+       which no row or test holds near mid. It sits 5 to 6 codes above mid
        (``deskew_centre``). ``make lane-track`` runs the Track lane on
        transistors by hand at typical only (``track_lane_transistor``).
    * - 2
@@ -113,10 +113,11 @@ First review
      - The even stream is retimed by a latch transparent on the CKN phase and
        captured about 500 ps from its transitions.
      - The ``lane`` bench at every corner prints the deserialiser's least
-       setup and hold margin. No row holds them. The last figures written
-       down are 371 and 158 ps at typical and 329 and 241 ps at slow, from an
-       earlier release, and 321 and 114 ps over the crossed corners with this
-       release's sampler (``build/run/int5-crossed``, schematic).
+       setup and hold margin, which no row holds: 340 and 265 ps at slow
+       (``make lane CORNER=slow``, ``build/run/lane-slow``, schematic), and
+       321 and 114 ps over the crossed corners with this release's sampler
+       (``build/run/int5-crossed``). Typical and fast are not written down
+       for this release.
 
 Second review
 -------------
@@ -458,8 +459,9 @@ Most of their fixes are not built in this release, and those rows say so.
      - ``tools/test_results_tables`` in ``make test``: a small committed
        values file against expected tables, a swapped pair of corners, and
        garbled or incomplete values and missing markers, which must fail.
-       The eye plot is not remade from a slow lane yet
-       (``lane_eye_plot``), and the lane's given codes are not in this
+       The three plots are remade from the runs that their titles name
+       (``build/run/channel``, ``build/run/lane-slow``,
+       ``build/run/model-CORNER``). The lane's given codes are not in this
        release.
    * - 25
      - A spine driver that loads the last RC node like the data path's

@@ -9,7 +9,6 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-from matplotlib.patches import Rectangle
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -63,6 +62,34 @@ def read_supply(path):
     return float(vdd[1])
 
 
+def in_view(phase):
+    # the plot shows two unit intervals, so keep a mark in the middle one
+    phase %= 1.0
+    return phase + 1 if phase < 0.5 else phase
+
+
+def mid_crossings(traces, level):
+    phases = []
+    for trace in traces:
+        for (p0, v0), (p1, v1) in zip(trace, trace[1:]):
+            if (v0 - level) * (v1 - level) < 0 and p1 > p0:
+                phases.append(p0 + (level - v0) * (p1 - p0) / (v1 - v0))
+    if not phases:
+        raise ValueError("the traces never cross mid-rail")
+    return phases
+
+
+def opening_at(traces, phase, level, window=0.01):
+    above, below = [], []
+    for trace in traces:
+        for p, v in trace:
+            if abs(p - phase) <= window:
+                (above if v >= level else below).append(v)
+    if not above or not below:
+        raise ValueError(f"no samples on both sides of mid-rail at phase {phase}")
+    return min(above), max(below)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", nargs="?", default=os.path.join(root, "build/run/lane-slow"))
@@ -86,15 +113,24 @@ def main():
         for shift in (0, 1):
             axes.plot([p + shift for p in phase], value, color="tab:blue", linewidth=0.4, alpha=0.35)
 
-    # Draw the limits at the best instant, about mid-rail
-    centre = figures["eye_phase_ui"] + (1 if figures["eye_phase_ui"] < 0.5 else 0)
+    # Draw the width limit across the widest opening at mid-rail
     middle = vdd / 2
+    crossings = sorted(mid_crossings(traces, middle))
+    gaps = [(crossings[0] + 1 - crossings[-1], crossings[-1])]
+    gaps += [(later - earlier, earlier) for earlier, later in zip(crossings, crossings[1:])]
+    gap, start = max(gaps)
+    centre = in_view(start + gap / 2)
+    axes.errorbar([centre], [middle], xerr=[WIDTH_LIMIT_UI / 2], color="black", capsize=6, linewidth=1.2)
+    axes.annotate(f"{WIDTH_LIMIT_UI} UI limit at mid-rail", (centre - WIDTH_LIMIT_UI / 2, middle),
+                  textcoords="offset points", xytext=(2, -14), fontsize=9)
+
+    # Draw the height limit at the best instant, about the middle of the opening there
+    best = figures["eye_phase_ui"]
+    upper, lower = opening_at(traces, best, middle)
     height = HEIGHT_LIMIT_MV / 1000
-    axes.add_patch(Rectangle((centre - WIDTH_LIMIT_UI / 2, middle - height / 2), WIDTH_LIMIT_UI, height,
-                             fill=False, edgecolor="black", linestyle="--", linewidth=1.2))
-    axes.annotate(f"limit {HEIGHT_LIMIT_MV} mV by {WIDTH_LIMIT_UI} UI", (centre - WIDTH_LIMIT_UI / 2, middle + height / 2),
-                  textcoords="offset points", xytext=(2, 4))
-    axes.axhline(middle, color="black", linewidth=0.5, alpha=0.5)
+    axes.errorbar([in_view(best)], [(upper + lower) / 2], yerr=[height / 2], color="black", capsize=6, linewidth=1.2)
+    axes.annotate(f"{HEIGHT_LIMIT_MV} mV limit at the best instant", (in_view(best), (upper + lower) / 2 + height / 2),
+                  textcoords="offset points", xytext=(4, 4), fontsize=9)
 
     axes.set_xlim(0, 2)
     axes.set_xlabel("time (UI of 500 ps)")

@@ -46,8 +46,8 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 | launch error in the training and the mission launch | 2.6, -0.3 ps | 6.5, -1.1 ps | 2.8, 0.7 ps | model inputs | schematic, CI of 09315fd |
 | clock against data path, worst of data rise and fall against CKP and CKN | 19.9 ps; 14.5 to 43.0 ps over 10 mismatch samples | 28.3 ps | 26.1 ps | at most 50 ps | schematic, CI of 09315fd |
 | CKP against CKN leg skew | 2.8 ps | 2.0 ps | 2.2 ps | 12 ps planned | schematic, CI of 09315fd |
-| sampler offset, mean plus 3 sigma of 20 mismatch samples | 22.5 mV | not rerun | not rerun | at most 25 mV | schematic, CI of 09315fd at typical |
-| sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler`, before this release's sampler |
+| sampler offset, mean plus 3 sigma of 20 mismatch samples | 22.5 mV | not in the row | not in the row | at most 25 mV | schematic, CI of 09315fd at typical |
+| sampler offset, no mismatch | 5.8 mV | 4.5 mV | 8.5 mV | no row | schematic, `signoff sim signoff/saulane.toml sampler --samples 0` (`build/signoff/records-sampler`) |
 | front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.2 and +22.1 mV | | | own row, within 30 mV | schematic, CI of 09315fd |
 | front-end trip-point sigma, 16 instances in one deck | 10.6 mV | 10.3 mV | 11.1 mV | model input | schematic, CI of 09315fd |
 | energy per bit | 8.40 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, `signoff sim signoff/saulane.toml power --corner typical` on this release (`build/signoff/records-power`) at typical, `make power` on an earlier release at slow |
@@ -58,7 +58,7 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 <!-- results table: end -->
 
-CI of 09315fd (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF FAIL: every row that has a bench is met, path_match again among them, except energy and idle_power, which gave no value because the power bench's idle run failed its transient operating point under KLU. KLU is taken out of the power deck since, and those two rows come from `signoff sim` of the power bench at typical on the same cells. The six flow rows are pending. The TX driver's falling pad edge now keeps up with its rising one at typical and slow (though the RX data path's fall is still 21 to 26 ps slower than its rise in the match bench, `tx_fall_edge`), the sampler decides about a third sooner after its clock crossing, and the model adds the data path's 1010 term, so its trained codes sit 4 to 9 codes above the mid code (`deskew_centre` in the pending list) and its early margin is the smaller one. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's slow and fast columns are not rerun with this release's sampler.
+CI of 09315fd (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF FAIL: every row that has a bench is met, path_match again among them, except energy and idle_power, which gave no value because the power bench's idle run failed its transient operating point under KLU. KLU is taken out of the power deck since, and those two rows come from `signoff sim` of the power bench at typical on the same cells. The six flow rows are pending. The TX driver's falling pad edge now keeps up with its rising one at typical and slow (though the RX data path's fall is still 21 to 26 ps slower than its rise in the match bench, `tx_fall_edge`), the sampler decides about a third sooner after its clock crossing, and the model adds the data path's 1010 term, so its trained codes sit 4 to 9 codes above the mid code (`deskew_centre` in the pending list) and its early margin is the smaller one. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone.
 
 ## Corners not in the table
 
@@ -154,8 +154,9 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 | `doc/design_review.rst` | faults found in the plan and the first lane, their fixes and the runs that cover them |
 | `doc/datasheet.rst` | the slice for the user who integrates it: ports, registers, modes, training, every row with its figure and run, timing budget, energy |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
-| `doc/channel_loss.png` | channel insertion loss and crosstalk, made by `tools/plot_channel.py` from `make channel` |
-| `doc/lane_eye.png` | RX-pad eye of the first lane at typical, made by `tools/plot_eye.py` from `make lane` |
-| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast, made by `tools/plot_margins.py` from `make plot-margins` (the model on the committed tables in `tests/cases/model`, runs in `build/run/model-margins-CORNER`) |
+| `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from `make channel` (`make plot-channel`, run `build/run/channel`) |
+| `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from `make lane CORNER=slow` (`make plot-eye`, run `build/run/lane-slow`) |
+| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner (`make plot-margins`, runs `build/run/model-CORNER`) |
+| `doc/results_extra.toml` | the results tables' figures that come from runs other than the signoff run, or from its bench logs |
 | `meas/README.md` | the `lanemeas` measurement tool |
 | `benches/lane/README.md`, `benches/match/README.md` | the lane and match benches |
