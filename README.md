@@ -151,7 +151,7 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 | file | contents |
 |---|---|
 | `doc/model.rst` | the C++ model's equations, inputs and commands |
-| `doc/design_review.rst` | faults found in the plan and the first lane, their fixes and the runs that cover them |
+| `doc/design_review.rst` | faults found in the plan, the first lane and the trained release, their fixes and the tests or runs that cover them |
 | `doc/datasheet.rst` | the slice for the user who integrates it: ports, registers, modes, training, every row with its figure and run, timing budget, energy |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from `make channel` (`make plot-channel`, run `build/run/channel`) |
