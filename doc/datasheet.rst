@@ -37,15 +37,59 @@ Block diagram
     clk0  1 GHz --> tx_divider /2 /4 /8    | tx_clock_select (0 or 90 deg)   | two neighbours
     clk90 1 GHz --> tx_clock_select --> replica tx_mux2 --> tx_driver --> txckp/txckn
                                                                              v
-    rx_word 16b <-- rx_gearbox 8:16 <-- rx_deserializer 2:8 <-- sr_latch <-- sampler x2 <-- delay_inverter x2
-    @125 MHz                              ^ rx_divider             ^ CKP, CKN           <-- deskew_stage x4
-                                                                   |                    <-- rx_frontend
-    rxckp/rxckn --> clock_receiver (100R diff) --> clock_buffer (RC replica, tree)     <-- rx_termination 50R
+    rx_word 16b <-- rx_gearbox 8:16 <-- rx_deserializer 2:8 <-- sr_latch <-- sampler x2 <-- delay_inverter
+    @125 MHz                              ^ rx_divider (reset)     ^ CKP, CKN           <-- data_taper
+                                                                   |                    <-- deskew_stage x4
+                                                  18 lanes' leaves |                    <-- rx_frontend
+    rxckp/rxckn --> clock_receiver --> clock_buffer --> spine --> delay_inverter        <-- rx_termination 50R
+                    (100R diff)        (RC replica,    (centre-     per lane and leg
+                                        spine driver)   tapped)
 
 The Track lane leaves through the same 90 degree path as the forwarded clock
 and is received like a data lane. The Valid lane is a data lane whose words
 carry Valid. The impedance calibration replica (``zcal_replica``) is one tenth
 of the driver with the same codes and compares its node against VDD/2.
+
+Clock distribution
+------------------
+
+Each leg of the forwarded clock passes the clock receiver's front end and a
+replica of the deskew line at code 16, and then a spine driver of four stages
+that drives the leg's spine from its centre, between lanes 8 and 9. The spine
+is assumed in TopMetal1, 2 um wide and 990 um long across the 18 lanes at a
+55 um pitch. Every lane takes each leg from its own leaf, a ``delay_inverter``
+cell on the spine, which drives the lane's sampler, divider and deserialiser
+clock pins (about 36 fF a leg). Every data path carries a copy of the spine
+driver (``data_taper``) and its own ``delay_inverter`` after the deskew line,
+so that the data and clock paths have the same gates and follow each other
+over supply and temperature. The Track lane sits next to the tap, on lane 9,
+so that its leaf and the far lanes' leaves differ only by the spine's RC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value
+     - Note
+   * - Spine driver stages
+     - 4, fanout about 2.5
+     - first stage 2/4.4 um, last 32/70 um
+   * - Spine
+     - 990 um, 0.2 fF/um
+     - TopMetal1, 0.018 ohm a square, driven from its centre
+   * - Leaf
+     - 2/4.4 um, then 6/11 um
+     - the same cell ends every data path
+   * - Clock pins a lane and leg
+     - about 36 fF
+     - sampler tail, reset devices, divider and deserialiser inverters, wire
+
+Your integration must start every lane's divider in one state. The dividers
+take a common reset (``rx_back``'s ``rst``), which must be released while
+the forwarded clock is parked low, for example before the other die starts
+the clock. The dividers then hold their state through every park, so the
+words of all 18 lanes change at one phase of the RX word clock.
 
 Ports
 -----

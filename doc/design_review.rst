@@ -363,7 +363,7 @@ These cases concern the trained release. Their failing cases come from
 transistor runs of the clock path with 18 lanes of clock pins, of the front
 end's threshold at the crossed corners and of the lane on PRBS15, from a
 synthesis of the logic, and from the figures of the plan's changed sections.
-Most of their fixes are not built in this release, and those rows say so.
+Rows whose fixes are not built say so.
 
 .. list-table::
    :header-rows: 1
@@ -387,9 +387,13 @@ Most of their fixes are not built in this release, and those rows say so.
      - A spine driver on each leg drives the leg's spine from its centre,
        with the 18 clock leaves (delay_inverter cells) on it. Every bench
        that times the clock holds the whole distribution.
-     - Not built in this release. The lane, match, drift and power benches
-       still load each leg with one to three lanes, and no bench prints the
-       distribution's swing, insertion delay or near-to-far spread.
+     - Built: clock_buffer's four-stage spine driver, the spine in
+       ``levels/rx_clock.spice`` and 36 delay_inverter leaves, held whole by
+       the lane, match, drift, power and clock characterisation decks. The
+       clock bench prints swing, insertion delay, leg skew and the
+       near-to-far spread (rows clock_leaf_low, clock_leaf_high,
+       clock_leg_skew, clock_spread_move and spine_rc), and the clock_pins
+       bench holds the load cell to a lane's pins (row clock_load_charge).
    * - 20
      - The match bench loads the legs with 20 and 15 fF, while the
        sampler's clock input alone is 22 fF. Against one lane's load the
@@ -399,8 +403,9 @@ Most of their fixes are not built in this release, and those rows say so.
      - medium
      - The match bench's legs drive the real rx_back clock pins, inside the
        whole distribution of row 19.
-     - Not built in this release. path_match still runs on the 20 and
-       15 fF loads of ``match.sp``.
+     - ``match.sp`` drives the far lane's own ``rx_back`` inside the whole
+       distribution; path_match and clock_leg_mismatch with 10 mismatch
+       samples.
    * - 21
      - Every deciding function of the logic is built once for each of 17
        lanes, so it synthesises to about 37,000 cells (28% buffers). The
@@ -439,9 +444,9 @@ Most of their fixes are not built in this release, and those rows say so.
      - The rows keep PRBS7. A make target runs the lane on PRBS15 at each
        corner, and its margins and the model's agreement are recorded in the
        datasheet.
-     - Not built in this release. The lane bench sends PRBS7 only. The
-       timing budget lists the data path's run-length term from the model's
-       tables (``rx_history.txt``).
+     - ``make lane-prbs15 CORNER=...`` runs the lane on PRBS15 with other
+       neighbour seeds and prints the margins at the sampler beside the
+       model's; its runs at the three corners are in the datasheet.
    * - 24
      - The records disagreed. The eye plot's title gave 0.92 UI against
        0.892 UI in the rows, the margin plot was drawn without front-end
@@ -461,8 +466,8 @@ Most of their fixes are not built in this release, and those rows say so.
        garbled or incomplete values and missing markers, which must fail.
        The three plots are remade from the runs that their titles name
        (``build/run/channel``, ``build/run/lane-slow``,
-       ``build/run/model-CORNER``). The lane's given codes are not in this
-       release.
+       ``build/run/model-CORNER``). The lane takes given codes with
+       ``CODES=file``, checked by ``read_codes`` (``benches/lane/test_tools``).
    * - 25
      - A spine driver that loads the last RC node like the data path's
        reader and drives about 0.8 pF needs about three tapered stages, so
@@ -475,7 +480,9 @@ Most of their fixes are not built in this release, and those rows say so.
      - The data path carries a stage-for-stage copy of the spine taper (the
        same count, polarity and stage efforts, with scaled dummy loads) ahead
        of its delay_inverter.
-     - Not built in this release (with row 19).
+     - ``cells/data_taper.spice`` in every data path, its dummies sized
+       so that each of its stages follows its twin; path_match and drift on
+       the whole distribution.
    * - 26
      - Each lane's rx_divider has no reset and its gearbox divides again, so
        after power-up a lane's word can change 4 to 11 ns after the slice
@@ -489,8 +496,11 @@ Most of their fixes are not built in this release, and those rows say so.
        common reset released while the clock is parked). The flow defines the
        word clock as a generated clock of the CKP divider, with the
        gearboxes in it.
-     - Not built in this release. ``rx_divider`` has no reset pin, and no
-       run starts two lanes' back ends from different divider states.
+     - ``rx_divider`` has a reset, released while the forwarded clock is
+       parked. The back_start bench starts the two far lanes' back ends in
+       opposite divider states (row back_start_bits), and
+       ``rx_back_divider_start.sp`` starts one divider from each of its four
+       states. The gearboxes' common reset is the logic's.
    * - 27
      - With about 5 ps of spine RC end to end and the Track lane's leaf at
        the near end, the metal's temperature coefficient (about +0.35%/K
@@ -500,8 +510,8 @@ Most of their fixes are not built in this release, and those rows say so.
      - medium
      - The spine is driven from its centre, with its RC under 2 ps from the
        centre to either end.
-     - Not built in this release (with row 19). The timing budget keeps the
-       3 ps line with nothing measured against it.
+     - The spine is TopMetal1 driven between lanes 8 and 9; the clock
+       bench's spine_rc and clock_spread_move rows.
    * - 28
      - The timing budget's first-cut lines left 63 ps against the 75 ps
        that 0.15 UI needs.

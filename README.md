@@ -2,7 +2,7 @@
 
 saulane is one slice of a die-to-die PHY for chiplets on an organic package, on IHP SG13G2 1.2 V CMOS. A slice carries 16 single-ended data lanes, a Valid lane and a Track lane at 2 Gb/s NRZ, and a differential forwarded clock at 1 GHz. Clocking is half rate: the even sampler fires on the rising edge of the CKP leg and the odd sampler on the rising edge of the CKN leg. The TX launches the clock 0.5 UI (250 ps) after the data, and the clock and data paths are built from the same cells so that they match at the sampler and move together with supply and temperature. There is no equaliser. The slice trains itself: the logic calibrates the driver impedance against an off-chip 300 ohm resistor, centres every lane's deskew code on its own edges, and the Track lane keeps the codes centred.
 
-This release holds one data lane and the forwarded-clock path as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The drawn cells are not built yet (see [Open items](#open-items)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
+This release holds one data lane and the whole RX clock distribution (both legs' spine drivers and all 36 clock leaves) as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The drawn cells are not built yet (see [Open items](#open-items)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
 
 ## Block diagram
 
@@ -15,10 +15,17 @@ TX die                                                                RX die
  clk90 1 GHz --> tx_clock_select --> replica tx_mux2 --> tx_driver --> pads txckp/txckn   v
                                                                                           pad
  rx_word 16b <-- rx_gearbox 8:16 <-- kit buffers <-- rx_deserializer 2:8 <-- sr_latch <-- sampler x2 <-- delay_inverter
- @125 MHz                                              ^ rx_divider              ^ ckp/ckn             <-- deskew_stage x4
-                                                                                 |                     <-- rx_frontend
- rxckp/rxckn pads --> clock_receiver (100R diff, frontend per leg) --> clock_buffer (RC replica, tree)   <-- rx_termination 50R
+ @125 MHz                                              ^ rx_divider (reset)      ^ ckp/ckn             <-- data_taper
+                                                                                 |                     <-- deskew_stage x4
+                                                          18 lanes' leaves       |                     <-- rx_frontend
+ rxckp/rxckn pads --> clock_receiver --> clock_buffer --> spine --> delay_inverter per lane and leg     <-- rx_termination 50R
+                      (100R diff)       (RC replica,    (TopMetal1,
+                                         spine driver)   centre-tapped)
 ```
+
+## Clock distribution
+
+Each leg of the forwarded clock runs through the clock receiver's front end and a replica of the deskew line at code 16, then a four-stage spine driver (fanout about 2.5 a stage) that drives the leg's spine from its centre. The spine is assumed in TopMetal1, 2 um wide and 990 um long across the 18 lanes at a 55 um pitch, and each lane takes its clock from its own leaf, a `delay_inverter` cell, which drives that lane's sampler, divider and deserialiser clock pins (about 36 fF). Four stages rather than three keep the leg's polarity. Every data path carries a stage-for-stage copy of the spine driver (`data_taper`) and its own `delay_inverter` behind the deskew line, so the two paths have the same gates. The lanes' dividers share one reset, released while the forwarded clock is parked, so every lane's words change at one phase of the word clock. The benches that time the clock hold both spine drivers and all 36 leaves, with the simulated lane at the spine's far end and the other lanes' clock pins as `clock_load` cells (`benches/clock/README.md`).
 
 ## Results
 
@@ -91,7 +98,7 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). Three runs stay outside CI because of their length: `make flow` takes the slice logic through the stock OpenROAD flow (`benches/flow/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make flow` takes the slice logic through the stock OpenROAD flow (`benches/flow/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
