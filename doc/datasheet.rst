@@ -769,6 +769,60 @@ for 20,000 word clocks while the temperature moves by 50 C and the supply by
 5%. No code changed across the idle, and no bit error was counted in about
 545,000 bits after the wake, at typical, slow and fast.
 
+Long runs on PRBS15
+~~~~~~~~~~~~~~~~~~~
+
+The rows use PRBS7, whose longest run is 7 bits. ``make lane-prbs15
+CORNER=...`` runs the same transistor lane on PRBS15, seeded so that the run
+of 15 ones and the run of 14 zeros fall inside the compared bits, with both
+neighbours on PRBS15 at other seeds. Each run used the codes that the logic
+found on the model at its corner. The margins at the sampler input are the
+least time from a data crossing to a sampling clock edge before and after it,
+over the compared bits, for the lane and for the model on the same bits. Runs
+``build/run/lane-prbs15-CORNER`` on the clock distribution (schematic, hand
+runs outside CI, machine under a load of 6 to 9 on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Errors in bits compared, longest run
+     - 0 in 144, 15
+     - 0 in 128, 15
+     - 0 in 144, 15
+   * - Deskew code from the model
+     - 22
+     - 21
+     - 23
+   * - RX-pad eye height and width
+     - 354 mV, 0.905 UI
+     - 456 mV, 0.861 UI
+     - 276 mV, 0.916 UI
+   * - Model against transistors, eye height and width
+     - 12.2%, 1.65%
+     - 8.85%, 5.1%
+     - 13.9%, 1.77%
+   * - Lane margins at the sampler input, early and late
+     - 0.293, 0.541 UI
+     - 0.270, 0.520 UI
+     - 0.334, 0.521 UI
+   * - Model margins at the sampler input, same bits
+     - 0.311, 0.578 UI
+     - 0.270, 0.614 UI
+     - 0.350, 0.556 UI
+   * - Lane deck CPU
+     - 1,669 s
+     - 1,575 s
+     - 1,833 s
+
+A run of 144 bits proves no low error rate. The model's late margin at the
+sampler input is 37 to 94 ps above the lane's on the same bits
+(``model_sampler_late`` in ``signoff/pending``).
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 
