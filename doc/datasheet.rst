@@ -820,7 +820,7 @@ runs outside CI, machine under a load of 6 to 9 on 8 cores).
      - 1,833 s
 
 A run of 144 bits proves no low error rate. The model's late margin at the
-sampler input is 37 to 94 ps above the lane's on the same bits
+sampler input is 17 to 47 ps (0.035 to 0.094 UI) above the lane's on the same bits
 (``model_sampler_late`` in ``signoff/pending``).
 
 Crossed corners
