@@ -41,29 +41,37 @@ xr3 gate vss vss rppd w=0.5u l=83u
 xm10 gate trim trimsource vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * Threshold replica
-* A full-size copy of the input resistor, feedback inverter, trim and output inverter. At a quarter size
-* its own mismatch set most of the threshold's sigma (8.8 mV against 7.6 mV at full size, 10 samples).
-* 6.1 and 6.0 kohm: a 3 kohm source, as the input resistor, that puts the threshold on the termination's
-* mid-rail
-xr4 repup repgate vss rppd w=0.5u l=11.55u
-xr5 repgate repdown vss rppd w=0.5u l=11.3u
-* 16 um PMOS and 8 um NMOS: under 100 ohm each against 6 kohm, about 1 mV
-xm11 repup enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xm12 repdown en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* A copy of the summing node, feedback inverter, trim and output inverter, fed from a copy of the
+* termination. The loop puts the replica's threshold on the divider's output, so the front end's threshold
+* follows the termination's mid-rail, which moves by 18 mV over the corners as its switches skew apart.
+* 5.27 kohm each: sixty times the termination leg's rsil, and with the switches a 3 kohm source, as the
+* input resistor. They are rppd so that the source keeps the input resistor's value over temperature. At
+* 0.5 um the legs gave most of the resistors' 3.8 mV of the threshold's sigma; at 2 um the divider with
+* its switches gives 1.1 mV.
+xr4 repup repgate vss rppd w=2u l=40.5u
+xr5 repgate repdown vss rppd w=2u l=40.5u
+* 2.67 um PMOS and 1.12 um NMOS: the termination's switches at sixty times their resistance, about 720
+* and 600 ohm. The NMOS is wider than a sixtieth because its single narrow finger is weaker.
+xm11 repup enb vdd vdd sg13_lv_pmos w=2.67u l=0.13u ng=1
+xm12 repdown en vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1
 * 10.4 kohm: the feedback resistor
 xr6 repamp repgate vss rppd w=0.5u l=20u
 * 43 kohm: the sink
 xr7 repgate vss vss rppd w=0.5u l=83u
 * 4 um x 1 um: the trim source
 xm13 repgate trim reptrimsource vdd sg13_lv_pmos w=4u l=1u ng=1
-* 16 um, 8 um, 4 um, 8 um: head, PMOS, NMOS and foot
-xm14 rephead enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xm15 repamp repgate rephead vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xm16 repamp repgate repfoot vss sg13_lv_nmos w=4u l=0.13u ng=4
-xm17 repfoot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-* 0.85 um and 2 um: the output inverter, because its trip point is part of the threshold
-xm18 repout repamp vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1
-xm19 repout repamp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* 64 um, 32 um, 16 um, 32 um: head, PMOS, NMOS and foot at four times the front end's, in the same
+* finger widths. The replica inverter's trip mismatch reaches the pad as the front end's own does, about
+* 4.3 mV of sigma at full size and 2.8 mV here, for 238 uA more at typical (316 uA).
+xm14 rephead enb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16
+xm15 repamp repgate rephead vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xm16 repamp repgate repfoot vss sg13_lv_nmos w=16u l=0.13u ng=16
+xm17 repfoot en vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+* 3.4 um and 8 um: the output inverter at four times, in the same finger widths, because its trip point is
+* part of the threshold and its mismatch reaches the pad divided only by the feedback stage's gain of 2.1
+* (1.4 mV of sigma here); it sits at its trip point and draws 79 uA at typical
+xm18 repout repamp vss vss sg13_lv_nmos w=3.4u l=0.13u ng=4
+xm19 repout repamp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * Mid-rail reference
 * 200 squares of rppd each: 52 kohm, 12 uA from the supply
@@ -94,9 +102,9 @@ xm25 tail en vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 * NMOS against PMOS skew, and the amplifier slews the rest after a wake, up to 160 mV at fs_hot.
 * 4 um x 4 um: a trim source at a quarter of its typical 20 uA, the same gate-source voltage
 xm26 park park vdd vdd sg13_lv_pmos w=4u l=4u ng=1
-* 73 kohm: about 6.4 uA, which parks the trim node 27 mV under its operating point at typical. The park
-* misses by +83 mV at sf_hot and -156 mV at fs_hot, and this split evens out the two wake times, since the
-* trim node slews faster at fs_hot.
+* 73 kohm: about 6.4 uA, which parks the trim node 31 mV under its operating point at typical. The park
+* misses by +48 mV at sf_hot and -157 mV at fs_hot, and the trim node slews faster at fs_hot, which
+* sets the longest wake (22.9 ns).
 xr10 park parkfoot vss rppd w=0.5u l=140u
 * 0.5 um: the park current's switch
 xm27 parkfoot enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -104,9 +112,9 @@ xm27 parkfoot enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm28 trim enb park vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Loop capacitor
-* 44 um square MIM to the supply: 2.9 pF, the loop's dominant pole, for 54 to 83 degrees of phase margin
-* over the eleven corners with the larger tail. It also holds the trim sources' gate-source voltage when
-* the supply moves.
+* 44 um square MIM to the supply: 2.9 pF, the loop's dominant pole, for 50 to 81 degrees of phase margin
+* over the eleven corners with the larger tail and the four-times replica inverter. It also holds the trim
+* sources' gate-source voltage when the supply moves.
 xc1 trim vdd cap_cmim w=44u l=44u
 
 * Trim source switches

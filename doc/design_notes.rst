@@ -602,8 +602,8 @@ Driver, sampler, front end and model, fifth round
      - The data path's own devices: feedback inverter 4.7 mV, replica
        inverter 4.7, output inverters 4.3, resistors 3.7. The trim loop
        adds 0.75 mV, and a 4 um amplifier pair gives 10.57 mV.
-     - Open (frontend_spread). A replica at twice the size gives about
-       8.1 mV for 213 uA more a front end, not run further.
+     - Mended in the sixth round below: 7.7 mV at typical, at most 9.1 mV
+       at every corner.
    * - On transistors the Track lane's rising edges reached the sampler 15,
        33 and 19 ps ahead of its decision point at the model's Track code,
        and every CKP vote was late (make lane-track).
@@ -642,3 +642,85 @@ Driver, sampler, front end and model, fifth round
      - The transient operating point under KLU, which the deck used to save
        about 12% of the run.
      - The deck factors with the default sparse solver again.
+
+
+Front end, sixth round
+----------------------
+
+The runs named here are from the schematic, in ``build/run/fe-base`` (the
+fifth round's cell) and ``build/run/fe-new`` (this cell) unless an entry
+names another folder. A pooled sigma is the root mean square of the four
+sigmas that ``make frontend-sigma-seeds`` prints (seeds 1 to 4, 64 copies).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Without mismatch the trip point sat -9.8 mV from the termination's
+       mid-rail at sf_hot and -11.9 mV at ff_hot (``make
+       frontend-offset-corners``). With the 16-copy sigma of 11.2 mV at
+       sf_hot (10.6 mV at typical, 64 copies) the offset plus 3 sigma
+       reached about 43 mV against the 30 mV term.
+     - The trim loop held the threshold within 3 mV of the replica divider,
+       a fixed fraction of the supply, while the termination's mid-rail moved
+       from -12.7 mV (fs_cold, ss_cold) to +5.7 mV (ff_hot) against half the
+       supply, because its 12 ohm switches skew apart with process, supply
+       and temperature.
+     - The replica divider is the termination at sixty times its
+       resistance: 5.27 kohm rppd legs behind a 2.67 um PMOS and a 1.12 um
+       NMOS switch. -2.2 to +2.4 mV at the eleven corners.
+   * - The scaled divider follows the mid-rail to within about 2.5 mV, not
+       exactly: +2.4 mV at fs_cold, -2.2 mV at ff_wcs.
+     - The legs are rppd, whose resistance hardly moves with temperature,
+       while the termination's rsil rises by about 31% from 25 to 125 C, so
+       the switches' share of a leg differs away from 25 C. At hot the
+       switches also raise the replica's 3 kohm source above the input
+       resistor, which the input current (up to 16 uA at the sf corners)
+       turns into a threshold shift.
+     - Kept. With rsil legs the fs_cold residual vanished, but the replica's
+       source then followed rsil's corners and temperature against the rppd
+       input resistor: -7.2 mV at fast and +8.7 mV at sf_hot (DC runs in
+       ``build/run/fe-rsil``).
+   * - With the divider alone the sigma fell only to 9.9 mV at typical
+       (``build/run/fe-v1``).
+     - By device group (``make frontend-shares``, seed 2, in
+       ``build/run/fe-base-shares2``) the feedback inverter gave 4.8 mV, the
+       replica inverter 3.8, the divider and the resistors 3.8 and the two
+       output inverters 3.5.
+     - The replica inverter and its output inverter are four times as wide
+       in the same finger widths, and the divider legs are 2 um wide: 7.7
+       mV at typical and 7.0 to 9.1 mV over the eleven corners. The worst
+       offset plus 3 sigma is 27.5 mV at ff_hot (28.5 mV with the copies'
+       own mean) and 26.7 mV at sf_hot. The row's 10 samples at typical
+       give -14.6 and +15.5 mV (mean minus and plus 3 sigma, ``signoff sim``
+       in ``build/run/fe-new-signoff-typical``). The front end draws 679
+       against 381 uA at typical and 1,137 against 596 uA at fast, and the
+       same 6.4 uA in idle (``make frontend-bias-corners``). A replica inverter at twice
+       the width gave 8.0 mV at typical (``build/run/fe-v3``). The rest is
+       the front end's own feedback inverter (4.7 mV) and output inverter
+       (3.7 mV), which sit in the data and clock paths.
+   * - The trim loop's phase margin fell from 54.1 to 50.5 degrees at
+       sf_cold (``make frontend-loop-corners``).
+     - The wider replica inverter raises the loop's DC gain by 0.6 to 2.6
+       dB and its crossover by 6 to 33%.
+     - Kept: 50.5 to 81.3 degrees over the eleven corners. Under PRBS7 the
+       trim node ripples by at most 0.27 mV and the delay spread stays within
+       0.5 ps of the fifth round's at every corner (``make
+       frontend-pattern``).
+   * - With the threshold on the termination's mid-rail, rise_fall.sp's fall
+       minus rise reached -10.1 ps at fast and -12.7 ps at sf_hot and ff_hot
+       (2.6, 7.5 and 5.5 ps before). Its worst over the eleven corners went
+       from 7.5 to 12.7 ps.
+     - The pad swings about a level between the source's mid-rail and the
+       termination's, and the data path's rise and fall delays part with
+       the device skew. The split moves by 1.6 to 1.9 ps for each mV of
+       threshold, and the old threshold, tied to the supply, sat 8 to 12 mV
+       under the mid-rail at those corners, which happened to cancel most
+       of it.
+     - Open. Every corner stays inside the 15 ps row. A threshold that
+       follows the termination's mid-rail only in part would narrow the
+       split, but by estimate (not run) its offset would leave too little
+       room for 3 sigma at ff_hot.

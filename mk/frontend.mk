@@ -4,7 +4,7 @@ FRONTEND_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_h
 FRONTEND_PATTERN_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
 FRONTEND_RUNS ?= $(BUILD)/run
 
-.PHONY: frontend-wake frontend-wake-corners frontend-pattern
+.PHONY: frontend-wake frontend-wake-corners frontend-pattern frontend-bias-corners
 
 # Wake the termination and front end after a long idle at one corner or at every corner
 frontend-wake:
@@ -16,6 +16,10 @@ frontend-wake-corners:
 # Run the data path's PRBS7 delay spread at every corner
 frontend-pattern:
 	$(call deck_corners,frontend-pattern,benches/blocks/rx_front_pad.sp,$(FRONTEND_PATTERN_CORNERS),$(FRONTEND_RUNS)/rx_front_pad)
+
+# Run the bias, gain and active and idle currents at every corner
+frontend-bias-corners:
+	$(call deck_corners,frontend-bias-corners,benches/blocks/rx_front_bias.sp,$(FRONTEND_CORNERS),$(FRONTEND_RUNS)/rx_front_bias)
 
 .PHONY: frontend-loop frontend-loop-corners
 
@@ -42,9 +46,9 @@ frontend-loop-corners:
 	done
 
 FRONTEND_SHARE_GROUPS ?= pair:xm21,xm22 mirror:xm23,xm24 tail:xm25 trim:xm10,xm13,xm29,xm30 sink:xr3,xr7 \
-  inverter:xm3,xm4,xm5,xm6 replica_inverter:xm14,xm15,xm16,xm17 resistors:xr1,xr2,xr4,xr5,xr6 \
-  output:xm8,xm9,xm18,xm19 reference:xr8,xr9,xm20 \
-  switches_park:xm1,xm2,xm7,xm11,xm12,xm26,xr10,xm27,xm28,xc1 termination:termination none:
+  inverter:xm3,xm4,xm5,xm6 replica_inverter:xm14,xm15,xm16,xm17 resistors:xr1,xr2,xr6 divider:xr4,xr5,xm11,xm12 \
+  output:xm8,xm9 replica_output:xm18,xm19 reference:xr8,xr9,xm20 \
+  switches_park:xm1,xm2,xm7,xm26,xr10,xm27,xm28,xc1 termination:termination none:
 
 .PHONY: frontend-shares
 
@@ -59,4 +63,26 @@ frontend-shares:
 	    > $$run.txt || { tail -5 $$run.txt; echo "frontend-shares: $$name failed"; exit 1; }; \
 	  awk -v name=$$name '$$1 == "frontend_offset_sigma_mv" { print "share_" name "_sigma_mv = " $$3; found = 1 } \
 	    END { if (!found) { print "frontend-shares: no sigma for " name; exit 1 } }' $$run.txt; \
+	done
+
+FRONTEND_OFFSET_CORNERS ?= typical slow fast $(CROSSED_CORNERS)
+
+.PHONY: frontend-offset-corners
+
+# Run the trip point without mismatch at the three corners and every crossed corner, going on past a failure
+# The run folders are $(SAMPLER_RUNS)/frontend_offset-CORNER, as make frontend writes them.
+frontend-offset-corners:
+	$(call target_corners,frontend-offset-corners,frontend,$(FRONTEND_OFFSET_CORNERS))
+
+FRONTEND_SIGMA_SEEDS ?= 1 2 3 4
+
+.PHONY: frontend-sigma-seeds
+
+# Run the 16-copy spread once for each seed at one corner, in $(FRONTEND_RUNS)/frontend_sigma-CORNER-sSEED
+# Each seed's sigma has 15 degrees of freedom, so the pooled sigma is the root mean square of the printed ones.
+frontend-sigma-seeds:
+	@set -e; for seed in $(FRONTEND_SIGMA_SEEDS); do \
+	  echo "frontend-sigma-seeds: seed $$seed at $(CORNER)"; \
+	  $(MAKE) --no-print-directory frontend-sigma CORNER=$(CORNER) FRONTEND_SEED=$$seed \
+	    FRONTEND_SIGMA_RUN=$(FRONTEND_RUNS)/frontend_sigma-$(CORNER)-s$$seed; \
 	done
