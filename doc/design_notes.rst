@@ -698,7 +698,10 @@ sigmas that ``make frontend-sigma-seeds`` prints (seeds 1 to 4, 64 copies).
        give -14.6 and +15.5 mV (mean minus and plus 3 sigma, ``signoff sim``
        in ``build/run/fe-new-signoff-typical``). The front end draws 679
        against 381 uA at typical and 1,137 against 596 uA at fast, and the
-       same 6.4 uA in idle (``make frontend-bias-corners``). A replica inverter at twice
+       same 6.4 uA in idle (``make frontend-bias-corners``). The slice's
+       energy goes from 8.40 to 8.62 pJ/bit and its idle power from 6.6 to
+       6.8% of active at typical (power bench by ``signoff sim`` in
+       ``build/run/fe-new-power-typical``). A replica inverter at twice
        the width gave 8.0 mV at typical (``build/run/fe-v3``). The rest is
        the front end's own feedback inverter (4.7 mV) and output inverter
        (3.7 mV), which sit in the data and clock paths.
@@ -724,3 +727,109 @@ sigmas that ``make frontend-sigma-seeds`` prints (seeds 1 to 4, 64 copies).
        follows the termination's mid-rail only in part would narrow the
        split, but by estimate (not run) its offset would leave too little
        room for 3 sigma at ff_hot.
+
+The cell's figures by corner follow, from the schematic without mismatch
+except the pooled sigma. Offsets are against the termination's mid-rail
+(``make frontend-offset-corners``), the wake is the trip point's settling
+within 1 mV after enable (``make frontend-wake-corners``), and the currents
+are one front end's (``make frontend-bias-corners``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset, fifth round (mV)
+     - offset (mV)
+     - pooled sigma (mV)
+     - offset's magnitude plus 3 sigma (mV)
+     - phase margin (degrees)
+     - wake (ns)
+     - active, idle current (uA)
+   * - typical
+     - -1.8
+     - -0.7
+     - 7.7
+     - 23.9
+     - 66.4
+     - 4.2
+     - 679, 6.4
+   * - slow
+     - -2.9
+     - -1.0
+     - 7.6
+     - 24.0
+     - 78.3
+     - 8.3
+     - 464, 5.0
+   * - fast
+     - -8.3
+     - -2.0
+     - 8.1
+     - 26.3
+     - 52.8
+     - 4.2
+     - 1,137, 8.3
+   * - sf_cold
+     - -5.7
+     - -1.6
+     - 7.5
+     - 24.1
+     - 50.5
+     - 7.7
+     - 732, 7.5
+   * - sf_hot
+     - -9.8
+     - 1.3
+     - 8.5
+     - 26.7
+     - 76.5
+     - 16.3
+     - 780, 6.4
+   * - fs_cold
+     - 3.8
+     - 2.4
+     - 7.2
+     - 23.9
+     - 58.4
+     - 6.6
+     - 689, 7.0
+   * - fs_hot
+     - -2.5
+     - -2.1
+     - 8.0
+     - 26.0
+     - 81.3
+     - 22.9
+     - 724, 5.6
+   * - ss_cold
+     - 3.3
+     - 1.6
+     - 7.0
+     - 22.5
+     - 52.9
+     - 5.4
+     - 418, 6.3
+   * - ff_hot
+     - -11.9
+     - -0.2
+     - 9.1
+     - 27.5
+     - 78.1
+     - 8.3
+     - 1,150, 7.7
+   * - ss_bcs
+     - -1.7
+     - 0.1
+     - 8.0
+     - 24.2
+     - 78.1
+     - 4.9
+     - 487, 5.6
+   * - ff_wcs
+     - -8.1
+     - -2.2
+     - 7.9
+     - 25.9
+     - 52.8
+     - 5.0
+     - 1,107, 7.2
