@@ -891,10 +891,11 @@ measured column gives what the runs show.
      - schematic, CI of 09315fd
    * - Front-end trip-point offset on the slowest PRBS7 crossing (1.95 mV/ps)
      - 15 ps (30 mV)
-     - 11.9 ps (23.2 mV, mean and 3 sigma of 10 samples at typical). The
-       16-instance spread gives about 32 mV (16.4 ps) at 3 sigma
-       (``frontend_spread``).
-     - schematic, CI of 09315fd
+     - 8.0 ps (15.5 mV, mean and 3 sigma of 10 samples at typical). The
+       64-instance spread gives at most 27.5 mV (14.1 ps) with the offset
+       without mismatch, at ff_hot.
+     - schematic, ``signoff sim`` of the frontend bench with 10 samples and
+       the front end's sixth-round hand runs
    * - Sampler aperture and clock-path jitter
      - 20 ps
      - half the aperture is 12.4, 22.3 and 7.3 ps at typical, slow and fast

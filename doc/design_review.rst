@@ -282,8 +282,9 @@ is the finding's, with the repair's letter.
      - sampler bench: 22.45 mV, mean plus 3 sigma of 20 samples, with
        this release's wider tail (met). frontend bench: -23.2 and +22.1 mV,
        mean and 3 sigma of 10 samples (met). model bench prints
-       frontend_sigma_mv, 10.6 mV at typical (frontend_spread). All
-       schematic, CI of 09315fd.
+       frontend_sigma_mv, 10.6 mV at typical before the termination-copy
+       replica, 7.7 mV pooled over 64 copies with it (hand runs of the front
+       end's sixth round). All schematic, CI of 09315fd unless named.
    * - 13, f
      - The lane cost about 8 CPU s a simulated bit and CI took 48
        minutes.
@@ -430,9 +431,13 @@ Rows whose fixes are not built say so.
      - medium
      - A replica that tracks the NMOS against PMOS skew at sf, or a larger
        replica, and a run of the frontend bench at the crossed corners.
-     - Not built. The frontend row runs at typical alone, and the spread
-       stands open as ``frontend_spread`` (attempt 2; a replica of twice the
-       size gave about 8.1 mV of sigma).
+     - The threshold replica is fed from a copy of the termination at
+       sixty times its resistance, and its inverters are four times wider.
+       ``make frontend-offset-corners`` runs frontend_offset at the three
+       corners and the eight crossed ones: without mismatch -2.2 to +2.4 mV,
+       and with three times the sigma pooled over 64 copies at most 27.5 mV
+       (ff_hot), hand runs of the front end's sixth round. The frontend row
+       with 10 mismatch samples at typical in CI.
    * - 23
      - On PRBS15 at typical (0 errors in 144 bits) a rising edge after a
        9 to 14 UI run of zeros reaches the sampler input 92 to 105 ps after
