@@ -1077,11 +1077,14 @@ Plots
        (``make model-bench``, ``build/run/model-CORNER``), with the 0.15 UI
        limit
 
-``make plots`` remakes every plot, and each plot's title names its run. The
-margin plot's runs are the model bench's, with the front-end offset drawn
-from the bench's own spread run, as in the margin rows. Their least margins
-are 0.351, 0.327 and 0.390 UI before and 0.466, 0.463 and 0.440 UI after the
-sampling point at typical, slow and fast.
+``make plots`` remakes every plot from your own hand runs, and each plot's
+title names its run. The committed eye and margin plots were drawn by the same
+scripts from the lane bench at slow and the model bench at each corner of the
+CI run of f998479 (``tools/plot_eye.py`` and ``tools/plot_margins.py`` given
+those run folders and ``--name``). The margin plot's runs carry the front-end
+offset drawn from the bench's own spread run, as in the margin rows. Their
+least margins are 0.360, 0.352 and 0.361 UI before and 0.453, 0.452 and
+0.452 UI after the sampling point at typical, slow and fast.
 
 Open items
 ----------

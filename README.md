@@ -162,8 +162,8 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 | `doc/datasheet.rst` | the slice for the user who integrates it: ports, registers, modes, training, every row with its figure and run, timing budget, energy |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from `make channel` (`make plot-channel`, run `build/run/channel`) |
-| `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from `make lane CORNER=slow` (`make plot-eye`, run `build/run/lane-slow`) |
-| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner (`make plot-margins`, runs `build/run/model-CORNER`) |
+| `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from the lane bench at slow of CI of f998479 (`make plot-eye` remakes it from `build/run/lane-slow`) |
+| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner of CI of f998479 (`make plot-margins` remakes it from `build/run/model-CORNER`) |
 | `doc/results_extra.toml` | the results tables' figures that come from runs other than the signoff run, or from its bench logs |
 | `meas/README.md` | the `lanemeas` measurement tool |
 | `benches/lane/README.md`, `benches/match/README.md` | the lane and match benches |
