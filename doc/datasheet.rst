@@ -461,6 +461,9 @@ rows are pending.
 
 .. results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml)
 
+Generated from CI of f998479 by ``tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of f998479"` in the CI run's clone`. Every figure is of
+CI of f998479 unless its run column names another run.
+
 .. list-table::
    :header-rows: 1
    :widths: 14 13 11 11 11 10 20 10
@@ -474,44 +477,44 @@ rows are pending.
      - Run
      - Status
    * - ``prbs_typical``
-     - 0 errors, typical
-     - 0 in 144 bits
-     -
-     -
+     - 0 errors at typical
+     - 0 errors
+     - not in the row
+     - not in the row
      - schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``prbs``
-     - 0 errors, extracted samplers
-     - 0 in 144 bits
-     - 0 in 128 bits
-     - 0 in 144 bits
-     - schematic samplers
-     - CI of 09315fd
-     - met on schematic samplers, extracted samplers pending
+     - 0 errors
+     - 0 errors
+     - 0 errors
+     - 0 errors
+     - schematic
+     - CI of f998479
+     - met, on schematic samplers; the extracted samplers wait for their layout (layout_sampler)
    * - ``prbs_bits``
      - at least 127 bits
-     - 144
-     - 128
-     - 144
+     - 144 bits
+     - 128 bits
+     - 144 bits
      - schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``eye_height``
-     - at least 250 mV, slow
-     - 374 mV
-     - 467 mV
-     - 292 mV
+     - at least 250 mV at slow
+     - 374.4 mV
+     - 466.7 mV
+     - 291.8 mV
      - schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``eye_width``
-     - at least 0.7 UI, slow
+     - at least 0.7 UI at slow
      - 0.892 UI
      - 0.849 UI
      - 0.905 UI
      - schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``model_height_agreement``
      - at most 20%
@@ -519,234 +522,287 @@ rows are pending.
      - 6.2%
      - 8.1%
      - model and schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``model_width_agreement``
      - at most 20%
-     - 3.7%
+     - 3.8%
      - 7.3%
      - 3.6%
      - model and schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``drift``
      - at most 50 ps
-     - 9.4 ps
-     - 16.1 ps
-     - 6.8 ps
-     - schematic, code 16
-     - CI of 09315fd
+     - 11.9 ps
+     - 17.8 ps
+     - 8.7 ps
+     - schematic
+     - CI of f998479
      - met
    * - ``drift_stretch``
      - at most 25 ps (stretch)
-     - 9.4 ps
-     - 16.1 ps
-     - 6.8 ps
-     - schematic, code 16
-     - CI of 09315fd
-     - met
+     - 11.9 ps
+     - 17.8 ps
+     - 8.7 ps
+     - schematic
+     - CI of f998479
+     - met (stretch)
    * - ``channel_loss``
-     - 4.5 to 5.5 dB, typical
+     - 4.5 to 5.5 dB at typical
      - 4.98 dB
-     -
-     -
+     - not in the row
+     - not in the row
      - channel model
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``pullup_impedance``
-     - 27 to 33 ohm, 10 mismatch samples
-     - 29.2 to 31.0 ohm
-     - 29.5 to 31.0 ohm
-     - 29.5 to 31.3 ohm
+     - 27 to 33 ohm, 10 mismatch samples at typical
+     - 29.2 to 31.0 ohm over 10 mismatch samples
+     - 29.5 to 31.0 ohm over 10 mismatch samples
+     - 29.5 to 31.3 ohm over 10 mismatch samples
      - schematic
-     - typical CI of 09315fd, slow a hand run of an earlier release, fast
-       ``signoff sim`` of the zcal bench at fast with 10 samples
+     - typical: CI of f998479; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
      - met
    * - ``pulldown_impedance``
-     - 27 to 33 ohm, 10 mismatch samples
-     - 29.0 to 30.9 ohm
-     - 29.2 to 30.8 ohm
-     - 29.3 to 31.5 ohm
+     - 27 to 33 ohm, 10 mismatch samples at typical
+     - 29.0 to 30.9 ohm over 10 mismatch samples
+     - 29.2 to 30.8 ohm over 10 mismatch samples
+     - 29.3 to 31.5 ohm over 10 mismatch samples
      - schematic
-     - as above
+     - typical: CI of f998479; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
      - met
    * - ``deskew_step``
      - at most 15 ps
-     - 10.5 ps
-     - 13.7 ps
-     - 7.9 ps
+     - 10.7 ps
+     - 14.0 ps
+     - 8.0 ps
      - schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``deskew_range``
      - at least 150 ps
-     - 285 ps
-     - 368 ps
-     - 214 ps
+     - 289.4 ps
+     - 374.9 ps
+     - 217.4 ps
      - schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``path_match``
-     - at most 50 ps, 10 mismatch samples
-     - 19.9 ps, 14.5 to 43.0 ps over 10 samples
-     - 28.3 ps
-     - 26.1 ps
+     - at most 50 ps, 10 mismatch samples at typical
+     - 12.7 to 53.7 ps over 10 mismatch samples
+     - 26.1 ps without mismatch
+     - 32.4 ps without mismatch
      - schematic
-     - CI of 09315fd
-     - met
+     - CI of f998479
+     - missed, pending
    * - ``launch_offset``
      - at most 50 ps
-     - 14.2 ps
+     - 14.3 ps
      - 24.9 ps
-     - 11.8 ps
+     - 12.0 ps
      - schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``sampler_offset``
-     - within 25 mV, mean and 3 sigma of 20 samples
-     - 22.45 mV
-     - not rerun
-     - not rerun
+     - within 25 mV, mean and 3 sigma of 20 samples at typical
+     - -11.3 and +22.5 mV, mean and 3 sigma of 20 samples
+     - not in the row
+     - not in the row
      - schematic
-     - CI of 09315fd at typical
+     - CI of f998479
      - met
    * - ``energy``
-     - at most 20 pJ/bit, typical
-     - 8.40 pJ/bit
-     - 6.25 pJ/bit
-     - not run
+     - at most 20 pJ/bit at typical
+     - 8.88 pJ/bit
+     - 6.25 pJ/bit (before the full-size replica)
+     - not in the row
      - schematic
-     - typical ``signoff sim`` of the power bench on this release
-       (``build/signoff/records-power``), slow ``make power`` before the
-       full-size replica
+     - typical: CI of f998479; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
      - met
    * - ``idle_power``
-     - at most 20% of active, typical
+     - at most 20% at typical
      - 6.6%
-     - 6.3%
-     - not run
+     - 6.3% (before the full-size replica)
+     - not in the row
      - schematic
-     - as ``energy``
+     - typical: CI of f998479; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
      - met
    * - ``margin_early``
      - at least 0.15 UI
-     - 0.351 UI
-     - 0.327 UI
-     - 0.390 UI
+     - 0.360 UI
+     - 0.352 UI
+     - 0.361 UI
      - model
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``margin_late``
      - at least 0.15 UI
-     - 0.466 UI
-     - 0.463 UI
-     - 0.440 UI
+     - 0.453 UI
+     - 0.452 UI
+     - 0.452 UI
      - model
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``wake``
      - at most 8 word clocks (stretch)
-     - 9
-     - 9
-     - 9
+     - 9 word clocks
+     - 9 word clocks
+     - 9 word clocks
      - model
-     - CI of 09315fd
+     - CI of f998479
      - missed (stretch)
    * - ``logic_failures``
-     - 0
-     - 0 (1 listed miss)
-     -
-     -
+     - 0 failures at typical
+     - 0 failures
+     - not in the row
+     - not in the row
      - logic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``logic_cases``
-     - at least 7
-     - 18
-     -
-     -
+     - at least 7 cases at typical
+     - 18 cases
+     - not in the row
+     - not in the row
      - logic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``reset_unknown``
+     - 0 bits at typical
      - 0 bits
-     - 0
-     -
-     -
-     - logic, Icarus
-     - CI of 09315fd
+     - not in the row
+     - not in the row
+     - logic
+     - CI of f998479
      - met
    * - ``reset_checked``
-     - at least 1 bit
-     - 508
-     -
-     -
-     - logic, Icarus
-     - CI of 09315fd
+     - at least 1 bit at typical
+     - 508 bits
+     - not in the row
+     - not in the row
+     - logic
+     - CI of f998479
      - met
    * - ``route_violations``
-     - 0
-     - not measured
-     -
-     -
+     - 0 violations at typical
+     - 12,770 violations after the first detailed-routing pass
+     - not in the row
+     - not in the row
      - flow
-     - ``build/run/flow-3`` by hand: 12,770 after the first detailed-routing pass
-     - pending
+     - ``make flow`` by hand (``build/run/flow-3``)
+     - missed in another run, pending
    * - ``setup_slack_slow``
-     - at least 0 ns
-     - -2.48 ns after global routing
-     -
-     -
+     - at least 0 ns at typical
+     - -2.480 ns after global routing
+     - not in the row
+     - not in the row
      - flow
-     - ``build/run/flow-3`` by hand
-     - pending
+     - ``make flow`` by hand (``build/run/flow-3``)
+     - missed in another run, pending
    * - ``hold_slack_slow``
-     - at least 0 ns
-     - +0.121 ns after global routing
-     -
-     -
+     - at least 0 ns at typical
+     - 0.121 ns after global routing
+     - not in the row
+     - not in the row
      - flow
-     - ``build/run/flow-3`` by hand
-     - pending
+     - ``make flow`` by hand (``build/run/flow-3``)
+     - met in another run, pending
    * - ``setup_slack_fast``
-     - at least 0 ns
-     - +1.532 ns after global routing
-     -
-     -
+     - at least 0 ns at typical
+     - 1.532 ns after global routing
+     - not in the row
+     - not in the row
      - flow
-     - ``build/run/flow-3`` by hand
-     - pending
+     - ``make flow`` by hand (``build/run/flow-3``)
+     - met in another run, pending
    * - ``hold_slack_fast``
-     - at least 0 ns
-     - +0.057 ns after global routing
-     -
-     -
+     - at least 0 ns at typical
+     - 0.057 ns after global routing
+     - not in the row
+     - not in the row
      - flow
-     - ``build/run/flow-3`` by hand
-     - pending
+     - ``make flow`` by hand (``build/run/flow-3``)
+     - met in another run, pending
    * - ``flow_derate``
-     - at least 5%
-     - 5.00%
-     -
-     -
+     - at least 5% at typical
+     - 5.0% after global routing
+     - not in the row
+     - not in the row
      - flow
-     - ``build/run/flow-3`` by hand
-     - pending
+     - ``make flow`` by hand (``build/run/flow-3``)
+     - met in another run, pending
    * - ``rise_fall_split`` (own row)
      - at most 15 ps
-     - 2.6 ps
-     - 7.2 ps
-     - 2.6 ps
+     - 4.0 ps
+     - 3.5 ps
+     - 10.2 ps
      - schematic
-     - CI of 09315fd
+     - CI of f998479
      - met
    * - ``frontend_offset`` (own row)
-     - within 30 mV, mean and 3 sigma of 10 samples
-     - -23.2 to +22.1 mV
-     -
-     -
+     - within 30 mV, mean and 3 sigma of 10 samples at typical
+     - -14.6 and +15.5 mV, mean and 3 sigma of 10 samples
+     - not in the row
+     - not in the row
      - schematic
-     - CI of 09315fd
+     - CI of f998479
+     - met
+   * - ``clock_leaf_low`` (own row)
+     - at most 10%
+     - -2.3%
+     - -2.6%
+     - -2.2%
+     - schematic
+     - CI of f998479
+     - met
+   * - ``clock_leaf_high`` (own row)
+     - at least 90%
+     - 103.5%
+     - 103.9%
+     - 103.0%
+     - schematic
+     - CI of f998479
+     - met
+   * - ``clock_leg_skew`` (own row)
+     - at most 12.5 ps
+     - 0.0 ps
+     - 0.0 ps
+     - 0.0 ps
+     - schematic
+     - CI of f998479
+     - met
+   * - ``clock_spread_move`` (own row)
+     - at most 3 ps
+     - 0.2 ps
+     - 0.3 ps
+     - 0.3 ps
+     - schematic
+     - CI of f998479
+     - met
+   * - ``spine_rc`` (own row)
+     - at most 2 ps
+     - 0.6 ps
+     - 0.6 ps
+     - 0.6 ps
+     - schematic
+     - CI of f998479
+     - met
+   * - ``clock_load_charge`` (own row)
+     - within 10%
+     - -0.8%
+     - 3.7%
+     - -0.7%
+     - schematic
+     - CI of f998479
+     - met
+   * - ``back_start_bits`` (own row)
+     - 0 bits
+     - 0 bits
+     - 0 bits
+     - 0 bits
+     - schematic
+     - CI of f998479
      - met
 
 .. results table: end

@@ -33,39 +33,65 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 <!-- results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml) -->
 
+Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of f998479"` in the CI run's clone. Every figure is of CI of f998479 unless its row names another run.
+
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 144 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, CI of 09315fd |
-| RX-pad eye height at the best instant | 374 mV | 467 mV | 292 mV | at least 250 mV at slow | schematic, CI of 09315fd |
-| RX-pad eye width at mid-rail | 0.892 UI | 0.849 UI | 0.905 UI | at least 0.7 UI at slow | schematic, CI of 09315fd |
-| model against transistors, RX-pad eye height, same bits | 7.5% | 6.2% | 8.1% | at most 20% | model and schematic, CI of 09315fd |
-| model against transistors, RX-pad eye width, same bits | 3.7% | 7.3% | 3.6% | at most 20% | model and schematic, CI of 09315fd |
-| model margin before and after the sampler's decision point, Track through a 100 C ramp and a 5% supply step | 0.351, 0.466 UI | 0.327, 0.463 UI | 0.390, 0.440 UI | at least 0.15 UI | model, CI of 09315fd |
-| logic bench failures and cases, reset test unknown and checked bits | 0 and 18 (1 listed miss, `training_skews`), 0 and 508 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI of 09315fd |
-| word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0, 0 | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, CI of 09315fd |
-| pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 29.5 to 31.3 ohm | 27 to 33 ohm | schematic, CI of 09315fd at typical; slow from a hand run of the zcal bench on an earlier release; fast from `signoff sim` of the zcal bench at fast with 10 samples and Gear steps, on a configuration that the release does not hold |
-| pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 29.3 to 31.5 ohm | 27 to 33 ohm | schematic, as above |
-| channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
-| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI of 09315fd |
-| deskew range, code 0 to 31 | 285 ps | 368 ps | 214 ps | at least 150 ps | schematic, CI of 09315fd |
-| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.6 ps | 7.2 ps | 2.6 ps | own row, at most 15 ps | schematic, CI of 09315fd |
-| TX launch error, worst edge | 14.2 ps | 24.9 ps | 11.8 ps | at most 50 ps | schematic, CI of 09315fd |
-| launch error in the training and the mission launch | 2.6, -0.3 ps | 6.5, -1.1 ps | 2.8, 0.7 ps | model inputs | schematic, CI of 09315fd |
-| clock against data path, worst of data rise and fall against CKP and CKN | 19.9 ps; 14.5 to 43.0 ps over 10 mismatch samples | 28.3 ps | 26.1 ps | at most 50 ps | schematic, CI of 09315fd |
-| CKP against CKN leg skew | 2.8 ps | 2.0 ps | 2.2 ps | 12 ps planned | schematic, CI of 09315fd |
-| sampler offset, mean plus 3 sigma of 20 mismatch samples | 22.5 mV | not in the row | not in the row | at most 25 mV | schematic, CI of 09315fd at typical |
-| sampler offset, no mismatch | 5.8 mV | 4.5 mV | 8.5 mV | no row | schematic, `signoff sim signoff/saulane.toml sampler --samples 0` (`build/signoff/records-sampler`) |
-| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.2 and +22.1 mV | | | own row, within 30 mV | schematic, CI of 09315fd |
-| front-end trip-point sigma, 16 instances in one deck | 10.6 mV | 10.3 mV | 11.1 mV | model input | schematic, CI of 09315fd |
-| energy per bit | 8.40 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, `signoff sim signoff/saulane.toml power --corner typical` on this release (`build/signoff/records-power`) at typical, `make power` on an earlier release at slow |
-| idle over active power | 6.6% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, `signoff sim signoff/saulane.toml power --corner typical` on this release (`build/signoff/records-power`) at typical, `make power` on an earlier release at slow |
-| clock-to-data drift at code 16 | 9.4 ps | 16.1 ps | 6.8 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 09315fd |
+| PRBS7 errors at 2 Gb/s, whole lane on transistors, typical corner (`prbs_typical`) | 0 errors | not in the row | not in the row | 0 errors at typical | schematic, CI of f998479 |
+| PRBS7 errors at 2 Gb/s, whole lane on transistors with the extracted samplers (`prbs`) | 0 errors | 0 errors | 0 errors | 0 errors | schematic, CI of f998479 |
+| bits compared with those sent in the lane run (`prbs_bits`) | 144 bits | 128 bits | 144 bits | at least 127 bits | schematic, CI of f998479 |
+| RX-pad eye height at the best instant, neighbours switching (`eye_height`) | 374.4 mV | 466.7 mV | 291.8 mV | at least 250 mV at slow | schematic, CI of f998479 |
+| RX-pad eye width at mid-rail, neighbours switching (`eye_width`) | 0.892 UI | 0.849 UI | 0.905 UI | at least 0.7 UI at slow | schematic, CI of f998479 |
+| model against transistors, RX-pad eye height, same bits and corner (`model_height_agreement`) | 7.5% | 6.2% | 8.1% | at most 20% | model and schematic, CI of f998479 |
+| model against transistors, RX-pad eye width, same bits and corner (`model_width_agreement`) | 3.8% | 7.3% | 3.6% | at most 20% | model and schematic, CI of f998479 |
+| clock-to-data delay at the sampler, span over 1.14 to 1.26 V and -40 to 125 C at fixed codes (`drift`) | 11.9 ps | 17.8 ps | 8.7 ps | at most 50 ps | schematic, CI of f998479 |
+| clock-to-data delay span at fixed codes, stretch goal (`drift_stretch`) | 11.9 ps | 17.8 ps | 8.7 ps | at most 25 ps (stretch) | schematic, CI of f998479 |
+| insertion loss of the 25 mm line at 1 GHz, 50 ohm ports, pads excluded (`channel_loss`) | 4.98 dB | not in the row | not in the row | 4.5 to 5.5 dB at typical | channel model, CI of f998479 |
+| driver pull-up impedance at the code found by calibration (`pullup_impedance`) | 29.2 to 31.0 ohm over 10 mismatch samples | 29.5 to 31.0 ohm over 10 mismatch samples | 29.5 to 31.3 ohm over 10 mismatch samples | 27 to 33 ohm, 10 mismatch samples at typical | typical: schematic, CI of f998479; slow: schematic, hand run of the zcal bench on an earlier release; fast: schematic, `signoff sim` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold |
+| driver pull-down impedance at the code found by calibration (`pulldown_impedance`) | 29.0 to 30.9 ohm over 10 mismatch samples | 29.2 to 30.8 ohm over 10 mismatch samples | 29.3 to 31.5 ohm over 10 mismatch samples | 27 to 33 ohm, 10 mismatch samples at typical | typical: schematic, CI of f998479; slow: schematic, hand run of the zcal bench on an earlier release; fast: schematic, `signoff sim` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold |
+| largest delay step between adjacent deskew codes (`deskew_step`) | 10.7 ps | 14.0 ps | 8.0 ps | at most 15 ps | schematic, CI of f998479 |
+| delay from code 0 to code 31 (`deskew_range`) | 289.4 ps | 374.9 ps | 217.4 ps | at least 150 ps | schematic, CI of f998479 |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
+| clock path against data path, RX pads to sampler, deskew at mid code, magnitude (`path_match`) | 12.7 to 53.7 ps over 10 mismatch samples | 26.1 ps without mismatch | 32.4 ps without mismatch | at most 50 ps, 10 mismatch samples at typical | schematic, CI of f998479 |
+| CKP against CKN leg skew, no mismatch | -5.9 ps | -2.5 ps | -4.2 ps | 12 ps planned | schematic, CI of f998479 |
+| TX pads, clock edge against 250 ps after the data edge, magnitude (`launch_offset`) | 14.3 ps | 24.9 ps | 12.0 ps | at most 50 ps | schematic, CI of f998479 |
+| mean launch error in the training launch | 2.6 ps | 6.5 ps | 2.8 ps | model input | schematic, CI of f998479 |
+| mean launch error in the mission launch | -0.3 ps | -1.1 ps | 0.7 ps | model input | schematic, CI of f998479 |
+| StrongARM input-referred offset (`sampler_offset`) | -11.3 and +22.5 mV, mean and 3 sigma of 20 samples | not in the row | not in the row | within 25 mV, mean and 3 sigma of 20 samples at typical | schematic, CI of f998479 |
+| sampler offset without mismatch | 5.8 mV | 4.5 mV | 8.5 mV | no row | schematic, `signoff sim signoff/saulane.toml sampler --samples 0` (`build/signoff/records-sampler`) |
+| data lane with terminations, plus clock, Valid and Track paths shared over 16 lanes (`energy`) | 8.88 pJ/bit | 6.25 pJ/bit (before the full-size replica) | not in the row | at most 20 pJ/bit at typical | typical: schematic, CI of f998479; slow: schematic, `make power` on an earlier release (`build/run/txbench-power-slow`) |
+| slice idle power over active power (`idle_power`) | 6.6% | 6.3% (before the full-size replica) | not in the row | at most 20% at typical | typical: schematic, CI of f998479; slow: schematic, `make power` on an earlier release (`build/run/txbench-power-slow`) |
+| model margin before the sampling point, Track running, 100 C ramp and 5% supply step (`margin_early`) | 0.360 UI | 0.352 UI | 0.361 UI | at least 0.15 UI | model, CI of f998479 |
+| model margin after the sampling point, Track running, 100 C ramp and 5% supply step (`margin_late`) | 0.453 UI | 0.452 UI | 0.452 UI | at least 0.15 UI | model, CI of f998479 |
+| idle exit to error-free data, stretch goal (`wake`) | 9 word clocks | 9 word clocks | 9 word clocks | at most 8 word clocks (stretch) | model, CI of f998479 |
+| bit errors after an idle through 50 C and 5% | 0 errors | 0 errors | 0 errors | no row | model, CI of f998479 |
+| deskew codes moved across that idle | 0 codes | 0 codes | 0 codes | no row | model, CI of f998479 |
+| self-checking logic bench around the model (`logic_failures`) | 0 failures | not in the row | not in the row | 0 failures at typical | logic, CI of f998479 |
+| listed misses of the logic bench | 1 listed miss | not run | not run | each named in `tests/cases/logic/misses.txt` | logic, CI of f998479 |
+| cases run: training, dead lane, failed calibration, idle and wake, Track drift, PRBS errors, registers (`logic_cases`) | 18 cases | not in the row | not in the row | at least 7 cases at typical | logic, CI of f998479 |
+| output bits unknown after reset, Icarus (`reset_unknown`) | 0 bits | not in the row | not in the row | 0 bits at typical | logic, CI of f998479 |
+| output bits checked after reset, Icarus (`reset_checked`) | 508 bits | not in the row | not in the row | at least 1 bit at typical | logic, CI of f998479 |
+| detailed-route violations of the logic in the stock flow (`route_violations`) | 12,770 violations after the first detailed-routing pass | not in the row | not in the row | 0 violations at typical | flow, `make flow` by hand (`build/run/flow-3`) |
+| setup slack slow (`setup_slack_slow`) | -2.480 ns after global routing | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-3`) |
+| hold slack slow (`hold_slack_slow`) | 0.121 ns after global routing | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-3`) |
+| setup slack fast (`setup_slack_fast`) | 1.532 ns after global routing | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-3`) |
+| hold slack fast (`hold_slack_fast`) | 0.057 ns after global routing | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-3`) |
+| early and late derate applied in the flow's timing (`flow_derate`) | 5.0% after global routing | not in the row | not in the row | at least 5% at typical | flow, `make flow` by hand (`build/run/flow-3`) |
+| fall minus rise delay, launch to sampler input through the channel, worst of codes 0, 7, 16, 23 and 31, magnitude (`rise_fall_split`) | 4.0 ps | 3.5 ps | 10.2 ps | own row, at most 15 ps | schematic, CI of f998479 |
+| front-end trip point against the termination mid-rail, input-referred; the timing budget's 30 mV term (`frontend_offset`) | -14.6 and +15.5 mV, mean and 3 sigma of 10 samples | not in the row | not in the row | own row, within 30 mV, mean and 3 sigma of 10 samples at typical | schematic, CI of f998479 |
+| front-end trip-point sigma, 16 instances in one deck | 7.5 mV | 7.0 mV | 8.2 mV | model input | schematic, CI of f998479 |
+| highest low level of the near and far clock leaves in % of the supply, both legs, over the corner and the drift bench's supply and temperature points (`clock_leaf_low`) | -2.3% | -2.6% | -2.2% | own row, at most 10% | schematic, CI of f998479 |
+| lowest high level of the near and far clock leaves in % of the supply, both legs, over the same points (`clock_leaf_high`) | 103.5% | 103.9% | 103.0% | own row, at least 90% | schematic, CI of f998479 |
+| CKP against CKN insertion delay, RX pads to the far leaves, magnitude (`clock_leg_skew`) | 0.0 ps | 0.0 ps | 0.0 ps | own row, at most 12.5 ps | schematic, CI of f998479 |
+| move of the near-to-far leaf spread over the drift bench's supply and temperature points, worse leg (`clock_spread_move`) | 0.2 ps | 0.3 ps | 0.3 ps | own row, at most 3 ps | schematic, CI of f998479 |
+| spine wire delay from the driver tap to either end, worst point (`spine_rc`) | 0.6 ps | 0.6 ps | 0.6 ps | own row, at most 2 ps | schematic, CI of f998479 |
+| load cell against a lane's clock pins, charge of each edge of each leg, worst (`clock_load_charge`) | -0.8% | 3.7% | -0.7% | own row, within 10% | schematic, CI of f998479 |
+| word bits that differ between two lanes' back ends started in opposite divider states, common reset released with the clock parked (`back_start_bits`) | 0 bits | 0 bits | 0 bits | own row, 0 bits | schematic, CI of f998479 |
 | Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 3.7 and 7.2 ps early (code 22, step 9.0 ps) | not rerun (33.2 ps early before the 1010 term) | not rerun (18.7 ps early before the 1010 term) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
 <!-- results table: end -->
 
-CI of 09315fd (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF FAIL: every row that has a bench is met, path_match again among them, except energy and idle_power, which gave no value because the power bench's idle run failed its transient operating point under KLU. KLU is taken out of the power deck since, and those two rows come from `signoff sim` of the power bench at typical on the same cells. The six flow rows are pending. The TX driver's falling pad edge now keeps up with its rising one at typical and slow (though the RX data path's fall is still 21 to 26 ps slower than its rise in the match bench, `tx_fall_edge`), the sampler decides about a third sooner after its clock crossing, and the model adds the data path's 1010 term, so its trained codes sit 4 to 9 codes above the mid code (`deskew_centre` in the pending list) and its early margin is the smaller one. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone.
+CI of f998479 (`.ci/run` on a clean clone with an empty HOME, 5,466 s on 8 cores while another engineer's OpenROAD runs kept the load at 11 to 13) ended SIGNOFF FAIL: every row that has a bench is met on the whole clock distribution except path_match, which missed at one mismatch sample (53.7 ps at sample 9). It is listed in `signoff/pending` since, with its cause, so the same run now ends SIGNOFF OPEN. The six flow rows are pending. The trained codes still sit 5 to 7 codes above the mid code (22, 21 and 23 at typical, slow and fast, `deskew_centre`), because the data path's copy of the spine driver is sized to follow its twin and path_match reads the clock crossing. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone. The energy at slow is from an earlier release.
 
 ## Corners not in the table
 
@@ -147,7 +173,17 @@ The lane is the longest bench. Each lane run is one ngspice thread simulating 10
 
 `cpu_seconds` and `cpu_per_bit_s` count the lane deck alone; `calibrate_cpu_seconds` and `char_cpu_seconds` print the replica calibration (about 70 s) and the characterisation (about 350 to 480 s) that come before it. The aim of 4 CPU s a simulated bit is not met (`lane_cpu` in the pending list): each Newton iteration costs about 21 ms for the PSP transistors, a time point takes about 3.8 iterations, and the edges need steps of 7 ps or less.
 
-CI (`.ci/run`) takes about 50 to 65 minutes on 8 cores (3,817 s for CI of 09315fd), against the 30 minutes aimed at. The three lane corners set it: each is one thread of about 1,900 to 2,200 CPU s (about 75 s of calibration, 400 to 480 s of characterisation and 1,400 to 1,640 s for the 100 ns deck, 7.0 to 8.2 CPU s a simulated bit, in CI of 09315fd), and the configuration's other benches add about 14,000 CPU s (the match bench's 13 runs, the drift bench's 18 points, the zcal and sampler mismatch samples, the model bench at three corners and the power bench).
+CI (`.ci/run`) took 5,466 s on 8 cores for CI of f998479, against the 30 minutes aimed at and the 90 minutes allowed; during that run another engineer's OpenROAD runs held one to two more cores, so the load was 11 to 13. CPU seconds of each bench in that run, under that load:
+
+| bench | CPU s |
+|---|---|
+| lane, each corner: calibration, characterisation, 100 ns deck | 65 to 69, 584 to 608, 1,460 to 1,583 (7.3 to 7.9 CPU s a simulated bit) |
+| match, 3 corners and 10 samples | 6,155 in all, 429 to 491 a run |
+| drift, 6 points a corner | 1,516 to 1,577 a corner |
+| power, active and idle decks at typical | 1,492 |
+| clock, 7 points a corner | 190 to 200 a corner |
+
+The lane corners set the critical path, and the clock distribution's 36 leaves and 30 to 34 load cells add about a fifth to the lane, match and drift decks.
 
 ## Open items
 
