@@ -809,6 +809,10 @@ CI of f998479 unless its run column names another run.
 
 The rows not met, and why:
 
+- ``path_match`` missed at one of its 10 mismatch samples in CI of f998479
+  (53.7 ps at sample 9, 12.7 to 47.6 ps at the others). In every sample the
+  data path's fall comes 35 to 38 ps after its rise through the channel, and
+  in sample 9 the CKN leg comes 32 ps after the CKP leg (``signoff/pending``).
 - ``prbs`` requires the extracted samplers. The sampler, SR latch and delay
   inverters are not drawn yet, so the row passes on schematic samplers until
   they are (``layout_sampler`` in ``signoff/pending``). A lane run compares
