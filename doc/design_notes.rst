@@ -880,3 +880,71 @@ says otherwise.
        opposite states give the same word clock and words with it, and 1 ns
        apart with 4 of 8 bits different without it (rx_back_start.sp at
        typical, build/run/rx_back_start-typical).
+
+Path match, third attempt
+-------------------------
+
+path_match missed at mismatch sample 9 (53.7 ps, CI of f998479). Every
+figure here is from the schematic at typical. The runs are in
+``build/run/pm-*`` and were made by hand outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Without mismatch the data path's fall into the samplers comes 24.6 ps
+       after its rise (match bench). By stage, the front end gives 16.3 ps,
+       the deskew line 5.4 ps, the taper 1.2 ps and the leaf 1.6 ps
+       (``pm-wave-typical``, waveforms of the match deck).
+     - The front end's split follows the level of the pad waveform against
+       its own threshold, not only the crossing. Its threshold sits on the
+       termination's mid-rail (593.1 against 593.0 mV, ``pm-fe/trip.sp``).
+       Fed with the match bench's own pad waveform, the data path splits by
+       18.3 ps, and by 32.1 and 4.5 ps with the waveform moved 10 mV up
+       and down, about 1.4 ps a mV (``pm-fe``, ``pm-fe-off*``). The
+       channel's DC loss lets the pad's level follow the recent bits: over
+       the match bench's mission window the pad is high 56% of the time
+       and averages 625 mV, while the same driver sending 1010 gives 582 mV
+       and a split of -0.5 ps at the pad (rise_fall deck with the lane's
+       driver in place of its 30 ohm source, ``pm-rf-tx-typical``).
+     - Not mended. The front end's output NMOS at 1.1 um instead of
+       0.85 um (the replica's at 4.4 um) brings the match waveform's split
+       to 2.1 ps, but rise_fall reads -19.9 ps at typical and -20.3 ps at
+       fast against its 15 ps row (``pm-rf-n1.1-*``), so the change only
+       moves the split from one pattern to another. A front end with less
+       delay (about 190 ps from pad to output today) would be less
+       sensitive to the level.
+   * - The split and the leg skew spread widely under mismatch: 21.1 ps and
+       14.2 ps rms about their nominal values over the ten samples of CI.
+     - With mismatch left on in one group of cells at a time (four seeds
+       each, two for the TX, ``build/pm/group_run.sh``), the rms moves of
+       split and leg skew are: front ends and terminations 11.0 and 9.1 ps,
+       deskew stages 6.2 and 5.3 ps, spine driver, taper, leaves and load
+       cells 1.8 and 7.3 ps, TX cells, impedance replica and pads 1.3 and
+       21.4 ps. The TX moves the leg figure because the legs are timed from
+       the pads' differential crossing, which the TX clock's own edges
+       shift. The groups' split figures add to about 13 ps against 21 ps,
+       so the samplers and back end, which were not run alone, or the
+       scatter of four seeds, carry the rest. The standard cells kept their
+       mismatch in every run.
+     - Not mended. No single group carries the spread, so no one cell's
+       size would bring sample 9 under 50 ps.
+   * - Moving the clock earlier against the data would centre the ten
+       samples.
+     - Sample 9 misses on CKN against rising data (+53.7 ps) and sample 5
+       comes next on CKP against falling data (-42.6 ps).
+     - Not made. The best common shift, about 6 ps, would leave the worst
+       sample at 48.6 ps by the CI figures, too close to the limit to
+       count as met once the draws move.
+   * - The TX pad's falls leave 20.0 ps before its rises (tx_edge deck,
+       ``pm-tx_edge-typical``), so the driver launches short ones.
+     - The pull-down's gate rises fast through the 3 um PMOS stack of its
+       NOR predriver, and the NMOS turns on before the PMOS has let go.
+     - Trial only: the stack at 1.5 um gives 252.0 against 249.4 ps
+       (``pm-txe-pc1.5``) but raises the RX pad's level and the RX split by
+       3.9 ps. A balance capacitor on the pull-down drain equals the RX
+       pad's slopes (3.25 against 3.26 mV/ps, ``pm-txe-cn6``) and leaves the
+       split at 25.0 ps. Neither is in the cells.
