@@ -14,34 +14,40 @@ module prbs_gen #(
   // locked all-zero state in either mode.
   localparam logic [14:0] START = (SEED[6:0] == 7'd0) ? (SEED | 15'd1) : SEED;
 
-  logic [14:0] state;
-  logic [14:0] state_next;
-  logic [15:0] bits_next;
+  // Lay the seed out as the word before the first one, newest bit on top
+  localparam logic [15:0] SEED_WORD = {START[0], START[1], START[2], START[3], START[4], START[5], START[6],
+                                       START[7], START[8], START[9], START[10], START[11], START[12],
+                                       START[13], START[14], 1'b0};
 
-  // Step sixteen bits, bit 0 first
-  function automatic logic [30:0] advance(input logic [14:0] start, input logic long);
-    logic [14:0] shift;
-    logic [15:0] bits;
-    logic        feedback;
-    shift = start;
-    for (int i = 0; i < 16; i++) begin
-      feedback = long ? (shift[14] ^ shift[13]) : (shift[6] ^ shift[5]);
-      bits[i]  = feedback;
-      shift    = long ? {shift[13:0], feedback} : {8'd0, shift[5:0], feedback};
-    end
-    return {shift, bits};
+  logic        started;
+  logic        stuck;
+  logic [15:0] last;
+  logic [15:0] word_next;
+
+  // Start again from the seed on a window of zeros
+  // A switch from PRBS15 to PRBS7 can leave seven zeros in the window.
+  assign stuck = long_mode ? (word[15:1] == 15'd0) : (word[15:9] == 7'd0);
+  assign last  = (started && !stuck) ? word : SEED_WORD;
+
+  // Continue the stream from the last word, bit 0 first
+  function automatic logic [15:0] advance(input logic [15:0] previous, input logic long);
+    logic [31:0] stream;
+    stream = {16'd0, previous};
+    for (int i = 0; i < 16; i++)
+      stream[16 + i] = long ? (stream[i + 1] ^ stream[i + 2]) : (stream[i + 9] ^ stream[i + 10]);
+    return stream[31:16];
   endfunction
 
-  assign {state_next, bits_next} = advance(state, long_mode);
+  assign word_next = advance(last, long_mode);
 
   // Register the word
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
-      state <= START;
-      word  <= '0;
+      started <= 1'b0;
+      word    <= '0;
     end else begin
-      state <= state_next;
-      word  <= bits_next;
+      started <= 1'b1;
+      word    <= word_next;
     end
   end
 
