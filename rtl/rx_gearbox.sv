@@ -10,11 +10,25 @@ module rx_gearbox (
   output logic [15:0] word
 );
 
-  logic [23:0] history;
-  logic [31:0] window;
+  logic [22:0] history;
+  logic [30:0] window;
+  logic [15:0] slipped;
 
   // Newest byte on top, earliest bit at 0
   assign window = {data, history};
+
+  // Take the word from window bit 15 - slip, in four shift stages
+  function automatic logic [15:0] take(input logic [30:0] bits, input logic [3:0] amount);
+    logic [3:0]  down;
+    logic [30:0] stage;
+    down  = ~amount;
+    stage = bits;
+    for (int step = 3; step >= 0; step--)
+      if (down[step]) stage = stage >> (1 << step);
+    return stage[15:0];
+  endfunction
+
+  assign slipped = take(window, slip);
 
   // Divide the clock and collect the word
   // The word is loaded on the edge where word_clk falls, so it is steady
@@ -26,9 +40,9 @@ module rx_gearbox (
       word_clk <= 1'b0;
       word     <= '0;
     end else begin
-      history  <= window[31:8];
+      history  <= window[30:8];
       word_clk <= ~word_clk;
-      if (word_clk) word <= window[(5'd16 - 5'(slip)) +: 16];
+      if (word_clk) word <= slipped;
     end
   end
 
