@@ -8,10 +8,13 @@ module prbs_check #(
   input  logic        clk,
   input  logic        rst,
   input  logic        long_mode,
+  input  logic        restart,
   input  logic        clear,
   input  logic        count_enable,
+  input  logic        tally,
   input  logic [15:0] word,
   output logic        locked,
+  output logic        error_seen,
   output logic [15:0] errors
 );
 
@@ -20,12 +23,13 @@ module prbs_check #(
   logic        filled;
   logic [1:0]  clean_words;
   logic [15:0] wrong_held;
-  logic        counting;
+  logic        held_unlocked;
+  logic        counting, tallying;
 
   logic [30:0] stream;
-  logic [15:0] predicted, own_bits, too_long, wrong;
+  logic [15:0] predicted, own_bits, wrong;
   logic [14:0] reference_next;
-  logic [4:0]  word_errors;
+  logic [4:0]  word_errors, held_errors;
   logic        clean, lock_next;
 
   // Line up the last 15 bits and the word in time order
@@ -35,15 +39,9 @@ module prbs_check #(
   end
 
   // Predict each bit from the bits received
-  // A run of equal bits longer than the polynomial allows is an error too,
-  // because a lane stuck at 0 predicts itself.
   always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      predicted[i] = long_mode ? (stream[i + 1] ^ stream[i])
-                               : (stream[i + 9] ^ stream[i + 8]);
-      too_long[i]  = long_mode ? (stream[i +: 16] == 16'h0000 || stream[i +: 16] == 16'hffff)
-                               : (stream[i + 8 +: 8] == 8'h00 || stream[i + 8 +: 8] == 8'hff);
-    end
+    for (int i = 0; i < 16; i++)
+      predicted[i] = long_mode ? (stream[i + 1] ^ stream[i]) : (stream[i + 9] ^ stream[i + 8]);
   end
 
   // Run the own register after lock, so one flipped bit counts once
@@ -64,23 +62,29 @@ module prbs_check #(
   always_comb begin
     if (!filled)     wrong = '0;
     else if (locked) wrong = word ^ own_bits;
-    else             wrong = (word ^ predicted) | too_long;
+    else             wrong = word ^ predicted;
   end
 
   // Count the errors of the word before
   // The count is a word clock late to keep the 16-bit prediction and the
-  // counter's carry out of one word clock.
+  // counter's carry out of one word clock. A word taken out of lock counts as
+  // 16 errors, so a lane stuck at 0, which predicts itself but never locks,
+  // counts every bit.
   always_comb begin
-    word_errors = '0;
-    for (int i = 0; i < 16; i++) word_errors = word_errors + 5'(wrong_held[i]);
+    held_errors = '0;
+    for (int i = 0; i < 16; i++) held_errors = held_errors + 5'(wrong_held[i]);
   end
 
-  // Lock on clean words, never on the all-zero state
-  assign clean = filled && wrong == 16'd0;
+  assign word_errors = held_unlocked ? 5'd16 : held_errors;
+
+  assign error_seen = counting && word_errors != 5'd0;
+
+  // Lock on words that follow the polynomial, never on the all-zero state
+  assign clean = filled && word == predicted;
 
   always_comb begin
     if (locked)
-      lock_next = word_errors <= 5'(LOSS_BITS);
+      lock_next = held_errors <= 5'(LOSS_BITS);
     else
       lock_next = clean && int'(clean_words) >= SYNC_WORDS - 1
                   && (long_mode ? (stream[30:16] != 15'd0) : (stream[30:24] != 7'd0));
@@ -88,19 +92,33 @@ module prbs_check #(
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
-      history     <= '0;
-      reference   <= '0;
-      filled      <= 1'b0;
-      clean_words <= '0;
-      locked      <= 1'b0;
-      errors      <= '0;
-      wrong_held  <= '0;
-      counting    <= 1'b0;
+      history       <= '0;
+      reference     <= '0;
+      filled        <= 1'b0;
+      clean_words   <= '0;
+      locked        <= 1'b0;
+      errors        <= '0;
+      wrong_held    <= '0;
+      held_unlocked <= 1'b0;
+      counting      <= 1'b0;
+      tallying      <= 1'b0;
     end else begin
       for (int m = 0; m < 15; m++) history[m] <= word[15 - m];
-      filled      <= 1'b1;
-      locked      <= lock_next;
-      clean_words <= (locked || !clean) ? 2'd0 : (clean_words == 2'd3 ? clean_words : clean_words + 2'd1);
+
+      // Drop the lock and the history when another stream follows
+      if (restart) begin
+        filled        <= 1'b0;
+        locked        <= 1'b0;
+        clean_words   <= '0;
+        wrong_held    <= '0;
+        held_unlocked <= 1'b0;
+      end else begin
+        filled        <= 1'b1;
+        locked        <= lock_next;
+        clean_words   <= (locked || !clean) ? 2'd0 : (clean_words == 2'd3 ? clean_words : clean_words + 2'd1);
+        wrong_held    <= wrong;
+        held_unlocked <= filled && !locked;
+      end
 
       // Load the reference from the stream on lock
       if (locked && lock_next) reference <= reference_next;
@@ -109,11 +127,11 @@ module prbs_check #(
                                              stream[26], stream[27], stream[28], stream[29], stream[30]};
 
       // Count while enabled, saturating
-      wrong_held <= wrong;
-      counting   <= count_enable && !clear;
+      counting <= count_enable && !restart && !clear;
+      tallying <= count_enable && tally && !restart && !clear;
       if (clear)
         errors <= '0;
-      else if (counting)
+      else if (tallying)
         errors <= (17'(errors) + 17'(word_errors) > 17'hffff) ? 16'hffff : errors + 16'(word_errors);
     end
   end

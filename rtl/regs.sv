@@ -18,6 +18,7 @@ module regs (
   output logic [17:0][4:0]  deskew_override_code,
   output logic [4:0]        pu_override_code,
   output logic [4:0]        pd_override_code,
+  output logic [4:0]        count_lane,
   // status
   input  logic              trained,
   input  logic              zcal_fail,
@@ -37,7 +38,8 @@ module regs (
   input  logic [7:0]        track_offset,
   input  logic [17:0][4:0]  deskew_code,
   input  logic [16:0][4:0]  trained_code,
-  input  logic [16:0][15:0] prbs_errors,
+  input  logic [4:0]        check_lane,
+  input  logic [15:0]       prbs_errors,
   input  logic [17:0][3:0]  rx_slip
 );
 
@@ -52,9 +54,10 @@ module regs (
   localparam logic [7:0] LIMIT_LOW     = 8'h07;
   localparam logic [7:0] PASS_LOW      = 8'h08;
   localparam logic [7:0] VALID_LANE    = 8'h09;
+  localparam logic [7:0] COUNT_LANE    = 8'h0b;
   localparam logic [7:0] CODE_BASE     = 8'h20;
   localparam logic [7:0] FORCE_BASE    = 8'h40;
-  localparam logic [7:0] ERROR_BASE    = 8'h60;
+  localparam logic [7:0] ERRORS        = 8'h60;
   localparam logic [7:0] SLIP_BASE     = 8'h80;
 
   logic [15:0] read_value;
@@ -71,6 +74,7 @@ module regs (
       deskew_override_code <= {18{5'd16}};
       pu_override_code     <= 5'd16;
       pd_override_code     <= 5'd16;
+      count_lane           <= 5'd0;
     end else begin
       restart <= 1'b0;
       if (reg_write) begin
@@ -84,6 +88,8 @@ module regs (
           pu_override_code <= reg_wdata[4:0];
           pd_override_code <= reg_wdata[12:8];
         end
+        if (reg_addr == COUNT_LANE)
+          count_lane <= reg_wdata[4:0];
         for (int lane = 0; lane < 18; lane++)
           if (reg_addr == FORCE_BASE + 8'(lane))
             deskew_override_code[lane] <= reg_wdata[4:0];
@@ -108,14 +114,14 @@ module regs (
       LIMIT_LOW:  read_value = limit_hit[15:0];
       PASS_LOW:   read_value = check_pass[15:0];
       VALID_LANE: read_value = {14'd0, check_pass[16], limit_hit[16]};
+      COUNT_LANE: read_value = {3'd0, check_lane, 3'd0, count_lane};
+      ERRORS:     read_value = prbs_errors;
       default: begin
         if (reg_addr >= CODE_BASE && reg_addr < CODE_BASE + 8'd18)
           read_value = {3'd0, (offset_index < 5'd17) ? trained_code[offset_index] : 5'd0,
                         3'd0, deskew_code[offset_index]};
         else if (reg_addr >= FORCE_BASE && reg_addr < FORCE_BASE + 8'd18)
           read_value = {11'd0, deskew_override_code[offset_index]};
-        else if (reg_addr >= ERROR_BASE && reg_addr < ERROR_BASE + 8'd17)
-          read_value = prbs_errors[offset_index];
         else if (reg_addr >= SLIP_BASE && reg_addr < SLIP_BASE + 8'd18)
           read_value = {12'd0, rx_slip[offset_index]};
       end

@@ -5,20 +5,23 @@ module slice_logic #(
   parameter int ZCAL_SETTLE  = 4,
   parameter int ZCAL_TIMEOUT = 1024,
   parameter int VOTE_WORDS   = 4,
-  parameter int TRAIN_SETTLE = 3,
+  parameter int TRAIN_SETTLE = 4,
   parameter int VOTE_LIMIT   = 40,
   parameter int TRACK_VOTES  = 6,
-  parameter int PRBS_WORDS   = 256,
-  parameter int CHECK_WORDS  = 128,
+  parameter int PRBS_WORDS   = 1024,
+  parameter int MARKER_WORDS = 384,
+  parameter int SYNC_WORDS   = 8,
+  parameter int CHECK_WORDS  = 32,
   parameter int IDLE_WORDS   = 4,
   parameter int PARK_DELAY   = 8,
   parameter int PREAMBLE     = 4,
-  parameter int TRACK_RESUME = 8
+  parameter int TRACK_RESUME = 9
 ) (
   input  logic              clk,
   input  logic              tx_clk,
   input  logic              rst,
   input  logic [17:0][15:0] rx_word,
+  output logic [15:0][15:0] rx_data,
   output logic              rx_valid,
   output logic [17:0][3:0]  rx_slip,
   output logic [17:0][4:0]  deskew_code,
@@ -50,31 +53,43 @@ module slice_logic #(
   output logic [15:0]       reg_rdata
 );
 
-  localparam logic [15:0] MARKER       = 16'hed14;
-  localparam logic [15:0] EDGES        = 16'h5555;
-  localparam int          TRACK        = 17;
-  localparam int          VALID        = 16;
-  localparam int          MARKER_WORDS = 64;
-  localparam logic [7:0]  IDLE_STATUS  = 8'h0a;
+  localparam logic [15:0] MARKER      = 16'hed14;
+  localparam int          LANES       = 17;
+  localparam int          TRACK       = 17;
+  localparam int          VALID       = 16;
+  localparam logic [7:0]  IDLE_STATUS = 8'h0a;
+
+  // The trainer's code reaches its lane through the code register, a word clock late
+  localparam int EYE_SETTLE  = TRAIN_SETTLE + 1;
+  // Every lane may use its vote limit on both edges, one lane after another
+  localparam int EYE_TIMEOUT = LANES * (2 * VOTE_LIMIT * (VOTE_WORDS + EYE_SETTLE) + 2 * EYE_SETTLE + 1) + 256;
 
   // Control from the register block
   logic             restart, prbs_long, deskew_override, zcal_override;
   logic [17:0][4:0] deskew_override_code;
-  logic [4:0]       pu_override_code, pd_override_code;
+  logic [4:0]       pu_override_code, pd_override_code, count_lane;
 
   // Sequencer handshakes
   logic       zcal_start, zcal_busy, zcal_done, zcal_failed;
-  logic       eye_start, check_start, check_end;
+  logic       eye_start, check_start;
   logic       track_start, track_follow;
   logic       align_start, align_enable;
   logic [4:0] step_timeout;
   logic [3:0] state_code;
   logic [4:0] zcal_pu, zcal_pd;
 
+  // Words, and the lane visited by the trainer or the alignment
+  logic [17:0][15:0] rx_held;
+  logic [4:0]        train_lane, align_lane, visit_lane;
+  logic [15:0]       visit_word;
+
   // Lane state
-  logic [16:0]       eye_done, eye_timeout, limit_hit, check_pass, lane_aligned, lane_marker_gone;
+  logic              edges_done, checks_done, aligned_all, aligned_all_visited, marker_gone;
+  logic              code_load;
+  logic [4:0]        load_code;
+  logic [16:0]       eye_timeout, limit_hit, check_pass, lane_aligned;
   logic [16:0][4:0]  trained_code, followed_code;
-  logic [16:0][15:0] prbs_errors;
+  logic [15:0]       prbs_errors;
   logic [16:0][3:0]  lane_slip;
   logic [4:0]        track_code;
   logic [7:0]        track_offset;
@@ -83,12 +98,23 @@ module slice_logic #(
   logic              tx_lanes_quiet, tx_token, tx_preamble;
   logic              rx_idle, rx_waking;
   logic [7:0]        idle_entries;
-  logic [17:0][15:0] launch_word;
   logic [1:0]        long_sync, train_sync;
   logic [15:0]       regs_rdata, idle_rdata;
 
+  // Register every lane's word before any decision
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) rx_held <= '0;
+    else     rx_held <= rx_word;
+  end
+
+  assign rx_data = rx_held[15:0];
+
+  // Visit one lane's word at a time
+  assign visit_lane = align_enable ? align_lane : train_lane;
+  assign visit_word = rx_held[visit_lane];
+
   // Let the calibration's own time-out fire first, so it reports the failure
-  train_seq #(.ZCAL_TIMEOUT(ZCAL_TIMEOUT + 16), .CHECK_WORDS(CHECK_WORDS)) sequencer (
+  train_seq #(.ZCAL_TIMEOUT(ZCAL_TIMEOUT + 16), .EYE_TIMEOUT(EYE_TIMEOUT)) sequencer (
     .clk           (clk),
     .rst           (rst),
     .restart       (restart),
@@ -96,16 +122,16 @@ module slice_logic #(
     .zcal_done     (zcal_done),
     .zcal_failed   (zcal_failed),
     .eye_start     (eye_start),
-    .eyes_done     (&eye_done),
+    .eyes_done     (edges_done),
     .check_start   (check_start),
-    .check_end     (check_end),
+    .checks_done   (checks_done),
     .track_start   (track_start),
     .track_locked  (track_locked),
     .track_follow  (track_follow),
     .align_start   (align_start),
     .align_enable  (align_enable),
-    .lanes_aligned (&(lane_aligned | eye_timeout)),
-    .marker_gone   (|(lane_marker_gone & lane_aligned)),
+    .lanes_aligned (aligned_all),
+    .marker_gone   (marker_gone),
     .sb_req        (sb_req),
     .sb_ack        (sb_ack),
     .trained       (trained),
@@ -133,64 +159,77 @@ module slice_logic #(
   assign pu_code = zcal_override ? pu_override_code : zcal_pu;
   assign pd_code = zcal_override ? pd_override_code : zcal_pd;
 
-  // Data and Valid lanes
-  for (genvar lane = 0; lane < 17; lane++) begin : lanes
-    eye_trainer #(
-      .VOTE_WORDS (VOTE_WORDS),
-      .SETTLE     (TRAIN_SETTLE),
-      .VOTE_LIMIT (VOTE_LIMIT)
-    ) trainer (
-      .clk         (clk),
-      .rst         (rst),
-      .start       (eye_start),
-      .word        (rx_word[lane]),
-      .long_mode   (prbs_long),
-      .check_start (check_start),
-      .check_end   (check_end),
-      .code        (trained_code[lane]),
-      .edges_done  (eye_done[lane]),
-      .limit_hit   (limit_hit[lane]),
-      .check_pass  (check_pass[lane]),
-      .timeout     (eye_timeout[lane]),
-      .prbs_errors (prbs_errors[lane])
-    );
+  // Eye training and PRBS check, one lane after another
+  eye_trainer #(
+    .LANES       (LANES),
+    .VOTE_WORDS  (VOTE_WORDS),
+    .SETTLE      (EYE_SETTLE),
+    .VOTE_LIMIT  (VOTE_LIMIT),
+    .SYNC_WORDS  (SYNC_WORDS),
+    .CHECK_WORDS (CHECK_WORDS)
+  ) trainer (
+    .clk         (clk),
+    .rst         (rst),
+    .start       (eye_start),
+    .word        (visit_word),
+    .lane        (train_lane),
+    .load        (code_load),
+    .code        (load_code),
+    .edges_done  (edges_done),
+    .long_mode   (prbs_long),
+    .check_start (check_start),
+    .count_lane  (count_lane),
+    .checks_done (checks_done),
+    .limit_hit   (limit_hit),
+    .check_pass  (check_pass),
+    .timeout     (eye_timeout),
+    .prbs_errors (prbs_errors)
+  );
 
-    word_align #(.MARKER(MARKER)) align (
-      .clk     (clk),
-      .rst     (rst),
-      .start   (align_start || eye_start),
-      .enable  (align_enable && !eye_timeout[lane]),
-      .word    (rx_word[lane]),
-      .slip    (lane_slip[lane]),
-      .aligned (lane_aligned[lane])
-    );
+  // Word alignment, one lane after another
+  word_align #(.MARKER(MARKER), .LANES(LANES), .SETTLE(EYE_SETTLE)) align (
+    .clk         (clk),
+    .rst         (rst),
+    .start       (align_start || eye_start),
+    .enable      (align_enable),
+    .skip        (eye_timeout),
+    .word        (visit_word),
+    .lane        (align_lane),
+    .slip        (lane_slip),
+    .aligned     (lane_aligned),
+    .done        (aligned_all_visited),
+    .marker_gone (marker_gone)
+  );
 
-    // Flag a lane that failed training or never found the marker
-    assign lane_timeout[lane] = eye_timeout[lane]
-                                || (step_timeout[4] && !lane_aligned[lane]);
-    assign rx_slip[lane]          = lane_slip[lane];
-    assign lane_marker_gone[lane] = rx_word[lane] != MARKER;
+  assign aligned_all = aligned_all_visited && &(lane_aligned | eye_timeout);
+
+  // Flag a lane that failed training or never found the marker
+  always_comb begin
+    for (int lane = 0; lane < LANES; lane++)
+      lane_timeout[lane] = eye_timeout[lane] || (step_timeout[4] && !lane_aligned[lane]);
+    lane_timeout[TRACK] = step_timeout[3];
+    rx_slip = {4'd0, lane_slip};
   end
 
-  // Track lane
+  // Track lane and the lanes' code registers
   // Resume Track only once words sampled with the lanes back on have passed the pipeline
-  track_loop #(.LANES(17), .VOTE_BITS(TRACK_VOTES), .SETTLE(TRAIN_SETTLE), .RESUME(TRACK_RESUME)) track (
+  track_loop #(.LANES(LANES), .VOTE_BITS(TRACK_VOTES), .SETTLE(TRAIN_SETTLE), .RESUME(TRACK_RESUME)) track (
     .clk          (clk),
     .rst          (rst),
     .start        (track_start),
     .freeze       (!rx_lanes_on),
     .follow       (track_follow),
-    .word         (rx_word[TRACK]),
-    .trained_code (trained_code),
+    .word         (rx_held[TRACK]),
+    .load         (code_load),
+    .load_lane    (train_lane),
+    .load_code    (load_code),
     .track_code   (track_code),
     .locked       (track_locked),
     .offset       (track_offset),
+    .trained_code (trained_code),
     .lane_code    (followed_code),
     .saturated    (track_saturated)
   );
-
-  assign lane_timeout[TRACK] = step_timeout[3];
-  assign rx_slip[TRACK]      = 4'd0;
 
   // Deskew codes, or the register values while forced
   always_comb begin
@@ -214,9 +253,12 @@ module slice_logic #(
     .long_mode   (long_sync[1]),
     .user_word   (tx_word),
     .user_valid  (tx_valid && tx_ready),
+    .quiet       (tx_lanes_quiet),
+    .token       (tx_token),
+    .preamble    (tx_preamble),
     .train       (tx_train),
     .mission_ack (tx_mission_ack),
-    .lane_word   (launch_word)
+    .lane_word   (tx_lane_word)
   );
 
   // Idle entry and wake
@@ -238,24 +280,13 @@ module slice_logic #(
     .tx_preamble    (tx_preamble),
     .clk            (clk),
     .trained        (trained),
-    .valid_word     (rx_word[VALID]),
+    .valid_word     (rx_held[VALID]),
     .rx_lanes_on    (rx_lanes_on),
     .rx_valid       (rx_valid),
     .rx_idle        (rx_idle),
     .rx_waking      (rx_waking),
     .idle_entries   (idle_entries)
   );
-
-  // Hold the lanes low in idle, and send 1010 under the token and the preamble
-  // The edges give the RX front ends a balanced input while they settle.
-  always_comb begin
-    tx_lane_word = launch_word;
-    if (tx_lanes_quiet || tx_token || tx_preamble) begin
-      for (int lane = 0; lane < 16; lane++)
-        tx_lane_word[lane] = tx_lanes_quiet ? 16'h0000 : EDGES;
-      tx_lane_word[VALID] = {16{tx_token}};
-    end
-  end
 
   // Bring the launch mode across for the status register
   always_ff @(posedge clk or posedge rst) begin
@@ -277,6 +308,7 @@ module slice_logic #(
     .deskew_override_code (deskew_override_code),
     .pu_override_code     (pu_override_code),
     .pd_override_code     (pd_override_code),
+    .count_lane           (count_lane),
     .trained              (trained),
     .zcal_busy            (zcal_busy),
     .zcal_fail            (zcal_fail),
@@ -295,6 +327,7 @@ module slice_logic #(
     .track_offset         (track_offset),
     .deskew_code          (deskew_code),
     .trained_code         (trained_code),
+    .check_lane           (train_lane),
     .prbs_errors          (prbs_errors),
     .rx_slip              (rx_slip)
   );

@@ -1,10 +1,10 @@
-// Track loop
+// Track loop and the lanes' code registers
 `timescale 1ps/1ps
 
 module track_loop #(
   parameter int LANES     = 17,
   parameter int VOTE_BITS = 6,
-  parameter int SETTLE    = 3,
+  parameter int SETTLE    = 4,
   parameter int RESUME    = 4
 ) (
   input  logic                   clk,
@@ -13,10 +13,13 @@ module track_loop #(
   input  logic                   freeze,
   input  logic                   follow,
   input  logic [15:0]            word,
-  input  logic [LANES-1:0][4:0]  trained_code,
+  input  logic                   load,
+  input  logic [4:0]             load_lane,
+  input  logic [4:0]             load_code,
   output logic [4:0]             track_code,
   output logic                   locked,
   output logic signed [7:0]      offset,
+  output logic [LANES-1:0][4:0]  trained_code,
   output logic [LANES-1:0][4:0]  lane_code,
   output logic                   saturated
 );
@@ -24,16 +27,21 @@ module track_loop #(
   localparam int VOTE_WIDTH = VOTE_BITS + 2;
   localparam logic signed [VOTE_WIDTH-1:0] STEP_VOTES = VOTE_WIDTH'(1 << VOTE_BITS);
   localparam logic signed [VOTE_WIDTH-1:0] ONE_VOTE   = VOTE_WIDTH'(1);
+  localparam logic [4:0] LAST_LANE = 5'(LANES - 1);
 
   logic                         running;
   logic signed [VOTE_WIDTH-1:0] votes;
   logic [3:0]                   hold;
   logic                         last_up, moved;
   logic                         pinned;
+  logic [4:0]                   visit;
+  logic [LANES-1:0]             clamped;
 
   logic signed [VOTE_WIDTH-1:0] word_votes, votes_next;
   logic                         counting, step_up, step_down, at_rail, step_taken;
-  logic [LANES-1:0]             lane_clamped;
+  logic signed [8:0]            sum;
+  logic [4:0]                   visit_code;
+  logic                         visit_clamped;
 
   // Count the even sampler's votes, a 1 being late
   always_comb begin
@@ -108,18 +116,33 @@ module track_loop #(
       offset <= offset - 8'sd1;
   end
 
-  // Clamp only the sum of each trained code and the offset
-  always_comb begin
-    logic signed [8:0] sum;
-    for (int lane = 0; lane < LANES; lane++) begin
-      sum = $signed({4'd0, trained_code[lane]}) + $signed({offset[7], offset});
-      lane_clamped[lane] = (sum < 9'sd0) || (sum > 9'sd31);
-      if (sum < 9'sd0)       lane_code[lane] = 5'd0;
-      else if (sum > 9'sd31) lane_code[lane] = 5'd31;
-      else                   lane_code[lane] = sum[4:0];
+  // Add the offset to one lane's trained code a word clock, clamping only the sum
+  assign sum           = $signed({4'd0, trained_code[visit]}) + $signed({offset[7], offset});
+  assign visit_clamped = (sum < 9'sd0) || (sum > 9'sd31);
+  assign visit_code    = (sum < 9'sd0) ? 5'd0 : ((sum > 9'sd31) ? 5'd31 : sum[4:0]);
+
+  // Keep the code registers
+  // Until the lanes follow Track, the trainer's code goes straight to its lane.
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      visit        <= '0;
+      trained_code <= {LANES{5'd16}};
+      lane_code    <= {LANES{5'd16}};
+      clamped      <= '0;
+    end else begin
+      visit <= (visit == LAST_LANE) ? 5'd0 : visit + 5'd1;
+      if (load)
+        trained_code[load_lane] <= load_code;
+      if (follow) begin
+        lane_code[visit] <= visit_code;
+        clamped[visit]   <= visit_clamped;
+      end else begin
+        clamped <= '0;
+        if (load) lane_code[load_lane] <= load_code;
+      end
     end
   end
 
-  assign saturated = pinned || (|lane_clamped);
+  assign saturated = pinned || (|clamped);
 
 endmodule

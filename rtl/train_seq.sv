@@ -4,11 +4,11 @@
 module train_seq #(
   parameter int ZCAL_TIMEOUT  = 1024,
   parameter int ACK_TIMEOUT   = 256,
-  parameter int EYE_TIMEOUT   = 1024,
+  parameter int EYE_TIMEOUT   = 12288,
   parameter int TRACK_TIMEOUT = 1024,
   parameter int CHECK_SETTLE  = 16,
-  parameter int CHECK_WORDS   = 128,
-  parameter int ALIGN_TIMEOUT = 512
+  parameter int CHECK_TIMEOUT = 1024,
+  parameter int ALIGN_TIMEOUT = 1024
 ) (
   input  logic       clk,
   input  logic       rst,
@@ -21,7 +21,7 @@ module train_seq #(
   output logic       eye_start,
   input  logic       eyes_done,
   output logic       check_start,
-  output logic       check_end,
+  input  logic       checks_done,
   // Track
   output logic       track_start,
   input  logic       track_locked,
@@ -52,10 +52,13 @@ module train_seq #(
   localparam int TRACK_STEP = 3;
   localparam int ALIGN_STEP = 4;
 
-  state_t      state;
-  logic [10:0] count;
-  logic [1:0]  ack_sync;
-  logic        ack;
+  localparam int LONGEST = (EYE_TIMEOUT > ZCAL_TIMEOUT) ? EYE_TIMEOUT : ZCAL_TIMEOUT;
+  localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
+
+  state_t                 state;
+  logic [COUNT_WIDTH-1:0] count;
+  logic [1:0]             ack_sync;
+  logic                   ack;
 
   // Bring the acknowledge across from the sideband
   always_ff @(posedge clk or posedge rst) begin
@@ -72,7 +75,6 @@ module train_seq #(
       eye_start    <= 1'b0;
       track_start  <= 1'b0;
       check_start  <= 1'b0;
-      check_end    <= 1'b0;
       align_start  <= 1'b0;
       align_enable <= 1'b0;
       track_follow <= 1'b0;
@@ -81,12 +83,11 @@ module train_seq #(
       zcal_fail    <= 1'b0;
       step_timeout <= '0;
     end else begin
-      count       <= count + 11'd1;
+      count       <= count + 1'b1;
       zcal_start  <= 1'b0;
       eye_start   <= 1'b0;
       track_start <= 1'b0;
       check_start <= 1'b0;
-      check_end   <= 1'b0;
       align_start <= 1'b0;
 
       case (state)
@@ -117,9 +118,10 @@ module train_seq #(
             state <= STOPPED;
           end
 
-        // Hold every lane until all have balanced or run out of votes
+        // Hold the launch until every lane has balanced or run out of votes
         // The launch mode is shared by the slice, so no lane may leave
-        // training while another still needs the 90 degree launch.
+        // training while another still needs the 90 degree launch. The lanes
+        // train one after another, so the time-out covers all of them.
         EYES:
           if (eyes_done) begin
             state <= TRACK;
@@ -154,7 +156,7 @@ module train_seq #(
             state <= STOPPED;
           end
 
-        // Check PRBS on every lane together
+        // Check PRBS on every lane in turn
         SETTLE:
           if (int'(count) >= CHECK_SETTLE - 1) begin
             state       <= CHECK;
@@ -162,9 +164,8 @@ module train_seq #(
             count       <= '0;
           end
         CHECK:
-          if (int'(count) >= CHECK_WORDS) begin
+          if (checks_done || int'(count) >= CHECK_TIMEOUT - 1) begin
             state       <= ALIGN;
-            check_end   <= 1'b1;
             align_start <= 1'b1;
             count       <= '0;
           end

@@ -13,19 +13,28 @@ module tx_launch #(
   input  logic              long_mode,
   input  logic [15:0][15:0] user_word,
   input  logic              user_valid,
+  input  logic              quiet,
+  input  logic              token,
+  input  logic              preamble,
   output logic              train,
   output logic              mission_ack,
   output logic [17:0][15:0] lane_word
 );
 
   localparam logic [15:0] EDGES = 16'h5555;
+  localparam int          VALID = 16;
+  localparam int          TRACK = 17;
 
   typedef enum logic [2:0] {TRAINING, TO_MISSION, PRBS, ALIGN, MISSION, TO_TRAINING} state_t;
 
-  state_t      state;
-  logic [1:0]  request_sync;
-  logic [9:0]  count;
-  logic [16:0][15:0] prbs_word;
+  localparam int GENERATORS  = 4;
+  localparam int COUNT_WIDTH = $clog2(((PRBS_WORDS > MARKER_WORDS) ? PRBS_WORDS : MARKER_WORDS) + 1);
+
+  state_t                      state;
+  logic [1:0]                  request_sync;
+  logic [COUNT_WIDTH-1:0]      count;
+  logic [GENERATORS-1:0][15:0] prbs_word, shared_word;
+  logic                        user_time;
 
   // Bring the request across from the sideband
   always_ff @(posedge clk or posedge rst) begin
@@ -44,7 +53,7 @@ module tx_launch #(
       train       <= 1'b1;
       mission_ack <= 1'b0;
     end else begin
-      count <= count + 10'd1;
+      count <= count + 1'b1;
       case (state)
         TRAINING:
           if (request_sync[1]) begin
@@ -89,27 +98,40 @@ module tx_launch #(
     end
   end
 
-  // Run a generator on every lane but Track, each on its own seed
-  for (genvar lane = 0; lane < 17; lane++) begin : generators
-    prbs_gen #(.SEED(15'(lane * 1237 + 101))) prbs (
+  // Share four generators, so that neighbouring lanes differ
+  for (genvar index = 0; index < GENERATORS; index++) begin : generators
+    prbs_gen #(.SEED(15'(index * 1237 + 101))) prbs (
       .clk       (clk),
       .rst       (rst),
       .long_mode (long_mode),
-      .word      (prbs_word[lane])
+      .word      (prbs_word[index])
     );
   end
 
-  // Pick each lane's word
+  // Pick the word that lanes of one generator share outside mission mode
+  // The lanes are held low in idle and send 1010 under the token and the
+  // preamble, which gives the RX front ends a balanced input while they settle.
   always_comb begin
-    for (int lane = 0; lane < 17; lane++) begin
-      case (state)
-        PRBS:    lane_word[lane] = prbs_word[lane];
-        ALIGN:   lane_word[lane] = MARKER;
-        MISSION: lane_word[lane] = (lane == 16) ? {16{user_valid}} : user_word[lane[3:0]];
-        default: lane_word[lane] = EDGES;
-      endcase
+    for (int index = 0; index < GENERATORS; index++) begin
+      if (quiet)                   shared_word[index] = 16'h0000;
+      else if (token || preamble)  shared_word[index] = EDGES;
+      else if (state == PRBS)      shared_word[index] = prbs_word[index];
+      else if (state == ALIGN)     shared_word[index] = MARKER;
+      else                         shared_word[index] = EDGES;
     end
-    lane_word[17] = EDGES;
+  end
+
+  // Give each data lane the user's word in mission mode, otherwise its generator's word
+  assign user_time = state == MISSION && !quiet && !token && !preamble;
+
+  always_comb begin
+    for (int lane = 0; lane < 16; lane++)
+      lane_word[lane] = user_time ? user_word[lane] : shared_word[lane % GENERATORS];
+    if (user_time)     lane_word[VALID] = {16{user_valid}};
+    else if (token)    lane_word[VALID] = 16'hffff;
+    else if (preamble) lane_word[VALID] = 16'h0000;
+    else               lane_word[VALID] = shared_word[VALID % GENERATORS];
+    lane_word[TRACK] = EDGES;
   end
 
 endmodule

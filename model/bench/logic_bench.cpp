@@ -386,12 +386,24 @@ int main(int argc, char** argv)
         if (!train(slice))
             return Result{false, "not trained"};
         // Snapshot the codes and the Track offset at one word clock, since a register read
-        // returns the state from before its own clock edge.
+        // returns the state from before its own clock edge. One adder takes a Track step to
+        // the lanes one a word clock, so the snapshot waits until the Track code has held for
+        // a whole round, and is taken again if Track steps during the read.
         auto snapshot = [&](std::vector<int>& codes) {
-            codes.clear();
-            for (int lane = 0; lane < lane_count; ++lane)
-                codes.push_back(slice.code(lane));
-            return static_cast<std::int8_t>(slice.read_register(reg::track) >> 8);
+            for (;;) {
+                int track = slice.code(track_lane);
+                for (int held = 0; held < lane_count;) {
+                    slice.step();
+                    held = slice.code(track_lane) == track ? held + 1 : 0;
+                    track = slice.code(track_lane);
+                }
+                codes.clear();
+                for (int lane = 0; lane < lane_count; ++lane)
+                    codes.push_back(slice.code(lane));
+                const auto offset = static_cast<std::int8_t>(slice.read_register(reg::track) >> 8);
+                if (slice.code(track_lane) == track)
+                    return offset;
+            }
         };
         std::vector<int> before, after;
         const int offset_before = snapshot(before);
@@ -457,34 +469,39 @@ int main(int argc, char** argv)
                                slice.track_locked(), slice.code(track_lane), slice.lane_timeout(), moved)};
     });
 
-    // Injected PRBS errors are counted exactly
+    // Injected PRBS errors are counted exactly on the lane chosen for the count
+    // The checker visits one lane at a time, locking for 8 words and then checking
+    // 32. The flips start 8 words after it reaches the lane, so that with the
+    // words' few word clocks through the link they land in its check words, and
+    // come 5 words apart to keep the checker locked between them.
     bench.run("prbs_errors", [&] {
-        const int lane = 3, injected = 5;
+        const int lane = 3, injected = 5, first = 8, apart = 5;
         Slice slice(bench.typical(), bench.settings(), at(typical));
         slice.reset();
-        long check_start = -1;
+        slice.write_register(reg::prbs_lane, lane);
+        long reached = -1;
         int placed = 0;
         while (!slice.trained() && slice.word_clock() < 20000) {
-            if (check_start < 0 && slice.state_code() == state_check)
-                check_start = slice.word_clock();
-
-            // Flip one bit every 16 words from 8 words into the check, to keep the
-            // checker locked between them.
-            if (check_start >= 0 && placed < injected && slice.word_clock() == check_start + 8 + 16 * placed) {
+            if (slice.state_code() == state_check && reached < 0) {
+                // Follow the checker's lane, which reads back beside the chosen one
+                const int value = slice.read_register(reg::prbs_lane);
+                if (((value >> 8) & 31) == lane)
+                    reached = slice.word_clock();
+                continue;
+            }
+            if (reached >= 0 && placed < injected && slice.word_clock() == reached + first + apart * placed) {
                 slice.link.flip_bit(lane, slice.word_clock() * word_bits + 5);
                 ++placed;
             }
             slice.step();
         }
-        int counted = slice.read_register(reg::error_base + lane);
-        int others = 0;
-        for (int other = 0; other < track_lane; ++other)
-            if (other != lane)
-                others += slice.read_register(reg::error_base + other);
-        bool ok = slice.trained() && placed == injected && counted == injected && others == 0 &&
+        const int counted = slice.read_register(reg::prbs_errors);
+        const int passed = slice.read_register(reg::pass_low) | ((slice.read_register(reg::valid_lane) >> 1 & 1) << 16);
+        const int others = 0x1ffff & ~(1 << lane);
+        bool ok = slice.trained() && placed == injected && counted == injected && passed == others &&
                   slice.lane_timeout() == (1u << lane);
-        return Result{ok, text("%d flipped on lane %d, %d counted, %d on the other lanes, timeouts 0x%05x", placed,
-                               lane, counted, others, slice.lane_timeout())};
+        return Result{ok, text("%d flipped on lane %d, %d counted, lanes passed 0x%05x, timeouts 0x%05x", placed,
+                               lane, counted, passed, slice.lane_timeout())};
     });
 
     // Three low Valid words are not idle
@@ -502,8 +519,9 @@ int main(int argc, char** argv)
     });
 
     // Four low words enter idle; the clock parks eight word clocks later, after the RX lanes are off
-    // The first data word reaches the RX 9 word clocks after the request: the token a word
-    // later, the four-word preamble, and the model's three words from launch to the logic.
+    // The first data word leaves the RX 10 word clocks after the request: the token a word
+    // later, the four-word preamble, the model's three words from launch to the logic and
+    // the logic's input register.
     bench.run("idle_entry_and_wake", [&] {
         Slice slice(bench.typical(), bench.settings(), at(typical));
         if (!train(slice))
@@ -517,7 +535,7 @@ int main(int argc, char** argv)
                   run.lanes_off < run.park && !run.parked_with_lanes_on && run.missed_ticks == parked &&
                   run.parked_clocks == parked && run.token == run.request + 1 && run.unpark == run.token &&
                   run.ready_high == run.token + 5 && !run.ready_while_idle && run.first_right == run.first_word &&
-                  run.first_right - run.request == 9 &&
+                  run.first_right - run.request == 10 &&
                   traffic.wrong == 0 && traffic.received > 300 && traffic.taken - traffic.received <= 4 &&
                   after.errors == 0 && after.bits > 100000 && (status >> 8) == 1 && (status & 1) == 1;
         return Result{ok, text("%s; wake %ld word clocks, %ld words taken, %ld received, %ld wrong, %ld errors in %ld "

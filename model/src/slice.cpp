@@ -76,7 +76,7 @@ void Slice::receive()
         return;
     bool right = !in_flight_.empty();
     for (int lane = 0; right && lane < 16; ++lane)
-        right = field(top_->rx_word, lane * 16, 16) == in_flight_.front()[lane];
+        right = field(top_->rx_data, lane * 16, 16) == in_flight_.front()[lane];
     if (!in_flight_.empty())
         in_flight_.pop_front();
     ++traffic_.received;

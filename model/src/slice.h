@@ -23,10 +23,14 @@ constexpr int lane_high = 0x03;
 constexpr int zcal_codes = 0x04;
 constexpr int zcal_force = 0x05;
 constexpr int track = 0x06;
+constexpr int limit_low = 0x07;
+constexpr int pass_low = 0x08;
+constexpr int valid_lane = 0x09;
 constexpr int idle = 0x0a;
+constexpr int prbs_lane = 0x0b;
 constexpr int code_base = 0x20;
 constexpr int force_base = 0x40;
-constexpr int error_base = 0x60;
+constexpr int prbs_errors = 0x60;
 constexpr int slip_base = 0x80;
 }  // namespace reg
 

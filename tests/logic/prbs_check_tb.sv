@@ -9,18 +9,24 @@ module prbs_check_tb;
   logic        clk = 1'b0;
   logic        rst = 1'b1;
   logic        long_mode = 1'b0;
+  logic        restart = 1'b0;
   logic        clear = 1'b0;
   logic        count_enable = 1'b0;
+  logic        tally = 1'b1;
   logic [15:0] word = '0;
-  logic        locked;
+  logic        locked, error_seen;
   logic [15:0] errors;
 
   always #4000 clk = ~clk;
 
   prbs_check dut (
-    .clk (clk), .rst (rst), .long_mode (long_mode), .clear (clear),
-    .count_enable (count_enable), .word (word), .locked (locked), .errors (errors)
+    .clk (clk), .rst (rst), .long_mode (long_mode), .restart (restart), .clear (clear),
+    .count_enable (count_enable), .tally (tally), .word (word), .locked (locked),
+    .error_seen (error_seen), .errors (errors)
   );
+
+  // Words given to the checker to lock before any is counted, as in the scan
+  localparam int SYNC_WORDS = 8;
 
   task automatic report(input string name, input bit ok, input string detail);
     if (ok) passed++;
@@ -44,7 +50,8 @@ module prbs_check_tb;
   endtask
 
   // Restart the checker and feed words from a bit offset
-  // kind: 0 the stream, 1 stuck at 0, 2 stuck at 1, 3 random
+  // kind: 0 the stream, 1 stuck at 0, 2 stuck at 1, 3 random. Words are
+  // counted after the first SYNC_WORDS.
   task automatic feed(input bit long, input int offset, input int words, input int kind,
                       input int flip_every, output int flips);
     flips = 0;
@@ -52,8 +59,8 @@ module prbs_check_tb;
     rst = 1'b1;
     @(negedge clk) rst = 1'b0;
     clear = 1'b0;
-    count_enable = 1'b1;
     for (int k = 0; k < words; k++) begin
+      count_enable = k >= SYNC_WORDS;
       for (int j = 0; j < 16; j++) begin
         case (kind)
           0: word[j] = stream[offset + 16 * k + j];
@@ -77,8 +84,8 @@ module prbs_check_tb;
   endtask
 
   initial begin
-    int flips, bad, most;
-    bit all_locked;
+    int flips, bad, most, seen;
+    bit all_locked, restart_ok;
 
     repeat (2) @(negedge clk);
 
@@ -106,18 +113,44 @@ module prbs_check_tb;
              $sformatf("(%0d counted, %0d injected)", errors, flips));
     end
 
-    // Dead lanes must count errors in either mode
+    // Dead lanes count every bit of every word in either mode
     for (int mode = 0; mode < 2; mode++) begin
-      feed(mode == 1, 0, 50, 1, 0, flips);
-      report($sformatf("prbs%0d_stuck_at_0", mode == 1 ? 15 : 7), errors >= 16'd700 && !locked,
+      feed(mode == 1, 0, SYNC_WORDS + 50, 1, 0, flips);
+      report($sformatf("prbs%0d_stuck_at_0", mode == 1 ? 15 : 7), errors == 16'd800 && !locked,
              $sformatf("(%0d errors in 800 bits)", errors));
-      feed(mode == 1, 0, 50, 2, 0, flips);
-      report($sformatf("prbs%0d_stuck_at_1", mode == 1 ? 15 : 7), errors >= 16'd700 && !locked,
+      feed(mode == 1, 0, SYNC_WORDS + 50, 2, 0, flips);
+      report($sformatf("prbs%0d_stuck_at_1", mode == 1 ? 15 : 7), errors == 16'd800 && !locked,
              $sformatf("(%0d errors in 800 bits)", errors));
-      feed(mode == 1, 0, 50, 3, 0, flips);
-      report($sformatf("prbs%0d_random", mode == 1 ? 15 : 7), errors >= 16'd200 && !locked,
+      feed(mode == 1, 0, SYNC_WORDS + 50, 3, 0, flips);
+      report($sformatf("prbs%0d_random", mode == 1 ? 15 : 7), errors == 16'd800 && !locked,
              $sformatf("(%0d errors in 800 bits)", errors));
     end
+
+    // A restart locks again on another stream, as when the scan moves to the next lane
+    make_stream(1'b0, 15'h5b);
+    feed(1'b0, 0, 40, 0, 0, flips);
+    restart_ok = locked;
+    @(negedge clk) restart = 1'b1;
+    for (int k = 0; k < 16; k++) word[k] = stream[16 * 200 + 3 + k];
+    @(negedge clk) restart = 1'b0;
+    restart_ok = restart_ok && !locked;
+    for (int w = 1; w <= SYNC_WORDS + 40; w++) begin
+      for (int k = 0; k < 16; k++) word[k] = stream[16 * (200 + w) + 3 + k];
+      count_enable = w > SYNC_WORDS;
+      seen = seen + error_seen;
+      @(negedge clk);
+    end
+    count_enable = 1'b0;
+    @(negedge clk);
+    report("prbs_restart", restart_ok && locked && errors == 16'd0 && seen == 0,
+           $sformatf("(locked %0d, %0d errors, %0d words seen with errors)", locked, errors, seen));
+
+    // Errors are seen without a tally, and only the tally counts them
+    make_stream(1'b1, 15'h0f0f);
+    tally = 1'b0;
+    feed(1'b1, 5, 300, 0, 5, flips);
+    tally = 1'b1;
+    report("prbs_no_tally", errors == 16'd0 && flips > 0, $sformatf("(%0d counted of %0d injected)", errors, flips));
 
     // A clear empties the counter
     feed(1'b0, 0, 20, 1, 0, flips);

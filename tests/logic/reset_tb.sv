@@ -16,6 +16,7 @@ module reset_tb;
   logic [15:0]       reg_wdata = '0;
   logic              reg_write = 1'b0;
 
+  logic [15:0][15:0] rx_data;
   logic              rx_valid, tx_ready, tx_clock_park;
   logic [17:0][3:0]  rx_slip;
   logic [17:0][4:0]  deskew_code;
@@ -34,11 +35,11 @@ module reset_tb;
   slice_logic dut (.*);
 
   // Every output bit, in port order
-  localparam int OUTPUT_BITS = 1 + 18 * 4 + 18 * 5 + 1 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 1 + 1 + 18 * 16 + 1
+  localparam int OUTPUT_BITS = 16 * 16 + 1 + 18 * 4 + 18 * 5 + 1 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 1 + 1 + 18 * 16 + 1
                               + 1 + 1 + 1 + 1 + 18 + 16;
 
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {rx_valid, rx_slip, deskew_code, rx_lanes_on, zcal_swap, zcal_pulldown, zcal_enable, pu_code, pd_code,
+  assign outputs = {rx_data, rx_valid, rx_slip, deskew_code, rx_lanes_on, zcal_swap, zcal_pulldown, zcal_enable, pu_code, pd_code,
                     sb_req, tx_mission_ack, tx_train, tx_ready, tx_lane_word, tx_clock_park, trained, zcal_fail,
                     track_locked, track_saturated, lane_timeout, reg_rdata};
 

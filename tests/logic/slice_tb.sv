@@ -32,6 +32,7 @@ module slice_tb;
   logic [15:0]       reg_wdata = '0;
   logic              reg_write = 1'b0;
 
+  logic [15:0][15:0] rx_data;
   logic              rx_valid, tx_ready, tx_clock_park;
   logic [17:0][3:0]  rx_slip;
   logic [17:0][4:0]  deskew_code;
@@ -195,8 +196,11 @@ module slice_tb;
     $display("slice_tb: scenario %s, training with lanes %0d, %0d, %0d dead",
              scenario, STUCK_LOW, STUCK_HIGH, RANDOM);
 
+    // Count every PRBS error of a dead lane
+    write_register(8'h0b, 16'(STUCK_LOW));
+
     // Train, within a fixed number of word clocks
-    for (int k = 0; k < 3000 && !trained; k++) @(negedge clk);
+    for (int k = 0; k < 20000 && !trained; k++) @(negedge clk);
     $display("slice_tb: trained %0d after %0d word clocks", trained, word_index);
     report("slice_trained", trained === 1'b1, $sformatf("(%0d word clocks)", word_index));
     report("slice_zcal_enable", zcal_enabled && zcal_enable === 1'b0,
@@ -230,24 +234,24 @@ module slice_tb;
     report("slice_codes_centred", off_centre == 0,
            $sformatf("(%0d lanes more than a step off, worst %.2f steps)", off_centre, worst_error));
 
-    // User words line up across the good lanes
+    // User words line up across the good lanes, with Valid
     @(negedge clk);
     lag = -1;
     for (int candidate = 0; candidate < 40 && lag < 0; candidate++)
-      if (rx_word[0] == 16'(((sent_count - candidate) << 4) | 0)) lag = candidate;
+      if (rx_data[0] == 16'(((sent_count - candidate) << 4) | 0)) lag = candidate;
     mismatches = 0;
     words_checked = 0;
     repeat (100) begin
       @(negedge clk);
-      for (int lane = 0; lane < 17; lane++) if (!dead(lane)) begin
-        logic [15:0] wanted;
-        wanted = (lane == 16) ? 16'hffff : 16'(((sent_count - lag) << 4) | lane);
-        if (rx_word[lane] !== wanted) mismatches++;
+      for (int lane = 0; lane < 16; lane++) if (!dead(lane)) begin
+        if (rx_data[lane] !== 16'(((sent_count - lag) << 4) | lane)) mismatches++;
         words_checked++;
       end
+      if (rx_valid !== 1'b1) mismatches++;
+      words_checked++;
     end
     report("slice_words_aligned", lag >= 0 && mismatches == 0,
-           $sformatf("(lag %0d words, %0d of %0d words wrong)", lag, mismatches, words_checked));
+           $sformatf("(lag %0d words, %0d of %0d words and Valid bits wrong)", lag, mismatches, words_checked));
 
     // Hold the data codes while Track has no lock
     if (track_dead) begin
@@ -271,11 +275,9 @@ module slice_tb;
         drift_ps += (step < 50) ? 2 : -4;
         repeat (12) begin
           @(negedge clk);
-          for (int lane = 0; lane < 17; lane++) if (!dead(lane)) begin
-            logic [15:0] wanted;
-            wanted = (lane == 16) ? 16'hffff : 16'(((sent_count - lag) << 4) | lane);
-            if (rx_word[lane] !== wanted) mismatches++;
-          end
+          for (int lane = 0; lane < 16; lane++)
+            if (!dead(lane) && rx_data[lane] !== 16'(((sent_count - lag) << 4) | lane)) mismatches++;
+          if (rx_valid !== 1'b1) mismatches++;
         end
       end
       followed = 0;
@@ -293,10 +295,16 @@ module slice_tb;
     report("slice_register_status", reg_rdata[0] === 1'b1 && reg_rdata[1] === zcal_open
                                     && reg_rdata[2] === !track_dead,
            $sformatf("(status %04h)", reg_rdata));
-    reg_addr = 8'h60 + 8'(STUCK_LOW);
+    // A dead lane counts every bit of its check words, and fails its check
+    reg_addr = 8'h60;
     @(negedge clk);
     @(negedge clk);
-    report("slice_register_errors", reg_rdata > 16'd1000, $sformatf("(lane %0d errors %0d)", STUCK_LOW, reg_rdata));
+    report("slice_register_errors", reg_rdata == 16'd512, $sformatf("(lane %0d errors %0d)", STUCK_LOW, reg_rdata));
+    reg_addr = 8'h08;
+    @(negedge clk);
+    @(negedge clk);
+    report("slice_register_passed", reg_rdata == ~16'((1 << STUCK_LOW) | (1 << STUCK_HIGH) | (1 << RANDOM)),
+           $sformatf("(passed %04h)", reg_rdata));
 
     // Force a deskew code and the impedance codes, then release them
     write_register(8'h43, 16'd7);

@@ -14,6 +14,9 @@ module track_loop_tb;
   logic                  freeze = 1'b0;
   logic                  follow = 1'b0;
   logic [15:0]           word = '0;
+  logic                  load = 1'b0;
+  logic [4:0]            load_lane = '0;
+  logic [4:0]            load_code = '0;
   logic [LANES-1:0][4:0] trained_code;
   logic [4:0]            track_code;
   logic                  locked;
@@ -28,8 +31,9 @@ module track_loop_tb;
 
   track_loop #(.LANES(LANES), .VOTE_BITS(6), .SETTLE(3), .RESUME(4)) dut (
     .clk (clk), .rst (rst), .start (start), .freeze (freeze), .follow (follow),
-    .word (word), .trained_code (trained_code), .track_code (track_code), .locked (locked),
-    .offset (offset), .lane_code (lane_code), .saturated (saturated)
+    .word (word), .load (load), .load_lane (load_lane), .load_code (load_code),
+    .track_code (track_code), .locked (locked), .offset (offset), .trained_code (trained_code),
+    .lane_code (lane_code), .saturated (saturated)
   );
 
   // Sample the Track lane one word after the code
@@ -51,15 +55,29 @@ module track_loop_tb;
     @(negedge clk) start = 1'b0;
   endtask
 
+  // Write a lane's trained code, as the eye trainer does
+  task automatic load_lane_code(input int lane, input int code);
+    @(negedge clk);
+    load      = 1'b1;
+    load_lane = 5'(lane);
+    load_code = 5'(code);
+    @(negedge clk) load = 1'b0;
+  endtask
+
   initial begin
-    int moved_lanes, base, wrong, first_step, code_before;
+    int moved_lanes, base, wrong, first_step, code_before, steady;
+    int last_offset;
     bit ok;
 
-    trained_code[0] = 5'd29;
-    trained_code[1] = 5'd2;
-    trained_code[2] = 5'd16;
     repeat (2) @(negedge clk);
     rst = 1'b0;
+    load_lane_code(0, 29);
+    load_lane_code(1, 2);
+    load_lane_code(2, 16);
+    @(negedge clk);
+    report("track_load", trained_code == {5'd16, 5'd2, 5'd29} && lane_code == trained_code,
+           $sformatf("(trained %0d %0d %0d, lanes %0d %0d %0d)", trained_code[0], trained_code[1], trained_code[2],
+                     lane_code[0], lane_code[1], lane_code[2]));
 
     // One-sided votes before lock move no data code
     for (int side = 0; side < 2; side++) begin
@@ -87,10 +105,14 @@ module track_loop_tb;
            $sformatf("(Track code %0d, locked %0d, offset %0d)", track_code, locked, offset));
 
     // Drift up past the clamp of lane 0, then back
+    // One adder visits the lanes in turn, so a lane's code is checked once the
+    // offset has held for a whole round.
     @(negedge clk);
     follow = 1'b1;
     base = track_code;
     wrong = 0;
+    steady = 0;
+    last_offset = offset;
     for (int step = 0; step < 12; step++) begin
       edge_half += (step < 6) ? 2 : -2;
       repeat (40) begin
@@ -99,15 +121,18 @@ module track_loop_tb;
           wrong++;
           if (wrong < 4) $display("  offset %0d, Track code %0d, base %0d", offset, track_code, base);
         end
-        for (int lane = 0; lane < LANES; lane++)
-          if (int'(lane_code[lane]) != clamp(int'(trained_code[lane]) + int'(offset))) wrong++;
+        steady = (offset == last_offset) ? steady + 1 : 0;
+        last_offset = offset;
+        if (steady > LANES)
+          for (int lane = 0; lane < LANES; lane++)
+            if (int'(lane_code[lane]) != clamp(int'(trained_code[lane]) + int'(offset))) wrong++;
       end
       if (step == 5)
         report("track_saturation_flag", saturated && lane_code[0] == 5'd31 && offset >= 8'sd5,
                $sformatf("(offset %0d, lane 0 code %0d, saturated %0d)", offset, lane_code[0], saturated));
     end
     wait (track_code == 5'(base));
-    @(negedge clk);
+    repeat (LANES + 1) @(negedge clk);
     report("track_follow_exact", wrong == 0, $sformatf("(%0d checks off the Track code)", wrong));
     report("track_reverse_keeps_steps", lane_code[0] == 5'd29 && offset == 8'sd0 && !saturated,
            $sformatf("(lane 0 code %0d after reversal, offset %0d, saturated %0d)",
