@@ -6,9 +6,9 @@
 flow:
 	benches/flow/run_flow
 
-# List the slice's sources for the flow's synthesis
+# List the sources of the slice and its gearboxes for the flow's synthesis
 flow-sources:
-	@echo $(abspath $(SLICE_RTL))
+	@echo $(abspath $(TOP_RTL))
 
 # Test the flow bench's readers
 test-flow:

@@ -5,6 +5,7 @@ LOGIC_RTL   := rtl/prbs_gen.sv rtl/tx_gearbox.sv rtl/rx_gearbox.sv rtl/deskew_de
 SLICE_RTL   := rtl/prbs_gen.sv rtl/zcal_fsm.sv rtl/deskew_decoder.sv rtl/prbs_check.sv \
                rtl/track_loop.sv rtl/eye_trainer.sv rtl/word_align.sv rtl/tx_launch.sv \
                rtl/train_seq.sv rtl/regs.sv rtl/idle_ctrl.sv rtl/slice_logic.sv
+TOP_RTL     := $(SLICE_RTL) rtl/rx_gearbox.sv rtl/tx_gearbox.sv rtl/slice_top.sv
 LOGIC_UNITS := deskew_decoder prbs_check track_loop idle_ctrl slice
 SLICE_CASES := normal zcal_open track_dead jitter
 IVERILOG    ?= iverilog
@@ -86,12 +87,12 @@ LATCH_CELLS := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
 
 lint-logic:
 	@mkdir -p $(LOGIC_BUILD)
-	@echo "lint-logic: verilator lint of slice_logic"
-	$(VERILATOR) --lint-only -Wall $(SLICE_RTL) --top-module slice_logic
-	@echo "lint-logic: yosys synthesis of slice_logic"
+	@echo "lint-logic: verilator lint of slice_top, with slice_logic"
+	$(VERILATOR) --lint-only -Wall $(TOP_RTL) --top-module slice_top
+	@echo "lint-logic: yosys synthesis of slice_top"
 	$(YOSYS) -q -l $(LOGIC_BUILD)/lint_slice.log \
-	  -p 'read_slang $(SLICE_RTL); synth -top slice_logic; check -assert; select -assert-none $(LATCH_CELLS); stat'
+	  -p 'read_slang $(TOP_RTL); synth -top slice_top; check -assert; select -assert-none $(LATCH_CELLS); stat'
 	@echo "lint-logic: yosys synthesis of lane_logic"
 	$(YOSYS) -q -l $(LOGIC_BUILD)/lint_lane.log \
 	  -p 'read_slang $(LOGIC_RTL); synth -top lane_logic; check -assert; select -assert-none $(LATCH_CELLS)'
-	@echo "lint-logic: no latch in slice_logic or lane_logic"
+	@echo "lint-logic: no latch in slice_top or lane_logic"

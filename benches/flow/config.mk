@@ -3,7 +3,7 @@
 # FLOW_BENCH (this folder) and FLOW_RTL (the run's copy of the slice's sources)
 # come from run_flow.
 
-export DESIGN_NAME     = slice_logic
+export DESIGN_NAME     = slice_top
 export DESIGN_NICKNAME = saulane_slice
 export PLATFORM        = ihp-sg13g2
 

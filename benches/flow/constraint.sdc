@@ -1,20 +1,36 @@
 # Slice logic constraints
 source /opt/signoff/sdc.tcl
 
-# Word clocks
+# Gearbox clocks, at the ports from the RX and TX dividers
 set clk_period 8.0
-create_clock -name clk -period $clk_period [get_ports clk]
-create_clock -name tx_clk -period $clk_period [get_ports tx_clk]
+set gearbox_period [expr {$clk_period / 2}]
+create_clock -name rx_clk250 -period $gearbox_period [get_ports rx_clk250]
+create_clock -name tx_clk250 -period $gearbox_period [get_ports tx_clk250]
+
+# Word clocks, each divided from its gearbox clock
+# The RX word clock is the Valid lane gearbox's own divider. The TX word clock
+# comes from the TX divider outside the logic, so it is defined at its port.
+set rx_divider [get_pins -of_objects [get_nets {lanes\[16\].rx_gear.word_clk}] -filter "direction == output"]
+create_generated_clock -name clk -source [get_ports rx_clk250] -divide_by 2 $rx_divider
+create_generated_clock -name tx_clk -source [get_ports tx_clk250] -divide_by 2 [get_ports tx_clk]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# The RX word clock comes from the forwarded clock and the TX word clock from
-# the local divider, so their phase is unknown. Each crossing is bounded to one
-# period from launch to capture without clock latency, and has no hold check.
-set_max_delay -ignore_clock_latency $clk_period -from [get_clocks clk] -to [get_clocks tx_clk]
-set_max_delay -ignore_clock_latency $clk_period -from [get_clocks tx_clk] -to [get_clocks clk]
-set_false_path -hold -from [get_clocks clk] -to [get_clocks tx_clk]
-set_false_path -hold -from [get_clocks tx_clk] -to [get_clocks clk]
+# The RX clocks come from the forwarded clock and the TX clocks from the local
+# divider, so their phase is unknown. Each crossing is bounded to one word
+# clock from launch to capture without clock latency, and has no hold check.
+set rx_clocks [get_clocks {rx_clk250 clk}]
+set tx_clocks [get_clocks {tx_clk250 tx_clk}]
+set_max_delay -ignore_clock_latency $clk_period -from $rx_clocks -to $tx_clocks
+set_max_delay -ignore_clock_latency $clk_period -from $tx_clocks -to $rx_clocks
+set_false_path -hold -from $rx_clocks -to $tx_clocks
+set_false_path -hold -from $tx_clocks -to $rx_clocks
+
+# Time each RX word's hold from its own load
+# The gearbox loads a word only on the rx_clk250 edge where the word clock
+# falls, so the coincident edge where the word clock rises launches nothing
+# and hold is judged one gearbox period later.
+set_multicycle_path -hold 1 -start -from [get_clocks rx_clk250] -to [get_clocks clk]
 
 # Derate cells and nets by 5% each way
 set_timing_derate -early 0.95
@@ -25,23 +41,34 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 set_max_fanout 8 [current_design]
 
-# Sort the ports by word clock
-# Ports named tx_ belong to the TX word clock, every other port to the RX one.
+# Sort the ports by clock
+# Deserialiser and serialiser bytes and the user's RX word clock belong to
+# the gearbox clocks, ports named tx_ to the TX word clock, the rest to the
+# RX word clock.
+proc port_clock { name } {
+  if { [string match rx_byte* $name] || $name eq "rx_clk" } { return rx_clk250 }
+  if { [string match tx_byte* $name] } { return tx_clk250 }
+  if { [string match tx_* $name] } { return tx_clk }
+  return clk
+}
 set ports {}
 foreach {direction list} [list input [all_inputs -no_clocks] output [all_outputs]] {
   foreach port $list {
-    set clock [expr {[string match tx_* [get_name $port]] ? "tx_clk" : "clk"}]
-    dict lappend ports $clock,$direction $port
+    dict lappend ports [port_clock [get_name $port]],$direction $port
   }
 }
 
 # Budget the ports from the mean clock arrival
 # Before the tree this is the clock itself, after it a register's clock pin
 # at the tree's mean, so that port hold is judged against the real tree.
-foreach clock {clk tx_clk} {
+foreach key [dict keys $ports] {
+  lassign [split $key ,] clock direction
   set outside [at_mean_arrival $clock]
-  set_input_delay {*}$outside -max 2.0 [dict get $ports $clock,input]
-  set_input_delay {*}$outside -min 0.1 [dict get $ports $clock,input]
-  set_output_delay {*}$outside -max 2.0 [dict get $ports $clock,output]
-  set_output_delay {*}$outside -min 0.0 [dict get $ports $clock,output]
+  if { $direction eq "input" } {
+    set_input_delay {*}$outside -max 2.0 [dict get $ports $key]
+    set_input_delay {*}$outside -min 0.1 [dict get $ports $key]
+  } else {
+    set_output_delay {*}$outside -max 2.0 [dict get $ports $key]
+    set_output_delay {*}$outside -min 0.0 [dict get $ports $key]
+  }
 }
