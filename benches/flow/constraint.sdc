@@ -26,6 +26,13 @@ set_max_delay -ignore_clock_latency $clk_period -from $tx_clocks -to $rx_clocks
 set_false_path -hold -from $rx_clocks -to $tx_clocks
 set_false_path -hold -from $tx_clocks -to $rx_clocks
 
+# Release the reset as the gearbox dividers need it
+# rst is released while the forwarded clock and the TX divider are parked, so
+# that every gearbox divider leaves reset before the first edge. Its release is
+# bounded to one word clock and has no recovery check against a running clock.
+set_max_delay -ignore_clock_latency $clk_period -from [get_ports rst]
+set_false_path -hold -from [get_ports rst]
+
 # Time each RX word's hold from its own load
 # The gearbox loads a word only on the rx_clk250 edge where the word clock
 # falls, so the coincident edge where the word clock rises launches nothing
