@@ -96,7 +96,9 @@ is Valid and lane 17 is Track wherever a port has 18 entries.
      - Description
    * - ``clk``, ``tx_clk``, ``rst``
      - in
-     - RX and TX word clocks, asynchronous reset
+     - RX and TX word clocks, asynchronous reset. Release ``rst`` while the
+       forwarded clock and the TX divider are parked, so that every lane's
+       gearbox divider starts on the same edge.
    * - ``tx_word[15:0][15:0]``, ``tx_valid``
      - in
      - Your TX words for the 16 data lanes, and Valid. A word is taken only
@@ -117,11 +119,15 @@ is Valid and lane 17 is Track wherever a port has 18 entries.
      - Parks both forwarded-clock legs at one level
    * - ``rx_word[17:0][15:0]``
      - in
-     - Words from each lane's ``rx_gearbox``. The data lanes' words are also
-       your RX data, to be taken while ``rx_valid`` is high.
+     - Words from each lane's ``rx_gearbox``, registered once on ``clk``
+       before any decision
+   * - ``rx_data[15:0][15:0]``
+     - out
+     - Your RX data, the data lanes' registered words, to be taken while
+       ``rx_valid`` is high. Both come one word clock after the gearbox's word.
    * - ``rx_valid``
      - out
-     - Trained, out of idle and wake, and the Valid word high
+     - Trained, out of idle and wake, and the registered Valid word high
    * - ``rx_slip[17:0][3:0]``
      - out
      - Bit slip of each ``rx_gearbox``, set by word alignment
@@ -209,6 +215,11 @@ data, 16 for Valid and 17 for Track.
      - RO
      - Idle status. Bit 0 ``rx_lanes_on``, bit 1 RX idle, bit 2 RX waking,
        bits 15:8 idle entries since reset (saturating at 255)
+   * - 0x0B
+     - RW, RO
+     - Bits 4:0, lane whose PRBS errors 0x60 counts (0 to 16, reset 0).
+       Bits 12:8, read only, the lane that the eye trainer or the PRBS
+       checker is on.
    * - 0x20 + n
      - RO
      - Lane n (0 to 17), output code [4:0] and trained code [12:8]. Track's
@@ -216,17 +227,19 @@ data, 16 for Valid and 17 for Track.
    * - 0x40 + n
      - RW
      - Lane n (0 to 17), deskew override code [4:0], reset 16
-   * - 0x60 + n
+   * - 0x60
      - RO
-     - Lane n (0 to 16), PRBS errors in the check window, saturating at
-       65535
+     - PRBS errors of the lane chosen in 0x0B over its 32 check words,
+       saturating at 65535. A word checked out of lock counts as 16 errors.
    * - 0x80 + n
      - RO
      - Lane n (0 to 17), ``rx_slip``. Track's reads 0.
 
 The overrides take effect while their bit in 0x00 is set. The deskew override
 applies to all 18 lanes at once. The idle entry count is cleared only by
-``rst``, not by a restart.
+``rst``, not by a restart. PRBS is checked by one checker that scans the
+lanes in turn, with a pass flag for every lane (0x08, 0x09) and one full
+error counter for the lane chosen in 0x0B.
 
 Status register 0x01:
 
@@ -267,18 +280,23 @@ Training
    even sampler then sits on the rising data edge and the odd one on the
    falling edge, and each lane's deskew code is moved until its early and late
    votes balance. The edge code found this way is the mission centre, because
-   mission data leaves 0.5 UI before the clock.
+   mission data leaves 0.5 UI before the clock. One eye trainer serves all
+   lanes and trains them one after another, data lanes 0 to 15 and then
+   Valid, while Track finds its own edge on its own loop.
 
 Mission
    One sideband handshake switches the TX to the 0 degree launch. It sends a
-   4-word guard, 256 words of PRBS (PRBS7 unless 0x00 bit 1 is set), 64 marker
-   words (0xED14) and then your words. ``tx_ready`` rises after the marker
-   words. The Track lane keeps sending 1010 on the 90 degree path, and every
-   net 64 of its votes move the Track code one step, which is added to every
-   data lane's trained code. Each lane keeps its trained code and the Track offset
-   apart and clamps only their sum to 0 to 31, so a clamp followed by
-   reversed drift loses no steps. A clamp, or Track held at a rail, raises
-   ``track_saturated``.
+   4-word guard, 1024 words of PRBS (PRBS7 unless 0x00 bit 1 is set), 384
+   marker words (0xED14) and then your words. ``tx_ready`` rises after the
+   marker words. Four generators serve the lanes, lane n taking generator
+   n mod 4, so that neighbouring lanes differ. The Track lane keeps sending
+   1010 on the 90 degree path, and every net 64 of its votes move the Track
+   code one step, which is added to every data lane's trained code. Each lane
+   keeps its trained code and the Track offset apart and clamps only their sum
+   to 0 to 31, so a clamp followed by reversed drift loses no steps. One adder
+   visits the lanes' code registers in turn, one lane a word clock, so a step
+   reaches every lane within 17 word clocks. A clamp, or Track held at a rail,
+   raises ``track_saturated``.
 
 Idle
    The link enters idle after four words with Valid low. The RX turns off the
@@ -289,12 +307,13 @@ Idle
    fourth low word a few word clocks after it was sent. Both clock legs then
    park at one level on a word boundary, so that no current flows in the
    100 ohm differential termination. Track is frozen and its vote count
-   cleared while the lanes are off, and it resumes 8 word clocks after they
+   cleared while the lanes are off, and it resumes 9 word clocks after they
    are back on, because a disabled front end gives constant, one-sided votes.
 
 Idle entry and wake, counted in TX word clocks. The RX events are those of the
 logic bench (``idle_entry_and_wake``), in which the RX sees a word three word
-clocks after it is launched.
+clocks after it is launched and decides on it one word clock later, from its
+input register.
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +325,7 @@ clocks after it is launched.
      - Four words with ``tx_valid`` low
    * - L
      - ``tx_ready`` low. Data lanes and Valid held low, clock running
-   * - L + 3
+   * - L + 4
      - The RX counts its fourth low Valid word. ``rx_lanes_on`` falls and the
        idle entry count (0x0A) rises by one.
    * - L + 8
@@ -318,12 +337,13 @@ clocks after it is launched.
        1010 on the data lanes.
    * - W + 2 to W + 5
      - Preamble, four words with Valid low and 1010 on the data lanes. The RX
-       turns its lanes on when it reads the token (W + 5 in the bench) and
+       turns its lanes on when it reads the token (W + 6 in the bench) and
        ignores Valid for four word clocks.
    * - W + 6
      - ``tx_ready`` high, the first word of yours is sent
-   * - W + 9
-     - The first word arrives right at the RX (``wake_word_clocks`` = 9)
+   * - W + 10
+     - The first word leaves the RX right, on ``rx_data`` with ``rx_valid``
+       (``wake_word_clocks`` = 10)
 
 A wake request that comes before the clock has parked still sends the token
 and the preamble. The RX reads Valid by a majority of the word's 16 bits, so a
@@ -360,16 +380,18 @@ restart. Every limit is counted in word clocks of 8 ns.
      - 256
      - Status bit 7, sequencer stopped, ``trained`` stays low
    * - Eye training, per lane
-     - The even edge is searched from code 16 and the odd edge from the even
-       edge's code, in blocks of 4 words (32 votes) with 3 word clocks of
-       settling after each step. An edge ends on a balanced block or a
-       reversal, and the two edges are averaged to the nearest code.
+     - The lanes are trained one after another. The even edge is searched
+       from code 16 and the odd edge from the even edge's code, in blocks of
+       4 words (32 votes, counted by popcount) with 5 word clocks of settling
+       after each step. An edge ends on a balanced block or a reversal, and
+       the two edges are averaged to the nearest code.
      - 40 blocks an edge
      - The lane's vote-limit bit (0x07, 0x09) and ``lane_timeout[n]``
    * - Eye barrier
      - Every lane must balance or reach its vote limit before the launch can
-       change, because the launch mode is shared by the slice
-     - 1024
+       change, because the launch mode is shared by the slice. The time-out
+       lets all 17 lanes use their vote limit on both edges.
+     - 12,683
      - Status bit 8, the sequencer goes on
    * - Track lock
      - Track starts at code 16 and steps every 64 votes of its even sampler.
@@ -382,24 +404,28 @@ restart. Every limit is counted in word clocks of 8 ns.
      - 256
      - Status bit 7, sequencer stopped
    * - PRBS check
-     - 16 word clocks of settling, then 128 words checked on every lane at its
-       centre code
-     - none
-     - A lane with any error, or one whose checker never locks, sets
+     - 16 word clocks of settling, then one checker visits the lanes in turn
+       at their centre codes. On each it locks for 8 words and checks the next
+       32 (697 word clocks for all 17 lanes).
+     - 1024
+     - A lane with any error, or one whose checker has not locked, sets
        ``lane_timeout[n]``
    * - Word alignment
-     - Each lane finds the marker's rotation in three consecutive words, slips
-       by it and confirms three unrotated markers. ``trained`` rises with the
-       first word after the marker.
-     - 512, then 512 for the marker's end
+     - The lanes are visited one after another. Each finds the marker's
+       rotation in three consecutive words, slips by it and confirms three
+       unrotated markers. Once any lane has taken the marker, a lane has 64
+       word clocks. ``trained`` rises with the first word after the marker.
+     - 1024, then 1024 for the marker's end
      - Status bit 10, ``lane_timeout[n]`` for each lane not aligned.
        ``trained`` is still set.
 
 A lane that times out is left at its code and the other lanes train and run
 normally. The logic bench's ``dead_lane`` cases show this for a lane stuck
-low, stuck high and random. On the model, the sequence from reset to
-``trained`` takes 484 word clocks (3.9 us) at typical and slow and 512 at fast
-(``build/run/model-margins-CORNER``).
+low, stuck high and random. On the model with the committed tables of each
+corner, the sequence from reset to ``trained`` takes 2,931 word clocks (23 us)
+at typical and slow and 3,030 at fast (``build/run/model-lean-CORNER``). A
+lane that reaches its vote limit on both edges adds up to about 700 word
+clocks.
 
 Performance
 -----------

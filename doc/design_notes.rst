@@ -642,3 +642,34 @@ Driver, sampler, front end and model, fifth round
      - The transient operating point under KLU, which the deck used to save
        about 12% of the run.
      - The deck factors with the default sparse solver again.
+
+Lean slice logic and the flow
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The shared PRBS checker locked for one word clock on each lane and
+       then lost the lock, so every lane failed its check in the slice test.
+     - A word taken out of lock had been made to count 16 errors, and the
+       lock-loss test read the same held count for the first word after
+       lock.
+     - The lock-loss test reads the held word's own errors; only the error
+       count adds 16 for a word taken out of lock.
+   * - After the tree was built the flow repaired for over 600 passes at
+       -1.24 ns on the reset's recovery at the RX gearboxes' flip-flops
+       (``build/run/flow-a1``, stopped by hand).
+     - ``rst`` was budgeted against the RX word clock, which comes from the
+       gearbox divider about a divider and a tree later than the 250 MHz
+       clock that the gearboxes use.
+     - ``rst`` is released while the clocks are parked, as the dividers
+       need, so its release is bounded to one word clock without a recovery
+       check against a running clock.
+   * - With the input register the RX turns its lanes on one word clock
+       later after the wake token (W + 6), which leaves 24 ns before the
+       first data word reaches its pads, against 32 ns before.
+     - Every decision, the token's too, now waits for the registered word.
+     - Kept, with the four-word preamble. The front end settles within
+       7.2 ns at the specification's corners and within 24.1 ns at sf_hot
+       (``wake_settle`` in the pending list).
