@@ -39,6 +39,13 @@ set_false_path -hold -from [get_ports rst]
 # and hold is judged one gearbox period later.
 set_multicycle_path -hold 1 -start -from [get_clocks rx_clk250] -to [get_clocks clk]
 
+# Give each lane's slip two gearbox periods
+# The slip changes only during alignment, which skips the words of the next
+# five word clocks, so a word loaded half a word clock after the change may
+# mix the old and new slip. The load a word clock later must see the new one.
+set_multicycle_path -setup 2 -end -from [get_clocks clk] -to [get_clocks rx_clk250]
+set_multicycle_path -hold 1 -end -from [get_clocks clk] -to [get_clocks rx_clk250]
+
 # Derate cells and nets by 5% each way
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -67,15 +74,17 @@ foreach {direction list} [list input [all_inputs -no_clocks] output [all_outputs
 
 # Budget the ports from the mean clock arrival
 # Before the tree this is the clock itself, after it a register's clock pin
-# at the tree's mean, so that port hold is judged against the real tree.
+# at the tree's mean, so that port hold is judged against the real tree. The
+# outside takes a quarter of the port's clock period at most.
 foreach key [dict keys $ports] {
   lassign [split $key ,] clock direction
   set outside [at_mean_arrival $clock]
+  set most [expr {[get_property [get_clocks $clock] period] / 4}]
   if { $direction eq "input" } {
-    set_input_delay {*}$outside -max 2.0 [dict get $ports $key]
+    set_input_delay {*}$outside -max $most [dict get $ports $key]
     set_input_delay {*}$outside -min 0.1 [dict get $ports $key]
   } else {
-    set_output_delay {*}$outside -max 2.0 [dict get $ports $key]
+    set_output_delay {*}$outside -max $most [dict get $ports $key]
     set_output_delay {*}$outside -min 0.0 [dict get $ports $key]
   }
 }
