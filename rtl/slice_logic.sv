@@ -80,6 +80,7 @@ module slice_logic #(
 
   // Words, and the lane visited by the trainer or the alignment
   logic [17:0][15:0] rx_held;
+  logic              comp_held;
   logic [4:0]        train_lane, align_lane, visit_lane;
   logic [15:0]       visit_word;
 
@@ -101,10 +102,15 @@ module slice_logic #(
   logic [1:0]        long_sync, train_sync;
   logic [15:0]       regs_rdata, idle_rdata;
 
-  // Register every lane's word before any decision
+  // Register every lane's word and the comparator's decision before any decision
   always_ff @(posedge clk or posedge rst) begin
-    if (rst) rx_held <= '0;
-    else     rx_held <= rx_word;
+    if (rst) begin
+      rx_held   <= '0;
+      comp_held <= 1'b0;
+    end else begin
+      rx_held   <= rx_word;
+      comp_held <= zcal_comp;
+    end
   end
 
   assign rx_data = rx_held[15:0];
@@ -145,7 +151,7 @@ module slice_logic #(
     .clk      (clk),
     .rst      (rst),
     .start    (zcal_start),
-    .comp     (zcal_comp),
+    .comp     (comp_held),
     .swap     (zcal_swap),
     .pulldown_phase (zcal_pulldown),
     .pu_code  (zcal_pu),
