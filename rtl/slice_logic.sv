@@ -59,8 +59,9 @@ module slice_logic #(
   localparam int          VALID       = 16;
   localparam logic [7:0]  IDLE_STATUS = 8'h0a;
 
-  // The trainer's code reaches its lane through the code register, a word clock late
-  localparam int EYE_SETTLE  = TRAIN_SETTLE + 1;
+  // The trainer's code reaches its lane through the code register, and its word
+  // comes through the visit register, each a word clock late
+  localparam int EYE_SETTLE  = TRAIN_SETTLE + 2;
   // Every lane may use its vote limit on both edges, one lane after another
   localparam int EYE_TIMEOUT = LANES * (2 * VOTE_LIMIT * (VOTE_WORDS + EYE_SETTLE) + 2 * EYE_SETTLE + 1) + 256;
 
@@ -82,7 +83,7 @@ module slice_logic #(
   logic [17:0][15:0] rx_held;
   logic              comp_held;
   logic [4:0]        train_lane, align_lane, visit_lane;
-  logic [15:0]       visit_word;
+  logic [15:0]       visit_word, visit_held;
 
   // Lane state
   logic              edges_done, checks_done, aligned_all, aligned_all_visited, marker_gone;
@@ -115,9 +116,16 @@ module slice_logic #(
 
   assign rx_data = rx_held[15:0];
 
-  // Visit one lane's word at a time
+  // Visit one lane's word at a time, and hold it a word clock for the decisions
+  // The end of the marker is read from the word before the hold, so that
+  // trained rises with the first word after the marker.
   assign visit_lane = align_enable ? align_lane : train_lane;
   assign visit_word = rx_held[visit_lane];
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) visit_held <= '0;
+    else     visit_held <= visit_word;
+  end
 
   // Let the calibration's own time-out fire first, so it reports the failure
   train_seq #(.ZCAL_TIMEOUT(ZCAL_TIMEOUT + 16), .EYE_TIMEOUT(EYE_TIMEOUT)) sequencer (
@@ -177,7 +185,7 @@ module slice_logic #(
     .clk         (clk),
     .rst         (rst),
     .start       (eye_start),
-    .word        (visit_word),
+    .word        (visit_held),
     .lane        (train_lane),
     .load        (code_load),
     .code        (load_code),
@@ -199,7 +207,8 @@ module slice_logic #(
     .start       (align_start || eye_start),
     .enable      (align_enable),
     .skip        (eye_timeout),
-    .word        (visit_word),
+    .word        (visit_held),
+    .live_word   (visit_word),
     .lane        (align_lane),
     .slip        (lane_slip),
     .aligned     (lane_aligned),

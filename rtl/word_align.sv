@@ -14,6 +14,7 @@ module word_align #(
   input  logic                   enable,
   input  logic [LANES-1:0]       skip,
   input  logic [15:0]            word,
+  input  logic [15:0]            live_word,
   output logic [4:0]             lane,
   output logic [LANES-1:0][3:0]  slip,
   output logic [LANES-1:0]       aligned,
@@ -89,11 +90,11 @@ module word_align #(
     end else if (enable && !done) begin
       if (seen) spent <= spent + 1'b1;
 
-      // Move on to the next lane
+      // Move on to the next lane, past the word still held from this one
       if (lane_over || aligned[lane]) begin
         candidate   <= '0;
         match_count <= '0;
-        hold        <= '0;
+        hold        <= 4'd1;
         verify      <= 1'b0;
         spent       <= '0;
         if (lane == LAST_LANE) begin
@@ -140,6 +141,7 @@ module word_align #(
 
   // Watch the last aligned lane for the end of the marker
   // Every lane sends its last marker in the same word, so one lane shows it.
-  assign marker_gone = done && any_aligned && word != MARKER;
+  // The live word is a word clock ahead of the held one that the search reads.
+  assign marker_gone = done && any_aligned && live_word != MARKER;
 
 endmodule

@@ -175,6 +175,19 @@ std::string describe(const IdleRun& run)
                 at(run.first_right), run.parked_clocks, run.missed_ticks);
 }
 
+// Run until the Track code has held for a whole round of the lanes
+// One adder takes a Track step to the lanes one a word clock, so only then does
+// every lane's code carry the same offset.
+void hold_track(Slice& slice)
+{
+    int track = slice.code(track_lane);
+    for (int held = 0; held < lane_count;) {
+        slice.step();
+        held = slice.code(track_lane) == track ? held + 1 : 0;
+        track = slice.code(track_lane);
+    }
+}
+
 double step_size(const Tables& tables, const Environment& environment)
 {
     auto delays = tables.rx_delay.at(environment.vdd, environment.temp_c);
@@ -386,17 +399,12 @@ int main(int argc, char** argv)
         if (!train(slice))
             return Result{false, "not trained"};
         // Snapshot the codes and the Track offset at one word clock, since a register read
-        // returns the state from before its own clock edge. One adder takes a Track step to
-        // the lanes one a word clock, so the snapshot waits until the Track code has held for
-        // a whole round, and is taken again if Track steps during the read.
+        // returns the state from before its own clock edge. The snapshot waits until every
+        // lane carries the Track offset, and is taken again if Track steps during the read.
         auto snapshot = [&](std::vector<int>& codes) {
             for (;;) {
-                int track = slice.code(track_lane);
-                for (int held = 0; held < lane_count;) {
-                    slice.step();
-                    held = slice.code(track_lane) == track ? held + 1 : 0;
-                    track = slice.code(track_lane);
-                }
+                hold_track(slice);
+                const int track = slice.code(track_lane);
                 codes.clear();
                 for (int lane = 0; lane < lane_count; ++lane)
                     codes.push_back(slice.code(lane));
@@ -594,10 +602,12 @@ int main(int argc, char** argv)
             if (!ok)
                 wrong.push_back(what);
         };
+        hold_track(slice);
         const int spacing = slice.code(2) - slice.code(3);
         slice.write_register(reg::force_base + 2, 9);
         slice.write_register(reg::zcal_force, (11 << 8) | 20);
         expect(slice.read_register(reg::force_base + 2) == 9, "forced code reads back");
+        hold_track(slice);
         expect(slice.code(2) - slice.code(3) == spacing, "no override before the control bit");
         slice.write_register(reg::control, 0x0c);
         slice.step();
@@ -607,7 +617,7 @@ int main(int argc, char** argv)
         expect(slice.read_register(reg::zcal_codes) == ((11 << 8) | 20), "impedance codes read back");
         expect((slice.read_register(reg::code_base + 2) & 31) == 9, "lane code register shows the override");
         slice.write_register(reg::control, 0);
-        slice.step();
+        hold_track(slice);
         expect(slice.code(2) - slice.code(3) == spacing, "the lane follows Track again beside its neighbour");
         expect(slice.read_register(reg::lane_low) == static_cast<int>(slice.lane_timeout() & 0xffff),
                "time-out flags read back");
