@@ -5,7 +5,7 @@ LOGIC_RTL   := rtl/prbs_gen.sv rtl/tx_gearbox.sv rtl/rx_gearbox.sv rtl/deskew_de
 SLICE_RTL   := rtl/prbs_gen.sv rtl/zcal_fsm.sv rtl/deskew_decoder.sv rtl/prbs_check.sv \
                rtl/track_loop.sv rtl/eye_trainer.sv rtl/word_align.sv rtl/tx_launch.sv \
                rtl/train_seq.sv rtl/regs.sv rtl/idle_ctrl.sv rtl/slice_logic.sv
-TOP_RTL     := $(SLICE_RTL) rtl/rx_gearbox.sv rtl/tx_gearbox.sv rtl/slice_top.sv
+TOP_RTL     := $(filter-out rtl/deskew_decoder.sv,$(SLICE_RTL)) rtl/rx_gearbox.sv rtl/tx_gearbox.sv rtl/slice_top.sv
 LOGIC_UNITS := deskew_decoder prbs_check track_loop idle_ctrl slice
 SLICE_CASES := normal zcal_open track_dead jitter
 IVERILOG    ?= iverilog

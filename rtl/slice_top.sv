@@ -1,4 +1,4 @@
-// Slice logic with its gearboxes and deskew decoders
+// Slice logic with its gearboxes
 `timescale 1ps/1ps
 
 module slice_top (
@@ -11,7 +11,7 @@ module slice_top (
   output logic              rx_clk,
   output logic [15:0][15:0] rx_word,
   output logic              rx_valid,
-  output logic [17:0][30:0] deskew_units,
+  output logic [17:0][4:0]  deskew_code,
   output logic              rx_lanes_on,
   input  logic              zcal_comp,
   output logic              zcal_swap,
@@ -47,11 +47,12 @@ module slice_top (
   logic [17:0][15:0] lane_word;
   logic [17:0][15:0] tx_lane_word;
   logic [17:0][3:0]  rx_slip;
-  logic [17:0][4:0]  deskew_code;
 
-  // Gearboxes and deskew decoders, one set a lane
+  // Gearboxes, one pair a lane
   // Every RX gearbox divides rx_clk250 alike from the same reset, so each
-  // loads its word on the falling edge of the Valid lane's word clock.
+  // loads its word on the falling edge of the Valid lane's word clock. Each
+  // lane's deskew_decoder sits in the lane beside the deskew line that it
+  // drives, as in lane_logic, so the codes leave here as five bits a lane.
   for (genvar lane = 0; lane < 18; lane++) begin : lanes
     rx_gearbox rx_gear (
       .clk250   (rx_clk250),
@@ -68,11 +69,6 @@ module slice_top (
       .rst    (rst),
       .word   (tx_lane_word[lane]),
       .data   (tx_byte[lane])
-    );
-
-    deskew_decoder deskew (
-      .code  (deskew_code[lane]),
-      .units (deskew_units[lane])
     );
   end
 

@@ -123,6 +123,8 @@ module track_loop #(
 
   // Keep the code registers
   // Until the lanes follow Track, the trainer's code goes straight to its lane.
+  // Afterwards the visit moves only while Track counts votes, so that no code
+  // moves while the lanes are off or before Track resumes.
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
       visit        <= '0;
@@ -130,15 +132,15 @@ module track_loop #(
       lane_code    <= {LANES{5'd16}};
       clamped      <= '0;
     end else begin
-      visit <= (visit == LAST_LANE) ? 5'd0 : visit + 5'd1;
       if (load)
         trained_code[load_lane] <= load_code;
-      if (follow) begin
-        lane_code[visit] <= visit_code;
-        clamped[visit]   <= visit_clamped;
-      end else begin
+      if (!follow) begin
         clamped <= '0;
         if (load) lane_code[load_lane] <= load_code;
+      end else if (counting) begin
+        visit            <= (visit == LAST_LANE) ? 5'd0 : visit + 5'd1;
+        lane_code[visit] <= visit_code;
+        clamped[visit]   <= visit_clamped;
       end
     end
   end

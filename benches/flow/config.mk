@@ -21,6 +21,9 @@ export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 
+# Take out synthesis's buffers, and let repair buffer where it must
+export REMOVE_ABC_BUFFERS = 1
+
 # Clock tree
 # Liberty's fanout limit of 8 binds the tree's leaves and root too.
 export CTS_CLUSTER_SIZE = 8
@@ -32,6 +35,9 @@ export POST_CTS_TCL           = $(FLOW_BENCH)/post_cts.tcl
 export FLOW_SDC               = $(FLOW_BENCH)/constraint.sdc
 
 # Routing
+# Repair ends with the tree, whose placement estimate leaves the margins
+# below, so global routing does not repair again.
+export SKIP_INCREMENTAL_REPAIR = 1
 # The platform's tracks miss the cells' grid, so they are made on it.
 export MAKE_TRACKS   = $(FLOW_BENCH)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_BENCH)/fastroute.tcl

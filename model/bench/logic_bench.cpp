@@ -175,13 +175,13 @@ std::string describe(const IdleRun& run)
                 at(run.first_right), run.parked_clocks, run.missed_ticks);
 }
 
-// Run until the Track code has held for a whole round of the lanes
-// One adder takes a Track step to the lanes one a word clock, so only then does
-// every lane's code carry the same offset.
+// Run until the Track code has held for two rounds of the lanes
+// After Track's settling, one adder takes a step to the lanes one a word clock,
+// so only then does every lane's code carry the same offset.
 void hold_track(Slice& slice)
 {
     int track = slice.code(track_lane);
-    for (int held = 0; held < lane_count;) {
+    for (int held = 0; held < 2 * lane_count;) {
         slice.step();
         held = slice.code(track_lane) == track ? held + 1 : 0;
         track = slice.code(track_lane);

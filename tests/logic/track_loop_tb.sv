@@ -105,8 +105,9 @@ module track_loop_tb;
            $sformatf("(Track code %0d, locked %0d, offset %0d)", track_code, locked, offset));
 
     // Drift up past the clamp of lane 0, then back
-    // One adder visits the lanes in turn, so a lane's code is checked once the
-    // offset has held for a whole round.
+    // One adder visits the lanes in turn while Track counts votes, so a lane's
+    // code is checked once the offset has held for the settling time and a
+    // whole round.
     @(negedge clk);
     follow = 1'b1;
     base = track_code;
@@ -123,7 +124,7 @@ module track_loop_tb;
         end
         steady = (offset == last_offset) ? steady + 1 : 0;
         last_offset = offset;
-        if (steady > LANES)
+        if (steady > LANES + 3)
           for (int lane = 0; lane < LANES; lane++)
             if (int'(lane_code[lane]) != clamp(int'(trained_code[lane]) + int'(offset))) wrong++;
       end
@@ -132,7 +133,7 @@ module track_loop_tb;
                $sformatf("(offset %0d, lane 0 code %0d, saturated %0d)", offset, lane_code[0], saturated));
     end
     wait (track_code == 5'(base));
-    repeat (LANES + 1) @(negedge clk);
+    repeat (LANES + 4) @(negedge clk);
     report("track_follow_exact", wrong == 0, $sformatf("(%0d checks off the Track code)", wrong));
     report("track_reverse_keeps_steps", lane_code[0] == 5'd29 && offset == 8'sd0 && !saturated,
            $sformatf("(lane 0 code %0d after reversal, offset %0d, saturated %0d)",

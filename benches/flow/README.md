@@ -1,8 +1,10 @@
 # Flow bench
 
-The flow bench takes the slice logic (`slice_logic` and every module that it instantiates) through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` for the ihp-sg13g2 platform, from RTL to a routed and extracted layout. It then times the layout in one OpenSTA session at the slow and fast corners with a 5% early and late derate and prints the router's violation count and the worst slack at each corner.
+The flow bench takes the slice's logic through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` for the ihp-sg13g2 platform, from RTL to a routed and extracted layout. The design is `slice_top`: `slice_logic` with every module that it instantiates, and each lane's `rx_gearbox` and `tx_gearbox`, at their own clocks. Each lane's `deskew_decoder` is left out: it sits in the lane beside the deskew line that it drives, as in `lane_logic`, so the logic hands each lane a 5-bit code rather than 31 unit enables. It is combinational, and `make lint-logic` synthesises it with `lane_logic`. The bench then times the layout in one OpenSTA session at the slow and fast corners with a 5% early and late derate, and prints the cell count after synthesis, the router's violation count and the worst slack at each corner.
 
-Synthesis reads the same sources as the logic benches. `run_flow` takes the list from `make flow-sources`, which prints `SLICE_RTL` of `mk/logic.mk` with what other fragments add to it, and copies the files into `rtl/` in the run folder before the flow starts. The flow reads the copies with Yosys's `read_slang` (`SYNTH_HDL_FRONTEND = slang`). Note that the copy is needed because the stages run as separate make calls, and make would rebuild every stage from synthesis if a source changed during the run. `rtl/source_state.txt` records the commit and the state of `rtl/` that the copy was taken from.
+CI runs the bench as the command bench `flow` of `signoff/saulane.toml`, whose six rows (route_violations, setup and hold slack at slow and fast, flow_derate) are the specification's.
+
+Synthesis reads the same sources as the logic benches. `run_flow` takes the list from `make flow-sources`, which prints `TOP_RTL` of `mk/logic.mk`, and copies the files into `rtl/` in the run folder before the flow starts. The flow reads the copies with Yosys's `read_slang` (`SYNTH_HDL_FRONTEND = slang`). Note that the copy is needed because the stages run as separate make calls, and make would rebuild every stage from synthesis if a source changed during the run. `rtl/source_state.txt` records the commit and the state of `rtl/` that the copy was taken from.
 
 ## Running it
 
@@ -12,7 +14,18 @@ make flow
 
 The run folder is `build/run/flow`, or `RUN` if you set it. Under signoff it is `$SIGNOFF_DIR`. The flow's own work folders (`logs`, `objects`, `reports`, `results`) are placed in `orfs/` inside the run folder, and that folder is emptied at the start of every run, so nothing is reused from an earlier run and nothing is written into the installed flow. Each stage writes its log to `flow_STAGE.log` in the run folder, and the timing session writes `flow_report.log`. The flow runs with two threads (`NUM_CORES=2`).
 
-`make test-flow` runs the short tests of the violation and derate readers on the inputs in `tests/cases/flow/`. It is part of `make test`.
+`make test-flow` runs the short tests of the cell, violation and derate readers on the inputs in `tests/cases/flow/`. It is part of `make test`.
+
+## Clocks
+
+| clock | source | period | registers |
+|---|---|---|---|
+| `rx_clk250` | port, from the RX divider on the CKP spine | 4 ns | the RX gearboxes |
+| `clk` | generated, divided by 2 from `rx_clk250` at the Valid lane gearbox's own divider | 8 ns | the RX half of `slice_logic` |
+| `tx_clk250` | port, from the TX divider | 4 ns | the TX gearboxes |
+| `tx_clk` | generated at its port, divided by 2 from `tx_clk250` | 8 ns | the TX half of `slice_logic`, the TX gearboxes' word toggles |
+
+Every RX gearbox divides `rx_clk250` in the same way from the same reset, so each loads its word on the `rx_clk250` edge where `clk` falls, and `clk` captures it 4 ns later. The Track lane gearbox's divider drives the `rx_clk` port, so that the port's buffer does not sit on the word clock's tree.
 
 ## Settings
 
@@ -21,7 +34,7 @@ The run folder is `build/run/flow`, or `RUN` if you set it. Under signoff it is 
 | setting | value | reason |
 |---|---|---|
 | `CORNERS` | `slow fast` | repair and timing see both corners in every stage |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45%, 0.60 | about 36,000 cells after synthesis; a modest density keeps routing short |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45%, 0.60 | a modest density keeps routing short |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the library's fanout limit of 8 binds the tree's leaves and root too |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `post_cts.tcl` | the port delays move to the tree's mean arrival once it is built, so repair waits until the SDC is read again |
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns, 0.1 ns | repair aims past zero so that the final extraction does not undo it |
@@ -36,18 +49,23 @@ The run folder is `build/run/flow`, or `RUN` if you set it. Under signoff it is 
 
 | item | constraint |
 |---|---|
-| `clk` (RX word clock) and `tx_clk` (TX word clock) | 8 ns (125 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
-| crossings between `clk` and `tx_clk` | at most 8 ns from launch to capture without clock latency, no hold check |
+| clocks | as in the table above, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| crossings between the RX clocks (`rx_clk250`, `clk`) and the TX clocks (`tx_clk250`, `tx_clk`) | at most 8 ns from launch to capture without clock latency, no hold check |
+| RX gearbox word into `clk` | hold judged against the `clk` edge half a word clock before the word's load |
+| lane slips from `clk` into the RX gearboxes | two `rx_clk250` periods for setup, hold at the launching edge |
+| `rst` | at most 8 ns from the port without clock latency, no recovery or removal check against a running clock |
 | derate | 0.95 early and 1.05 late on every cell and net delay |
 | every input, clocks too | driven by `sg13g2_buf_4` |
 | every output | 10 fF load |
-| ports named `tx_*` | budgeted against `tx_clk`, every other port against `clk` |
-| input delay | at most 2.0 ns, at least 0.1 ns |
-| output delay | at most 2.0 ns, at least 0.0 ns |
+| ports `rx_byte`, `rx_clk` | budgeted against `rx_clk250` |
+| ports `tx_byte` | budgeted against `tx_clk250` |
+| other ports named `tx_*` | budgeted against `tx_clk`, every other port against `clk` |
+| input delay | at most a quarter of the port's clock period (1.0 ns or 2.0 ns), at least 0.1 ns |
+| output delay | at most a quarter of the port's clock period, at least 0.0 ns |
 
-The two word clocks have one frequency but no fixed phase, because the RX word clock comes from the forwarded clock and the TX word clock from the local divider. Every signal that crosses between them goes through a synchroniser in the RTL, which is why a crossing is bounded but has no hold check.
+The two groups of clocks have one frequency but no fixed phase, because the RX clocks come from the forwarded clock and the TX clocks from the local divider. Every signal that crosses between them goes through a synchroniser in the RTL, which is why a crossing is bounded but has no hold check. The slip exception holds because word alignment skips the words of five word clocks after it changes a slip. `rst` is released while the forwarded clock and the TX divider are parked, which every gearbox divider needs to start on the same edge.
 
-Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`). Before the tree is built that is the clock port itself. After it, the delays refer to the clock pin of the register nearest the tree's mean at every corner, so that a port's hold check sees the real tree.
+Port delays count from the mean clock arrival at the registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`). Before the tree that is the clock port itself. After it, the delays refer to the clock pin of the register nearest the tree's mean at every corner, so that a port's hold check sees the real tree.
 
 ## Figures
 
@@ -55,30 +73,20 @@ The timing session (`report.tcl`) loads `6_final.odb` and `6_final.sdc`, reads t
 
 | figure | meaning |
 |---|---|
+| `synth_cells`, `synth_buffers` | cells after the flow's synthesis (Yosys and ABC), and the buffers among them, from `synth_stat.txt` |
 | `route_violations` | violations after the detailed router's last pass, antenna repair included, from `5_2_route.log` |
 | `setup_slack_slow_ns`, `setup_slack_fast_ns` | worst setup and recovery slack at that corner |
 | `hold_slack_slow_ns`, `hold_slack_fast_ns` | worst hold and removal slack at that corner |
 | `derate_pct` | the least of the early and late derates on cell and net delays, read back from the constraints as the timer holds them |
 
-The bench fails when a stage of the flow fails, when a result or log is missing, when `check_setup` reports an unconstrained endpoint or any other problem, when the router's violation count cannot be read or disagrees with the number of violations in `5_route_drc.rpt`, when a derate line cannot be read or the cell or net delays lack an early or a late derate, or when `report_worst_slack` over both corners differs from the worse of the two corners' own slacks. The route violation count and the slack figures are read from the flow's own log and from OpenSTA, and none is printed from a constant.
+The bench fails when a stage of the flow fails, when a result or log is missing, when the synthesis report's cells do not add up to its total, when `check_setup` reports an unconstrained endpoint or any other problem, when the router's violation count cannot be read or disagrees with the number of violations in `5_route_drc.rpt`, when a derate line cannot be read or the cell or net delays lack an early or a late derate, or when `report_worst_slack` over both corners differs from the worse of the two corners' own slacks. The cell count, the route violation count and the slack figures are read from the flow's own reports and from OpenSTA, and none is printed from a constant.
 
 The derate is read back by writing the loaded constraints with `write_sdc` and reading its `set_timing_derate` lines. The per-corner slack and total negative slack come from OpenSTA's `worst_slack` and `total_negative_slack` with `-corner`, and the worst path of each check at each corner is written to `flow_CHECK_CORNER.rpt` in the flow's reports folder.
 
 ## Run time
 
-The logic synthesises to about 36,000 cells (437,000 um2 with ABC's area script, 469,000 um2 with its default speed script, which the flow uses), so the die is about 1,050 um a side at 45% utilisation. The table gives the stages of a hand run (`build/run/flow-3`) with two threads on a shared machine.
-
-| stage | wall time | note |
-|---|---|---|
-| synthesis | 170 s | |
-| floorplan | 62 s | |
-| placement | 413 s | |
-| clock tree and repair | 217 s | |
-| global routing | 21 min | 535 s of it in timing repair after global routing |
-| detailed routing | 31.5 min for the first pass (61 CPU min) | 12,770 violations after it, mostly Metal2 shorts and spacing, while global routing used 38% of Metal2 with no overflow; the run was stopped in the second pass |
-
-The bench therefore takes well over an hour, against the 30 minutes that CI aims at, and it has not yet produced a routed layout.
+RUNTIME
 
 ## Limits of the bench
 
-Both corners use the nominal OpenRCX extraction of the platform, since its rules file holds one process corner. The flow's Liberty corners are at 1.08 V and 1.32 V, which lie beyond the specification's 1.14 V and 1.26 V, so the slow corner is the harder one for setup and the fast corner the harder one for hold.
+Both corners use the nominal OpenRCX extraction of the platform, since its rules file holds one process corner. The flow's Liberty corners are at 1.08 V and 1.32 V, which lie beyond the specification's 1.14 V and 1.26 V, so the slow corner is the harder one for setup and the fast corner the harder one for hold. Both corners are timed in one session, in which a divided clock takes the slow corner's latency up to its divider at the fast corner too. The paths between `rx_clk250` and `clk` that this touches keep at least half a word clock of hold margin by their own exceptions, and hold within `clk` sees the same divider at launch and capture.
