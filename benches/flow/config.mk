@@ -24,6 +24,16 @@ export PLACE_DENSITY     = 0.60
 # Take out synthesis's buffers, and let repair buffer where it must
 export REMOVE_ABC_BUFFERS = 1
 
+# Keep the ports off the corners, where the power grid's vias sit
+export PLACE_PINS_ARGS = -corner_avoidance 20
+
+# Leave a site either side of every cell for its pin access on Metal2
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Report only at the end, in the bench's own timing session
+export SKIP_REPORT_METRICS = 1
+
 # Clock tree
 # Liberty's fanout limit of 8 binds the tree's leaves and root too.
 export CTS_CLUSTER_SIZE = 8

@@ -7,12 +7,14 @@ set gearbox_period [expr {$clk_period / 2}]
 create_clock -name rx_clk250 -period $gearbox_period [get_ports rx_clk250]
 create_clock -name tx_clk250 -period $gearbox_period [get_ports tx_clk250]
 
-# Word clocks, each divided from its gearbox clock
-# The RX word clock is the Valid lane gearbox's own divider. The TX word clock
-# comes from the TX divider outside the logic, so it is defined at its port.
+# Word clocks
+# The RX word clock is generated at the Valid lane gearbox's own divider. The
+# TX word clock comes from the TX divider outside the logic, with no path from
+# tx_clk250 to generate it on, so it is a clock at its port of twice the
+# gearbox period, rising with tx_clk250.
 set rx_divider [get_pins -of_objects [get_nets {lanes\[16\].rx_gear.word_clk}] -filter "direction == output"]
 create_generated_clock -name clk -source [get_ports rx_clk250] -divide_by 2 $rx_divider
-create_generated_clock -name tx_clk -source [get_ports tx_clk250] -divide_by 2 [get_ports tx_clk]
+create_clock -name tx_clk -period $clk_period [get_ports tx_clk]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
