@@ -673,3 +673,28 @@ Lean slice logic and the flow
      - Kept, with the four-word preamble. The front end settles within
        7.2 ns at the specification's corners and within 24.1 ns at sf_hot
        (``wake_settle`` in the pending list).
+   * - The flow's global routing repaired timing for 9 to 11 minutes on
+       -0.2 ns (``build/run/flow-a2`` to ``flow-a4``): the lanes' slips into
+       the RX gearboxes, the calibration comparator's input into the search,
+       and the trainer's and alignment's decisions after the lane mux.
+     - The slip has half a word clock less the word clock's divider and
+       tree; the comparator input had the port budget in front of 15 levels
+       of logic; the lane mux, its select tree and the decision logic shared
+       one word clock.
+     - Two gearbox periods for the slip (alignment skips five words after a
+       change), the comparator's decision registered once, and the visited
+       word held one word clock before the decisions, the marker's end
+       excepted. The final layout's slack at slow went to +0.42 ns with no
+       repair after global routing (``build/run/flow-a5``, timed by hand
+       with ``tx_clk`` defined as in the next entry).
+   * - The final timing session stopped on ``check_setup``: the generated
+       ``tx_clk`` at its port had no path from ``tx_clk250``.
+     - The TX divider lies outside the logic.
+     - ``tx_clk`` is a clock of its own at its port, rising with
+       ``tx_clk250``.
+   * - One Metal3 spacing violation between ``rx_clk250``'s port and VDD at
+       the die's corner stayed through 16 router passes
+       (``build/run/flow-a5``).
+     - The pin placer put the port beside the power grid's vias at the
+       corner.
+     - The ports keep 20 um from the corners.

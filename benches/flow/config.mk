@@ -24,8 +24,10 @@ export PLACE_DENSITY     = 0.60
 # Take out synthesis's buffers, and let repair buffer where it must
 export REMOVE_ABC_BUFFERS = 1
 
-# Keep the ports off the corners, where the power grid's vias sit
-export PLACE_PINS_ARGS = -corner_avoidance 20
+# Put the ports on the top and bottom edges
+# At the left and right edges every row's rail has a via stack up to the
+# power ring, and a port on Metal3 beside one breaks its spacing.
+export PLACE_PINS_ARGS = -corner_avoidance 20 -exclude left:* -exclude right:*
 
 # Leave a site either side of every cell for its pin access on Metal2
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
@@ -53,6 +55,8 @@ export MAKE_TRACKS   = $(FLOW_BENCH)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_BENCH)/fastroute.tcl
 export DETAILED_ROUTE_END_ITERATION = 20
 
-# Fill with plain filler before detailed routing
+# Fill with plain filler before detailed routing, and repair antennas around it
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_BENCH)/pre_route.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_BENCH)/post_route.tcl

@@ -23,9 +23,9 @@ The run folder is `build/run/flow`, or `RUN` if you set it. Under signoff it is 
 | `rx_clk250` | port, from the RX divider on the CKP spine | 4 ns | the RX gearboxes |
 | `clk` | generated, divided by 2 from `rx_clk250` at the Valid lane gearbox's own divider | 8 ns | the RX half of `slice_logic` |
 | `tx_clk250` | port, from the TX divider | 4 ns | the TX gearboxes |
-| `tx_clk` | generated at its port, divided by 2 from `tx_clk250` | 8 ns | the TX half of `slice_logic`, the TX gearboxes' word toggles |
+| `tx_clk` | port, from the TX divider, rising with `tx_clk250` | 8 ns | the TX half of `slice_logic`, the TX gearboxes' word toggles |
 
-Every RX gearbox divides `rx_clk250` in the same way from the same reset, so each loads its word on the `rx_clk250` edge where `clk` falls, and `clk` captures it 4 ns later. The Track lane gearbox's divider drives the `rx_clk` port, so that the port's buffer does not sit on the word clock's tree.
+Every RX gearbox divides `rx_clk250` in the same way from the same reset, so each loads its word on the `rx_clk250` edge where `clk` falls, and `clk` captures it 4 ns later. The Track lane gearbox's divider drives the `rx_clk` port, so that the port's buffer does not sit on the word clock's tree. The TX divider lies outside the logic, so no path from `tx_clk250` leads to `tx_clk` for a generated clock (OpenSTA's `check_setup` reports one that lacks it), and `tx_clk` is a clock of its own at its port, timed against `tx_clk250` on their common rising edges.
 
 ## Settings
 
@@ -35,11 +35,16 @@ Every RX gearbox divides `rx_clk250` in the same way from the same reset, so eac
 |---|---|---|
 | `CORNERS` | `slow fast` | repair and timing see both corners in every stage |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 45%, 0.60 | a modest density keeps routing short |
+| `REMOVE_ABC_BUFFERS` | 1 | synthesis's buffers come out at the floorplan, and repair buffers only where fanout, slew or timing needs it |
+| `PLACE_PINS_ARGS` | `-corner_avoidance 20` | a clock port placed at a corner beside the power grid's vias left one Metal3 spacing violation that 16 router passes could not clear |
+| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1, 1 | a free site either side of each cell for pin access on Metal2 |
+| `SKIP_REPORT_METRICS` | 1 | the stages skip their timing reports; the bench times the final layout itself |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the library's fanout limit of 8 binds the tree's leaves and root too |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `post_cts.tcl` | the port delays move to the tree's mean arrival once it is built, so repair waits until the SDC is read again |
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns, 0.1 ns | repair aims past zero so that the final extraction does not undo it |
 | `MAKE_TRACKS` | `make_tracks.tcl` | the platform's tracks miss the cells' grid; these use 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
 | `FASTROUTE_TCL` | `fastroute.tcl` | a layer adjustment of 0.3 in place of 0.05 |
+| `SKIP_INCREMENTAL_REPAIR` | 1 | timing repair ends with the clock tree, on placement parasitics with the margins above; global routing does not repair again |
 | `FILL_CELLS`, `PRE_DETAIL_ROUTE_TCL` | `sg13g2_fill_1 sg13g2_fill_2`, `pre_route.tcl` | filler without decap, placed before detailed routing |
 | `DETAILED_ROUTE_END_ITERATION` | 20 | bounds the detailed router |
 
