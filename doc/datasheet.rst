@@ -294,8 +294,9 @@ Mission
    code one step, which is added to every data lane's trained code. Each lane
    keeps its trained code and the Track offset apart and clamps only their sum
    to 0 to 31, so a clamp followed by reversed drift loses no steps. One adder
-   visits the lanes' code registers in turn, one lane a word clock, so a step
-   reaches every lane within 17 word clocks. A clamp, or Track held at a rail,
+   visits the lanes' code registers in turn, one lane a word clock while Track
+   counts votes, so a step reaches every lane within 21 word clocks and no code
+   moves while the lanes are off. A clamp, or Track held at a rail,
    raises ``track_saturated``.
 
 Idle

@@ -87,19 +87,23 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from its run. Three runs stay outside CI because of their length: `make flow` takes the slice logic through the stock OpenROAD flow (`benches/flow/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from its run. `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Two runs stay outside CI because of their length: `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
-After reset the logic calibrates the driver, then every data lane and Valid trains in training mode. The TX sends 1010 on the 90 degree clock, so each lane's edges reach its sampling instants, and the even and odd edge codes are found apart by early and late votes and averaged. When every lane has balanced or reached its vote limit and Track has locked, one sideband handshake switches the TX to the mission launch and PRBS7, every lane checks PRBS for 128 words, and a marker word aligns the words. A lane whose votes never balance, or whose PRBS check fails, ends in its time-out flag while the others train. In mission mode the Track lane votes on its even sampler, and each step of 64 votes is added to every data lane, which keeps its trained code and the Track offset apart and clamps only their sum.
+After reset the logic calibrates the driver, then the data lanes and Valid train one after another in training mode. The TX sends 1010 on the 90 degree clock, so each lane's edges reach its sampling instants, and one shared eye trainer finds the lane's even and odd edge codes apart by early and late votes and averages them. Track trains on its own loop meanwhile. When every lane has balanced or reached its vote limit and Track has locked, one sideband handshake switches the TX to the mission launch and PRBS7. One checker then visits the lanes in turn, locking on each for 8 words and checking the next 32, and a marker word aligns the lanes one after another. A lane whose votes never balance, or whose PRBS check fails, ends in its time-out flag while the others train. In mission mode the Track lane votes on its even sampler, and each step of 64 votes is added to every data lane, which keeps its trained code and the Track offset apart and clamps only their sum. One adder visits the lanes' code registers in turn while Track counts votes, so a step reaches every lane within 21 word clocks (Track's 4 word clocks of settling, then one lane a word clock), and no code moves while the lanes are off.
+
+Every lane's word is registered once on the RX word clock before the logic decides anything, so `rx_valid` and `rx_data` come one word clock after the gearbox's word. On the model with the committed tables, reset to `trained` takes 2,931 word clocks (23 us) at typical and slow and 3,030 at fast (`build/run/model-lean-CORNER`).
 
 | step | time-out (word clocks) | flag |
 |---|---|---|
 | impedance calibration | 1024 | `zcal_fail`, codes held at 16 |
 | sideband acknowledge | 256 | status bit, `trained` stays low |
-| eye training, per lane | 40 vote blocks a edge, 1024 for the barrier | `lane_timeout[n]` |
+| eye training, per lane | 40 vote blocks an edge | `lane_timeout[n]` |
+| eye barrier, all lanes in turn | 12,683 | status bit |
 | Track lock | 1024 | `lane_timeout[17]` |
-| word alignment | 512 | `lane_timeout[n]` |
+| PRBS check, all lanes in turn | 1024 | `lane_timeout[n]` for a lane with any error or no lock |
+| word alignment | 64 a lane once the marker is seen, 1024 in all | `lane_timeout[n]` |
 
 The slice idles on Valid. After four words with Valid low, `tx_ready` falls and no user word is taken, the RX turns off the data and Track lanes' terminations and front ends (`rx_lanes_on` low) and keeps every code, and the TX parks both forwarded-clock legs low eight word clocks later, on a word boundary (`tx_clock_park`). Valid's front end and the clock receiver stay on. When `tx_valid` rises again the TX restarts the clock, sends one token word (Valid high, data 1010) and a four-word preamble (Valid low, data 1010), and then raises `tx_ready`. The token and preamble are sent even when the clock has not parked yet. Track stays frozen while the lanes are off. The TX half of the logic runs on its own word clock (`tx_clk`), because the RX word clock stops with the parked forwarded clock.
 
@@ -118,10 +122,17 @@ Reads are registered: `reg_rdata` shows the address given at the previous clock 
 | 0x07, 0x08 | RO | lanes 0 to 15: vote limit reached, PRBS check passed |
 | 0x09 | RO | Valid lane: bit 0 vote limit reached, bit 1 PRBS check passed |
 | 0x0A | RO | bit 0 `rx_lanes_on`, bit 1 RX idle, bit 2 RX waking, bits 15:8 idle entries since reset (saturating at 255) |
+| 0x0B | RW, RO | [4:0] lane whose PRBS errors 0x60 counts (0 to 16, reset 0); [12:8], read only, the lane that the eye trainer or the checker is on |
 | 0x20 + n | RO | lane n (0 to 17): output code [4:0], trained code [12:8] |
 | 0x40 + n | RW | lane n deskew override code [4:0] (reset 16) |
-| 0x60 + n | RO | lane n (0 to 16) PRBS errors in the check window, saturating at 65535 |
+| 0x60 | RO | PRBS errors of the lane chosen in 0x0B over its 32 check words, saturating at 65535 |
 | 0x80 + n | RO | lane n `rx_slip` |
+
+PRBS is checked by one checker that scans the lanes, with a pass flag for every lane (0x08, 0x09) and one full error counter for the lane chosen in 0x0B. A word checked out of lock counts as 16 errors.
+
+## Logic size and the flow
+
+FLOWTEXT
 
 ## Timing of the runs
 
