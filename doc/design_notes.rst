@@ -698,3 +698,20 @@ Lean slice logic and the flow
      - The pin placer put the port beside the power grid's vias at the
        corner.
      - The ports keep 20 um from the corners.
+   * - The flow took 43 to 45 minutes on two threads (``build/run/flow-a5``),
+       against 25 minutes in CI.
+     - Pin access took about 4 minutes in each of global and detailed
+       routing, the detailed router's first three passes took 6 to 8
+       minutes each on Metal2 shorts and spacing, and the corner port above
+       cost 16 passes.
+     - One free site either side of every cell (pin access 18 to 23 s), a
+       layer adjustment of 0.5 on Metal2 so that long vertical runs go up to
+       Metal4 (first pass 4 min 40 s with 3,245 violations, against
+       7 min 32 s with 4,072), ports on the top and bottom edges, and no
+       timing reports in the stages: 20 min 48 s with the load average near
+       11 on 8 cores (``build/signoff/saulane.sim.flow``).
+   * - The detailed route's antenna repair stopped the flow: the diode found
+       no room (``build/run/flow-a6``).
+     - The filler placed before detailed routing fills every free site.
+     - After detailed routing the bench takes the filler out, repairs,
+       places the filler again and routes again, up to five times.

@@ -132,7 +132,32 @@ PRBS is checked by one checker that scans the lanes, with a pass flag for every 
 
 ## Logic size and the flow
 
-FLOWTEXT
+The flow takes `slice_top`: `slice_logic` and each lane's RX and TX gearboxes, at their own clocks (`benches/flow/README.md`). Its synthesis in the flow gives 10,944 cells, 1,703 of them buffers that ABC adds for fanout and the floorplan takes out again, against the plan's target of under 10,000 (`signoff sim signoff/saulane.toml flow`, run folder `build/signoff/saulane.sim.flow/spec/flow/typical`). The target is missed (`logic_cells` in the pending list). Each lane's `deskew_decoder` (52 cells) sits in the lane beside its deskew line and is not counted. The parts below come from a synthesis with the flow's own scripts that keeps the module boundaries (`build/run/count-top-hier2`), so they add up to 11,813.
+
+| part | cells | plan's target |
+|---|---|---|
+| `rx_gearbox`, 18 | 2,880 | small, per lane |
+| `tx_gearbox`, 18 | 684 | small, per lane |
+| `slice_logic` itself: input register, visited word, lane mux, code overrides | 1,708 | 288 flops for the input register |
+| `track_loop`: Track and the lanes' code registers | 1,415 | under 1,000 |
+| `eye_trainer` with its `prbs_check` | 859 + 589 | under 1,500 for the trainer |
+| `word_align` | 867 | under 1,000 |
+| `regs` | 758 | under 1,000 |
+| `tx_launch` with 4 `prbs_gen` | 580 + 463 | under 2,500 for PRBS in all |
+| `zcal_fsm` | 451 | under 400 |
+| `idle_ctrl`, `train_seq` | 343, 216 | |
+
+The same run took the layout to 0 route violations, +0.154 ns setup and +0.087 ns hold slack at slow and +1.162 ns setup and +0.035 ns hold slack at fast, with a 5% derate, in 20 min 48 s on two threads with the load average near 11 on 8 cores (other engineers' simulations):
+
+| stage | wall time |
+|---|---|
+| synthesis | 49 s |
+| floorplan | 18 s |
+| placement | 106 s |
+| clock tree and repair | 44 s |
+| global routing | 52 s |
+| detailed routing, 5 passes | 14 min 22 s |
+| fill, extraction, timing | 100 s |
 
 ## Timing of the runs
 

@@ -90,8 +90,21 @@ The derate is read back by writing the loaded constraints with `write_sdc` and r
 
 ## Run time
 
-RUNTIME
+The design synthesises to 10,944 cells in the flow, 1,703 of them buffers that ABC adds and the floorplan removes, so the die is about 715 um a side at 45% utilisation with 982 ports on its top and bottom edges. After the clock tree it holds about 12,000 cells besides the filler. The table gives the stages of `signoff sim signoff/saulane.toml flow` (run folder `build/signoff/saulane.sim.flow/spec/flow/typical`) with two threads while the machine's load average was near 11 on 8 cores, which is about CI's load with its other benches running.
+
+| stage | wall time | note |
+|---|---|---|
+| synthesis | 49 s | |
+| floorplan | 18 s | |
+| placement | 106 s | |
+| clock tree and repair | 44 s | |
+| global routing | 52 s | 18 s of it in pin access |
+| detailed routing | 14 min 22 s | passes of 4 min 36 s, 3 min 38 s, 4 min 3 s and 1 min 15 s, leaving 3,245, 646, 396, 4 and then 0 violations |
+| fill, extraction, timing | 100 s | |
+| in all | 20 min 48 s | |
+
+The earlier runs show where the time goes. Without the padding of one site either side of every cell, pin access took about 4 minutes in each of global and detailed routing (`build/run/flow-a5`). With Metal2 at the same layer adjustment as the other layers, the first detailed pass took 7 min 32 s and the next two about 5 minutes each (`build/run/flow-a6`). Timing repair after global routing took about 6 minutes on top (`build/run/flow-a4`). A detailed route that leaves an antenna violation routes again after the repair, which adds a few minutes; none of the runs above needed it.
 
 ## Limits of the bench
 
-Both corners use the nominal OpenRCX extraction of the platform, since its rules file holds one process corner. The flow's Liberty corners are at 1.08 V and 1.32 V, which lie beyond the specification's 1.14 V and 1.26 V, so the slow corner is the harder one for setup and the fast corner the harder one for hold. Both corners are timed in one session, in which a divided clock takes the slow corner's latency up to its divider at the fast corner too. The paths between `rx_clk250` and `clk` that this touches keep at least half a word clock of hold margin by their own exceptions, and hold within `clk` sees the same divider at launch and capture.
+Both corners use the nominal OpenRCX extraction of the platform, since its rules file holds one process corner. The flow's Liberty corners are at 1.08 V and 1.32 V, which lie beyond the specification's 1.14 V and 1.26 V, so the slow corner is the harder one for setup and the fast corner the harder one for hold. Both corners are timed in one session. A path report of such a session draws the generated `clk`'s capture edge up to its divider with the other corner's delays, but at the clock tree stage a session with the slow corner alone gave the same worst setup and hold slack at slow as one with both corners, path group by path group (`build/run/flow-a4`, placement parasitics, hand run).
