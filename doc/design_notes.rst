@@ -693,17 +693,19 @@ Lean slice logic and the flow
      - ``tx_clk`` is a clock of its own at its port, rising with
        ``tx_clk250``.
    * - One Metal3 spacing violation between ``rx_clk250``'s port and VDD at
-       the die's corner stayed through 16 router passes
-       (``build/run/flow-a5``).
-     - The pin placer put the port beside the power grid's vias at the
-       corner.
-     - The ports keep 20 um from the corners.
+       the die's left edge stayed through 16 router passes
+       (``build/run/flow-a5``), and again with the ports kept 20 um from the
+       corners (``build/run/flow-a6``).
+     - At the left and right edges every row's Metal1 rail has a via stack
+       up to the power ring, and the pin placer put the Metal3 port beside
+       one.
+     - The ports go on the top and bottom edges only.
    * - The flow took 43 to 45 minutes on two threads (``build/run/flow-a5``),
        against 25 minutes in CI.
      - Pin access took about 4 minutes in each of global and detailed
        routing, the detailed router's first three passes took 6 to 8
-       minutes each on Metal2 shorts and spacing, and the corner port above
-       cost 16 passes.
+       minutes each on Metal2 shorts and spacing, and the port at the left
+       edge above cost 16 passes.
      - One free site either side of every cell (pin access 18 to 23 s), a
        layer adjustment of 0.5 on Metal2 so that long vertical runs go up to
        Metal4 (first pass 4 min 40 s with 3,245 violations, against
