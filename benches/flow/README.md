@@ -36,14 +36,15 @@ Every RX gearbox divides `rx_clk250` in the same way from the same reset, so eac
 | `CORNERS` | `slow fast` | repair and timing see both corners in every stage |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 45%, 0.60 | a modest density keeps routing short |
 | `REMOVE_ABC_BUFFERS` | 1 | synthesis's buffers come out at the floorplan, and repair buffers only where fanout, slew or timing needs it |
-| `PLACE_PINS_ARGS` | `-corner_avoidance 20` | a clock port placed at a corner beside the power grid's vias left one Metal3 spacing violation that 16 router passes could not clear |
+| `PLACE_PINS_ARGS` | `-corner_avoidance 20 -exclude left:* -exclude right:*` | the ports go on the top and bottom edges, because at the left and right edges every row's rail has a via stack up to the power ring, and a Metal3 port beside one left a spacing violation that 16 router passes could not clear |
+| `SKIP_ANTENNA_REPAIR_POST_DRT`, `POST_DETAIL_ROUTE_TCL` | 1, `post_route.tcl` | the antenna repair after detailed routing takes the filler out, places a diode, puts the filler back and routes again, up to `MAX_REPAIR_ANTENNAS_ITER_DRT` times |
 | `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1, 1 | a free site either side of each cell for pin access on Metal2 |
 | `SKIP_REPORT_METRICS` | 1 | the stages skip their timing reports; the bench times the final layout itself |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the library's fanout limit of 8 binds the tree's leaves and root too |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `post_cts.tcl` | the port delays move to the tree's mean arrival once it is built, so repair waits until the SDC is read again |
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns, 0.1 ns | repair aims past zero so that the final extraction does not undo it |
 | `MAKE_TRACKS` | `make_tracks.tcl` | the platform's tracks miss the cells' grid; these use 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
-| `FASTROUTE_TCL` | `fastroute.tcl` | a layer adjustment of 0.3 in place of 0.05 |
+| `FASTROUTE_TCL` | `fastroute.tcl` | a layer adjustment of 0.5 on Metal2 and 0.3 on Metal3 to Metal5, in place of 0.05, so that Metal2 stays free for pin access |
 | `SKIP_INCREMENTAL_REPAIR` | 1 | timing repair ends with the clock tree, on placement parasitics with the margins above; global routing does not repair again |
 | `FILL_CELLS`, `PRE_DETAIL_ROUTE_TCL` | `sg13g2_fill_1 sg13g2_fill_2`, `pre_route.tcl` | filler without decap, placed before detailed routing |
 | `DETAILED_ROUTE_END_ITERATION` | 20 | bounds the detailed router |
