@@ -175,13 +175,19 @@ std::string describe(const IdleRun& run)
                 at(run.first_right), run.parked_clocks, run.missed_ticks);
 }
 
-// Run until the Track code has held for two rounds of the lanes
-// After Track's settling, one adder takes a step to the lanes one a word clock,
-// so only then does every lane's code carry the same offset.
+// Run until the Track code has held long enough for its last step to reach every lane
+// After Track's 4 word clocks of settling, one adder takes a step to the lanes one a
+// word clock. Track dithering faster than that for 4,000 word clocks fails the case.
 void hold_track(Slice& slice)
 {
+    constexpr int settle = 4;
+    constexpr long most = 4000;
     int track = slice.code(track_lane);
-    for (int held = 0; held < 2 * lane_count;) {
+    int held = 0;
+    for (long k = 0; held < track_lane + settle; ++k) {
+        if (k == most)
+            throw std::runtime_error("Track stepped at least every " + std::to_string(track_lane + settle) +
+                                     " word clocks for " + std::to_string(most));
         slice.step();
         held = slice.code(track_lane) == track ? held + 1 : 0;
         track = slice.code(track_lane);
