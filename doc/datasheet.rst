@@ -383,7 +383,7 @@ restart. Every limit is counted in word clocks of 8 ns.
    * - Eye training, per lane
      - The lanes are trained one after another. The even edge is searched
        from code 16 and the odd edge from the even edge's code, in blocks of
-       4 words (32 votes, counted by popcount) with 5 word clocks of settling
+       4 words (32 votes, counted by popcount) with 6 word clocks of settling
        after each step. An edge ends on a balanced block or a reversal, and
        the two edges are averaged to the nearest code.
      - 40 blocks an edge
@@ -392,7 +392,7 @@ restart. Every limit is counted in word clocks of 8 ns.
      - Every lane must balance or reach its vote limit before the launch can
        change, because the launch mode is shared by the slice. The time-out
        lets all 17 lanes use their vote limit on both edges.
-     - 12,683
+     - 14,077
      - Status bit 8, the sequencer goes on
    * - Track lock
      - Track starts at code 16 and steps every 64 votes of its even sampler.
@@ -423,9 +423,9 @@ restart. Every limit is counted in word clocks of 8 ns.
 A lane that times out is left at its code and the other lanes train and run
 normally. The logic bench's ``dead_lane`` cases show this for a lane stuck
 low, stuck high and random. On the model with the committed tables of each
-corner, the sequence from reset to ``trained`` takes 2,931 word clocks (23 us)
-at typical and slow and 3,030 at fast (``build/run/model-lean-CORNER``). A
-lane that reaches its vote limit on both edges adds up to about 700 word
+corner, the sequence from reset to ``trained`` takes 3,087, 3,097 and 3,187
+word clocks (25 us) at typical, slow and fast (``build/run/model-lean2-CORNER``).
+A lane that reaches its vote limit on both edges adds up to about 800 word
 clocks.
 
 Performance

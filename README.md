@@ -93,14 +93,14 @@ The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the d
 
 After reset the logic calibrates the driver, then the data lanes and Valid train one after another in training mode. The TX sends 1010 on the 90 degree clock, so each lane's edges reach its sampling instants, and one shared eye trainer finds the lane's even and odd edge codes apart by early and late votes and averages them. Track trains on its own loop meanwhile. When every lane has balanced or reached its vote limit and Track has locked, one sideband handshake switches the TX to the mission launch and PRBS7. One checker then visits the lanes in turn, locking on each for 8 words and checking the next 32, and a marker word aligns the lanes one after another. A lane whose votes never balance, or whose PRBS check fails, ends in its time-out flag while the others train. In mission mode the Track lane votes on its even sampler, and each step of 64 votes is added to every data lane, which keeps its trained code and the Track offset apart and clamps only their sum. One adder visits the lanes' code registers in turn while Track counts votes, so a step reaches every lane within 21 word clocks (Track's 4 word clocks of settling, then one lane a word clock), and no code moves while the lanes are off.
 
-Every lane's word is registered once on the RX word clock before the logic decides anything, so `rx_valid` and `rx_data` come one word clock after the gearbox's word. On the model with the committed tables, reset to `trained` takes 2,931 word clocks (23 us) at typical and slow and 3,030 at fast (`build/run/model-lean-CORNER`).
+Every lane's word is registered once on the RX word clock before the logic decides anything, so `rx_valid` and `rx_data` come one word clock after the gearbox's word. On the model with the committed tables, reset to `trained` takes 3,087, 3,097 and 3,187 word clocks (25 us) at typical, slow and fast (`build/run/model-lean2-CORNER`).
 
 | step | time-out (word clocks) | flag |
 |---|---|---|
 | impedance calibration | 1024 | `zcal_fail`, codes held at 16 |
 | sideband acknowledge | 256 | status bit, `trained` stays low |
 | eye training, per lane | 40 vote blocks an edge | `lane_timeout[n]` |
-| eye barrier, all lanes in turn | 12,683 | status bit |
+| eye barrier, all lanes in turn | 14,077 | status bit |
 | Track lock | 1024 | `lane_timeout[17]` |
 | PRBS check, all lanes in turn | 1024 | `lane_timeout[n]` for a lane with any error or no lock |
 | word alignment | 64 a lane once the marker is seen, 1024 in all | `lane_timeout[n]` |
