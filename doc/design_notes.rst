@@ -602,8 +602,8 @@ Driver, sampler, front end and model, fifth round
      - The data path's own devices: feedback inverter 4.7 mV, replica
        inverter 4.7, output inverters 4.3, resistors 3.7. The trim loop
        adds 0.75 mV, and a 4 um amplifier pair gives 10.57 mV.
-     - Open (frontend_spread). A replica at twice the size gives about
-       8.1 mV for 213 uA more a front end, not run further.
+     - Mended in the sixth round below: 7.7 mV at typical, at most 9.1 mV
+       at every corner.
    * - On transistors the Track lane's rising edges reached the sampler 15,
        33 and 19 ps ahead of its decision point at the model's Track code,
        and every CKP vote was late (make lane-track).
@@ -643,6 +643,244 @@ Driver, sampler, front end and model, fifth round
        about 12% of the run.
      - The deck factors with the default sparse solver again.
 
+
+Front end, sixth round
+----------------------
+
+The runs named here are from the schematic, in ``build/run/fe-base`` (the
+fifth round's cell) and ``build/run/fe-new`` (this cell) unless an entry
+names another folder. A pooled sigma is the root mean square of the four
+sigmas that ``make frontend-sigma-seeds`` prints (seeds 1 to 4, 64 copies).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Without mismatch the trip point sat -9.8 mV from the termination's
+       mid-rail at sf_hot and -11.9 mV at ff_hot (``make
+       frontend-offset-corners``). With the 16-copy sigma of 11.2 mV at
+       sf_hot (10.6 mV at typical, 64 copies) the offset plus 3 sigma
+       reached about 43 mV against the 30 mV term.
+     - The trim loop held the threshold within 3 mV of the replica divider,
+       a fixed fraction of the supply, while the termination's mid-rail moved
+       from -12.7 mV (fs_cold, ss_cold) to +5.7 mV (ff_hot) against half the
+       supply, because its 12 ohm switches skew apart with process, supply
+       and temperature.
+     - The replica divider is the termination at sixty times its
+       resistance: 5.27 kohm rppd legs behind a 2.67 um PMOS and a 1.12 um
+       NMOS switch. -2.2 to +2.4 mV at the eleven corners.
+   * - The scaled divider follows the mid-rail to within about 2.5 mV, not
+       exactly: +2.4 mV at fs_cold, -2.2 mV at ff_wcs.
+     - The legs are rppd, whose resistance hardly moves with temperature,
+       while the termination's rsil rises by about 31% from 25 to 125 C, so
+       the switches' share of a leg differs away from 25 C. At hot the
+       switches also raise the replica's 3 kohm source above the input
+       resistor, which the input current (up to 16 uA at the sf corners)
+       turns into a threshold shift.
+     - Kept. With rsil legs the fs_cold residual vanished, but the replica's
+       source then followed rsil's corners and temperature against the rppd
+       input resistor: -7.2 mV at fast and +8.7 mV at sf_hot (DC runs in
+       ``build/run/fe-rsil``).
+   * - With the divider alone the sigma fell only to 9.9 mV at typical
+       (``build/run/fe-v1``).
+     - By device group (``make frontend-shares``, seed 2, in
+       ``build/run/fe-base-shares2``) the feedback inverter gave 4.8 mV, the
+       replica inverter 3.8, the divider and the resistors 3.8 and the two
+       output inverters 3.5.
+     - The replica inverter and its output inverter are four times as wide
+       in the same finger widths, and the divider legs are 2 um wide: 7.7
+       mV at typical and 7.0 to 9.1 mV over the eleven corners. The worst
+       offset plus 3 sigma is 27.5 mV at ff_hot (28.5 mV with the copies'
+       own mean) and 26.7 mV at sf_hot. The row's 10 samples at typical
+       give -14.6 and +15.5 mV (mean minus and plus 3 sigma, ``signoff sim``
+       in ``build/run/fe-new-signoff-typical``). The front end draws 679
+       against 381 uA at typical and 1,137 against 596 uA at fast, and the
+       same 6.4 uA in idle (``make frontend-bias-corners``). The slice's
+       energy goes from 8.40 to 8.62 pJ/bit and its idle power from 6.6 to
+       6.8% of active at typical (power bench by ``signoff sim`` in
+       ``build/run/fe-new-power-typical``). A replica inverter at twice
+       the width gave 8.0 mV at typical (``build/run/fe-v3``). The rest is
+       the front end's own feedback inverter (4.7 mV) and output inverter
+       (3.7 mV), which sit in the data and clock paths.
+   * - The trim loop's phase margin fell from 54.1 to 50.5 degrees at
+       sf_cold (``make frontend-loop-corners``).
+     - The wider replica inverter raises the loop's DC gain by 0.6 to 2.6
+       dB and its crossover by 6 to 33%.
+     - Kept: 50.5 to 81.3 degrees over the eleven corners. Under PRBS7 the
+       trim node ripples by at most 0.27 mV and the delay spread stays within
+       0.5 ps of the fifth round's at every corner (``make
+       frontend-pattern``).
+   * - With the threshold on the termination's mid-rail, rise_fall.sp's fall
+       minus rise reached -10.1 ps at fast and -12.7 ps at sf_hot and ff_hot
+       (2.6, 7.5 and 5.5 ps before). Its worst over the eleven corners went
+       from 7.5 to 12.7 ps.
+     - The pad swings about a level between the source's mid-rail and the
+       termination's, and the data path's rise and fall delays part with
+       the device skew. The split moves by 1.6 to 1.9 ps for each mV of
+       threshold, and the old threshold, tied to the supply, sat 8 to 12 mV
+       under the mid-rail at those corners, which happened to cancel most
+       of it.
+     - Open. Every corner stays inside the 15 ps row. A threshold that
+       follows the termination's mid-rail only in part would narrow the
+       split, but by estimate (not run) its offset would leave too little
+       room for 3 sigma at ff_hot.
+
+The cell's figures by corner follow, from the schematic without mismatch
+except the pooled sigma. Offsets are against the termination's mid-rail
+(``make frontend-offset-corners``), the wake is the trip point's settling
+within 1 mV after enable (``make frontend-wake-corners``), and the currents
+are one front end's (``make frontend-bias-corners``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset, fifth round (mV)
+     - offset (mV)
+     - pooled sigma (mV)
+     - offset's magnitude plus 3 sigma (mV)
+     - phase margin (degrees)
+     - wake (ns)
+     - active, idle current (uA)
+   * - typical
+     - -1.8
+     - -0.7
+     - 7.7
+     - 23.9
+     - 66.4
+     - 4.2
+     - 679, 6.4
+   * - slow
+     - -2.9
+     - -1.0
+     - 7.6
+     - 24.0
+     - 78.3
+     - 8.3
+     - 464, 5.0
+   * - fast
+     - -8.3
+     - -2.0
+     - 8.1
+     - 26.3
+     - 52.8
+     - 4.2
+     - 1,137, 8.3
+   * - sf_cold
+     - -5.7
+     - -1.6
+     - 7.5
+     - 24.1
+     - 50.5
+     - 7.7
+     - 732, 7.5
+   * - sf_hot
+     - -9.8
+     - 1.3
+     - 8.5
+     - 26.7
+     - 76.5
+     - 16.3
+     - 780, 6.4
+   * - fs_cold
+     - 3.8
+     - 2.4
+     - 7.2
+     - 23.9
+     - 58.4
+     - 6.6
+     - 689, 7.0
+   * - fs_hot
+     - -2.5
+     - -2.1
+     - 8.0
+     - 26.0
+     - 81.3
+     - 22.9
+     - 724, 5.6
+   * - ss_cold
+     - 3.3
+     - 1.6
+     - 7.0
+     - 22.5
+     - 52.9
+     - 5.4
+     - 418, 6.3
+   * - ff_hot
+     - -11.9
+     - -0.2
+     - 9.1
+     - 27.5
+     - 78.1
+     - 8.3
+     - 1,150, 7.7
+   * - ss_bcs
+     - -1.7
+     - 0.1
+     - 8.0
+     - 24.2
+     - 78.1
+     - 4.9
+     - 487, 5.6
+   * - ff_wcs
+     - -8.1
+     - -2.2
+     - 7.9
+     - 25.9
+     - 52.8
+     - 5.0
+     - 1,107, 7.2
+
+Clock distribution
+------------------
+
+Figures in this section are from the schematic at typical unless an entry
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With 18 lanes of clock pins on the leg, the clock at the samplers
+       came about 200 ps later and swung only 0.16 to 0.88 V.
+     - Each leg ended in one delay_inverter sized for 20 fF, against about
+       18 times 36 fF of pins and 0.2 pF of spine.
+     - A four-stage spine driver in clock_buffer, a TopMetal1 spine driven
+       from its centre and one delay_inverter leaf a lane and leg; the leaves
+       swing from -3.3% to 104.5% of the supply (clock bench,
+       build/run/clock-slow and hand runs).
+   * - The data path's copy of the spine driver ran 37 ps behind it (227
+       against 190 ps, line to spine tap).
+     - The copy's dummies were inverters with open outputs sized as the gate
+       that the next spine stage adds. An open output swings at once, so
+       each dummy took about twice its gate charge.
+     - Dummies of 1.5 and 3.3 um: 190.3 against 189.6 ps at typical, 260.3
+       against 255.1 ps at slow and 142.9 against 144.4 ps at fast.
+   * - The data path's fall into the samplers came 6.9 ps after its rise at
+       the leaf alone.
+     - Two sampler inputs take 29 fF on a rising and 34 fF on a falling
+       edge, by charge (clock_pins.sp method on the data pins).
+     - Leaf output NMOS 6 um instead of 5 um: 2.5 ps. The clock leaf's
+       rise, the only edge the samplers use, moves 2.4 ps later with it.
+   * - A first clock deck showed 8 ps of leg skew in the front ends alone.
+     - Both legs started from the rails, so each front end's trim loop
+       started off its balance and had not settled by 6 ns.
+     - Both legs start at mid-rail in the clock bench: 0.02 ps of leg skew.
+   * - Every lane's divider could start in any of four states, so the 18
+       words could change at four phases of the word clock.
+     - rx_divider had no reset.
+     - A reset transistor on each toggle's closed latch, released while the
+       forwarded clock is parked low. Two lanes' back ends started in
+       opposite states give the same word clock and words with it, and 1 ns
+       apart with 4 of 8 bits different without it (rx_back_start.sp at
+       typical, build/run/rx_back_start-typical).
+
 Lean slice logic and the flow
 -----------------------------
 
@@ -650,6 +888,9 @@ Lean slice logic and the flow
    :header-rows: 1
    :widths: 30 35 35
 
+   * - Failure
+     - Cause
+     - Fix
    * - The shared PRBS checker locked for one word clock on each lane and
        then lost the lock, so every lane failed its check in the slice test.
      - A word taken out of lock had been made to count 16 errors, and the

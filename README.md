@@ -2,7 +2,7 @@
 
 saulane is one slice of a die-to-die PHY for chiplets on an organic package, on IHP SG13G2 1.2 V CMOS. A slice carries 16 single-ended data lanes, a Valid lane and a Track lane at 2 Gb/s NRZ, and a differential forwarded clock at 1 GHz. Clocking is half rate: the even sampler fires on the rising edge of the CKP leg and the odd sampler on the rising edge of the CKN leg. The TX launches the clock 0.5 UI (250 ps) after the data, and the clock and data paths are built from the same cells so that they match at the sampler and move together with supply and temperature. There is no equaliser. The slice trains itself: the logic calibrates the driver impedance against an off-chip 300 ohm resistor, centres every lane's deskew code on its own edges, and the Track lane keeps the codes centred.
 
-This release holds one data lane and the forwarded-clock path as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The drawn cells are not built yet (see [Open items](#open-items)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
+This release holds one data lane and the whole RX clock distribution (both legs' spine drivers and all 36 clock leaves) as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The drawn cells are not built yet (see [Open items](#open-items)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
 
 ## Block diagram
 
@@ -15,46 +15,83 @@ TX die                                                                RX die
  clk90 1 GHz --> tx_clock_select --> replica tx_mux2 --> tx_driver --> pads txckp/txckn   v
                                                                                           pad
  rx_word 16b <-- rx_gearbox 8:16 <-- kit buffers <-- rx_deserializer 2:8 <-- sr_latch <-- sampler x2 <-- delay_inverter
- @125 MHz                                              ^ rx_divider              ^ ckp/ckn             <-- deskew_stage x4
-                                                                                 |                     <-- rx_frontend
- rxckp/rxckn pads --> clock_receiver (100R diff, frontend per leg) --> clock_buffer (RC replica, tree)   <-- rx_termination 50R
+ @125 MHz                                              ^ rx_divider (reset)      ^ ckp/ckn             <-- data_taper
+                                                                                 |                     <-- deskew_stage x4
+                                                          18 lanes' leaves       |                     <-- rx_frontend
+ rxckp/rxckn pads --> clock_receiver --> clock_buffer --> spine --> delay_inverter per lane and leg     <-- rx_termination 50R
+                      (100R diff)       (RC replica,    (TopMetal1,
+                                         spine driver)   centre-tapped)
 ```
+
+## Clock distribution
+
+Each leg of the forwarded clock runs through the clock receiver's front end and a replica of the deskew line at code 16, then a four-stage spine driver (fanout about 2.5 a stage) that drives the leg's spine from its centre. The spine is assumed in TopMetal1, 2 um wide and 990 um long across the 18 lanes at a 55 um pitch, and each lane takes its clock from its own leaf, a `delay_inverter` cell, which drives that lane's sampler, divider and deserialiser clock pins (about 36 fF). Four stages rather than three keep the leg's polarity. Every data path carries a stage-for-stage copy of the spine driver (`data_taper`) and its own `delay_inverter` behind the deskew line, so the two paths have the same gates. The lanes' dividers share one reset, released while the forwarded clock is parked, so every lane's words change at one phase of the word clock. The benches that time the clock hold both spine drivers and all 36 leaves, with the simulated lane at the spine's far end and the other lanes' clock pins as `clock_load` cells (`benches/clock/README.md`).
 
 ## Results
 
 Every figure is from the schematic with estimated wire loads (`wire_scale = 1`), from the channel model, or from the C++ model, as the source column says. Rows marked CI come from `.ci/run` (`signoff run signoff/saulane.toml`) on a clean clone of this release; the others name their hand run. The lane runs carry PRBS7 through pads and channel with both neighbours switching on their own seeds, with the codes that the logic found on the model at the same corner.
 
+<!-- results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml) -->
+
+Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of f998479"`. Every figure is of CI of f998479 unless its row names another run.
+
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 144 | 0 in 128 | 0 in 144 | 0 errors, at least 127 bits, on extracted samplers | schematic samplers, CI of 09315fd |
-| RX-pad eye height at the best instant | 374 mV | 467 mV | 292 mV | at least 250 mV at slow | schematic, CI of 09315fd |
-| RX-pad eye width at mid-rail | 0.892 UI | 0.849 UI | 0.905 UI | at least 0.7 UI at slow | schematic, CI of 09315fd |
-| model against transistors, RX-pad eye height, same bits | 7.5% | 6.2% | 8.1% | at most 20% | model and schematic, CI of 09315fd |
-| model against transistors, RX-pad eye width, same bits | 3.7% | 7.3% | 3.6% | at most 20% | model and schematic, CI of 09315fd |
-| model margin before and after the sampler's decision point, Track through a 100 C ramp and a 5% supply step | 0.351, 0.466 UI | 0.327, 0.463 UI | 0.390, 0.440 UI | at least 0.15 UI | model, CI of 09315fd |
-| logic bench failures and cases, reset test unknown and checked bits | 0 and 18 (1 listed miss, `training_skews`), 0 and 508 | | | 0 failures, at least 7 cases, 0 unknown, at least 1 checked | logic, CI of 09315fd |
-| word clocks from a wake request to error-free data; errors and moved codes after an idle through 50 C and 5% | 9; 0, 0 | 9; 0, 0 | 9; 0, 0 | at most 8 (stretch) | model, CI of 09315fd |
-| pull-up impedance after calibration, 10 mismatch samples | 29.2 to 31.0 ohm | 29.5 to 31.0 ohm | 29.5 to 31.3 ohm | 27 to 33 ohm | schematic, `make zcal`, mismatch by `signoff sim` |
-| pull-down impedance after calibration, 10 mismatch samples | 29.0 to 30.9 ohm | 29.2 to 30.8 ohm | 29.3 to 31.5 ohm | 27 to 33 ohm | schematic, as above; fast from `signoff sim build/scratch/cur.toml zcal --corner fast --samples 10` with Gear steps |
-| channel insertion loss at 1 GHz | 4.98 dB | same | same | 4.5 to 5.5 dB | channel model, `make channel` |
-| largest deskew step | 10.5 ps | 13.7 ps | 7.9 ps | at most 15 ps | schematic, CI of 09315fd |
-| deskew range, code 0 to 31 | 285 ps | 368 ps | 214 ps | at least 150 ps | schematic, CI of 09315fd |
-| fall minus rise at the sampler input, worst of codes 0 to 31 | 2.6 ps | 7.2 ps | 2.6 ps | own row, at most 15 ps | schematic, CI of 09315fd |
-| TX launch error, worst edge | 14.2 ps | 24.9 ps | 11.8 ps | at most 50 ps | schematic, CI of 09315fd |
-| launch error in the training and the mission launch | 2.6, -0.3 ps | 6.5, -1.1 ps | 2.8, 0.7 ps | model inputs | schematic, CI of 09315fd |
-| clock against data path, worst of data rise and fall against CKP and CKN | 19.9 ps; 14.5 to 43.0 ps over 10 mismatch samples | 28.3 ps | 26.1 ps | at most 50 ps | schematic, CI of 09315fd |
-| CKP against CKN leg skew | 2.8 ps | 2.0 ps | 2.2 ps | 12 ps planned | schematic, CI of 09315fd |
-| sampler offset, mean plus 3 sigma of 20 mismatch samples | 22.5 mV | not rerun | not rerun | at most 25 mV | schematic, CI of 09315fd at typical |
-| sampler offset, no mismatch | 2.9 mV | 2.2 mV | 4.1 mV | | schematic, `make sampler`, before this release's sampler |
-| front-end trip point, mean minus and plus 3 sigma of 10 mismatch samples | -23.2 and +22.1 mV | | | own row, within 30 mV | schematic, CI of 09315fd |
-| front-end trip-point sigma, 16 instances in one deck | 10.6 mV | 10.3 mV | 11.1 mV | model input | schematic, CI of 09315fd |
-| energy per bit | 8.40 pJ | 6.25 pJ (before the full-size replica) | not run | at most 20 pJ at typical | schematic, `signoff sim build/scratch/int5.toml power --corner typical` on 9a848ea's power deck and this release's cells at typical, `make power` at slow |
-| idle over active power | 6.6% | 6.3% (before the full-size replica) | not run | at most 20% at typical | schematic, `signoff sim build/scratch/int5.toml power --corner typical` on 9a848ea's power deck and this release's cells at typical, `make power` at slow |
-| clock-to-data drift at code 16 | 9.4 ps | 16.1 ps | 6.8 ps | at most 50 ps (stretch 25 ps) | schematic, CI of 09315fd |
+| PRBS7 errors at 2 Gb/s, whole lane on transistors, typical corner (`prbs_typical`) | 0 errors | not in the row | not in the row | 0 errors at typical | schematic, CI of f998479 |
+| PRBS7 errors at 2 Gb/s, whole lane on transistors with the extracted samplers (`prbs`) | 0 errors | 0 errors | 0 errors | 0 errors | schematic, CI of f998479 |
+| bits compared with those sent in the lane run (`prbs_bits`) | 144 bits | 128 bits | 144 bits | at least 127 bits | schematic, CI of f998479 |
+| RX-pad eye height at the best instant, neighbours switching (`eye_height`) | 374.4 mV | 466.7 mV | 291.8 mV | at least 250 mV at slow | schematic, CI of f998479 |
+| RX-pad eye width at mid-rail, neighbours switching (`eye_width`) | 0.892 UI | 0.849 UI | 0.905 UI | at least 0.7 UI at slow | schematic, CI of f998479 |
+| model against transistors, RX-pad eye height, same bits and corner (`model_height_agreement`) | 7.5% | 6.2% | 8.1% | at most 20% | model and schematic, CI of f998479 |
+| model against transistors, RX-pad eye width, same bits and corner (`model_width_agreement`) | 3.8% | 7.3% | 3.6% | at most 20% | model and schematic, CI of f998479 |
+| clock-to-data delay at the sampler, span over 1.14 to 1.26 V and -40 to 125 C at fixed codes (`drift`) | 11.9 ps | 17.8 ps | 8.7 ps | at most 50 ps | schematic, CI of f998479 |
+| clock-to-data delay span at fixed codes, stretch goal (`drift_stretch`) | 11.9 ps | 17.8 ps | 8.7 ps | at most 25 ps (stretch) | schematic, CI of f998479 |
+| insertion loss of the 25 mm line at 1 GHz, 50 ohm ports, pads excluded (`channel_loss`) | 4.98 dB | not in the row | not in the row | 4.5 to 5.5 dB at typical | channel model, CI of f998479 |
+| driver pull-up impedance at the code found by calibration (`pullup_impedance`) | 29.2 to 31.0 ohm over 10 mismatch samples | 29.5 to 31.0 ohm over 10 mismatch samples | 29.5 to 31.3 ohm over 10 mismatch samples | 27 to 33 ohm, 10 mismatch samples at typical | typical: schematic, CI of f998479; slow: schematic, hand run of the zcal bench on an earlier release; fast: schematic, `signoff sim` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold |
+| driver pull-down impedance at the code found by calibration (`pulldown_impedance`) | 29.0 to 30.9 ohm over 10 mismatch samples | 29.2 to 30.8 ohm over 10 mismatch samples | 29.3 to 31.5 ohm over 10 mismatch samples | 27 to 33 ohm, 10 mismatch samples at typical | typical: schematic, CI of f998479; slow: schematic, hand run of the zcal bench on an earlier release; fast: schematic, `signoff sim` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold |
+| largest delay step between adjacent deskew codes (`deskew_step`) | 10.7 ps | 14.0 ps | 8.0 ps | at most 15 ps | schematic, CI of f998479 |
+| delay from code 0 to code 31 (`deskew_range`) | 289.4 ps | 374.9 ps | 217.4 ps | at least 150 ps | schematic, CI of f998479 |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
+| clock path against data path, RX pads to sampler, deskew at mid code, magnitude (`path_match`) | 12.7 to 53.7 ps over 10 mismatch samples | 26.1 ps without mismatch | 32.4 ps without mismatch | at most 50 ps, 10 mismatch samples at typical | schematic, CI of f998479 |
+| CKP against CKN leg skew, no mismatch | -5.9 ps | -2.5 ps | -4.2 ps | 12 ps planned | schematic, CI of f998479 |
+| TX pads, clock edge against 250 ps after the data edge, magnitude (`launch_offset`) | 14.3 ps | 24.9 ps | 12.0 ps | at most 50 ps | schematic, CI of f998479 |
+| mean launch error in the training launch | 2.6 ps | 6.5 ps | 2.8 ps | model input | schematic, CI of f998479 |
+| mean launch error in the mission launch | -0.3 ps | -1.1 ps | 0.7 ps | model input | schematic, CI of f998479 |
+| StrongARM input-referred offset (`sampler_offset`) | -11.3 and +22.5 mV, mean and 3 sigma of 20 samples | not in the row | not in the row | within 25 mV, mean and 3 sigma of 20 samples at typical | schematic, CI of f998479 |
+| sampler offset without mismatch | 5.8 mV | 4.5 mV | 8.5 mV | no row | schematic, `signoff sim signoff/saulane.toml sampler --samples 0` (`build/signoff/records-sampler`) |
+| data lane with terminations, plus clock, Valid and Track paths shared over 16 lanes (`energy`) | 8.88 pJ/bit | 6.25 pJ/bit (before the full-size replica) | not in the row | at most 20 pJ/bit at typical | typical: schematic, CI of f998479; slow: schematic, `make power` on an earlier release (`build/run/txbench-power-slow`) |
+| slice idle power over active power (`idle_power`) | 6.6% | 6.3% (before the full-size replica) | not in the row | at most 20% at typical | typical: schematic, CI of f998479; slow: schematic, `make power` on an earlier release (`build/run/txbench-power-slow`) |
+| model margin before the sampling point, Track running, 100 C ramp and 5% supply step (`margin_early`) | 0.360 UI | 0.352 UI | 0.361 UI | at least 0.15 UI | model, CI of f998479 |
+| model margin after the sampling point, Track running, 100 C ramp and 5% supply step (`margin_late`) | 0.453 UI | 0.452 UI | 0.452 UI | at least 0.15 UI | model, CI of f998479 |
+| idle exit to error-free data, stretch goal (`wake`) | 9 word clocks | 9 word clocks | 9 word clocks | at most 8 word clocks (stretch) | model, CI of f998479 |
+| bit errors after an idle through 50 C and 5% | 0 errors | 0 errors | 0 errors | no row | model, CI of f998479 |
+| deskew codes moved across that idle | 0 codes | 0 codes | 0 codes | no row | model, CI of f998479 |
+| self-checking logic bench around the model (`logic_failures`) | 0 failures | not in the row | not in the row | 0 failures at typical | logic, CI of f998479 |
+| listed misses of the logic bench | 1 listed miss | not run | not run | each named in `tests/cases/logic/misses.txt` | logic, CI of f998479 |
+| cases run: training, dead lane, failed calibration, idle and wake, Track drift, PRBS errors, registers (`logic_cases`) | 18 cases | not in the row | not in the row | at least 7 cases at typical | logic, CI of f998479 |
+| output bits unknown after reset, Icarus (`reset_unknown`) | 0 bits | not in the row | not in the row | 0 bits at typical | logic, CI of f998479 |
+| output bits checked after reset, Icarus (`reset_checked`) | 508 bits | not in the row | not in the row | at least 1 bit at typical | logic, CI of f998479 |
+| detailed-route violations of the logic in the stock flow (`route_violations`) | 0 violations | not in the row | not in the row | 0 violations at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
+| setup slack slow (`setup_slack_slow`) | 0.154 ns | not in the row | not in the row | at least 0 ns at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
+| hold slack slow (`hold_slack_slow`) | 0.087 ns | not in the row | not in the row | at least 0 ns at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
+| setup slack fast (`setup_slack_fast`) | 1.162 ns | not in the row | not in the row | at least 0 ns at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
+| hold slack fast (`hold_slack_fast`) | 0.035 ns | not in the row | not in the row | at least 0 ns at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
+| early and late derate applied in the flow's timing (`flow_derate`) | 5.0% | not in the row | not in the row | at least 5% at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
+| fall minus rise delay, launch to sampler input through the channel, worst of codes 0, 7, 16, 23 and 31, magnitude (`rise_fall_split`) | 4.0 ps | 3.5 ps | 10.2 ps | own row, at most 15 ps | schematic, CI of f998479 |
+| front-end trip point against the termination mid-rail, input-referred; the timing budget's 30 mV term (`frontend_offset`) | -14.6 and +15.5 mV, mean and 3 sigma of 10 samples | not in the row | not in the row | own row, within 30 mV, mean and 3 sigma of 10 samples at typical | schematic, CI of f998479 |
+| front-end trip-point sigma, 16 instances in one deck | 7.5 mV | 7.0 mV | 8.2 mV | model input | schematic, CI of f998479 |
+| highest low level of the near and far clock leaves in % of the supply, both legs, over the corner and the drift bench's supply and temperature points (`clock_leaf_low`) | -2.3% | -2.6% | -2.2% | own row, at most 10% | schematic, CI of f998479 |
+| lowest high level of the near and far clock leaves in % of the supply, both legs, over the same points (`clock_leaf_high`) | 103.5% | 103.9% | 103.0% | own row, at least 90% | schematic, CI of f998479 |
+| CKP against CKN insertion delay, RX pads to the far leaves, magnitude (`clock_leg_skew`) | 0.0 ps | 0.0 ps | 0.0 ps | own row, at most 12.5 ps | schematic, CI of f998479 |
+| move of the near-to-far leaf spread over the drift bench's supply and temperature points, worse leg (`clock_spread_move`) | 0.2 ps | 0.3 ps | 0.3 ps | own row, at most 3 ps | schematic, CI of f998479 |
+| spine wire delay from the driver tap to either end, worst point (`spine_rc`) | 0.6 ps | 0.6 ps | 0.6 ps | own row, at most 2 ps | schematic, CI of f998479 |
+| load cell against a lane's clock pins, charge of each edge of each leg, worst (`clock_load_charge`) | -0.8% | 3.7% | -0.7% | own row, within 10% | schematic, CI of f998479 |
+| word bits that differ between two lanes' back ends started in opposite divider states, common reset released with the clock parked (`back_start_bits`) | 0 bits | 0 bits | 0 bits | own row, 0 bits | schematic, CI of f998479 |
 | Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 3.7 and 7.2 ps early (code 22, step 9.0 ps) | not rerun (33.2 ps early before the 1010 term) | not rerun (18.7 ps early before the 1010 term) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
-CI of 09315fd (`.ci/run` on a clean clone with an empty HOME, 3,817 s on 8 cores) ended SIGNOFF FAIL: every row that has a bench is met, path_match again among them, except energy and idle_power, which gave no value because the power bench's idle run failed its transient operating point under KLU. KLU is taken out of the power deck since, and those two rows come from `signoff sim` of the power bench at typical on the same cells. The six flow rows are pending. The TX driver's falling pad edge now keeps up with its rising one, the sampler decides about a third sooner after its clock crossing, and the model adds the data path's 1010 term, so its trained codes sit 4 to 9 codes above the mid code (`deskew_centre` in the pending list) and its early margin is the smaller one. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's slow and fast columns are not rerun with this release's sampler.
+<!-- results table: end -->
+
+CI of f998479 (`.ci/run` on a clean clone with an empty HOME, 5,466 s on 8 cores while another engineer's OpenROAD runs kept the load at 11 to 13) ended SIGNOFF FAIL: every row that has a bench is met on the whole clock distribution except path_match, which missed at one mismatch sample (53.7 ps at sample 9). It is listed in `signoff/pending` since, with its cause, so the same run now ends SIGNOFF OPEN. The flow bench was not in that run's configuration, and its six rows come from `signoff sim signoff/saulane.toml flow` on this release's logic. The trained codes still sit 5 to 7 codes above the mid code (22, 21 and 23 at typical, slow and fast, `deskew_centre`), because the data path's copy of the spine driver is sized to follow its twin and path_match reads the clock crossing. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone. The energy at slow is from an earlier release.
 
 ## Corners not in the table
 
@@ -62,11 +99,11 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 
 | block and bench | crossed-corner result (schematic) |
 |---|---|
-| deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps |
-| data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 0.5 to 7.5 ps with this release's front end (`build/run/frontend-new-rise_fall-CORNER`) |
-| front end, `rx_front_bias.sp`, `rx_front_pad.sp`, `rx_front_loop.sp`, `frontend_wake.sp` | PRBS7 delay spread at most 7.3/5.1 ps (rise/fall, at ss_cold, 0 errors, `build/run/frontend-new-rx_front_pad-CORNER`); trim loop phase margin 54 to 83 degrees over eleven corners (`build/run/frontend-new-rx_front_loop-CORNER`); wake settles within 24.1 ns at every corner, sf_hot setting it (`build/run/frontend-r140-frontend_wake-sf_hot`); idle current 5.6 to 7.5 uA a front end |
+| deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps, not rerun with this release's cells |
+| data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: up to 12.7 ps at sf_hot and ff_hot with the termination-copy replica (4.8 ps at typical, 10.1 ps at fast; `build/run/fe-new/rise_fall-CORNER`, before the clock distribution; `frontend_split_skew`) |
+| front end, `frontend_offset.sp`, `frontend_sigma.sp`, `rx_front_bias.sp`, `rx_front_pad.sp`, `rx_front_loop.sp`, `frontend_wake.sp` | trip point without mismatch -2.2 to +2.4 mV and at most 27.5 mV with 3 sigma pooled over 64 copies (ff_hot); PRBS7 delay spread at most 9.6/7.1 ps (rise/fall, at slow, 0 errors); trim loop phase margin 50.5 to 81.3 degrees; wake settles within 22.9 ns (fs_hot); idle current 5.0 to 8.3 uA a front end (`make frontend-offset-corners` and the front end's sixth-round hand runs in `build/run/fe-new`) |
 | sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset without mismatch 3.0 to 8.8 mV (ff_wcs), 0 errors, least setup 321 ps, least hold 114 ps, with this release's sampler (`build/run/int5-crossed`) |
-| calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm |
+| calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm, not rerun with this release's cells |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
 | TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF, with this release's driver (`build/run/int5-BLOCK-CORNER`) |
 
@@ -87,7 +124,7 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from its run. `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Two runs stay outside CI because of their length: `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
@@ -172,7 +209,17 @@ The lane is the longest bench. Each lane run is one ngspice thread simulating 10
 
 `cpu_seconds` and `cpu_per_bit_s` count the lane deck alone; `calibrate_cpu_seconds` and `char_cpu_seconds` print the replica calibration (about 70 s) and the characterisation (about 350 to 480 s) that come before it. The aim of 4 CPU s a simulated bit is not met (`lane_cpu` in the pending list): each Newton iteration costs about 21 ms for the PSP transistors, a time point takes about 3.8 iterations, and the edges need steps of 7 ps or less.
 
-CI (`.ci/run`) takes about 50 to 65 minutes on 8 cores (3,817 s for CI of 09315fd), against the 30 minutes aimed at. The three lane corners set it: each is one thread of about 1,900 to 2,200 CPU s (about 75 s of calibration, 400 to 480 s of characterisation and 1,400 to 1,640 s for the 100 ns deck, 7.0 to 8.2 CPU s a simulated bit, in CI of 09315fd), and the configuration's other benches add about 14,000 CPU s (the match bench's 13 runs, the drift bench's 18 points, the zcal and sampler mismatch samples, the model bench at three corners and the power bench).
+CI (`.ci/run`) took 5,466 s on 8 cores for CI of f998479, against the 30 minutes aimed at and the 90 minutes allowed; during that run another engineer's OpenROAD runs held one to two more cores, so the load was 11 to 13. CPU seconds of each bench in that run, under that load:
+
+| bench | CPU s |
+|---|---|
+| lane, each corner: calibration, characterisation, 100 ns deck | 65 to 69, 584 to 608, 1,460 to 1,583 (7.3 to 7.9 CPU s a simulated bit) |
+| match, 3 corners and 10 samples | 6,155 in all, 429 to 491 a run |
+| drift, 6 points a corner | 1,516 to 1,577 a corner |
+| power, active and idle decks at typical | 1,492 |
+| clock, 7 points a corner | 190 to 200 a corner |
+
+The lane corners set the critical path, and the clock distribution's 36 leaves and 30 to 34 load cells add about a fifth to the lane, match and drift decks.
 
 ## Open items
 
@@ -183,11 +230,12 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 | file | contents |
 |---|---|
 | `doc/model.rst` | the C++ model's equations, inputs and commands |
-| `doc/design_review.rst` | faults found in the plan and the first lane, their fixes and the runs that cover them |
+| `doc/design_review.rst` | faults found in the plan, the first lane and the trained release, their fixes and the tests or runs that cover them |
 | `doc/datasheet.rst` | the slice for the user who integrates it: ports, registers, modes, training, every row with its figure and run, timing budget, energy |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
-| `doc/channel_loss.png` | channel insertion loss and crosstalk, made by `tools/plot_channel.py` from `make channel` |
-| `doc/lane_eye.png` | RX-pad eye of the first lane at typical, made by `tools/plot_eye.py` from `make lane` |
-| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast, made by `tools/plot_margins.py` from `make plot-margins` (the model on the committed tables in `tests/cases/model`, runs in `build/run/model-margins-CORNER`) |
+| `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from `make channel` (`make plot-channel`, run `build/run/channel`) |
+| `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from the lane bench at slow of CI of f998479 (`make plot-eye` remakes it from `build/run/lane-slow`) |
+| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner of CI of f998479 (`make plot-margins` remakes it from `build/run/model-CORNER`) |
+| `doc/results_extra.toml` | the results tables' figures that come from runs other than the signoff run, or from its bench logs |
 | `meas/README.md` | the `lanemeas` measurement tool |
 | `benches/lane/README.md`, `benches/match/README.md` | the lane and match benches |
