@@ -27,13 +27,15 @@ module tx_launch #(
 
   typedef enum logic [2:0] {TRAINING, TO_MISSION, PRBS, ALIGN, MISSION, TO_TRAINING} state_t;
 
-  localparam int GENERATORS  = 4;
+  localparam int STREAMS     = 4;
   localparam int COUNT_WIDTH = $clog2(((PRBS_WORDS > MARKER_WORDS) ? PRBS_WORDS : MARKER_WORDS) + 1);
 
   state_t                      state;
   logic [1:0]                  request_sync;
   logic [COUNT_WIDTH-1:0]      count;
-  logic [GENERATORS-1:0][15:0] prbs_word, shared_word;
+  logic [STREAMS-1:0][15:0]    prbs_word, shared_word;
+  logic [15:0]                 prbs_first;
+  logic [STREAMS-2:0][15:0]    prbs_late;
   logic                        user_time;
 
   // Bring the request across from the sideband
@@ -98,21 +100,28 @@ module tx_launch #(
     end
   end
 
-  // Share four generators, so that neighbouring lanes differ
-  for (genvar index = 0; index < GENERATORS; index++) begin : generators
-    prbs_gen #(.SEED(15'(index * 1237 + 101))) prbs (
-      .clk       (clk),
-      .rst       (rst),
-      .long_mode (long_mode),
-      .word      (prbs_word[index])
-    );
+  // Run one generator and delay its words by one to three word clocks
+  // Lane n takes the stream n mod 4 words late, so that neighbouring lanes
+  // differ at every bit.
+  prbs_gen #(.SEED(15'd101)) prbs (
+    .clk       (clk),
+    .rst       (rst),
+    .long_mode (long_mode),
+    .word      (prbs_first)
+  );
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) prbs_late <= '0;
+    else     prbs_late <= prbs_word[STREAMS-2:0];
   end
 
-  // Pick the word that lanes of one generator share outside mission mode
+  assign prbs_word = {prbs_late, prbs_first};
+
+  // Pick the word that lanes of one stream share outside mission mode
   // The lanes are held low in idle and send 1010 under the token and the
   // preamble, which gives the RX front ends a balanced input while they settle.
   always_comb begin
-    for (int index = 0; index < GENERATORS; index++) begin
+    for (int index = 0; index < STREAMS; index++) begin
       if (quiet)                   shared_word[index] = 16'h0000;
       else if (token || preamble)  shared_word[index] = EDGES;
       else if (state == PRBS)      shared_word[index] = prbs_word[index];
@@ -121,16 +130,16 @@ module tx_launch #(
     end
   end
 
-  // Give each data lane the user's word in mission mode, otherwise its generator's word
+  // Give each data lane the user's word in mission mode, otherwise its stream's word
   assign user_time = state == MISSION && !quiet && !token && !preamble;
 
   always_comb begin
     for (int lane = 0; lane < 16; lane++)
-      lane_word[lane] = user_time ? user_word[lane] : shared_word[lane % GENERATORS];
+      lane_word[lane] = user_time ? user_word[lane] : shared_word[lane % STREAMS];
     if (user_time)     lane_word[VALID] = {16{user_valid}};
     else if (token)    lane_word[VALID] = 16'hffff;
     else if (preamble) lane_word[VALID] = 16'h0000;
-    else               lane_word[VALID] = shared_word[VALID % GENERATORS];
+    else               lane_word[VALID] = shared_word[VALID % STREAMS];
     lane_word[TRACK] = EDGES;
   end
 

@@ -24,10 +24,12 @@ module word_align #(
 
   localparam logic [4:0] LAST_LANE = 5'(LANES - 1);
   localparam int COUNT_WIDTH = $clog2(LANE_WORDS);
+  localparam int MATCH_WIDTH = $clog2(MATCH_WORDS + 1);
+  localparam int HOLD_WIDTH  = $clog2(SETTLE + 1);
 
   logic [3:0]             candidate;
-  logic [3:0]             match_count;
-  logic [3:0]             hold;
+  logic [MATCH_WIDTH-1:0] match_count;
+  logic [HOLD_WIDTH-1:0]  hold;
   logic                   verify;
   logic                   seen;
   logic                   any_aligned;
@@ -94,7 +96,7 @@ module word_align #(
       if (lane_over || aligned[lane]) begin
         candidate   <= '0;
         match_count <= '0;
-        hold        <= 4'd1;
+        hold        <= HOLD_WIDTH'(1);
         verify      <= 1'b0;
         spent       <= '0;
         if (lane == LAST_LANE) begin
@@ -105,13 +107,13 @@ module word_align #(
         end
 
       // Wait for words taken at the new slip
-      end else if (hold != 4'd0) begin
-        hold <= hold - 4'd1;
+      end else if (hold != '0) begin
+        hold <= hold - 1'b1;
 
       // Confirm the marker lands unrotated
       end else if (verify) begin
         if (found && rotation == 4'd0) begin
-          match_count <= match_count + 4'd1;
+          match_count <= match_count + 1'b1;
           if (int'(match_count) == MATCH_WORDS - 1) begin
             aligned[lane] <= 1'b1;
             any_aligned   <= 1'b1;
@@ -123,14 +125,14 @@ module word_align #(
         end
 
       // Take a rotation seen in consecutive words
-      end else if (found && (match_count == 4'd0 || rotation == candidate)) begin
+      end else if (found && (match_count == '0 || rotation == candidate)) begin
         candidate   <= rotation;
-        match_count <= match_count + 4'd1;
+        match_count <= match_count + 1'b1;
         if (int'(match_count) == MATCH_WORDS - 1) begin
           slip[lane]  <= slip[lane] + rotation;
           seen        <= 1'b1;
           match_count <= '0;
-          hold        <= 4'(SETTLE);
+          hold        <= HOLD_WIDTH'(SETTLE);
           verify      <= 1'b1;
         end
       end else begin

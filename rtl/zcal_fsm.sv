@@ -23,12 +23,14 @@ module zcal_fsm #(
   // Widest disagreement between the two swapped searches, about 40 mV of comparator offset
   localparam int MAX_SPREAD = 14;
   localparam logic [4:0] MID_CODE = 5'd16;
+  localparam int WAIT_WIDTH = $clog2(SETTLE_CLOCKS);
+  localparam int TIME_WIDTH = $clog2(TIMEOUT);
 
   logic [4:0]  trial;
   logic [2:0]  bit_index;
   logic [4:0]  first_code;
-  logic [7:0]  wait_count;
-  logic [15:0] elapsed;
+  logic [WAIT_WIDTH-1:0] wait_count;
+  logic [TIME_WIDTH-1:0] elapsed;
 
   logic       above, keep_bit;
   logic [4:0] searched;
@@ -67,8 +69,8 @@ module zcal_fsm #(
       trial          <= MID_CODE;
       bit_index      <= 3'd4;
       first_code     <= 5'd0;
-      wait_count     <= 8'd0;
-      elapsed        <= 16'd0;
+      wait_count     <= '0;
+      elapsed        <= '0;
     end else if (!busy) begin
 
       // Start with the pull-up, most significant bit first
@@ -81,16 +83,16 @@ module zcal_fsm #(
         trial          <= MID_CODE;
         pu_code        <= MID_CODE;
         bit_index      <= 3'd4;
-        wait_count     <= 8'(SETTLE_CLOCKS - 1);
-        elapsed        <= 16'd0;
+        wait_count     <= WAIT_WIDTH'(SETTLE_CLOCKS - 1);
+        elapsed        <= '0;
       end
     end else begin
-      elapsed <= elapsed + 16'd1;
+      elapsed <= elapsed + 1'b1;
 
       // Give up after the time-out, a search at either end, or two searches that disagree
       // The codes go back to mid so that the driver keeps a usable strength.
       if (int'(elapsed) >= TIMEOUT - 1
-          || (wait_count == 8'd0 && bit_index == 3'd0
+          || (wait_count == '0 && bit_index == 3'd0
               && (searched == 5'd0 || searched == 5'd31 || (swap && spread > 5'(MAX_SPREAD))))) begin
         busy           <= 1'b0;
         fail           <= 1'b1;
@@ -100,14 +102,14 @@ module zcal_fsm #(
         pd_code        <= MID_CODE;
 
       // Let the replica and comparator settle
-      end else if (wait_count != 8'd0) begin
-        wait_count <= wait_count - 8'd1;
+      end else if (wait_count != '0) begin
+        wait_count <= wait_count - 1'b1;
 
       // Try the next bit
       end else if (bit_index != 3'd0) begin
         trial      <= searched | next_bit;
         bit_index  <= bit_index - 3'd1;
-        wait_count <= 8'(SETTLE_CLOCKS - 1);
+        wait_count <= WAIT_WIDTH'(SETTLE_CLOCKS - 1);
         if (pulldown_phase) pd_code <= searched | next_bit;
         else                pu_code <= searched | next_bit;
 
@@ -117,7 +119,7 @@ module zcal_fsm #(
         swap       <= 1'b1;
         trial      <= MID_CODE;
         bit_index  <= 3'd4;
-        wait_count <= 8'(SETTLE_CLOCKS - 1);
+        wait_count <= WAIT_WIDTH'(SETTLE_CLOCKS - 1);
         if (pulldown_phase) pd_code <= MID_CODE;
         else                pu_code <= MID_CODE;
 
@@ -129,7 +131,7 @@ module zcal_fsm #(
         swap           <= 1'b0;
         trial          <= MID_CODE;
         bit_index      <= 3'd4;
-        wait_count     <= 8'(SETTLE_CLOCKS - 1);
+        wait_count     <= WAIT_WIDTH'(SETTLE_CLOCKS - 1);
 
       // Keep the pull-down and finish
       end else begin

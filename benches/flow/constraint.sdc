@@ -43,8 +43,9 @@ set_multicycle_path -hold 1 -start -from [get_clocks rx_clk250] -to [get_clocks 
 
 # Give each lane's slip two gearbox periods
 # The slip changes only during alignment, which skips the words of the next
-# five word clocks, so a word loaded half a word clock after the change may
-# mix the old and new slip. The load a word clock later must see the new one.
+# five word clocks. The gearbox's delay registers may take a byte of the old
+# or a mixed slip on the gearbox edge after the change, so the words loaded
+# in the next two word clocks may be wrong. Every later load sees the new slip.
 set_multicycle_path -setup 2 -end -from [get_clocks clk] -to [get_clocks rx_clk250]
 set_multicycle_path -hold 1 -end -from [get_clocks clk] -to [get_clocks rx_clk250]
 
