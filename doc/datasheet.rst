@@ -332,16 +332,16 @@ Mission
    One sideband handshake switches the TX to the 0 degree launch. It sends a
    4-word guard, 1024 words of PRBS (PRBS7 unless 0x00 bit 1 is set), 384
    marker words (0xED14) and then your words. ``tx_ready`` rises after the
-   marker words. Four generators serve the lanes, lane n taking generator
-   n mod 4, so that neighbouring lanes differ. The Track lane keeps sending
-   1010 on the 90 degree path, and every net 64 of its votes move the Track
-   code one step, which is added to every data lane's trained code. Each lane
-   keeps its trained code and the Track offset apart and clamps only their sum
-   to 0 to 31, so a clamp followed by reversed drift loses no steps. One adder
-   visits the lanes' code registers in turn, one lane a word clock while Track
-   counts votes, so a step reaches every lane within 21 word clocks and no code
-   moves while the lanes are off. A clamp, or Track held at a rail,
-   raises ``track_saturated``.
+   marker words. One generator serves the lanes, and lane n takes its
+   stream n mod 4 words late, so that neighbouring lanes differ. The Track
+   lane keeps sending 1010 on the 90 degree path, and every net 64 of its
+   votes move the Track code one step, which is added to every data lane's
+   trained code. Each lane keeps its trained code and the Track offset apart
+   and clamps only their sum to 0 to 31, so a clamp followed by reversed
+   drift loses no steps. One adder visits the lanes' code registers in turn,
+   one lane a word clock while Track counts votes, so a step reaches every
+   lane within 21 word clocks and no code moves while the lanes are off. A
+   clamp, or Track held at a rail, raises ``track_saturated``.
 
 Idle
    The link enters idle after four words with Valid low. The RX turns off the
@@ -484,7 +484,11 @@ because the power bench's idle run failed its transient operating point under
 KLU. KLU is taken out of the power deck since, and the two rows below come from
 ``signoff sim`` of the power bench at typical on the same cells. The flow
 bench was not in the configuration of CI of f998479, and its six rows come
-from ``signoff sim signoff/saulane.toml flow`` on this release's logic.
+from a hand run of ``make flow`` on this release's logic
+(``build/run/flow-trim``). The logic rows are of the logic in CI of f998479.
+On this release's logic ``make logic-bench`` gives 0 failures in 18 cases
+with the one listed miss, and the reset test 0 unknown of 764 checked bits
+(hand run, ``build/run/trim-logic``).
 
 .. results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml)
 
@@ -717,39 +721,39 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - ``signoff sim signoff/saulane.toml flow`` (``build/signoff/saulane.sim.flow``)
+     - ``make flow`` by hand (``build/run/flow-trim``)
      - met in another run
    * - ``setup_slack_slow``
      - at least 0 ns at typical
-     - 0.154 ns
+     - 0.228 ns
      - not in the row
      - not in the row
      - flow
-     - ``signoff sim signoff/saulane.toml flow`` (``build/signoff/saulane.sim.flow``)
+     - ``make flow`` by hand (``build/run/flow-trim``)
      - met in another run
    * - ``hold_slack_slow``
      - at least 0 ns at typical
-     - 0.087 ns
+     - 0.105 ns
      - not in the row
      - not in the row
      - flow
-     - ``signoff sim signoff/saulane.toml flow`` (``build/signoff/saulane.sim.flow``)
+     - ``make flow`` by hand (``build/run/flow-trim``)
      - met in another run
    * - ``setup_slack_fast``
      - at least 0 ns at typical
-     - 1.162 ns
+     - 1.187 ns
      - not in the row
      - not in the row
      - flow
-     - ``signoff sim signoff/saulane.toml flow`` (``build/signoff/saulane.sim.flow``)
+     - ``make flow`` by hand (``build/run/flow-trim``)
      - met in another run
    * - ``hold_slack_fast``
      - at least 0 ns at typical
-     - 0.035 ns
+     - 0.053 ns
      - not in the row
      - not in the row
      - flow
-     - ``signoff sim signoff/saulane.toml flow`` (``build/signoff/saulane.sim.flow``)
+     - ``make flow`` by hand (``build/run/flow-trim``)
      - met in another run
    * - ``flow_derate``
      - at least 5% at typical
@@ -757,7 +761,7 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - ``signoff sim signoff/saulane.toml flow`` (``build/signoff/saulane.sim.flow``)
+     - ``make flow`` by hand (``build/run/flow-trim``)
      - met in another run
    * - ``rise_fall_split`` (own row)
      - at most 15 ps
@@ -844,8 +848,10 @@ The rows not met, and why:
   inverters are not drawn yet, so the row passes on schematic samplers until
   they are (``layout_sampler`` in ``signoff/pending``). A lane run compares
   128 to 144 bits, which proves no low error rate.
-- ``wake`` is 9 word clocks against the stretch goal of 8. A 3-word preamble
-  would give 8 but leaves the front ends no time to settle
+- ``wake`` is 9 word clocks in CI of f998479 and 10 with this release's
+  logic, whose input register adds a word clock (model bench at typical,
+  ``build/run/trim-model-typical``), against the stretch goal of 8. A
+  shorter preamble would leave the front ends no time to settle
   (``wake_stretch``).
 
 The model bench's runs (``build/run/model-CORNER``) hold the link idle
@@ -1178,8 +1184,6 @@ and CI prints that file. The items that affect an integrator most are these:
 
 - The drawn samplers, SR latches and delay inverters, with DRC, LVS and
   extraction back into the lane, and the run with every wire load doubled.
-- The logic synthesises to 10,944 cells in the flow, against the plan's
-  target of under 10,000 (``logic_cells``).
 - The Valid and Track lanes on transistors, a transistor run of a front end
   waking, and the settling of the front end's threshold trim after enable.
 - CKP rise to the next CKN rise at the samplers is 480 ps at slow against

@@ -958,3 +958,22 @@ Lean slice logic and the flow
      - The filler placed before detailed routing fills every free site.
      - After detailed routing the bench takes the filler out, repairs,
        places the filler again and routes again, up to five times.
+   * - The flow's synthesis gave 10,944 cells against the plan's target of
+       under 10,000 (``build/signoff/saulane.sim.flow``).
+     - Each of the 18 RX gearboxes took its word from a 31-bit window
+       through a 16-bit shifter, about 120 cells of logic a lane, and four
+       PRBS generators served the lanes.
+     - The gearbox delays its byte stream by the slip in two four-way stages
+       and takes the word from the last two delayed bytes, with the same 40
+       flip-flops. One generator feeds the four streams through a three-word
+       delay line. The flow's synthesis gives 9,414 cells
+       (``build/run/flow-trim``).
+   * - Narrowing the calibration's and the alignment's counters to their
+       limits, 15 flip-flops in all, raised the flow's cell count by 302
+       cells for the calibration alone and by 119 for the alignment alone
+       (``build/run/count-trim2a``, ``count-trim2b``).
+     - ABC's speed script maps the flat design at once, so a small change
+       can move the count by a few hundred cells either way.
+     - The narrower counters are kept. Judge the count on the whole design
+       in the flow's own synthesis, and keep a few hundred cells of headroom
+       under the target.

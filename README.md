@@ -71,12 +71,12 @@ Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/
 | cases run: training, dead lane, failed calibration, idle and wake, Track drift, PRBS errors, registers (`logic_cases`) | 18 cases | not in the row | not in the row | at least 7 cases at typical | logic, CI of f998479 |
 | output bits unknown after reset, Icarus (`reset_unknown`) | 0 bits | not in the row | not in the row | 0 bits at typical | logic, CI of f998479 |
 | output bits checked after reset, Icarus (`reset_checked`) | 508 bits | not in the row | not in the row | at least 1 bit at typical | logic, CI of f998479 |
-| detailed-route violations of the logic in the stock flow (`route_violations`) | 0 violations | not in the row | not in the row | 0 violations at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
-| setup slack slow (`setup_slack_slow`) | 0.154 ns | not in the row | not in the row | at least 0 ns at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
-| hold slack slow (`hold_slack_slow`) | 0.087 ns | not in the row | not in the row | at least 0 ns at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
-| setup slack fast (`setup_slack_fast`) | 1.162 ns | not in the row | not in the row | at least 0 ns at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
-| hold slack fast (`hold_slack_fast`) | 0.035 ns | not in the row | not in the row | at least 0 ns at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
-| early and late derate applied in the flow's timing (`flow_derate`) | 5.0% | not in the row | not in the row | at least 5% at typical | flow, `signoff sim signoff/saulane.toml flow` (`build/signoff/saulane.sim.flow`) |
+| detailed-route violations of the logic in the stock flow (`route_violations`) | 0 violations | not in the row | not in the row | 0 violations at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| setup slack slow (`setup_slack_slow`) | 0.228 ns | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| hold slack slow (`hold_slack_slow`) | 0.105 ns | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| setup slack fast (`setup_slack_fast`) | 1.187 ns | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| hold slack fast (`hold_slack_fast`) | 0.053 ns | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| early and late derate applied in the flow's timing (`flow_derate`) | 5.0% | not in the row | not in the row | at least 5% at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
 | fall minus rise delay, launch to sampler input through the channel, worst of codes 0, 7, 16, 23 and 31, magnitude (`rise_fall_split`) | 4.0 ps | 3.5 ps | 10.2 ps | own row, at most 15 ps | schematic, CI of f998479 |
 | front-end trip point against the termination mid-rail, input-referred; the timing budget's 30 mV term (`frontend_offset`) | -14.6 and +15.5 mV, mean and 3 sigma of 10 samples | not in the row | not in the row | own row, within 30 mV, mean and 3 sigma of 10 samples at typical | schematic, CI of f998479 |
 | front-end trip-point sigma, 16 instances in one deck | 7.5 mV | 7.0 mV | 8.2 mV | model input | schematic, CI of f998479 |
@@ -91,7 +91,7 @@ Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/
 
 <!-- results table: end -->
 
-CI of f998479 (`.ci/run` on a clean clone with an empty HOME, 5,466 s on 8 cores while another engineer's OpenROAD runs kept the load at 11 to 13) ended SIGNOFF FAIL: every row that has a bench is met on the whole clock distribution except path_match, which missed at one mismatch sample (53.7 ps at sample 9). It is listed in `signoff/pending` since, with its cause, so the same run now ends SIGNOFF OPEN. The flow bench was not in that run's configuration, and its six rows come from `signoff sim signoff/saulane.toml flow` on this release's logic. The trained codes still sit 5 to 7 codes above the mid code (22, 21 and 23 at typical, slow and fast, `deskew_centre`), because the data path's copy of the spine driver is sized to follow its twin and path_match reads the clock crossing. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone. The energy at slow is from an earlier release.
+CI of f998479 (`.ci/run` on a clean clone with an empty HOME, 5,466 s on 8 cores while another engineer's OpenROAD runs kept the load at 11 to 13) ended SIGNOFF FAIL: every row that has a bench is met on the whole clock distribution except path_match, which missed at one mismatch sample (53.7 ps at sample 9). It is listed in `signoff/pending` since, with its cause, so the same run now ends SIGNOFF OPEN. The flow bench was not in that run's configuration, and its six rows come from a hand run of `make flow` on this release's logic (`build/run/flow-trim`). The logic rows are of the logic in CI of f998479, and on this release's logic `make logic-bench` gives 0 failures in 18 cases with the one listed miss and the reset test 0 unknown of 764 checked bits (hand run, `build/run/trim-logic`). The trained codes still sit 5 to 7 codes above the mid code (22, 21 and 23 at typical, slow and fast, `deskew_centre`), because the data path's copy of the spine driver is sized to follow its twin and path_match reads the clock crossing. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone. The energy at slow is from an earlier release.
 
 ## Corners not in the table
 
@@ -169,32 +169,34 @@ PRBS is checked by one checker that scans the lanes, with a pass flag for every 
 
 ## Logic size and the flow
 
-The flow takes `slice_top`: `slice_logic` and each lane's RX and TX gearboxes, at their own clocks (`benches/flow/README.md`). Its synthesis in the flow gives 10,944 cells, 1,703 of them buffers that ABC adds for fanout and the floorplan takes out again, against the plan's target of under 10,000 (`signoff sim signoff/saulane.toml flow`, run folder `build/signoff/saulane.sim.flow/spec/flow/typical`). The target is missed (`logic_cells` in the pending list). Each lane's `deskew_decoder` (52 cells) sits in the lane beside its deskew line and is not counted. The parts below come from a synthesis with the flow's own scripts that keeps the module boundaries (`build/run/count-top-hier2`), so they add up to 11,813.
+The flow takes `slice_top`: `slice_logic` and each lane's RX and TX gearboxes, at their own clocks (`benches/flow/README.md`). Its synthesis in the flow gives 9,414 cells, 1,465 of them buffers that ABC adds for fanout and the floorplan takes out again, against the plan's target of under 10,000 (`make flow` by hand, run folder `build/run/flow-trim`). Each lane's `deskew_decoder` (52 cells) sits in the lane beside its deskew line and is not counted. The parts below come from a synthesis with the flow's own scripts that keeps the module boundaries (hand run, `build/run/count-trim5h`), so they add up to 10,443.
 
 | part | cells | plan's target |
 |---|---|---|
-| `rx_gearbox`, 18 | 2,880 | small, per lane |
+| `rx_gearbox`, 18 | 2,124 | small, per lane |
 | `tx_gearbox`, 18 | 684 | small, per lane |
-| `slice_logic` itself: input register, visited word, lane mux, code overrides | 1,708 | 288 flops for the input register |
-| `track_loop`: Track and the lanes' code registers | 1,415 | under 1,000 |
-| `eye_trainer` with its `prbs_check` | 859 + 589 | under 1,500 for the trainer |
-| `word_align` | 867 | under 1,000 |
+| `slice_logic` itself: input register, visited word, lane mux, code overrides | 1,595 | 288 flops for the input register |
+| `track_loop`: Track and the lanes' code registers | 1,393 | under 1,000 |
+| `eye_trainer` with its `prbs_check` | 850 + 589 | under 1,500 for the trainer |
+| `word_align` | 795 | under 1,000 |
 | `regs` | 758 | under 1,000 |
-| `tx_launch` with 4 `prbs_gen` | 580 + 463 | under 2,500 for PRBS in all |
-| `zcal_fsm` | 451 | under 400 |
-| `idle_ctrl`, `train_seq` | 343, 216 | |
+| `tx_launch` with its `prbs_gen` | 633 + 104 | under 2,500 for PRBS in all |
+| `zcal_fsm` | 390 | under 400 |
+| `idle_ctrl`, `train_seq` | 313, 215 | |
 
-The same run took the layout to 0 route violations, +0.154 ns setup and +0.087 ns hold slack at slow and +1.162 ns setup and +0.035 ns hold slack at fast, with a 5% derate, in 20 min 48 s on two threads with the load average near 11 on 8 cores (other engineers' simulations):
+Each RX gearbox delays its byte stream by the slip in two four-way stages and takes the word from the last two delayed bytes, and one PRBS generator feeds the four TX streams through a three-word delay line. Note that ABC maps the flat design at once, so a change of a few flip-flops can move the count by a few hundred cells either way (`doc/design_notes.rst`). Count the cells in the flow's own synthesis after every change to the logic.
+
+The same run took the layout to 0 route violations, +0.228 ns setup and +0.105 ns hold slack at slow and +1.187 ns setup and +0.053 ns hold slack at fast, with a 5% derate, in about 19 minutes on two threads while other engineers' runs kept the load average at 6 to 10 on 8 cores:
 
 | stage | wall time |
 |---|---|
-| synthesis | 49 s |
-| floorplan | 18 s |
-| placement | 106 s |
-| clock tree and repair | 44 s |
-| global routing | 52 s |
-| detailed routing, 5 passes | 14 min 22 s |
-| fill, extraction, timing | 100 s |
+| synthesis | 37 s |
+| floorplan | 15 s |
+| placement | 70 s |
+| clock tree and repair | 35 s |
+| global routing | 54 s |
+| detailed routing, 5 passes, one antenna repair and a second route | 14 min 8 s |
+| fill, extraction, timing | 84 s |
 
 ## Timing of the runs
 

@@ -91,20 +91,20 @@ The derate is read back by writing the loaded constraints with `write_sdc` and r
 
 ## Run time
 
-The design synthesises to 10,944 cells in the flow, 1,703 of them buffers that ABC adds and the floorplan removes, so the die is about 715 um a side at 45% utilisation with 982 ports on its top and bottom edges. After the clock tree it holds about 12,000 cells besides the filler. The table gives the stages of `signoff sim signoff/saulane.toml flow` (run folder `build/signoff/saulane.sim.flow/spec/flow/typical`) with two threads while the machine's load average was near 11 on 8 cores, which is about CI's load with its other benches running.
+The design synthesises to 9,414 cells in the flow, 1,465 of them buffers that ABC adds and the floorplan removes, so the die is about 683 um a side at 45% utilisation with 982 ports on its top and bottom edges. The final layout holds about 10,600 cells besides the filler. The table gives the stages of `make flow` (run folder `build/run/flow-trim`) with two threads while other engineers' runs kept the machine's load average at 6 to 10 on 8 cores, a little under CI's load with its other benches running.
 
 | stage | wall time | note |
 |---|---|---|
-| synthesis | 49 s | |
-| floorplan | 18 s | |
-| placement | 106 s | |
-| clock tree and repair | 44 s | |
-| global routing | 52 s | 18 s of it in pin access |
-| detailed routing | 14 min 22 s | passes of 4 min 36 s, 3 min 38 s, 4 min 3 s and 1 min 15 s, leaving 3,245, 646, 396, 4 and then 0 violations |
-| fill, extraction, timing | 100 s | |
-| in all | 20 min 48 s | |
+| synthesis | 37 s | |
+| floorplan | 15 s | |
+| placement | 70 s | |
+| clock tree and repair | 35 s | |
+| global routing | 54 s | 17 s of it in pin access |
+| detailed routing | 14 min 8 s | passes of 3 min 49 s, 3 min 36 s, 2 min 56 s, 56 s and 1 s, leaving 2,733, 559, 390, 6 and then 0 violations; one antenna violation, repaired, and a second route of 1 min 27 s with 0 violations |
+| fill, extraction, timing | 84 s | |
+| in all | about 19 min | |
 
-The earlier runs show where the time goes. Without the padding of one site either side of every cell, pin access took about 4 minutes in each of global and detailed routing (`build/run/flow-a5`). With Metal2 at the same layer adjustment as the other layers, the first detailed pass took 7 min 32 s and the next two about 5 minutes each (`build/run/flow-a6`). Timing repair after global routing took about 6 minutes on top (`build/run/flow-a4`). A detailed route that leaves an antenna violation routes again after the repair, which adds a few minutes; none of the runs above needed it.
+The run before the RX gearbox and the PRBS generator were trimmed (10,944 cells, `build/signoff/saulane.sim.flow`) took 20 min 48 s under a load average near 11, with a first detailed pass of 4 min 36 s and 3,245 violations. The earlier runs show where the time goes. Without the padding of one site either side of every cell, pin access took about 4 minutes in each of global and detailed routing (`build/run/flow-a5`). With Metal2 at the same layer adjustment as the other layers, the first detailed pass took 7 min 32 s and the next two about 5 minutes each (`build/run/flow-a6`). Timing repair after global routing took about 6 minutes on top (`build/run/flow-a4`). A detailed route that leaves an antenna violation routes again after the repair, which took 1 min 27 s in `build/run/flow-trim`.
 
 ## Limits of the bench
 
