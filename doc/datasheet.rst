@@ -140,7 +140,9 @@ is Valid and lane 17 is Track wherever a port has 18 entries.
      - Description
    * - ``clk``, ``tx_clk``, ``rst``
      - in
-     - RX and TX word clocks, asynchronous reset
+     - RX and TX word clocks, asynchronous reset. Release ``rst`` while the
+       forwarded clock and the TX divider are parked, so that every lane's
+       gearbox divider starts on the same edge.
    * - ``tx_word[15:0][15:0]``, ``tx_valid``
      - in
      - Your TX words for the 16 data lanes, and Valid. A word is taken only
@@ -161,11 +163,15 @@ is Valid and lane 17 is Track wherever a port has 18 entries.
      - Parks both forwarded-clock legs at one level
    * - ``rx_word[17:0][15:0]``
      - in
-     - Words from each lane's ``rx_gearbox``. The data lanes' words are also
-       your RX data, to be taken while ``rx_valid`` is high.
+     - Words from each lane's ``rx_gearbox``, registered once on ``clk``
+       before any decision
+   * - ``rx_data[15:0][15:0]``
+     - out
+     - Your RX data, the data lanes' registered words, to be taken while
+       ``rx_valid`` is high. Both come one word clock after the gearbox's word.
    * - ``rx_valid``
      - out
-     - Trained, out of idle and wake, and the Valid word high
+     - Trained, out of idle and wake, and the registered Valid word high
    * - ``rx_slip[17:0][3:0]``
      - out
      - Bit slip of each ``rx_gearbox``, set by word alignment
@@ -253,6 +259,11 @@ data, 16 for Valid and 17 for Track.
      - RO
      - Idle status. Bit 0 ``rx_lanes_on``, bit 1 RX idle, bit 2 RX waking,
        bits 15:8 idle entries since reset (saturating at 255)
+   * - 0x0B
+     - RW, RO
+     - Bits 4:0, lane whose PRBS errors 0x60 counts (0 to 16, reset 0).
+       Bits 12:8, read only, the lane that the eye trainer or the PRBS
+       checker is on.
    * - 0x20 + n
      - RO
      - Lane n (0 to 17), output code [4:0] and trained code [12:8]. Track's
@@ -260,17 +271,19 @@ data, 16 for Valid and 17 for Track.
    * - 0x40 + n
      - RW
      - Lane n (0 to 17), deskew override code [4:0], reset 16
-   * - 0x60 + n
+   * - 0x60
      - RO
-     - Lane n (0 to 16), PRBS errors in the check window, saturating at
-       65535
+     - PRBS errors of the lane chosen in 0x0B over its 32 check words,
+       saturating at 65535. A word checked out of lock counts as 16 errors.
    * - 0x80 + n
      - RO
      - Lane n (0 to 17), ``rx_slip``. Track's reads 0.
 
 The overrides take effect while their bit in 0x00 is set. The deskew override
 applies to all 18 lanes at once. The idle entry count is cleared only by
-``rst``, not by a restart.
+``rst``, not by a restart. PRBS is checked by one checker that scans the
+lanes in turn, with a pass flag for every lane (0x08, 0x09) and one full
+error counter for the lane chosen in 0x0B.
 
 Status register 0x01:
 
@@ -311,18 +324,24 @@ Training
    even sampler then sits on the rising data edge and the odd one on the
    falling edge, and each lane's deskew code is moved until its early and late
    votes balance. The edge code found this way is the mission centre, because
-   mission data leaves 0.5 UI before the clock.
+   mission data leaves 0.5 UI before the clock. One eye trainer serves all
+   lanes and trains them one after another, data lanes 0 to 15 and then
+   Valid, while Track finds its own edge on its own loop.
 
 Mission
    One sideband handshake switches the TX to the 0 degree launch. It sends a
-   4-word guard, 256 words of PRBS (PRBS7 unless 0x00 bit 1 is set), 64 marker
-   words (0xED14) and then your words. ``tx_ready`` rises after the marker
-   words. The Track lane keeps sending 1010 on the 90 degree path, and every
-   net 64 of its votes move the Track code one step, which is added to every
-   data lane's trained code. Each lane keeps its trained code and the Track offset
-   apart and clamps only their sum to 0 to 31, so a clamp followed by
-   reversed drift loses no steps. A clamp, or Track held at a rail, raises
-   ``track_saturated``.
+   4-word guard, 1024 words of PRBS (PRBS7 unless 0x00 bit 1 is set), 384
+   marker words (0xED14) and then your words. ``tx_ready`` rises after the
+   marker words. One generator serves the lanes, and lane n takes its
+   stream n mod 4 words late, so that neighbouring lanes differ. The Track
+   lane keeps sending 1010 on the 90 degree path, and every net 64 of its
+   votes move the Track code one step, which is added to every data lane's
+   trained code. Each lane keeps its trained code and the Track offset apart
+   and clamps only their sum to 0 to 31, so a clamp followed by reversed
+   drift loses no steps. One adder visits the lanes' code registers in turn,
+   one lane a word clock while Track counts votes, so a step reaches every
+   lane within 21 word clocks and no code moves while the lanes are off. A
+   clamp, or Track held at a rail, raises ``track_saturated``.
 
 Idle
    The link enters idle after four words with Valid low. The RX turns off the
@@ -333,12 +352,13 @@ Idle
    fourth low word a few word clocks after it was sent. Both clock legs then
    park at one level on a word boundary, so that no current flows in the
    100 ohm differential termination. Track is frozen and its vote count
-   cleared while the lanes are off, and it resumes 8 word clocks after they
+   cleared while the lanes are off, and it resumes 9 word clocks after they
    are back on, because a disabled front end gives constant, one-sided votes.
 
 Idle entry and wake, counted in TX word clocks. The RX events are those of the
 logic bench (``idle_entry_and_wake``), in which the RX sees a word three word
-clocks after it is launched.
+clocks after it is launched and decides on it one word clock later, from its
+input register.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +370,7 @@ clocks after it is launched.
      - Four words with ``tx_valid`` low
    * - L
      - ``tx_ready`` low. Data lanes and Valid held low, clock running
-   * - L + 3
+   * - L + 4
      - The RX counts its fourth low Valid word. ``rx_lanes_on`` falls and the
        idle entry count (0x0A) rises by one.
    * - L + 8
@@ -362,12 +382,13 @@ clocks after it is launched.
        1010 on the data lanes.
    * - W + 2 to W + 5
      - Preamble, four words with Valid low and 1010 on the data lanes. The RX
-       turns its lanes on when it reads the token (W + 5 in the bench) and
+       turns its lanes on when it reads the token (W + 6 in the bench) and
        ignores Valid for four word clocks.
    * - W + 6
      - ``tx_ready`` high, the first word of yours is sent
-   * - W + 9
-     - The first word arrives right at the RX (``wake_word_clocks`` = 9)
+   * - W + 10
+     - The first word leaves the RX right, on ``rx_data`` with ``rx_valid``
+       (``wake_word_clocks`` = 10)
 
 A wake request that comes before the clock has parked still sends the token
 and the preamble. The RX reads Valid by a majority of the word's 16 bits, so a
@@ -404,16 +425,18 @@ restart. Every limit is counted in word clocks of 8 ns.
      - 256
      - Status bit 7, sequencer stopped, ``trained`` stays low
    * - Eye training, per lane
-     - The even edge is searched from code 16 and the odd edge from the even
-       edge's code, in blocks of 4 words (32 votes) with 3 word clocks of
-       settling after each step. An edge ends on a balanced block or a
-       reversal, and the two edges are averaged to the nearest code.
+     - The lanes are trained one after another. The even edge is searched
+       from code 16 and the odd edge from the even edge's code, in blocks of
+       4 words (32 votes, counted by popcount) with 6 word clocks of settling
+       after each step. An edge ends on a balanced block or a reversal, and
+       the two edges are averaged to the nearest code.
      - 40 blocks an edge
      - The lane's vote-limit bit (0x07, 0x09) and ``lane_timeout[n]``
    * - Eye barrier
      - Every lane must balance or reach its vote limit before the launch can
-       change, because the launch mode is shared by the slice
-     - 1024
+       change, because the launch mode is shared by the slice. The time-out
+       lets all 17 lanes use their vote limit on both edges.
+     - 14,077
      - Status bit 8, the sequencer goes on
    * - Track lock
      - Track starts at code 16 and steps every 64 votes of its even sampler.
@@ -426,25 +449,28 @@ restart. Every limit is counted in word clocks of 8 ns.
      - 256
      - Status bit 7, sequencer stopped
    * - PRBS check
-     - 16 word clocks of settling, then 128 words checked on every lane at its
-       centre code
-     - none
-     - A lane with any error, or one whose checker never locks, sets
+     - 16 word clocks of settling, then one checker visits the lanes in turn
+       at their centre codes. On each it locks for 8 words and checks the next
+       32 (697 word clocks for all 17 lanes).
+     - 1024
+     - A lane with any error, or one whose checker has not locked, sets
        ``lane_timeout[n]``
    * - Word alignment
-     - Each lane finds the marker's rotation in three consecutive words, slips
-       by it and confirms three unrotated markers. ``trained`` rises with the
-       first word after the marker.
-     - 512, then 512 for the marker's end
+     - The lanes are visited one after another. Each finds the marker's
+       rotation in three consecutive words, slips by it and confirms three
+       unrotated markers. Once any lane has taken the marker, a lane has 64
+       word clocks. ``trained`` rises with the first word after the marker.
+     - 1024, then 1024 for the marker's end
      - Status bit 10, ``lane_timeout[n]`` for each lane not aligned.
        ``trained`` is still set.
 
 A lane that times out is left at its code and the other lanes train and run
 normally. The logic bench's ``dead_lane`` cases show this for a lane stuck
-low, stuck high and random. On the model, the sequence from reset to
-``trained`` takes 517, 616 and 526 word clocks (4.1, 4.9 and 4.2 us) at
-typical, slow and fast (model bench, ``make model-bench``,
-``build/run/model-CORNER``).
+low, stuck high and random. On the model with the committed tables of each
+corner, the sequence from reset to ``trained`` takes 3,087, 3,097 and 3,187
+word clocks (25 us) at typical, slow and fast (``build/run/model-lean2-CORNER``).
+A lane that reaches its vote limit on both edges adds up to about 800 word
+clocks.
 
 Performance
 -----------
@@ -456,12 +482,17 @@ empty HOME. CI of 09315fd ended SIGNOFF FAIL, in 3,817 s on 8 cores: every
 row that has a bench is met except energy and idle_power, which gave no value
 because the power bench's idle run failed its transient operating point under
 KLU. KLU is taken out of the power deck since, and the two rows below come from
-``signoff sim`` of the power bench at typical on the same cells. The six flow
-rows are pending.
+``signoff sim`` of the power bench at typical on the same cells. The flow
+bench was not in the configuration of CI of f998479, and its six rows come
+from a hand run of ``make flow`` on this release's logic
+(``build/run/flow-trim``). The logic rows are of the logic in CI of f998479.
+On this release's logic ``make logic-bench`` gives 0 failures in 18 cases
+with the one listed miss, and the reset test 0 unknown of 764 checked bits
+(hand run, ``build/run/trim-logic``).
 
 .. results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml)
 
-Generated from CI of f998479 by ``tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of f998479"` in the CI run's clone`. Every figure is of
+Generated from CI of f998479 by ``tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of f998479"``. Every figure is of
 CI of f998479 unless its run column names another run.
 
 .. list-table::
@@ -686,52 +717,52 @@ CI of f998479 unless its run column names another run.
      - met
    * - ``route_violations``
      - 0 violations at typical
-     - 12,770 violations after the first detailed-routing pass
+     - 0 violations
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-3``)
-     - missed in another run, pending
+     - ``make flow`` by hand (``build/run/flow-trim``)
+     - met in another run
    * - ``setup_slack_slow``
      - at least 0 ns at typical
-     - -2.480 ns after global routing
+     - 0.228 ns
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-3``)
-     - missed in another run, pending
+     - ``make flow`` by hand (``build/run/flow-trim``)
+     - met in another run
    * - ``hold_slack_slow``
      - at least 0 ns at typical
-     - 0.121 ns after global routing
+     - 0.105 ns
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-3``)
-     - met in another run, pending
+     - ``make flow`` by hand (``build/run/flow-trim``)
+     - met in another run
    * - ``setup_slack_fast``
      - at least 0 ns at typical
-     - 1.532 ns after global routing
+     - 1.187 ns
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-3``)
-     - met in another run, pending
+     - ``make flow`` by hand (``build/run/flow-trim``)
+     - met in another run
    * - ``hold_slack_fast``
      - at least 0 ns at typical
-     - 0.057 ns after global routing
+     - 0.053 ns
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-3``)
-     - met in another run, pending
+     - ``make flow`` by hand (``build/run/flow-trim``)
+     - met in another run
    * - ``flow_derate``
      - at least 5% at typical
-     - 5.0% after global routing
+     - 5.0%
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-3``)
-     - met in another run, pending
+     - ``make flow`` by hand (``build/run/flow-trim``)
+     - met in another run
    * - ``rise_fall_split`` (own row)
      - at most 15 ps
      - 4.0 ps
@@ -817,12 +848,11 @@ The rows not met, and why:
   inverters are not drawn yet, so the row passes on schematic samplers until
   they are (``layout_sampler`` in ``signoff/pending``). A lane run compares
   128 to 144 bits, which proves no low error rate.
-- ``wake`` is 9 word clocks against the stretch goal of 8. A 3-word preamble
-  would give 8 but leaves the front ends no time to settle
+- ``wake`` is 9 word clocks in CI of f998479 and 10 with this release's
+  logic, whose input register adds a word clock (model bench at typical,
+  ``build/run/trim-model-typical``), against the stretch goal of 8. A
+  shorter preamble would leave the front ends no time to settle
   (``wake_stretch``).
-- The six flow rows wait for a routed layout. The flow bench is built
-  (``make flow``) but is not in the configuration, because one run took over
-  82 minutes on two threads and stopped in detailed routing (``flow``).
 
 The model bench's runs (``build/run/model-CORNER``) hold the link idle
 for 20,000 word clocks while the temperature moves by 50 C and the supply by
@@ -1154,8 +1184,6 @@ and CI prints that file. The items that affect an integrator most are these:
 
 - The drawn samplers, SR latches and delay inverters, with DRC, LVS and
   extraction back into the lane, and the run with every wire load doubled.
-- The logic's run through the stock OpenROAD flow at slow and fast with a 5%
-  derate.
 - The Valid and Track lanes on transistors, a transistor run of a front end
   waking, and the settling of the front end's threshold trim after enable.
 - CKP rise to the next CKN rise at the samplers is 480 ps at slow against

@@ -948,3 +948,100 @@ figure here is from the schematic at typical. The runs are in
        3.9 ps. A balance capacitor on the pull-down drain equals the RX
        pad's slopes (3.25 against 3.26 mV/ps, ``pm-txe-cn6``) and leaves the
        split at 25.0 ps. Neither is in the cells.
+
+Lean slice logic and the flow
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The shared PRBS checker locked for one word clock on each lane and
+       then lost the lock, so every lane failed its check in the slice test.
+     - A word taken out of lock had been made to count 16 errors, and the
+       lock-loss test read the same held count for the first word after
+       lock.
+     - The lock-loss test reads the held word's own errors; only the error
+       count adds 16 for a word taken out of lock.
+   * - After the tree was built the flow repaired for over 600 passes at
+       -1.24 ns on the reset's recovery at the RX gearboxes' flip-flops
+       (``build/run/flow-a1``, stopped by hand).
+     - ``rst`` was budgeted against the RX word clock, which comes from the
+       gearbox divider about a divider and a tree later than the 250 MHz
+       clock that the gearboxes use.
+     - ``rst`` is released while the clocks are parked, as the dividers
+       need, so its release is bounded to one word clock without a recovery
+       check against a running clock.
+   * - With the input register the RX turns its lanes on one word clock
+       later after the wake token (W + 6), which leaves 24 ns before the
+       first data word reaches its pads, against 32 ns before.
+     - Every decision, the token's too, now waits for the registered word.
+     - Kept, with the four-word preamble. The front end settles within
+       7.2 ns at the specification's corners and within 24.1 ns at sf_hot
+       (``wake_settle`` in the pending list).
+   * - The flow's global routing repaired timing for 9 to 11 minutes on
+       -0.2 ns (``build/run/flow-a2`` to ``flow-a4``): the lanes' slips into
+       the RX gearboxes, the calibration comparator's input into the search,
+       and the trainer's and alignment's decisions after the lane mux.
+     - The slip has half a word clock less the word clock's divider and
+       tree; the comparator input had the port budget in front of 15 levels
+       of logic; the lane mux, its select tree and the decision logic shared
+       one word clock.
+     - Two gearbox periods for the slip (alignment skips five words after a
+       change), the comparator's decision registered once, and the visited
+       word held one word clock before the decisions, the marker's end
+       excepted. The final layout's slack at slow went to +0.42 ns with no
+       repair after global routing (``build/run/flow-a5``, timed by hand
+       with ``tx_clk`` defined as in the next entry).
+   * - The final timing session stopped on ``check_setup``: the generated
+       ``tx_clk`` at its port had no path from ``tx_clk250``.
+     - The TX divider lies outside the logic.
+     - ``tx_clk`` is a clock of its own at its port, rising with
+       ``tx_clk250``.
+   * - One Metal3 spacing violation between ``rx_clk250``'s port and VDD at
+       the die's left edge stayed through 16 router passes
+       (``build/run/flow-a5``), and again with the ports kept 20 um from the
+       corners (``build/run/flow-a6``).
+     - At the left and right edges every row's Metal1 rail has a via stack
+       up to the power ring, and the pin placer put the Metal3 port beside
+       one.
+     - The ports go on the top and bottom edges only.
+   * - The flow took 43 to 45 minutes on two threads (``build/run/flow-a5``),
+       against 25 minutes in CI.
+     - Pin access took about 4 minutes in each of global and detailed
+       routing, the detailed router's first three passes took 6 to 8
+       minutes each on Metal2 shorts and spacing, and the port at the left
+       edge above cost 16 passes.
+     - One free site either side of every cell (pin access 18 to 23 s), a
+       layer adjustment of 0.5 on Metal2 so that long vertical runs go up to
+       Metal4 (first pass 4 min 40 s with 3,245 violations, against
+       7 min 32 s with 4,072), ports on the top and bottom edges, and no
+       timing reports in the stages: 20 min 48 s with the load average near
+       11 on 8 cores (``build/signoff/saulane.sim.flow``).
+   * - The detailed route's antenna repair stopped the flow: the diode found
+       no room (``build/run/flow-a6``).
+     - The filler placed before detailed routing fills every free site.
+     - After detailed routing the bench takes the filler out, repairs,
+       places the filler again and routes again, up to five times.
+   * - The flow's synthesis gave 10,944 cells against the plan's target of
+       under 10,000 (``build/signoff/saulane.sim.flow``).
+     - Each of the 18 RX gearboxes took its word from a 31-bit window
+       through a 16-bit shifter, about 120 cells of logic a lane, and four
+       PRBS generators served the lanes.
+     - The gearbox delays its byte stream by the slip in two four-way stages
+       and takes the word from the last two delayed bytes, with the same 40
+       flip-flops. One generator feeds the four streams through a three-word
+       delay line. The flow's synthesis gives 9,414 cells
+       (``build/run/flow-trim``).
+   * - Narrowing the calibration's and the alignment's counters to their
+       limits, 15 flip-flops in all, raised the flow's cell count by 302
+       cells for the calibration alone and by 119 for the alignment alone
+       (``build/run/count-trim2a``, ``count-trim2b``).
+     - ABC's speed script maps the flat design at once, so a small change
+       can move the count by a few hundred cells either way.
+     - The narrower counters are kept. Judge the count on the whole design
+       in the flow's own synthesis, and keep a few hundred cells of headroom
+       under the target.

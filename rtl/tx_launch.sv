@@ -13,19 +13,30 @@ module tx_launch #(
   input  logic              long_mode,
   input  logic [15:0][15:0] user_word,
   input  logic              user_valid,
+  input  logic              quiet,
+  input  logic              token,
+  input  logic              preamble,
   output logic              train,
   output logic              mission_ack,
   output logic [17:0][15:0] lane_word
 );
 
   localparam logic [15:0] EDGES = 16'h5555;
+  localparam int          VALID = 16;
+  localparam int          TRACK = 17;
 
   typedef enum logic [2:0] {TRAINING, TO_MISSION, PRBS, ALIGN, MISSION, TO_TRAINING} state_t;
 
-  state_t      state;
-  logic [1:0]  request_sync;
-  logic [9:0]  count;
-  logic [16:0][15:0] prbs_word;
+  localparam int STREAMS     = 4;
+  localparam int COUNT_WIDTH = $clog2(((PRBS_WORDS > MARKER_WORDS) ? PRBS_WORDS : MARKER_WORDS) + 1);
+
+  state_t                      state;
+  logic [1:0]                  request_sync;
+  logic [COUNT_WIDTH-1:0]      count;
+  logic [STREAMS-1:0][15:0]    prbs_word, shared_word;
+  logic [15:0]                 prbs_first;
+  logic [STREAMS-2:0][15:0]    prbs_late;
+  logic                        user_time;
 
   // Bring the request across from the sideband
   always_ff @(posedge clk or posedge rst) begin
@@ -44,7 +55,7 @@ module tx_launch #(
       train       <= 1'b1;
       mission_ack <= 1'b0;
     end else begin
-      count <= count + 10'd1;
+      count <= count + 1'b1;
       case (state)
         TRAINING:
           if (request_sync[1]) begin
@@ -89,27 +100,47 @@ module tx_launch #(
     end
   end
 
-  // Run a generator on every lane but Track, each on its own seed
-  for (genvar lane = 0; lane < 17; lane++) begin : generators
-    prbs_gen #(.SEED(15'(lane * 1237 + 101))) prbs (
-      .clk       (clk),
-      .rst       (rst),
-      .long_mode (long_mode),
-      .word      (prbs_word[lane])
-    );
+  // Run one generator and delay its words by one to three word clocks
+  // Lane n takes the stream n mod 4 words late, so that neighbouring lanes
+  // differ at every bit.
+  prbs_gen #(.SEED(15'd101)) prbs (
+    .clk       (clk),
+    .rst       (rst),
+    .long_mode (long_mode),
+    .word      (prbs_first)
+  );
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) prbs_late <= '0;
+    else     prbs_late <= prbs_word[STREAMS-2:0];
   end
 
-  // Pick each lane's word
+  assign prbs_word = {prbs_late, prbs_first};
+
+  // Pick the word that lanes of one stream share outside mission mode
+  // The lanes are held low in idle and send 1010 under the token and the
+  // preamble, which gives the RX front ends a balanced input while they settle.
   always_comb begin
-    for (int lane = 0; lane < 17; lane++) begin
-      case (state)
-        PRBS:    lane_word[lane] = prbs_word[lane];
-        ALIGN:   lane_word[lane] = MARKER;
-        MISSION: lane_word[lane] = (lane == 16) ? {16{user_valid}} : user_word[lane[3:0]];
-        default: lane_word[lane] = EDGES;
-      endcase
+    for (int index = 0; index < STREAMS; index++) begin
+      if (quiet)                   shared_word[index] = 16'h0000;
+      else if (token || preamble)  shared_word[index] = EDGES;
+      else if (state == PRBS)      shared_word[index] = prbs_word[index];
+      else if (state == ALIGN)     shared_word[index] = MARKER;
+      else                         shared_word[index] = EDGES;
     end
-    lane_word[17] = EDGES;
+  end
+
+  // Give each data lane the user's word in mission mode, otherwise its stream's word
+  assign user_time = state == MISSION && !quiet && !token && !preamble;
+
+  always_comb begin
+    for (int lane = 0; lane < 16; lane++)
+      lane_word[lane] = user_time ? user_word[lane] : shared_word[lane % STREAMS];
+    if (user_time)     lane_word[VALID] = {16{user_valid}};
+    else if (token)    lane_word[VALID] = 16'hffff;
+    else if (preamble) lane_word[VALID] = 16'h0000;
+    else               lane_word[VALID] = shared_word[VALID % STREAMS];
+    lane_word[TRACK] = EDGES;
   end
 
 endmodule

@@ -33,7 +33,7 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 <!-- results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml) -->
 
-Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of f998479"` in the CI run's clone. Every figure is of CI of f998479 unless its row names another run.
+Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of f998479"`. Every figure is of CI of f998479 unless its row names another run.
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
@@ -71,12 +71,12 @@ Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/
 | cases run: training, dead lane, failed calibration, idle and wake, Track drift, PRBS errors, registers (`logic_cases`) | 18 cases | not in the row | not in the row | at least 7 cases at typical | logic, CI of f998479 |
 | output bits unknown after reset, Icarus (`reset_unknown`) | 0 bits | not in the row | not in the row | 0 bits at typical | logic, CI of f998479 |
 | output bits checked after reset, Icarus (`reset_checked`) | 508 bits | not in the row | not in the row | at least 1 bit at typical | logic, CI of f998479 |
-| detailed-route violations of the logic in the stock flow (`route_violations`) | 12,770 violations after the first detailed-routing pass | not in the row | not in the row | 0 violations at typical | flow, `make flow` by hand (`build/run/flow-3`) |
-| setup slack slow (`setup_slack_slow`) | -2.480 ns after global routing | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-3`) |
-| hold slack slow (`hold_slack_slow`) | 0.121 ns after global routing | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-3`) |
-| setup slack fast (`setup_slack_fast`) | 1.532 ns after global routing | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-3`) |
-| hold slack fast (`hold_slack_fast`) | 0.057 ns after global routing | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-3`) |
-| early and late derate applied in the flow's timing (`flow_derate`) | 5.0% after global routing | not in the row | not in the row | at least 5% at typical | flow, `make flow` by hand (`build/run/flow-3`) |
+| detailed-route violations of the logic in the stock flow (`route_violations`) | 0 violations | not in the row | not in the row | 0 violations at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| setup slack slow (`setup_slack_slow`) | 0.228 ns | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| hold slack slow (`hold_slack_slow`) | 0.105 ns | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| setup slack fast (`setup_slack_fast`) | 1.187 ns | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| hold slack fast (`hold_slack_fast`) | 0.053 ns | not in the row | not in the row | at least 0 ns at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
+| early and late derate applied in the flow's timing (`flow_derate`) | 5.0% | not in the row | not in the row | at least 5% at typical | flow, `make flow` by hand (`build/run/flow-trim`) |
 | fall minus rise delay, launch to sampler input through the channel, worst of codes 0, 7, 16, 23 and 31, magnitude (`rise_fall_split`) | 4.0 ps | 3.5 ps | 10.2 ps | own row, at most 15 ps | schematic, CI of f998479 |
 | front-end trip point against the termination mid-rail, input-referred; the timing budget's 30 mV term (`frontend_offset`) | -14.6 and +15.5 mV, mean and 3 sigma of 10 samples | not in the row | not in the row | own row, within 30 mV, mean and 3 sigma of 10 samples at typical | schematic, CI of f998479 |
 | front-end trip-point sigma, 16 instances in one deck | 7.5 mV | 7.0 mV | 8.2 mV | model input | schematic, CI of f998479 |
@@ -91,7 +91,7 @@ Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/
 
 <!-- results table: end -->
 
-CI of f998479 (`.ci/run` on a clean clone with an empty HOME, 5,466 s on 8 cores while another engineer's OpenROAD runs kept the load at 11 to 13) ended SIGNOFF FAIL: every row that has a bench is met on the whole clock distribution except path_match, which missed at one mismatch sample (53.7 ps at sample 9). It is listed in `signoff/pending` since, with its cause, so the same run now ends SIGNOFF OPEN. The six flow rows are pending. The trained codes still sit 5 to 7 codes above the mid code (22, 21 and 23 at typical, slow and fast, `deskew_centre`), because the data path's copy of the spine driver is sized to follow its twin and path_match reads the clock crossing. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone. The energy at slow is from an earlier release.
+CI of f998479 (`.ci/run` on a clean clone with an empty HOME, 5,466 s on 8 cores while another engineer's OpenROAD runs kept the load at 11 to 13) ended SIGNOFF FAIL: every row that has a bench is met on the whole clock distribution except path_match, which missed at one mismatch sample (53.7 ps at sample 9). It is listed in `signoff/pending` since, with its cause, so the same run now ends SIGNOFF OPEN. The flow bench was not in that run's configuration, and its six rows come from a hand run of `make flow` on this release's logic (`build/run/flow-trim`). The logic rows are of the logic in CI of f998479, and on this release's logic `make logic-bench` gives 0 failures in 18 cases with the one listed miss and the reset test 0 unknown of 764 checked bits (hand run, `build/run/trim-logic`). The trained codes still sit 5 to 7 codes above the mid code (22, 21 and 23 at typical, slow and fast, `deskew_centre`), because the data path's copy of the spine driver is sized to follow its twin and path_match reads the clock crossing. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone. The energy at slow is from an earlier release.
 
 ## Corners not in the table
 
@@ -124,19 +124,23 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make flow` takes the slice logic through the stock OpenROAD flow (`benches/flow/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
-After reset the logic calibrates the driver, then every data lane and Valid trains in training mode. The TX sends 1010 on the 90 degree clock, so each lane's edges reach its sampling instants, and the even and odd edge codes are found apart by early and late votes and averaged. When every lane has balanced or reached its vote limit and Track has locked, one sideband handshake switches the TX to the mission launch and PRBS7, every lane checks PRBS for 128 words, and a marker word aligns the words. A lane whose votes never balance, or whose PRBS check fails, ends in its time-out flag while the others train. In mission mode the Track lane votes on its even sampler, and each step of 64 votes is added to every data lane, which keeps its trained code and the Track offset apart and clamps only their sum.
+After reset the logic calibrates the driver, then the data lanes and Valid train one after another in training mode. The TX sends 1010 on the 90 degree clock, so each lane's edges reach its sampling instants, and one shared eye trainer finds the lane's even and odd edge codes apart by early and late votes and averages them. Track trains on its own loop meanwhile. When every lane has balanced or reached its vote limit and Track has locked, one sideband handshake switches the TX to the mission launch and PRBS7. One checker then visits the lanes in turn, locking on each for 8 words and checking the next 32, and a marker word aligns the lanes one after another. A lane whose votes never balance, or whose PRBS check fails, ends in its time-out flag while the others train. In mission mode the Track lane votes on its even sampler, and each step of 64 votes is added to every data lane, which keeps its trained code and the Track offset apart and clamps only their sum. One adder visits the lanes' code registers in turn while Track counts votes, so a step reaches every lane within 21 word clocks (Track's 4 word clocks of settling, then one lane a word clock), and no code moves while the lanes are off.
+
+Every lane's word is registered once on the RX word clock before the logic decides anything, so `rx_valid` and `rx_data` come one word clock after the gearbox's word. On the model with the committed tables, reset to `trained` takes 3,087, 3,097 and 3,187 word clocks (25 us) at typical, slow and fast (`build/run/model-lean2-CORNER`).
 
 | step | time-out (word clocks) | flag |
 |---|---|---|
 | impedance calibration | 1024 | `zcal_fail`, codes held at 16 |
 | sideband acknowledge | 256 | status bit, `trained` stays low |
-| eye training, per lane | 40 vote blocks a edge, 1024 for the barrier | `lane_timeout[n]` |
+| eye training, per lane | 40 vote blocks an edge | `lane_timeout[n]` |
+| eye barrier, all lanes in turn | 14,077 | status bit |
 | Track lock | 1024 | `lane_timeout[17]` |
-| word alignment | 512 | `lane_timeout[n]` |
+| PRBS check, all lanes in turn | 1024 | `lane_timeout[n]` for a lane with any error or no lock |
+| word alignment | 64 a lane once the marker is seen, 1024 in all | `lane_timeout[n]` |
 
 The slice idles on Valid. After four words with Valid low, `tx_ready` falls and no user word is taken, the RX turns off the data and Track lanes' terminations and front ends (`rx_lanes_on` low) and keeps every code, and the TX parks both forwarded-clock legs low eight word clocks later, on a word boundary (`tx_clock_park`). Valid's front end and the clock receiver stay on. When `tx_valid` rises again the TX restarts the clock, sends one token word (Valid high, data 1010) and a four-word preamble (Valid low, data 1010), and then raises `tx_ready`. The token and preamble are sent even when the clock has not parked yet. Track stays frozen while the lanes are off. The TX half of the logic runs on its own word clock (`tx_clk`), because the RX word clock stops with the parked forwarded clock.
 
@@ -155,10 +159,44 @@ Reads are registered: `reg_rdata` shows the address given at the previous clock 
 | 0x07, 0x08 | RO | lanes 0 to 15: vote limit reached, PRBS check passed |
 | 0x09 | RO | Valid lane: bit 0 vote limit reached, bit 1 PRBS check passed |
 | 0x0A | RO | bit 0 `rx_lanes_on`, bit 1 RX idle, bit 2 RX waking, bits 15:8 idle entries since reset (saturating at 255) |
+| 0x0B | RW, RO | [4:0] lane whose PRBS errors 0x60 counts (0 to 16, reset 0); [12:8], read only, the lane that the eye trainer or the checker is on |
 | 0x20 + n | RO | lane n (0 to 17): output code [4:0], trained code [12:8] |
 | 0x40 + n | RW | lane n deskew override code [4:0] (reset 16) |
-| 0x60 + n | RO | lane n (0 to 16) PRBS errors in the check window, saturating at 65535 |
+| 0x60 | RO | PRBS errors of the lane chosen in 0x0B over its 32 check words, saturating at 65535 |
 | 0x80 + n | RO | lane n `rx_slip` |
+
+PRBS is checked by one checker that scans the lanes, with a pass flag for every lane (0x08, 0x09) and one full error counter for the lane chosen in 0x0B. A word checked out of lock counts as 16 errors.
+
+## Logic size and the flow
+
+The flow takes `slice_top`: `slice_logic` and each lane's RX and TX gearboxes, at their own clocks (`benches/flow/README.md`). Its synthesis in the flow gives 9,414 cells, 1,465 of them buffers that ABC adds for fanout and the floorplan takes out again, against the plan's target of under 10,000 (`make flow` by hand, run folder `build/run/flow-trim`). Each lane's `deskew_decoder` (52 cells) sits in the lane beside its deskew line and is not counted. The parts below come from a synthesis with the flow's own scripts that keeps the module boundaries (hand run, `build/run/count-trim5h`), so they add up to 10,443.
+
+| part | cells | plan's target |
+|---|---|---|
+| `rx_gearbox`, 18 | 2,124 | small, per lane |
+| `tx_gearbox`, 18 | 684 | small, per lane |
+| `slice_logic` itself: input register, visited word, lane mux, code overrides | 1,595 | 288 flops for the input register |
+| `track_loop`: Track and the lanes' code registers | 1,393 | under 1,000 |
+| `eye_trainer` with its `prbs_check` | 850 + 589 | under 1,500 for the trainer |
+| `word_align` | 795 | under 1,000 |
+| `regs` | 758 | under 1,000 |
+| `tx_launch` with its `prbs_gen` | 633 + 104 | under 2,500 for PRBS in all |
+| `zcal_fsm` | 390 | under 400 |
+| `idle_ctrl`, `train_seq` | 313, 215 | |
+
+Each RX gearbox delays its byte stream by the slip in two four-way stages and takes the word from the last two delayed bytes, and one PRBS generator feeds the four TX streams through a three-word delay line. Note that ABC maps the flat design at once, so a change of a few flip-flops can move the count by a few hundred cells either way (`doc/design_notes.rst`). Count the cells in the flow's own synthesis after every change to the logic.
+
+The same run took the layout to 0 route violations, +0.228 ns setup and +0.105 ns hold slack at slow and +1.187 ns setup and +0.053 ns hold slack at fast, with a 5% derate, in about 19 minutes on two threads while other engineers' runs kept the load average at 6 to 10 on 8 cores:
+
+| stage | wall time |
+|---|---|
+| synthesis | 37 s |
+| floorplan | 15 s |
+| placement | 70 s |
+| clock tree and repair | 35 s |
+| global routing | 54 s |
+| detailed routing, 5 passes, one antenna repair and a second route | 14 min 8 s |
+| fill, extraction, timing | 84 s |
 
 ## Timing of the runs
 
