@@ -898,8 +898,8 @@ them once by hand (schematic), and the whole lane was not run there.
    * - Block and bench
      - Result at the eight crossed corners
    * - Deskew line, ``deskew_line.sp``
-     - Largest step 8.0 to 13.4 ps, range 217 to 362 ps, not rerun with this
-       release's cells
+     - Largest step 8.2 to 13.7 ps, range 221 to 368 ps, with this release's
+       cells (``build/run/deskew_line-CORNER``)
    * - Data path split, ``rise_fall.sp``
      - Fall minus rise 0.5 to 7.5 ps, worst of codes 0, 7, 16, 23 and 31,
        with this release's front end
@@ -914,8 +914,14 @@ them once by hand (schematic), and the whole lane was not run there.
        (``build/run/frontend-r140-frontend_wake-sf_hot``), idle current 5.6
        to 7.5 uA a front end
    * - Calibration, ``run_zcal``
-     - Pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm, not rerun with
-       this release's cells
+     - Pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm without
+       mismatch, with this release's cells (``build/run/zcal-CORNER``)
+   * - Clock distribution, ``clock.sp``, ``clock_pins.sp``,
+       ``rx_back_start.sp``
+     - Highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg
+       skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay
+       at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart
+       (``make clock-crossed``, ``build/run/BENCH-CORNER``)
    * - Sampler and back end, ``sampler_offset.sp``, ``rx_back.sp``
      - Offset without mismatch 3.0 to 8.8 mV (ff_wcs setting it), 0 errors,
        least setup 321 ps, least hold 114 ps, with this release's sampler
@@ -927,6 +933,11 @@ them once by hand (schematic), and the whole lane was not run there.
      - 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps,
        pad 122 to 128 fF, with this release's driver
        (``build/run/int5-BLOCK-CORNER``)
+   * - Forwarded clock at the TX pads, ``tx_clock_spacing.sp``
+     - CKP rise to the next CKN rise 472.5 ps at sf_hot to 495.7 ps at
+       fs_cold (``ck_spacing_slow``), launch error of a single data edge at
+       most 29.3 ps, with this release's cells
+       (``build/run/tx_clock_spacing-CORNER``)
 
 Timing budget at the sampler
 ----------------------------

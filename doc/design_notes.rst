@@ -880,3 +880,239 @@ says otherwise.
        opposite states give the same word clock and words with it, and 1 ns
        apart with 4 of 8 bits different without it (rx_back_start.sp at
        typical, build/run/rx_back_start-typical).
+
+Crossed corners, clock distribution
+-----------------------------------
+
+The clock distribution's three benches and the older deskew line, zcal and
+clock-spacing decks were run once by hand at each of the eight crossed
+corners, outside CI, from the schematic with this release's cells. No block
+failed to work there: every deck ended without an ngspice error and found
+every measure. The clock runs were made by ``make clock-corners`` with
+``CLOCK_CORNERS`` set to four crossed corners, twice at once, which is what
+``make clock-crossed`` runs in one go. The older decks ran by
+``make deskew``, ``make zcal`` and ``make tx-spacing`` at each ``CORNER``.
+Each run folder is ``build/run/BENCH-CORNER`` (``clock``, ``clock_pins``,
+``back_start``, ``deskew_line``, ``zcal`` and ``tx_clock_spacing``), and
+``make clock-corners`` keeps each bench's output beside it in
+``build/run/BENCH-CORNER.txt``.
+
+Every clock figure is inside the limit that its row holds at typical, slow
+and fast. The first three lines are CI of f998479 with the same cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - leaf low (%), at most 10
+     - leaf high (%), at least 90
+     - leg skew (ps), at most 12.5
+     - spread move (ps), at most 3
+     - spine RC (ps), at most 2
+     - load cell charge (%), within 10
+     - back_start word bits apart, 0
+   * - typical
+     - -2.3
+     - 103.5
+     - 0.0
+     - 0.2
+     - 0.6
+     - -0.8
+     - 0
+   * - slow
+     - -2.6
+     - 103.9
+     - 0.0
+     - 0.3
+     - 0.6
+     - 3.7
+     - 0
+   * - fast
+     - -2.2
+     - 103.0
+     - 0.0
+     - 0.3
+     - 0.6
+     - -0.7
+     - 0
+   * - sf_cold
+     - -2.12
+     - 103.58
+     - 0.011
+     - 0.26
+     - 0.58
+     - -0.67
+     - 0
+   * - sf_hot
+     - -2.12
+     - 103.58
+     - 0.004
+     - 0.26
+     - 0.58
+     - -1.09
+     - 0
+   * - fs_cold
+     - -2.53
+     - 103.27
+     - 0.007
+     - 0.24
+     - 0.59
+     - 0.68
+     - 0
+   * - fs_hot
+     - -2.53
+     - 103.27
+     - 0.007
+     - 0.24
+     - 0.59
+     - 2.95
+     - 0
+   * - ss_cold
+     - -2.56
+     - 103.86
+     - 0.005
+     - 0.25
+     - 0.57
+     - 0.97
+     - 0
+   * - ff_hot
+     - -2.24
+     - 102.97
+     - 0.003
+     - 0.25
+     - 0.59
+     - -1.27
+     - 0
+   * - ss_bcs
+     - -2.56
+     - 103.84
+     - 0.029
+     - 0.24
+     - 0.57
+     - 3.69
+     - 0
+   * - ff_wcs
+     - -2.17
+     - 103.00
+     - 0.004
+     - 0.25
+     - 0.60
+     - -0.68
+     - 0
+
+Note that the clock bench runs every corner at the drift bench's six supply
+and temperature points with the corner's own process and passives, and adds
+the corner's point with lane 0 on its back end. The leaf levels and the
+spread move therefore come out the same at sf_cold and sf_hot and at fs_cold
+and fs_hot, and ss_cold and ff_hot repeat slow and fast. The leg skew stays
+under 0.03 ps because both legs are the same cells without mismatch, so no
+corner can move it. The legs' mismatch is read by the match bench, which was
+not run at the crossed corners. Without the common reset the two back ends'
+words differed in 1 to 4 of 8 bits at every crossed corner, so back_start
+still tells the two starts apart there. The clock bench took 154 to 216 CPU s
+a corner, with two benches running at once and load averages of 7.0 to 14.2
+read on the machine during the runs.
+
+The older decks ran at typical, slow and fast in the same set of runs. The
+calibration is without mismatch and gives the worse of the searches at 297
+and 303 ohm. The clock-spacing deck has no row. Its figures are the mean
+time from a CKP rise to the next CKN rise at the TX pads and the largest
+launch error of a single data edge (the time to the next clock crossing less
+250 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - deskew step (ps), at most 15
+     - deskew range (ps), at least 150
+     - pull-up (ohm), 27 to 33
+     - pull-down (ohm), 27 to 33
+     - CKP to CKN at the TX pads (ps)
+     - worst launch error (ps)
+   * - typical
+     - 10.7
+     - 289.4
+     - 30.3
+     - 30.2
+     - 489.5
+     - -18.5
+   * - slow
+     - 14.0
+     - 374.9
+     - 30.9
+     - 30.7
+     - 481.1
+     - -29.9
+   * - fast
+     - 8.0
+     - 217.4
+     - 30.5
+     - 30.7
+     - 490.0
+     - -13.7
+   * - sf_cold
+     - 11.0
+     - 283.0
+     - 30.8
+     - 30.6
+     - 483.8
+     - -17.1
+   * - sf_hot
+     - 11.2
+     - 286.5
+     - 30.2
+     - 30.6
+     - 472.5
+     - -25.0
+   * - fs_cold
+     - 10.4
+     - 286.3
+     - 29.8
+     - 29.8
+     - 495.7
+     - -14.2
+   * - fs_hot
+     - 10.6
+     - 290.3
+     - 31.0
+     - 31.3
+     - 489.7
+     - -21.8
+   * - ss_cold
+     - 13.7
+     - 368.1
+     - 30.6
+     - 30.5
+     - 489.8
+     - -18.3
+   * - ff_hot
+     - 8.2
+     - 221.1
+     - 31.0
+     - 31.5
+     - 480.9
+     - -19.9
+   * - ss_bcs
+     - 9.8
+     - 264.5
+     - 30.1
+     - 30.0
+     - 481.1
+     - -29.3
+   * - ff_wcs
+     - 11.6
+     - 310.0
+     - 30.1
+     - 30.2
+     - 490.1
+     - -13.6
+
+The deskew and calibration figures are inside their rows' limits at every
+crossed corner, and the three corners repeat CI of f998479's deskew figures
+to 0.1 ps. The one miss is the leg spacing at the TX pads, 472.5 ps at
+sf_hot against 489.5 ps at typical, which ``ck_spacing_slow`` in
+``signoff/pending`` already lists. The data lane's odd bits carry the same
+buffer offset, so the mean launch error at sf_hot is -9.0 ps on CKP edges and
+-4.9 ps on CKN edges. The calibration's 10 mismatch samples were not run at
+the crossed corners.

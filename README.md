@@ -99,13 +99,15 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 
 | block and bench | crossed-corner result (schematic) |
 |---|---|
-| deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 217 to 362 ps, not rerun with this release's cells |
+| deskew line, `deskew_line.sp` | largest step 8.2 to 13.7 ps, range 221 to 368 ps, with this release's cells (`build/run/deskew_line-CORNER`) |
 | data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: up to 12.7 ps at sf_hot and ff_hot with the termination-copy replica (4.8 ps at typical, 10.1 ps at fast; `build/run/fe-new/rise_fall-CORNER`, before the clock distribution; `frontend_split_skew`) |
 | front end, `frontend_offset.sp`, `frontend_sigma.sp`, `rx_front_bias.sp`, `rx_front_pad.sp`, `rx_front_loop.sp`, `frontend_wake.sp` | trip point without mismatch -2.2 to +2.4 mV and at most 27.5 mV with 3 sigma pooled over 64 copies (ff_hot); PRBS7 delay spread at most 9.6/7.1 ps (rise/fall, at slow, 0 errors); trim loop phase margin 50.5 to 81.3 degrees; wake settles within 22.9 ns (fs_hot); idle current 5.0 to 8.3 uA a front end (`make frontend-offset-corners` and the front end's sixth-round hand runs in `build/run/fe-new`) |
 | sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset without mismatch 3.0 to 8.8 mV (ff_wcs), 0 errors, least setup 321 ps, least hold 114 ps, with this release's sampler (`build/run/int5-crossed`) |
-| calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm, not rerun with this release's cells |
+| calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm without mismatch, with this release's cells (`build/run/zcal-CORNER`) |
+| clock distribution, `clock.sp`, `clock_pins.sp`, `rx_back_start.sp` | highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart (`make clock-crossed`, `build/run/BENCH-CORNER`) |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
 | TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF, with this release's driver (`build/run/int5-BLOCK-CORNER`) |
+| forwarded clock at the TX pads, `tx_clock_spacing.sp` | CKP rise to the next CKN rise 472.5 ps at sf_hot to 495.7 ps at fs_cold (`ck_spacing_slow`), launch error of a single data edge at most 29.3 ps, with this release's cells (`build/run/tx_clock_spacing-CORNER`) |
 
 ## Using it
 

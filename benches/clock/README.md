@@ -12,6 +12,8 @@ make clock CORNER=slow
 
 The run folder is `build/run/clock-CORNER`. The script runs the deck at the corner's own supply and temperature and at the drift bench's six points (1.14, 1.2 and 1.26 V at -40 and 125 C), one after another (`CLOCK_JOBS=N` runs N at once by hand).
 
+`make clock-corners` runs the clock, clock_pins and back_start benches at typical, slow and fast, or at the corners listed in `CLOCK_CORNERS`, and `make clock-crossed` runs them at the eight crossed corners, outside CI. Each bench's output is kept in `build/run/BENCH-CORNER.txt`, and the target fails at the end if a bench failed or its deck counted a failed measure.
+
 ## Figures
 
 | figure | meaning |
