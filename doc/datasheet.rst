@@ -989,7 +989,7 @@ measured column gives what the runs show.
    * - Half the RX-pad eye width at slow, neighbours switching
      - 175 ps
      - 212 ps (0.849 UI)
-     - schematic, CI of 09315fd
+     - schematic, CI of f998479
    * - Front-end trip-point offset on the slowest PRBS7 crossing (1.95 mV/ps)
      - 15 ps (30 mV)
      - 8.0 ps (15.5 mV, mean and 3 sigma of 10 samples at typical). The
@@ -1003,16 +1003,18 @@ measured column gives what the runs show.
      - schematic, ``tests/cases/model/CORNER/sampler.txt``
    * - Deskew quantisation, half the largest step
      - 7.5 ps
-     - 6.9 ps at slow
-     - schematic, CI of 09315fd
+     - 7.0 ps at slow
+     - schematic, CI of f998479
    * - Track dither
      - 15 ps
      - not run as a term of its own
      -
    * - CKP against CKN leg mismatch
      - 12.5 ps
-     - 2.8, 2.0 and 2.2 ps without mismatch
-     - schematic, CI of 09315fd
+     - 5.9, 2.5 and 4.2 ps through the channel without mismatch at typical,
+       slow and fast, 0.01 to 0.02 ps from ideal pad edges; up to 32.1 ps
+       in the ten mismatch samples at typical (14 ps rms)
+     - schematic, CI of f998479 (match and clock benches)
    * - Track step against a lane's own code over the ramp and supply step
      - 2 ps
      - not run as a term of its own
@@ -1020,21 +1022,24 @@ measured column gives what the runs show.
    * - Drift of a lane's clock leaf against the Track lane's leaf along the
        spine
      - 3 ps
-     - not built, since this release has no clock spine
-     -
+     - 0.25 ps of move in the near-to-far spread over the drift bench's six
+       supply and temperature points
+     - schematic, CI of f998479 (clock bench)
    * - Training against mission launch, the training launch error less the
        mission one
      - 8 ps
      - 2.9, 7.6 and 2.1 ps at typical, slow and fast (2.6 less -0.3, 6.5
        less -1.1 and 2.8 less 0.7 ps)
-     - schematic, match bench, CI of 09315fd
+     - schematic, match bench, CI of f998479
    * - Rise and fall split at the sampler input, worst of codes 0, 7, 16, 23
        and 31
      - 7.5 ps
-     - 2.6, 7.2 and 2.6 ps at typical, slow and fast, and 0.5 to 7.5 ps at
-       the eight crossed corners
-     - schematic, CI of 09315fd (row ``rise_fall_split``), crossed corners
-       by hand (``build/run/frontend-new-rise_fall-CORNER``)
+     - 4.0, 3.5 and 10.2 ps at typical, slow and fast on a 1010 from an
+       ideal 30 ohm source, and up to 12.7 ps at the crossed corners. On the
+       match bench's PRBS7 window through the lane's own driver the fall
+       comes 24.6, 30.6 and 13.8 ps after the rise, RX pad to sampler
+     - schematic, CI of f998479 (rows ``rise_fall_split`` and ``path_match``),
+       crossed corners by hand (``build/run/fe-new``)
    * - Sampler decision point, rising against falling data
      - not in the plan
      - 12.1, 18.7 and 8.0 ps at typical, slow and fast (rising data is
@@ -1051,16 +1056,19 @@ measured column gives what the runs show.
      -
      -
 
-The launch and split lines are set at their measured worst values (7.6 ps at
-slow, and 7.5 ps at a crossed corner), and a rise of either term past its line
-is a fault. Half the sampler's
+The launch line is set at its measured worst value (7.6 ps at slow). The
+split line of 7.5 ps holds on a 1010 at the three corners but not at fast
+(10.2 ps), and the mission split through the lane's own driver is three
+times the line, because the front end's split follows the pad's level, which
+moves with the recent bits (path_match in Open items). The leg mismatch line
+holds without mismatch but not across the match bench's samples. Half the sampler's
 aperture at slow is larger than the 20 ps allowed for it with the clock
 jitter, and the front end's 16-instance spread is larger than its 30 mV
 line. Neither the decision-point term nor the run-length term is in the
 plan's lines. The budget's first line is conservative, because the first lane
 measured about 200 ps a side at the sampler inputs at slow, so the model's
 margin rows decide. They carry the measured tables and the random terms
-below, and give at least 0.327 UI a side at every corner (CI of 09315fd).
+below, and give at least 0.352 UI a side at every corner (CI of f998479).
 
 The random terms are assumptions of the model, because ngspice's devices are
 silent in transient and no transistor run measures jitter or noise.
