@@ -225,6 +225,16 @@ CI (`.ci/run`) took 5,466 s on 8 cores for CI of f998479, against the 30 minutes
 
 The lane corners set the critical path, and the clock distribution's 36 leaves and 30 to 34 load cells add about a fifth to the lane, match and drift decks.
 
+## Planted faults
+
+`signoff run` plants each fault of the configuration in a copy of the project and expects one row to fail. Each patch in `tests/faults/` begins by saying that it is a deliberate test bug.
+
+| fault | slip | row that must fail |
+|---|---|---|
+| `logic_vote_sign.patch` | the shared eye trainer takes the even sampler's vote with the wrong sign | `logic_failures` |
+| `frontend_replica_sink.patch` | the threshold replica's sink resistor at four times the front end's | `frontend_offset` |
+| `clock_leg_slip.patch` | the CKN leg's own copy of the clock buffer with its last stage a decade small, about 170 ps of leg skew at typical | `clock_leg_skew` |
+
 ## Open items
 
 Every unmet row and every part not built yet is listed in `signoff/pending`, with its reason. CI prints that file.
