@@ -1,0 +1,18 @@
+# Drawn cells
+
+LAYOUT_CELLS := delay_inverter sr_latch sampler
+
+.PHONY: gds gds-all
+
+# Write build/gds/CELL.gds from its klayout.db script, and the schematic that LVS reads
+# LVS reads the schematic without its estimated wire loads, which the drawn wires replace.
+gds:
+	@test -n "$(CELL)" || { echo "gds: name the cell, make gds CELL=NAME" >&2; exit 1; }
+	@test -f layout/$(CELL).py || { echo "gds: no layout/$(CELL).py" >&2; exit 1; }
+	@test -x "$$PYTHON_EXE" || { echo "gds: PYTHON_EXE must name KLayout's python" >&2; exit 1; }
+	@mkdir -p $(BUILD)/gds $(BUILD)/lvs
+	cd layout && $$PYTHON_EXE $(CELL).py $(CURDIR)/$(BUILD)/gds/$(CELL).gds
+	sed '/wire_scale/d' cells/$(CELL).spice > $(BUILD)/lvs/$(CELL).spice
+
+gds-all:
+	@for cell in $(LAYOUT_CELLS); do $(MAKE) --no-print-directory gds CELL=$$cell || exit 1; done
