@@ -122,6 +122,12 @@ class Drawing:
         self.box("metal1", metal_left, centre - 0.13, metal_right, centre + 0.13)
         return centre
 
+    def poly_contact(self, x, y):
+        """Contact on a poly pad with a Metal1 pad of the least area."""
+        self.box("gatpoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+        self.box("metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
     # Vias
 
     def via1(self, x, y, horizontal=True):
