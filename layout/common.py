@@ -14,7 +14,9 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "metal1.label": (8, 25), "via1": (19, 0),
     "metal2": (10, 0), "metal2.label": (10, 25), "via2": (29, 0),
-    "metal3": (30, 0), "metal3.label": (30, 25),
+    "metal3": (30, 0), "metal3.label": (30, 25), "via3": (49, 0),
+    "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 
 # Contacts and vias in um
@@ -108,7 +110,7 @@ class Drawing:
 
         # contacts along the bar at 0.34 pitch
         span = bar_right - bar_left - 2 * 0.07
-        count = max(1, int((span - CONT) / 0.34) + 1)
+        count = max(1, int((span - CONT) / 0.34 + 1e-6) + 1)
         start = (bar_left + bar_right) / 2 - (count - 1) * 0.34 / 2
         for index in range(count):
             cx = start + index * 0.34
@@ -146,6 +148,14 @@ class Drawing:
         self.box("via2", x - half, y - half, x + half, y + half)
         self.box("metal2", x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
         self.box("metal3", x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
+
+    def stack(self, x, y, top, bottom=1):
+        """Vias from Metal<bottom> to Metal<top> at one point, with pads of the least area."""
+        for level in range(bottom, top):
+            self.box(f"via{level}", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+        for level in range(bottom, top + 1):
+            half = 0.155 if level == 1 else 0.19
+            self.box(f"metal{level}", x - half, y - half, x + half, y + half)
 
     def stripe_via(self, device, index, y):
         """Via1 on a source or drain stripe, the stripe widened under it."""
