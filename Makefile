@@ -8,7 +8,7 @@ APT_PACKAGES := cmake g++ make gawk rsync tcl python3-matplotlib python3-numpy
 
 .PHONY: setup all meas test test-meas test-channel lane channel deskew sampler match power drift signoff plots plot-channel plot-eye clean
 
-all: meas logic model
+all: meas logic model gds-all
 
 # packages the build, benches and plots use
 setup:
@@ -51,7 +51,7 @@ test-channel: meas
 	  --tran $(BUILD)/run/channel-pulse/channel_pulse.txt --pulse 500e-12 --edge 16e-12 --start 100e-12
 
 # tests and sign-off
-test: test-meas test-logic test-channel test-lane
+test: test-meas test-logic test-channel test-lane test-layout
 
 signoff: all
 	signoff run signoff/saulane.toml

@@ -880,3 +880,56 @@ says otherwise.
        opposite states give the same word clock and words with it, and 1 ns
        apart with 4 of 8 bits different without it (rx_back_start.sp at
        typical, build/run/rx_back_start-typical).
+
+Drawn cells
+-----------
+
+Entries in this section are from the first drawings of the sampler, the SR
+latch and the delay inverter (``make gds-all``), checked by ``signoff run
+--only drc,lvs`` on their own configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS refused every cell before it compared a device.
+     - The schematics carry their estimated wire loads as capacitors, which
+       LVS counts as ideal elements.
+     - ``make gds`` also writes ``build/lvs/CELL.spice``, the schematic
+       without its ``wire_scale`` lines, and LVS reads that file. The lane
+       still simulates the schematics with their wire loads.
+   * - The two reference resistors were 103.18 um long in LVS against
+       100 um in the schematic.
+     - Each resistor is bent into eight stripes, and the extraction counts
+       every bend at its centre line. Stripes of 11.865 um, which give the
+       schematic's 51.5 kohm in the PCell, read 3.2% long.
+     - Stripes of 11.47 um, which LVS reads as 100 um. The kit's model puts
+       about 3% less resistance on them. Both resistors are equal, so the
+       reference stays at half the supply.
+   * - pSD spacing of 0.04 um under the resistors.
+     - The resistors' implant ended 0.04 um above the substrate rail's tap.
+     - Resistors moved 0.35 um up.
+   * - SalBlock spacing of 0.34 um between the two resistors.
+     - The gap was sized for the resistor bodies, not for their salicide
+       blocks, which need 0.42 um.
+     - Gap of 0.44 um.
+   * - pSD spacing of 0.29 um between the precharge PMOS and the first
+       buffer PMOS.
+     - The buffers sat 4.4 um from the axis.
+     - Buffers moved 0.1 um out.
+   * - Cont enclosure by GatPoly short at the ends of the pair's gate straps.
+     - The poly bars stopped at the outer gates' edges.
+     - Bars extended 0.15 um past the outer gates.
+   * - Metal1 area below 0.09 um2 on the enable switch's gate strap.
+     - A rounding in the contact count put one contact on a bar that takes
+       two.
+     - Count taken with a small tolerance.
+   * - Metal4 notches where the clock's jog met its via stack.
+     - The jog was narrower than the stack's pad.
+     - Jog and riser as wide as the pad.
+   * - Metal1 notch at the delay inverter's middle-node via.
+     - The via's Metal1 pad was turned across the 0.26 um bar.
+     - Pad turned along the bar.

@@ -16,3 +16,16 @@ gds:
 
 gds-all:
 	@for cell in $(LAYOUT_CELLS); do $(MAKE) --no-print-directory gds CELL=$$cell || exit 1; done
+
+.PHONY: test-layout latch delay-match
+
+# Measurement decks of the drawn cells' benches on known signals
+test-layout:
+	tools/deck_cases tests/cases/layout/*.sp
+
+# The drawn cells' benches at one corner, on the schematics (signoff sim runs them on the layouts)
+latch:
+	CORNER=$(CORNER) benches/latch/run_latch
+
+delay-match:
+	CORNER=$(CORNER) benches/run_deck benches/blocks/delay_match.sp

@@ -1,0 +1,10 @@
+Delay match measure on known edges, the clock input never moves
+* expect: fail
+vsupply vdd 0 1.2
+vdin data_in 0 pwl(0 0 5.09n 0 5.11n 1.2 5.59n 1.2 5.61n 0)
+vdout data_out 0 pwl(0 0 5.1200n 0 5.1400n 1.2 5.6450n 1.2 5.6650n 0)
+vcin clock_in 0 0
+vcout clock_out 0 pwl(0 0 5.3800n 0 5.4000n 1.2)
+.tran 1p 6.5n
+.include benches/blocks/delay_match_meas.spice
+.end
