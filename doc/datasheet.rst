@@ -491,7 +491,7 @@ CI of f998479 unless its run column names another run.
      - 0 errors
      - schematic
      - CI of f998479
-     - met, on schematic samplers; the extracted samplers wait for their layout (layout_sampler)
+     - met, on schematic samplers; the drawn samplers are not in the lane yet (layout_sampler)
    * - ``prbs_bits``
      - at least 127 bits
      - 144 bits
@@ -814,8 +814,9 @@ The rows not met, and why:
   data path's fall comes 35 to 38 ps after its rise through the channel, and
   in sample 9 the CKN leg comes 32 ps after the CKP leg (``signoff/pending``).
 - ``prbs`` requires the extracted samplers. The sampler, SR latch and delay
-  inverters are not drawn yet, so the row passes on schematic samplers until
-  they are (``layout_sampler`` in ``signoff/pending``). A lane run compares
+  inverter are drawn and signed off in their own configurations, but the
+  lane's benches do not take the extracted cells yet, so the row passes on
+  schematic samplers (``layout_sampler`` in ``signoff/pending``). A lane run compares
   128 to 144 bits, which proves no low error rate.
 - ``wake`` is 9 word clocks against the stretch goal of 8. A 3-word preamble
   would give 8 but leaves the front ends no time to settle

@@ -9,7 +9,7 @@ PITCH = L + 0.38
 
 drawing = Drawing("sr_latch")
 
-# Rows
+# Row heights
 rail_height = 0.78
 x0 = 0.6
 y_n = rail_height + 0.6
@@ -18,7 +18,7 @@ y_q = y_in + 0.5
 y_qb = y_q + 0.6
 y_p = y_qb + 0.5
 
-# Devices in one diffusion each, stripes q n1 vss n2 qb below and vdd q vdd qb vdd above
+# Place each row on one diffusion, stripes q n1 vss n2 qb below and vdd q vdd qb vdd above
 # The reset half mirrors the set half about the shared supply stripe.
 nmos = [drawing.mos("nmos", x0 + index * PITCH, y_n, W_N, L, 1) for index in range(4)]
 pmos = [drawing.mos("pmos", x0 + index * PITCH, y_p, W_P, L, 1) for index in range(4)]
@@ -28,7 +28,7 @@ gates = [(device.gates[0][0] + device.gates[0][1]) / 2 for device in nmos]
 axis = centres[2]
 width = 2 * axis
 
-# Supply rails with taps
+# Draw the supply rails with taps
 drawing.ptap(0, 0, width, rail_height)
 drawing.box("metal1", 0, 0, width, rail_height)
 y_rail = pmos[0].top + 0.6
@@ -41,17 +41,17 @@ for index in (0, 2, 4):
     left, right = stripes[index]
     drawing.box("metal1", left, pmos[0].top - 0.2, right, y_rail + 0.01)
 
-# Gate columns from the nmos to the pmos row
+# Run each gate from nmos to pmos
 for centre in gates:
     drawing.box("gatpoly", centre - L / 2, nmos[0].top, centre + L / 2, pmos[0].bottom)
 
-# Inputs on the outer columns
+# Contact the inputs on the outer gates
 drawing.poly_contact(gates[0], y_in)
 drawing.poly_contact(gates[3], y_in)
 drawing.label("metal1", "s_b", gates[0], y_in)
 drawing.label("metal1", "r_b", gates[3], y_in)
 
-# Cross-coupled gates, each taken to a via on the axis
+# Take the cross-coupled gates to the axis
 drawing.poly_contact(gates[2], y_q)
 drawing.box("metal1", axis - 0.1, y_q - 0.13, gates[2], y_q + 0.13)
 drawing.via1(axis, y_q, horizontal=False)
@@ -59,7 +59,7 @@ drawing.poly_contact(gates[1], y_qb)
 drawing.box("metal1", gates[1], y_qb - 0.13, axis + 0.1, y_qb + 0.13)
 drawing.via1(axis, y_qb, horizontal=False)
 
-# Outputs on Metal2, equal in length on both sides
+# Route both outputs on equal Metal2
 y_n_mid = (nmos[0].bottom + nmos[0].top) / 2
 y_p_mid = (pmos[0].bottom + pmos[0].top) / 2
 for stripe_n, stripe_p, y_track in ((0, 1, y_q), (4, 3, y_qb)):
@@ -73,7 +73,7 @@ for stripe_n, stripe_p, y_track in ((0, 1, y_q), (4, 3, y_qb)):
 drawing.label("metal2", "q", centres[0], (y_n_mid + y_q) / 2)
 drawing.label("metal2", "qb", centres[4], (y_n_mid + y_qb) / 2)
 
-# Supply labels
+# Label the supplies
 drawing.label("metal1", "vss", axis, rail_height / 2)
 drawing.label("metal1", "vdd", axis, y_rail + 0.5)
 
