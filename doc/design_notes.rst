@@ -933,3 +933,15 @@ latch and the delay inverter (``make gds-all``), checked by ``signoff run
    * - Metal1 notch at the delay inverter's middle-node via.
      - The via's Metal1 pad was turned across the 0.26 um bar.
      - Pad turned along the bar.
+   * - The data path's delay inverter ran 4.3 ps ahead of the clock leaf at
+       slow without mismatch, and the row's mean less 3 sigma of 10 samples
+       reached -10.7 ps against 10 ps (extracted cells,
+       ``build/signoff/delay_inverter``).
+     - The data path's load (two samplers' inputs, the 3 um dummy gate in
+       ``rx_data`` and 5 fF of wire) is lighter than a clock leaf's (a
+       sampler's clock pin, the divider's and deserialiser's clock gates and
+       8 fF).
+     - None yet. A 4 um dummy takes 0.7 ps of the 4.3 ps at slow
+       (``build/run/delay_match-dummy4u-slow``). The dummy is part of the
+       lane's data path and was left as it is. The miss is listed in
+       ``signoff/pending``.

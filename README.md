@@ -2,7 +2,7 @@
 
 saulane is one slice of a die-to-die PHY for chiplets on an organic package, on IHP SG13G2 1.2 V CMOS. A slice carries 16 single-ended data lanes, a Valid lane and a Track lane at 2 Gb/s NRZ, and a differential forwarded clock at 1 GHz. Clocking is half rate: the even sampler fires on the rising edge of the CKP leg and the odd sampler on the rising edge of the CKN leg. The TX launches the clock 0.5 UI (250 ps) after the data, and the clock and data paths are built from the same cells so that they match at the sampler and move together with supply and temperature. There is no equaliser. The slice trains itself: the logic calibrates the driver impedance against an off-chip 300 ohm resistor, centres every lane's deskew code on its own edges, and the Track lane keeps the codes centred.
 
-This release holds one data lane and the whole RX clock distribution (both legs' spine drivers and all 36 clock leaves) as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The drawn cells are not built yet (see [Open items](#open-items)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
+This release holds one data lane and the whole RX clock distribution (both legs' spine drivers and all 36 clock leaves) as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The sampler, the SR latch and the delay inverter are drawn and checked in their own configurations, but the lane still simulates their schematics (see [Drawn cells](#drawn-cells)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
 
 ## Block diagram
 
@@ -184,6 +184,39 @@ CI (`.ci/run`) took 5,466 s on 8 cores for CI of f998479, against the 30 minutes
 | clock, 7 points a corner | 190 to 200 a corner |
 
 The lane corners set the critical path, and the clock distribution's 36 leaves and 30 to 34 load cells add about a fifth to the lane, match and drift decks.
+
+## Drawn cells
+
+The sampler, the SR latch and the delay inverter are drawn by short klayout.db scripts, `layout/sampler.py`, `layout/sr_latch.py` and `layout/delay_inverter.py`, with a few shared helpers in `layout/common.py`. Each script places the kit's own PCells at the schematic's sizes and draws the wires, the substrate and well taps and the port labels. `make gds CELL=NAME` runs one script with KLayout's python (`$PYTHON_EXE`) and writes `build/gds/NAME.gds`, and `make gds-all` writes all three (`make all` includes it). The GDS files are not committed.
+
+| cell | size (um) | layout |
+|---|---|---|
+| `sampler` | 38.4 by 15.8 | Input pair in four fingers a side (1.5 um each) in the order AABBBBAA on one diffusion, so both devices have one centroid, with a dummy at each end tied to the tail. Latch, reset devices and output buffers are mirrored about the pair's axis, and the cross-coupling wires are equal in length. The pair's drains reach the latch on Metal3 tracks of equal length, and the clock runs up the axis on Metal4. The 150 fF MIM sits beside the pair with its bottom plate on the ground rail, and the two reference resistors are bent into eight stripes each. |
+| `sr_latch` | 4.2 by 8.8 | Both NAND halves on one diffusion, mirrored about the shared supply stripe, with q and qb on Metal2 of equal length. |
+| `delay_inverter` | 6.6 by 12.0 | One layout, used by the data path and by every clock leaf. |
+
+The wiring of each mirrored pair of nodes is equal within 0.15 fF, as extracted from the layouts (`signoff extract signoff/sampler.toml sampler sr_latch`, capacitance only):
+
+| nodes | wiring (fF) |
+|---|---|
+| sampler `latchn`, `latchp` | 3.07, 3.11 |
+| sampler `xn`, `xp` (pair drains) | 3.23, 3.38 |
+| sampler `bufn`, `bufp` | 1.38, 1.42 |
+| sampler `outn`, `outp` | 0.89, 0.93 |
+| SR latch `q`, `qb` | 1.72, 1.73 |
+
+Each cell has its own configuration of kind analog, `signoff/sampler.toml`, `signoff/sr_latch.toml` and `signoff/delay_inverter.toml`, at the slice's three corners. It runs DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction and one row on the extracted netlist. A row's bench holds only drawn cells. What the lane puts around them beyond that is written into the deck as kit devices: the spine driver's last two stages in front of the delay inverters, the clock pins of the divider and deserialiser, the deserialiser's first stage on the latch outputs, and the lane's wire estimates. LVS reads each schematic without its estimated wire loads (`build/lvs/CELL.spice`, which `make gds` writes), because those capacitors are not drawn devices. The lane's configuration, `signoff/saulane.toml`, still simulates the schematics with their wire loads (`layout_sampler`, `layout_sr_latch` and `layout_delay_inverter` in `signoff/pending`).
+
+| row (configuration) | figure | typical | slow | fast | limit | source and run |
+|---|---|---|---|---|---|---|
+| `sampler_offset` (`signoff/sampler.toml`) | input-referred offset, mean and 3 sigma of 20 mismatch samples | -12.4 and +24.5 mV | not in the row | not in the row | within 25 mV at typical, the specification's sampler row | extracted sampler and SR latch, hand run of `signoff run -j 1 signoff/sampler.toml` on a shared machine (`build/signoff/sampler`) |
+| `latch_errors` (`signoff/sr_latch.toml`) | wrong SR latch outputs behind both samplers, PRBS7 at 2 Gb/s | 0 of 82 | 0 of 82 | 0 of 82 | 0, over at least 64 decisions (own row) | extracted SR latch and sampler, hand run of `signoff run -j 1 signoff/sr_latch.toml` (`build/signoff/sr_latch`) |
+| set, reset and clock to q of the even latch (printed) | delay | 43.2, 80.5, 166.0 ps | 61.2, 114.3, 233.3 ps | 30.3, 57.8, 120.4 ps | no row | same run |
+| `delay_match` (`signoff/delay_inverter.toml`) | data path's cell delay less the clock leaf's, worse data edge against the leaf's rising edge, mean and 3 sigma of 10 mismatch samples | -8.2 and +1.3 ps | -10.7 and +1.4 ps | -6.7 and +1.0 ps | within 10 ps at every corner (own row) | extracted delay inverter, sampler and SR latch, hand run of `signoff run -j 1 signoff/delay_inverter.toml` (`build/signoff/delay_inverter`) |
+
+The sampler's offset meets its row by 0.5 mV. The offset is read from a ramp in 0.5 mV steps, and the schematic gave -11.3 and +22.5 mV in CI of f998479. The delay match misses at slow, because the data path's cell drives a lighter load than a clock leaf and runs 4.3 ps ahead of it without mismatch (`delay_inverter:spec:delay_match` in `signoff/pending`).
+
+The reference resistors are drawn so that LVS reads the schematic's 100 um. The kit's model gives the bent resistor about 3% less resistance than a straight one of that length, the same for both, so the reference stays at half the supply (`doc/design_notes.rst`). `make latch` and `make delay-match` run the two new benches on the schematics at one corner (`CORNER=slow`), and `signoff sim signoff/CONFIG.toml BENCH` runs them on the extracted cells. `make test-layout` checks the delay measure on known edges in both orders and on inputs with a missing edge, which must fail.
 
 ## Open items
 
