@@ -888,6 +888,13 @@ path_match missed at mismatch sample 9 (53.7 ps, CI of f998479). Every
 figure here is from the schematic at typical. The runs are in
 ``build/run/pm-*`` and were made by hand outside CI.
 
+Drawn cells
+-----------
+
+Entries in this section are from the first drawings of the sampler, the SR
+latch and the delay inverter (``make gds-all``), checked by ``signoff run
+--only drc,lvs`` on their own configurations.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -1281,3 +1288,54 @@ sf_hot against 489.5 ps at typical, which ``ck_spacing_slow`` in
 buffer offset, so the mean launch error at sf_hot is -9.0 ps on CKP edges and
 -4.9 ps on CKN edges. The calibration's 10 mismatch samples were not run at
 the crossed corners.
+
+   * - LVS refused every cell before it compared a device.
+     - The schematics carry their estimated wire loads as capacitors, which
+       LVS counts as ideal elements.
+     - ``make gds`` also writes ``build/lvs/CELL.spice``, the schematic
+       without its ``wire_scale`` lines, and LVS reads that file. The lane
+       still simulates the schematics with their wire loads.
+   * - The two reference resistors were 103.18 um long in LVS against
+       100 um in the schematic.
+     - Each resistor is bent into eight stripes, and the extraction counts
+       every bend at its centre line. Stripes of 11.865 um, which give the
+       schematic's 51.5 kohm in the PCell, read 3.2% long.
+     - Stripes of 11.47 um, which LVS reads as 100 um. The kit's model puts
+       about 3% less resistance on them. Both resistors are equal, so the
+       reference stays at half the supply.
+   * - pSD spacing of 0.04 um under the resistors.
+     - The resistors' implant ended 0.04 um above the substrate rail's tap.
+     - Resistors moved 0.35 um up.
+   * - SalBlock spacing of 0.34 um between the two resistors.
+     - The gap was sized for the resistor bodies, not for their salicide
+       blocks, which need 0.42 um.
+     - Gap of 0.44 um.
+   * - pSD spacing of 0.29 um between the precharge PMOS and the first
+       buffer PMOS.
+     - The buffers sat 4.4 um from the axis.
+     - Buffers moved 0.1 um out.
+   * - Cont enclosure by GatPoly short at the ends of the pair's gate straps.
+     - The poly bars stopped at the outer gates' edges.
+     - Bars extended 0.15 um past the outer gates.
+   * - Metal1 area below 0.09 um2 on the enable switch's gate strap.
+     - A rounding in the contact count put one contact on a bar that takes
+       two.
+     - Count taken with a small tolerance.
+   * - Metal4 notches where the clock's jog met its via stack.
+     - The jog was narrower than the stack's pad.
+     - Jog and riser as wide as the pad.
+   * - Metal1 notch at the delay inverter's middle-node via.
+     - The via's Metal1 pad was turned across the 0.26 um bar.
+     - Pad turned along the bar.
+   * - The data path's delay inverter ran 4.3 ps ahead of the clock leaf at
+       slow without mismatch, and the row's mean less 3 sigma of 10 samples
+       reached -10.7 ps against 10 ps (extracted cells,
+       ``build/signoff/delay_inverter``).
+     - The data path's load (two samplers' inputs, the 3 um dummy gate in
+       ``rx_data`` and 5 fF of wire) is lighter than a clock leaf's (a
+       sampler's clock pin, the divider's and deserialiser's clock gates and
+       8 fF).
+     - None yet. A 4 um dummy takes 0.7 ps of the 4.3 ps at slow
+       (``build/run/delay_match-dummy4u-slow``). The dummy is part of the
+       lane's data path and was left as it is. The miss is listed in
+       ``signoff/pending``.
