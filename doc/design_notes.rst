@@ -1281,3 +1281,27 @@ sf_hot against 489.5 ps at typical, which ``ck_spacing_slow`` in
 buffer offset, so the mean launch error at sf_hot is -9.0 ps on CKP edges and
 -4.9 ps on CKN edges. The calibration's 10 mismatch samples were not run at
 the crossed corners.
+
+Track lane at three corners
+---------------------------
+
+The runs are hand runs of ``make lane-track`` and ``make lane-track-pattern``
+from the schematic with this release's cells, in
+``build/run/lanevar-track-CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At the model's Track code the rising edges reach the sampler 8.0,
+       19.1 and 10.6 ps ahead of its decision point at typical, slow and
+       fast, against deskew steps of 10.0, 12.0 and 7.7 ps, and every CKP
+       vote is late.
+     - Not established. The data path under 1010 is 2.8, 5.2 and 1.0 ps
+       faster on rising edges than the model's 1010 term, so most of the
+       offset lies outside the data path, in the same direction as the
+       model's late margin against the transistor lane.
+     - Open (``track_lane_transistor``). No cell was changed.

@@ -87,7 +87,7 @@ Generated from CI of f998479 by `tools/results_tables.py --values build/signoff/
 | spine wire delay from the driver tap to either end, worst point (`spine_rc`) | 0.6 ps | 0.6 ps | 0.6 ps | own row, at most 2 ps | schematic, CI of f998479 |
 | load cell against a lane's clock pins, charge of each edge of each leg, worst (`clock_load_charge`) | -0.8% | 3.7% | -0.7% | own row, within 10% | schematic, CI of f998479 |
 | word bits that differ between two lanes' back ends started in opposite divider states, common reset released with the clock parked (`back_start_bits`) | 0 bits | 0 bits | 0 bits | own row, 0 bits | schematic, CI of f998479 |
-| Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 3.7 and 7.2 ps early (code 22, step 9.0 ps) | not rerun (33.2 ps early before the 1010 term) | not rerun (18.7 ps early before the 1010 term) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
+| Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 8.0 and 9.8 ps early (code 21, step 10.0 ps) | 19.1 and 20.2 ps early (code 20, step 12.0 ps) | 10.6 and 22.6 ps early (code 21, step 7.7 ps) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
 <!-- results table: end -->
 

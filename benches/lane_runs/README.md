@@ -57,6 +57,18 @@ The run folder is `build/run/lanevar-track-CORNER`. `run_track --trained` takes 
 | `sampler_aperture_ps`, `sampler_flip_rise_ps`, `sampler_flip_fall_ps` | the sampler's aperture and the delay from the clock crossing to its decision flip, from the corner's `tables/sampler.txt` |
 | `deskew_step_rise_ps`, `deskew_step_fall_ps` | RX delay at the Track code plus one less that at the Track code (31 less 30 at code 31), from the corner's row of `tables/rx_delay.txt` |
 
+### Track results
+
+These are hand runs of `make lane-track` on this release's cells, from the schematic, outside CI. An offset is the data edge at the sampler input less its decision point (mean, then least and largest), so a negative figure is an edge ahead of the decision. The rising edges are the ones that meet CKP at every corner. CPU is `cpu_seconds` (calibration, characterisation, training and the Track deck), with ngspice's own time for the Track deck in parentheses. The load is the machine's one-minute load average during the run, on 8 cores, and the slow and fast runs ran side by side.
+
+| corner | Track code | rising edge offset | falling edge offset | deskew step, rise and fall | CKP votes, late and early | CPU | load | run folder |
+|---|---|---|---|---|---|---|---|---|
+| typical | 21 | -8.0 ps (-10.8 to -5.8) | -9.8 ps (-12.9 to -5.9) | 10.0 and 9.5 ps | 16 and 0 | 1,305 s (649 s) | 2.0 to 3.0 | `build/run/lanevar-track-typical` |
+| slow | 20 | -19.1 ps (-24.5 to -13.4) | -20.2 ps (-23.0 to -16.6) | 12.0 and 12.7 ps | 24 and 0 | 1,132 s (615 s) | 3.0 to 4.9 | `build/run/lanevar-track-slow` |
+| fast | 21 | -10.6 ps (-15.6 to -6.4) | -22.6 ps (-26.9 to -18.0) | 7.7 and 6.9 ps | 16 and 0 | 1,191 s (666 s) | 3.0 to 4.9 | `build/run/lanevar-track-fast` |
+
+The edges are not within one deskew step of the decision points at every corner. Only the typical run's mean rising edge is inside one step, and at slow and fast the rising edges sit 1.6 and 1.4 steps ahead. Every CKP vote is late at every corner, so on transistors the Track loop would move the code up from where the model locked it. The cause is not established. The data path's own delay under 1010 accounts for about 5 ps of it at slow, 3 ps at typical and 1 ps at fast (see the next section). The rest lies between the model and the transistor lane outside the data path's 1010 delay, in the same direction as the model's late margin against the lane's in `model_sampler_late`. Candidates are the training launch, which `char_launch` gives as a mean over three edges with 12.5 to 21.0 ps of spread, and the clock path table. The falling edges at fast sit 12 ps further ahead than the rising ones, which fits the TX driver's short falls (`tx_fall_edge`), but the loop does not count them.
+
 ## RX data path under 1010
 
 The model takes the RX data path's delay at each code from `tables/rx_delay.txt`, which `char_rx` measures with one pulse in every 3.8 ns (1.05 ns high). `run_pattern` checks that delay under the Track lane's 1010. It drives two copies of the RX data path at one code through the channel from a 30 ohm bench driver, as `char_rx` does, one with 1010 at 2 Gb/s and one with `char_rx`'s pulse, and follows every pad edge from 8 to 22 ns through the front end, the four deskew stages and the delay inverter to the sampler input. The pulse path must reproduce the table, so it shows how far the run itself is from `char_rx`.
@@ -73,6 +85,16 @@ It runs in the Track run's folder, `build/run/lanevar-track-CORNER`, at the `tra
 | `rx_1010_rise_total_ps`, `_min_ps`, `_max_ps` (and `fall`, and `rx_pulse`) | pad to sampler input |
 | `rx_table_rise_ps`, `rx_table_fall_ps` | the table's delay at the code, at the corner's own supply and temperature |
 | `rx_1010_rise_less_table_ps`, `rx_pulse_rise_less_table_ps` (and `fall`) | each path's total less the table |
+
+### Pattern results
+
+These are hand runs of `make lane-track-pattern` at each corner's Track code, in the Track run's folder, from the schematic. The model's 1010 term is `rise_1010_less_pulse_s` and `fall_1010_less_pulse_s` of the same folder's `tables/rx_history.txt`.
+
+| corner | code | 1010 less table, rise and fall | pulse less table, rise and fall | model's 1010 term, rise and fall |
+|---|---|---|---|---|
+| typical | 21 | -29.5 and -6.2 ps | -2.3 and -3.6 ps | -26.7 and -3.5 ps |
+| slow | 20 | -32.6 and -12.1 ps | -4.1 and -5.8 ps | -27.4 and -7.6 ps |
+| fast | 21 | -26.8 and -3.5 ps | 0.0 and -2.3 ps | -25.8 and -2.7 ps |
 
 ## Tests
 
