@@ -1339,3 +1339,27 @@ the crossed corners.
        (``build/run/delay_match-dummy4u-slow``). The dummy is part of the
        lane's data path and was left as it is. The miss is listed in
        ``signoff/pending``.
+
+Track lane at three corners
+---------------------------
+
+The runs are hand runs of ``make lane-track`` and ``make lane-track-pattern``
+from the schematic with this release's cells, in
+``build/run/lanevar-track-CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At the model's Track code the rising edges reach the sampler 8.0,
+       19.1 and 10.6 ps ahead of its decision point at typical, slow and
+       fast, against deskew steps of 10.0, 12.0 and 7.7 ps, and every CKP
+       vote is late.
+     - Not established. The data path under 1010 is 2.8, 5.2 and 1.0 ps
+       faster on rising edges than the model's 1010 term, so most of the
+       offset lies outside the data path, in the same direction as the
+       model's late margin against the transistor lane.
+     - Open (``track_lane_transistor``). No cell was changed.
