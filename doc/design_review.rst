@@ -420,9 +420,12 @@ Rows whose fixes are not built say so.
        in turn, PRBS checking is shared or narrowed, and one marker compare
        visits the lanes in turn. The constraints take rx_word from its real
        arrival.
-     - Not built in this release. The six flow rows stay pending, with
-       figures of a hand run of ``make flow`` (``build/run/flow-3``), and
-       the flow is not in the configuration (``flow``).
+     - Built: every lane's word is registered once, and one eye trainer,
+       one PRBS checker, one alignment and one Track adder visit the lanes
+       in turn (9,414 cells after synthesis, ``make flow``). The flow bench
+       runs in the configuration with the gearboxes at their generated
+       clocks and prints the six flow rows; the logic bench, the reset test
+       and the logic fault run on the new logic.
    * - 22
      - Without mismatch the front end's threshold sits -9.8 mV from mid-rail
        at sf_hot and -2.5 mV at fs_hot. With the 3 sigma of about 32 mV
@@ -526,7 +529,9 @@ Rows whose fixes are not built say so.
        eleven corners), which leaves about 85 ps. The model's margin rows
        decide, and a rise of either term past its line is a fault.
      - The match bench's training and mission launch errors at each corner
-       and the rise_fall_split row (schematic, CI of 09315fd), which the
-       datasheet's budget lists. The model's margin rows, at least 0.327 UI
-       a side (model, CI of 09315fd). No check compares the two terms with
-       their lines.
+       and the rise_fall_split row (schematic, CI of f998479), which the
+       datasheet's budget lists beside the mission split of the match bench
+       (24.6, 30.6 and 13.8 ps, over its 7.5 ps line) and the legs'
+       mismatch across its samples (up to 32.1 ps, over its 12.5 ps line).
+       The model's margin rows, at least 0.352 UI a side (model, CI of
+       f998479). No check compares the terms with their lines.
