@@ -476,24 +476,19 @@ Performance
 -----------
 
 The table holds the specification's rows from ``signoff/saulane.limits.toml``
-and the project's two own rows from ``signoff/saulane.toml``. "CI" is a run of
+and the project's own rows from ``signoff/saulane.toml``. "CI" is a run of
 ``.ci/run`` (``signoff run`` on the configuration) on a clean clone with an
-empty HOME. CI of 09315fd ended SIGNOFF FAIL, in 3,817 s on 8 cores: every
-row that has a bench is met except energy and idle_power, which gave no value
-because the power bench's idle run failed its transient operating point under
-KLU. KLU is taken out of the power deck since, and the two rows below come from
-``signoff sim`` of the power bench at typical on the same cells. The flow
-bench was not in the configuration of CI of f998479, and its six rows come
-from a hand run of ``make flow`` on this release's logic
-(``build/run/flow-trim``). The logic rows are of the logic in CI of f998479.
-On this release's logic ``make logic-bench`` gives 0 failures in 18 cases
-with the one listed miss, and the reset test 0 unknown of 764 checked bits
-(hand run, ``build/run/trim-logic``).
+empty HOME. CI of d368f0b ended SIGNOFF OPEN in 5,515 s on 8 cores: every row
+of the slice's configuration is met except path_match, which is on the
+pending list (53.7 ps at mismatch sample 9), and the three planted faults are
+caught. The sampler and SR latch configurations end SIGNOFF PASS on their
+extracted cells, and the delay inverter's ends SIGNOFF OPEN with its
+delay_match row pending at slow.
 
 .. results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml)
 
-Generated from CI of f998479 by ``tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of f998479"``. Every figure is of
-CI of f998479 unless its run column names another run.
+Generated from CI of d368f0b by ``tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of d368f0b"``. Every figure is of
+CI of d368f0b unless its run column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +508,7 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``prbs``
      - 0 errors
@@ -521,7 +516,7 @@ CI of f998479 unless its run column names another run.
      - 0 errors
      - 0 errors
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met, on schematic samplers; the drawn samplers are not in the lane yet (layout_sampler)
    * - ``prbs_bits``
      - at least 127 bits
@@ -529,7 +524,7 @@ CI of f998479 unless its run column names another run.
      - 128 bits
      - 144 bits
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``eye_height``
      - at least 250 mV at slow
@@ -537,7 +532,7 @@ CI of f998479 unless its run column names another run.
      - 466.7 mV
      - 291.8 mV
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``eye_width``
      - at least 0.7 UI at slow
@@ -545,7 +540,7 @@ CI of f998479 unless its run column names another run.
      - 0.849 UI
      - 0.905 UI
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``model_height_agreement``
      - at most 20%
@@ -553,7 +548,7 @@ CI of f998479 unless its run column names another run.
      - 6.2%
      - 8.1%
      - model and schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``model_width_agreement``
      - at most 20%
@@ -561,7 +556,7 @@ CI of f998479 unless its run column names another run.
      - 7.3%
      - 3.6%
      - model and schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``drift``
      - at most 50 ps
@@ -569,7 +564,7 @@ CI of f998479 unless its run column names another run.
      - 17.8 ps
      - 8.7 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``drift_stretch``
      - at most 25 ps (stretch)
@@ -577,7 +572,7 @@ CI of f998479 unless its run column names another run.
      - 17.8 ps
      - 8.7 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met (stretch)
    * - ``channel_loss``
      - 4.5 to 5.5 dB at typical
@@ -585,7 +580,7 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - channel model
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``pullup_impedance``
      - 27 to 33 ohm, 10 mismatch samples at typical
@@ -593,7 +588,7 @@ CI of f998479 unless its run column names another run.
      - 29.5 to 31.0 ohm over 10 mismatch samples
      - 29.5 to 31.3 ohm over 10 mismatch samples
      - schematic
-     - typical: CI of f998479; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
+     - typical: CI of d368f0b; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
      - met
    * - ``pulldown_impedance``
      - 27 to 33 ohm, 10 mismatch samples at typical
@@ -601,7 +596,7 @@ CI of f998479 unless its run column names another run.
      - 29.2 to 30.8 ohm over 10 mismatch samples
      - 29.3 to 31.5 ohm over 10 mismatch samples
      - schematic
-     - typical: CI of f998479; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
+     - typical: CI of d368f0b; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
      - met
    * - ``deskew_step``
      - at most 15 ps
@@ -609,7 +604,7 @@ CI of f998479 unless its run column names another run.
      - 14.0 ps
      - 8.0 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``deskew_range``
      - at least 150 ps
@@ -617,7 +612,7 @@ CI of f998479 unless its run column names another run.
      - 374.9 ps
      - 217.4 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``path_match``
      - at most 50 ps, 10 mismatch samples at typical
@@ -625,7 +620,7 @@ CI of f998479 unless its run column names another run.
      - 26.1 ps without mismatch
      - 32.4 ps without mismatch
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - missed, pending
    * - ``launch_offset``
      - at most 50 ps
@@ -633,7 +628,7 @@ CI of f998479 unless its run column names another run.
      - 24.9 ps
      - 12.0 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``sampler_offset``
      - within 25 mV, mean and 3 sigma of 20 samples at typical
@@ -641,7 +636,7 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``energy``
      - at most 20 pJ/bit at typical
@@ -649,7 +644,7 @@ CI of f998479 unless its run column names another run.
      - 6.25 pJ/bit (before the full-size replica)
      - not in the row
      - schematic
-     - typical: CI of f998479; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
+     - typical: CI of d368f0b; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
      - met
    * - ``idle_power``
      - at most 20% at typical
@@ -657,31 +652,31 @@ CI of f998479 unless its run column names another run.
      - 6.3% (before the full-size replica)
      - not in the row
      - schematic
-     - typical: CI of f998479; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
+     - typical: CI of d368f0b; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
      - met
    * - ``margin_early``
      - at least 0.15 UI
-     - 0.360 UI
+     - 0.357 UI
      - 0.352 UI
-     - 0.361 UI
+     - 0.380 UI
      - model
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``margin_late``
      - at least 0.15 UI
-     - 0.453 UI
-     - 0.452 UI
-     - 0.452 UI
+     - 0.451 UI
+     - 0.454 UI
+     - 0.438 UI
      - model
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``wake``
      - at most 8 word clocks (stretch)
-     - 9 word clocks
-     - 9 word clocks
-     - 9 word clocks
+     - 10 word clocks
+     - 10 word clocks
+     - 10 word clocks
      - model
-     - CI of f998479
+     - CI of d368f0b
      - missed (stretch)
    * - ``logic_failures``
      - 0 failures at typical
@@ -689,7 +684,7 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - logic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``logic_cases``
      - at least 7 cases at typical
@@ -697,7 +692,7 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - logic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``reset_unknown``
      - 0 bits at typical
@@ -705,15 +700,15 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - logic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``reset_checked``
      - at least 1 bit at typical
-     - 508 bits
+     - 764 bits
      - not in the row
      - not in the row
      - logic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``route_violations``
      - 0 violations at typical
@@ -721,55 +716,55 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-trim``)
-     - met in another run
+     - CI of d368f0b
+     - met
    * - ``setup_slack_slow``
      - at least 0 ns at typical
      - 0.228 ns
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-trim``)
-     - met in another run
+     - CI of d368f0b
+     - met
    * - ``hold_slack_slow``
      - at least 0 ns at typical
      - 0.105 ns
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-trim``)
-     - met in another run
+     - CI of d368f0b
+     - met
    * - ``setup_slack_fast``
      - at least 0 ns at typical
      - 1.187 ns
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-trim``)
-     - met in another run
+     - CI of d368f0b
+     - met
    * - ``hold_slack_fast``
      - at least 0 ns at typical
      - 0.053 ns
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-trim``)
-     - met in another run
+     - CI of d368f0b
+     - met
    * - ``flow_derate``
      - at least 5% at typical
      - 5.0%
      - not in the row
      - not in the row
      - flow
-     - ``make flow`` by hand (``build/run/flow-trim``)
-     - met in another run
+     - CI of d368f0b
+     - met
    * - ``rise_fall_split`` (own row)
      - at most 15 ps
      - 4.0 ps
      - 3.5 ps
      - 10.2 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``frontend_offset`` (own row)
      - within 30 mV, mean and 3 sigma of 10 samples at typical
@@ -777,7 +772,7 @@ CI of f998479 unless its run column names another run.
      - not in the row
      - not in the row
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``clock_leaf_low`` (own row)
      - at most 10%
@@ -785,7 +780,7 @@ CI of f998479 unless its run column names another run.
      - -2.6%
      - -2.2%
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``clock_leaf_high`` (own row)
      - at least 90%
@@ -793,7 +788,7 @@ CI of f998479 unless its run column names another run.
      - 103.9%
      - 103.0%
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``clock_leg_skew`` (own row)
      - at most 12.5 ps
@@ -801,7 +796,7 @@ CI of f998479 unless its run column names another run.
      - 0.0 ps
      - 0.0 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``clock_spread_move`` (own row)
      - at most 3 ps
@@ -809,7 +804,7 @@ CI of f998479 unless its run column names another run.
      - 0.3 ps
      - 0.3 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``spine_rc`` (own row)
      - at most 2 ps
@@ -817,7 +812,7 @@ CI of f998479 unless its run column names another run.
      - 0.6 ps
      - 0.6 ps
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``clock_load_charge`` (own row)
      - within 10%
@@ -825,7 +820,7 @@ CI of f998479 unless its run column names another run.
      - 3.7%
      - -0.7%
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
    * - ``back_start_bits`` (own row)
      - 0 bits
@@ -833,25 +828,26 @@ CI of f998479 unless its run column names another run.
      - 0 bits
      - 0 bits
      - schematic
-     - CI of f998479
+     - CI of d368f0b
      - met
 
 .. results table: end
 
 The rows not met, and why:
 
-- ``path_match`` missed at one of its 10 mismatch samples in CI of f998479
-  (53.7 ps at sample 9, 12.7 to 47.6 ps at the others). In every sample the
-  data path's fall comes 35 to 38 ps after its rise through the channel, and
-  in sample 9 the CKN leg comes 32 ps after the CKP leg (``signoff/pending``).
+- ``path_match`` missed at one of its 10 mismatch samples in CI of d368f0b
+  (53.7 ps at sample 9, 12.7 to 47.6 ps at the others), after three
+  attempts. The front end's rise and fall split follows the pad's level,
+  which moves with the recent bits through the channel's DC loss, and under
+  mismatch the split spreads by 21 ps rms and the legs by 14 ps rms
+  (``signoff/pending``, and the design notes' third attempt).
 - ``prbs`` requires the extracted samplers. The sampler, SR latch and delay
   inverter are drawn and signed off in their own configurations, but the
   lane's benches do not take the extracted cells yet, so the row passes on
   schematic samplers (``layout_sampler`` in ``signoff/pending``). A lane run compares
   128 to 144 bits, which proves no low error rate.
-- ``wake`` is 9 word clocks in CI of f998479 and 10 with this release's
-  logic, whose input register adds a word clock (model bench at typical,
-  ``build/run/trim-model-typical``), against the stretch goal of 8. A
+- ``wake`` is 10 word clocks at every corner in CI of d368f0b (9 before
+  the logic's input register), against the stretch goal of 8. A
   shorter preamble would leave the front ends no time to settle
   (``wake_stretch``).
 
@@ -990,7 +986,7 @@ measured column gives what the runs show.
    * - Half the RX-pad eye width at slow, neighbours switching
      - 175 ps
      - 212 ps (0.849 UI)
-     - schematic, CI of f998479
+     - schematic, CI of d368f0b
    * - Front-end trip-point offset on the slowest PRBS7 crossing (1.95 mV/ps)
      - 15 ps (30 mV)
      - 8.0 ps (15.5 mV, mean and 3 sigma of 10 samples at typical). The
@@ -1005,7 +1001,7 @@ measured column gives what the runs show.
    * - Deskew quantisation, half the largest step
      - 7.5 ps
      - 7.0 ps at slow
-     - schematic, CI of f998479
+     - schematic, CI of d368f0b
    * - Track dither
      - 15 ps
      - not run as a term of its own
@@ -1015,7 +1011,7 @@ measured column gives what the runs show.
      - 5.9, 2.5 and 4.2 ps through the channel without mismatch at typical,
        slow and fast, 0.01 to 0.02 ps from ideal pad edges; up to 32.1 ps
        in the ten mismatch samples at typical (14 ps rms)
-     - schematic, CI of f998479 (match and clock benches)
+     - schematic, CI of d368f0b (match and clock benches)
    * - Track step against a lane's own code over the ramp and supply step
      - 2 ps
      - not run as a term of its own
@@ -1025,13 +1021,13 @@ measured column gives what the runs show.
      - 3 ps
      - 0.25 ps of move in the near-to-far spread over the drift bench's six
        supply and temperature points
-     - schematic, CI of f998479 (clock bench)
+     - schematic, CI of d368f0b (clock bench)
    * - Training against mission launch, the training launch error less the
        mission one
      - 8 ps
      - 2.9, 7.6 and 2.1 ps at typical, slow and fast (2.6 less -0.3, 6.5
        less -1.1 and 2.8 less 0.7 ps)
-     - schematic, match bench, CI of f998479
+     - schematic, match bench, CI of d368f0b
    * - Rise and fall split at the sampler input, worst of codes 0, 7, 16, 23
        and 31
      - 7.5 ps
@@ -1039,7 +1035,7 @@ measured column gives what the runs show.
        ideal 30 ohm source, and up to 12.7 ps at the crossed corners. On the
        match bench's PRBS7 window through the lane's own driver the fall
        comes 24.6, 30.6 and 13.8 ps after the rise, RX pad to sampler
-     - schematic, CI of f998479 (rows ``rise_fall_split`` and ``path_match``),
+     - schematic, CI of d368f0b (rows ``rise_fall_split`` and ``path_match``),
        crossed corners by hand (``build/run/fe-new``)
    * - Sampler decision point, rising against falling data
      - not in the plan
@@ -1069,7 +1065,7 @@ line. Neither the decision-point term nor the run-length term is in the
 plan's lines. The budget's first line is conservative, because the first lane
 measured about 200 ps a side at the sampler inputs at slow, so the model's
 margin rows decide. They carry the measured tables and the random terms
-below, and give at least 0.352 UI a side at every corner (CI of f998479).
+below, and give at least 0.352 UI a side at every corner (CI of d368f0b).
 
 The random terms are assumptions of the model, because ngspice's devices are
 silent in transient and no transistor run measures jitter or noise.
@@ -1190,11 +1186,11 @@ Plots
 ``make plots`` remakes every plot from your own hand runs, and each plot's
 title names its run. The committed eye and margin plots were drawn by the same
 scripts from the lane bench at slow and the model bench at each corner of the
-CI run of f998479 (``tools/plot_eye.py`` and ``tools/plot_margins.py`` given
+CI run of d368f0b (``tools/plot_eye.py`` and ``tools/plot_margins.py`` given
 those run folders and ``--name``). The margin plot's runs carry the front-end
 offset drawn from the bench's own spread run, as in the margin rows. Their
-least margins are 0.360, 0.352 and 0.361 UI before and 0.453, 0.452 and
-0.452 UI after the sampling point at typical, slow and fast.
+least margins are 0.357, 0.352 and 0.380 UI before and 0.451, 0.454 and
+0.438 UI after the sampling point at typical, slow and fast.
 
 Open items
 ----------
