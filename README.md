@@ -261,10 +261,10 @@ Each cell has its own configuration of kind analog, `signoff/sampler.toml`, `sig
 
 | row (configuration) | figure | typical | slow | fast | limit | source and run |
 |---|---|---|---|---|---|---|
-| `sampler_offset` (`signoff/sampler.toml`) | input-referred offset, mean and 3 sigma of 20 mismatch samples | -12.4 and +24.5 mV | not in the row | not in the row | within 25 mV at typical, the specification's sampler row | extracted sampler and SR latch, hand run of `signoff run -j 1 signoff/sampler.toml` on a shared machine (`build/signoff/sampler`) |
-| `latch_errors` (`signoff/sr_latch.toml`) | wrong SR latch outputs behind both samplers, PRBS7 at 2 Gb/s | 0 of 82 | 0 of 82 | 0 of 82 | 0, over at least 64 decisions (own row) | extracted SR latch and sampler, hand run of `signoff run -j 1 signoff/sr_latch.toml` (`build/signoff/sr_latch`) |
+| `sampler_offset` (`signoff/sampler.toml`) | input-referred offset, mean and 3 sigma of 20 mismatch samples | -12.4 and +24.5 mV | not in the row | not in the row | within 25 mV at typical, the specification's sampler row | extracted sampler and SR latch, CI of d368f0b |
+| `latch_errors` (`signoff/sr_latch.toml`) | wrong SR latch outputs behind both samplers, PRBS7 at 2 Gb/s | 0 of 82 | 0 of 82 | 0 of 82 | 0, over at least 64 decisions (own row) | extracted SR latch and sampler, CI of d368f0b |
 | set, reset and clock to q of the even latch (printed) | delay | 43.2, 80.5, 166.0 ps | 61.2, 114.3, 233.3 ps | 30.3, 57.8, 120.4 ps | no row | same run |
-| `delay_match` (`signoff/delay_inverter.toml`) | data path's cell delay less the clock leaf's, worse data edge against the leaf's rising edge, mean and 3 sigma of 10 mismatch samples | -8.2 and +1.3 ps | -10.7 and +1.4 ps | -6.7 and +1.0 ps | within 10 ps at every corner (own row) | extracted delay inverter, sampler and SR latch, hand run of `signoff run -j 1 signoff/delay_inverter.toml` (`build/signoff/delay_inverter`) |
+| `delay_match` (`signoff/delay_inverter.toml`) | data path's cell delay less the clock leaf's, worse data edge against the leaf's rising edge, mean and 3 sigma of 10 mismatch samples | -8.2 and +1.3 ps | -10.7 and +1.4 ps | -6.7 and +1.0 ps | within 10 ps at every corner (own row) | extracted delay inverter, sampler and SR latch, CI of d368f0b |
 
 The sampler's offset meets its row by 0.5 mV. The offset is read from a ramp in 0.5 mV steps, and the schematic gave -11.3 and +22.5 mV in CI of d368f0b. The delay match misses at slow, because the data path's cell drives a lighter load than a clock leaf and runs 4.3 ps ahead of it without mismatch (`delay_inverter:spec:delay_match` in `signoff/pending`).
 
