@@ -111,7 +111,7 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 
 ## Using it
 
-You need ngspice 45 with the SG13G2 kit in `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys with read_slang, CMake and a C++17 compiler, and `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/saulane.toml` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+You need ngspice 45 with the SG13G2 kit in `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's python in `$PYTHON_EXE`, Magic and Netgen, CMake and a C++17 compiler, and `signoff`, the project's sign-off tool. Only a run of `signoff run signoff/saulane.toml` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Install the packages (Debian), build and run the tests:
 
