@@ -270,6 +270,28 @@ The sampler's offset meets its row by 0.5 mV. The offset is read from a ramp in 
 
 The reference resistors are drawn so that LVS reads the schematic's 100 um. The kit's model gives the bent resistor about 3% less resistance than a straight one of that length, the same for both, so the reference stays at half the supply (`doc/design_notes.rst`). `make latch` and `make delay-match` run the two new benches on the schematics at one corner (`CORNER=slow`), and `signoff sim signoff/CONFIG.toml BENCH` runs them on the extracted cells. `make test-layout` checks the delay measure on known edges in both orders and on inputs with a missing edge, which must fail.
 
+## Wire loads doubled
+
+Every estimated wire load in the cells is written as `{wire_scale*C}`. `make wire-doubling` runs the deskew, match, drift and lane benches at each corner with `WIRE_SCALE=2`, which `tools/runfolder` writes into the run folder's own copy of `levels/params.spice`, and `make wire-bench BENCH=NAME CORNER=NAME` runs one of them. The runs stay outside CI. The lane still simulates the schematic cells, so every estimated load is doubled, the drawn cells' included. The table sets CI of d368f0b (1x) beside hand runs of this release with the loads doubled (2x, `build/run/wire2-BENCH-CORNER`, run side by side on the otherwise idle machine), all from the schematic. The match bench ran without its mismatch samples.
+
+| figure | typical, 1x / 2x | slow, 1x / 2x | fast, 1x / 2x |
+|---|---|---|---|
+| largest deskew step | 10.7 ps / 10.5 ps | 14.0 ps / 13.7 ps | 8.0 ps / 7.8 ps |
+| deskew range | 289.4 ps / 282.4 ps | 374.9 ps / 365.7 ps | 217.4 ps / 212.2 ps |
+| path_match without mismatch | 23.3 ps / 39.3 ps | 26.1 ps / 45.1 ps | 32.4 ps / 45.1 ps |
+| CKP against CKN through the channel | 5.9 ps / 8.8 ps | 2.5 ps / 4.8 ps | 4.2 ps / 9.1 ps |
+| launch_offset | 14.3 ps / 15.0 ps | 24.9 ps / 24.5 ps | 12.0 ps / 12.8 ps |
+| drift at fixed codes | 11.9 ps / 13.1 ps | 17.8 ps / 23.6 ps | 8.7 ps / 10.6 ps |
+| PRBS7 errors in the lane | 0 / 0 | 0 / 0 | 0 / 0 |
+| RX-pad eye height | 374.4 mV / 374.8 mV | 466.7 mV / 468.0 mV | 291.8 mV / 293.2 mV |
+| RX-pad eye width | 0.892 UI / 0.883 UI | 0.849 UI / 0.845 UI | 0.905 UI / 0.903 UI |
+| least margin at the sampler input, early | 0.315 UI / 0.341 UI | 0.297 UI / 0.332 UI | 0.366 UI / 0.385 UI |
+| least margin at the sampler input, late | 0.522 UI / 0.484 UI | 0.498 UI / 0.447 UI | 0.482 UI / 0.457 UI |
+| deserialiser setup | 380.0 ps / 364.9 ps | 335.6 ps / 315.1 ps | 421.0 ps / 408.4 ps |
+| deserialiser hold | 187.7 ps / 206.9 ps | 269.2 ps / 292.7 ps | 162.8 ps / 173.1 ps |
+
+Every figure with a row stays inside it with the loads doubled, and the lane counts no error in 144, 128 and 144 bits. The clock path slows more than the data path, because the spine, the leaves and the clock pins carry more estimated wire than the data path's copy of them, so path_match without mismatch rises from 23 to 32 ps to 39 to 45 ps. With the spread of its ten mismatch samples (about 20 ps rms) it would miss its 50 ps row by more than it does today; the samples were not run with the loads doubled. Drift at slow rises to 23.6 ps, inside the 25 ps stretch goal, the trained codes stay at 22, 21 and 23, and the margins at the sampler move by at most 0.051 UI.
+
 ## Open items
 
 Every unmet row and every part not built yet is listed in `signoff/pending`, with its reason. CI prints that file.
