@@ -927,7 +927,8 @@ latch and the delay inverter (``make gds-all``), checked by ``signoff run
    * - The split and the leg skew spread widely under mismatch: 21.1 ps and
        14.2 ps rms about their nominal values over the ten samples of CI.
      - With mismatch left on in one group of cells at a time (four seeds
-       each, two for the TX, ``build/pm/group_run.sh``), the rms moves of
+       each, two for the TX; hand runs of the match deck with ``mm_ok=0`` on the
+       other cells' devices, ``build/run/pm-GROUP-sSEED``), the rms moves of
        split and leg skew are: front ends and terminations 11.0 and 9.1 ps,
        deskew stages 6.2 and 5.3 ps, spine driver, taper, leaves and load
        cells 1.8 and 7.3 ps, TX cells, impedance replica and pads 1.3 and

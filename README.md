@@ -234,7 +234,7 @@ With the flow bench beside them, the lane corners (about 42 minutes each under C
 |---|---|---|
 | `logic_vote_sign.patch` | the shared eye trainer takes the even sampler's vote with the wrong sign | `logic_failures` |
 | `frontend_replica_sink.patch` | the threshold replica's sink resistor at four times the front end's | `frontend_offset` |
-| `clock_leg_slip.patch` | the CKN leg's own copy of the clock buffer with its last stage a decade small, about 170 ps of leg skew at typical | `clock_leg_skew` |
+| `clock_leg_slip.patch` | the CKN leg's own copy of the clock buffer with its last stage a decade small, 173 ps of leg skew at typical (clock bench by hand, schematic) | `clock_leg_skew` |
 | `delay_inverter_mid_via.patch` | the delay inverter's layout without the via that takes its middle node into the second stage | LVS of `signoff/delay_inverter.toml` |
 
 ## Drawn cells
