@@ -17,6 +17,15 @@ gds:
 gds-all:
 	@for cell in $(LAYOUT_CELLS); do $(MAKE) --no-print-directory gds CELL=$$cell || exit 1; done
 
+.PHONY: plot-layout
+
+# The sampler's layout, drawn from the built GDS with the kit's layer colours
+plot-layout:
+	$(MAKE) --no-print-directory gds CELL=sampler
+	$$PYTHON_EXE tools/plot_layout.py $(BUILD)/gds/sampler.gds doc/layout_sampler.png
+
+plots: plot-layout
+
 .PHONY: test-layout latch delay-match
 
 # Measurement decks of the drawn cells' benches on known signals
