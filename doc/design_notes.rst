@@ -1340,6 +1340,23 @@ the crossed corners.
        (``build/run/delay_match-dummy4u-slow``). The dummy is part of the
        lane's data path and was left as it is. The miss is listed in
        ``signoff/pending``.
+   * - A larger dummy does not bring the delay match in at slow. With the
+       data path's dummy at 5, 7 and 9 um the row reads -11.4, -10.8 and
+       +12.4 ps (extracted cells, ``signoff sim`` of the match bench at slow
+       on copies of the deck, ``build/signoff/dm_W.sim.match``).
+     - The row takes, in each sample, the worse of the rising and the
+       falling data edge against the leaf's rising edge. The data path's
+       fall goes through the other device of each inverter than the leaf's
+       rise, so the two differences part by 2.7 to 3.9 ps on average and by
+       about 1.6 ps rms from sample to sample. Each difference alone spreads
+       by 1.9 ps (rise) and 2.6 ps (fall) rms. Whatever the dummy, some
+       samples pick the rise and others the fall, so the figure's 3 sigma
+       stays near 10 ps.
+     - Not mended (second attempt). The spread is the cell's own mismatch,
+       which falls with the square root of its device area. A cell with
+       twice the area would bring 3 sigma of each difference to about 4 to
+       5.5 ps, but its first stage loads the spine twice as much, so the
+       spine driver and its copy in the data path would be sized again.
 
 Track lane at three corners
 ---------------------------
