@@ -1151,11 +1151,14 @@ and the parked clock legs sit 2.3 mV apart (the same run). In idle the Valid
 lane draws 11.0 mW of the 17.7 mW. The earlier release drew 200.0 mW and
 12.5 mW at slow (6.3%). The fast corner was not run.
 
-Two gaps remain in the idle figure. The Track TX keeps sending 1010 in idle,
-while the power deck holds it low, so the figure leaves out about 4 mW of
-Track pad switching (an estimate, ``track_idle_power``). The deck sets its own
-idle enables instead of taking them from ``rx_lanes_on`` and
-``tx_clock_park`` (``power_idle_from_logic``).
+The deck takes its clock park, RX lane enables, quiet data words, Valid word
+and launch select from the slice logic, which a short Icarus run brings from
+reset through training into idle before the decks (``benches/power/power_enables``).
+With those enables a hand run at typical gave 8.884 pJ/bit and an idle power of
+6.601% of active (``build/run/power-logic``, schematic), the same as CI of
+d368f0b. One gap remains in the idle figure. The Track TX keeps sending 1010 in
+idle, while the power deck holds it low, so the figure leaves out about 4 mW of
+Track pad switching (an estimate, ``track_idle_power``).
 
 Plots
 -----

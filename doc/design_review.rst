@@ -269,8 +269,9 @@ is the finding's, with the repair's letter.
        receiver's front ends stay on.
      - power bench: the parked legs sit 2.3 mV apart and the slice idles
        at 6.6% of active at typical (schematic, ``signoff sim`` of the power
-       bench). idle_ctrl drives tx_clock_park in the logic, but the power
-       deck sets its own idle enables (power_idle_from_logic).
+       bench). idle_ctrl drives tx_clock_park in the logic, and the power
+       decks take it and rx_lanes_on from an Icarus run of slice_logic
+       (benches/power/power_enables, make test-power).
    * - 12, e
      - The sampler's offset missed its row, and the lane's real
        threshold, the front end's trip point against the termination's

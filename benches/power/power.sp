@@ -14,10 +14,9 @@ saulane slice power, one data lane with Valid, Track and the forwarded clock
 .include channel/stripline.spice
 .include benches/match/prbs_words.spice
 
-* Mode, 0 for mission data and 1 for idle
+* Mode, 0 for mission data and 1 for idle, and the slice logic's enables in that mode
 .param idle=0
-.param active={1-idle}
-.param dhigh={vdd*active}
+.include power_enables_active.spice
 vidle idle_flag 0 {idle}
 ridle idle_flag 0 1k
 
@@ -41,17 +40,18 @@ vclk90 clk90s 0 pulse(0 {vdd} 0.75n 30p 30p 470p 1n)
 rclk90 clk90s clk90 50
 
 * Static controls through 1 kohm
-vmission mission_s 0 0
+* The Track lane's launch select and the Valid RX enable have no signal in the logic.
+vmission mission_s 0 {vdd*tx_train}
 rtrain_d mission_s train_d 1k
 rtrain_v mission_s train_v 1k
 vtrack track_s 0 {vdd}
 rtrain_t track_s train_t 1k
-ven en_s 0 {vdd*active}
+ven en_s 0 {vdd*rx_lanes_on}
 ren en_s en_d 1k
 von on_s 0 {vdd}
 ron on_s en_v 1k
 ren_t en_s en_t 1k
-vpark park_s 0 {vdd*idle}
+vpark park_s 0 {vdd*tx_clock_park}
 rpark park_s park 1k
 
 * Impedance codes
@@ -82,17 +82,18 @@ rdeskew on_code t_on 1k
 vdeskew_off off_code 0 0
 rdeskew_off off_code t_off 1k
 
-* Data lane words, PRBS7 from the bench logic on clk250, held in reset and low in idle
-vrst rsts 0 pwl(0 0 1n 0 1.05n {dhigh})
+* Data lane words, PRBS7 from the bench logic on clk250, held in reset and low while quiet
+vrst rsts 0 pwl(0 0 1n 0 1.05n {vdd*(1-tx_lanes_quiet)})
 rrst rsts rstb 1k
 xwords clk250 rstb 0 d0 d1 d2 d3 d4 d5 d6 d7 vdd_bench 0 prbs_words
 
-* Valid words, all high in mission mode and all low in idle
-vvalid vs 0 {dhigh}
+* Valid words at the level of every bit of the logic's Valid word
+vvalid vs 0 {vdd*tx_lane_word_valid}
 rvalid vs v_in 200
 
 * Track words, 1010 on every word and low in idle, so its pad is still while its RX is off
-vtrack_one ts1 0 {dhigh}
+* The logic keeps sending 1010 on Track in idle, but the deck holds it low by its own mode (track_idle_power).
+vtrack_one ts1 0 {vdd*(1-idle)}
 rtrack_one ts1 t_one 200
 vtrack_zero ts0 0 0
 rtrack_zero ts0 t_zero 200
@@ -229,11 +230,19 @@ let vsupply = 0
 meas tran vsupply avg v(vdd_tx) from=1n to=2n
 let idle_level = -1
 meas tran idle_level avg v(idle_flag) from=1n to=2n
-if vsupply < 1 | idle_level < 0
+let park_level = -1
+meas tran park_level avg v(park) from=1n to=2n
+if vsupply < 1 | idle_level < 0 | park_level < 0
   echo "power: no supply or mode"
   quit 1
 end
 let half = vsupply / 2
+
+* Check that the mode and the logic's clock park agree
+if (idle_level > 0.5) <> (park_level > half)
+  echo "power: the mode and the logic's clock park disagree, mode $&idle_level and park $&park_level V"
+  quit 1
+end
 
 * Average over three words, from the third to the sixth clk250 rise
 let tfrom = -1

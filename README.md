@@ -169,6 +169,22 @@ Reads are registered: `reg_rdata` shows the address given at the previous clock 
 
 PRBS is checked by one checker that scans the lanes, with a pass flag for every lane (0x08, 0x09) and one full error counter for the lane chosen in 0x0B. A word checked out of lock counts as 16 errors.
 
+## Power bench
+
+The power bench (`make power`, `benches/power/run_power`) simulates one data lane with Valid, Track and the forwarded clock twice, once in mission mode and once in idle. Both decks take their enables from the slice logic. Before the decks, `benches/power/power_enables` runs `slice_logic` in Icarus over a loopback without skew, from reset through training into mission words with Valid high, and then holds `tx_valid` low until the forwarded clock is parked and the RX is idle, which takes 12 word clocks. It writes the levels it saw in each mode to `power_enables_active.spice` and `power_enables_idle.spice` in the run folder, and each deck includes its own file. The step fails when the logic does not reach mission within 20,000 word clocks or idle within 64, or when a level is unknown.
+
+| logic signal | mission | idle | deck control |
+|---|---|---|---|
+| `tx_clock_park` | 0 | 1 | park pin of the forwarded clock TX |
+| `tx_lanes_quiet` | 0 | 1 | data lane's words held low |
+| `tx_lane_word[16]`, written as `tx_lane_word_valid` | 1 | 0 | Valid lane's words |
+| `tx_train` | 0 | 0 | launch select of the data and Valid lanes |
+| `rx_lanes_on` | 1 | 0 | terminations and front ends of the data and Track RX |
+
+The Valid RX enable and the Track lane's launch select have no signal in the logic and stay fixed in the deck. The logic keeps sending 1010 on Track in idle, but the deck holds Track's words low by its own mode (`track_idle_power` in `signoff/pending`). `make test-power` runs the step on the logic as it is, where the levels must be those of the table, and on three planted faults (a TX that never parks, an unknown `rx_lanes_on` in idle and a file without `rx_lanes_on`) and a missing source, which must each fail.
+
+With the enables from the logic, a hand run at typical (`build/run/power-logic`, schematic, load 7 to 9 on 8 cores) gave 8.884 pJ/bit and an idle power of 6.601% of active, against 8.88 pJ/bit and 6.6% in CI of d368f0b, when the deck set its own enables. The two decks took 848 s of wall time and 1,659 CPU s with the calibration and the logic, of which the logic step takes about 16 s.
+
 ## Logic size and the flow
 
 The flow takes `slice_top`: `slice_logic` and each lane's RX and TX gearboxes, at their own clocks (`benches/flow/README.md`). Its synthesis in the flow gives 9,414 cells, 1,465 of them buffers that ABC adds for fanout and the floorplan takes out again, against the plan's target of under 10,000 (`make flow` by hand, run folder `build/run/flow-trim`). Each lane's `deskew_decoder` (52 cells) sits in the lane beside its deskew line and is not counted. The parts below come from a synthesis with the flow's own scripts that keeps the module boundaries (hand run, `build/run/count-trim5h`), so they add up to 10,443.
