@@ -29,7 +29,7 @@ Each leg of the forwarded clock runs through the clock receiver's front end and 
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (`wire_scale = 1`), from the channel model, or from the C++ model, as the source column says. Rows marked CI come from `.ci/run` (`signoff run signoff/saulane.toml`) on a clean clone of this release; the others name their hand run. The lane runs carry PRBS7 through pads and channel with both neighbours switching on their own seeds, with the codes that the logic found on the model at the same corner.
+Every figure is from the schematic with estimated wire loads (`wire_scale = 1`), from the extracted layout, from the channel model, or from the C++ model, as the source column says. A figure from the schematic and extracted layout comes from a bench that simulates the extracted sampler, SR latch and delay inverter (capacitance only, see Drawn cells) and the schematics of every other cell. Rows marked CI come from `.ci/run` (`signoff run signoff/saulane.toml`) on a clean clone of this release; the others name their hand run. The lane runs carry PRBS7 through pads and channel with both neighbours switching on their own seeds, with the codes that the logic found on the model at the same corner.
 
 <!-- results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml) -->
 
@@ -204,17 +204,16 @@ The flow takes `slice_top`: `slice_logic` and each lane's RX and TX gearboxes, a
 
 Each RX gearbox delays its byte stream by the slip in two four-way stages and takes the word from the last two delayed bytes, and one PRBS generator feeds the four TX streams through a three-word delay line. Note that ABC maps the flat design at once, so a change of a few flip-flops can move the count by a few hundred cells either way (`doc/design_notes.rst`). Count the cells in the flow's own synthesis after every change to the logic.
 
-The same run took the layout to 0 route violations, +0.228 ns setup and +0.105 ns hold slack at slow and +1.187 ns setup and +0.053 ns hold slack at fast, with a 5% derate, in about 19 minutes on two threads while other engineers' runs kept the load average at 6 to 10 on 8 cores:
+The flow took the layout to 0 route violations, +0.228 ns setup and +0.105 ns hold slack at slow and +1.187 ns setup and +0.053 ns hold slack at fast, with a 5% derate (CI of d368f0b, two threads). A hand run with four threads, as the bench now runs (`build/run/flow-c4`, load average 3 to 9 on 8 cores), gave the same figures in 16 min 37 s:
 
 | stage | wall time |
 |---|---|
-| synthesis | 37 s |
-| floorplan | 15 s |
-| placement | 70 s |
-| clock tree and repair | 35 s |
-| global routing | 54 s |
-| detailed routing, 5 passes, one antenna repair and a second route | 14 min 8 s |
-| fill, extraction, timing | 84 s |
+| synthesis | 45 s |
+| floorplan | 18 s |
+| placement | 77 s |
+| clock tree and repair | 44 s |
+| global and detailed routing, 5 passes, one antenna repair and a second route | 12 min 7 s |
+| fill, extraction, timing | 86 s |
 
 ## Timing of the runs
 
@@ -273,7 +272,7 @@ The wiring of each mirrored pair of nodes is equal within 0.15 fF, as extracted 
 | sampler `outn`, `outp` | 0.89, 0.93 |
 | SR latch `q`, `qb` | 1.72, 1.73 |
 
-Each cell has its own configuration of kind analog, `signoff/sampler.toml`, `signoff/sr_latch.toml` and `signoff/delay_inverter.toml`, at the slice's three corners. It runs DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction and one row on the extracted netlist. A row's bench holds only drawn cells. What the lane puts around them beyond that is written into the deck as kit devices: the spine driver's last two stages in front of the delay inverters, the clock pins of the divider and deserialiser, the deserialiser's first stage on the latch outputs, and the lane's wire estimates. LVS reads each schematic without its estimated wire loads (`build/lvs/CELL.spice`, which `make gds` writes), because those capacitors are not drawn devices. The lane's configuration, `signoff/saulane.toml`, still simulates the schematics with their wire loads (`layout_sampler`, `layout_sr_latch` and `layout_delay_inverter` in `signoff/pending`).
+Each cell has its own configuration of kind analog, `signoff/sampler.toml`, `signoff/sr_latch.toml` and `signoff/delay_inverter.toml`, at the slice's three corners. It runs DRC with the kit's KLayout deck, LVS with Magic and Netgen, capacitance extraction and one row on the extracted netlist. A row's bench holds only drawn cells. What the lane puts around them beyond that is written into the deck as kit devices: the spine driver's last two stages in front of the delay inverters, the clock pins of the divider and deserialiser, the deserialiser's first stage on the latch outputs, and the lane's wire estimates. LVS reads each schematic without its estimated wire loads (`build/lvs/CELL.spice`, which `make gds` writes), because those capacitors are not drawn devices. In the slice's configuration, `signoff/saulane.toml`, the three cells carry their layout too, so every bench there simulates their extracted netlists in place of the schematics and their estimated wire loads. The other cells stay schematics with their estimated wires. For a hand run, `make extracted` writes the three netlists to `build/extracted/` (`signoff extract`), and `EXTRACTED=build/extracted` makes `tools/runfolder` take them in place of the schematics. `make plot-layout` draws the sampler's layout from the built GDS (`doc/layout_sampler.png`, `tools/plot_layout.py`).
 
 | row (configuration) | figure | typical | slow | fast | limit | source and run |
 |---|---|---|---|---|---|---|

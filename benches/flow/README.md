@@ -12,7 +12,7 @@ Synthesis reads the same sources as the logic benches. `run_flow` takes the list
 make flow
 ```
 
-The run folder is `build/run/flow`, or `RUN` if you set it. Under signoff it is `$SIGNOFF_DIR`. The flow's own work folders (`logs`, `objects`, `reports`, `results`) are placed in `orfs/` inside the run folder, and that folder is emptied at the start of every run, so nothing is reused from an earlier run and nothing is written into the installed flow. Each stage writes its log to `flow_STAGE.log` in the run folder, and the timing session writes `flow_report.log`. The flow runs with two threads (`NUM_CORES=2`).
+The run folder is `build/run/flow`, or `RUN` if you set it. Under signoff it is `$SIGNOFF_DIR`. The flow's own work folders (`logs`, `objects`, `reports`, `results`) are placed in `orfs/` inside the run folder, and that folder is emptied at the start of every run, so nothing is reused from an earlier run and nothing is written into the installed flow. Each stage writes its log to `flow_STAGE.log` in the run folder, and the timing session writes `flow_report.log`. The flow runs with four threads (`NUM_CORES=4`).
 
 `make test-flow` runs the short tests of the cell, violation and derate readers on the inputs in `tests/cases/flow/`. It is part of `make test`.
 
@@ -91,18 +91,19 @@ The derate is read back by writing the loaded constraints with `write_sdc` and r
 
 ## Run time
 
-The design synthesises to 9,414 cells in the flow, 1,465 of them buffers that ABC adds and the floorplan removes, so the die is about 683 um a side at 45% utilisation with 982 ports on its top and bottom edges. The final layout holds about 10,600 cells besides the filler. The table gives the stages of `make flow` (run folder `build/run/flow-trim`) with two threads while other engineers' runs kept the machine's load average at 6 to 10 on 8 cores, a little under CI's load with its other benches running.
+The design synthesises to 9,414 cells in the flow, 1,465 of them buffers that ABC adds and the floorplan removes, so the die is about 683 um a side at 45% utilisation with 982 ports on its top and bottom edges. The final layout holds about 10,600 cells besides the filler. The table gives the stages of `run_flow` with four threads (run folder `build/run/flow-c4`, a hand run), while three lane decks and another flow run kept the machine's load average at 3 to 9 on 8 cores. The detailed router gives the same result with two threads and with four: the same violations after each pass, and the same slack to the picosecond as CI of d368f0b.
 
 | stage | wall time | note |
 |---|---|---|
-| synthesis | 37 s | |
-| floorplan | 15 s | |
-| placement | 70 s | |
-| clock tree and repair | 35 s | |
-| global routing | 54 s | 17 s of it in pin access |
-| detailed routing | 14 min 8 s | passes of 3 min 49 s, 3 min 36 s, 2 min 56 s, 56 s and 1 s, leaving 2,733, 559, 390, 6 and then 0 violations; one antenna violation, repaired, and a second route of 1 min 27 s with 0 violations |
-| fill, extraction, timing | 84 s | |
-| in all | about 19 min | |
+| synthesis | 45 s | |
+| floorplan | 18 s | |
+| placement | 77 s | |
+| clock tree and repair | 44 s | |
+| global and detailed routing | 12 min 7 s | detailed passes of 3 min 6 s, 2 min 43 s and 2 min 10 s, leaving 2,733, 559 and 390 violations, then 6 and 0; one antenna violation, repaired, and a second route of 1 min 4 s with 0 violations |
+| fill, extraction, timing | 86 s | |
+| in all | 16 min 37 s | |
+
+With two threads the same flow took 1,513 s in CI of d368f0b, 1,218 s of them in routing, where it started 42 minutes into the slice's run. Lower densities do not shorten it: at 35% and 30% utilisation (placement density 0.50 and 0.45) the first detailed pass still left 3,092 and 2,729 violations, and routing took 1,262 and 1,240 s on two threads (hand runs `build/run/flow-u35` and `flow-u30`), so the die stays at 45%.
 
 The run before the RX gearbox and the PRBS generator were trimmed (10,944 cells, `build/signoff/saulane.sim.flow`) took 20 min 48 s under a load average near 11, with a first detailed pass of 4 min 36 s and 3,245 violations. The earlier runs show where the time goes. Without the padding of one site either side of every cell, pin access took about 4 minutes in each of global and detailed routing (`build/run/flow-a5`). With Metal2 at the same layer adjustment as the other layers, the first detailed pass took 7 min 32 s and the next two about 5 minutes each (`build/run/flow-a6`). Timing repair after global routing took about 6 minutes on top (`build/run/flow-a4`). A detailed route that leaves an antenna violation routes again after the repair, which took 1 min 27 s in `build/run/flow-trim`.
 
