@@ -22,8 +22,10 @@ standard is claimed.
 Every figure below names its source and its run. The source is the model (the
 C++ slice model around the Verilated logic), the schematic (hand-written
 ngspice netlists with estimated wire loads at ``wire_scale = 1``), the channel
-model, or the logic. No block has been drawn yet, so no figure comes from an
-extracted layout.
+model, the logic, or the extracted layout. The sampler, the SR latch and the
+delay inverter are drawn, and every bench of the slice simulates their
+extracted netlists (capacitance only) with the schematics of the other cells,
+which the source column calls the schematic and extracted layout.
 
 Block diagram
 -------------
@@ -841,11 +843,9 @@ The rows not met, and why:
   which moves with the recent bits through the channel's DC loss, and under
   mismatch the split spreads by 21 ps rms and the legs by 14 ps rms
   (``signoff/pending``, and the design notes' third attempt).
-- ``prbs`` requires the extracted samplers. The sampler, SR latch and delay
-  inverter are drawn and signed off in their own configurations, but the
-  lane's benches do not take the extracted cells yet, so the row passes on
-  schematic samplers (``layout_sampler`` in ``signoff/pending``). A lane run compares
-  128 to 144 bits, which proves no low error rate.
+- ``prbs`` is met at every corner on the extracted samplers, SR latches and
+  delay inverters. A lane run compares 128 to 144 bits, which proves no low
+  error rate.
 - ``wake`` is 10 word clocks at every corner in CI of d368f0b (9 before
   the logic's input register), against the stretch goal of 8. A
   shorter preamble would leave the front ends no time to settle
@@ -1185,6 +1185,10 @@ Plots
        the three corners, ``make plot-margins`` from the model bench
        (``make model-bench``, ``build/run/model-CORNER``), with the 0.15 UI
        limit
+   * - ``doc/layout_sampler.png``
+     - ``tools/plot_layout.py``
+     - The sampler's layout with the kit's layer colours, ``make
+       plot-layout`` from ``build/gds/sampler.gds`` (``layout/sampler.py``)
 
 ``make plots`` remakes every plot from your own hand runs, and each plot's
 title names its run. The committed eye and margin plots were drawn by the same
