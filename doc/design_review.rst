@@ -473,9 +473,10 @@ Rows whose fixes are not built say so.
      - ``tools/test_results_tables`` in ``make test``: a small committed
        values file against expected tables, a swapped pair of corners, and
        garbled or incomplete values and missing markers, which must fail.
-       The three plots are remade from the runs that their titles name
-       (``build/run/channel``, ``build/run/lane-slow``,
-       ``build/run/model-CORNER``). The lane takes given codes with
+       The channel, eye and margin plots are remade from the runs that their
+       titles name (``build/run/channel``, ``build/run/lane-slow``,
+       ``build/run/model-CORNER``), and the layout plot from the built GDS
+       (``make plot-layout``). The lane takes given codes with
        ``CODES=file``, checked by ``read_codes`` (``benches/lane/test_tools``).
    * - 25
      - A spine driver that loads the last RC node like the data path's
