@@ -5,6 +5,7 @@
 #include <fstream>
 #include <limits>
 #include <map>
+#include <memory>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -12,6 +13,7 @@
 
 #include "eye.h"
 #include "slice.h"
+#include "trace.h"
 
 using namespace model;
 
@@ -22,6 +24,7 @@ const char* usage =
     "\n"
     "  run       --tables DIR --seed N [--vdd V] [--temp C] [--ramp-words N]\n"
     "            [--jitter S] [--noise V] [--train-limit N] [--codes FILE] [--idle-words N]\n"
+    "            [--trace FILE]\n"
     "  padeye    --tables DIR --bits FILE --nb1 FILE --nb2 FILE --ui S --from S [--to S]\n"
     "            [--delay S] [--nb1-delay S] [--nb2-delay S] [--level V]\n"
     "  margins   --tables DIR --bits FILE --nb1 FILE --nb2 FILE --ui S --from S [--to S]\n"
@@ -448,9 +451,31 @@ int run(const Options& options)
     std::printf("run: seed %llu, start at %.3f V and %.1f C\n", static_cast<unsigned long long>(settings.seed),
                 environment.vdd, environment.temp_c);
 
+    // open the trace before anything runs, so that a bad file name stops the run at once
+    std::unique_ptr<TrainingTrace> trace;
+    if (options.has("--trace")) {
+        const long mission_words = 512;
+        trace = std::make_unique<TrainingTrace>(options.text("--trace"), mission_words);
+        slice.watch_trainer = true;
+        slice.on_step = [&trace](const Slice& traced) { trace->record(traced); };
+        std::printf("run: tracing training and %ld mission word clocks to %s\n", mission_words,
+                    options.text("--trace").c_str());
+    }
+    auto close_trace = [&]() {
+        if (!trace)
+            return;
+        trace->finish(slice);
+        slice.on_step = nullptr;
+        slice.watch_trainer = false;
+        std::printf("run: trace closed at word clock %ld after %ld lines\n", slice.word_clock(), trace->lines());
+        trace.reset();
+    };
+
     // train
     std::printf("run: training\n");
     slice.reset();
+    if (trace)
+        trace->record(slice);
     long lock_code = -1, lock_clock = -1;
     while (!slice.trained() && slice.word_clock() < train_limit) {
         slice.step();
@@ -470,6 +495,7 @@ int run(const Options& options)
     for (int lane = 0; lane < track_lane; ++lane)
         print("lane_" + std::to_string(lane) + "_code", static_cast<long>(slice.code(lane)));
     if (!slice.trained()) {
+        close_trace();
         std::fprintf(stderr, "run: the slice did not train within %ld word clocks\n", train_limit);
         return 1;
     }
@@ -505,12 +531,16 @@ int run(const Options& options)
     long next_report = slice.word_clock() + report_every;
     while (slice.word_clock() < end) {
         slice.step();
+        if (trace && trace->finished())
+            close_trace();
         if (slice.word_clock() >= next_report) {
             std::printf("run: word clock %ld, %.1f C, %.3f V, Track code %d\n", slice.word_clock(),
                         slice.link.temp_c(), slice.link.vdd(), slice.code(track_lane));
             next_report += report_every;
         }
     }
+
+    close_trace();
 
     // gather the margins and counts
     std::vector<LaneStats> lanes;
@@ -575,7 +605,7 @@ int main(int argc, char** argv)
     try {
         if (command == "run")
             return run(Options(argc, argv, {"--tables", "--seed", "--vdd", "--temp", "--ramp-words", "--jitter",
-                                            "--noise", "--train-limit", "--codes", "--idle-words"}));
+                                            "--noise", "--train-limit", "--codes", "--idle-words", "--trace"}));
         if (command == "padeye")
             return padeye(Options(argc, argv, {"--tables", "--bits", "--nb1", "--nb2", "--ui", "--from", "--to",
                                                "--delay", "--nb1-delay", "--nb2-delay", "--level"}));

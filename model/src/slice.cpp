@@ -141,7 +141,10 @@ void Slice::step()
     top_->sb_ack = ack_line_.front();
     ack_line_.pop_front();
 
-    // register bus
+    // register bus, idling on the status register or, every other word clock, on the trainer's lane
+    watch_turn_ = !watch_turn_;
+    if (watch_trainer && watch_turn_ && !requested_)
+        address_ = reg::prbs_lane;
     top_->reg_addr = address_;
     top_->reg_wdata = wdata_;
     top_->reg_write = write_;
@@ -161,8 +164,13 @@ void Slice::step()
     }
     if (rx_clock && address_ == reg::status)
         status_ = top_->reg_rdata;
+    if (rx_clock && address_ == reg::prbs_lane)
+        lane_register_ = top_->reg_rdata;
     write_ = false;
+    requested_ = false;
     address_ = reg::status;
+    if (on_step)
+        on_step(*this);
 }
 
 void Slice::write_register(int address, int data)
@@ -170,12 +178,14 @@ void Slice::write_register(int address, int data)
     address_ = address;
     wdata_ = data;
     write_ = true;
+    requested_ = true;
     step();
 }
 
 int Slice::read_register(int address)
 {
     address_ = address;
+    requested_ = true;
     step();
     return top_->reg_rdata;
 }

@@ -4,6 +4,7 @@
 #include <array>
 #include <cstdint>
 #include <deque>
+#include <functional>
 #include <memory>
 #include <vector>
 
@@ -27,7 +28,7 @@ constexpr int limit_low = 0x07;
 constexpr int pass_low = 0x08;
 constexpr int valid_lane = 0x09;
 constexpr int idle = 0x0a;
-constexpr int prbs_lane = 0x0b;
+constexpr int prbs_lane = 0x0b;  // also the lane the trainer or checker is on
 constexpr int code_base = 0x20;
 constexpr int force_base = 0x40;
 constexpr int prbs_errors = 0x60;
@@ -67,6 +68,11 @@ public:
     bool tx_valid = true;      // the user's Valid; a word waits while tx_ready is low
     bool park_pin = true;      // false leaves the forwarded clock running through idle
 
+    // Watching the trainer turns every other idle bus read from the status register to
+    // 0x0b, so status() is refreshed only every second word clock while it is set.
+    bool watch_trainer = false;
+    std::function<void(const Slice&)> on_step;  // called at the end of every word clock
+
     void reset();
     void step();  // one word clock
 
@@ -97,6 +103,9 @@ public:
     int status() const { return status_; }
     int state_code() const { return (status_ >> 12) & 0xf; }
 
+    // Lane that the eye trainer or the PRBS checker is on, as last read from 0x0b
+    int trainer_lane() const { return (lane_register_ >> 8) & 0x1f; }
+
 private:
     void tick(bool rx_clock);
     void receive();
@@ -110,7 +119,10 @@ private:
     int address_ = reg::status;
     int wdata_ = 0;
     bool write_ = false;
+    bool requested_ = false;
+    bool watch_turn_ = false;
     int status_ = 0;
+    int lane_register_ = 0;
 };
 
 }  // namespace model

@@ -120,5 +120,61 @@ refuses "run with an unknown option" "$model" run --tables "$cases" --seed 1 --c
 refuses "run with too short an idle" "$model" run --tables "$cases" --seed 1 --idle-words 10
 refuses "run outside the table's supply range" "$model" run --tables "$cases" --seed 1 --vdd 1.3 --ramp-words 100
 
+# The trace is written as training runs. With the data path 32 ps (4 codes of 8 ps) slower
+# in every table, every data lane and Valid must end eye training exactly 4 codes lower. The
+# jitter and noise are made negligible so that the two runs vote alike.
+echo "run with a training trace, unit tables and the data path 32 ps slower"
+mkdir -p "$out/slower"
+cp "$cases"/*.txt "$out/slower/"
+awk '/^#/ {print; next} {printf "%s %s %s %.4e %.4e\n", $1, $2, $3, $4 + 32e-12, $5 + 32e-12}' \
+  "$cases/rx_delay.txt" > "$out/slower/rx_delay.txt"
+quiet=(--seed 4 --ramp-words 0 --idle-words 1000 --jitter 1e-15 --noise 1e-9)
+traced=ok
+for tables in unit slower; do
+  folder=$cases; [ $tables = slower ] && folder=$out/slower
+  "$model" run --tables "$folder" "${quiet[@]}" --trace "$out/trace_$tables.txt" > "$out/run_$tables.txt" 2>&1 \
+    || { fail "traced run on the $tables tables exited with an error: $(tail -1 "$out/run_$tables.txt")"; traced=; }
+done
+# eye_end TRACE: the codes of data lanes and Valid on the last line of eye training
+eye_end() { awk '$2 == "eye_training" {line = $0} END {n = split(line, f, " "); for (i = 6; i < n; i++) printf "%s ", f[i]}' "$1"; }
+if [ -n "$traced" ]; then
+  base=($(eye_end "$out/trace_unit.txt")); slower=($(eye_end "$out/trace_slower.txt"))
+  moved=$([ ${#base[@]} -eq 17 ] && [ ${#slower[@]} -eq 17 ] && for i in "${!base[@]}"; do echo $(( base[i] - slower[i] )); done | sort -u | tr '\n' ' ')
+  [ "$moved" = "4 " ] && pass "every lane's code 4 lower on the slower data path" \
+    || fail "codes after eye training moved by '${moved:-nothing}', expected 4 on all 17 lanes (${base[*]} against ${slower[*]})"
+
+  trace=$out/trace_unit.txt; run=$out/run_unit.txt
+  trained_at=$(figure training_word_clocks "$run")
+  header=$(head -1 "$trace")
+  [ "$(echo "$header" | wc -w)" = 23 ] && [ "${header%% *}" = word_clock ] && pass "trace header of 23 columns" \
+    || fail "trace header: $header"
+  # the line in force when training ended holds the codes that the run prints
+  at_end=($(awk -v at="$trained_at" 'NR > 1 && $1 <= at {line = $0} END {print line}' "$trace"))
+  printed=($(figure pu_code "$run") $(figure pd_code "$run"))
+  for lane in $(seq 0 16); do printed+=($(figure lane_${lane}_code "$run")); done
+  [ "${at_end[*]:3:19}" = "${printed[*]}" ] && pass "trace at word clock $trained_at holds the printed codes" \
+    || fail "trace at word clock $trained_at: ${at_end[*]:3:19}, printed ${printed[*]}"
+  near word_clock_last <(echo "word_clock_last = $(tail -1 "$trace" | cut -d' ' -f1)") $(( trained_at + 512 )) 0
+  phases=$(awk 'NR > 1 {print $2}' "$trace" | uniq | tr '\n' ' ')
+  want="start calibration launch_wait eye_training track_lock request settle prbs_check alignment marker_end mission "
+  [ "$phases" = "$want" ] && pass "phases in order" || fail "phases: $phases"
+  lanes=$(awk 'NR > 1 && $2 == "eye_training" {print $3}' "$trace" | uniq | tr '\n' ' ')
+  [ "$lanes" = "$(seq -s ' ' 0 16) " ] && pass "eye training visits lanes 0 to 16 in turn" || fail "eye training lanes: $lanes"
+  bad=$(awk 'NR > 1 && (NF != 23 || $1 !~ /^[0-9]+$/) {print NR}' "$trace" | head -1)
+  [ -z "$bad" ] && pass "every trace line has 23 fields" || fail "trace line $bad is malformed"
+
+  # the trace changes no figure
+  "$model" run --tables "$cases" "${quiet[@]}" > "$out/run_untraced.txt" 2>&1
+  if diff <(grep ' = ' "$run") <(grep ' = ' "$out/run_untraced.txt") > "$out/trace_diff.txt"; then
+    pass "figures alike with and without the trace"
+  else
+    fail "the trace changes figures: $(head -2 "$out/trace_diff.txt" | tr '\n' ' ')"
+  fi
+fi
+refuses "run with --trace and no file" "$model" run --tables "$cases" --seed 1 --trace
+refuses "run with an empty trace file name" "$model" run --tables "$cases" --seed 1 --trace ''
+refuses "run with a trace file name like an option" "$model" run --tables "$cases" --seed 1 --trace -x
+refuses "run with a trace in a missing folder" "$model" run --tables "$cases" --seed 1 --trace "$out/none/trace.txt"
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
