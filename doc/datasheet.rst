@@ -1189,6 +1189,14 @@ Plots
      - ``tools/plot_layout.py``
      - The sampler's layout with the kit's layer colours, ``make
        plot-layout`` from ``build/gds/sampler.gds`` (``layout/sampler.py``)
+   * - ``doc/training_trace.png``
+     - ``tools/plot_training.py``
+     - Every lane's deskew code from reset through training and 512 word
+       clocks of mission on the model at typical, with the sequencer's
+       phases, the mid code 16 and the code range 0 to 31, ``make
+       plot-training`` from ``saulane_model run --seed 1 --trace``
+       (``build/run/training-typical``) on the tables of the model bench at
+       typical (``build/run/model-typical``)
 
 ``make plots`` remakes every plot from your own hand runs, and each plot's
 title names its run. The committed eye and margin plots were drawn by the same
@@ -1198,6 +1206,13 @@ those run folders and ``--name``). The margin plot's runs carry the front-end
 offset drawn from the bench's own spread run, as in the margin rows. Their
 least margins are 0.357, 0.352 and 0.380 UI before and 0.451, 0.454 and
 0.438 UI after the sampling point at typical, slow and fast.
+
+The committed training trace comes from a hand run of ``make plot-training``
+on this release. Its tables were made by a hand run of the model bench at
+typical (``build/run/model-typical``), which simulates the schematics of every
+cell, the drawn ones included. In that model run the slice is trained at word
+clock 2,997 with the codes that the run prints, and in mission the Track code
+moves between 21 and 22 and every data lane follows it by one code.
 
 Open items
 ----------

@@ -52,6 +52,12 @@ temperature (1.2 V and 25 C unless given), ``--ramp-words`` for the length of
 the ramp, and ``--jitter`` and ``--noise`` to change the random terms below.
 With ``--codes FILE`` it also writes ``pu_code``, ``pd_code`` and lane 0's
 ``deskew_code`` after training, in the form that the transistor lane reads.
+With ``--trace FILE`` it writes a header line and then a line whenever the
+sequencer state (status register 0x01), the lane that the eye trainer or PRBS
+checker is on (0x0B), the impedance codes or a lane's deskew code changes, from
+reset until 512 word clocks into mission, reading the two registers on
+alternate word clocks so that each can lag by up to two word clocks and no
+printed figure changes (``tools/plot_training.py`` draws it).
 ``calibrate`` takes ``--zq`` to change the off-chip resistor.
 
 After the mission run, ``run`` sends four low Valid words and lets the slice

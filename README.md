@@ -322,6 +322,7 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 | `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from `make channel` (`make plot-channel`, run `build/run/channel`) |
 | `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from the lane bench at slow of CI of d368f0b (`make plot-eye` remakes it from `build/run/lane-slow`) |
 | `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner of CI of d368f0b (`make plot-margins` remakes it from `build/run/model-CORNER`) |
+| `doc/training_trace.png` | every lane's deskew code through training on the model at typical, with the sequencer's phases, made by `tools/plot_training.py` from `saulane_model run --trace` (`make plot-training`, run `build/run/training-typical` on the tables of `build/run/model-typical`) |
 | `doc/results_extra.toml` | the results tables' figures that come from runs other than the signoff run, or from its bench logs |
 | `meas/README.md` | the `lanemeas` measurement tool |
 | `benches/lane/README.md`, `benches/match/README.md` | the lane and match benches |
