@@ -171,6 +171,14 @@ if [ -n "$traced" ]; then
     fail "the trace changes figures: $(head -2 "$out/trace_diff.txt" | tr '\n' ' ')"
   fi
 fi
+# a run that stops short of mission still closes its trace on the last word clock
+if "$model" run --tables "$cases" --seed 4 --train-limit 300 --trace "$out/trace_short.txt" > "$out/run_short.txt" 2>&1; then
+  fail "run with a train limit of 300 word clocks trained"
+else
+  last=$(tail -1 "$out/trace_short.txt" | cut -d' ' -f1-2)
+  [ "$last" = "300 eye_training" ] && pass "trace of a stopped run ends at word clock 300 in eye training" \
+    || fail "trace of a stopped run ends with '$last'"
+fi
 refuses "run with --trace and no file" "$model" run --tables "$cases" --seed 1 --trace
 refuses "run with an empty trace file name" "$model" run --tables "$cases" --seed 1 --trace ''
 refuses "run with a trace file name like an option" "$model" run --tables "$cases" --seed 1 --trace -x
