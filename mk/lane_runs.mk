@@ -1,6 +1,6 @@
 # Transistor lane runs outside CI
 
-.PHONY: test-lane-runs lane-step lane-track lane-track-pattern
+.PHONY: test-lane-runs lane-step lane-track lane-track-pattern lane-wake
 
 test: test-lane-runs
 
@@ -19,3 +19,7 @@ lane-track: all
 # Run the Track code's RX data path under 1010 and under the characterisation pulse
 lane-track-pattern: all
 	CORNER=$(CORNER) benches/lane_runs/run_pattern
+
+# Wake the data lane under the token, the preamble and PRBS7
+lane-wake: all
+	CORNER=$(CORNER) benches/lane_runs/run_wake

@@ -2,8 +2,9 @@
 `timescale 1ps/1ps
 
 module lane_logic_tb #(
-  parameter bit          LONG_MODE = 1'b0,
-  parameter logic [14:0] SEED      = 15'h7f
+  parameter bit          LONG_MODE  = 1'b0,
+  parameter logic [14:0] SEED       = 15'h7f,
+  parameter int          WAKE_WORDS = 0
 );
 
   localparam int WORDS = 2100;
@@ -29,7 +30,7 @@ module lane_logic_tb #(
   logic [16:0] rx_outputs;
   logic [30:0] deskew_units;
 
-  lane_logic #(.LONG_MODE(LONG_MODE), .SEED(SEED)) dut (
+  lane_logic #(.LONG_MODE(LONG_MODE), .SEED(SEED), .WAKE_WORDS(WAKE_WORDS)) dut (
     .inputs       ({clk250, clk125, clk250, rst, 8'd0, 5'd16}),
     .tx_outputs   (tx_outputs),
     .rx_outputs   (rx_outputs),
@@ -58,7 +59,7 @@ module lane_logic_tb #(
 
   initial begin
     logic [14:0] start;
-    int mismatches, first_bad, longest, run, run_start, ones_at, zeros_at;
+    int mismatches, first_bad, longest, run, run_start, ones_at, zeros_at, wake_bad;
 
     start = (SEED[6:0] == 7'd0) ? (SEED | 15'd1) : SEED;
     for (int j = 0; j < 15; j++)
@@ -69,16 +70,24 @@ module lane_logic_tb #(
     #10000 rst = 1'b0;
     wait (count == WORDS);
 
-    // compare every bit with the recurrence
+    // check the wake words, then every later bit against the recurrence
+    if (WAKE_WORDS > 0) begin
+      wake_bad = 0;
+      for (int k = 0; k < WAKE_WORDS; k++)
+        if (words[k] !== 16'h5555) wake_bad++;
+      report("wake_words", wake_bad == 0 && words[WAKE_WORDS] !== 16'h5555,
+             $sformatf("(%0d of %0d words differ from 0x5555, word %0d is 0x%h)", wake_bad, WAKE_WORDS,
+                       WAKE_WORDS, words[WAKE_WORDS]));
+    end
     mismatches = 0;
     first_bad = -1;
-    for (int n = 0; n < WORDS * 16; n++)
+    for (int n = WAKE_WORDS * 16; n < WORDS * 16; n++)
       if (bit_of(n) !== expected[15 + n]) begin
         mismatches++;
         if (first_bad < 0) first_bad = n;
       end
     report($sformatf("prbs%0d_recurrence", ORDER), mismatches == 0,
-           $sformatf("(%0d bits, %0d differ, first at %0d)", WORDS * 16, mismatches, first_bad));
+           $sformatf("(%0d bits, %0d differ, first at %0d)", (WORDS - WAKE_WORDS) * 16, mismatches, first_bad));
 
     // find the longest runs and where they start
     longest = 0; run = 1; run_start = 0; ones_at = -1; zeros_at = -1;
