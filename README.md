@@ -126,7 +126,7 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make lane-step` steps a lane's deskew code under data at slow, and `make lane-track` runs the Track lane on transistors (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make lane-step` steps a lane's deskew code under data at slow, `make lane-track` runs the Track lane on transistors, and `make lane-wake` wakes the data lane under the token, the preamble and PRBS7 (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
@@ -145,6 +145,12 @@ Every lane's word is registered once on the RX word clock before the logic decid
 | word alignment | 64 a lane once the marker is seen, 1024 in all | `lane_timeout[n]` |
 
 The slice idles on Valid. After four words with Valid low, `tx_ready` falls and no user word is taken, the RX turns off the data and Track lanes' terminations and front ends (`rx_lanes_on` low) and keeps every code, and the TX parks both forwarded-clock legs low eight word clocks later, on a word boundary (`tx_clock_park`). Valid's front end and the clock receiver stay on. When `tx_valid` rises again the TX restarts the clock, sends one token word (Valid high, data 1010) and a four-word preamble (Valid low, data 1010), and then raises `tx_ready`. The token and preamble are sent even when the clock has not parked yet. Track stays frozen while the lanes are off. The TX half of the logic runs on its own word clock (`tx_clk`), because the RX word clock stops with the parked forwarded clock.
+
+The wake has been run on transistors for one data lane (`make lane-wake`, `benches/lane_runs/README.md`). The lane bench's deck holds the data lane's termination and front end off until the word clock rise on which `idle_ctrl` would raise `rx_lanes_on`, while the TX sends the token and the preamble as 1010 and PRBS7 after them, and the words that the RX holds are compared with those sent. At typical the sampler input follows the pad 1.7 ns after the enable, the last preamble word is the first word held right, and every data bit after the preamble is right. The Valid lane, the clock park and the neighbours' idle are not in the run, and slow and fast have not been run to the end.
+
+| corner | enable to the first correct word | errors after the preamble | bits compared | run folder | source |
+|---|---|---|---|---|---|
+| typical | 23.8 ns (last preamble word) | 0 | 144 | `build/run/lanevar-wake-typical` | schematic with the extracted sampler, SR latch and delay inverter (`EXTRACTED=build/extracted`) |
 
 ## Registers
 

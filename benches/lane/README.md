@@ -115,12 +115,12 @@ The lane's cost is set by its time points. At typical about 1,600 PSP transistor
 
 `make test-lane` runs `benches/lane/test_tools`, which tests:
 
-- `crossings` on clocks with known spacing and edge shifts, and on the broken files in `tests/cases/lane`,
+- `crossings` on clocks with known spacing, edge shifts and crossing times (`crossings times`, rises and falls apart), and on the broken files in `tests/cases/lane`,
 - `read_codes` on a good codes file and on each broken one there,
 - run_lane with given codes: the deck's driver and deskew pins carry them, the given file is left as it was (also when it is the run folder's own `codes.txt`), every broken codes file stops the run before anything is written, and signoff's run refuses them,
 - the PRBS7 and PRBS15 decks' logic parameters and neighbour seeds,
 - `pwl_prbs` against the two polynomials, PRBS15's period, balance and longest runs, and its refusals,
-- `lane_logic` in Icarus (`lane_logic_tb.sv`): the PRBS7 words at the default parameters and the PRBS15 words at the run's seed follow their recurrences over 2,100 words, and the run of 15 ones starts at bit 60,
+- `lane_logic` in Icarus (`lane_logic_tb.sv`): the PRBS7 words at the default parameters and the PRBS15 words at the run's seed follow their recurrences over 2,100 words, and the run of 15 ones starts at bit 60; with `WAKE_WORDS` at 5 the first five words are 1010 (0x5555) and the sixth is not, and the PRBS7 words after them are those that the generator would have sent there; 31 wake words are refused when the logic is built,
 - `model_compare` on written waveforms with the model's unit tables, where the margins and eye are known, with CKP on the even and on the odd bits, and on a clock too far from half a UI, missing or garbled figures, sent bits, codes, tables and waveforms.
 
 The full given-codes run and `--measure` are not run by the tests, because both need a finished transistor run.

@@ -1,6 +1,6 @@
 # Lane runs outside CI
 
-Two transistor runs are built on the lane bench (`benches/lane/lane.sp`). Each script trains the slice on the model as `benches/lane/run_lane --deck` does (driver calibration on the replica, block characterisation, the logic's training) and then writes its own deck from the lane deck, so the circuit, the channel, the neighbours and the solver settings are the lane bench's. Neither run is part of CI.
+Three transistor runs are built on the lane bench (`benches/lane/lane.sp`): the deskew step, the Track lane and the wake. Each script trains the slice on the model as `benches/lane/run_lane --deck` does (driver calibration on the replica, block characterisation, the logic's training) and then writes its own deck from the lane deck, so the circuit, the channel, the neighbours and the solver settings are the lane bench's. None of them is part of CI.
 
 ## Deskew step under data
 
@@ -96,6 +96,54 @@ These are hand runs of `make lane-track-pattern` at each corner's Track code, in
 | slow | 20 | -32.6 and -12.1 ps | -4.1 and -5.8 ps | -27.4 and -7.6 ps |
 | fast | 21 | -26.8 and -3.5 ps | 0.0 and -2.3 ps | -25.8 and -2.7 ps |
 
+## Wake
+
+`run_wake` wakes the data lane as the logic does after an idle. The data lane's termination and front end (the `en` pin of `rx_data`) are held low through the operating point, which stands for a long idle, and the forwarded clock runs from the start of the run. The enable then rises in 100 ps at a stated time, where `idle_ctrl` would raise `rx_lanes_on`. The TX holds the lane low until the first word after reset, sends the token and the four preamble words as 1010 (`lane_logic`'s `WAKE_WORDS` set to 5) and PRBS7 after them, so the data lane sees what `tx_launch` sends on wake.
+
+```
+make lane-wake CORNER=typical
+EXTRACTED=build/extracted make lane-wake CORNER=slow    # after make all extracted
+```
+
+The run folder is `build/run/lanevar-wake-CORNER`. `run_wake --codes FILE` takes the codes from a codes file instead of training again, `--deck` stops after writing `wake.sp`, and `--measure` measures a finished run again.
+
+| setting | default | meaning |
+|---|---|---|
+| `WAKE_ENABLE_NS` | 39.9 (typical), 44.7 (slow), 39.4 (fast) | start of the enable's rise |
+| `WAKE_STOP_NS` | 144 | end of the transient, which leaves at least 8 data words |
+
+The RX holds the token in its input register on the word clock rise that holds the token's last bit (with the slip that training leaves, the lane's own alignment), and `idle_ctrl` raises `rx_lanes_on` on the next rise. In the lane bench's PRBS15 runs (`build/run/lane-prbs15-CORNER`, schematic, the cells of f13467c) that rise fell near 39.7 ns at typical, 39.2 ns at fast and 44.5 ns at slow, where the lane's words lay 8 bits off the word boundary. The default enable starts 0.17 ns after it, for the flop and its wire. The run finds the rise again from its own words and fails when the enable's mid-rail crossing is not within one word clock after it.
+
+These parts of the wake are not modelled:
+
+- The Valid lane and `idle_ctrl` itself. The stated enable stands for the token's detection.
+- The wires and buffers that carry `rx_lanes_on` to the lanes, beyond the 0.17 ns allowance.
+- The clock park. The bench clocks start from the operating point at 0 ns, about one word before the token, as the TX restarts them with it.
+- The neighbours' idle. Both neighbours switch PRBS7 on their own seeds throughout, where the logic would hold them low and then send the preamble in step with the data lane.
+
+The words are compared as the logic takes them. The bits received from the enable on are aligned with the data bits sent after the preamble by `lanemeas compare`, which finds the slip, and every error among them counts. Each word sent from the token on is then compared alone with the word that the RX holds at the rise that holds its last bit. The run fails on any error after the preamble, on fewer than 127 data bits, on a first word after reset that does not start a word, or on token and preamble words that are not 1010.
+
+| figure | meaning |
+|---|---|
+| `enable_ns`, `logic_enable_rise_ns`, `enable_after_rise_ps` | the enable's mid-rail crossing, the word clock rise on which the logic would raise `rx_lanes_on`, and the first less the second |
+| `wake_bits`, `wake_errors` | data bits compared after the preamble, and the errors among them |
+| `wake_first_correct_word`, `wake_first_correct_ns` | the first word held after the enable that equals the word sent (0 is the token, 1 to 4 the preamble, 5 and on the data), and the time from the enable to the rise that holds it |
+| `wake_settled_ns` | the time from the enable to the rise that holds the first word from which every later word is correct |
+| `wake_words_compared` | words held after the enable and compared |
+
+### Wake results
+
+The run at typical (`build/run/lanevar-wake-typical`) took the drawn cells' extracted netlists (`EXTRACTED=build/extracted`) and the schematics of every other cell, at the model's codes (pull-up 15, pull-down 14, deskew 22). Its enable crossed mid-rail at 39.950 ns, 223.5 ps after the word clock rise at 39.727 ns on which the logic would raise `rx_lanes_on`. The sampler input (`sdata`), held high while the front end was off, first crossed mid-rail at 41.69 ns and followed the pad's 1010 from there.
+
+| figure | typical | source |
+|---|---|---|
+| errors after the preamble, data bits compared | 0 in 144 | schematic with extracted cells |
+| enable to the first correct word | 23.77 ns (word 4, the last preamble word) | schematic with extracted cells |
+| enable to the first word from which every word is correct | 23.77 ns | schematic with extracted cells |
+| enable to the first data word | 31.77 ns | schematic with extracted cells |
+
+The word held at 47.7 ns (word 2) was wrong in 8 bits, because its bits were sampled while the front end was off. The word held at 55.7 ns (word 3) was wrong in one bit, the one sampled across the wake. The wake deck took 2,707 CPU s for 144 ns (9.4 CPU s a simulated bit, 98,158 Newton iterations) with the machine's one-minute load average between about 3 and 12 on 8 cores. Slow and fast have not been run to the end.
+
 ## Tests
 
-`make test-lane-runs` tests `edges` on waveforms with known answers and on the broken files in `tests/cases/lane_runs`, and runs the wrapper's testbench in Icarus.
+`make test-lane-runs` tests `edges` on waveforms with known answers and on the broken files in `tests/cases/lane_runs`, and runs the wrapper's testbench in Icarus. It also measures written wake runs with `run_wake --measure`: words on the word boundary and 8 bits off it, with known first correct words and enable rises, a wrong data bit, an enable ahead of the logic's rise and one a word clock after it, a preamble in the other phase, garbled words and a missing enable waveform.
