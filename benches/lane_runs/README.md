@@ -112,7 +112,7 @@ The run folder is `build/run/lanevar-wake-CORNER`. `run_wake --codes FILE` takes
 | `WAKE_ENABLE_NS` | 39.9 (typical), 44.7 (slow), 39.4 (fast) | start of the enable's rise |
 | `WAKE_STOP_NS` | 144 | end of the transient, which leaves at least 8 data words |
 
-The RX holds the token in its input register on the word clock rise that holds the token's last bit (with the slip that training leaves, the lane's own alignment), and `idle_ctrl` raises `rx_lanes_on` on the next rise. In the lane bench's PRBS15 runs (`build/run/lane-prbs15-CORNER`, schematic, the cells of f13467c) that rise fell near 39.7 ns at typical, 39.2 ns at fast and 44.5 ns at slow, where the lane's words lay 8 bits off the word boundary. The default enable starts 0.17 ns after it, for the flop and its wire. The run finds the rise again from its own words and fails when the enable's mid-rail crossing is not within one word clock after it.
+The RX holds the token in its input register on the word clock rise that holds the token's last bit (with the slip that training leaves, the lane's own alignment), and `idle_ctrl` raises `rx_lanes_on` on the next rise. In the lane bench's PRBS15 runs (`build/run/lane-prbs15-CORNER`, schematic, the cells of f13467c) that rise fell near 39.7 ns at typical, 39.2 ns at fast and 44.5 ns at slow, where the lane's words lay 8 bits off the word boundary. The default enable starts about 0.17 ns after it, for the flop and its wire. The run finds the rise again from its own words and fails when the enable's mid-rail crossing is not within one word clock after it.
 
 These parts of the wake are not modelled:
 
