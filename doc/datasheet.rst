@@ -480,17 +480,17 @@ Performance
 The table holds the specification's rows from ``signoff/saulane.limits.toml``
 and the project's own rows from ``signoff/saulane.toml``. "CI" is a run of
 ``.ci/run`` (``signoff run`` on the configuration) on a clean clone with an
-empty HOME. CI of d368f0b ended SIGNOFF OPEN in 5,515 s on 8 cores: every row
-of the slice's configuration is met except path_match, which is on the
-pending list (53.7 ps at mismatch sample 9), and the three planted faults are
-caught. The sampler and SR latch configurations end SIGNOFF PASS on their
+empty HOME. CI of cd81e22 ended SIGNOFF OPEN in 6,138 s on 8 cores: every row
+of the slice's configuration is met on the extracted sampler, SR latch and
+delay inverter except path_match, which is on the pending list (53.7 ps at
+mismatch sample 9), and the three planted faults are caught. The sampler and SR latch configurations end SIGNOFF PASS on their
 extracted cells, and the delay inverter's ends SIGNOFF OPEN with its
 delay_match row pending at slow.
 
 .. results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml)
 
-Generated from CI of d368f0b by ``tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of d368f0b"``. Every figure is of
-CI of d368f0b unless its run column names another run.
+Generated from CI of cd81e22 by ``tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of cd81e22"``. Every figure is of
+CI of cd81e22 unless its run column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -509,72 +509,72 @@ CI of d368f0b unless its run column names another run.
      - 0 errors
      - not in the row
      - not in the row
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``prbs``
      - 0 errors
      - 0 errors
      - 0 errors
      - 0 errors
-     - schematic
-     - CI of d368f0b
-     - met, on schematic samplers; the drawn samplers are not in the lane yet (layout_sampler)
+     - schematic and extracted layout
+     - CI of cd81e22
+     - met
    * - ``prbs_bits``
      - at least 127 bits
      - 144 bits
      - 128 bits
      - 144 bits
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``eye_height``
      - at least 250 mV at slow
      - 374.4 mV
      - 466.7 mV
      - 291.8 mV
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``eye_width``
      - at least 0.7 UI at slow
      - 0.892 UI
      - 0.849 UI
      - 0.905 UI
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``model_height_agreement``
      - at most 20%
      - 7.5%
      - 6.2%
      - 8.1%
-     - model and schematic
-     - CI of d368f0b
+     - model and schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``model_width_agreement``
      - at most 20%
-     - 3.8%
+     - 3.7%
      - 7.3%
      - 3.6%
-     - model and schematic
-     - CI of d368f0b
+     - model and schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``drift``
      - at most 50 ps
-     - 11.9 ps
-     - 17.8 ps
-     - 8.7 ps
-     - schematic
-     - CI of d368f0b
+     - 11.5 ps
+     - 18.0 ps
+     - 8.8 ps
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``drift_stretch``
      - at most 25 ps (stretch)
-     - 11.9 ps
-     - 17.8 ps
-     - 8.7 ps
-     - schematic
-     - CI of d368f0b
+     - 11.5 ps
+     - 18.0 ps
+     - 8.8 ps
+     - schematic and extracted layout
+     - CI of cd81e22
      - met (stretch)
    * - ``channel_loss``
      - 4.5 to 5.5 dB at typical
@@ -582,7 +582,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - channel model
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``pullup_impedance``
      - 27 to 33 ohm, 10 mismatch samples at typical
@@ -590,7 +590,7 @@ CI of d368f0b unless its run column names another run.
      - 29.5 to 31.0 ohm over 10 mismatch samples
      - 29.5 to 31.3 ohm over 10 mismatch samples
      - schematic
-     - typical: CI of d368f0b; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
+     - typical: CI of cd81e22; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
      - met
    * - ``pulldown_impedance``
      - 27 to 33 ohm, 10 mismatch samples at typical
@@ -598,79 +598,79 @@ CI of d368f0b unless its run column names another run.
      - 29.2 to 30.8 ohm over 10 mismatch samples
      - 29.3 to 31.5 ohm over 10 mismatch samples
      - schematic
-     - typical: CI of d368f0b; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
+     - typical: CI of cd81e22; slow: hand run of the zcal bench on an earlier release; fast: ``signoff sim`` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold
      - met
    * - ``deskew_step``
      - at most 15 ps
      - 10.7 ps
      - 14.0 ps
      - 8.0 ps
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``deskew_range``
      - at least 150 ps
      - 289.4 ps
      - 374.9 ps
      - 217.4 ps
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``path_match``
      - at most 50 ps, 10 mismatch samples at typical
-     - 12.7 to 53.7 ps over 10 mismatch samples
-     - 26.1 ps without mismatch
-     - 32.4 ps without mismatch
-     - schematic
-     - CI of d368f0b
+     - 12.3 to 53.7 ps over 10 mismatch samples
+     - 25.7 ps without mismatch
+     - 31.9 ps without mismatch
+     - schematic and extracted layout
+     - CI of cd81e22
      - missed, pending
    * - ``launch_offset``
      - at most 50 ps
      - 14.3 ps
      - 24.9 ps
-     - 12.0 ps
-     - schematic
-     - CI of d368f0b
+     - 11.9 ps
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``sampler_offset``
      - within 25 mV, mean and 3 sigma of 20 samples at typical
-     - -11.3 and +22.5 mV, mean and 3 sigma of 20 samples
+     - -12.4 and +24.5 mV, mean and 3 sigma of 20 samples
      - not in the row
      - not in the row
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``energy``
      - at most 20 pJ/bit at typical
      - 8.88 pJ/bit
      - 6.25 pJ/bit (before the full-size replica)
      - not in the row
-     - schematic
-     - typical: CI of d368f0b; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
+     - typical: schematic and extracted layout; slow: schematic
+     - typical: CI of cd81e22; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
      - met
    * - ``idle_power``
      - at most 20% at typical
      - 6.6%
      - 6.3% (before the full-size replica)
      - not in the row
-     - schematic
-     - typical: CI of d368f0b; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
+     - typical: schematic and extracted layout; slow: schematic
+     - typical: CI of cd81e22; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
      - met
    * - ``margin_early``
      - at least 0.15 UI
-     - 0.357 UI
-     - 0.352 UI
-     - 0.380 UI
+     - 0.358 UI
+     - 0.342 UI
+     - 0.364 UI
      - model
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``margin_late``
      - at least 0.15 UI
-     - 0.451 UI
-     - 0.454 UI
-     - 0.438 UI
+     - 0.457 UI
+     - 0.447 UI
+     - 0.455 UI
      - model
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``wake``
      - at most 8 word clocks (stretch)
@@ -678,7 +678,7 @@ CI of d368f0b unless its run column names another run.
      - 10 word clocks
      - 10 word clocks
      - model
-     - CI of d368f0b
+     - CI of cd81e22
      - missed (stretch)
    * - ``logic_failures``
      - 0 failures at typical
@@ -686,7 +686,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - logic
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``logic_cases``
      - at least 7 cases at typical
@@ -694,7 +694,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - logic
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``reset_unknown``
      - 0 bits at typical
@@ -702,7 +702,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - logic
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``reset_checked``
      - at least 1 bit at typical
@@ -710,7 +710,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - logic
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``route_violations``
      - 0 violations at typical
@@ -718,7 +718,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``setup_slack_slow``
      - at least 0 ns at typical
@@ -726,7 +726,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``hold_slack_slow``
      - at least 0 ns at typical
@@ -734,7 +734,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``setup_slack_fast``
      - at least 0 ns at typical
@@ -742,7 +742,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``hold_slack_fast``
      - at least 0 ns at typical
@@ -750,7 +750,7 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``flow_derate``
      - at least 5% at typical
@@ -758,15 +758,15 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - flow
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``rise_fall_split`` (own row)
      - at most 15 ps
-     - 4.0 ps
-     - 3.5 ps
-     - 10.2 ps
-     - schematic
-     - CI of d368f0b
+     - 4.5 ps
+     - 3.0 ps
+     - 10.6 ps
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``frontend_offset`` (own row)
      - within 30 mV, mean and 3 sigma of 10 samples at typical
@@ -774,71 +774,71 @@ CI of d368f0b unless its run column names another run.
      - not in the row
      - not in the row
      - schematic
-     - CI of d368f0b
+     - CI of cd81e22
      - met
    * - ``clock_leaf_low`` (own row)
      - at most 10%
-     - -2.3%
-     - -2.6%
-     - -2.2%
-     - schematic
-     - CI of d368f0b
+     - -2.1%
+     - -2.4%
+     - -2.0%
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``clock_leaf_high`` (own row)
      - at least 90%
-     - 103.5%
-     - 103.9%
-     - 103.0%
-     - schematic
-     - CI of d368f0b
+     - 102.9%
+     - 103.3%
+     - 102.4%
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``clock_leg_skew`` (own row)
      - at most 12.5 ps
      - 0.0 ps
      - 0.0 ps
      - 0.0 ps
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``clock_spread_move`` (own row)
      - at most 3 ps
      - 0.2 ps
-     - 0.3 ps
-     - 0.3 ps
-     - schematic
-     - CI of d368f0b
+     - 0.2 ps
+     - 0.2 ps
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``spine_rc`` (own row)
      - at most 2 ps
-     - 0.6 ps
-     - 0.6 ps
-     - 0.6 ps
-     - schematic
-     - CI of d368f0b
+     - 0.5 ps
+     - 0.5 ps
+     - 0.5 ps
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``clock_load_charge`` (own row)
      - within 10%
-     - -0.8%
-     - 3.7%
-     - -0.7%
-     - schematic
-     - CI of d368f0b
+     - -7.1%
+     - -7.0%
+     - -5.9%
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
    * - ``back_start_bits`` (own row)
      - 0 bits
      - 0 bits
      - 0 bits
      - 0 bits
-     - schematic
-     - CI of d368f0b
+     - schematic and extracted layout
+     - CI of cd81e22
      - met
 
 .. results table: end
 
 The rows not met, and why:
 
-- ``path_match`` missed at one of its 10 mismatch samples in CI of d368f0b
-  (53.7 ps at sample 9, 12.7 to 47.6 ps at the others), after three
+- ``path_match`` missed at one of its 10 mismatch samples in CI of cd81e22
+  (53.7 ps at sample 9, 12.3 to 44.6 ps at the others), after three
   attempts. The front end's rise and fall split follows the pad's level,
   which moves with the recent bits through the channel's DC loss, and under
   mismatch the split spreads by 21 ps rms and the legs by 14 ps rms
@@ -846,7 +846,7 @@ The rows not met, and why:
 - ``prbs`` is met at every corner on the extracted samplers, SR latches and
   delay inverters. A lane run compares 128 to 144 bits, which proves no low
   error rate.
-- ``wake`` is 10 word clocks at every corner in CI of d368f0b (9 before
+- ``wake`` is 10 word clocks at every corner in CI of cd81e22 (9 before
   the logic's input register), against the stretch goal of 8. A
   shorter preamble would leave the front ends no time to settle
   (``wake_stretch``).
@@ -1104,18 +1104,16 @@ Energy and power
 ----------------
 
 Energy per bit at typical and slow by part, from the power bench
-(``benches/power/``, schematic). The typical column is from ``signoff sim
-signoff/saulane.toml power --corner typical`` on this release (run folder
-``build/signoff/records-power``), and the slow column from ``make power`` on an
-earlier release, before the full-size replica
-(``build/run/txbench-power-slow``). It counts one data lane with its termination,
-and the forwarded clock, Valid and Track paths shared over the 16 data lanes.
-The termination's current is drawn partly through the TX supply (the driver
-into the low leg) and partly through the RX supply (the high leg), so it is in
-both lane rows. The logic and the PLL are not included. The bench's RX clock
-tree drives the samplers of three lanes (data, Valid and Track) rather than
-all 18, so the clock RX row is low. Six times that row would be 0.64 pJ/bit
-at typical (an estimate, not run).
+(``benches/power/``). The typical column is from CI of cd81e22 (schematic and
+extracted layout), and the slow column from ``make power`` on an earlier
+release, before the full-size replica and the clock distribution
+(``build/run/txbench-power-slow``, schematic). It counts one data lane with its
+termination, and the forwarded clock, Valid and Track paths shared over the 16
+data lanes. The termination's current is drawn partly through the TX supply
+(the driver into the low leg) and partly through the RX supply (the high leg),
+so it is in both lane rows. The logic and the PLL are not included. The bench's
+RX clock distribution drives the clock leaves of all 18 lanes, three of them
+with their lanes' samplers and back ends and the other 15 with load cells.
 
 .. list-table::
    :header-rows: 1
@@ -1128,28 +1126,28 @@ at typical (an estimate, not run).
      - 2.98
      - 2.59
    * - Data lane RX (termination, front end, deskew, samplers, deserialiser)
-     - 3.95
+     - 4.17
      - 2.47
    * - Forwarded clock TX with the divider, over 16 lanes
      - 0.47
      - 0.45
-   * - Forwarded clock RX and clock tree, over 16 lanes
-     - 0.11
+   * - Forwarded clock RX and clock distribution, over 16 lanes
+     - 0.33
      - 0.08
    * - Valid lane, over 16 lanes
-     - 0.38
+     - 0.39
      - 0.25
    * - Track lane, over 16 lanes
-     - 0.52
+     - 0.54
      - 0.42
    * - Total, against 20 pJ/bit
-     - 8.40
+     - 8.88
      - 6.25
 
-The whole slice draws 268.7 mW active and 17.7 mW in idle at typical (6.6%),
-and the parked clock legs sit 2.3 mV apart (the same run). In idle the Valid
-lane draws 11.0 mW of the 17.7 mW. The earlier release drew 200.0 mW and
-12.5 mW at slow (6.3%). The fast corner was not run.
+The whole slice draws 284.0 mW active and 18.8 mW in idle at typical (6.6%),
+in the same run. In idle the Valid lane draws 11.3 mW of the 18.8 mW. The
+earlier release drew 200.0 mW and 12.5 mW at slow (6.3%). The fast corner was
+not run.
 
 The deck takes its clock park, RX lane enables, quiet data words, Valid word
 and launch select from the slice logic, which a short Icarus run brings from
@@ -1201,11 +1199,11 @@ Plots
 ``make plots`` remakes every plot from your own hand runs, and each plot's
 title names its run. The committed eye and margin plots were drawn by the same
 scripts from the lane bench at slow and the model bench at each corner of the
-CI run of d368f0b (``tools/plot_eye.py`` and ``tools/plot_margins.py`` given
+CI run of cd81e22 (``tools/plot_eye.py`` and ``tools/plot_margins.py`` given
 those run folders and ``--name``). The margin plot's runs carry the front-end
 offset drawn from the bench's own spread run, as in the margin rows. Their
-least margins are 0.357, 0.352 and 0.380 UI before and 0.451, 0.454 and
-0.438 UI after the sampling point at typical, slow and fast.
+least margins are 0.358, 0.342 and 0.364 UI before and 0.457, 0.447 and
+0.455 UI after the sampling point at typical, slow and fast.
 
 The committed training trace comes from a hand run of ``make plot-training``
 on this release. Its tables were made by a hand run of the model bench at

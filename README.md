@@ -33,65 +33,65 @@ Every figure is from the schematic with estimated wire loads (`wire_scale = 1`),
 
 <!-- results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml) -->
 
-Generated from CI of d368f0b by `tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of d368f0b"`. Every figure is of CI of d368f0b unless its row names another run.
+Generated from CI of cd81e22 by `tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of cd81e22"`. Every figure is of CI of cd81e22 unless its row names another run.
 
 | figure | typical | slow | fast | specification | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s, whole lane on transistors, typical corner (`prbs_typical`) | 0 errors | not in the row | not in the row | 0 errors at typical | schematic, CI of d368f0b |
-| PRBS7 errors at 2 Gb/s, whole lane on transistors with the extracted samplers (`prbs`) | 0 errors | 0 errors | 0 errors | 0 errors | schematic, CI of d368f0b |
-| bits compared with those sent in the lane run (`prbs_bits`) | 144 bits | 128 bits | 144 bits | at least 127 bits | schematic, CI of d368f0b |
-| RX-pad eye height at the best instant, neighbours switching (`eye_height`) | 374.4 mV | 466.7 mV | 291.8 mV | at least 250 mV at slow | schematic, CI of d368f0b |
-| RX-pad eye width at mid-rail, neighbours switching (`eye_width`) | 0.892 UI | 0.849 UI | 0.905 UI | at least 0.7 UI at slow | schematic, CI of d368f0b |
-| model against transistors, RX-pad eye height, same bits and corner (`model_height_agreement`) | 7.5% | 6.2% | 8.1% | at most 20% | model and schematic, CI of d368f0b |
-| model against transistors, RX-pad eye width, same bits and corner (`model_width_agreement`) | 3.8% | 7.3% | 3.6% | at most 20% | model and schematic, CI of d368f0b |
-| clock-to-data delay at the sampler, span over 1.14 to 1.26 V and -40 to 125 C at fixed codes (`drift`) | 11.9 ps | 17.8 ps | 8.7 ps | at most 50 ps | schematic, CI of d368f0b |
-| clock-to-data delay span at fixed codes, stretch goal (`drift_stretch`) | 11.9 ps | 17.8 ps | 8.7 ps | at most 25 ps (stretch) | schematic, CI of d368f0b |
-| insertion loss of the 25 mm line at 1 GHz, 50 ohm ports, pads excluded (`channel_loss`) | 4.98 dB | not in the row | not in the row | 4.5 to 5.5 dB at typical | channel model, CI of d368f0b |
-| driver pull-up impedance at the code found by calibration (`pullup_impedance`) | 29.2 to 31.0 ohm over 10 mismatch samples | 29.5 to 31.0 ohm over 10 mismatch samples | 29.5 to 31.3 ohm over 10 mismatch samples | 27 to 33 ohm, 10 mismatch samples at typical | typical: schematic, CI of d368f0b; slow: schematic, hand run of the zcal bench on an earlier release; fast: schematic, `signoff sim` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold |
-| driver pull-down impedance at the code found by calibration (`pulldown_impedance`) | 29.0 to 30.9 ohm over 10 mismatch samples | 29.2 to 30.8 ohm over 10 mismatch samples | 29.3 to 31.5 ohm over 10 mismatch samples | 27 to 33 ohm, 10 mismatch samples at typical | typical: schematic, CI of d368f0b; slow: schematic, hand run of the zcal bench on an earlier release; fast: schematic, `signoff sim` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold |
-| largest delay step between adjacent deskew codes (`deskew_step`) | 10.7 ps | 14.0 ps | 8.0 ps | at most 15 ps | schematic, CI of d368f0b |
-| delay from code 0 to code 31 (`deskew_range`) | 289.4 ps | 374.9 ps | 217.4 ps | at least 150 ps | schematic, CI of d368f0b |
+| PRBS7 errors at 2 Gb/s, whole lane on transistors, typical corner (`prbs_typical`) | 0 errors | not in the row | not in the row | 0 errors at typical | schematic and extracted layout, CI of cd81e22 |
+| PRBS7 errors at 2 Gb/s, whole lane on transistors with the extracted samplers (`prbs`) | 0 errors | 0 errors | 0 errors | 0 errors | schematic and extracted layout, CI of cd81e22 |
+| bits compared with those sent in the lane run (`prbs_bits`) | 144 bits | 128 bits | 144 bits | at least 127 bits | schematic and extracted layout, CI of cd81e22 |
+| RX-pad eye height at the best instant, neighbours switching (`eye_height`) | 374.4 mV | 466.7 mV | 291.8 mV | at least 250 mV at slow | schematic and extracted layout, CI of cd81e22 |
+| RX-pad eye width at mid-rail, neighbours switching (`eye_width`) | 0.892 UI | 0.849 UI | 0.905 UI | at least 0.7 UI at slow | schematic and extracted layout, CI of cd81e22 |
+| model against transistors, RX-pad eye height, same bits and corner (`model_height_agreement`) | 7.5% | 6.2% | 8.1% | at most 20% | model and schematic and extracted layout, CI of cd81e22 |
+| model against transistors, RX-pad eye width, same bits and corner (`model_width_agreement`) | 3.7% | 7.3% | 3.6% | at most 20% | model and schematic and extracted layout, CI of cd81e22 |
+| clock-to-data delay at the sampler, span over 1.14 to 1.26 V and -40 to 125 C at fixed codes (`drift`) | 11.5 ps | 18.0 ps | 8.8 ps | at most 50 ps | schematic and extracted layout, CI of cd81e22 |
+| clock-to-data delay span at fixed codes, stretch goal (`drift_stretch`) | 11.5 ps | 18.0 ps | 8.8 ps | at most 25 ps (stretch) | schematic and extracted layout, CI of cd81e22 |
+| insertion loss of the 25 mm line at 1 GHz, 50 ohm ports, pads excluded (`channel_loss`) | 4.98 dB | not in the row | not in the row | 4.5 to 5.5 dB at typical | channel model, CI of cd81e22 |
+| driver pull-up impedance at the code found by calibration (`pullup_impedance`) | 29.2 to 31.0 ohm over 10 mismatch samples | 29.5 to 31.0 ohm over 10 mismatch samples | 29.5 to 31.3 ohm over 10 mismatch samples | 27 to 33 ohm, 10 mismatch samples at typical | typical: schematic, CI of cd81e22; slow: schematic, hand run of the zcal bench on an earlier release; fast: schematic, `signoff sim` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold |
+| driver pull-down impedance at the code found by calibration (`pulldown_impedance`) | 29.0 to 30.9 ohm over 10 mismatch samples | 29.2 to 30.8 ohm over 10 mismatch samples | 29.3 to 31.5 ohm over 10 mismatch samples | 27 to 33 ohm, 10 mismatch samples at typical | typical: schematic, CI of cd81e22; slow: schematic, hand run of the zcal bench on an earlier release; fast: schematic, `signoff sim` of the zcal bench at fast with Gear steps, on a configuration that the release does not hold |
+| largest delay step between adjacent deskew codes (`deskew_step`) | 10.7 ps | 14.0 ps | 8.0 ps | at most 15 ps | schematic and extracted layout, CI of cd81e22 |
+| delay from code 0 to code 31 (`deskew_range`) | 289.4 ps | 374.9 ps | 217.4 ps | at least 150 ps | schematic and extracted layout, CI of cd81e22 |
 | deskew step under PRBS7, code 15 to 16 to 15 | not run | 0 errors in 224 bits | not run | no errors (plan) | schematic, `make lane-step` by hand (`build/run/lanevar-step-slow`), outside CI |
-| clock path against data path, RX pads to sampler, deskew at mid code, magnitude (`path_match`) | 12.7 to 53.7 ps over 10 mismatch samples | 26.1 ps without mismatch | 32.4 ps without mismatch | at most 50 ps, 10 mismatch samples at typical | schematic, CI of d368f0b |
-| CKP against CKN leg skew, no mismatch | -5.9 ps | -2.5 ps | -4.2 ps | 12 ps planned | schematic, CI of d368f0b |
-| TX pads, clock edge against 250 ps after the data edge, magnitude (`launch_offset`) | 14.3 ps | 24.9 ps | 12.0 ps | at most 50 ps | schematic, CI of d368f0b |
-| mean launch error in the training launch | 2.6 ps | 6.5 ps | 2.8 ps | model input | schematic, CI of d368f0b |
-| mean launch error in the mission launch | -0.3 ps | -1.1 ps | 0.7 ps | model input | schematic, CI of d368f0b |
-| StrongARM input-referred offset (`sampler_offset`) | -11.3 and +22.5 mV, mean and 3 sigma of 20 samples | not in the row | not in the row | within 25 mV, mean and 3 sigma of 20 samples at typical | schematic, CI of d368f0b |
+| clock path against data path, RX pads to sampler, deskew at mid code, magnitude (`path_match`) | 12.3 to 53.7 ps over 10 mismatch samples | 25.7 ps without mismatch | 31.9 ps without mismatch | at most 50 ps, 10 mismatch samples at typical | schematic and extracted layout, CI of cd81e22 |
+| CKP against CKN leg skew, no mismatch | -6.3 ps | -2.5 ps | -4.4 ps | 12 ps planned | schematic and extracted layout, CI of cd81e22 |
+| TX pads, clock edge against 250 ps after the data edge, magnitude (`launch_offset`) | 14.3 ps | 24.9 ps | 11.9 ps | at most 50 ps | schematic and extracted layout, CI of cd81e22 |
+| mean launch error in the training launch | 2.6 ps | 6.5 ps | 2.8 ps | model input | schematic and extracted layout, CI of cd81e22 |
+| mean launch error in the mission launch | -0.3 ps | -1.1 ps | 0.7 ps | model input | schematic and extracted layout, CI of cd81e22 |
+| StrongARM input-referred offset (`sampler_offset`) | -12.4 and +24.5 mV, mean and 3 sigma of 20 samples | not in the row | not in the row | within 25 mV, mean and 3 sigma of 20 samples at typical | schematic and extracted layout, CI of cd81e22 |
 | sampler offset without mismatch | 5.8 mV | 4.5 mV | 8.5 mV | no row | schematic, `signoff sim signoff/saulane.toml sampler --samples 0` (`build/signoff/records-sampler`) |
-| data lane with terminations, plus clock, Valid and Track paths shared over 16 lanes (`energy`) | 8.88 pJ/bit | 6.25 pJ/bit (before the full-size replica) | not in the row | at most 20 pJ/bit at typical | typical: schematic, CI of d368f0b; slow: schematic, `make power` on an earlier release (`build/run/txbench-power-slow`) |
-| slice idle power over active power (`idle_power`) | 6.6% | 6.3% (before the full-size replica) | not in the row | at most 20% at typical | typical: schematic, CI of d368f0b; slow: schematic, `make power` on an earlier release (`build/run/txbench-power-slow`) |
-| model margin before the sampling point, Track running, 100 C ramp and 5% supply step (`margin_early`) | 0.357 UI | 0.352 UI | 0.380 UI | at least 0.15 UI | model, CI of d368f0b |
-| model margin after the sampling point, Track running, 100 C ramp and 5% supply step (`margin_late`) | 0.451 UI | 0.454 UI | 0.438 UI | at least 0.15 UI | model, CI of d368f0b |
-| idle exit to error-free data, stretch goal (`wake`) | 10 word clocks | 10 word clocks | 10 word clocks | at most 8 word clocks (stretch) | model, CI of d368f0b |
-| bit errors after an idle through 50 C and 5% | 0 errors | 0 errors | 0 errors | no row | model, CI of d368f0b |
-| deskew codes moved across that idle | 0 codes | 0 codes | 0 codes | no row | model, CI of d368f0b |
-| self-checking logic bench around the model (`logic_failures`) | 0 failures | not in the row | not in the row | 0 failures at typical | logic, CI of d368f0b |
-| listed misses of the logic bench | 1 listed miss | not run | not run | each named in `tests/cases/logic/misses.txt` | logic, CI of d368f0b |
-| cases run: training, dead lane, failed calibration, idle and wake, Track drift, PRBS errors, registers (`logic_cases`) | 18 cases | not in the row | not in the row | at least 7 cases at typical | logic, CI of d368f0b |
-| output bits unknown after reset, Icarus (`reset_unknown`) | 0 bits | not in the row | not in the row | 0 bits at typical | logic, CI of d368f0b |
-| output bits checked after reset, Icarus (`reset_checked`) | 764 bits | not in the row | not in the row | at least 1 bit at typical | logic, CI of d368f0b |
-| detailed-route violations of the logic in the stock flow (`route_violations`) | 0 violations | not in the row | not in the row | 0 violations at typical | flow, CI of d368f0b |
-| setup slack slow (`setup_slack_slow`) | 0.228 ns | not in the row | not in the row | at least 0 ns at typical | flow, CI of d368f0b |
-| hold slack slow (`hold_slack_slow`) | 0.105 ns | not in the row | not in the row | at least 0 ns at typical | flow, CI of d368f0b |
-| setup slack fast (`setup_slack_fast`) | 1.187 ns | not in the row | not in the row | at least 0 ns at typical | flow, CI of d368f0b |
-| hold slack fast (`hold_slack_fast`) | 0.053 ns | not in the row | not in the row | at least 0 ns at typical | flow, CI of d368f0b |
-| early and late derate applied in the flow's timing (`flow_derate`) | 5.0% | not in the row | not in the row | at least 5% at typical | flow, CI of d368f0b |
-| fall minus rise delay, launch to sampler input through the channel, worst of codes 0, 7, 16, 23 and 31, magnitude (`rise_fall_split`) | 4.0 ps | 3.5 ps | 10.2 ps | own row, at most 15 ps | schematic, CI of d368f0b |
-| front-end trip point against the termination mid-rail, input-referred; the timing budget's 30 mV term (`frontend_offset`) | -14.6 and +15.5 mV, mean and 3 sigma of 10 samples | not in the row | not in the row | own row, within 30 mV, mean and 3 sigma of 10 samples at typical | schematic, CI of d368f0b |
-| front-end trip-point sigma, 16 instances in one deck | 7.5 mV | 7.0 mV | 8.2 mV | model input | schematic, CI of d368f0b |
-| highest low level of the near and far clock leaves in % of the supply, both legs, over the corner and the drift bench's supply and temperature points (`clock_leaf_low`) | -2.3% | -2.6% | -2.2% | own row, at most 10% | schematic, CI of d368f0b |
-| lowest high level of the near and far clock leaves in % of the supply, both legs, over the same points (`clock_leaf_high`) | 103.5% | 103.9% | 103.0% | own row, at least 90% | schematic, CI of d368f0b |
-| CKP against CKN insertion delay, RX pads to the far leaves, magnitude (`clock_leg_skew`) | 0.0 ps | 0.0 ps | 0.0 ps | own row, at most 12.5 ps | schematic, CI of d368f0b |
-| move of the near-to-far leaf spread over the drift bench's supply and temperature points, worse leg (`clock_spread_move`) | 0.2 ps | 0.3 ps | 0.3 ps | own row, at most 3 ps | schematic, CI of d368f0b |
-| spine wire delay from the driver tap to either end, worst point (`spine_rc`) | 0.6 ps | 0.6 ps | 0.6 ps | own row, at most 2 ps | schematic, CI of d368f0b |
-| load cell against a lane's clock pins, charge of each edge of each leg, worst (`clock_load_charge`) | -0.8% | 3.7% | -0.7% | own row, within 10% | schematic, CI of d368f0b |
-| word bits that differ between two lanes' back ends started in opposite divider states, common reset released with the clock parked (`back_start_bits`) | 0 bits | 0 bits | 0 bits | own row, 0 bits | schematic, CI of d368f0b |
+| data lane with terminations, plus clock, Valid and Track paths shared over 16 lanes (`energy`) | 8.88 pJ/bit | 6.25 pJ/bit (before the full-size replica) | not in the row | at most 20 pJ/bit at typical | typical: schematic and extracted layout, CI of cd81e22; slow: schematic, `make power` on an earlier release (`build/run/txbench-power-slow`) |
+| slice idle power over active power (`idle_power`) | 6.6% | 6.3% (before the full-size replica) | not in the row | at most 20% at typical | typical: schematic and extracted layout, CI of cd81e22; slow: schematic, `make power` on an earlier release (`build/run/txbench-power-slow`) |
+| model margin before the sampling point, Track running, 100 C ramp and 5% supply step (`margin_early`) | 0.358 UI | 0.342 UI | 0.364 UI | at least 0.15 UI | model, CI of cd81e22 |
+| model margin after the sampling point, Track running, 100 C ramp and 5% supply step (`margin_late`) | 0.457 UI | 0.447 UI | 0.455 UI | at least 0.15 UI | model, CI of cd81e22 |
+| idle exit to error-free data, stretch goal (`wake`) | 10 word clocks | 10 word clocks | 10 word clocks | at most 8 word clocks (stretch) | model, CI of cd81e22 |
+| bit errors after an idle through 50 C and 5% | 0 errors | 0 errors | 0 errors | no row | model, CI of cd81e22 |
+| deskew codes moved across that idle | 0 codes | 0 codes | 0 codes | no row | model, CI of cd81e22 |
+| self-checking logic bench around the model (`logic_failures`) | 0 failures | not in the row | not in the row | 0 failures at typical | logic, CI of cd81e22 |
+| listed misses of the logic bench | 1 listed miss | not run | not run | each named in `tests/cases/logic/misses.txt` | logic, CI of cd81e22 |
+| cases run: training, dead lane, failed calibration, idle and wake, Track drift, PRBS errors, registers (`logic_cases`) | 18 cases | not in the row | not in the row | at least 7 cases at typical | logic, CI of cd81e22 |
+| output bits unknown after reset, Icarus (`reset_unknown`) | 0 bits | not in the row | not in the row | 0 bits at typical | logic, CI of cd81e22 |
+| output bits checked after reset, Icarus (`reset_checked`) | 764 bits | not in the row | not in the row | at least 1 bit at typical | logic, CI of cd81e22 |
+| detailed-route violations of the logic in the stock flow (`route_violations`) | 0 violations | not in the row | not in the row | 0 violations at typical | flow, CI of cd81e22 |
+| setup slack slow (`setup_slack_slow`) | 0.228 ns | not in the row | not in the row | at least 0 ns at typical | flow, CI of cd81e22 |
+| hold slack slow (`hold_slack_slow`) | 0.105 ns | not in the row | not in the row | at least 0 ns at typical | flow, CI of cd81e22 |
+| setup slack fast (`setup_slack_fast`) | 1.187 ns | not in the row | not in the row | at least 0 ns at typical | flow, CI of cd81e22 |
+| hold slack fast (`hold_slack_fast`) | 0.053 ns | not in the row | not in the row | at least 0 ns at typical | flow, CI of cd81e22 |
+| early and late derate applied in the flow's timing (`flow_derate`) | 5.0% | not in the row | not in the row | at least 5% at typical | flow, CI of cd81e22 |
+| fall minus rise delay, launch to sampler input through the channel, worst of codes 0, 7, 16, 23 and 31, magnitude (`rise_fall_split`) | 4.5 ps | 3.0 ps | 10.6 ps | own row, at most 15 ps | schematic and extracted layout, CI of cd81e22 |
+| front-end trip point against the termination mid-rail, input-referred; the timing budget's 30 mV term (`frontend_offset`) | -14.6 and +15.5 mV, mean and 3 sigma of 10 samples | not in the row | not in the row | own row, within 30 mV, mean and 3 sigma of 10 samples at typical | schematic, CI of cd81e22 |
+| front-end trip-point sigma, 16 instances in one deck | 7.5 mV | 7.0 mV | 8.2 mV | model input | schematic, CI of cd81e22 |
+| highest low level of the near and far clock leaves in % of the supply, both legs, over the corner and the drift bench's supply and temperature points (`clock_leaf_low`) | -2.1% | -2.4% | -2.0% | own row, at most 10% | schematic and extracted layout, CI of cd81e22 |
+| lowest high level of the near and far clock leaves in % of the supply, both legs, over the same points (`clock_leaf_high`) | 102.9% | 103.3% | 102.4% | own row, at least 90% | schematic and extracted layout, CI of cd81e22 |
+| CKP against CKN insertion delay, RX pads to the far leaves, magnitude (`clock_leg_skew`) | 0.0 ps | 0.0 ps | 0.0 ps | own row, at most 12.5 ps | schematic and extracted layout, CI of cd81e22 |
+| move of the near-to-far leaf spread over the drift bench's supply and temperature points, worse leg (`clock_spread_move`) | 0.2 ps | 0.2 ps | 0.2 ps | own row, at most 3 ps | schematic and extracted layout, CI of cd81e22 |
+| spine wire delay from the driver tap to either end, worst point (`spine_rc`) | 0.5 ps | 0.5 ps | 0.5 ps | own row, at most 2 ps | schematic and extracted layout, CI of cd81e22 |
+| load cell against a lane's clock pins, charge of each edge of each leg, worst (`clock_load_charge`) | -7.1% | -7.0% | -5.9% | own row, within 10% | schematic and extracted layout, CI of cd81e22 |
+| word bits that differ between two lanes' back ends started in opposite divider states, common reset released with the clock parked (`back_start_bits`) | 0 bits | 0 bits | 0 bits | own row, 0 bits | schematic and extracted layout, CI of cd81e22 |
 | Track lane's rising and falling edges against the sampler's decision points at the model's Track code | 8.0 and 9.8 ps early (code 21, step 10.0 ps) | 19.1 and 20.2 ps early (code 20, step 12.0 ps) | 10.6 and 22.6 ps early (code 21, step 7.7 ps) | within one deskew step | schematic, `make lane-track` by hand (`build/run/lanevar-track-CORNER`), outside CI |
 
 <!-- results table: end -->
 
-CI of d368f0b (`.ci/run` on a clean clone with an empty HOME, 5,515 s on 8 cores with nothing else on the machine) ended SIGNOFF OPEN: every row of the slice's configuration is met on the whole clock distribution except path_match, which is on the pending list after three attempts (53.7 ps at mismatch sample 9, with its cause), the six flow rows are met by the flow bench in that run, and the three planted faults are caught. The trained codes still sit 5 to 7 codes above the mid code (22, 21 and 23 at typical, slow and fast in CI of d368f0b, `deskew_centre`), because the sampler decides 31 to 46 ps after the clock crossing while path_match reads the crossing. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone. The energy at slow is from an earlier release.
+CI of cd81e22 (`.ci/run` on a clean clone with an empty HOME, 6,138 s on 8 cores) ended SIGNOFF OPEN: every row of the slice's configuration is met on the whole clock distribution, with the extracted sampler, SR latch and delay inverter in every bench, except path_match, which is on the pending list after three attempts (53.7 ps at mismatch sample 9, with its cause), the six flow rows are met by the flow bench in that run, and the three planted faults are caught. The trained codes still sit 6 to 7 codes above the mid code (22, 22 and 23 at typical, slow and fast in CI of cd81e22, `deskew_centre`), because the sampler decides 31 to 46 ps after the clock crossing while path_match reads the crossing. The impedance rows' mismatch samples run at typical in CI; the slow column is from an earlier release's hand run and the fast column from `signoff sim` with 10 samples at fast, and the sampler offset's mismatch samples run at typical alone. The energy at slow is from an earlier release.
 
 ## Corners not in the table
 
@@ -234,18 +234,18 @@ The lane is the longest bench. Each lane run is one ngspice thread simulating 10
 
 `cpu_seconds` and `cpu_per_bit_s` count the lane deck alone; `calibrate_cpu_seconds` and `char_cpu_seconds` print the replica calibration (about 70 s) and the characterisation (about 350 to 480 s) that come before it. The aim of 4 CPU s a simulated bit is not met (`lane_cpu` in the pending list): each Newton iteration costs about 21 ms for the PSP transistors, a time point takes about 3.8 iterations, and the edges need steps of 7 ps or less.
 
-CI (`.ci/run`) took 5,515 s (92 minutes) on 8 cores for CI of d368f0b, which ran with nothing else on the machine (load 8 to 10 from its own runs), against the 30 minutes aimed at and the 90 minutes allowed. The delay inverter, sampler and SR latch configurations took about 8 minutes together, and the flow bench started 42 minutes into the slice's run, when the lane corners freed their cores, and ended last, 72 minutes in. The configuration now lists the flow bench first, so that it runs beside the lane corners; that order has not been timed yet. CPU seconds of each bench in that run:
+CI (`.ci/run`) took 6,138 s (102 minutes) on 8 cores for CI of cd81e22, which ran with nothing else on the machine for most of its time (load 8 to 12 from its own runs), against the 30 minutes aimed at and the 90 minutes allowed (`ci_time` in the pending list). Installing, building and `make test` took about 10 minutes. The slice's configuration took 5,059 s for its benches and 685 s for its three planted faults, which signoff runs after them, and the delay inverter, sampler and SR latch configurations ran beside it on two cores. signoff starts the runs in the order of the rows of `signoff/saulane.limits.toml`, so the flow bench, whose rows come late there, started 51 minutes into the slice's run, when every core was taken, and its four threads took 1,703 s. CPU seconds of each bench in that run:
 
 | bench | CPU s |
 |---|---|
-| lane, each corner: calibration, characterisation, 100 ns deck | 71, 574 to 596, 1,650 to 1,841 (8.3 to 9.2 CPU s a simulated bit) |
-| match, 3 corners and 10 samples | 7,013 in all, 459 to 597 a run |
-| drift, 6 points a corner | 1,578 to 1,642 a corner |
-| power, active and idle decks at typical | 1,768 |
-| clock, 7 points a corner | 229 to 239 a corner |
-| flow, two threads (wall seconds) | 1,513: synthesis 53, floorplan 18, placement 104, clock tree 45, routing 1,218, finish 75 |
+| lane, each corner: calibration, characterisation, 100 ns deck | 81 to 83, 716 to 750, 1,492 to 1,743 (7.5 to 8.7 CPU s a simulated bit) |
+| match, 3 corners and 10 samples | 7,041 in all, 477 to 646 a run |
+| drift, 6 points a corner | 1,650 to 1,727 a corner |
+| power, logic step, active and idle decks at typical | 2,426 |
+| clock, 7 points a corner | 391 to 398 a corner |
+| flow, four threads (wall seconds) | 1,703: synthesis 58, floorplan 27, placement 148, clock tree 60, routing 1,311, finish 99 |
 
-With the flow bench beside them, the lane corners (about 42 minutes each under CI's load) should set the critical path. The clock distribution's 36 leaves and 30 to 34 load cells add about a fifth to the lane, match and drift decks.
+The slice's benches now simulate the extracted sampler, SR latch and delay inverter, and CI of d368f0b, on the schematics with two threads for the flow and the three cell configurations run one after another, took 5,515 s.
 
 ## Planted faults
 
@@ -282,36 +282,38 @@ Each cell has its own configuration of kind analog, `signoff/sampler.toml`, `sig
 
 | row (configuration) | figure | typical | slow | fast | limit | source and run |
 |---|---|---|---|---|---|---|
-| `sampler_offset` (`signoff/sampler.toml`) | input-referred offset, mean and 3 sigma of 20 mismatch samples | -12.4 and +24.5 mV | not in the row | not in the row | within 25 mV at typical, the specification's sampler row | extracted sampler and SR latch, CI of d368f0b |
-| `latch_errors` (`signoff/sr_latch.toml`) | wrong SR latch outputs behind both samplers, PRBS7 at 2 Gb/s | 0 of 82 | 0 of 82 | 0 of 82 | 0, over at least 64 decisions (own row) | extracted SR latch and sampler, CI of d368f0b |
+| `sampler_offset` (`signoff/sampler.toml`) | input-referred offset, mean and 3 sigma of 20 mismatch samples | -12.4 and +24.5 mV | not in the row | not in the row | within 25 mV at typical, the specification's sampler row | extracted sampler and SR latch, CI of cd81e22 |
+| `latch_errors` (`signoff/sr_latch.toml`) | wrong SR latch outputs behind both samplers, PRBS7 at 2 Gb/s | 0 of 82 | 0 of 82 | 0 of 82 | 0, over at least 64 decisions (own row) | extracted SR latch and sampler, CI of cd81e22 |
 | set, reset and clock to q of the even latch (printed) | delay | 43.2, 80.5, 166.0 ps | 61.2, 114.3, 233.3 ps | 30.3, 57.8, 120.4 ps | no row | same run |
-| `delay_match` (`signoff/delay_inverter.toml`) | data path's cell delay less the clock leaf's, worse data edge against the leaf's rising edge, mean and 3 sigma of 10 mismatch samples | -8.2 and +1.3 ps | -10.7 and +1.4 ps | -6.7 and +1.0 ps | within 10 ps at every corner (own row) | extracted delay inverter, sampler and SR latch, CI of d368f0b |
+| `delay_match` (`signoff/delay_inverter.toml`) | data path's cell delay less the clock leaf's, worse data edge against the leaf's rising edge, mean and 3 sigma of 10 mismatch samples | -8.2 and +1.3 ps | -10.7 and +1.4 ps | -6.7 and +1.0 ps | within 10 ps at every corner (own row) | extracted delay inverter, sampler and SR latch, CI of cd81e22 |
 
-The sampler's offset meets its row by 0.5 mV. The offset is read from a ramp in 0.5 mV steps, and the schematic gave -11.3 and +22.5 mV in CI of d368f0b. The delay match misses at slow, because the data path's cell drives a lighter load than a clock leaf and runs 4.3 ps ahead of it without mismatch (`delay_inverter:spec:delay_match` in `signoff/pending`).
+The sampler's offset meets its row by 0.5 mV. The offset is read from a ramp in 0.5 mV steps, and the schematic gave -11.3 and +22.5 mV in CI of d368f0b. The slice's own sampler row reads the same -12.4 and +24.5 mV in CI of cd81e22, now that its bench takes the extracted cells. The delay match misses at slow, because the data path's cell drives a lighter load than a clock leaf and runs 4.3 ps ahead of it without mismatch (`delay_inverter:spec:delay_match` in `signoff/pending`).
 
 The reference resistors are drawn so that LVS reads the schematic's 100 um. The kit's model gives the bent resistor about 3% less resistance than a straight one of that length, the same for both, so the reference stays at half the supply (`doc/design_notes.rst`). `make latch` and `make delay-match` run the two new benches on the schematics at one corner (`CORNER=slow`), and `signoff sim signoff/CONFIG.toml BENCH` runs them on the extracted cells. `make test-layout` checks the delay measure on known edges in both orders and on inputs with a missing edge, which must fail.
 
 ## Wire loads doubled
 
-Every estimated wire load in the cells is written as `{wire_scale*C}`. `make wire-doubling` runs the deskew, match, drift and lane benches at each corner with `WIRE_SCALE=2`, which `tools/runfolder` writes into the run folder's own copy of `levels/params.spice`, and `make wire-bench BENCH=NAME CORNER=NAME` runs one of them. The runs stay outside CI. The lane still simulates the schematic cells, so every estimated load is doubled, the drawn cells' included. The table sets CI of d368f0b (1x) beside hand runs of this release with the loads doubled (2x, `build/run/wire2-BENCH-CORNER`, run side by side on the otherwise idle machine), all from the schematic. The match bench ran without its mismatch samples.
+Every estimated wire load in the cells is written as `{wire_scale*C}`. `make wire-doubling` runs the deskew, match, drift and lane benches at each corner with `WIRE_SCALE=2`, which `tools/runfolder` writes into the run folder's own copy of `levels/params.spice`, and `make wire-bench BENCH=NAME CORNER=NAME` runs one of them. Both take the drawn cells' extracted netlists (`make extracted`, `EXTRACTED=build/extracted`), whose wires are drawn and so are not scaled. The runs stay outside CI. The table sets CI of cd81e22 (1x) beside hand runs of the same cells with the loads doubled (2x, `build/run/wire2-BENCH-CORNER`, run side by side while other runs kept the load average at 7 to 11 on 8 cores), all on the schematic and extracted layout. The match bench's ten mismatch samples at 2x ran with `signoff sim signoff/saulane.toml match --corner typical` on a copy of this release whose `levels/params.spice` holds `wire_scale=2`.
 
 | figure | typical, 1x / 2x | slow, 1x / 2x | fast, 1x / 2x |
 |---|---|---|---|
 | largest deskew step | 10.7 ps / 10.5 ps | 14.0 ps / 13.7 ps | 8.0 ps / 7.8 ps |
 | deskew range | 289.4 ps / 282.4 ps | 374.9 ps / 365.7 ps | 217.4 ps / 212.2 ps |
-| path_match without mismatch | 23.3 ps / 39.3 ps | 26.1 ps / 45.1 ps | 32.4 ps / 45.1 ps |
-| CKP against CKN through the channel | 5.9 ps / 8.8 ps | 2.5 ps / 4.8 ps | 4.2 ps / 9.1 ps |
-| launch_offset | 14.3 ps / 15.0 ps | 24.9 ps / 24.5 ps | 12.0 ps / 12.8 ps |
-| drift at fixed codes | 11.9 ps / 13.1 ps | 17.8 ps / 23.6 ps | 8.7 ps / 10.6 ps |
+| path_match without mismatch | 23.1 ps / 38.8 ps | 25.7 ps / 44.7 ps | 31.9 ps / 44.5 ps |
+| path_match over ten mismatch samples | 12.3 to 53.7 ps / 23.7 to 70.5 ps | not run | not run |
+| CKP against CKN through the channel | 6.3 ps / 8.8 ps | 2.5 ps / 5.1 ps | 4.4 ps / 9.0 ps |
+| launch_offset | 14.3 ps / 15.0 ps | 24.9 ps / 24.5 ps | 11.9 ps / 12.8 ps |
+| drift at fixed codes | 11.5 ps / 13.2 ps | 18.0 ps / 23.6 ps | 8.8 ps / 10.6 ps |
 | PRBS7 errors in the lane | 0 / 0 | 0 / 0 | 0 / 0 |
 | RX-pad eye height | 374.4 mV / 374.8 mV | 466.7 mV / 468.0 mV | 291.8 mV / 293.2 mV |
-| RX-pad eye width | 0.892 UI / 0.883 UI | 0.849 UI / 0.845 UI | 0.905 UI / 0.903 UI |
-| least margin at the sampler input, early | 0.315 UI / 0.341 UI | 0.297 UI / 0.332 UI | 0.366 UI / 0.385 UI |
-| least margin at the sampler input, late | 0.522 UI / 0.484 UI | 0.498 UI / 0.447 UI | 0.482 UI / 0.457 UI |
-| deserialiser setup | 380.0 ps / 364.9 ps | 335.6 ps / 315.1 ps | 421.0 ps / 408.4 ps |
-| deserialiser hold | 187.7 ps / 206.9 ps | 269.2 ps / 292.7 ps | 162.8 ps / 173.1 ps |
+| RX-pad eye width | 0.892 UI / 0.884 UI | 0.849 UI / 0.845 UI | 0.905 UI / 0.903 UI |
+| least margin at the sampler input, early | 0.314 UI / 0.340 UI | 0.270 UI / 0.305 UI | 0.365 UI / 0.384 UI |
+| least margin at the sampler input, late | 0.521 UI / 0.483 UI | 0.520 UI / 0.468 UI | 0.481 UI / 0.457 UI |
+| deserialiser setup | 397.3 ps / 399.1 ps | 354.3 ps / 359.6 ps | 436.4 ps / 435.8 ps |
+| deserialiser hold | 188.1 ps / 200.9 ps | 269.6 ps / 287.5 ps | 162.0 ps / 166.8 ps |
+| trained deskew code | 22 / 22 | 22 / 22 | 23 / 23 |
 
-Every figure with a row stays inside it with the loads doubled, and the lane counts no error in 144, 128 and 144 bits. The clock path slows more than the data path, because the spine, the leaves and the clock pins carry more estimated wire than the data path's copy of them, so path_match without mismatch rises from 23 to 32 ps to 39 to 45 ps. With the spread of its ten mismatch samples (about 20 ps rms) it would miss its 50 ps row by more than it does today; the samples were not run with the loads doubled. Drift at slow rises to 23.6 ps, inside the 25 ps stretch goal, the trained codes stay at 22, 21 and 23, and the margins at the sampler move by at most 0.051 UI.
+With the loads doubled the lane counts no error in 144, 128 and 144 bits, and every figure with a row stays inside it except path_match. The clock path slows more than the data path, because the spine, the leaves and the clock pins carry more estimated wire than the data path's copy of them, so path_match without mismatch rises from 23 to 32 ps to 39 to 45 ps, and three of the ten mismatch samples miss the 50 ps row (52.2, 62.7 and 70.5 ps at samples 2, 7 and 9, against 37.1, 44.6 and 53.7 ps at 1x). Drift at slow rises to 23.6 ps, inside the 25 ps stretch goal, the trained codes do not move, and the margins at the sampler move by at most 0.052 UI.
 
 ## Open items
 
@@ -326,8 +328,8 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 | `doc/datasheet.rst` | the slice for the user who integrates it: ports, registers, modes, training, every row with its figure and run, timing budget, energy |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from `make channel` (`make plot-channel`, run `build/run/channel`) |
-| `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from the lane bench at slow of CI of d368f0b (`make plot-eye` remakes it from `build/run/lane-slow`) |
-| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner of CI of d368f0b (`make plot-margins` remakes it from `build/run/model-CORNER`) |
+| `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from the lane bench at slow of CI of cd81e22 (`make plot-eye` remakes it from `build/run/lane-slow`) |
+| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner of CI of cd81e22 (`make plot-margins` remakes it from `build/run/model-CORNER`) |
 | `doc/training_trace.png` | every lane's deskew code through training on the model at typical, with the sequencer's phases, made by `tools/plot_training.py` from `saulane_model run --trace` (`make plot-training`, run `build/run/training-typical` on the tables of `build/run/model-typical`) |
 | `doc/results_extra.toml` | the results tables' figures that come from runs other than the signoff run, or from its bench logs |
 | `meas/README.md` | the `lanemeas` measurement tool |
