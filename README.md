@@ -293,7 +293,7 @@ The reference resistors are drawn so that LVS reads the schematic's 100 um. The 
 
 ## Wire loads doubled
 
-Every estimated wire load in the cells is written as `{wire_scale*C}`. `make wire-doubling` runs the deskew, match, drift and lane benches at each corner with `WIRE_SCALE=2`, which `tools/runfolder` writes into the run folder's own copy of `levels/params.spice`, and `make wire-bench BENCH=NAME CORNER=NAME` runs one of them. Both take the drawn cells' extracted netlists (`make extracted`, `EXTRACTED=build/extracted`), whose wires are drawn and so are not scaled. The runs stay outside CI. The table sets CI of cd81e22 (1x) beside hand runs of the same cells with the loads doubled (2x, `build/run/wire2-BENCH-CORNER`, run side by side while other runs kept the load average at 7 to 11 on 8 cores), all on the schematic and extracted layout. The match bench's ten mismatch samples at 2x ran with `signoff sim signoff/saulane.toml match --corner typical` on a copy of this release whose `levels/params.spice` holds `wire_scale=2`.
+Every estimated wire load in the cells is written as `{wire_scale*C}`. `make wire-doubling` runs the deskew, match, drift and lane benches at each corner with `WIRE_SCALE=2`, which `tools/runfolder` writes into the run folder's own copy of `levels/params.spice`, and `make wire-bench BENCH=NAME CORNER=NAME` runs one of them. Both take the drawn cells' extracted netlists (`make extracted`, `EXTRACTED=build/extracted`), whose wires are drawn and so are not scaled. The runs stay outside CI. The table sets CI of cd81e22 (1x) beside hand runs of the same cells with the loads doubled (2x, `build/run/wire2-BENCH-CORNER`, run side by side while other runs kept the load average at 7 to 11 on 8 cores), all on the schematic and extracted layout. The match bench's ten mismatch samples at 2x ran with `signoff sim signoff/saulane.toml match --corner typical` on a copy of this release whose `levels/params.spice` holds `wire_scale=2` (its run folders moved to `build/signoff/wire2-match-samples`).
 
 | figure | typical, 1x / 2x | slow, 1x / 2x | fast, 1x / 2x |
 |---|---|---|---|
