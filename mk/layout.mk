@@ -17,7 +17,12 @@ gds:
 gds-all:
 	@for cell in $(LAYOUT_CELLS); do $(MAKE) --no-print-directory gds CELL=$$cell || exit 1; done
 
-.PHONY: plot-layout
+.PHONY: extracted plot-layout
+
+# The drawn cells' extracted netlists in build/extracted, for hand runs with EXTRACTED set
+extracted: gds-all
+	signoff extract signoff/saulane.toml $(LAYOUT_CELLS)
+
 
 # The sampler's layout, drawn from the built GDS with the kit's layer colours
 plot-layout:

@@ -1,14 +1,9 @@
 # Benches with every estimated wire load doubled
 
-.PHONY: extracted wire-bench wire-doubling
+.PHONY: wire-bench wire-doubling
 
 WIRE_BENCHES ?= deskew match drift lane
 WIRE_CORNERS ?= typical slow fast
-
-# The drawn cells' extracted netlists, whose wires are drawn and so stay as they are
-DRAWN_CELLS := sampler sr_latch delay_inverter
-extracted:
-	signoff extract signoff/saulane.toml $(DRAWN_CELLS)
 
 # One bench at one corner with WIRE_SCALE=2 on the extracted cells, in build/run/wire2-BENCH-CORNER, after make all extracted
 wire-bench:
