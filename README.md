@@ -146,7 +146,7 @@ Every lane's word is registered once on the RX word clock before the logic decid
 
 The slice idles on Valid. After four words with Valid low, `tx_ready` falls and no user word is taken, the RX turns off the data and Track lanes' terminations and front ends (`rx_lanes_on` low) and keeps every code, and the TX parks both forwarded-clock legs low eight word clocks later, on a word boundary (`tx_clock_park`). Valid's front end and the clock receiver stay on. When `tx_valid` rises again the TX restarts the clock, sends one token word (Valid high, data 1010) and a four-word preamble (Valid low, data 1010), and then raises `tx_ready`. The token and preamble are sent even when the clock has not parked yet. Track stays frozen while the lanes are off. The TX half of the logic runs on its own word clock (`tx_clk`), because the RX word clock stops with the parked forwarded clock.
 
-The wake has been run on transistors for one data lane (`make lane-wake`, `benches/lane_runs/README.md`). The lane bench's deck holds the data lane's termination and front end off until the word clock rise on which `idle_ctrl` would raise `rx_lanes_on`, while the TX sends the token and the preamble as 1010 and PRBS7 after them, and the words that the RX holds are compared with those sent. At typical the sampler input follows the pad 1.7 ns after the enable, the last preamble word is the first word held right, and every data bit after the preamble is right. The Valid lane, the clock park and the neighbours' idle are not in the run, and slow and fast have not been run to the end.
+The wake has been run on transistors for one data lane (`make lane-wake`, `benches/lane_runs/README.md`). The lane bench's deck holds the data lane's termination and front end off until the word clock rise on which `idle_ctrl` would raise `rx_lanes_on`, while the TX sends the token and the preamble as 1010 and PRBS7 after them, and the words that the RX holds are compared with those sent. At typical (`build/run/lanevar-wake-typical`, schematic and extracted layout) the sampler input follows the pad 1.7 ns after the enable, the last preamble word is the first word held right, and every data bit after the preamble is right. The Valid lane, the clock park and the neighbours' idle are not in the run, and slow and fast have not been run to the end.
 
 | corner | enable to the first correct word | errors after the preamble | bits compared | run folder | source |
 |---|---|---|---|---|---|
