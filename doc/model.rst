@@ -67,7 +67,9 @@ wake. Valid then rises again, and the model prints ``wake_word_clocks``, the
 word clocks from the wake request to the first right data word, with
 ``idle_codes_changed`` (codes that moved across the idle) and the bit errors
 counted after the wake. A parked word clock is never sampled, so the RX word
-clock skips it, and a lane whose front end is off reads a constant 0.
+clock skips it, and a lane whose front end is off reads a constant 0. With
+``--idle-words 0`` the run ends after the mission figures, with no idle and no
+wake.
 
 Signal chain
 ------------
@@ -210,6 +212,14 @@ upwards unless that would pass 125 C, and steps the supply by 60 mV (5% of
 either end of the range. Every delay and impedance follows its table word clock
 by word clock. ``edges.txt`` is taken at the corner's own supply and
 temperature throughout.
+
+``characterise --corner-only`` measures the data and clock paths at the
+corner's own supply and temperature alone, so ``rx_delay.txt`` holds 32 rows
+and ``clock_delay.txt`` one. A table with one supply or one temperature is
+answered at that value only, and the model stops with an error when it is asked
+for any other. Such tables therefore serve only a run that never leaves its
+starting point, that is ``run --ramp-words 0 --idle-words 0`` and ``margins``
+at the same supply and temperature, as the lane bench uses them.
 
 Random terms
 ------------

@@ -444,8 +444,8 @@ int run(const Options& options)
     const long ramp_words = options.count("--ramp-words", 125000);
     const long train_limit = options.count("--train-limit", 20000);
     const long idle_words = options.count("--idle-words", 20000);
-    if (idle_words < 100)
-        throw std::runtime_error("--idle-words must be at least 100");
+    if (idle_words != 0 && idle_words < 100)
+        throw std::runtime_error("--idle-words must be 0 or at least 100");
     const double ui = settings.ui;
     Slice slice(tables, settings, environment);
     std::printf("run: seed %llu, start at %.3f V and %.1f C\n", static_cast<unsigned long long>(settings.seed),
@@ -589,6 +589,12 @@ int run(const Options& options)
     print("margin_early_ui", early / ui);
     print("margin_late_ui", late / ui);
     std::printf("error_rate_estimate = %s\n", format_log10(log10_error_estimate(early, late, sigma)).c_str());
+
+    // skip the idle and the wake when asked, since both move supply and temperature
+    if (idle_words == 0) {
+        std::printf("run: no idle and no wake\n");
+        return 0;
+    }
     return idle_and_wake(slice, idle_words, ui) ? 0 : 1;
 }
 

@@ -9,6 +9,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 namespace model {
 
@@ -125,8 +126,6 @@ Grid read_grid(const std::string& path, const std::vector<Row>& rows, std::size_
         supplies.insert(row.values[vdd_column]);
         temperatures.insert(row.values[vdd_column + 1]);
     }
-    if (supplies.size() < 2 || temperatures.size() < 2)
-        fail(path, 0, "needs at least two supplies and two temperatures");
     Grid grid({supplies.begin(), supplies.end()}, {temperatures.begin(), temperatures.end()});
     std::vector<int> seen(grid.size() * codes, 0);
     for (const auto& row : rows) {
@@ -173,10 +172,18 @@ std::size_t Grid::index(double vdd, double temp_c) const
 
 Grid::Weights Grid::weights(double vdd, double temp_c) const
 {
+    // find the span holding x, or the axis's only value
+    // A table measured at one value answers there alone, so that a run that moves away fails.
     auto locate = [](const std::vector<double>& axis, double x, const char* name) {
+        std::ostringstream message;
+        if (axis.size() == 1) {
+            if (std::abs(x - axis.front()) <= 1e-9 * std::max(1.0, std::abs(x)))
+                return std::make_tuple(std::size_t{0}, std::size_t{0}, 0.0);
+            message << name << ' ' << x << " is not the table's only " << name << ' ' << axis.front();
+            throw std::runtime_error(message.str());
+        }
         const double slack = 1e-9 * (axis.back() - axis.front());
         if (!(x >= axis.front() - slack && x <= axis.back() + slack)) {
-            std::ostringstream message;
             message << name << ' ' << x << " lies outside the table's " << axis.front() << " to "
                     << axis.back();
             throw std::runtime_error(message.str());
@@ -185,13 +192,13 @@ Grid::Weights Grid::weights(double vdd, double temp_c) const
         while (low + 2 < axis.size() && x > axis[low + 1])
             ++low;
         double fraction = (x - axis[low]) / (axis[low + 1] - axis[low]);
-        return std::make_pair(low, std::clamp(fraction, 0.0, 1.0));
+        return std::make_tuple(low, low + 1, std::clamp(fraction, 0.0, 1.0));
     };
-    auto [v, fv] = locate(supplies_, vdd, "supply");
-    auto [t, ft] = locate(temperatures_, temp_c, "temperature");
+    auto [v, v_high, fv] = locate(supplies_, vdd, "supply");
+    auto [t, t_high, ft] = locate(temperatures_, temp_c, "temperature");
     const std::size_t columns = temperatures_.size();
     Weights result;
-    result.point = {v * columns + t, v * columns + t + 1, (v + 1) * columns + t, (v + 1) * columns + t + 1};
+    result.point = {v * columns + t, v * columns + t_high, v_high * columns + t, v_high * columns + t_high};
     result.weight = {(1 - fv) * (1 - ft), (1 - fv) * ft, fv * (1 - ft), fv * ft};
     return result;
 }

@@ -9,6 +9,7 @@
 namespace model {
 
 // Values on a supply and temperature grid, interpolated bilinearly inside it
+// An axis with one value is answered at that value only.
 class Grid {
 public:
     Grid() = default;

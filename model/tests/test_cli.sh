@@ -120,6 +120,42 @@ refuses "run with an unknown option" "$model" run --tables "$cases" --seed 1 --c
 refuses "run with too short an idle" "$model" run --tables "$cases" --seed 1 --idle-words 10
 refuses "run outside the table's supply range" "$model" run --tables "$cases" --seed 1 --vdd 1.3 --ramp-words 100
 
+# Tables measured at 1.14 V and 125 C alone give the full grid's codes and margins there,
+# and a run that would move away from that point fails.
+echo "run on the unit tables cut to 1.14 V and 125 C"
+mkdir -p "$out/point"
+cp "$cases"/*.txt "$out/point/"
+for table in rx_delay.txt zcal.txt; do
+  awk '/^#/ || ($2 == "1.14" && $3 == "125")' "$cases/$table" > "$out/point/$table"
+done
+awk '/^#/ || ($1 == "1.14" && $2 == "125")' "$cases/clock_delay.txt" > "$out/point/clock_delay.txt"
+[ "$(grep -vc '^#' "$out/point/rx_delay.txt")" = 32 ] && [ "$(grep -vc '^#' "$out/point/clock_delay.txt")" = 1 ] \
+  && pass "one-point tables hold 32 codes and one clock row" || fail "one-point tables were not cut"
+at_point=(--seed 4 --vdd 1.14 --temp 125 --ramp-words 0 --idle-words 0)
+if "$model" run --tables "$cases" "${at_point[@]}" > "$out/run_grid.txt" 2>&1 \
+   && "$model" run --tables "$out/point" "${at_point[@]}" > "$out/run_point.txt" 2>&1; then
+  near trained "$out/run_point.txt" 1 0
+  grep -q '^wake_word_clocks' "$out/run_point.txt" && fail "a run with no idle printed a wake" || pass "no wake without an idle"
+  if diff <(grep ' = ' "$out/run_grid.txt") <(grep ' = ' "$out/run_point.txt") > "$out/point_diff.txt"; then
+    pass "figures alike on the grid and on its one point"
+  else
+    fail "one-point figures differ: $(head -2 "$out/point_diff.txt" | tr '\n' ' ')"
+  fi
+else
+  fail "run at 1.14 V and 125 C exited with an error: $(tail -1 "$out/run_point.txt" "$out/run_grid.txt")"
+fi
+"${margins[@]}" --vdd 1.14 --temp 125 > "$out/margins_grid.txt" 2>&1
+"${margins[@]/#$cases/$out/point}" --vdd 1.14 --temp 125 > "$out/margins_point.txt" 2>&1
+near path_rise_ps "$out/margins_point.txt" "$(figure path_rise_ps "$out/margins_grid.txt")" 1e-6
+near clock_ckn_ps "$out/margins_point.txt" "$(figure clock_ckn_ps "$out/margins_grid.txt")" 1e-6
+refuses "run on one-point tables at another supply" "$model" run --tables "$out/point" --seed 4 --vdd 1.2 --temp 125 \
+  --ramp-words 0 --idle-words 0
+refuses "run on one-point tables through a ramp" "$model" run --tables "$out/point" --seed 4 --vdd 1.14 --temp 125 \
+  --ramp-words 2000 --idle-words 0
+refuses "run on one-point tables through the idle" "$model" run --tables "$out/point" "${at_point[@]:0:8}" \
+  --idle-words 1000
+refuses "margins on one-point tables at another temperature" "${margins[@]/#$cases/$out/point}" --vdd 1.14 --temp 25
+
 # The trace is written as training runs. With the data path 32 ps (4 codes of 8 ps) slower
 # in every table, every data lane and Valid must end eye training exactly 4 codes lower. The
 # jitter and noise are made negligible so that the two runs vote alike.

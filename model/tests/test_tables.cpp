@@ -46,6 +46,14 @@ int main(int argc, char** argv)
     check.throws([&] { tables.rx_delay.at(1.2, 150); }, "a temperature outside the grid fails");
     check.throws([&] { tables.zcal.at(32, 0, 1.2, 25); }, "a code outside 0 to 31 fails");
 
+    // answer a one-point table at its point alone
+    ClockDelay point;
+    point.grid = Grid({1.14}, {125});
+    point.points = {{580e-12, 584e-12}};
+    check.near(point.at(1.14, 125).rise, 580e-12, 1e-18, "one-point table at its point");
+    check.throws([&] { point.at(1.2, 125); }, "one-point table at another supply fails");
+    check.throws([&] { point.at(1.14, 124.9); }, "one-point table at another temperature fails");
+
     // refuse missing and garbled tables
     check.throws([&] { load_tables(bad); }, "a folder without the tables fails");
     check.throws([&] { load_launch(bad + "/none.txt"); }, "a missing file fails");
