@@ -480,12 +480,13 @@ Performance
 The table holds the specification's rows from ``signoff/saulane.limits.toml``
 and the project's own rows from ``signoff/saulane.toml``. "CI" is a run of
 ``.ci/run`` (``signoff run`` on the configuration) on a clean clone with an
-empty HOME. CI of cd81e22 ended SIGNOFF OPEN in 6,138 s on 8 cores: every row
-of the slice's configuration is met on the extracted sampler, SR latch and
-delay inverter except path_match, which is on the pending list (53.7 ps at
-mismatch sample 9), and the three planted faults are caught. The sampler and SR latch configurations end SIGNOFF PASS on their
-extracted cells, and the delay inverter's ends SIGNOFF OPEN with its
-delay_match row pending at slow.
+empty HOME. The table is generated from the values of one such run,
+|results run|, which are kept in ``doc/results_values.csv``, and its status
+column says which rows that run met. A figure in this guide's prose that the
+table also holds is quoted from the same run by the generator, so the two
+cannot disagree. Every bench of that run simulates the extracted sampler, SR
+latch and delay inverter. The rows that are not met are listed with their
+reasons under Open items.
 
 .. results table: begin (written by tools/results_tables.py from one signoff run and doc/results_extra.toml)
 
@@ -833,28 +834,60 @@ CI of cd81e22 unless its run column names another run.
      - CI of cd81e22
      - met
 
+.. |results run| replace:: CI of cd81e22
+.. |path_match typical| replace:: 12.3 to 53.7 ps over 10 mismatch samples
+.. |prbs_bits typical| replace:: 144 bits
+.. |prbs_bits slow| replace:: 128 bits
+.. |prbs_bits fast| replace:: 144 bits
+.. |wake typical| replace:: 10 word clocks
+.. |idle_errors typical| replace:: 0 errors
+.. |idle_errors slow| replace:: 0 errors
+.. |idle_errors fast| replace:: 0 errors
+.. |idle_codes typical| replace:: 0 codes
+.. |idle_codes slow| replace:: 0 codes
+.. |idle_codes fast| replace:: 0 codes
+.. |eye_width slow| replace:: 0.849 UI
+.. |frontend_offset typical| replace:: -14.6 and +15.5 mV, mean and 3 sigma of 10 samples
+.. |deskew_step slow| replace:: 14.0 ps
+.. |leg_skew typical| replace:: -6.3 ps
+.. |leg_skew slow| replace:: -2.5 ps
+.. |leg_skew fast| replace:: -4.4 ps
+.. |clock_spread_move typical| replace:: 0.2 ps
+.. |clock_spread_move slow| replace:: 0.2 ps
+.. |clock_spread_move fast| replace:: 0.2 ps
+.. |launch_train typical| replace:: 2.6 ps
+.. |launch_train slow| replace:: 6.5 ps
+.. |launch_train fast| replace:: 2.8 ps
+.. |launch_mission typical| replace:: -0.3 ps
+.. |launch_mission slow| replace:: -1.1 ps
+.. |launch_mission fast| replace:: 0.7 ps
+.. |rise_fall_split typical| replace:: 4.5 ps
+.. |rise_fall_split slow| replace:: 3.0 ps
+.. |rise_fall_split fast| replace:: 10.6 ps
+.. |margin_early slow| replace:: 0.342 UI
+.. |margin_late slow| replace:: 0.447 UI
+.. |frontend_sigma typical| replace:: 7.5 mV
+
 .. results table: end
 
-The rows not met, and why:
+Three rows need a word beside their figures:
 
-- ``path_match`` missed at one of its 10 mismatch samples in CI of cd81e22
-  (53.7 ps at sample 9, 12.3 to 44.6 ps at the others), after three
-  attempts. The front end's rise and fall split follows the pad's level,
-  which moves with the recent bits through the channel's DC loss, and under
-  mismatch the split spreads by 21 ps rms and the legs by 14 ps rms
-  (``signoff/pending``, and the design notes' third attempt).
-- ``prbs`` is met at every corner on the extracted samplers, SR latches and
-  delay inverters. A lane run compares 128 to 144 bits, which proves no low
-  error rate.
-- ``wake`` is 10 word clocks at every corner in CI of cd81e22 (9 before
-  the logic's input register), against the stretch goal of 8. A
+- ``path_match`` reads |path_match typical| at typical. The front end's rise
+  and fall split follows the pad's level, which moves with the recent bits
+  through the channel's DC loss, and under mismatch the split and the legs
+  spread widely (``saulane:spec:path_match`` under Open items).
+- ``prbs`` counts the errors of one lane run a corner, which compares
+  |prbs_bits typical|, |prbs_bits slow| and |prbs_bits fast| at typical, slow
+  and fast. So few bits prove no low error rate.
+- ``wake`` is |wake typical| at typical, against the stretch goal of 8. A
   shorter preamble would leave the front ends no time to settle
-  (``wake_stretch``).
+  (``wake_stretch`` under Open items).
 
-The model bench's runs (``build/run/model-CORNER``) hold the link idle
-for 20,000 word clocks while the temperature moves by 50 C and the supply by
-5%. No code changed across the idle, and no bit error was counted in about
-545,000 bits after the wake, at typical, slow and fast.
+The model bench holds the link idle for 20,000 word clocks while the
+temperature moves by 50 C and the supply by 5%, and then counts the bit errors
+after the wake. It counted |idle_errors typical|, |idle_errors slow| and
+|idle_errors fast| at typical, slow and fast, and the deskew codes moved by
+|idle_codes typical|, |idle_codes slow| and |idle_codes fast| across the idle.
 
 Long runs on PRBS15
 ~~~~~~~~~~~~~~~~~~~
@@ -928,18 +961,19 @@ them once by hand (schematic), and the whole lane was not run there.
      - Largest step 8.2 to 13.7 ps, range 221 to 368 ps, with this release's
        cells (``build/run/deskew_line-CORNER``)
    * - Data path split, ``rise_fall.sp``
-     - Fall minus rise 0.5 to 7.5 ps, worst of codes 0, 7, 16, 23 and 31,
-       with this release's front end
-       (``build/run/frontend-new-rise_fall-CORNER``)
-   * - Front end, ``rx_front_bias.sp``, ``rx_front_pad.sp``,
-       ``rx_front_loop.sp``, ``frontend_wake.sp``
-     - PRBS7 delay spread at most 7.3 ps (rise) and 5.1 ps (fall) at ss_cold
-       with 0 errors (``build/run/frontend-new-rx_front_pad-CORNER``), trim
-       loop phase margin 54 to 83 degrees over eleven corners
-       (``build/run/frontend-new-rx_front_loop-CORNER``), wake settled within
-       24.1 ns, sf_hot setting it
-       (``build/run/frontend-r140-frontend_wake-sf_hot``), idle current 5.6
-       to 7.5 uA a front end
+     - Fall minus rise, worst of codes 0, 7, 16, 23 and 31, up to 12.7 ps at
+       sf_hot and ff_hot with the termination-copy replica, before the clock
+       distribution (``build/run/fe-new/rise_fall-CORNER``,
+       ``frontend_split_skew``)
+   * - Front end, ``frontend_offset.sp``, ``frontend_sigma.sp``,
+       ``rx_front_bias.sp``, ``rx_front_pad.sp``, ``rx_front_loop.sp``,
+       ``frontend_wake.sp``
+     - Trip point without mismatch -2.2 to +2.4 mV and at most 27.5 mV with
+       3 sigma pooled over 64 copies (ff_hot), PRBS7 delay spread at most
+       9.6 ps (rise) and 7.1 ps (fall) at slow with 0 errors, trim loop phase margin
+       50.5 to 81.3 degrees, wake settled within 22.9 ns (fs_hot), idle
+       current 5.0 to 8.3 uA a front end (``make frontend-offset-corners``
+       and the front end's sixth-round hand runs in ``build/run/fe-new``)
    * - Calibration, ``run_zcal``
      - Pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm without
        mismatch, with this release's cells (``build/run/zcal-CORNER``)
@@ -973,7 +1007,9 @@ The budget is kept on the worse side of the sampling point for a UI of
 500 ps. Training removes each lane's static skew, so the terms below are the
 deterministic ones that remain. A term that shifts the centre takes its whole
 size from that side. The budget column is the design's allowance, and the
-measured column gives what the runs show.
+measured column gives what the runs show. A measured figure that the results
+table holds is quoted from its run, |results run| unless the figure names
+another.
 
 .. list-table::
    :header-rows: 1
@@ -985,33 +1021,36 @@ measured column gives what the runs show.
      - Source and run
    * - Half the RX-pad eye width at slow, neighbours switching
      - 175 ps
-     - 212 ps (0.849 UI)
-     - schematic, CI of d368f0b
+     - half of |eye_width slow|
+     - results table, ``eye_width``
    * - Front-end trip-point offset on the slowest PRBS7 crossing (1.95 mV/ps)
      - 15 ps (30 mV)
-     - 8.0 ps (15.5 mV, mean and 3 sigma of 10 samples at typical). The
-       64-instance spread gives at most 27.5 mV (14.1 ps) with the offset
-       without mismatch, at ff_hot.
-     - schematic, ``signoff sim`` of the frontend bench with 10 samples and
-       the front end's sixth-round hand runs
+     - |frontend_offset typical|. The 64-instance spread gives at most
+       27.5 mV (14.1 ps) with the offset without mismatch, at ff_hot.
+     - results table, ``frontend_offset``, and the front end's sixth-round
+       hand runs (schematic, ``build/run/fe-new``)
    * - Sampler aperture and clock-path jitter
      - 20 ps
      - half the aperture is 12.4, 22.3 and 7.3 ps at typical, slow and fast
-     - schematic, ``tests/cases/model/CORNER/sampler.txt``
+       (``aperture_s``), and no run measures the clock-path jitter
+     - schematic, the committed model tables
+       (``tests/cases/model/CORNER/sampler.txt``)
    * - Deskew quantisation, half the largest step
      - 7.5 ps
-     - 7.0 ps at slow
-     - schematic, CI of d368f0b
+     - half of |deskew_step slow| at slow
+     - results table, ``deskew_step``
    * - Track dither
      - 15 ps
      - not run as a term of its own
      -
    * - CKP against CKN leg mismatch
      - 12.5 ps
-     - 5.9, 2.5 and 4.2 ps through the channel without mismatch at typical,
-       slow and fast, 0.01 to 0.02 ps from ideal pad edges; up to 32.1 ps
-       in the ten mismatch samples at typical (14 ps rms)
-     - schematic, CI of d368f0b (match and clock benches)
+     - |leg_skew typical|, |leg_skew slow| and |leg_skew fast| through the
+       channel without mismatch at typical, slow and fast. Under mismatch
+       the CKN leg of sample 9 came 32 ps after its CKP leg, and the legs
+       spread by 14.2 ps rms over the ten samples at typical.
+     - results table (match bench), and the match bench's samples in CI of
+       f998479 (schematic, design notes, Path match, third attempt)
    * - Track step against a lane's own code over the ramp and supply step
      - 2 ps
      - not run as a term of its own
@@ -1019,24 +1058,30 @@ measured column gives what the runs show.
    * - Drift of a lane's clock leaf against the Track lane's leaf along the
        spine
      - 3 ps
-     - 0.25 ps of move in the near-to-far spread over the drift bench's six
-       supply and temperature points
-     - schematic, CI of d368f0b (clock bench)
+     - |clock_spread_move typical|, |clock_spread_move slow| and
+       |clock_spread_move fast| of move in the near-to-far spread over the
+       drift bench's six supply and temperature points
+     - results table, ``clock_spread_move``
    * - Training against mission launch, the training launch error less the
        mission one
      - 8 ps
-     - 2.9, 7.6 and 2.1 ps at typical, slow and fast (2.6 less -0.3, 6.5
-       less -1.1 and 2.8 less 0.7 ps)
-     - schematic, match bench, CI of d368f0b
+     - training |launch_train typical|, |launch_train slow| and
+       |launch_train fast|, less mission |launch_mission typical|,
+       |launch_mission slow| and |launch_mission fast|, at typical, slow and
+       fast
+     - results table (match bench)
    * - Rise and fall split at the sampler input, worst of codes 0, 7, 16, 23
        and 31
      - 7.5 ps
-     - 4.0, 3.5 and 10.2 ps at typical, slow and fast on a 1010 from an
+     - |rise_fall_split typical|, |rise_fall_split slow| and
+       |rise_fall_split fast| at typical, slow and fast on a 1010 from an
        ideal 30 ohm source, and up to 12.7 ps at the crossed corners. On the
        match bench's PRBS7 window through the lane's own driver the fall
-       comes 24.6, 30.6 and 13.8 ps after the rise, RX pad to sampler
-     - schematic, CI of d368f0b (rows ``rise_fall_split`` and ``path_match``),
-       crossed corners by hand (``build/run/fe-new``)
+       comes 24.6 ps after the rise at typical without mismatch, RX pad to
+       sampler.
+     - results table, ``rise_fall_split``. Crossed corners by hand
+       (schematic, ``build/run/fe-new``). The PRBS7 window from a hand run
+       of the match deck (schematic, ``build/run/pm-wave-typical``)
    * - Sampler decision point, rising against falling data
      - not in the plan
      - 12.1, 18.7 and 8.0 ps at typical, slow and fast (rising data is
@@ -1053,19 +1098,21 @@ measured column gives what the runs show.
      -
      -
 
-The launch line is set at its measured worst value (7.6 ps at slow). The
-split line of 7.5 ps holds on a 1010 at the three corners but not at fast
-(10.2 ps), and the mission split through the lane's own driver is three
+The launch line holds while the difference of the two launch rows stays under
+8 ps at every corner. The split line of 7.5 ps holds on a 1010 at typical and slow but not at
+fast, and the mission split through the lane's own driver is about three
 times the line, because the front end's split follows the pad's level, which
 moves with the recent bits (path_match in Open items). The leg mismatch line
-holds without mismatch but not across the match bench's samples. Half the sampler's
-aperture at slow is larger than the 20 ps allowed for it with the clock
-jitter, and the front end's 16-instance spread is larger than its 30 mV
+holds without mismatch but not across the match bench's samples. Half the
+sampler's aperture at slow is larger than the 20 ps allowed for it with the
+clock jitter, and the front end's 64-instance spread is close to its 30 mV
 line. Neither the decision-point term nor the run-length term is in the
 plan's lines. The budget's first line is conservative, because the first lane
 measured about 200 ps a side at the sampler inputs at slow, so the model's
 margin rows decide. They carry the measured tables and the random terms
-below, and give at least 0.352 UI a side at every corner (CI of d368f0b).
+below, and give |margin_early slow| before and |margin_late slow| after the
+sampling point at slow (``margin_early`` and ``margin_late`` in the results
+table for the other corners).
 
 The random terms are assumptions of the model, because ngspice's devices are
 silent in transient and no transistor run measures jitter or noise.
@@ -1087,8 +1134,8 @@ silent in transient and no transistor run measures jitter or noise.
      - about 2.1 ps rms
      -
    * - Front-end offset
-     - sigma of the model bench's own 16-instance mismatch run (10.6 mV at
-       typical, CI of 09315fd), 0 in the committed tables
+     - sigma of the model bench's own 16-instance mismatch run
+       (|frontend_sigma typical| at typical), 0 in the committed tables
      - Gaussian, each lane
    * - Package skew
      - within 20 ps either way
@@ -1161,6 +1208,15 @@ Track pad switching (an estimate, ``track_idle_power``).
 Plots
 -----
 
+``make plots`` draws every plot below again. The eye, margin, channel and
+training plots are drawn from the run folders that |results run| left in
+``build/signoff/saulane/spec``, on the netlists that run simulated (the
+extracted sampler, SR latch and delay inverter), and each title names that
+run. The target fails when the folders are missing or hold the values of
+another run than ``doc/results_values.csv``. Their figures are those of the
+results table, such as the least margins ``margin_early`` and
+``margin_late``.
+
 .. list-table::
    :header-rows: 1
    :widths: 26 32 42
@@ -1170,64 +1226,94 @@ Plots
      - Run
    * - ``doc/channel_loss.png``
      - ``tools/plot_channel.py``
-     - Channel model, ``make plot-channel`` from ``make channel``
-       (``build/run/channel``), with the 4.5 to 5.5 dB limit at 1 GHz
+     - Channel model, the channel bench of the run
+       (``spec/channel/typical``), with the 4.5 to 5.5 dB limit at 1 GHz
    * - ``doc/lane_eye.png``
      - ``tools/plot_eye.py``
-     - RX-pad eye at slow, schematic, ``make plot-eye`` from ``make lane
-       CORNER=slow`` (``build/run/lane-slow``), with the 250 mV by 0.7 UI
-       limit
+     - RX-pad eye at slow, the lane bench of the run (``spec/lane/slow``),
+       with the 250 mV by 0.7 UI limit
    * - ``doc/model_margins.png``
      - ``tools/plot_margins.py``
      - Each data lane's least margins before and after the sampling point at
-       the three corners, ``make plot-margins`` from the model bench
-       (``make model-bench``, ``build/run/model-CORNER``), with the 0.15 UI
-       limit
-   * - ``doc/layout_sampler.png``
-     - ``tools/plot_layout.py``
-     - The sampler's layout with the kit's layer colours, ``make
-       plot-layout`` from ``build/gds/sampler.gds`` (``layout/sampler.py``)
+       the three corners, the model bench of the run
+       (``spec/model/CORNER``), with the 0.15 UI limit
    * - ``doc/training_trace.png``
      - ``tools/plot_training.py``
      - Every lane's deskew code from reset through training and 512 word
        clocks of mission on the model at typical, with the sequencer's
-       phases, the mid code 16 and the code range 0 to 31, ``make
-       plot-training`` from ``saulane_model run --seed 1 --trace``
-       (``build/run/training-typical``) on the tables of the model bench at
-       typical (``build/run/model-typical``)
+       phases, the mid code 16 and the code range 0 to 31, from
+       ``saulane_model run --seed 1 --trace`` on the tables of the run's
+       model bench at typical (``spec/model/typical/tables``)
+   * - ``doc/layout_sampler.png``
+     - ``tools/plot_layout.py``
+     - The sampler's core (input pair, dummies and latch) with the kit's layer
+       colours and a scale bar, ``make plot-layout`` from
+       ``build/gds/sampler.gds`` (``layout/sampler.py``)
 
-``make plots`` remakes every plot from your own hand runs, and each plot's
-title names its run. The committed eye and margin plots were drawn by the same
-scripts from the lane bench at slow and the model bench at each corner of the
-CI run of cd81e22 (``tools/plot_eye.py`` and ``tools/plot_margins.py`` given
-those run folders and ``--name``). The margin plot's runs carry the front-end
-offset drawn from the bench's own spread run, as in the margin rows. Their
-least margins are 0.358, 0.342 and 0.364 UI before and 0.457, 0.447 and
-0.455 UI after the sampling point at typical, slow and fast.
-
-The committed training trace comes from a hand run of ``make plot-training``
-on this release. Its tables were made by a hand run of the model bench at
-typical (``build/run/model-typical``), which simulates the schematics of every
-cell, the drawn ones included. In that model run the slice is trained at word
-clock 2,997 with the codes that the run prints, and in mission the Track code
-moves between 21 and 22 and every data lane follows it by one code.
+To draw the eye and margin plots from your own runs instead, ``make
+plots-hand`` runs the lane bench at slow and the model bench at each corner
+with ``EXTRACTED=build/extracted``, so that they simulate the same netlists as
+CI, and draws from ``build/run/lane-slow`` and ``build/run/model-CORNER``. The
+lane run takes about 40 CPU minutes and each model run about 15.
 
 Open items
 ----------
 
-Everything not yet built or met stands in ``signoff/pending`` with its reason,
-and CI prints that file. The items that affect an integrator most are these:
+Every row not yet met and every part not yet built stands in
+``signoff/pending`` with its reason, and CI prints that file. The list below
+is written from that file with the results table, by ``make tables``.
 
-- The drawn samplers, SR latches and delay inverters, with DRC, LVS and
-  extraction back into the lane, and the run with every wire load doubled.
-- The Valid and Track lanes on transistors, a transistor run of a front end
-  waking, and the settling of the front end's threshold trim after enable.
-- CKP rise to the next CKN rise at the samplers is 480 ps at slow against
-  493 ps at typical and fast (schematic, CI of 982c692), set at the TX
-  (``ck_spacing_slow``).
-- The TX pad's falling edge now keeps up with its rising one at typical and
-  slow, but the RX data path's fall is still 21.1, 26.1 and 23.2 ps slower
-  than its rise in the match bench without mismatch at typical, slow and fast
-  (schematic), and the cause is not established (``tx_fall_edge``).
-- The calibration replica's enable is driven by the bench, because the slice
-  logic has no port for it yet (``zcal_enable``).
+.. open items: begin (written by tools/results_tables.py from signoff/pending)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - State
+   * - ``saulane:spec:path_match``
+     - unmet after three attempts, best figure 53.7 ps at mismatch sample 9 (47.6 at sample 7, 42.6 at sample 5, 12.7 to 27.0 ps at the other seven; 23.3, 26.1 and 32.4 ps without mismatch at typical, slow and fast; CI of f998479, schematic). The front end's rise and fall split follows the pad waveform's level against its threshold at about 1.4 ps a mV, and the channel's DC loss lets that level follow the recent bits, so the split is 24.6 ps on the match bench's PRBS7 window and -0.5 ps on a 1010 from the same driver; under mismatch the split spreads by 21 ps rms and the legs by 14 ps rms, with no one cell group carrying the spread (doc/design_notes.rst, Path match, third attempt). Attempt 1: 52.1 ps at sample 2 in an earlier release; attempt 2: the clock distribution; attempt 3: a front-end output retune (rejected, it moves the split to the 1010 pattern of rise_fall) and a clock shift (about 6 ps would leave 48.6 ps, too close to count). A front end with less delay than its 190 ps is the remaining route
+   * - ``delay_inverter:spec:delay_match``
+     - -10.7 ps at slow, mean and 3 sigma of 10 mismatch samples (-4.7 ps mean), against 10 ps; -8.2 ps at typical and -6.7 ps at fast (extracted cells, CI of d368f0b). Attempt 1: without mismatch the data path's cell runs 4.3 ps ahead of the clock leaf at slow, because its load is lighter than a leaf's; a 4 um dummy in rx_data takes 0.7 ps of it. Attempt 2: the dummy at 5, 7 and 9 um gives -11.4, -10.8 and +12.4 ps at slow (signoff sim on copies of the deck, build/signoff/dm_W.sim.match), because each sample takes the worse of its rising and falling data edge, which part by 2.7 to 3.9 ps and spread by 1.9 and 2.6 ps rms, so the figure's 3 sigma stays near 10 ps whatever the load (doc/design_notes.rst, Drawn cells). The route left is a cell with about twice the device area, with the spine driver and its data-path copy sized again
+   * - ``wire_doubling``
+     - run by hand with every remaining estimated wire load doubled and the drawn cells extracted (make wire-doubling, build/run/wire2-BENCH-CORNER; the match bench's ten mismatch samples with signoff sim on a copy of the release with wire_scale = 2, build/signoff/wire2-match-samples): path_match misses, 23.7 to 70.5 ps over the ten samples at typical with 3 of 10 above 50 ps (52.2, 62.7 and 70.5 ps at samples 2, 7 and 9), and 38.8, 44.7 and 44.5 ps without mismatch at typical, slow and fast; every other row with a figure stays met, the lane counts 0 errors in 144, 128 and 144 bits, and drift reaches 23.6 ps at slow (figures in the README). The miss follows path_match's own, whose cause is the front end's level-dependent split (saulane:spec:path_match)
+   * - ``valid_track_lanes``
+     - the Valid lane is not in the transistor lane deck; the Track lane runs on transistors outside CI (make lane-track) but not in the lane deck or a row
+   * - ``wake_settle``
+     - the termination and front end settle after enable (trip point within 1 mV, and the edges within 2 ps sooner at every corner) in 4.2, 8.3 and 4.2 ns at typical, slow and fast and within 22.9 ns at every crossed corner (fs_hot sets it, sf_hot 16.3 ns; make frontend-wake-corners, schematic, build/run/fe-new/frontend_wake-CORNER), inside the 32 ns preamble; one whole data lane woken on transistors at typical only (make lane-wake, schematic with the extracted sampler, SR latch and delay inverter, build/run/lanevar-wake-typical): 0 errors in the 144 data bits after the preamble, first correct word (the last preamble word) 23.8 ns after the enable; slow and fast not run to the end, the Valid lane, the clock park and the neighbours' idle not modelled, and neither the front-end deck (about 210 s a corner) nor the lane's wake deck (2,707 CPU s at typical, load 3 to 12 on 8 cores) is in the configuration
+   * - ``clock_restart_model``
+     - the model does not model the first forwarded-clock edges after a park
+   * - ``track_idle_power``
+     - Track keeps sending 1010 in idle, and the power deck holds it low, so the idle figure leaves out about 4 mW of Track pad switching (estimate)
+   * - ``tx_fall_edge``
+     - the RX data path's fall is 21.1, 26.1 and 23.2 ps slower than its rise in the match bench at typical, slow and fast without mismatch. The cause is the front end's level sensitivity (about 1.4 ps a mV at typical) with a pad level that follows the recent bits through the channel's DC loss: 24.6 ps on the match bench's PRBS7 window, -0.5 ps at the pad on a 1010 from the same driver (build/run/pm-fe, pm-rf-tx-typical; doc/design_notes.rst, Path match, third attempt). Apart from it the TX pad's falls leave 20.0 ps before its rises at typical (tx_edge, build/run/pm-tx_edge-typical), so the driver launches short ones; the pull-down's NOR predriver stack at 1.5 um instead of 3 um makes it 2.6 ps (pm-txe-pc1.5) but is not in the cells, because it raises the RX split by 3.9 ps
+   * - ``wake_stretch``
+     - wake_word_clocks is 10 in the model at typical, slow and fast with the RX input register (CI of d368f0b; 9 in CI of f998479 before it), against the stretch goal of 8; a shorter preamble leaves the front ends no time to settle
+   * - ``deskew_step_under_data``
+     - run by hand outside CI at slow only (make lane-step, build/run/lanevar-step-slow): code 15 to 16 to 15 under PRBS7, 0 errors in 224 bits; typical and fast not run
+   * - ``track_lane_transistor``
+     - with this release's cells and the model's 1010 term, make lane-track puts the Track lane's rising edges (the ones that meet CKP) 8.0, 19.1 and 10.6 ps ahead of the sampler's decision points at typical, slow and fast (Track codes 21, 20 and 21), against deskew steps of 10.0, 12.0 and 7.7 ps, so only typical is inside one step; the falling edges sit 9.8, 20.2 and 22.6 ps ahead, and every CKP vote is late at every corner (16, 24 and 16 votes; schematic, build/run/lanevar-track-CORNER, 1,305, 1,132 and 1,191 CPU s at load 2 to 5 on 8 cores). Cause not established: the data path under 1010 is 2.8, 5.2 and 1.0 ps faster on rising edges than the model's 1010 term (make lane-track-pattern, same folders), and the rest lies outside it, in the direction of model_sampler_late. An earlier typical run with code 22 gave 3.7 and 7.2 ps
+   * - ``ck_spacing_slow``
+     - CKP rise to the next CKN rise at the samplers is 480 ps at slow against 493 ps at typical and fast (CI of 982c692), 472.5 to 495.7 ps at the TX pads over eleven corners with this release's cells (make tx-spacing, build/run/tx_clock_spacing-CORNER); the kit's buf_4 before each leg's select delays a clk90 rise 4 to 15 ps more than a fall, and the data lane's own buf_4 gives its odd bits the same, so launch stays matched; a balanced buffer (tx_clock_spacing.sp: 495.9 to 501.7 ps) on the select clocks too lost a training edge at the TX pads in 3 of 10 match mismatch samples and was taken out
+   * - ``lane_cpu``
+     - out of reach with ngspice settings after three attempts (xtrtol and KLU; a 20 ps step; this release's twelve trials, benches/lane/README.md): the lane deck costs about 21 ms of CPU a Newton iteration (about 1,600 PSP transistors at 13 us each) and 3.8 iterations a time point, and something switches at nearly every instant, so 4 CPU s a bit needs a 10 ps average step while 2 ps edges need at most 7 ps; best figure that holds the edges: 8.17 CPU s a simulated bit at typical (7 ps step, 40 ns run, build/run/lanecpu-step7), against 6.61 with the 10 ps step that left sckp 3.04 ps off (build/run/lanecpu-full-typical, lane deck alone)
+   * - ``char_cpu``
+     - second attempt: 363 to about 374 CPU s at typical and 422 to about 428 at slow, old and new decks run side by side (build/run/char-s5-base2-\*, char-s5-final-\*), against an aim of 240 s; Gray-order codes with 1 Gohm shunts in the zcal table (56 to 46 s, 86 to 69 s) and KLU in char_launch (-5 s) pay for most of the 30% that the data path's accuracy costs (+27 to +29 s), and no step, tolerance or solver setting of the other decks gained iterations within the tables' resolution; char_history adds about 25 s; device evaluation is about 78% of every deck
+   * - ``fault_circuit_model``
+     - fault aimed at a model row not built after four attempts. Three before the distribution: the model's margins hold 0.41 UI against 0.15 and the deskew reach takes in any common clock shift modulo one UI, and a CKN buffer fed from CKP or 30 fF on the CKN receiver made char_clock refuse the edges (a crash, which is no catch). Fourth, with the distribution: one leg's spine driver with its last stage a decade small (3.2 and 7 um) or its third stage at 1.25 and 2.75 um parts the legs by 173 and 159 ps at typical (clock bench by hand at typical, schematic), but on the model bench at slow the slipped leg gives edges 28.7 ps unsteady at 1.14 V and -40 C, or none, so char_clock refuses it again; at typical the margins would fall by about half the skew, to about 0.19 UI (estimate, not run). The decade slip is kept as the fault clock_leg_slip, which the clock bench's clock_leg_skew row catches (173 ps against 12.5)
+   * - ``deskew_centre``
+     - the model samples at the sampler's decision flip, 46.2 ps (rising data) and 30.9 ps (falling data) after the clock crossing at typical on the clock distribution (build/run/lane-typical), and takes the data path's 1010 term, so the trained code at typical is still 22 (lane bench, build/run/lane-typical) against the mid code 16; the data path's copy of the spine driver is sized to follow its twin within 1 ps at typical, because path_match reads the clock crossing (23.3 ps at typical without mismatch, build/run/match-typical): a copy slower by 18 ps would move the codes about 2 codes down and raise path_match's nominal figure to about 27 ps, and the 10 mismatch samples have spread about 23 ps about it; training_skews stays a listed miss. Attempt 1 with the distribution
+   * - ``char_rx_accuracy``
+     - rx_delay.txt is within -0.43 to +0.79 ps (typical) and -0.33 to +0.53 ps (slow) of Gear at reltol=1e-4 with 5 ps steps (build/run/char-s5-final-\*); the fast corner is not compared yet
+   * - ``char_clock_accuracy``
+     - clock_delay.txt lies 1.2 to 2.7 ps above Gear at reltol=1e-4 at typical, 25 C (char_clock_t25), while the data path's table is within 0.8 ps; the trapezoidal setting of char_rx would cost about 60% more iterations on the clock decks
+   * - ``model_sampler_late``
+     - the model's late margin at the sampler input lies 17.5, 47 and 17.5 ps above the transistor lane's at typical, slow and fast on the same PRBS15 bits (build/run/lane-prbs15-CORNER, clock distribution); the early margins agree within 0 to 9 ps; cause not established
+   * - ``frontend_split_skew``
+     - with the front end's trip point on the termination's mid-rail, rise_fall.sp's fall minus rise split reaches 4.8, 10.1, 12.7 and 12.7 ps at typical, fast, sf_hot and ff_hot (2.6, 2.6, 7.5 and 5.5 ps before; hand runs build/run/fe-base and fe-new of the front end's sixth round, before the clock distribution); inside the 15 ps row, over the timing budget's 7.5 ps line at fast and at those crossed corners
+   * - ``datasheet_eye_plots``
+     - the datasheet plots the RX-pad eye at slow only (doc/lane_eye.png, CI of cd81e22); the RX-pad eyes at typical and fast and the sampler-input eyes at each corner are not plotted yet, though each lane run of CI leaves the RX-pad folded eye (eye_fold.txt) that tools/plot_eye.py reads
+   * - ``ci_time``
+     - CI of cd81e22 took 6,138 s on 8 cores against 90 minutes (5,515 s for CI of d368f0b), and its flow bench 1,703 s against 25 minutes under CI's load. signoff starts the runs in the order of the limits file's rows, whose flow rows come late, so the flow started 51 minutes into the slice's run with every core taken; with four threads its routing took 1,311 s there against 727 s in a hand run at load 3 to 9 (build/run/flow-c4). The slice's benches took 5,059 s and its three faults 685 s after them; installing, building and make test about 10 minutes
+
+.. open items: end

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import decimal
+import difflib
 import math
 import os
 import re
@@ -14,16 +15,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 USAGE = """\
 Writes the results tables of README.md and doc/datasheet.rst from the values of one
-signoff run (its spec/values.csv) and the figures of doc/results_extra.toml. Only the
-text between each document's results table markers is replaced.
+signoff run and the figures of doc/results_extra.toml, the datasheet's figures that
+its prose quotes (|ROW CORNER|) and its open items from signoff/pending. Only the
+text between each region's markers is replaced.
 
-After a CI run (.ci/run, which runs `signoff run signoff/saulane.toml`), run from the
-project's root:
+The run's values are kept in doc/results_values.csv, whose line '# run: NAME' names
+the run, and the figures that its benches printed in doc/results_printed.csv. After a
+CI run (.ci/run, which runs `signoff run signoff/saulane.toml`), take its values in and
+write the tables, from the project's root:
 
-  tools/results_tables.py --values build/signoff/saulane/spec/values.csv --run "CI of NAME"
+  tools/results_tables.py --take build/signoff/saulane/spec/values.csv --run "CI of NAME"
 
-where NAME is the name you give that run. Figures that doc/results_extra.toml takes
-as printed by a bench are read from the same run's folder (build/signoff/saulane/spec).
+(make tables RUN_NAME="CI of NAME"). Without --take the tables are written again from
+the kept files, and --compare writes nothing but fails when a document differs.
 """
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -48,6 +52,11 @@ README_BEGIN = "<!-- results table: begin"
 README_END = "<!-- results table: end -->"
 DATASHEET_BEGIN = ".. results table: begin"
 DATASHEET_END = ".. results table: end"
+OPEN_BEGIN = ".. open items: begin"
+OPEN_END = ".. open items: end"
+
+RUN_LINE = "# run: "
+PRINTED_COLUMNS = ["figure", "corner", "value"]
 
 
 class Fault(Exception):
@@ -131,17 +140,30 @@ def read_configuration(path, root):
     return name, list(corners), rows
 
 
-def read_pending(path, config_name):
-    pending = set()
+def read_pending(path):
+    """The open items in file order, each a key and its reason."""
+    items = []
     try:
         with open(path) as lines:
-            for line in lines:
-                fields = line.split()
-                if fields and not fields[0].startswith("#") and fields[0].startswith(f"{config_name}:spec:"):
-                    pending.add(fields[0].split(":", 2)[2])
+            for number, line in enumerate(lines, 1):
+                if not line.strip() or line.startswith("#"):
+                    continue
+                where = f"{path}:{number}"
+                fields = line.rstrip("\n").split(None, 1)
+                if line[0].isspace() or not re.fullmatch(r"[\w.-]+(:[\w.-]+:[\w.-]+)?", fields[0]):
+                    raise Fault(f"{where}: cannot read the key of {line.strip()[:40]!r}")
+                if len(fields) < 2 or not fields[1].strip():
+                    raise Fault(f"{where}: {fields[0]} has no reason")
+                if any(key == fields[0] for key, _ in items):
+                    raise Fault(f"{where}: {fields[0]} is listed twice")
+                items.append((fields[0], fields[1].strip()))
     except OSError as error:
         raise Fault(f"{path}: {error.strerror}")
-    return pending
+    return items
+
+
+def pending_rows(items, config_name):
+    return {key.split(":", 2)[2] for key, _ in items if key.startswith(f"{config_name}:spec:")}
 
 
 # Values of the signoff run
@@ -156,49 +178,61 @@ def parse_number(text, where):
     return value
 
 
-def read_values(path, rows, corners):
-    """Values by row and corner, each a dict with the numbers and how they were drawn."""
+def read_comments(path):
+    """The kept file's leading '#' lines, its run's name and the rest of its lines."""
     try:
-        stream = open(path, newline="")
+        with open(path, newline="") as stream:
+            lines = stream.read().splitlines(keepends=True)
     except OSError as error:
         raise Fault(f"{path}: {error.strerror}")
-    with stream:
-        table = csv.reader(stream)
-        header = next(table, None)
-        if header is None:
-            raise Fault(f"{path}: empty")
-        if header != COLUMNS:
-            unknown = [name for name in header if name not in COLUMNS]
-            missing = [name for name in COLUMNS if name not in header]
-            raise Fault(f"{path}: header {','.join(header)}; unknown columns {unknown}, missing {missing}, expected {','.join(COLUMNS)}")
-        found = {}
-        for number, fields in enumerate(table, 2):
-            where = f"{path}:{number}"
-            if len(fields) != len(COLUMNS):
-                raise Fault(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
-            name, place, text, unit, netlist = fields
-            row = rows.get(name)
-            if row is None:
-                raise Fault(f"{where}: {name!r} is no row of the configuration")
-            if unit != row.unit:
-                raise Fault(f"{where}: unit {unit!r}, the row's is {row.unit!r}")
-            if netlist not in ("schematic", "configured", "layout"):
-                raise Fault(f"{where}: netlist {netlist!r} is none of schematic, configured, layout")
-            corner, sample, statistic = parse_where(place, corners, where)
-            value = parse_number(text, where)
-            entry = found.setdefault(name, {}).setdefault(corner, {"numbers": [], "samples": set(), "statistic": statistic, "netlist": netlist})
-            if entry["statistic"] != statistic or entry["netlist"] != netlist:
-                raise Fault(f"{where}: {name} at {corner} is given in two ways")
-            if sample is not None:
-                if sample in entry["samples"]:
-                    raise Fault(f"{where}: sample {sample} of {name} is given twice")
-                entry["samples"].add(sample)
-            elif statistic is None and entry["numbers"]:
-                raise Fault(f"{where}: {name} at {corner} is given twice")
-            entry["numbers"].append(value)
+    comments = 0
+    while comments < len(lines) and lines[comments].startswith("#"):
+        comments += 1
+    names = [line[len(RUN_LINE):].strip() for line in lines[:comments] if line.startswith(RUN_LINE)]
+    if len(names) > 1 or (names and not names[0]):
+        raise Fault(f"{path}: needs at most one line '{RUN_LINE}NAME' with a name")
+    return (names[0] if names else None), lines[comments:], comments
+
+
+def read_values(path, rows, corners):
+    """Values by row and corner, each a dict with the numbers and how they were drawn, and the run's name."""
+    run_name, lines, skipped = read_comments(path)
+    table = csv.reader(lines)
+    header = next(table, None)
+    if header is None:
+        raise Fault(f"{path}: empty")
+    if header != COLUMNS:
+        unknown = [name for name in header if name not in COLUMNS]
+        missing = [name for name in COLUMNS if name not in header]
+        raise Fault(f"{path}: header {','.join(header)}; unknown columns {unknown}, missing {missing}, expected {','.join(COLUMNS)}")
+    found = {}
+    for number, fields in enumerate(table, 2 + skipped):
+        where = f"{path}:{number}"
+        if len(fields) != len(COLUMNS):
+            raise Fault(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
+        name, place, text, unit, netlist = fields
+        row = rows.get(name)
+        if row is None:
+            raise Fault(f"{where}: {name!r} is no row of the configuration")
+        if unit != row.unit:
+            raise Fault(f"{where}: unit {unit!r}, the row's is {row.unit!r}")
+        if netlist not in ("schematic", "configured", "layout"):
+            raise Fault(f"{where}: netlist {netlist!r} is none of schematic, configured, layout")
+        corner, sample, statistic = parse_where(place, corners, where)
+        value = parse_number(text, where)
+        entry = found.setdefault(name, {}).setdefault(corner, {"numbers": [], "samples": set(), "statistic": statistic, "netlist": netlist})
+        if entry["statistic"] != statistic or entry["netlist"] != netlist:
+            raise Fault(f"{where}: {name} at {corner} is given in two ways")
+        if sample is not None:
+            if sample in entry["samples"]:
+                raise Fault(f"{where}: sample {sample} of {name} is given twice")
+            entry["samples"].add(sample)
+        elif statistic is None and entry["numbers"]:
+            raise Fault(f"{where}: {name} at {corner} is given twice")
+        entry["numbers"].append(value)
     for name, by_corner in found.items():
         check_row_values(rows[name], by_corner, path)
-    return found
+    return found, run_name
 
 
 def parse_where(text, corners, where):
@@ -245,6 +279,53 @@ def read_printed(folder, figure, corner):
     return values[0]
 
 
+class FolderPrints:
+    """Printed figures read from the run's bench logs, and kept for the prints file."""
+
+    def __init__(self, folder):
+        self.folder, self.used = folder, {}
+
+    def get(self, figure, corner):
+        self.used[figure, corner] = read_printed(self.folder, figure, corner)
+        return self.used[figure, corner]
+
+    def finish(self):
+        pass
+
+
+class FilePrints:
+    """Printed figures kept in a file by an earlier --take."""
+
+    def __init__(self, path):
+        self.path = path
+        self.run_name, lines, skipped = read_comments(path)
+        table = csv.reader(lines)
+        header = next(table, None)
+        if header != PRINTED_COLUMNS:
+            raise Fault(f"{path}: header {','.join(header or [])}, expected {','.join(PRINTED_COLUMNS)}")
+        self.figures, self.used = {}, set()
+        for number, fields in enumerate(table, 2 + skipped):
+            where = f"{path}:{number}"
+            if len(fields) != len(PRINTED_COLUMNS):
+                raise Fault(f"{where}: {len(fields)} fields, expected {len(PRINTED_COLUMNS)}")
+            figure, corner, text = fields
+            if not re.fullmatch(r"\w+\.\w+", figure) or corner not in CORNERS:
+                raise Fault(f"{where}: cannot read the figure {figure!r} at {corner!r}")
+            if (figure, corner) in self.figures:
+                raise Fault(f"{where}: {figure} at {corner} is given twice")
+            self.figures[figure, corner] = parse_number(text, where)
+
+    def get(self, figure, corner):
+        if (figure, corner) not in self.figures:
+            raise Fault(f"{self.path}: no {figure} at {corner}")
+        self.used.add((figure, corner))
+        return self.figures[figure, corner]
+
+    def finish(self):
+        if unused := sorted(set(self.figures) - self.used):
+            raise Fault(f"{self.path}: {unused[0][0]} at {unused[0][1]} is taken by no figure of the extras")
+
+
 # Figures of the extras file
 
 class Extra:
@@ -266,7 +347,7 @@ class Extra:
             raise Fault(f"{path}: extra {self.name} has the name of a row")
 
 
-def read_extras(path, rows, corners, values, run_folder, run_name, check=False):
+def read_extras(path, rows, corners, values, prints, run_name, check=False):
     data = read_toml(path)
     if unknown := set(data) - {"source", "status", "extra", "figure"}:
         raise Fault(f"{path}: unknown tables {', '.join(sorted(unknown))}")
@@ -296,7 +377,7 @@ def read_extras(path, rows, corners, values, run_folder, run_name, check=False):
     for entry in data.get("figure", []):
         if not isinstance(entry, dict):
             raise Fault(f"{path}: figure entries are tables")
-        for corner, cell in read_figure(entry, rows, extras, corners, run_folder, run_name, path, check):
+        for corner, cell in read_figure(entry, rows, extras, corners, prints, run_name, path, check):
             name = entry["row"]
             if corner in values.get(name, {}):
                 raise Fault(f"{path}: {name} at {corner} is in the values of {run_name} too")
@@ -311,7 +392,7 @@ def check_source(source, where):
         raise Fault(f"{where}: {source!r} is not a source ({', '.join(SOURCES)}, joined by 'and')")
 
 
-def read_figure(entry, rows, extras, corners, run_folder, run_name, path, check=False):
+def read_figure(entry, rows, extras, corners, prints, run_name, path, check=False):
     known = {"row", "corners", "printed", "values", "text", "samples", "note", "source", "run"}
     name = entry.get("row")
     where = f"{path}: figure of {name}"
@@ -338,7 +419,7 @@ def read_figure(entry, rows, extras, corners, run_folder, run_name, path, check=
         if check:
             by_corner = {corner: [0.0] for corner in chosen}
         else:
-            by_corner = {corner: [read_printed(run_folder, entry["printed"], corner)] for corner in chosen}
+            by_corner = {corner: [prints.get(entry["printed"], corner)] for corner in chosen}
         run = run_name
     else:
         if not isinstance(entry.get("run"), str) or not entry["run"]:
@@ -560,9 +641,15 @@ def markdown_cell(text):
     return text.replace("|", r"\|")
 
 
-def readme_region(lines, corners, rows, run_name, command):
+def origin_text(run_name, values, extras, literal):
+    quote = lambda text: f"{literal}{text}{literal}"
+    return (f"Generated by {quote('tools/results_tables.py')} ({quote('make tables')}) from {quote(values)}, "
+            f"the values of {run_name}, and {quote(extras)}.")
+
+
+def readme_region(lines, corners, rows, run_name, origin):
     out = [
-        f"Generated from {run_name} by `{command}`. Every figure is of {run_name} unless its row names another run.",
+        f"{origin} Every figure is of {run_name} unless its row names another run.",
         "",
         "| figure | " + " | ".join(corners) + " | specification | source and run |",
         "|---" * (len(corners) + 3) + "|",
@@ -578,11 +665,11 @@ def readme_region(lines, corners, rows, run_name, command):
     return out
 
 
-def datasheet_region(lines, corners, rows, run_name, command):
+def datasheet_region(lines, corners, rows, run_name, origin, quoted):
     headings = ["Row", "Limit", *(corner.capitalize() for corner in corners), "Source", "Run", "Status"]
     out = [
-        f"Generated from {run_name} by ``{command}``. Every figure is of",
-        f"{run_name} unless its run column names another run.",
+        origin,
+        f"Every figure is of {run_name} unless its run column names another run.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -610,6 +697,61 @@ def datasheet_region(lines, corners, rows, run_name, command):
         cells = [name, line.limit, *(line.cells[corner] for corner in corners), source_cell, run_cell, line.status]
         for index, cell in enumerate(cells):
             out.append(("   * - " if index == 0 else "     - ") + rst_cell(cell))
+    if quoted:
+        out.append("")
+        out += quoted
+    return out
+
+
+# Figures quoted in the datasheet's prose
+
+QUOTE = re.compile(r"\|(?:([a-z][a-z0-9_]*) (typical|slow|fast)|results run)\|")
+
+
+def quoted_figures(text, lines, corners, run_name, path, check=False):
+    """Substitution definitions for every |ROW CORNER| and |results run| that the prose holds."""
+    by_key = {line.key: line for line in lines}
+    prose = "\n".join(line for line in text.split("\n") if not line.startswith(".. |"))
+    definitions = {}
+    for match in QUOTE.finditer(prose):
+        if match[0] in definitions:
+            continue
+        if match[1] is None:
+            definitions[match[0]] = run_name
+            continue
+        name, corner = match[1], match[2]
+        line = by_key.get(name)
+        if line is None or corner not in corners:
+            raise Fault(f"{path}: the prose quotes {match[0]}, which no table row holds")
+        runs = [run for (_, run), names in line.parts if corner in names]
+        if not runs and check:
+            continue
+        if not runs:
+            raise Fault(f"{path}: the prose quotes {match[0]}, which is {line.cells[corner]}")
+        figure = line.cells[corner] + ("" if runs[0] == run_name else f" ({runs[0]})")
+        definitions[match[0]] = rst_cell(figure)
+    return [f".. {name} replace:: {figure}" for name, figure in definitions.items()]
+
+
+# Open items
+
+def rst_text(text):
+    # escape what docutils would read as markup in plain words
+    text = re.sub(r"([\\*`|])", r"\\\1", text)
+    return re.sub(r"(?<=\w)_(?=\W|$)", r"\\_", text)
+
+
+def open_items_region(items):
+    out = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 24 76",
+        "",
+        "   * - Item",
+        "     - State",
+    ]
+    for key, reason in items:
+        out += [f"   * - ``{key}``", f"     - {rst_text(reason)}"]
     return out
 
 
@@ -618,12 +760,16 @@ def rst_cell(text):
     return re.sub(r"(?<!`)`([^`]+)`(?!`)", r"``\1``", text)
 
 
-def replace_region(path, begin, end, body):
+def read_document(path):
     try:
         with open(path) as stream:
-            text = stream.read().split("\n")
+            return stream.read()
     except OSError as error:
         raise Fault(f"{path}: {error.strerror}")
+
+
+def replace_region(text, path, begin, end, body):
+    text = text.split("\n")
     starts = [index for index, line in enumerate(text) if line.startswith(begin)]
     ends = [index for index, line in enumerate(text) if line.strip() == end]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
@@ -631,11 +777,26 @@ def replace_region(path, begin, end, body):
     return "\n".join(text[: starts[0] + 1] + [""] + body + [""] + text[ends[0]:])
 
 
+def kept_values(source, given, run_name):
+    text = read_document(source)
+    return (f"# Values of the signoff run behind the results tables, taken in by make tables (tools/results_tables.py --take {given})\n"
+            f"{RUN_LINE}{run_name}\n" + text)
+
+
+def kept_prints(prints, run_name):
+    lines = ["# Figures that the same run's benches printed and doc/results_extra.toml takes, taken in by make tables",
+             f"{RUN_LINE}{run_name}", ",".join(PRINTED_COLUMNS)]
+    lines += [f"{figure},{corner},{value!r}" for (figure, corner), value in sorted(prints.used.items())]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--values", help="spec/values.csv of one signoff run")
-    parser.add_argument("--run", help="the name of that run, as the tables give it (for example 'CI of NAME')")
-    parser.add_argument("--run-folder", help="the run's spec folder, for printed figures (default: the values file's folder)")
+    parser.add_argument("--take", metavar="VALUES", help="a signoff run's spec/values.csv, taken into --values and --printed")
+    parser.add_argument("--values", default="doc/results_values.csv", help="the kept values of the run behind the tables")
+    parser.add_argument("--printed", default="doc/results_printed.csv", help="the kept figures that the run's benches printed")
+    parser.add_argument("--run", help="the name of the run, as the tables give it (for example 'CI of NAME'), needed with --take")
+    parser.add_argument("--run-folder", help="read printed figures from this spec folder's bench logs (default with --take: the values file's folder)")
     parser.add_argument("--config", default="signoff/saulane.toml")
     parser.add_argument("--extras", default="doc/results_extra.toml")
     parser.add_argument("--pending", default="signoff/pending")
@@ -643,44 +804,90 @@ def main():
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     parser.add_argument("--root", default=ROOT, help="the project's root, where the other paths start")
     parser.add_argument("--output", help="write the documents into this folder instead of in place")
+    parser.add_argument("--compare", action="store_true",
+                        help="write nothing, and fail when a document differs from what the kept files give")
     parser.add_argument("--check", action="store_true",
-                        help="read the configuration, the extras and the markers, and write nothing")
+                        help="read the configuration, the extras, the pending list and the markers, and write nothing")
     args = parser.parse_args()
-    if not args.check and not (args.values and args.run and args.run.strip()):
-        parser.error("--values and --run are needed, unless --check is given")
+    if args.take and not (args.run and args.run.strip()):
+        parser.error("--take needs --run, the run's name")
+    if args.take and (args.compare or args.check):
+        parser.error("--take writes, so it takes neither --compare nor --check")
     place = lambda path: os.path.join(args.root, path)
 
     try:
-        # Read the specification, the run and the other figures
+        # Read the specification, the open items, the run and the other figures
         config_name, corners, rows = read_configuration(place(args.config), args.root)
-        pending = read_pending(place(args.pending), config_name)
-        print(f"results_tables: {len(rows)} rows in {args.config}")
+        items = read_pending(place(args.pending))
+        pending = pending_rows(items, config_name)
+        print(f"results_tables: {len(rows)} rows in {args.config}, {len(items)} open items in {args.pending}")
         if args.check:
-            values, run_name, run_folder = {}, "the check", None
+            values, run_name, prints = {}, "the check", None
+        elif args.take:
+            print(f"results_tables: taking the values of {args.run} from {args.take}")
+            if read_document(place(args.take)).startswith("#"):
+                raise Fault(f"{args.take}: already a kept file, take the run's own values file")
+            values, _ = read_values(place(args.take), rows, corners)
+            run_name = args.run.strip()
+            prints = FolderPrints(place(args.run_folder) if args.run_folder else os.path.dirname(place(args.take)))
         else:
-            print(f"results_tables: values of {args.run} from {args.values}")
-            values, run_name = read_values(place(args.values), rows, corners), args.run
-            run_folder = place(args.run_folder) if args.run_folder else os.path.dirname(place(args.values))
-        sources, notes, extras, figures = read_extras(place(args.extras), rows, corners, values, run_folder, run_name, args.check)
+            values, kept_name = read_values(place(args.values), rows, corners)
+            run_name = args.run or kept_name
+            if not run_name:
+                raise Fault(f"{args.values}: no line '{RUN_LINE}NAME', and no --run")
+            if args.run and kept_name and args.run != kept_name:
+                raise Fault(f"{args.values} holds {kept_name}, not {args.run}")
+            print(f"results_tables: values of {run_name} from {args.values}")
+            if args.run_folder:
+                prints = FolderPrints(place(args.run_folder))
+            else:
+                prints = FilePrints(place(args.printed))
+                if prints.run_name != run_name:
+                    raise Fault(f"{args.printed} holds the prints of {prints.run_name}, not of {run_name}")
+        sources, notes, extras, figures = read_extras(place(args.extras), rows, corners, values, prints, run_name, args.check)
+        if prints:
+            prints.finish()
         missing = [name for name in rows if name not in values]
         if missing and not args.check:
-            print(f"results_tables: not measured in {args.run}: {', '.join(missing)}")
+            print(f"results_tables: not measured in {run_name}: {', '.join(missing)}")
 
-        # Write both tables
-        command = f"tools/results_tables.py --values {args.values} --run \"{run_name}\""
+        # Write both tables, the datasheet's quoted figures and its open items
         lines = table_lines(rows, corners, values, figures, extras, sources, notes, pending, run_name)
-        documents = [
-            (args.readme, README_BEGIN, README_END, readme_region(lines, corners, rows, run_name, command)),
-            (args.datasheet, DATASHEET_BEGIN, DATASHEET_END, datasheet_region(lines, corners, rows, run_name, command)),
-        ]
-        written = [(path, replace_region(place(path), begin, end, body)) for path, begin, end, body in documents]
+        readme = read_document(place(args.readme))
+        datasheet = read_document(place(args.datasheet))
+        quoted = quoted_figures(datasheet, lines, corners, run_name, args.datasheet, args.check)
+        readme = replace_region(readme, args.readme, README_BEGIN, README_END,
+                                readme_region(lines, corners, rows, run_name, origin_text(run_name, args.values, args.extras, "`")))
+        datasheet = replace_region(datasheet, args.datasheet, DATASHEET_BEGIN, DATASHEET_END,
+                                   datasheet_region(lines, corners, rows, run_name, origin_text(run_name, args.values, args.extras, "``"), quoted))
+        datasheet = replace_region(datasheet, args.datasheet, OPEN_BEGIN, OPEN_END, open_items_region(items))
+        written = [(args.readme, readme), (args.datasheet, datasheet)]
+        if args.take:
+            written = [(args.values, kept_values(place(args.take), args.take, run_name)),
+                       (args.printed, kept_prints(prints, run_name))] + written
     except Fault as error:
         sys.exit(f"results_tables: {error}")
     except (KeyError, TypeError, AttributeError) as error:
         sys.exit(f"results_tables: an input is not laid out as expected ({type(error).__name__}: {error})")
     if args.check:
-        print(f"results_tables: {args.config}, {args.extras} and the markers of {args.readme} and {args.datasheet} read")
+        print(f"results_tables: {args.config}, {args.extras}, {args.pending} and the markers of {args.readme} and {args.datasheet} read")
         return
+
+    # Compare with the committed documents
+    if args.compare:
+        differ = []
+        for path, text in written[-2:]:
+            committed = read_document(place(path))
+            if committed != text:
+                differ.append(path)
+                sys.stdout.writelines(difflib.unified_diff(committed.splitlines(True), text.splitlines(True),
+                                                           f"{path} (committed)", f"{path} (from {args.values})"))
+        if differ:
+            sys.exit(f"results_tables: {' and '.join(differ)} differ from the tables of {args.values}")
+        print(f"results_tables: {args.readme} and {args.datasheet} equal the tables of {args.values}")
+        return
+
+    # Keep the run's values and prints, then write the documents
     for path, text in written:
         target = os.path.join(args.output, os.path.basename(path)) if args.output else place(path)
         with open(target, "w") as stream:
