@@ -4,9 +4,9 @@ CORNER ?= typical
 BUILD := build
 LANEMEAS := $(BUILD)/meas/lanemeas
 
-APT_PACKAGES := cmake g++ make gawk rsync tcl python3-matplotlib python3-numpy
+APT_PACKAGES := cmake g++ make gawk rsync tcl python3-matplotlib python3-numpy python3-docutils
 
-.PHONY: setup all meas test test-meas test-channel lane channel deskew sampler match power drift signoff plots plot-channel plot-eye clean
+.PHONY: setup all meas test test-meas test-channel lane channel deskew sampler match power drift signoff plots clean
 
 all: meas logic model gds-all
 
@@ -56,16 +56,8 @@ test: test-meas test-logic test-channel test-lane test-layout
 signoff: all
 	signoff run signoff/saulane.toml
 
-# remake each committed plot from the run that its title names
-plots: plot-channel plot-eye
-
-plot-channel: channel
-	/usr/bin/python3 tools/plot_channel.py $(BUILD)/run/channel doc/channel_loss.png
-
-# The limits of the eye hold at slow, so the plot takes the slow lane (about 40 CPU minutes).
-plot-eye:
-	$(MAKE) lane CORNER=slow
-	/usr/bin/python3 tools/plot_eye.py $(BUILD)/run/lane-slow doc/lane_eye.png
+# Every committed plot is remade by make plots (mk/datasheet.mk) from the run that the
+# results tables keep.
 
 clean:
 	rm -rf $(BUILD)

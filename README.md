@@ -126,7 +126,7 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model, and `make plots` remakes every committed plot from the run that its title names. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make lane-step` steps a lane's deskew code under data at slow, `make lane-track` runs the Track lane on transistors, and `make lane-wake` wakes the data lane under the token, the preamble and PRBS7 (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model. `make plots` remakes every committed plot from the run that `doc/results_values.csv` names, drawing the channel, eye, margin and training plots from the run folders that it left in `build/signoff/saulane/spec`, so it runs no bench and needs that CI run's folders on the machine (the layout plot comes from the built GDS). `make plots-hand` draws the eye, margin and training plots from hand runs on the extracted drawn cells instead: the lane at slow, about 40 CPU minutes, and the model bench at each corner, about 15 CPU minutes each. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make lane-step` steps a lane's deskew code under data at slow, `make lane-track` runs the Track lane on transistors, and `make lane-wake` wakes the data lane under the token, the preamble and PRBS7 (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
@@ -327,10 +327,12 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 | `doc/design_review.rst` | faults found in the plan, the first lane and the trained release, their fixes and the tests or runs that cover them |
 | `doc/datasheet.rst` | the slice for the user who integrates it: ports, registers, modes, training, every row with its figure and run, timing budget, energy |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
-| `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from `make channel` (`make plot-channel`, run `build/run/channel`) |
-| `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from the lane bench at slow of CI of cd81e22 (`make plot-eye` remakes it from `build/run/lane-slow`) |
-| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner of CI of cd81e22 (`make plot-margins` remakes it from `build/run/model-CORNER`) |
-| `doc/training_trace.png` | every lane's deskew code through training on the model at typical, with the sequencer's phases, made by `tools/plot_training.py` from `saulane_model run --trace` (`make plot-training`, run `build/run/training-typical` on the tables of `build/run/model-typical`) |
+| `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from the channel bench of the run in `doc/results_values.csv` (`make plot-channel`) |
+| `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from the lane bench at slow of the run in `doc/results_values.csv` (`make plot-eye`) |
+| `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner of the run in `doc/results_values.csv` (`make plot-margins`) |
+| `doc/training_trace.png` | every lane's deskew code through training on the model at typical, with the sequencer's phases, made by `tools/plot_training.py` from `saulane_model run --trace` on the tables of that run's model bench at typical (`make plot-training`) |
+| `doc/layout_sampler.png` | the sampler's core and its input pair in the order AABBBBAA with a dummy at each end, with a scale bar, made by `tools/plot_layout.py` from `build/gds/sampler.gds` (`make plot-layout`) |
+| `doc/results_values.csv`, `doc/results_printed.csv` | the values of the signoff run behind the results tables, with the run's name, and the figures that its benches printed, taken in by `make tables` |
 | `doc/results_extra.toml` | the results tables' figures that come from runs other than the signoff run, or from its bench logs |
 | `meas/README.md` | the `lanemeas` measurement tool |
 | `benches/lane/README.md`, `benches/match/README.md` | the lane and match benches |
