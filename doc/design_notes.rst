@@ -494,24 +494,34 @@ Lane bench and TX
      - Cause
      - Fix
    * - The lane cost about 8 CPU s a simulated bit in CI, with 9,305
-       rejected steps in 140 ns.
+       rejected steps in 140 ns (first deck, 11.0 CPU s a simulated bit in
+       the hand run ``build/run/lane-old-typical``).
      - XSPICE forces trtol to 1, the reset was held to 10 ns and the
        compare started at 56 ns.
-     - xtrtol=5 and KLU, reset at 4 ns, compare from 30 ns in a 90 ns run:
-       6.5 CPU s a bit (lane_cpu in signoff/pending).
+     - First attempt at ``lane_cpu``: xtrtol=5 and KLU, reset at 4 ns,
+       compare from 30 ns in a 90 ns run, 6.5 CPU s a bit at typical (hand
+       run ``build/run/lane-new-typical``, 1,178 CPU s, about 11 other runs
+       on the machine).
    * - A 20 ps maximum step saved 4% of the CPU but tripled the rejected
        steps and moved edges by 4.7 ps.
      - The steps at the start of each edge are cut back and rejected.
-     - The maximum step stays at 10 ps.
+     - Second attempt, which has no recorded run. The maximum step stays at
+       10 ps.
    * - The lane's sampler clock edges landed 3.04 ps (sckp) from a 2 ps step
        run at typical, against 2 ps allowed.
      - The truncation estimate does not shorten the step across a sampler
        clock edge, so the 10 ps maximum step sets the error. Tolerance
        changes (xtrtol, reltol) barely move it, and chgtol=1e-16 brings it to
        1.09 ps at 12.4 CPU s a bit.
-     - A 7 ps maximum step: 1.55 ps at 8.17 CPU s a simulated bit (40 ns
-       runs, build/run/lanecpu-step7). Behavioural bench sources without
-       breakpoints saved 15% but moved the edges 3.55 ps.
+     - Third attempt, a set of step and tolerance trials at typical, 40 ns
+       runs unless given. With runs: the 10 ps step (6.52 CPU s a simulated
+       bit, ``build/run/lanecpu-base``, and 6.61 over 100 ns,
+       ``build/run/lanecpu-full-typical``), the 2 ps reference
+       (``build/run/lanecpu-ref``) and the 7 ps step that was kept (1.55 ps,
+       8.17 CPU s a simulated bit, ``build/run/lanecpu-step7``). Without a
+       recorded run: chgtol=1e-16, behavioural bench sources without
+       breakpoints (15% saved, edges 3.55 ps off), xtrtol=7 (about 10%
+       saved, a CKP edge 2.15 ps off) and the reltol changes.
    * - CKP rise to CKN rise was 488 ps at the samplers at slow.
      - The TX launches the CKN rise from clk90's falling edge. The
        asymmetric routing adds under 0.1 ps.
@@ -563,7 +573,7 @@ Driver, sampler, front end and model, fifth round
      - Fix
    * - The TX pad's falling edge was half as steep as its rising one: 10.5
        against 20.5 mV/ps at typical and 11.4 against 28.9 at fast
-       (tx_edge.sp, build/run/txedge-ebase-*).
+       (``tx_edge.sp``, ``build/run/txedge-ebase-*``).
      - The output PMOS's gate rose through the 1.2 um pull-up of its NAND
        38 ps behind the NMOS's gate, so the two output devices fought.
      - xmpa 2.4 um and xmnc 1 um a unit: 20.6 against 20.5 mV/ps at typical
@@ -881,19 +891,68 @@ says otherwise.
        apart with 4 of 8 bits different without it (rx_back_start.sp at
        typical, build/run/rx_back_start-typical).
 
-Path match, third attempt
--------------------------
+Path match
+----------
 
-path_match missed at mismatch sample 9 (53.7 ps, CI of f998479). Every
+path_match compares the clock path with the data path from the RX pads to the
+samplers, deskew at mid code, and its row reads the magnitude over 10
+mismatch samples at typical against 50 ps.
+
+First attempt
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - path_match missed at one of its 10 mismatch samples, 52.1 ps at
+       sample 2 (15.7 to 52.1 ps, 23.5 ps without mismatch; CI of 668bb3e,
+       and ``signoff sim`` of the match bench in
+       ``build/signoff/scratch-me.sim.match``). The sample's data fall came
+       52 ps after its rise and its CKN leg 25 ps after its CKP leg.
+     - The front end's stable trim loop added devices, so every device after
+       it drew new mismatch (the release before gave 18.0 to 42.0 ps). About
+       21 ps of the fall's lag was systematic, from the TX driver's slower
+       falling edge.
+     - The fifth round's TX driver, whose output PMOS turns off with the
+       NMOS's turn-on, and the sampler that decides about a third sooner
+       (Driver, sampler, front end and model, fifth round): 19.9 ps without
+       mismatch and 14.5 to 43.0 ps over the 10 samples at typical, met
+       (CI of 09315fd).
+
+Second attempt
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the clock distribution, path_match missed at mismatch sample 9,
+       53.7 ps (47.6 ps at sample 7, 42.6 ps at sample 5, 12.7 to 27.0 ps at
+       the other seven; 23.3, 26.1 and 32.4 ps without mismatch at typical,
+       slow and fast; CI of f998479).
+     - In every sample the data path's fall came 35 to 38 ps after its rise
+       through the channel (24.6 ps without mismatch), and sample 9's CKN leg
+       came 32 ps after its CKP leg, so its CKN against rising data read
+       53.7 ps.
+     - The clock distribution itself was the attempt: a stage-for-stage copy
+       of the spine driver in the data path, its dummies sized so that it
+       follows the spine driver within 1 ps (Clock distribution). No other
+       change aimed at path_match has a recorded run between CI of f998479
+       and the third attempt.
+
+Third attempt
+~~~~~~~~~~~~~
+
+The third attempt looked for the cause of the second attempt's miss. Every
 figure here is from the schematic at typical. The runs are in
 ``build/run/pm-*`` and were made by hand outside CI.
-
-Drawn cells
------------
-
-Entries in this section are from the first drawings of the sampler, the SR
-latch and the delay inverter (``make gds-all``), checked by ``signoff run
---only drc,lvs`` on their own configurations.
 
 .. list-table::
    :header-rows: 1
@@ -956,6 +1015,103 @@ latch and the delay inverter (``make gds-all``), checked by ``signoff run
        3.9 ps. A balance capacitor on the pull-down drain equals the RX
        pad's slopes (3.25 against 3.26 mV/ps, ``pm-txe-cn6``) and leaves the
        split at 25.0 ps. Neither is in the cells.
+
+Drawn cells
+-----------
+
+Entries in this section are from the first drawings of the sampler, the SR
+latch and the delay inverter (``make gds-all``), checked by ``signoff run
+--only drc,lvs`` on their own configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS refused every cell before it compared a device.
+     - The schematics carry their estimated wire loads as capacitors, which
+       LVS counts as ideal elements.
+     - ``make gds`` also writes ``build/lvs/CELL.spice``, the schematic
+       without its ``wire_scale`` lines, and LVS reads that file. The lane
+       still simulates the schematics with their wire loads.
+   * - The two reference resistors were 103.18 um long in LVS against
+       100 um in the schematic.
+     - Each resistor is bent into eight stripes, and the extraction counts
+       every bend at its centre line. Stripes of 11.865 um, which give the
+       schematic's 51.5 kohm in the PCell, read 3.2% long.
+     - Stripes of 11.47 um, which LVS reads as 100 um. The kit's model puts
+       about 3% less resistance on them. Both resistors are equal, so the
+       reference stays at half the supply.
+   * - pSD spacing of 0.04 um under the resistors.
+     - The resistors' implant ended 0.04 um above the substrate rail's tap.
+     - Resistors moved 0.35 um up.
+   * - SalBlock spacing of 0.34 um between the two resistors.
+     - The gap was sized for the resistor bodies, not for their salicide
+       blocks, which need 0.42 um.
+     - Gap of 0.44 um.
+   * - pSD spacing of 0.29 um between the precharge PMOS and the first
+       buffer PMOS.
+     - The buffers sat 4.4 um from the axis.
+     - Buffers moved 0.1 um out.
+   * - Cont enclosure by GatPoly short at the ends of the pair's gate straps.
+     - The poly bars stopped at the outer gates' edges.
+     - Bars extended 0.15 um past the outer gates.
+   * - Metal1 area below 0.09 um2 on the enable switch's gate strap.
+     - A rounding in the contact count put one contact on a bar that takes
+       two.
+     - Count taken with a small tolerance.
+   * - Metal4 notches where the clock's jog met its via stack.
+     - The jog was narrower than the stack's pad.
+     - Jog and riser as wide as the pad.
+   * - Metal1 notch at the delay inverter's middle-node via.
+     - The via's Metal1 pad was turned across the 0.26 um bar.
+     - Pad turned along the bar.
+
+Delay match
+-----------
+
+delay_match, the row of ``signoff/delay_inverter.toml``, takes the data
+path's delay inverter less the clock leaf, on the extracted cells, as the mean
+and 3 sigma of 10 mismatch samples at each corner against 10 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The data path's delay inverter ran 4.3 ps ahead of the clock leaf at
+       slow without mismatch, and the row's mean less 3 sigma of 10 samples
+       reached -10.7 ps against 10 ps (extracted cells,
+       ``build/signoff/delay_inverter``).
+     - The data path's load (two samplers' inputs, the 3 um dummy gate in
+       ``rx_data`` and 5 fF of wire) is lighter than a clock leaf's (a
+       sampler's clock pin, the divider's and deserialiser's clock gates and
+       8 fF).
+     - Not mended (first attempt). A 4 um dummy takes 0.7 ps of the 4.3 ps at slow
+       (``build/run/delay_match-dummy4u-slow``). The dummy is part of the
+       lane's data path and was left as it is. The miss is listed in
+       ``signoff/pending``.
+   * - A larger dummy does not bring the delay match in at slow. With the
+       data path's dummy at 5, 7 and 9 um the row reads -11.4, -10.8 and
+       +12.4 ps (extracted cells, ``signoff sim`` of the match bench at slow
+       on copies of the deck, ``build/signoff/dm_W.sim.match``).
+     - The row takes, in each sample, the worse of the rising and the
+       falling data edge against the leaf's rising edge. The data path's
+       fall goes through the other device of each inverter than the leaf's
+       rise, so the two differences part by 2.7 to 3.9 ps on average and by
+       about 1.6 ps rms from sample to sample. Each difference alone spreads
+       by 1.9 ps (rise) and 2.6 ps (fall) rms. Whatever the dummy, some
+       samples pick the rise and others the fall, so the figure's 3 sigma
+       stays near 10 ps.
+     - Not mended (second attempt). The spread is the cell's own mismatch,
+       which falls with the square root of its device area. A cell with
+       twice the area would bring 3 sigma of each difference to about 4 to
+       5.5 ps, but its first stage loads the spine twice as much, so the
+       spine driver and its copy in the data path would be sized again.
 
 Lean slice logic and the flow
 -----------------------------
@@ -1290,74 +1446,6 @@ buffer offset, so the mean launch error at sf_hot is -9.0 ps on CKP edges and
 -4.9 ps on CKN edges. The calibration's 10 mismatch samples were not run at
 the crossed corners.
 
-   * - LVS refused every cell before it compared a device.
-     - The schematics carry their estimated wire loads as capacitors, which
-       LVS counts as ideal elements.
-     - ``make gds`` also writes ``build/lvs/CELL.spice``, the schematic
-       without its ``wire_scale`` lines, and LVS reads that file. The lane
-       still simulates the schematics with their wire loads.
-   * - The two reference resistors were 103.18 um long in LVS against
-       100 um in the schematic.
-     - Each resistor is bent into eight stripes, and the extraction counts
-       every bend at its centre line. Stripes of 11.865 um, which give the
-       schematic's 51.5 kohm in the PCell, read 3.2% long.
-     - Stripes of 11.47 um, which LVS reads as 100 um. The kit's model puts
-       about 3% less resistance on them. Both resistors are equal, so the
-       reference stays at half the supply.
-   * - pSD spacing of 0.04 um under the resistors.
-     - The resistors' implant ended 0.04 um above the substrate rail's tap.
-     - Resistors moved 0.35 um up.
-   * - SalBlock spacing of 0.34 um between the two resistors.
-     - The gap was sized for the resistor bodies, not for their salicide
-       blocks, which need 0.42 um.
-     - Gap of 0.44 um.
-   * - pSD spacing of 0.29 um between the precharge PMOS and the first
-       buffer PMOS.
-     - The buffers sat 4.4 um from the axis.
-     - Buffers moved 0.1 um out.
-   * - Cont enclosure by GatPoly short at the ends of the pair's gate straps.
-     - The poly bars stopped at the outer gates' edges.
-     - Bars extended 0.15 um past the outer gates.
-   * - Metal1 area below 0.09 um2 on the enable switch's gate strap.
-     - A rounding in the contact count put one contact on a bar that takes
-       two.
-     - Count taken with a small tolerance.
-   * - Metal4 notches where the clock's jog met its via stack.
-     - The jog was narrower than the stack's pad.
-     - Jog and riser as wide as the pad.
-   * - Metal1 notch at the delay inverter's middle-node via.
-     - The via's Metal1 pad was turned across the 0.26 um bar.
-     - Pad turned along the bar.
-   * - The data path's delay inverter ran 4.3 ps ahead of the clock leaf at
-       slow without mismatch, and the row's mean less 3 sigma of 10 samples
-       reached -10.7 ps against 10 ps (extracted cells,
-       ``build/signoff/delay_inverter``).
-     - The data path's load (two samplers' inputs, the 3 um dummy gate in
-       ``rx_data`` and 5 fF of wire) is lighter than a clock leaf's (a
-       sampler's clock pin, the divider's and deserialiser's clock gates and
-       8 fF).
-     - None yet. A 4 um dummy takes 0.7 ps of the 4.3 ps at slow
-       (``build/run/delay_match-dummy4u-slow``). The dummy is part of the
-       lane's data path and was left as it is. The miss is listed in
-       ``signoff/pending``.
-   * - A larger dummy does not bring the delay match in at slow. With the
-       data path's dummy at 5, 7 and 9 um the row reads -11.4, -10.8 and
-       +12.4 ps (extracted cells, ``signoff sim`` of the match bench at slow
-       on copies of the deck, ``build/signoff/dm_W.sim.match``).
-     - The row takes, in each sample, the worse of the rising and the
-       falling data edge against the leaf's rising edge. The data path's
-       fall goes through the other device of each inverter than the leaf's
-       rise, so the two differences part by 2.7 to 3.9 ps on average and by
-       about 1.6 ps rms from sample to sample. Each difference alone spreads
-       by 1.9 ps (rise) and 2.6 ps (fall) rms. Whatever the dummy, some
-       samples pick the rise and others the fall, so the figure's 3 sigma
-       stays near 10 ps.
-     - Not mended (second attempt). The spread is the cell's own mismatch,
-       which falls with the square root of its device area. A cell with
-       twice the area would bring 3 sigma of each difference to about 4 to
-       5.5 ps, but its first stage loads the spine twice as much, so the
-       spine driver and its copy in the data path would be sized again.
-
 Track lane at three corners
 ---------------------------
 
@@ -1381,3 +1469,51 @@ from the schematic with this release's cells, in
        offset lies outside the data path, in the same direction as the
        model's late margin against the transistor lane.
      - Open (``track_lane_transistor``). No cell was changed.
+
+Planted fault on a model row
+----------------------------
+
+A planted circuit fault should make a model row fail, so that the model's
+rows are shown to see a circuit slip. The model's margins hold about 0.41 UI
+against 0.15, and the deskew reach (about 136 ps either way at typical) takes
+in any common clock shift modulo one UI, so only a sampler clock about half a
+period off fails them. char_clock refuses clock edges that are not steady,
+and a refused characterisation is a crash, which is no catch. None of the
+first three attempts has a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First attempt: the CKN clock buffer fed from the CKP receiver's
+       output. char_clock refused the supplies for want of steady clock
+       edges, and the model on hand-shifted tables gave a late margin of
+       -0.705 UI.
+     - The slip stops the characterisation before the model runs.
+     - None. No recorded run.
+   * - Second attempt: 30 fF on the CKN receiver's output moved the leg by
+       65 to 105 ps with 10.9 ps of spread, and char_clock refused it.
+     - As in the first attempt.
+     - None. No recorded run.
+   * - Third attempt: a two-stage clock buffer moved the clock by -375 ps.
+     - That is +125 ps modulo one UI, inside the deskew reach, so training
+       takes it in.
+     - None. No recorded run.
+   * - Fourth attempt, on the clock distribution: one leg's spine driver
+       with its last stage a decade small (3.2 and 7 um), or its third stage
+       at 1.25 and 2.75 um, parted the legs by 173 and 159 ps at typical
+       (clock bench by hand at typical, schematic, in temporary folders that
+       were not kept). On the model bench at slow the slipped leg's edges
+       were 28.7 ps unsteady at 1.14 V and -40 C, or missing, and char_clock
+       refused them again.
+     - A decade slip in one stage slows the leg's edges so much at the cold,
+       low-supply point that the characterisation cannot time them. At
+       typical the margins would fall by about half the skew, to about
+       0.19 UI, which is an estimate and was not run.
+     - The decade slip is kept as the planted fault ``clock_leg_slip``,
+       which the clock bench's ``clock_leg_skew`` row catches (173 ps
+       against 12.5 ps) in every CI run. No fault aimed at a model row is
+       built (``fault_circuit_model``).
