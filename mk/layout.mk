@@ -24,10 +24,12 @@ extracted: gds-all
 	signoff extract signoff/saulane.toml $(LAYOUT_CELLS)
 
 
-# The sampler's layout, drawn from the built GDS with the kit's layer colours
+# The sampler's core and input pair, drawn from the built GDS with the kit's layer colours
+# The plot needs klayout.db and matplotlib in one python, which /usr/bin/python3 has here.
 plot-layout:
 	$(MAKE) --no-print-directory gds CELL=sampler
-	$$PYTHON_EXE tools/plot_layout.py $(BUILD)/gds/sampler.gds doc/layout_sampler.png
+	/usr/bin/python3 tools/plot_layout.py $(BUILD)/gds/sampler.gds doc/layout_sampler.png \
+	  --name "$(BUILD)/gds/sampler.gds, drawn by layout/sampler.py (make gds CELL=sampler)"
 
 plots: plot-layout
 
