@@ -1023,8 +1023,9 @@ another.
      - 175 ps
      - half of |eye_width slow|
      - results table, ``eye_width``
-   * - Front-end trip-point offset on the slowest PRBS7 crossing (1.95 mV/ps)
-     - 15 ps (30 mV)
+   * - Front-end trip-point offset after its trim on the slowest PRBS7
+       crossing (1.95 mV/ps)
+     - 5 ps (10 mV), 15 ps at the row's 30 mV
      - |frontend_offset typical|. The 64-instance spread gives at most
        27.5 mV (14.1 ps) with the offset without mismatch, at ff_hot.
      - results table, ``frontend_offset``, and the front end's sixth-round
@@ -1043,10 +1044,14 @@ another.
      - 15 ps
      - not run as a term of its own
      -
-   * - CKP against CKN leg mismatch
+   * - CKP rise to the next CKN rise against 500 ps at the samplers, TX
+       spacing and CKP against CKN leg mismatch together
      - 12.5 ps
-     - |leg_skew typical|, |leg_skew slow| and |leg_skew fast| through the
-       channel without mismatch at typical, slow and fast. Under mismatch
+     - |leg_skew typical|, |leg_skew slow| and |leg_skew fast| of leg skew
+       through the channel without mismatch at typical, slow and fast. CKP
+       rise to the next CKN rise at the samplers was 480 ps at slow and
+       493 ps at typical and fast in CI of 982c692 (``ck_spacing_slow``).
+       Under mismatch
        the CKN leg of sample 9 came 32 ps after its CKP leg, and the legs
        spread by 14.2 ps rms over the ten samples at typical.
      - results table (match bench), and the match bench's samples in CI of
@@ -1093,8 +1098,18 @@ another.
      - 26.6, 27.6 and 24.1 ps for rising and 3.8, 7.7 and 2.7 ps for
        falling data at typical, slow and fast
      - schematic, ``tests/cases/model/CORNER/rx_history.txt``
+   * - Even against odd bit width at the TX pads, half of it on the worse
+       side
+     - 5 ps
+     - not run as a term of its own
+     -
+   * - Supply-induced jitter of the clock path against the data path
+     - 5 ps
+     - not run, because no bench runs supply noise
+     -
    * - Left over on the budget, against 0.15 UI (75 ps)
-     - 84.5 ps (0.17 UI)
+     - 84.5 ps (0.17 UI) with the front end trimmed to 10 mV, 74.5 ps with
+       it at 30 mV
      -
      -
 
@@ -1103,8 +1118,11 @@ The launch line holds while the difference of the two launch rows stays under
 fast, and the mission split through the lane's own driver is about three
 times the line, because the front end's split follows the pad's level, which
 moves with the recent bits (path_match in Open items). The leg mismatch line
-holds without mismatch but not across the match bench's samples. Half the
-sampler's aperture at slow is larger than the 20 ps allowed for it with the
+holds without mismatch but not across the match bench's samples, and the
+CKP to CKN spacing at slow alone takes more than the line. The front end's
+offset in |results run| is over its trimmed 10 mV line and within the row's
+30 mV.
+Half the sampler's aperture at slow is larger than the 20 ps allowed for it with the
 clock jitter, and the front end's 64-instance spread is close to its 30 mV
 line. Neither the decision-point term nor the run-length term is in the
 plan's lines. The budget's first line is conservative, because the first lane
