@@ -5,13 +5,13 @@
 
 # Take a signoff run's values in and write the results tables of the README and the datasheet
 # make tables RUN_NAME="CI of NAME" [VALUES=build/signoff/saulane/spec/values.csv]
+# Without RUN_NAME the tables and open items are written again from the kept values.
 SIGNOFF_SPEC ?= $(BUILD)/signoff/saulane/spec
 VALUES ?= $(SIGNOFF_SPEC)/values.csv
 RUN_NAME ?= $(RESULTS_RUN)
 KEPT_VALUES := doc/results_values.csv
 tables:
-	@[ -n "$(RUN_NAME)" ] || { echo "tables: give RUN_NAME, the run's name, such as RUN_NAME=\"CI of abc1234\"" >&2; exit 1; }
-	/usr/bin/python3 tools/results_tables.py --take $(VALUES) --run "$(RUN_NAME)"
+	/usr/bin/python3 tools/results_tables.py $(if $(RUN_NAME),--take $(VALUES) --run "$(RUN_NAME)")
 
 results-tables: tables
 
