@@ -11,9 +11,19 @@ vground vss 0 0
 vclock clockgen 0 pulse(0 {vdd} 0.2n 30p 30p 470p 1n)
 rclock clockgen ck 50
 
-* input ramp through 50 ohm
-* 80 mV in 160 ns up and down, so successive decisions are 0.5 mV apart
-vinput inputgen 0 pwl(0 {vdd/2-0.04} 2n {vdd/2-0.04} 162n {vdd/2+0.04} 322n {vdd/2-0.04})
+* input ramps through 50 ohm, one source for each pass
+* The first pass (fine=0) ramps 0.5 mV a decision to 5 ns, then 4 mV a decision up to 40 mV and
+* down to -40 mV. The second pass (fine=1) holds 30 ns 10 mV below the rising trip, rises 0.5 mV a
+* decision, jumps 10 mV above the falling trip, holds 14 ns and falls 0.5 mV a decision. Its ramps
+* start on whole nanoseconds at levels 0.5 mV apart from -40 mV up and from 40 mV down, so its
+* decisions see the input levels of one 160 ns ramp each way.
+* The holds are long because the kickback takes the reference about 17 mV down at the first clock
+* edges and it settles over some 40 ns. With a 10 ns hold one sample's rising trip came 0.5 mV low.
+.param fine=0 up_start=-0.04 down_start=0.04
+vcoarse inputmid 0 pwl(0 {(1-fine)*(vdd/2-0.04)} 2n {(1-fine)*(vdd/2-0.04)} 5n {(1-fine)*(vdd/2-0.0385)}
++ 24.625n {(1-fine)*(vdd/2+0.04)} 27.625n {(1-fine)*(vdd/2+0.0385)} 47.25n {(1-fine)*(vdd/2-0.04)})
+vfine inputgen inputmid pwl(0 {fine*(vdd/2+up_start)} 30n {fine*(vdd/2+up_start)} 56n {fine*(vdd/2+up_start+0.013)}
++ 57n {fine*(vdd/2+down_start)} 71n {fine*(vdd/2+down_start)} 97n {fine*(vdd/2+down_start-0.013)})
 rinput inputgen din 50
 
 * sampler and its SR latch
@@ -25,14 +35,14 @@ cnext q vss 5f
 
 .control
 set num_threads=1
-tran 5p 324n
-echo "sampler_offset: ramp done"
 
-* guard every measure against a stale value
+* Find both trips to 4 mV
+tran 5p 48n
+echo "sampler_offset: coarse ramp done"
 let trise = -1
 let tfall = -1
 meas tran trise when v(q)=0.6 rise=1 from=5n
-meas tran tfall when v(q)=0.6 fall=1 from=165n
+meas tran tfall when v(q)=0.6 fall=1 from=27.625n
 if trise < 0
   echo "sampler_offset: no rising decision, offset not measured"
   quit 1
@@ -48,18 +58,14 @@ let tedge_rise = floor((trise - 215p)/1n)*1n + 215p
 let tedge_fall = floor((tfall - 215p)/1n)*1n + 215p
 meas tran vrise find v(inputgen) at=$&tedge_rise
 meas tran vfall find v(inputgen) at=$&tedge_fall
-meas tran vref avg v(xsampler.vref) from=5n to=320n
-meas tran vdd_seen avg v(vdd) from=5n to=320n
-
-* offset against the ideal half supply
-let offset_up = (vrise - vdd_seen/2)*1000
-let offset_down = (vfall - vdd_seen/2)*1000
-let offset = (offset_up + offset_down)/2
-echo "offset_up_mv = $&offset_up"
-echo "offset_down_mv = $&offset_down"
-echo "offset_mv = $&offset"
+meas tran vref avg v(xsampler.vref) from=5n to=47n
+meas tran vdd_seen avg v(vdd) from=5n to=47n
+let coarse_up = vrise - vdd_seen/2
+let coarse_down = vfall - vdd_seen/2
+let coarse_up_mv = coarse_up*1000
+let coarse_down_mv = coarse_down*1000
+echo "sampler_offset: coarse trips $&coarse_up_mv mV rising and $&coarse_down_mv mV falling"
 let vref_mv = (vref - vdd_seen/2)*1000
-echo "vref_error_mv = $&vref_mv"
 
 * decision time about 40 mV below the reference
 let half = vdd_seen/2
@@ -80,6 +86,56 @@ if decision > 500
   echo "sampler_offset: first decision after 2 ns took $&decision ps, more than the half period"
   quit 1
 end
+set coarse_plot = "$curplot"
+
+* Start the fine ramps 10 mV short of each trip, on the 0.5 mV grid
+let up_start = -0.04 + 0.0005*floor((coarse_up + 0.03)/0.0005)
+let down_start = 0.04 - 0.0005*floor((0.03 - coarse_down)/0.0005)
+alterparam fine = 1
+alterparam up_start = $&up_start
+alterparam down_start = $&down_start
+reset
+tran 5p 98n
+echo "sampler_offset: fine ramps done"
+
+* Check each fine ramp starts on the right side of its trip
+* Start each guard beyond the rails, so that a failed measure fails the check
+let below = 2
+let above = -1
+meas tran below find v(q) at=29.5n
+meas tran above find v(q) at=70.5n
+if below > 0.6
+  echo "sampler_offset: the fine rising ramp started above the trip"
+  quit 1
+end
+if above < 0.6
+  echo "sampler_offset: the fine falling ramp started below the trip"
+  quit 1
+end
+let trise = -1
+let tfall = -1
+meas tran trise when v(q)=0.6 rise=1 from=30n to=56n
+meas tran tfall when v(q)=0.6 fall=1 from=71n to=97n
+if trise < 34n | tfall < 75n
+  echo "sampler_offset: a fine ramp found no trip after its first 2 mV"
+  quit 1
+end
+let tedge_rise = floor((trise - 215p)/1n)*1n + 215p
+let tedge_fall = floor((tfall - 215p)/1n)*1n + 215p
+meas tran vrise find v(inputgen) at=$&tedge_rise
+meas tran vfall find v(inputgen) at=$&tedge_fall
+let vdd_seen = {$coarse_plot}.vdd_seen
+
+* offset against the ideal half supply
+let offset_up = (vrise - vdd_seen/2)*1000
+let offset_down = (vfall - vdd_seen/2)*1000
+let offset = (offset_up + offset_down)/2
+let vref_mv = {$coarse_plot}.vref_mv
+let decision = {$coarse_plot}.decision
+echo "offset_up_mv = $&offset_up"
+echo "offset_down_mv = $&offset_down"
+echo "offset_mv = $&offset"
+echo "vref_error_mv = $&vref_mv"
 echo "decision_ps = $&decision"
 .endc
 .end
