@@ -19,8 +19,8 @@ xload2 load front vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1
 cwire front vss 3f
 
 * drive through 50 ohm
-* 400 mV up and down in 100 ns each at the source, about 200 mV at the terminated pad
-vdrive drivegen 0 pwl(0 {vdd/2-0.2} 2n {vdd/2-0.2} 102n {vdd/2+0.2} 202n {vdd/2-0.2})
+* 320 mV up and down in 80 ns each at the source, 80 mV either side of mid-rail at the terminated pad
+vdrive drivegen 0 pwl(0 {vdd/2-0.16} 2n {vdd/2-0.16} 82n {vdd/2+0.16} 162n {vdd/2-0.16})
 rdrive drivegen pad 50
 
 .control
@@ -37,8 +37,10 @@ set undriven = "$curplot"
 echo "frontend_offset: undriven pad at $&mid V"
 
 * ramp the pad through the trip point both ways
+* The pad moves 0.1 mV in a 50 ps step and the crossings are interpolated. They came within 2 ps
+* of a 10 ps step's at typical.
 alter rdrive = 50
-tran 10p 204n
+tran 50p 164n
 echo "frontend_offset: ramp done"
 let half = {$undriven}.half
 let mid = {$undriven}.mid
@@ -48,7 +50,7 @@ let mid_error_mv = {$undriven}.mid_error_mv
 let trise = -1
 let tfall = -1
 meas tran trise when v(front)=$&half rise=1 from=2n
-meas tran tfall when v(front)=$&half fall=1 from=102n
+meas tran tfall when v(front)=$&half fall=1 from=82n
 if trise < 0
   echo "frontend_offset: front end output never rose through mid-rail"
   quit 1
@@ -66,8 +68,8 @@ let tlow = -1
 let thigh = -1
 let vlow = trip - 0.01
 let vhigh = trip + 0.01
-meas tran tlow when v(pad)=$&vlow rise=1 from=2n to=102n
-meas tran thigh when v(pad)=$&vhigh rise=1 from=2n to=102n
+meas tran tlow when v(pad)=$&vlow rise=1 from=2n to=82n
+meas tran thigh when v(pad)=$&vhigh rise=1 from=2n to=82n
 if tlow < 0
   echo "frontend_offset: pad ramp starts within 10 mV of the trip point"
   quit 1
