@@ -218,7 +218,8 @@ cclk_t oclk_t 0 20f
 * Sparse 1.3 factoring
 * Under KLU the idle run's transient operating point failed in one CI run (NaN in the RX back ends and
 * a timestep too small at a clock pad's diode), while by hand the same deck got past its operating point.
-.tran 20p 24n
+* Stop just after the window's end, the sixth clk250 rise at 22.72 ns at typical, the power rows' one corner
+.tran 20p 23n
 
 .control
 set num_threads=1
