@@ -24,9 +24,10 @@ vclk90 clk90_src 0 pulse(0 {vdd} 250p 30p 30p 470p 1n)
 rclk90 clk90_src clk90 50
 
 * Logic reset
-* Release at 4 ns, after the first fall of the TX word clock, so that the first
-* PRBS word is registered on its rise near 7 ns.
-vrst rst_src 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
+* Release at 5.5 ns, after the receive divider's edge near 4 ns (4.5 ns at slow)
+* and before the first PRBS word is registered near 7 ns. The RX word clock then
+* takes the same phase at every corner, and the first PRBS word fills an RX word.
+vrst rst_src 0 pwl(0 {vdd} 5.5n {vdd} 5.55n 0)
 rrst rst_src rst 1k
 
 * Deskew code, static rails through 1 kohm
