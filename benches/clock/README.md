@@ -10,7 +10,9 @@ The spine is TopMetal1, 2 um wide and 990 um long across 18 lanes at a 55 um pit
 make clock CORNER=slow
 ```
 
-The run folder is `build/run/clock-CORNER`. The script runs the deck at the corner's own supply and temperature and at the drift bench's six points (1.14, 1.2 and 1.26 V at -40 and 125 C), one after another (`CLOCK_JOBS=N` runs N at once by hand).
+The run folder is `build/run/clock-CORNER`. The script runs the deck at the corner's own supply and temperature and at six supply and temperature points (1.14, 1.2 and 1.26 V at -40 and 125 C), one after another (`CLOCK_JOBS=N` runs N at once by hand). The six points include the drift bench's five, and 1.20 V at 125 C stays although the drift bench leaves it out: at slow it sets the spine wire delay (0.493 ps against 0.489 ps at 1.26 V) and the top of CKP's spread (0.542 ps against 0.539 ps at 1.14 V).
+
+With `CLOCK_POINTS=corner` the script runs the corner's own point alone, in `build/run/clock_skew-CORNER`, and prints that point's figures. This is the `clock_skew` bench, which carries the row clock_leg_skew on a deck of about 40 CPU s, so that the planted fault clock_leg_slip, which reruns its row at every corner, does not rerun the other six points.
 
 `make clock-corners` runs the clock, clock_pins and back_start benches at typical, slow and fast, or at the corners listed in `CLOCK_CORNERS`, and `make clock-crossed` runs them at the eight crossed corners, outside CI. Each bench's output is kept in `build/run/BENCH-CORNER.txt`, and the target fails at the end if a bench failed or its deck counted a failed measure.
 
@@ -19,12 +21,13 @@ The run folder is `build/run/clock-CORNER`. The script runs the deck at the corn
 | figure | meaning |
 |---|---|
 | `ckp_delay_ps`, `ckn_delay_ps` | RX pad pair crossing to the rise of lane 0's leaf output through VDD/2, each stage's edge taken after the one before it |
-| `leg_skew_ps`, `leg_skew_abs_ps` | CKP delay less CKN delay, and its magnitude (row clock_leg_skew) |
+| `leg_skew_ps`, `leg_skew_abs_ps` | CKP delay less CKN delay, and its magnitude (row clock_leg_skew, read from the `clock_skew` bench) |
 | `spine_rc_ps` | later spine end less the driver tap, at the corner's point |
 | `spread_ckp_ps`, `spread_ckn_ps` | lane 17's leaf against lane 9's, both on load cells, so the spine alone |
 | `lane_spread_ckp_ps`, `lane_spread_ckn_ps` | lane 0's leaf, on its own back end, against lane 9's |
 | `leaf_low_pct`, `leaf_high_pct` | highest low and lowest high level of lanes 0 and 9's leaves over every point, in % of the point's supply (rows clock_leaf_low and clock_leaf_high) |
 | `spread_move_ps` | largest minus smallest `spread` over the seven points, worse leg (row clock_spread_move) |
 | `spine_rc_max_ps` | `spine_rc_ps` at the worst point (row spine_rc) |
+| `bench_cpu_s` | CPU seconds of the bench's ngspice runs, user and system |
 
 Two short decks go with it. `benches/blocks/clock_pins.sp` (bench clock_pins) compares the charge that the load cell and a lane's back end take on each edge of each leg, and `benches/blocks/rx_back_start.sp` (bench back_start) starts two lanes' back ends at the spine's two far ends in opposite divider states and compares their word clocks and words, once with the common reset released while the clock is parked and once without it.
