@@ -54,7 +54,8 @@ zcal_search() {
   instances+="abridge_out [${digital# }] [${analog# }] bridge_out"$'\n'
 
   zcal_compile "$prefix" $# || { echo "$script: iverilog failed" >&2; return 1; }
-  awk -v searches="$instances" -v nodes="$nodes" -v vvp="./$prefix.vvp" -v stop="${ZCAL_STOP_NS:-730}n" '
+  # The searches take a fixed count of word clocks and raise done at 690 ns, so stop 4 ns later
+  awk -v searches="$instances" -v nodes="$nodes" -v vvp="./$prefix.vvp" -v stop="${ZCAL_STOP_NS:-694}n" '
     /@SEARCHES@/ { printf "%s", searches; next }
     { gsub(/@NODES@/, nodes); gsub(/@VVP@/, vvp); gsub(/@STOP@/, stop); print }
   ' "$zcal_root/benches/zcal/zcal.sp" > "$prefix.sp"
