@@ -86,7 +86,8 @@ foreach state 1 0
   let failures = $start_failures
   alterparam held = $state
   reset
-  tran 2p 16n 0 10p
+  * Stop just after the words are read at 15 ns. With a 20 ps step the edges moved up to 5 ps.
+  tran 2p 15.1n 0 10p
   echo "rx_back_start: reset held $state simulated"
 
   * the word clocks' rises after the clock has started, lane 17 against lane 0
