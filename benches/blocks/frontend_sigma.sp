@@ -22,8 +22,8 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 venable en 0 {vdd}
 
-* shared ramp, 400 mV up and down in 100 ns each
-vdrive drivegen 0 pwl(0 {vdd/2-0.2} 2n {vdd/2-0.2} 102n {vdd/2+0.2} 202n {vdd/2-0.2})
+* shared ramp, 320 mV up and down in 80 ns each, 80 mV either side of mid-rail at the pads
+vdrive drivegen 0 pwl(0 {vdd/2-0.16} 2n {vdd/2-0.16} 82n {vdd/2+0.16} 162n {vdd/2-0.16})
 
 * sixteen copies
 x1 drivegen pad1 front1 en vdd vss frontend_probe
@@ -64,8 +64,8 @@ set undriven = "$curplot"
 echo "frontend_sigma: undriven pads measured"
 
 * ramp every pad through its trip point both ways
-* The pad ramps 4 mV a ns, so a 100 ps step moves it 0.4 mV, and the crossings are interpolated
-tran 100p 204n
+* The pad ramps 2 mV a ns, so a 100 ps step moves it 0.2 mV, and the crossings are interpolated
+tran 100p 164n
 echo "frontend_sigma: ramp done"
 let half = {$undriven}.half
 let mids = {$undriven}.mids
@@ -77,7 +77,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let trise = -1
   let tfall = -1
   meas tran trise when v(front$k)=$&half rise=1 from=2n
-  meas tran tfall when v(front$k)=$&half fall=1 from=102n
+  meas tran tfall when v(front$k)=$&half fall=1 from=82n
   if trise < 0
     echo "frontend_sigma: copy $k never rose through mid-rail"
     quit 1
