@@ -20,7 +20,7 @@ The lane runs with the impedance and deskew codes of a codes file. The file hold
 | pd_code | pull-down code of every TX driver in the slice |
 | deskew_code | deskew code of the data lane |
 
-By default run_lane writes `codes.txt` from the logic's training on the model at the run's corner (`saulane_model run --codes`), after calibrating the driver on the transistor replica and characterising the blocks. The impedance codes enter the TX drivers as rail nets. The deskew code enters the logic as five static rails through 1 kohm, and the logic's decoder drives the 31 unit enables of the deskew line through `dac_bridge` and 200 ohm.
+By default run_lane writes `codes.txt` from the logic's training on the model at the run's corner (`saulane_model run --codes`), after calibrating the driver on the transistor replica and characterising the blocks. The lane trains, runs and compares at its corner's own supply and temperature only, so the data and clock paths are characterised at that point alone (`characterise --corner-only`), and the model trains there with no ramp, idle or wake (`--ramp-words 0 --idle-words 0`). The model stops with an error if it is ever asked for another point. The model bench keeps the full grid of three supplies and three temperatures. The impedance codes enter the TX drivers as rail nets. The deskew code enters the logic as five static rails through 1 kohm, and the logic's decoder drives the 31 unit enables of the deskew line through `dac_bridge` and 200 ohm.
 
 You can give the codes instead:
 
@@ -32,9 +32,25 @@ The file is checked before anything else runs, and it is read and copied but nev
 
 ## Run length
 
-The logic's reset is released at 4 ns, and the first PRBS word is registered near 7 ns. At typical it leaves the TX pad near 14.6 ns, and its first edge reaches the RX pad near 17.8 ns. It appears in the RX words at the word clock edge near 31.5 ns. Every figure is taken from 30 ns (`LANE_SETTLE_NS`), and the run stops at 100 ns (`LANE_STOP_NS`). At typical 90 ns leaves 8 words (128 bits) for the compare, with the last sample at 88.5 ns, but the RX word clock comes later at slow, where 90 ns left 7 words (112 bits), so the run keeps 10 ns spare. A run that leaves fewer than 127 bits fails in the compare, and run_lane prints the number of bits compared.
+The logic's reset is released at 5.5 ns, and the first PRBS word is registered near 7 ns. At typical it leaves the TX pad near 14.6 ns, and its first edge reaches the RX pad near 17.8 ns. The RX gearbox loads each word where the RX word clock falls, and run_lane samples the words 1 ns after each fall. The first word that holds only PRBS bits is loaded at 27.7 ns at typical, 27.2 ns at fast and 28.5 ns at slow. The words before it hold the reset's zeros. The first word sent is zero as well, so a word of zeros would match it and count, and the compare therefore starts at 25 ns (`LANE_WORDS_NS`). The run stops at 88 ns (`LANE_STOP_NS`), which leaves 8 words (128 bits) at every corner. The eighth is sampled at 85.5 ns at slow, 2.5 ns before the stop, and a ninth would need a 94 ns run. A run that leaves fewer than 127 bits fails in the compare, and run_lane prints the number of bits compared.
 
-The RX-pad eye and the capture margins therefore cover 120 UI, 7 bits short of a PRBS7 period. Starting them earlier would make the eye look worse than the link is, because the RX pad still carries the channel's slow settling from the run of zeros before the first PRBS word. From 24 ns the eye at typical was 369 mV and 0.904 UI, against 374 mV and 0.917 UI from 30 ns, in the same run.
+The reset's release also sets the RX word clock's phase, because the RX gearbox toggles its word clock on every RX divider edge after the release. The divider has an edge near 3.7 ns at typical, 3.2 ns at fast and 4.5 ns at slow, and the next 4 ns later. The release at 5.5 ns falls between the two at every corner and at least 1.5 ns before the first PRBS word is registered, so every corner loads its words on the same bytes. Released at 4 ns, the reset came after the first edge at slow only, and slow's first whole word came a byte later.
+
+The RX-pad eye and the capture margins are taken from 30 ns (`LANE_SETTLE_NS`) to the stop, 116 UI. Starting them earlier would make the eye look worse than the link is, because the RX pad still carries the channel's slow settling from the run of zeros before the first PRBS word. From 24 ns the eye at typical was 369 mV and 0.904 UI, against 374 mV and 0.917 UI from 30 ns, in the same run. In the 100 ns run at typical (`build/run/lanecut-base-typical`), the eye from 30 to 88 ns was the same as from 30 to 100 ns (374.4 mV, 0.892 UI).
+
+## Cost
+
+The chain's cost at typical and slow was measured by hand (`EXTRACTED=build/extracted`, the extracted sampler, SR latch and delay inverter) with the machine's load average between about 6 and 7 on 8 cores. The run before is the chain as it was, with the full 3 by 3 tables and a 100 ns deck (`build/run/lanecut-base-typical`), and the runs after are the present chain (`build/run/lanecut-final-CORNER`).
+
+| CPU s | typical, before | typical | slow |
+|---|---|---|---|
+| calibration on the replica | 27.3 | 26.6 | 27.3 |
+| characterisation | 272 | 133.6 | 138.9 |
+| training on the model | 3.8 | 1.5 | 1.3 |
+| lane deck | 772.7 (100 ns) | 697.6 (88 ns) | 649.1 (88 ns) |
+| whole chain (`bench_cpu_s`) | about 1,080 | 865.2 | 822.3 |
+
+The run before did not print its training's CPU, and 3.8 CPU s is the same model run (with its idle and wake) repeated by hand on its tables. At the corner's own point the tables of `--corner-only` are the full grid's rows, number for number, at typical and slow (`build/run/lanecut-charfull-CORNER`, the full grid made beside them), and the training and the model's figures on them are the same. The clock run keeps all three supplies for that reason. A clock run of the corner's supply alone took other time steps and moved the legs by 1.1 and 1.7 ps at typical and by 0.1 ps at slow, and the trained deskew code then moved from 22 to 23 at typical and from 22 to 20 at slow (`build/run/lanecut-new-CORNER`).
 
 ## PRBS15
 
@@ -46,7 +62,7 @@ make lane-prbs15 CORNER=typical
 
 Its run folder is `build/run/lane-prbs15-CORNER`, and it takes `CODES` as the lane bench does. The logic is built with `lane_logic`'s `LONG_MODE` parameter set and its seed at 27756 (0x6c6c), and both neighbours switch on PRBS15 with seeds 5471 and 23209, against 19 and 101 on PRBS7. Everything else is the lane bench's, and the bits received are compared with the TX words that the logic sent.
 
-A 100 ns run compares 8 or 9 words, so a PRBS15 run at a seed picked at random would seldom hold one of its long runs. The seed starts the sequence 60 bits before PRBS15's run of 15 ones, which is followed at once by its run of 14 zeros, a lone one and a run of 13 zeros. The 60 bits before it hold runs of one to three bits and end in 1010. The longest runs therefore fall among the compared bits and inside the eye's window, even when the compare starts a word later. `compare` prints the longest run of equal bits among the compared bits whose both ends are compared (`longest_run`), and a PRBS15 run fails when it is shorter than 9 bits.
+An 88 ns run compares 8 words, so a PRBS15 run at a seed picked at random would seldom hold one of its long runs. The seed starts the sequence 60 bits before PRBS15's run of 15 ones, which is followed at once by its run of 14 zeros, a lone one and a run of 13 zeros. The 60 bits before it hold runs of one to three bits and end in 1010. The longest runs therefore fall among the compared bits and inside the eye's window, even when the compare starts a word later. `compare` prints the longest run of equal bits among the compared bits whose both ends are compared (`longest_run`), and a PRBS15 run fails when it is shorter than 9 bits.
 
 The run at typical (`build/run/lane-prbs15-typical`, schematic with estimated wire loads, the cells of f13467c and the lane scripts of 3e790e5) ran at the model's codes (pull-up 15, pull-down 14, deskew 23). Its lane deck took 1,307 CPU s for 100 ns (6.54 CPU s a simulated bit, 66,893 Newton iterations, 133 rejected steps) on a machine whose load average rose from about 4 to about 10 on 8 cores during the run.
 
@@ -85,6 +101,8 @@ In both runs the model's late margin lies 18 to 24 ps above the lane's, while th
 | cpu_seconds, simulated_ns, cpu_per_bit_s | user CPU time of the lane's ngspice run and CPU seconds for each simulated bit |
 | calibrate_cpu_seconds | user CPU time of the driver calibration on the replica |
 | char_cpu_seconds | CPU time of the model's block characterisation (printed by `characterise`) |
+| training_cpu_seconds | user CPU time of the logic's training on the model |
+| bench_cpu_s | user and system CPU time of the whole chain: calibration, characterisation, training, the lane's run and every measure |
 | newton_iterations, rejected_steps | ngspice's transient iterations and rejected time points |
 | model_margin_early_ui, model_margin_late_ui | the model's margins in its training run (decision point, its own bits and random terms) |
 | shift, bits, errors | bit compare of the RX words against the TX words (`lanemeas compare`) |
