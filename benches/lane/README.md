@@ -34,7 +34,7 @@ The file is checked before anything else runs, and it is read and copied but nev
 
 The logic's reset is released at 5.5 ns, and the first PRBS word is registered near 7 ns. At typical it leaves the TX pad near 14.6 ns, and its first edge reaches the RX pad near 17.8 ns. The RX gearbox loads each word where the RX word clock falls, and run_lane samples the words 1 ns after each fall. The first word that holds only PRBS bits is loaded at 27.7 ns at typical, 27.2 ns at fast and 28.5 ns at slow. The words before it hold the reset's zeros. The first word sent is zero as well, so a word of zeros would match it and count, and the compare therefore starts at 25 ns (`LANE_WORDS_NS`). The run stops at 88 ns (`LANE_STOP_NS`), which leaves 8 words (128 bits) at every corner. The eighth is sampled at 85.5 ns at slow, 2.5 ns before the stop, and a ninth would need a 94 ns run. A run that leaves fewer than 127 bits fails in the compare, and run_lane prints the number of bits compared.
 
-The reset's release also sets the RX word clock's phase, because the RX gearbox toggles its word clock on every RX divider edge after the release. The divider has an edge near 3.7 ns at typical, 3.2 ns at fast and 4.5 ns at slow, and the next 4 ns later. The release at 5.5 ns falls between the two at every corner and at least 1.5 ns before the first PRBS word is registered, so every corner loads its words on the same bytes. Released at 4 ns, the reset came after the first edge at slow only, and slow's first whole word came a byte later.
+The reset's release also sets the RX word clock's phase, because the RX gearbox toggles its word clock on every RX divider edge after the release. The divider has an edge near 3.7 ns at typical, 3.2 ns at fast and 4.5 ns at slow, and the next 4 ns later. The release at 5.5 ns falls between the two at every corner and about 1.5 ns or more before the first PRBS word is registered (7.03 ns at fast), so every corner loads its words on the same bytes. Released at 4 ns, the reset came after the first edge at slow only, and slow's first whole word came a byte later.
 
 The RX-pad eye and the capture margins are taken from 30 ns (`LANE_SETTLE_NS`) to the stop, 116 UI. Starting them earlier would make the eye look worse than the link is, because the RX pad still carries the channel's slow settling from the run of zeros before the first PRBS word. From 24 ns the eye at typical was 369 mV and 0.904 UI, against 374 mV and 0.917 UI from 30 ns, in the same run. In the 100 ns run at typical (`build/run/lanecut-base-typical`), the eye from 30 to 88 ns was the same as from 30 to 100 ns (374.4 mV, 0.892 UI).
 
