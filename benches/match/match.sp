@@ -12,9 +12,8 @@ saulane match, launch and path delays through the channel
 .include levels/rx_clock.spice
 .include levels/rx_back.spice
 .include channel/stripline.spice
-.include benches/match/prbs_words.spice
 
-* Supplies, the bench logic has its own
+* Supplies, the train inverter has its own
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
@@ -24,18 +23,21 @@ rclk0 clk0s clk0 50
 vclk90 clk90s 0 pulse(0 {vdd} 0.75n 30p 30p 470p 1n)
 rclk90 clk90s clk90 50
 
-* Release the bench logic before the first clk250 rise
-vrst rsts 0 pwl(0 0 1n 0 1.05n {vdd})
-rrst rsts rstb 1k
-
-* End training on the third clk250 rise after reset
-xmode1 mode1 clk250 vddb rstb vddb 0 sg13g2_dfrbpq_1
-xmode2 mode2 clk250 mode1 rstb vddb 0 sg13g2_dfrbpq_1
-xmode3 mission clk250 mode2 rstb vddb 0 sg13g2_dfrbpq_1
+* End training at the second clk250 rise
+* The words and the mode are sources, 250 ps after a clk250 rise and so 1.7 ns clear of the lane's
+* retiming edge. The control block checks that clk250 rises within 1 ns before the switch.
+vmode mission 0 pwl(0 0 7.86n 0 7.9n {vdd})
 xtrain train mission vddb 0 sg13g2_inv_1
 
-* Words, 1010 while training and PRBS7 after
-xwords clk250 rstb train d0 d1 d2 d3 d4 d5 d6 d7 vddb 0 prbs_words
+* Words, 1010 while training, then PRBS7 words 3 to 6 of x^7 + x^6 + 1 from the all-zero state
+vd0 d0 0 pwl(0 {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0)
+vd1 d1 0 pwl(0 0 7.89n 0 7.93n {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0)
+vd2 d2 0 pwl(0 {vdd} 7.89n {vdd} 7.93n 0)
+vd3 d3 0 pwl(0 0 7.89n 0 7.93n {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd})
+vd4 d4 0 pwl(0 {vdd} 7.89n {vdd} 7.93n 0 11.89n 0 11.93n {vdd} 15.89n {vdd} 15.93n 0)
+vd5 d5 0 pwl(0 0 7.89n 0 7.93n {vdd} 15.89n {vdd} 15.93n 0 19.89n 0 19.93n {vdd})
+vd6 d6 0 pwl(0 {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0)
+vd7 d7 0 pwl(0 0 7.89n 0 7.93n {vdd})
 
 * Impedance codes from calibration
 vpu0 pu0s 0 {vdd*(pucode-2*floor(pucode/2))}
@@ -65,6 +67,8 @@ xclock clk0 clk90 0 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 txckp txckn
 xlane d0 d1 d2 d3 d4 d5 d6 d7 clk0 clk90 c500 c500b c250 c250b train
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 txd vdd 0 tx_lane
 cl125 clk125 0 10f
+* clk250 load, eleven kit flop clock pins of 2.8 fF
+cl250 clk250 0 30f
 
 * Quiet neighbours, held low by 30 ohm and terminated like the lane
 rnb1 nb1 0 30
@@ -103,16 +107,26 @@ vrxrst rxrst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
 rrxrst rxrst_src rxrst 1k
 xrxb sdata sckp sckn rxrst q0 q1 q2 q3 q4 q5 q6 q7 rclk250 vdd 0 rx_back
 
-* Divider start state
-.ic v(xclock.xdiv.m1x)={vdd} v(xclock.xdiv.s1x)=0 v(xclock.xdiv.m2x)={vdd} v(xclock.xdiv.s2x)=0 v(xclock.xdiv.m3x)={vdd} v(xclock.xdiv.s3x)=0
+* Divider start state, with c500 and c250 high
+* clk250 then falls at 1.6 ns, which retimes the 1010 words into the lane, and rises at 3.6 and 7.6 ns.
+.ic v(xclock.xdiv.m1x)=0 v(xclock.xdiv.s1x)={vdd} v(xclock.xdiv.m2x)={vdd} v(xclock.xdiv.s2x)={vdd} v(xclock.xdiv.m3x)=0 v(xclock.xdiv.s3x)=0
+
+* Start the lane's retiming flops at 1
+* The pad then idles high from the operating point to the first training edge, so the channel
+* carries no other history into the edges that are timed.
+.ic v(xlane.xff0.net5)={vdd} v(xlane.xff1.net5)={vdd} v(xlane.xff2.net5)={vdd} v(xlane.xff3.net5)={vdd}
+.ic v(xlane.xff4.net5)={vdd} v(xlane.xff5.net5)={vdd} v(xlane.xff6.net5)={vdd} v(xlane.xff7.net5)={vdd}
 
 * Factor with KLU, which saves 7% to 17% of the run
-.options klu
-.tran 2p 26.5n 0 10p
+* vntol and abstol: looser Newton limits save 7% of the iterations and move no edge by 0.05 ps
+.options klu vntol=1e-4 abstol=1e-9
+* Step at most 6 ps, which keeps every edge within 1.2 ps of a run with 2 ps steps. With 10 ps
+* steps the sampler's edges fall 3.4 ps late.
+.tran 2p 23n 0 6p
 
 .control
 set num_threads=1
-save v(vdd) v(train) v(txd) v(txckp) v(txckn) v(rxd) v(rxckp) v(rxckn) v(sdata) v(sckp) v(sckn)
+save v(vdd) v(clk250) v(train) v(txd) v(txckp) v(txckn) v(rxd) v(rxckp) v(rxckn) v(sdata) v(sckp) v(sckn)
 echo "match: transient"
 run
 
@@ -128,6 +142,15 @@ let tswitch = -1
 meas tran tswitch when v(train)=$&half fall=1
 if tswitch < 0
   echo "match: training never ended"
+  quit 1
+end
+
+* Check that the switch lies within 1 ns after the second clk250 rise, so that the words change
+* clear of the lane's retiming edge at this corner
+let tclk250 = -1
+meas tran tclk250 when v(clk250)=$&half rise=2
+if (tclk250 < 0) | (tswitch < tclk250) | (tswitch > tclk250 + 1n)
+  echo "match: the switch at $&tswitch s is not within 1 ns after the second clk250 rise"
   quit 1
 end
 let tstop = time[length(time) - 1]
@@ -171,7 +194,7 @@ while mode < 2
     let nominal = 0
   else
     let tnext = tswitch + 1n
-    let tend = tstop - 2n
+    let tend = tstop - 1.5n
     let nominal = 250p
   end
   while tnext < min(tend, last_txd)
@@ -372,6 +395,10 @@ if failed > 0
   echo "match: $&failed measurement(s) failed"
   quit 1
 end
+let train_edges = launch_count[0] + launch_count[1] + launch_count[2] + launch_count[3]
+let mission_edges = launch_count[4] + launch_count[5] + launch_count[6] + launch_count[7]
+let rx_edges = data_count[0] + data_count[1]
+echo "match: $&train_edges training and $&mission_edges mission edges at the TX pads, $&rx_edges at the sampler"
 
 * Launch error by mode, edge and leg, in ps
 let launch_train_ps = (launch_sum[0] + launch_sum[1] + launch_sum[2] + launch_sum[3])

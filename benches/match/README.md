@@ -1,8 +1,8 @@
 # Match bench
 
-The match bench runs one TX data lane and the forwarded clock through the package channel into the RX data path at deskew code 16 and the RX clock path, all in transistors. The data lane uses `stripline3` with quiet neighbours, and the clock pair uses the symmetric `stripline4` between two quiet lines. The impedance codes come from calibration in the same run folder, and the bench logic (kit flops on `clk250`) supplies the words, so no setting depends on the corner.
+The match bench runs one TX data lane and the forwarded clock through the package channel into the RX data path at deskew code 16 and the RX clock path, all in transistors. The data lane uses `stripline3` with quiet neighbours, and the clock pair uses the symmetric `stripline4` between two quiet lines. The impedance codes come from calibration in the same run folder.
 
-The transient starts in the training launch, with 1010 words and the data lane's last select on the 90 degree clock. On the third `clk250` rise after reset the bench logic clears `train` and sends PRBS7 words, which is the mission launch. Each edge is then sorted by its direction and by the clock leg that samples it, because the RX data path's rise and fall delays can differ while the two clock legs each fire on a rising edge.
+The transient starts in the training launch, with 1010 words and the data lane's last select on the 90 degree clock. At the second `clk250` rise the mode source clears `train` and the word sources send PRBS7 words 3 to 6 of x^7 + x^6 + 1 from the all-zero state, which is the mission launch. Each edge is then sorted by its direction and by the clock leg that samples it, because the RX data path's rise and fall delays can differ while the two clock legs each fire on a rising edge.
 
 ## Running it
 
@@ -12,9 +12,28 @@ make match CORNER=typical
 
 The run folder is `build/run/match-CORNER`. The script calls `benches/zcal/calibrate` in the run folder first and stops if it fails or prints no code. You can point `ZCAL_CALIBRATE` at another calibration script with the same output.
 
+## Timeline
+
+The words and the mode are ideal sources that change 250 ps after a `clk250` rise, which leaves 1.7 ns to the lane's retiming edge on the falling `clk250` edge. The TX divider starts with `c500` and `c250` high, so `clk250` first falls at 1.6 ns and retimes the 1010 words into the lane, and the lane's retiming flops start at 1, so the TX pad idles high until the first training edge at 5.8 ns. The channel therefore carries only that idle level into the edges that are timed.
+
+| time (typical) | event |
+|---|---|
+| 0.5 ns | the quadrature clocks start |
+| 1.6 ns | `clk250` falls and retimes the 1010 words |
+| 5.8 ns | first training edge at the TX pad, a falling edge after the idle level |
+| 7.9 ns | `train` falls, 250 ps after the second `clk250` rise |
+| 13.4 ns | first PRBS7 bit at the TX pad |
+| 23 ns | end of the transient |
+
+The training launch is timed from 3.5 ns to 0.1 ns before the switch, which holds 4 edges (2 rising on CKP and 2 falling on CKN). The mission launch is timed from 1 ns after the switch to 1.5 ns before the end, which holds 17 edges, and the sampler sees 13 data edges from 3 ns after the switch. The log's last `match:` line gives these counts.
+
+The forwarded clock starts from the operating point, and the channel's lowest skin-loss branch has a time constant of about 5 ns, so the RX clock legs still settle by about 2 ps over the mission window. Moving the window against the clock's start therefore moves `leg_skew_ps` and the `sample_*` figures by about 1 ps for every 3 ns.
+
+The time step is at most 6 ps, which keeps every edge within 1.2 ps of a run with 2 ps steps. With 10 ps steps the sampler's edges fall 3.4 ps late.
+
 ## Figures
 
-Every figure is in ps. A training edge leaves with a clock crossing at the TX pads, and a mission edge leaves 250 ps before one. The launch error is the clock crossing (`txckp` through `txckn`) minus the data crossing at VDD/2, less 0 ps in training and 250 ps in mission. It is positive when the clock leaves late.
+Every figure but `bench_cpu_s` is in ps. A training edge leaves with a clock crossing at the TX pads, and a mission edge leaves 250 ps before one. The launch error is the clock crossing (`txckp` through `txckn`) minus the data crossing at VDD/2, less 0 ps in training and 250 ps in mission. It is positive when the clock leaves late.
 
 | figure | meaning |
 |---|---|
@@ -27,5 +46,6 @@ Every figure is in ps. A training edge leaves with a clock crossing at the TX pa
 | `skew_ps` | largest magnitude of the four `path_EDGE_LEG_ps` (row path_match) |
 | `leg_skew_ps`, `leg_skew_abs_ps` | CKP delay less CKN delay, and its magnitude |
 | `sample_EDGE_LEG_ps` | at the samplers, the sampling clock rise less the data edge, less 250 ps, for each class in the mission launch |
+| `bench_cpu_s` | CPU seconds of the whole chain, calibration and transient, user and system time |
 
-The bench fails when a class has fewer than two edges, when an edge has no clock crossing within 125 ps of its nominal place, or when a sampling clock lies more than 125 ps from its nominal place. The RX edges are paired with their pad edges through the first run of two equal bits after the switch, which both ends see. A path mismatch large enough to pair an edge with the wrong clock edge therefore fails one of these checks.
+The bench fails when `clk250` does not rise within 1 ns before the switch (the words would then change near the retiming edge), when a class has fewer than two edges, when an edge has no clock crossing within 125 ps of its nominal place, or when a sampling clock lies more than 125 ps from its nominal place. The RX edges are paired with their pad edges through the first run of two equal bits after the switch, which both ends see. A path mismatch large enough to pair an edge with the wrong clock edge therefore fails one of these checks.
