@@ -14,18 +14,18 @@ rclock clockgen ck 50
 * input ramps through 50 ohm, one source for each pass
 * The first pass (fine=0) ramps 0.5 mV a decision to 5 ns, then 4 mV a decision up to 40 mV and
 * down to -40 mV. The second pass (fine=1) holds 30 ns 10 mV below the rising trip, rises 18 mV at
-* 0.5 mV a decision, jumps 10 mV above the falling trip, holds 14 ns and falls 13 mV at 0.5 mV a
+* 0.5 mV a decision, jumps 10 mV above the falling trip, holds 14 ns and falls 18 mV at 0.5 mV a
 * decision. Its ramps start on whole nanoseconds at levels 0.5 mV apart from -40 mV up and from 40 mV
 * down, so its decisions see the input levels of one 160 ns ramp each way.
 * The holds are long because the kickback takes the reference about 17 mV down at the first clock
 * edges and it settles over some 40 ns. With a 10 ns hold one sample's rising trip came 0.5 mV low.
-* The same settling made a rising trip near -25 mV read 4.75 mV low in the first pass, so the fine
-* rising ramp runs 8 mV past the coarse trip.
+* The same settling made a rising trip near -25 mV read 4.75 mV low in the first pass, and at slow the
+* falling trip read 3.25 mV high, so each fine ramp runs 8 mV past its coarse trip.
 .param fine=0 up_start=-0.04 down_start=0.04
 vcoarse inputmid 0 pwl(0 {(1-fine)*(vdd/2-0.04)} 2n {(1-fine)*(vdd/2-0.04)} 5n {(1-fine)*(vdd/2-0.0385)}
 + 24.625n {(1-fine)*(vdd/2+0.04)} 27.625n {(1-fine)*(vdd/2+0.0385)} 47.25n {(1-fine)*(vdd/2-0.04)})
 vfine inputgen inputmid pwl(0 {fine*(vdd/2+up_start)} 30n {fine*(vdd/2+up_start)} 66n {fine*(vdd/2+up_start+0.018)}
-+ 67n {fine*(vdd/2+down_start)} 81n {fine*(vdd/2+down_start)} 107n {fine*(vdd/2+down_start-0.013)})
++ 67n {fine*(vdd/2+down_start)} 81n {fine*(vdd/2+down_start)} 117n {fine*(vdd/2+down_start-0.018)})
 rinput inputgen din 50
 
 * sampler and its SR latch
@@ -97,7 +97,7 @@ alterparam fine = 1
 alterparam up_start = $&up_start
 alterparam down_start = $&down_start
 reset
-tran 5p 108n
+tran 5p 118n
 echo "sampler_offset: fine ramps done"
 
 * Check each fine ramp starts on the right side of its trip
@@ -117,7 +117,7 @@ end
 let trise = -1
 let tfall = -1
 meas tran trise when v(q)=0.6 rise=1 from=30n to=66n
-meas tran tfall when v(q)=0.6 fall=1 from=81n to=107n
+meas tran tfall when v(q)=0.6 fall=1 from=81n to=117n
 if trise < 34n | tfall < 85n
   echo "sampler_offset: a fine ramp found no trip after its first 2 mV"
   quit 1
