@@ -37,10 +37,10 @@ set undriven = "$curplot"
 echo "frontend_offset: undriven pad at $&mid V"
 
 * ramp the pad through the trip point both ways
-* The pad moves 0.1 mV in a 50 ps step and the crossings are interpolated. They came within 2 ps
-* of a 10 ps step's at typical.
+* The pad moves 0.04 mV in a 20 ps step and the crossings are interpolated. They came within 1 ps
+* of a 10 ps step's at typical and slow, where 50 ps steps put a rising one 2.9 ps off.
 alter rdrive = 50
-tran 50p 164n
+tran 20p 164n
 echo "frontend_offset: ramp done"
 let half = {$undriven}.half
 let mid = {$undriven}.mid
