@@ -13,7 +13,7 @@ saulane match, launch and path delays through the channel
 .include levels/rx_back.spice
 .include channel/stripline.spice
 
-* Supplies, the train inverter has its own
+* Supplies, the mode flops have their own
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
@@ -23,13 +23,79 @@ rclk0 clk0s clk0 50
 vclk90 clk90s 0 pulse(0 {vdd} 0.75n 30p 30p 470p 1n)
 rclk90 clk90s clk90 50
 
-* End training at the second clk250 rise
-* The words and the mode are sources, 250 ps after a clk250 rise and so 1.7 ns clear of the lane's
-* retiming edge. The control block checks that clk250 rises within 1 ns before the switch.
-vmode mission 0 pwl(0 0 7.86n 0 7.9n {vdd})
+* Mismatch draws in place of kit flop logic
+* A sample's seed gives each device its deviations in netlist order, so these resistors take the
+* 24 draws of each of 32 kit transistors before the mode flops and 386 after the train inverter.
+* Every design device then keeps the deviations that the same seed gave it beside the transistor
+* word logic.
+.subckt mismatch_draws1 node
+rdraw1 node 0 r='1g + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1)'
+rdraw2 node 0 r='1g + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1)'
+rdraw3 node 0 r='1g + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1) + 0*agauss(0, 1, 1)'
+.ends mismatch_draws1
+.subckt mismatch_draws32 node
+x1 node mismatch_draws1
+x2 node mismatch_draws1
+x3 node mismatch_draws1
+x4 node mismatch_draws1
+x5 node mismatch_draws1
+x6 node mismatch_draws1
+x7 node mismatch_draws1
+x8 node mismatch_draws1
+x9 node mismatch_draws1
+x10 node mismatch_draws1
+x11 node mismatch_draws1
+x12 node mismatch_draws1
+x13 node mismatch_draws1
+x14 node mismatch_draws1
+x15 node mismatch_draws1
+x16 node mismatch_draws1
+x17 node mismatch_draws1
+x18 node mismatch_draws1
+x19 node mismatch_draws1
+x20 node mismatch_draws1
+x21 node mismatch_draws1
+x22 node mismatch_draws1
+x23 node mismatch_draws1
+x24 node mismatch_draws1
+x25 node mismatch_draws1
+x26 node mismatch_draws1
+x27 node mismatch_draws1
+x28 node mismatch_draws1
+x29 node mismatch_draws1
+x30 node mismatch_draws1
+x31 node mismatch_draws1
+x32 node mismatch_draws1
+.ends mismatch_draws32
+.subckt mismatch_draws3 node
+x1 node mismatch_draws32
+x2 node mismatch_draws32
+x3 node mismatch_draws32
+.ends mismatch_draws3
+.subckt mismatch_draws12 node
+x1 node mismatch_draws3
+x2 node mismatch_draws3
+x3 node mismatch_draws3
+x4 node mismatch_draws3
+.ends mismatch_draws12
+
+* Release the mode flops before the first clk250 rise
+vrst rsts 0 pwl(0 0 1n 0 1.05n {vdd})
+rrst rsts rstb 1k
+
+* End training on the second clk250 rise after reset
+xdraws1 draws mismatch_draws32
+xmode1 mode1 clk250 vddb rstb vddb 0 sg13g2_dfrbpq_1
+xmode2 mission clk250 mode1 rstb vddb 0 sg13g2_dfrbpq_1
 xtrain train mission vddb 0 sg13g2_inv_1
+xdraws2 draws mismatch_draws12
+xdraws3 draws mismatch_draws1
+xdraws4 draws mismatch_draws1
+rdraws draws 0 1
 
 * Words, 1010 while training, then PRBS7 words 3 to 6 of x^7 + x^6 + 1 from the all-zero state
+* The words change 250 ps after a clk250 rise and so 1.7 ns clear of the lane's retiming edge. The
+* control block checks that clk250 rises within 0.5 ns of the first change.
 vd0 d0 0 pwl(0 {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0)
 vd1 d1 0 pwl(0 0 7.89n 0 7.93n {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0)
 vd2 d2 0 pwl(0 {vdd} 7.89n {vdd} 7.93n 0)
@@ -67,8 +133,8 @@ xclock clk0 clk90 0 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 txckp txckn
 xlane d0 d1 d2 d3 d4 d5 d6 d7 clk0 clk90 c500 c500b c250 c250b train
 + pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 txd vdd 0 tx_lane
 cl125 clk125 0 10f
-* clk250 load, eleven kit flop clock pins of 2.8 fF
-cl250 clk250 0 30f
+* clk250 load, nine kit flop clock pins of 2.8 fF
+cl250 clk250 0 25f
 
 * Quiet neighbours, held low by 30 ohm and terminated like the lane
 rnb1 nb1 0 30
@@ -145,12 +211,11 @@ if tswitch < 0
   quit 1
 end
 
-* Check that the switch lies within 1 ns after the second clk250 rise, so that the words change
-* clear of the lane's retiming edge at this corner
+* Check that the second clk250 rise lies within 0.5 ns of the word change at 7.89 ns
 let tclk250 = -1
 meas tran tclk250 when v(clk250)=$&half rise=2
-if (tclk250 < 0) | (tswitch < tclk250) | (tswitch > tclk250 + 1n)
-  echo "match: the switch at $&tswitch s is not within 1 ns after the second clk250 rise"
+if (tclk250 < 7.39n) | (tclk250 > 8.39n)
+  echo "match: the second clk250 rise at $&tclk250 s is not within 0.5 ns of the word change"
   quit 1
 end
 let tstop = time[length(time) - 1]
