@@ -24,8 +24,8 @@ vclk90 clk90_src 0 pulse(0 {vdd} 250p 30p 30p 470p 1n)
 rclk90 clk90_src clk90 50
 
 * Logic reset
-* Release at 5.5 ns, after the receive divider's edge near 4 ns (4.5 ns at slow)
-* and before the first PRBS word is registered near 7 ns. The RX word clock then
+* Release at 5.5 ns, after the receive divider's edge at 3.2 to 3.7 ns (4.5 ns at
+* slow) and before the first PRBS word is registered near 7 ns. The RX word clock then
 * takes the same phase at every corner, and the first PRBS word fills an RX word.
 vrst rst_src 0 pwl(0 {vdd} 5.5n {vdd} 5.55n 0)
 rrst rst_src rst 1k
