@@ -186,7 +186,7 @@ xrxb sdata sckp sckn rxrst q0 q1 q2 q3 q4 q5 q6 q7 rclk250 vdd 0 rx_back
 * Factor with KLU, which saves 7% to 17% of the run
 * vntol and abstol: looser Newton limits save 7% of the iterations and move no edge by 0.05 ps
 .options klu vntol=1e-4 abstol=1e-9
-* Step at most 6 ps, which keeps every edge within 1.2 ps of a run with 2 ps steps. With 10 ps
+* Step at most 6 ps, which keeps every edge within 1.3 ps of a run with 2 ps steps. With 10 ps
 * steps the sampler's edges fall 3.4 ps late.
 .tran 2p 23n 0 6p
 

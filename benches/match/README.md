@@ -14,7 +14,7 @@ The run folder is `build/run/match-CORNER`. The script calls `benches/zcal/calib
 
 ## Timeline
 
-The words are ideal sources that change 250 ps after a `clk250` rise, which leaves 1.7 ns to the lane's retiming edge on the falling `clk250` edge. The mode comes from the kit flops on `clk250`, so the switch, and with it every timing window, follows `clk250` at each corner as the lane logic does. The TX divider starts with `c500` and `c250` high, so `clk250` first falls at 1.6 ns and retimes the 1010 words into the lane, and the lane's retiming flops start at 1, so the TX pad idles high until the first training edge at 5.8 ns. The channel therefore carries only that idle level into the edges that are timed.
+The words are ideal sources that change 250 ps after a `clk250` rise, which leaves 1.7 ns to the lane's retiming edge on the falling `clk250` edge. The mode comes from two kit flops on `clk250`, so the switch, and with it every timing window, follows `clk250` at each corner as the lane logic does. The TX divider starts with `c500` and `c250` high, so `clk250` first falls at 1.6 ns and retimes the 1010 words into the lane, and the lane's retiming flops start at 1, so the TX pad idles high until the first training edge at 5.8 ns. The channel therefore carries only that idle level into the edges that are timed.
 
 | time (typical) | event |
 |---|---|
@@ -25,11 +25,11 @@ The words are ideal sources that change 250 ps after a `clk250` rise, which leav
 | 13.4 ns | first PRBS7 bit at the TX pad |
 | 23 ns | end of the transient |
 
-The training launch is timed from 3.5 ns to 0.1 ns before the switch, which holds 4 edges (2 rising on CKP and 2 falling on CKN). The mission launch is timed from 1 ns after the switch to 1.5 ns before the end, which holds 17 edges, and the sampler sees 13 data edges from 3 ns after the switch. The log's last `match:` line gives these counts.
+The training launch is timed from 3.5 ns to 0.1 ns before the switch, which holds 4 edges at typical (2 rising on CKP and 2 falling on CKN) and 5 at slow. The mission launch is timed from 1 ns after the switch to 1.5 ns before the end, which holds 17 edges, and the sampler sees 13 data edges at typical (12 at slow) from 3 ns after the switch. The log's last `match:` line gives these counts.
 
-The forwarded clock starts from the operating point, and the channel's lowest skin-loss branch has a time constant of about 5 ns, so the RX clock legs still settle by about 2 ps over the mission window. Moving the window against the clock's start therefore moves `leg_skew_ps` and the `sample_*` figures by about 1 ps for every 3 ns.
+The forwarded clock starts from the operating point, and the channel's lowest skin-loss branch has a time constant of about 5 ns, so the RX clock legs still settle by about 2 ps over the mission window. Moving the window against the clock's start therefore moves `leg_skew_ps` by about 1 ps and the `sample_*` figures by up to 2 ps for every 3 ns.
 
-The time step is at most 6 ps, which keeps every edge within 1.2 ps of a run with 2 ps steps. With 10 ps steps the sampler's edges fall 3.4 ps late.
+The time step is at most 6 ps, which keeps every edge within 1.3 ps of a run with 2 ps steps. With 10 ps steps the sampler's edges fall 3.4 ps late.
 
 ## Mismatch samples
 
