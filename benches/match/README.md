@@ -25,7 +25,7 @@ The words are ideal sources that change 250 ps after a `clk250` rise, which leav
 | 13.4 ns | first PRBS7 bit at the TX pad |
 | 23 ns | end of the transient |
 
-The training launch is timed from 3.5 ns to 0.1 ns before the switch, which holds 4 edges at typical (2 rising on CKP and 2 falling on CKN) and 5 at slow. The mission launch is timed from 1 ns after the switch to 1.5 ns before the end, which holds 17 edges, and the sampler sees 13 data edges at typical (12 at slow) from 3 ns after the switch. The log's last `match:` line gives these counts.
+The training launch is timed from 3.5 ns to 0.1 ns before the switch, which holds 4 edges at typical (2 rising on CKP and 2 falling on CKN), 5 at slow and 6 at fast. The mission launch is timed from 1 ns after the switch to 1.5 ns before the end, which holds 17 edges, and the sampler sees 13 data edges at typical (12 at slow) from 3 ns after the switch. The log's last `match:` line gives these counts.
 
 The forwarded clock starts from the operating point, and the channel's lowest skin-loss branch has a time constant of about 5 ns, so the RX clock legs still settle by about 2 ps over the mission window. Moving the window against the clock's start therefore moves `leg_skew_ps` by about 1 ps and the `sample_*` figures by up to 2 ps for every 3 ns.
 
