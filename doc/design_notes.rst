@@ -1517,3 +1517,121 @@ first three attempts has a recorded run.
        which the clock bench's ``clock_leg_skew`` row catches (173 ps
        against 12.5 ps) in every CI run. No fault aimed at a model row is
        built (``fault_circuit_model``).
+
+Bench cost
+----------
+
+These trials cut the CPU of the benches that CI runs. Each was measured on
+the extracted sampler, SR latch and delay inverter with the other cells as
+schematics, in hand runs or ``signoff sim`` at a load of 4 to 7 on 8 cores,
+against a reference of the same deck with a finer step where edges could
+move. Run folders are under ``build/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane's one-point characterisation, first try: the clock deck ran
+       the corner's supply alone, the legs moved by 1.07 and 1.70 ps at
+       typical, and the trained deskew code moved from 22 to 23 at typical
+       and from 22 to 20 at slow (``lanecut-new-typical``,
+       ``lanecut-new-slow``; both lanes still ran 0 errors in 128 bits).
+     - ngspice shares its time steps over the three supplies of one deck,
+       so a one-supply deck takes other steps, and training on the model is
+       that sensitive. With one supply the deck's ``estimates`` vector also
+       became a scalar and failed at slow.
+     - The one-point run keeps all three supplies at the corner's
+       temperature and keeps the corner's row. Its tables equal the full
+       grid's rows at typical and slow (``lanecut-final-CORNER`` against
+       ``lanecut-base-typical`` and ``lanecut-charfull-slow``).
+   * - Leaving both 1.20 V points out of the drift bench read 11.36 and
+       16.32 ps at typical and slow, not 11.48 and 17.96 ps
+       (``driftcut-base-CORNER``).
+     - At -40 C the falls' delay dips at 1.20 V (208.98, 207.26 and
+       211.26 ps at slow for 1.14, 1.20 and 1.26 V), so 1.20 V is the
+       span's low end at slow and typical.
+     - Only 1.20 V at 125 C is left out, where the delay falls with supply
+       at every corner. The bench costs 15 to 20% less a corner.
+   * - A 20 ps step in the drift deck moved the sampler's edges 4.4 to
+       7.4 ps from a 2 ps-step reference at slow, 1.14 V, 125 C, for 15%
+       fewer iterations (``driftcut-exp-slow``).
+     - Past the 10 ps limit the step is set by truncation error and the
+       edges drift together.
+     - Kept at 10 ps, where the edges lie 1.5 to 2.4 ps late against the
+       reference and the delays that the row reads within 0.8 ps.
+   * - A 1 Tohm shunt on every node cut the drift deck's operating point
+       from 2,848 to 1,670 iterations but settled the TX divider in its
+       other state (``driftcut-exp-slow``).
+     - The TX clock divider is bistable, and the route to the operating
+       point picks its state.
+     - The operating point is left as it was.
+   * - The match deck's mode from a PWL source at 7.9 ns switched only
+       38 ps after the clk250 rise at slow, lost a training edge, and read
+       launch_train_ps 3.2 against 6.5 ps (``matchcut-slow``).
+     - The clk250 rise moves with the corner, and a fixed time does not.
+     - Two kit mode flops on clk250 make the switch. The words are PWL
+       sources 1.7 ns clear of the retiming edge, with a check.
+   * - Taking the word logic out of the match deck gave every design device
+       other mismatch deviations for the same seed: sample 9 read 43.8 ps
+       against 53.7 ps (``matchcut-s9new``), and a stand-in of four draws a
+       transistor read 15.8 ps (``matchcut-s9draw``).
+     - A sample's seed gives the devices their deviations in netlist order,
+       24 draws a kit transistor.
+     - Resistors that take 24 draws for each transistor taken out, in the
+       same places, so every sample keeps its draws. Sample 9 reads
+       53.75 ps (``matchcut-s9final``).
+   * - Starting the match deck's divider in its other state made the pad
+       fall at 1.35 ns, and the data delays moved by +3.8 and -4.0 ps
+       (``matchcut-t10``).
+     - The serializer's operating point then had both halves low.
+     - ``.ic`` on the lane's eight retiming flops at 1
+       (``matchcut-n10``, data delays within 0.02 ps).
+   * - The match deck's operating point by source stepping started the
+       serializer's last latch low, and sample figures moved by up to 8 ps
+       (``matchcut-n6s``).
+     - As in the entry above.
+     - Not adopted. With one more ``.ic`` it matched to 0.007 ps
+       (``matchcut-n6s2``), but it saved 6% and was not run at the other
+       corners and samples.
+   * - The match deck at a 10 ps step put its edges 3.2 to 3.4 ps from a
+       2 ps run, 20 ps 6.8 ps, Gear at 10 ps 7.8 ps
+       (``matchcut-r2short``).
+     - The old deck's 10 ps step already missed the 2 ps comparison.
+     - 6 ps, within 1.25 ps of the 2 ps run. Without KLU the operating
+       point was faster but each transient iteration 19% dearer
+       (``matchcut-tr3A``, ``matchcut-tr3B``), so KLU stays.
+   * - Power decks with a 50 ps step saved nothing and moved the sckn edges
+       by up to 9.7 ps, and with trtol=14 they saved 9% but moved sckn by
+       6.5 ps and the data pad by 4.0 ps (``midbench-power-trial``,
+       ``midbench-power-trtol``).
+     - Both decks are held by truncation error, not by the 20 ps step.
+     - The decks keep ``.tran 20p`` and the default trtol, and stop at
+       23 ns, just after the window.
+   * - Back-start runs with a 20 ps step moved clka, ckpa and the word bits
+       by up to 5.3 ps (``midbench-back-trial``).
+     - The back end's edges need the 10 ps step.
+     - The runs keep 10 ps and stop at 15.1 ns, just after the words are
+       read.
+   * - The calibration search with xtrtol=7 stopped on a timestep too small
+       in the zq pad's ESD diode in typical sample 3, and with xtrtol=3
+       sample 1's search ended one code off
+       (``build/signoff/saulane.sim.zcal-s3new``).
+     - The comparator's decisions near its threshold move with the step
+       control, by up to 100 ps.
+     - The search keeps trtol at 1 and stops 4 ns after done.
+   * - The sampler's fine pass with a 10 ns hold read sample 2's rising trip
+       0.5 mV low, and a 13 mV fine falling ramp left slow's coarse trip
+       3.25 mV high and failed (``midbench-sampler-ref-s2``).
+     - The kickback takes the reference about 17 mV low at the first clock
+       edges, and it settles over some 40 ns.
+     - The fine pass holds 30 ns before its rising ramp and 14 ns before its
+       falling one, and runs 8 mV past the coarse trip. It matches the old
+       deck at 14 points.
+   * - The front end's ramp in 100 and 50 ps steps moved the rising
+       crossings by up to 2.96 ps against a 10 ps step
+       (``midbench-frontend-ref``).
+     - The crossing is read between steps.
+     - 20 ps steps, within 1 ps at every corner tried.
