@@ -2,7 +2,7 @@
 
 saulane is one slice of a die-to-die PHY for chiplets on an organic package, on IHP SG13G2 1.2 V CMOS. A slice carries 16 single-ended data lanes, a Valid lane and a Track lane at 2 Gb/s NRZ, and a differential forwarded clock at 1 GHz. Clocking is half rate: the even sampler fires on the rising edge of the CKP leg and the odd sampler on the rising edge of the CKN leg. The TX launches the clock 0.5 UI (250 ps) after the data, and the clock and data paths are built from the same cells so that they match at the sampler and move together with supply and temperature. There is no equaliser. The slice trains itself: the logic calibrates the driver impedance against an off-chip 300 ohm resistor, centres every lane's deskew code on its own edges, and the Track lane keeps the codes centred.
 
-This release holds one data lane and the whole RX clock distribution (both legs' spine drivers and all 36 clock leaves) as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The sampler, the SR latch and the delay inverter are drawn and checked in their own configurations, but the lane still simulates their schematics (see [Drawn cells](#drawn-cells)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
+This release holds one data lane and the whole RX clock distribution (both legs' spine drivers and all 36 clock leaves) as transistors, the impedance calibration replica, the training logic in SystemVerilog, the bit-by-bit C++ model of the whole slice around the Verilated logic, the package channel model and the measurement code. Idle and wake are in the logic and the model. The sampler, the SR latch and the delay inverter are drawn, checked in their own configurations and simulated extracted in every bench of the slice (see [Drawn cells](#drawn-cells)), and `doc/datasheet.rst` is the guide for the user who integrates the slice.
 
 ## Block diagram
 
@@ -126,7 +126,7 @@ Run one bench at one corner (typical, slow or fast):
 make lane CORNER=slow
 ```
 
-The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model. `make plots` remakes every committed plot from the run that `doc/results_values.csv` names, drawing the channel, eye, margin and training plots from the run folders that it left in `build/signoff/saulane/spec`, so it runs no bench and needs that CI run's folders on the machine (the layout plot comes from the built GDS). `make plots-hand` draws the eye, margin and training plots from hand runs on the extracted drawn cells instead: the lane at slow, about 40 CPU minutes, and the model bench at each corner, about 15 CPU minutes each. After a CI run, `make results-tables RESULTS_RUN="CI of NAME"` rewrites the results tables of this README and of the datasheet from the values that `signoff run` left in `build/signoff/saulane/spec/values.csv`, with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make lane-step` steps a lane's deskew code under data at slow, `make lane-track` runs the Track lane on transistors, and `make lane-wake` wakes the data lane under the token, the preamble and PRBS7 (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The run folder is `build/run/lane-CORNER`. The lane bench first calibrates the driver on the transistor replica, characterises the blocks at that corner (`benches/model/characterise`), trains the slice on the model and writes the codes it found to `codes.txt`, and only then simulates the transistor lane with them. Other benches run the same way (`make model-bench`, `make zcal`, `make power`, `make match`, `make drift`, `make clock`, `make clock-pins`, `make back-start`, `make deskew`, `make sampler`, `make channel`, or `benches/run_deck DECK` with `CORNER` set). `make logic-bench` runs the logic's self-checking bench around the model. `make plots` remakes every committed plot from the run that `doc/results_values.csv` names, drawing the channel, eye, margin and training plots from the run folders that it left in `build/signoff/saulane/spec`, so it runs no bench and needs that CI run's folders on the machine (the layout plot comes from the built GDS). `make plots-hand` draws the eye, margin and training plots from hand runs on the extracted drawn cells instead: the lane at slow, about 40 CPU minutes, and the model bench at each corner, about 15 CPU minutes each. After a CI run, `make tables RUN_NAME="CI of NAME"` takes the run's `build/signoff/saulane/spec/values.csv` into `doc/results_values.csv`, with the figures that the benches printed into `doc/results_printed.csv`, and rewrites the results tables of this README and of the datasheet with the figures of other runs that `doc/results_extra.toml` lists (`tools/results_tables.py --help`). `make test-tables` checks that the committed tables equal what the kept values give, and `make tables` without a run name writes them again after an edit of `signoff/pending`, whose rows the datasheet's open items repeat. `make flow` takes the slice logic with its gearboxes through the stock OpenROAD flow, as CI does (`benches/flow/README.md`). Some runs stay outside CI because of their length: `make lane-prbs15` runs the lane on PRBS15 (`benches/lane/README.md`), `make lane-step` steps a lane's deskew code under data at slow, `make lane-track` runs the Track lane on transistors, and `make lane-wake` wakes the data lane under the token, the preamble and PRBS7 (`benches/lane_runs/README.md`). CI runs `.ci/run`, which runs `make setup`, builds from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Training
 
@@ -255,7 +255,7 @@ The slice's benches now simulate the extracted sampler, SR latch and delay inver
 |---|---|---|
 | `logic_vote_sign.patch` | the shared eye trainer takes the even sampler's vote with the wrong sign | `logic_failures` |
 | `frontend_replica_sink.patch` | the threshold replica's sink resistor at four times the front end's | `frontend_offset` |
-| `clock_leg_slip.patch` | the CKN leg's own copy of the clock buffer with its last stage a decade small, 173 ps of leg skew at typical (clock bench by hand, schematic) | `clock_leg_skew` |
+| `clock_leg_slip.patch` | the CKN leg's own copy of the clock buffer with its last stage a decade small, 161.7, 144.1 and 114.6 ps of leg skew at typical, slow and fast (`clock_skew` bench by hand on a patched copy, schematic and extracted layout, `build/run/clockcut-fault-CORNER`) | `clock_leg_skew`, on the `clock_skew` bench, which runs the clock deck at the corner's own point alone (about 37 CPU s a corner) |
 | `delay_inverter_mid_via.patch` | the delay inverter's layout without the via that takes its middle node into the second stage | LVS of `signoff/delay_inverter.toml` |
 
 ## Drawn cells
