@@ -50,7 +50,7 @@ The chain's cost at typical and slow was measured by hand (`EXTRACTED=build/extr
 | lane deck | 772.7 (100 ns) | 697.6 (88 ns) | 649.1 (88 ns) |
 | whole chain (`bench_cpu_s`) | about 1,080 | 865.2 | 822.3 |
 
-The run before did not print its training's CPU, and 3.8 CPU s is the same model run (with its idle and wake) repeated by hand on its tables. At the corner's own point the tables of `--corner-only` are the full grid's rows, number for number, at typical and slow (`build/run/lanecut-charfull-CORNER`, the full grid made beside them), and the training and the model's figures on them are the same. The clock run keeps all three supplies for that reason. A clock run of the corner's supply alone took other time steps and moved the legs by 1.1 and 1.7 ps at typical and by 0.1 ps at slow, and the trained deskew code then moved from 22 to 23 at typical and from 22 to 20 at slow (`build/run/lanecut-new-CORNER`).
+Run as CI runs it (`signoff sim signoff/saulane.toml lane --corner CORNER`, load 3 to 13 on 8 cores), the chain took 845.5 CPU s at slow and 901.8 at fast, with 128 bits compared and 0 errors at both. The run before did not print its training's CPU, and 3.8 CPU s is the same model run (with its idle and wake) repeated by hand on its tables. At the corner's own point the tables of `--corner-only` are the full grid's rows, number for number, at typical and slow (`build/run/lanecut-charfull-CORNER`, the full grid made beside them), and the training and the model's figures on them are the same. The clock run keeps all three supplies for that reason. A clock run of the corner's supply alone took other time steps and moved the legs by 1.1 and 1.7 ps at typical and by 0.1 ps at slow, and the trained deskew code then moved from 22 to 23 at typical and from 22 to 20 at slow (`build/run/lanecut-new-CORNER`).
 
 ## PRBS15
 
