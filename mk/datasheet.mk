@@ -41,7 +41,7 @@ PLOT_RUN = $(shell sed -n 's/^# run: //p' $(KEPT_VALUES) 2> /dev/null)
 plot-source:
 	@[ -f $(KEPT_VALUES) ] || { echo "plots: no $(KEPT_VALUES), take a run in with make tables" >&2; exit 1; }
 	@[ -f $(SIGNOFF_SPEC)/values.csv ] || { echo "plots: no $(SIGNOFF_SPEC)/values.csv, the folders of $(PLOT_RUN) are not here" >&2; exit 1; }
-	@grep -v '^#' $(KEPT_VALUES) | cmp -s - $(SIGNOFF_SPEC)/values.csv \
+	@[ "$$(grep -v '^#' $(KEPT_VALUES))" = "$$(tr -d '\r' < $(SIGNOFF_SPEC)/values.csv)" ] \
 	  || { echo "plots: $(SIGNOFF_SPEC) holds another run than $(PLOT_RUN) of $(KEPT_VALUES)" >&2; exit 1; }
 	@echo "plots: drawing from $(SIGNOFF_SPEC), $(PLOT_RUN)"
 

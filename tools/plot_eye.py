@@ -135,7 +135,7 @@ def main():
     axes.set_xlim(0, 2)
     axes.set_xlabel("time (UI of 500 ps)")
     axes.set_ylabel("RX pad (V)")
-    axes.set_title(f"RX-pad eye at slow (ss, 1.14 V, 125 C), neighbours switching (schematic)\n"
+    axes.set_title(f"RX-pad eye at slow (ss, 1.14 V, 125 C), neighbours switching\n"
                    f"run {name}: {figures['eye_height_mv']:.0f} mV high, {figures['eye_width_ui']:.3f} UI wide")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
