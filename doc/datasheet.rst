@@ -1169,7 +1169,7 @@ Energy and power
 ----------------
 
 Energy per bit at typical and slow by part, from the power bench
-(``benches/power/``). The typical column is from CI of cd81e22 (schematic and
+(``benches/power/``). The typical column is from CI of 9a3853f (schematic and
 extracted layout), and the slow column from ``make power`` on an earlier
 release, before the full-size replica and the clock distribution
 (``build/run/txbench-power-slow``, schematic). It counts one data lane with its
@@ -1330,7 +1330,7 @@ is written from that file with the results table, by ``make tables``.
    * - ``frontend_split_skew``
      - with the front end's trip point on the termination's mid-rail, rise_fall.sp's fall minus rise split reaches 4.8, 10.1, 12.7 and 12.7 ps at typical, fast, sf_hot and ff_hot (2.6, 2.6, 7.5 and 5.5 ps before; hand runs build/run/fe-base and fe-new of the front end's sixth round, before the clock distribution); inside the 15 ps row, over the timing budget's 7.5 ps line at fast and at those crossed corners
    * - ``datasheet_eye_plots``
-     - the datasheet plots the RX-pad eye at slow only (doc/lane_eye.png, CI of cd81e22); the RX-pad eyes at typical and fast and the sampler-input eyes at each corner are not plotted yet, though each lane run of CI leaves the RX-pad folded eye (eye_fold.txt) that tools/plot_eye.py reads
+     - the datasheet plots the RX-pad eye at slow only (doc/lane_eye.png, CI of 9a3853f); the RX-pad eyes at typical and fast and the sampler-input eyes at each corner are not plotted yet, though each lane run of CI leaves the RX-pad folded eye (eye_fold.txt) that tools/plot_eye.py reads
    * - ``sampler_aperture_budget``
      - half the sampler's aperture at slow is 24.8 ps (aperture_s 49.5 ps in the characterisation's sampler table of the model bench, extracted sampler, CI of 9a3853f; 17.1 and 7.4 ps at typical and fast), against the timing budget's 20 ps line for the sampler aperture and the clock-path jitter together, before any clock-path jitter is counted; the model's margin rows carry the measured aperture, so the budget's left-over falls by at least 4.8 ps at slow
    * - ``budget_terms_unmeasured``
