@@ -1314,7 +1314,7 @@ is written from that file with the results table, by ``make tables``.
    * - ``ck_spacing_slow``
      - CKP rise to the next CKN rise at the samplers is 480.7 ps at slow against 493.8 and 494.2 ps at typical and fast in the lane bench (ck_spacing_ps, CI of 9a3853f), 472.5 to 495.7 ps at the TX pads over eleven corners with this release's cells (make tx-spacing, build/run/tx_clock_spacing-CORNER); the kit's buf_4 before each leg's select delays a clk90 rise 4 to 15 ps more than a fall, and the data lane's own buf_4 gives its odd bits the same, so launch stays matched; a balanced buffer (tx_clock_spacing.sp: 495.9 to 501.7 ps) on the select clocks too lost a training edge at the TX pads in 3 of 10 match mismatch samples and was taken out
    * - ``lane_cpu``
-     - the lane deck costs 4.16, 4.10 and 4.37 CPU s a simulated bit at typical, slow and fast (732.8, 721.8 and 768.8 CPU s for 88 ns, CI of 9a3853f at a load of about 8 on 8 cores), against the aim of 4; with the 88 ns run and the one-point characterisation each corner's whole chain took 899 to 957 CPU s there. Three attempts at the CPU a bit, each with the 7 ps step that holds the edges within 2 ps (xtrtol and KLU; a 20 ps step; the step trials of benches/lane/README.md, doc/design_notes.rst, Lane bench and TX, where only the trials with a kept run folder are counted): each Newton iteration costs about 21 ms for about 1,600 PSP transistors and a time point takes about 3.8 iterations, and something switches at nearly every instant, so 4 CPU s a bit needs about a 7.5 ps average step
+     - the lane deck costs 4.16, 4.10 and 4.37 CPU s a simulated bit at typical, slow and fast (732.8, 721.8 and 768.8 CPU s for 88 ns, CI of 9a3853f at a load of about 8 on 8 cores), against the aim of 4; with the 88 ns run and the one-point characterisation each corner's whole chain took 899 to 957 CPU s there. Attempts at the CPU a bit (doc/design_notes.rst, Lane bench and TX): xtrtol and KLU (build/run/lane-new-typical); a 20 ps step, which moved edges by 4.7 ps and has no recorded run; and a set of step and tolerance trials, four of them with runs (lanecpu-base, lanecpu-full-typical, lanecpu-ref, lanecpu-step7), which kept the 7 ps step that holds the edges within 2 ps. Each Newton iteration costs about 21 ms for about 1,600 PSP transistors and a time point takes about 3.8 iterations, and something switches at nearly every instant, so 4 CPU s a bit needs about a 7.5 ps average step
    * - ``char_cpu``
      - the model bench's full characterisation took 277 CPU s at typical by hand at a load of 6 to 7 (build/signoff/saulane.sim.model) against an aim of 240 s, and the lane's one-point characterisation 144 to 153 CPU s a corner in CI of 9a3853f; second attempt recorded: Gray-order codes with 1 Gohm shunts in the zcal table and KLU in char_launch pay for most of the 30% that the data path's accuracy costs, and no step, tolerance or solver setting of the other decks gained iterations within the tables' resolution; device evaluation is about 78% of every deck
    * - ``fault_circuit_model``
