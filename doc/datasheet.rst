@@ -1318,7 +1318,7 @@ is written from that file with the results table, by ``make tables``.
    * - ``char_cpu``
      - the model bench's full characterisation took 277 CPU s at typical by hand at a load of 6 to 7 (build/signoff/saulane.sim.model) against an aim of 240 s, and the lane's one-point characterisation 144 to 153 CPU s a corner in CI of 9a3853f; second attempt recorded: Gray-order codes with 1 Gohm shunts in the zcal table and KLU in char_launch pay for most of the 30% that the data path's accuracy costs, and no step, tolerance or solver setting of the other decks gained iterations within the tables' resolution; device evaluation is about 78% of every deck
    * - ``fault_circuit_model``
-     - fault aimed at a model row not built after four attempts. Three before the distribution: the model's margins hold 0.41 UI against 0.15 and the deskew reach takes in any common clock shift modulo one UI, and a CKN buffer fed from CKP or 30 fF on the CKN receiver made char_clock refuse the edges (a crash, which is no catch). Fourth, with the distribution: one leg's spine driver with its last stage a decade small (3.2 and 7 um) or its third stage at 1.25 and 2.75 um parts the legs by 173 and 159 ps at typical (clock bench by hand at typical, schematic), but on the model bench at slow the slipped leg gives edges 28.7 ps unsteady at 1.14 V and -40 C, or none, so char_clock refuses it again; at typical the margins would fall by about half the skew, to about 0.19 UI (estimate, not run). The decade slip is kept as the fault clock_leg_slip, which the clock bench's clock_leg_skew row catches (173 ps against 12.5)
+     - fault aimed at a model row not built. Four tries are described in doc/design_notes.rst (Planted fault on a model row), and none of them has a kept run, so none is counted as a recorded attempt. Three before the distribution: the model's margins hold 0.41 UI against 0.15 and the deskew reach takes in any common clock shift modulo one UI, and a CKN buffer fed from CKP or 30 fF on the CKN receiver made char_clock refuse the edges (a crash, which is no catch). Fourth, with the distribution: one leg's spine driver with its last stage a decade small (3.2 and 7 um) or its third stage at 1.25 and 2.75 um parts the legs by 173 and 159 ps at typical (clock bench by hand at typical, schematic), but on the model bench at slow the slipped leg gives edges 28.7 ps unsteady at 1.14 V and -40 C, or none, so char_clock refuses it again; at typical the margins would fall by about half the skew, to about 0.19 UI (estimate, not run). The decade slip is kept as the fault clock_leg_slip, which the clock bench's clock_leg_skew row catches (173 ps against 12.5)
    * - ``deskew_centre``
      - the model samples at the sampler's decision flip, 46.2 ps (rising data) and 30.9 ps (falling data) after the clock crossing at typical on the clock distribution (build/run/lane-typical), and takes the data path's 1010 term, so the trained codes are 22, 22 and 23 at typical, slow and fast (lane bench, CI of 9a3853f) against the mid code 16; the data path's copy of the spine driver is sized to follow its twin within 1 ps at typical, because path_match reads the clock crossing (22.9 ps at typical without mismatch, CI of 9a3853f): a copy slower by 18 ps would move the codes about 2 codes down and raise path_match's nominal figure to about 27 ps, and the 10 mismatch samples have spread about 23 ps about it; training_skews stays a listed miss. Attempt 1 with the distribution
    * - ``char_rx_accuracy``
