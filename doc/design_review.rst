@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 The first table holds the eight faults that review found, the second the five
 cases found by a later reading of the plan, the third the cases found in the
-first lane and the training plan, and the fourth those found in the trained
-release. Each row gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. A row whose fix is not built
+first lane and the training plan, the fourth those found in the trained
+release, and the fifth those found in the clock-distribution release. Each
+row gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. A row whose fix is not built
 says so, and names its key in ``signoff/pending`` where it has one. Figures
 marked CI of 09315fd come from ``.ci/run`` on that release.
 
@@ -537,3 +538,165 @@ Rows whose fixes are not built say so.
        mismatch across its samples (up to 32.1 ps, over its 12.5 ps line).
        The model's margin rows, at least 0.352 UI a side (model, CI of
        f998479). No check compares the terms with their lines.
+
+Clock-distribution release
+--------------------------
+
+These cases come from a reading of the release with the whole clock
+distribution, the drawn cells and the lean logic, with runs of the benches it
+doubted, and from a reading of the changed plan (findings 43 to 48). Rows
+whose fixes are not built say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The clock pads' common mode is not terminated, so each single-ended
+       clock front end trips off its own pad's crossing and multiplies the
+       TX's edge imbalance by 2.2 to 2.6.
+     - high
+     - Each clock pad terminated as a data pad, 50 ohm to the data
+       termination's mid-rail. Not built yet.
+     - path_match (``saulane:spec:path_match`` in ``signoff/pending``).
+   * - 30
+     - The front end takes about 190 ps, moves 0.25 ps a mV with the pad's
+       starting level and has about 7.7 mV of threshold sigma, 11 of the
+       path's 21 ps rms of split spread.
+     - high
+     - A faster front end with longer threshold devices and a per-lane offset
+       trim. Not built yet.
+     - frontend_offset, rise_fall_split and path_match;
+       ``frontend_trim_line`` in ``signoff/pending``.
+   * - 31
+     - path_match was called unmet after three attempts while its two largest
+       terms sat in the RX's own input stage.
+     - high
+     - The row stays pending, not out of reach, until findings 29 and 30 are
+       built. Its three attempts now have entries with runs
+       (doc/design_notes.rst, Path match).
+     - path_match in CI with its 10 samples.
+   * - 32
+     - The match bench times data from its pad at VDD/2 and the clock from
+       the pair's differential crossing, over a window of 13 edges.
+     - medium
+     - Not built yet.
+     - The match bench's figures.
+   * - 33
+     - The model's late margin at the sampler is 42 to 74 ps above the lane's
+       on the bits that CKP samples, because even bits leave the TX about 25
+       ps short.
+     - high
+     - Not built yet.
+     - ``model_sampler_late`` in ``signoff/pending``.
+   * - 34
+     - Nothing holds the CKP-to-CKN spacing (480 ps at slow), and the leg-
+       skew row sees identical legs.
+     - high
+     - Not built yet.
+     - ``ck_spacing_slow`` in ``signoff/pending``.
+   * - 35
+     - The dividers start together only if the clock is parked.
+     - high
+     - Not built yet.
+     - back_start_bits.
+   * - 36
+     - Supply noise reaches a 1.5 ns clock path that the data does not share.
+     - medium
+     - Not built yet.
+     - ``budget_terms_unmeasured`` in ``signoff/pending``.
+   * - 37
+     - The TX word clock is timed on the divider's wrong edge, so the TX word
+       path has about 1.9 ns where the flow credits 4 ns.
+     - high
+     - Not built yet.
+     - The flow's setup and hold rows.
+   * - 38
+     - The link reports trained on wrong data under the vote-sign fault.
+     - high
+     - Not built yet.
+     - logic_failures.
+   * - 39
+     - rx_clk is not a clock of the constraints, one reset feeds four
+       domains, and two time-outs share a count.
+     - medium
+     - Not built yet.
+     - The flow's rows.
+   * - 40
+     - The drawn cells' neighbours lost their wire estimates, and delay_match
+       and sampler_offset sit inside their sampling error.
+     - medium
+     - The layout plot now shows the sampler's core and its input pair with
+       scale bars. The rest is not built yet.
+     - delay_match (``delay_inverter:spec:delay_match``) and sampler_offset
+       in their configurations.
+   * - 41
+     - The records disagreed: design notes out of place, attempts without
+       entries, datasheet figures unlike the README's, pending rows older
+       than the tables, and no values file behind the tables.
+     - medium
+     - The run's values file is kept in ``doc/results_values.csv`` with the
+       bench logs' figures in ``doc/results_printed.csv``, the README's and
+       datasheet's tables and the datasheet's quoted figures and open items
+       are written from them and ``signoff/pending``, the pending rows are
+       restated from CI of 9a3853f, and the design notes have one heading per
+       subject and one entry per attempt.
+     - ``make test-tables`` (the generator's byte-for-byte test on the kept
+       values) and ``make test-docs``.
+   * - 42
+     - CI took 6,138 s against the 7,200 s cut, and 5,140 s with the locked
+       rows reordered.
+     - high
+     - The longest benches start first, each bench prints its CPU and has a
+       budget, the lane, match, drift, sampler, power, zcal, back_start and
+       frontend decks simulate less, and the clock leg fault runs on its own
+       short bench. CI of 9a3853f took 2,034 s on 8 cores.
+     - CI's wall time and the per-bench CPU table in the README.
+   * - 43
+     - A clock gate after the clock front ends adds a stage that the data
+       path lacks.
+     - high
+     - Not built yet.
+     - path_match and drift.
+   * - 44
+     - A spacing trim from one pattern's edge codes measures the split and
+       offsets as spacing.
+     - high
+     - Not built yet.
+     - None yet.
+   * - 45
+     - The changed budget fell short and counted the leg mismatch twice.
+     - medium
+     - The datasheet's budget takes the plan's corrected lines.
+     - The model's margin rows; ``sampler_aperture_budget`` and
+       ``budget_terms_unmeasured`` in ``signoff/pending``.
+   * - 46
+     - The offset trim has no mid-rail to find in training.
+     - high
+     - Not built yet.
+     - None yet.
+   * - 47
+     - Wake starts with the clock termination's tap at the park level.
+     - medium
+     - Not built yet.
+     - ``wake_settle`` and ``clock_restart_model`` in ``signoff/pending``.
+   * - 48
+     - The CPU target did not add up: 15,000 CPU s can't fit a 30-minute CI
+       at the last release's packing.
+     - medium
+     - CI is held within 60 minutes on 8 cores, the benches within 20,000
+       core-seconds and each to a budget (17,960 in all), and the 30-minute
+       aim stays the specification's.
+     - CI's wall time and the README's per-bench CPU table; ``ci_time`` in
+       ``signoff/pending``.
+   * - 49
+     - The model misses long-run history and the even bits' width at every
+       corner.
+     - high
+     - Not built yet.
+     - ``model_sampler_late`` in ``signoff/pending``.
