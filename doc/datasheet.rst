@@ -1065,7 +1065,7 @@ another.
      - 3 ps
      - |clock_spread_move typical|, |clock_spread_move slow| and
        |clock_spread_move fast| of move in the near-to-far spread over the
-       drift bench's six supply and temperature points
+       corner and 1.14, 1.2 and 1.26 V at -40 and 125 C
      - results table, ``clock_spread_move``
    * - Training against mission launch, the training launch error less the
        mission one
