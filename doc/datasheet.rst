@@ -1338,6 +1338,6 @@ is written from that file with the results table, by ``make tables``.
    * - ``frontend_trim_line``
      - the front end's trip point spreads -14.6 and +15.5 mV, mean and 3 sigma of 10 samples (frontend_offset, CI of 9a3853f), inside the row's 30 mV but above the timing budget's 10 mV line for a trimmed front end; no offset trim is built
    * - ``ci_time``
-     - CI of 9a3853f (.ci/run on a clean clone, empty HOME) took 2,034 s (34 minutes) on 8 cores with nothing else running, inside the 60 minutes that the release holds it to but above the specification's aim of 30 minutes: the slice's benches took 1,899 s and its faults 107 s, and the lane chains (about 20 minutes each from the start) and the twelve match runs set the time (README, Timing of the runs)
+     - CI of 9a3853f (.ci/run on a clean clone, empty HOME) took 2,034 s (34 minutes) and CI of 21b3531 2,149 s (36 minutes) on 8 cores with nothing else running, inside the 60 minutes that the release holds it to but above the specification's aim of 30 minutes: the slice's benches took 1,899 s and its faults 107 s, and the lane chains (about 20 minutes each from the start) and the twelve match runs set the time (README, Timing of the runs)
 
 .. open items: end

@@ -223,9 +223,9 @@ The flow took the layout to 0 route violations, +0.228 ns setup and +0.105 ns ho
 
 ## Timing of the runs
 
-CI (`.ci/run`) took 2,034 s (34 minutes) on 8 cores for CI of 9a3853f, on a clean clone with an empty HOME and nothing else running on the machine (load 8 to 14 from its own runs). That is inside the 60 minutes that the release holds CI to, and 4 minutes over the specification's aim of 30 minutes (`ci_time` in the pending list). Installing and building took about 2 minutes, and `make test` ran beside the sign-off. The slice's configuration took 1,899 s for its benches and 107 s for its three planted faults, which signoff runs after them, and the delay inverter, sampler and SR latch configurations ran beside it on two cores. signoff starts the runs in the order of the rows of `signoff/saulane.limits.toml`, so the flow, the three lane chains, the power bench and the three drift chains start together. The lane chains set the time: each ran 19.4 to 20.4 minutes from the start (calibration, one-point characterisation, training on the model and the 88 ns lane deck), and the twelve match runs that queue behind the first eight runs end the slice's benches about 25 minutes in. The aim of 30 minutes can't be reached at this bench set on 8 cores, because the benches' own CPU is about 12,500 s with the flow on four threads beside it.
+CI (`.ci/run`) took 2,034 s (34 minutes) on 8 cores for CI of 9a3853f, on a clean clone with an empty HOME and nothing else running on the machine (load 8 to 14 from its own runs). That is inside the 60 minutes that the release holds CI to, and 4 minutes over the specification's aim of 30 minutes (`ci_time` in the pending list). Installing and building took about 2 minutes, and `make test` ran beside the sign-off. The slice's configuration took 1,899 s for its benches and 107 s for its three planted faults, which signoff runs after them, and the delay inverter, sampler and SR latch configurations ran beside it on two cores. signoff starts the runs in the order of the rows of `signoff/saulane.limits.toml`, so the flow, the three lane chains, the power bench and the three drift chains start together. The lane chains set the time: each ran 19.4 to 20.4 minutes from the start (calibration, one-point characterisation, training on the model and the 88 ns lane deck), and the twelve match runs that queue behind the first eight runs end the slice's benches about 25 minutes in. The aim of 30 minutes can't be reached at this bench set on 8 cores, because the benches' own CPU is about 13,700 s, the flow's four threads included.
 
-Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its whole chain (calibration, characterisation, the model, every deck and the measures). The table gives them for CI of 9a3853f, with the budget that each bench is held to. The budgets add up to 17,960 core-seconds against the 20,000 allowed, and no bench's chain may take more than 30 minutes of wall time under CI's load. The flow and the logic bench printed their CPU only from the release after that run, so their rows give the flow's wall time and a hand run.
+Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its whole chain (calibration, characterisation, the model, every deck and the measures). The table gives them for CI of 9a3853f, with the budget that each bench is held to. The budgets add up to 17,960 core-seconds against the 20,000 allowed, and no bench's chain may take more than 30 minutes of wall time under CI's load. The flow and the logic bench printed their CPU only from the next commit on, so their rows give CI of 21b3531, which ran the same benches with the same figures (every value of its values file equal to that of CI of 9a3853f) and took 2,149 s, exit 0.
 
 | bench | runs in CI | CPU s in CI of 9a3853f | budget, CPU s |
 |---|---|---|---|
@@ -244,8 +244,8 @@ Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its
 | clock_pins | 3 corners | 68 | 100 |
 | frontend | 10 samples | 32 | 50 |
 | channel | typical | 0.6 | 10 |
-| logic | once | not printed in that run (26.7 CPU s by hand at load 2) | 100 |
-| flow, four threads | once | not printed in that run (691 s of wall time: synthesis 37, floorplan 16, placement 105, clock tree 25, routing 459, finish 49) | 2,800 |
+| logic | once | 24.8 (CI of 21b3531) | 100 |
+| flow, four threads | once | 1,126 (CI of 21b3531, 663 s of wall time; in CI of 9a3853f 691 s: synthesis 37, floorplan 16, placement 105, clock tree 25, routing 459, finish 49) | 2,800 |
 
 The same decks cost about twice as much CPU in CI of cd81e22, which took 6,138 s on a busier machine: its lane decks took 1,492 to 1,743 CPU s for 100 ns, where this release's hand runs of the same deck at a load of 6 took 773 CPU s. Quote a CPU figure with the load and the machine it ran on. The cuts of this release against CI of cd81e22:
 
