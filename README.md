@@ -247,17 +247,17 @@ Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its
 | logic | once | 24.8 (CI of 21b3531) | 100 |
 | flow, four threads | once | 1,126 (CI of 21b3531, 663 s of wall time; in CI of 9a3853f 691 s: synthesis 37, floorplan 16, placement 105, clock tree 25, routing 459, finish 49) | 2,800 |
 
-The same decks cost about twice as much CPU in CI of cd81e22, which took 6,138 s on a busier machine: its lane decks took 1,492 to 1,743 CPU s for 100 ns, where this release's hand runs of the same deck at a load of 6 took 773 CPU s. Quote a CPU figure with the load and the machine it ran on. The cuts of this release against CI of cd81e22:
+The same decks cost about twice as much CPU in CI of cd81e22, which took 6,138 s on a busier machine: its lane decks took 1,492 to 1,743 CPU s for 100 ns, where this release's hand runs of the same deck at a load of 6 took 773 CPU s. Quote a CPU figure with the load and the machine it ran on. The cuts of this release against CI of cd81e22, with the comparisons made in hand runs and `signoff sim` on the schematics with the extracted sampler, SR latch and delay inverter, at a load of 4 to 7 on 8 cores (run folders in `doc/design_notes.rst`, Bench cost, and the benches' READMEs):
 
 | bench | cut | figures |
 |---|---|---|
-| lane | characterisation at the corner's own supply and temperature (`characterise --corner-only`); the logic's reset released at 5.5 ns and the words read where the gearbox loads them, so the run stops at 88 ns in place of 100 ns | tables equal the full grid's rows at the corner, trained codes and the model's figures unchanged, 128 bits compared at every corner |
-| match | words from PWL sources behind two kit mode flops, training 3 ns sooner, a 6 ps step | edges within 1.25 ps of a 2 ps-step run (the old 10 ps step was 3.4 ps off), path_match and launch_offset within 0.33 ps |
-| drift | the point at 1.20 V and 125 C left out, where the delay falls with supply at every corner | the span unchanged at every corner |
-| sampler | a 4 mV ramp finds each trip, and short 0.5 mV ramps read it | the same offsets at 14 points |
+| lane | characterisation at the corner's own supply and temperature (`characterise --corner-only`); the logic's reset released at 5.5 ns and the words read where the gearbox loads them, so the run stops at 88 ns in place of 100 ns | tables equal the full grid's rows at the corner, trained codes and the model's figures unchanged (`build/run/lanecut-final-CORNER` against `lanecut-base-typical` and `lanecut-charfull-slow`), 128 bits compared at every corner in CI of 9a3853f |
+| match | words from PWL sources behind two kit mode flops, training 3 ns sooner, a 6 ps step | edges within 1.25 ps of a 2 ps-step run (the old 10 ps step was 3.4 ps off), path_match and launch_offset within 0.33 ps (`build/run/matchcut-*`) |
+| drift | the point at 1.20 V and 125 C left out, where the delay falls with supply at every corner | the span unchanged at every corner (`build/run/driftcut-base-CORNER`, `driftcut-new-CORNER`) |
+| sampler | a 4 mV ramp finds each trip, and short 0.5 mV ramps read it | the same offsets at 14 points (`build/run/midbench-sampler-ref-*`) |
 | power, zcal, back_start | each deck stops just after its last measure | every printed figure unchanged |
-| frontend | the pad ramps 80 mV either side of mid-rail at the same slope, in 20 ps steps | crossings within 1 ps of a 10 ps step |
-| clock_leg_skew | its own bench at the corner's point (`clock_skew`), so the planted fault reruns 37 CPU s a corner in place of the clock bench's seven points | the same skew as the clock bench's corner point |
+| frontend | the pad ramps 80 mV either side of mid-rail at the same slope, in 20 ps steps | crossings within 1 ps of a 10 ps step (`build/run/midbench-frontend-ref*`) |
+| clock_leg_skew | its own bench at the corner's point (`clock_skew`), so the planted fault reruns 37 CPU s a corner in place of the clock bench's seven points | the same skew as the clock bench's corner point (`build/run/clockcut-skew-CORNER`) |
 
 The lane deck is one ngspice thread with about 1,600 transistors, `xtrtol=5`, a 7 ps maximum step and KLU. Its sampler-clock and data edges lie within 1.31 ps (sdata), 1.55 ps (sckp) and 1.32 ps (sckn) of a reference with a 2 ps maximum step and default tolerances, over 30 to 40 ns at typical (the reference deck of `make lane-steps`, run by hand in `build/run/lanecpu-step7` and `build/run/lanecpu-ref`). With a 10 ps maximum step the `sckp` edges were 3.04 ps off. In CI of 9a3853f it cost 4.16, 4.10 and 4.37 CPU s a simulated bit at typical, slow and fast, against the aim of 4 (`lane_cpu` in the pending list): each Newton iteration costs about 21 ms for the PSP transistors, a time point takes about 3.8 iterations, and the edges need steps of 7 ps or less. `benches/lane/README.md` gives the run's timeline and the earlier step trials.
 
