@@ -37,7 +37,8 @@ xse data_out clock_out vdd evenp evenn vdd 0 sampler
 xso data_out ckn vdd oddp oddn vdd 0 sampler
 xle evenn evenp even evenb vdd 0 sr_latch
 xlo oddn oddp odd oddb vdd 0 sr_latch
-xdummy 0 data_out 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+* 7 um: both data edges within 1.6 ps of the clock leaf at every corner without mismatch
+xdummy 0 data_out 0 0 sg13_lv_nmos w=7u l=0.13u ng=1
 cwdata data_out 0 {wire_scale*5f}
 
 * Leaf loads: a sampler's clock pin, then the divider's and deserialiser's clock gates and the wire

@@ -46,11 +46,13 @@ echo "data_fall_ps = $&data_fall"
 echo "clock_rise_ps = $&clock_rise"
 
 * Both data edges against the clock's rising edge, which fires the samplers
+* Keep the larger magnitude: the signed worse edge flips sign between samples, and its mean and
+* sigma then describe two humps rather than either edge.
 let rise_difference = data_rise - clock_rise
 let fall_difference = data_fall - clock_rise
-let delay_difference = rise_difference
+let delay_difference = abs(rise_difference)
 if abs(fall_difference) > abs(rise_difference)
-  let delay_difference = fall_difference
+  let delay_difference = abs(fall_difference)
 end
 echo "rise_difference_ps = $&rise_difference"
 echo "fall_difference_ps = $&fall_difference"

@@ -1,5 +1,7 @@
-Delay match measure on known edges, the data path is faster
-* expect: delay_difference_ps = -20
+Delay match measure on known edges, the data path is faster on both edges
+* expect: delay_difference_ps = 20
+* expect: rise_difference_ps = -20
+* expect: fall_difference_ps = -5
 vsupply vdd 0 1.2
 vdin data_in 0 pwl(0 0 5.09n 0 5.11n 1.2 5.59n 1.2 5.61n 0)
 vdout data_out 0 pwl(0 0 5.1100n 0 5.1300n 1.2 5.6250n 1.2 5.6450n 0)
