@@ -28,8 +28,18 @@ xq7 q7 p7 vdd vss sg13g2_buf_1
 cw1 din vss {wire_scale*5f}
 cw2 ckp vss {wire_scale*8f}
 cw3 ckn vss {wire_scale*8f}
-cw4 even vss {wire_scale*4f}
-cw5 odd vss {wire_scale*4f}
+
+* sampler outputs to the SR latch, at 0.2 fF/um
+* The outputs sit 12 um apart on the 41 x 16 um sampler and the latch is 4 um wide, so each runs
+* about 6 um across and 5 um up to a latch centred on the sampler.
+cw17 evenp vss {wire_scale*2f}
+cw18 evenn vss {wire_scale*2f}
+cw19 oddp vss {wire_scale*2f}
+cw20 oddn vss {wire_scale*2f}
+
+* latch outputs to the deserialiser, about 30 um: the sampler's height and half the 55 um lane pitch
+cw4 even vss {wire_scale*6f}
+cw5 odd vss {wire_scale*6f}
 cw6 evenb vss {wire_scale*1f}
 cw7 oddb vss {wire_scale*1f}
 cw8 clk250 vss {wire_scale*15f}
