@@ -5,8 +5,10 @@
 * 200 squares of rppd each: 52 kohm, 12 uA from the supply
 xr1 vdd vref vss rppd w=0.5u l=100u
 xr2 vref foot vss rppd w=0.5u l=100u
-* 4 um: 0.3 kohm on, under 2 mV of reference shift
-xm11 foot en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* 16 um: about 40 ohm on, 0.25 mV of reference shift
+* The switch sits in the lower leg alone, so its drop raises the reference. At 4 um it added
+* 1 mV to the reference and 1.5 mV to the offset at typical.
+xm11 foot en vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 * 150 fF: kickback through the pair's gate charge moves the reference with the last decisions.
 * Both 37 fF and 380 fF widened the band of alternating decisions to 5 mV or more.
 xc1 vref vss cap_cmim w=10u l=10u

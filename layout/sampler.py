@@ -282,19 +282,24 @@ drawing.box("metal2", x_supply - 0.1, y_terminal - 0.1, X_RESISTOR + 0.25, y_ter
 
 # Place the enable switch at the divider's foot
 x_foot = X_RESISTOR + 6.1 + 5.01
-enable = drawing.mos("nmos", x_foot + 0.9, Y_TAIL, 4.0, 0.13, 2)
-left, right = enable.stripes[1]
-drawing.box("metal1", left, RAIL - 0.01, right, enable.bottom + 0.2)
+ENABLE_FINGERS = 8
+enable = drawing.mos("nmos", x_foot + 0.9, Y_TAIL, 16.0, 0.13, ENABLE_FINGERS)
+
+# Take the odd stripes to the rail and join the even ones to the foot on Metal2
+for index in range(1, ENABLE_FINGERS, 2):
+    left, right = enable.stripes[index]
+    drawing.box("metal1", left, RAIL - 0.01, right, enable.bottom + 0.2)
 left, right = enable.stripes[0]
 drawing.box("metal1", x_foot, y_terminal - 0.15, right, y_terminal + 0.15)
 drawing.box("metal1", left, y_terminal - 0.15, right, enable.bottom + 0.2)
 y_enable_mid = (enable.bottom + enable.top) / 2
-x_a = drawing.stripe_via(enable, 0, y_enable_mid)
-x_b = drawing.stripe_via(enable, 2, y_enable_mid)
-drawing.box("metal2", x_a, y_enable_mid - 0.1, x_b, y_enable_mid + 0.1)
+x_first = drawing.stripe_via(enable, 0, y_enable_mid)
+for index in range(2, ENABLE_FINGERS + 1, 2):
+    x_last = drawing.stripe_via(enable, index, y_enable_mid)
+drawing.box("metal2", x_first, y_enable_mid - 0.1, x_last, y_enable_mid + 0.1)
 y_enable = drawing.gate_strap(enable, "top")
-drawing.label("metal1", "en", (enable.gates[0][0] + enable.gates[1][1]) / 2, y_enable)
-X_END = enable.stripes[2][1] + 0.6
+drawing.label("metal1", "en", (enable.gates[0][0] + enable.gates[-1][1]) / 2, y_enable)
+X_END = enable.stripes[-1][1] + 0.6
 
 # Draw the supply rails with taps
 drawing.ptap(at(-1, CORE_EDGE), 0, X_END - at(-1, CORE_EDGE), RAIL)
