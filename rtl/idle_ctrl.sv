@@ -33,7 +33,7 @@ module idle_ctrl #(
 
   localparam int COUNT_WIDTH = $clog2(MISSION_WORDS + 2);
 
-  typedef enum logic [2:0] {TX_ACTIVE, TX_HOLD, TX_PARKED, TX_TOKEN, TX_PREAMBLE} tx_state_t;
+  typedef enum logic [2:0] {TX_ACTIVE, TX_HOLD, TX_PARKED, TX_CLOCK_WORD, TX_TOKEN, TX_PREAMBLE} tx_state_t;
   typedef enum logic [1:0] {RX_ACTIVE, RX_IDLE, RX_WAKE} rx_state_t;
 
   tx_state_t              tx_state;
@@ -90,19 +90,28 @@ module idle_ctrl #(
           end
 
         // Keep the clock until the RX has seen the last low word and turned its lanes off
+        // A request on the last hold word still goes through the clock word, because the
+        // RX skips the word after the hold whether or not the clock parked.
         TX_HOLD:
-          if (tx_valid) begin
-            tx_state <= TX_TOKEN;
+          if (int'(tx_count) == PARK_DELAY - 1) begin
+            if (tx_valid) tx_state <= TX_CLOCK_WORD;
+            else          tx_state <= TX_PARKED;
             tx_count <= '0;
-          end else if (int'(tx_count) == PARK_DELAY - 1) begin
-            tx_state <= TX_PARKED;
+          end else if (tx_valid) begin
+            tx_state <= TX_TOKEN;
             tx_count <= '0;
           end else begin
             tx_count <= tx_count + 4'd1;
           end
 
         TX_PARKED:
-          if (tx_valid) tx_state <= TX_TOKEN;
+          if (tx_valid) tx_state <= TX_CLOCK_WORD;
+
+        // Run the clock for one word with the lanes still quiet before the token
+        // The clock termination's centre tap has followed the parked legs, and the first
+        // edges after the restart move until it recovers.
+        TX_CLOCK_WORD:
+          tx_state <= TX_TOKEN;
 
         TX_TOKEN: begin
           tx_state <= TX_PREAMBLE;
@@ -125,7 +134,7 @@ module idle_ctrl #(
 
   assign tx_ready       = mission_ready && tx_state == TX_ACTIVE;
   assign tx_clock_park  = tx_state == TX_PARKED;
-  assign tx_lanes_quiet = tx_state == TX_HOLD || tx_state == TX_PARKED;
+  assign tx_lanes_quiet = tx_state == TX_HOLD || tx_state == TX_PARKED || tx_state == TX_CLOCK_WORD;
   assign tx_token       = tx_state == TX_TOKEN;
   assign tx_preamble    = tx_state == TX_PREAMBLE;
 
@@ -166,11 +175,16 @@ module idle_ctrl #(
             rx_count <= rx_count + 4'd1;
           end
 
+        // Skip the TX's clock word, whose bits come from the first edges after a restart
+        // The RX reads each word sent with the clock running once, so in idle the clock
+        // word follows the PARK_DELAY hold words whether the clock parked or not.
         RX_IDLE:
-          if (valid_high) begin
+          if (valid_high && int'(rx_count) != PARK_DELAY) begin
             rx_state    <= RX_WAKE;
             rx_count    <= '0;
             rx_lanes_on <= 1'b1;
+          end else if (int'(rx_count) <= PARK_DELAY) begin
+            rx_count <= rx_count + 4'd1;
           end
 
         RX_WAKE:

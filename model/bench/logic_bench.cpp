@@ -102,13 +102,22 @@ Mission mission(Slice& slice, long words, std::uint32_t skip = 0, const std::fun
 // Each figure is the word clock at which the event first applied, -1 if never. Codes
 // are watched from the lanes turning off up to the first data word after wake.
 struct IdleRun {
-    long start = -1, ready_low = -1, lanes_off = -1, park = -1, request = -1, token = -1, unpark = -1;
+    long start = -1, ready_low = -1, lanes_off = -1, park = -1, request = -1, clock_word = -1, token = -1, unpark = -1;
     long lanes_on = -1, ready_high = -1, first_word = -1, first_right = -1;
     long parked_clocks = 0, missed_ticks = 0;
     bool parked_with_lanes_on = false;
     bool codes_moved = false;
     bool ready_while_idle = false;
 };
+
+// Whether every data lane and Valid send a low word, as in idle
+bool quiet(const Slice& slice)
+{
+    for (int lane = 0; lane <= valid_lane; ++lane)
+        if (slice.tx_lane_word(lane) != 0)
+            return false;
+    return true;
+}
 
 // Drop Valid for low_words, stay idle for idle_clocks more, then ask to send and run on
 IdleRun idle_pass(Slice& slice, int low_words, long idle_clocks, long after_clocks)
@@ -146,6 +155,8 @@ IdleRun idle_pass(Slice& slice, int low_words, long idle_clocks, long after_cloc
             run.unpark = k;
         if (run.request >= 0 && run.token < 0 && !ready && slice.tx_lane_word(valid_lane) == 0xffff)
             run.token = k;
+        if (run.request >= 0 && k > run.request && run.token < 0 && run.clock_word < 0 && !park && quiet(slice))
+            run.clock_word = k;
         run.parked_with_lanes_on = run.parked_with_lanes_on || (park && lanes);
         run.parked_clocks += park;
         run.ready_while_idle = run.ready_while_idle || (ready && run.ready_low >= 0 && run.request < 0);
@@ -169,10 +180,10 @@ IdleRun idle_pass(Slice& slice, int low_words, long idle_clocks, long after_cloc
 std::string describe(const IdleRun& run)
 {
     auto at = [&](long clock) { return clock < 0 ? -1L : clock - run.start; };
-    return text("ready low %ld, lanes off %ld, park %ld, request %ld, token %ld, unpark %ld, lanes on %ld, ready %ld, "
-                "first word %ld, parked %ld, RX ticks missed %ld", at(run.ready_low), at(run.lanes_off),
-                at(run.park), at(run.request), at(run.token), at(run.unpark), at(run.lanes_on), at(run.ready_high),
-                at(run.first_right), run.parked_clocks, run.missed_ticks);
+    return text("ready low %ld, lanes off %ld, park %ld, request %ld, clock word %ld, token %ld, unpark %ld, lanes on "
+                "%ld, ready %ld, first word %ld, parked %ld, RX ticks missed %ld", at(run.ready_low), at(run.lanes_off),
+                at(run.park), at(run.request), at(run.clock_word), at(run.token), at(run.unpark), at(run.lanes_on),
+                at(run.ready_high), at(run.first_right), run.parked_clocks, run.missed_ticks);
 }
 
 // Run until the Track code has held long enough for its last step to reach every lane
@@ -533,9 +544,9 @@ int main(int argc, char** argv)
     });
 
     // Four low words enter idle; the clock parks eight word clocks later, after the RX lanes are off
-    // The first data word leaves the RX 10 word clocks after the request: the token a word
-    // later, the four-word preamble, the model's three words from launch to the logic and
-    // the logic's input register.
+    // The first data word leaves the RX 11 word clocks after the request: the clock restarts
+    // with a quiet word a word later, then the token, the four-word preamble, the model's
+    // three words from launch to the logic and the logic's input register.
     bench.run("idle_entry_and_wake", [&] {
         Slice slice(bench.typical(), bench.settings(), at(typical));
         if (!train(slice))
@@ -547,9 +558,9 @@ int main(int argc, char** argv)
         const long parked = run.unpark - run.park;
         bool ok = run.ready_low - run.start == 4 && run.park - run.ready_low == 8 && run.lanes_off >= 0 &&
                   run.lanes_off < run.park && !run.parked_with_lanes_on && run.missed_ticks == parked &&
-                  run.parked_clocks == parked && run.token == run.request + 1 && run.unpark == run.token &&
-                  run.ready_high == run.token + 5 && !run.ready_while_idle && run.first_right == run.first_word &&
-                  run.first_right - run.request == 10 &&
+                  run.parked_clocks == parked && run.unpark == run.request + 1 && run.clock_word == run.unpark &&
+                  run.token == run.clock_word + 1 && run.ready_high == run.token + 5 && !run.ready_while_idle &&
+                  run.first_right == run.first_word && run.first_right - run.request == 11 &&
                   traffic.wrong == 0 && traffic.received > 300 && traffic.taken - traffic.received <= 4 &&
                   after.errors == 0 && after.bits > 100000 && (status >> 8) == 1 && (status & 1) == 1;
         return Result{ok, text("%s; wake %ld word clocks, %ld words taken, %ld received, %ld wrong, %ld errors in %ld "
@@ -564,11 +575,29 @@ int main(int argc, char** argv)
             return Result{false, "not trained"};
         IdleRun run = idle_pass(slice, 4, 3, 60);
         Mission after = mission(slice, 400);
-        bool ok = run.park < 0 && run.missed_ticks == 0 && run.token == run.request + 1 && run.lanes_off >= 0 &&
-                  run.lanes_on > run.lanes_off && run.first_right == run.first_word && run.first_word > 0 &&
-                  slice.traffic().wrong == 0 && after.errors == 0 && after.bits > 100000;
+        bool ok = run.park < 0 && run.missed_ticks == 0 && run.token == run.request + 1 && run.clock_word < 0 &&
+                  run.lanes_off >= 0 && run.lanes_on > run.lanes_off && run.first_right == run.first_word &&
+                  run.first_word > 0 && slice.traffic().wrong == 0 && after.errors == 0 && after.bits > 100000;
         return Result{ok, text("%s; %ld wrong words, %ld errors in %ld bits after wake", describe(run).c_str(),
                                slice.traffic().wrong, after.errors, after.bits)};
+    });
+
+    // A wake request on the last hold word sends the quiet clock word without a park
+    // The RX skips the word after the hold, so a token sent in its place would be lost.
+    bench.run("idle_wake_on_last_hold_word", [&] {
+        Slice slice(bench.typical(), bench.settings(), at(typical));
+        if (!train(slice))
+            return Result{false, "not trained"};
+        IdleRun run = idle_pass(slice, 4, 7, 60);
+        Mission after = mission(slice, 400);
+        const int status = slice.read_register(reg::idle);
+        bool ok = run.park < 0 && run.missed_ticks == 0 && run.request - run.ready_low == 7 &&
+                  run.clock_word == run.request + 1 && run.token == run.clock_word + 1 &&
+                  run.ready_high == run.token + 5 && run.lanes_on > run.lanes_off && run.lanes_off >= 0 &&
+                  run.first_right == run.first_word && run.first_right - run.request == 11 &&
+                  slice.traffic().wrong == 0 && after.errors == 0 && after.bits > 100000 && (status >> 8) == 1;
+        return Result{ok, text("%s; %ld wrong words, %ld errors in %ld bits after wake, idle entries %d",
+                               describe(run).c_str(), slice.traffic().wrong, after.errors, after.bits, status >> 8)};
     });
 
     // Every code survives idle, and Track stays frozen while the lanes are off

@@ -378,14 +378,19 @@ bool idle_and_wake(Slice& slice, long idle_words, double ui)
     }
 
     // ask to send, and wait for the first right word
+    // The clock restarts with a quiet word before the token, as the logic sends it.
     std::printf("run: wake\n");
     slice.link.clear_stats();
     slice.link.measure(true);
     slice.tx_valid = true;
     const long request = slice.word_clock();
     const long received = slice.traffic().received, wrong = slice.traffic().wrong;
-    long first_word = -1, first_right = -1, changed = 0;
+    long first_word = -1, first_right = -1, changed = 0, restart = -1, token = -1;
     while (first_right < 0 && slice.word_clock() < request + limit) {
+        if (restart < 0 && !slice.tx_clock_park())
+            restart = slice.word_clock();
+        if (token < 0 && !slice.tx_ready() && slice.tx_lane_word(valid_lane) == 0xffff)
+            token = slice.word_clock();
         slice.step();
         if (slice.traffic().received > received && first_word < 0)
             first_word = slice.traffic().last_received;
@@ -394,6 +399,10 @@ bool idle_and_wake(Slice& slice, long idle_words, double ui)
     }
     if (first_right < 0) {
         std::fprintf(stderr, "run: no right word within %ld word clocks of the wake request\n", limit);
+        return false;
+    }
+    if (restart < 0 || token < 0) {
+        std::fprintf(stderr, "run: the clock restart or the token was never sent before the first right word\n");
         return false;
     }
     const std::vector<int> after = slice.codes();
@@ -420,6 +429,8 @@ bool idle_and_wake(Slice& slice, long idle_words, double ui)
     print("idle_vdd_start_v", vdd);
     print("idle_vdd_end_v", slice.link.vdd());
     print("idle_codes_changed", changed);
+    print("wake_restart_word_clocks", restart - request);
+    print("wake_token_word_clocks", token - request);
     print("wake_word_clocks", first_right - request);
     print("wake_first_word_right", static_cast<long>(first_word == first_right));
     print("wake_bits_compared", bits);

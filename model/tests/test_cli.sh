@@ -108,7 +108,9 @@ if "$model" run --tables "$cases" --seed 4 --ramp-words 2000 --idle-words 1000 >
   near margin_late_ui "$out/run.txt" 0.43 0.05
   [ -n "$(figure error_rate_estimate "$out/run.txt")" ] && pass "error_rate_estimate printed" || fail "no error_rate_estimate"
   near idle_codes_changed "$out/run.txt" 0 0
-  near wake_word_clocks "$out/run.txt" 10 0
+  near wake_restart_word_clocks "$out/run.txt" 1 0
+  near wake_token_word_clocks "$out/run.txt" 2 0
+  near wake_word_clocks "$out/run.txt" 11 0
   near wake_bit_errors "$out/run.txt" 0 0
   near wake_words_wrong "$out/run.txt" 0 0
   near idle_temp_end_c "$out/run.txt" 75 0.01

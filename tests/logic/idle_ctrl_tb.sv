@@ -138,7 +138,7 @@ module idle_ctrl_tb;
   endtask
 
   initial begin
-    int start, accepted, seen, entries;
+    int start, accepted, seen, entries, wake_lanes_on;
     bit ok, lanes_off_before_stop, released;
 
     clear_marks();
@@ -193,7 +193,7 @@ module idle_ctrl_tb;
     report("rx_clock_stopped", !rx_tick && tx_clock_park && tx_lanes_quiet,
            $sformatf("(RX ticking %0d, park %0d)", rx_tick, tx_clock_park));
 
-    // Wake from the parked clock
+    // Wake from the parked clock: one word of clock, then the token
     clear_marks();
     start = tx_clocks;
     accepted = 0;
@@ -203,15 +203,16 @@ module idle_ctrl_tb;
       if (tx_ready) accepted++;
       word_clock();
     end
-    report("wake_from_park", ready_rise_clock - start == 2 + PREAMBLE && token_clock == start + 1 && !tx_clock_park,
+    report("wake_from_park", ready_rise_clock - start == 3 + PREAMBLE && token_clock == start + 2 && !tx_clock_park,
            $sformatf("(token at %0d, ready at %0d, %0d expected)", token_clock - start, ready_rise_clock - start,
-                     2 + PREAMBLE));
-    report("rx_wake", lanes_on_clock > 0 && first_valid_clock - start == 2 + PREAMBLE + LATENCY
+                     3 + PREAMBLE));
+    report("rx_wake", lanes_on_clock > 0 && first_valid_clock - start == 3 + PREAMBLE + LATENCY
                       && valid_while_off == 0                      && idle_entries == 1 && rx_lanes_on,
            $sformatf("(lanes on at %0d, first valid word at %0d, %0d expected, entries %0d)",
-                     lanes_on_clock - start, first_valid_clock - start, 2 + PREAMBLE + LATENCY, idle_entries));
-    report("words_taken_only_when_ready", accepted == 40 - (2 + PREAMBLE),
+                     lanes_on_clock - start, first_valid_clock - start, 3 + PREAMBLE + LATENCY, idle_entries));
+    report("words_taken_only_when_ready", accepted == 40 - (3 + PREAMBLE),
            $sformatf("(%0d of 40 words taken)", accepted));
+    wake_lanes_on = lanes_on_clock - start;
 
     // Wake before the clock parks: the token still goes out and the clock never stops
     clear_marks();
@@ -276,6 +277,63 @@ module idle_ctrl_tb;
     seen = idle_entries;
     report("idle_after_retraining", seen == entries + 4 && rx_valid && rx_lanes_on,
            $sformatf("(entries %0d, %0d expected, valid %0d)", seen, entries + 4, rx_valid));
+
+    // A word read high on the clock word is not a token
+    // Every bit of the clock word is inverted on its way, so the RX reads it as
+    // high. Taken, it would turn the lanes on a word early.
+    entries = idle_entries;
+    tx_valid = 1'b0;
+    words(IDLE_WORDS + PARK_DELAY + 4);
+    clear_marks();
+    start = tx_clocks;
+    valid_while_off = 0;
+    tx_valid = 1'b1;
+    word_clock();
+    ok = dut.tx_state == dut.TX_CLOCK_WORD && !tx_clock_park && tx_lanes_quiet && !tx_token && !tx_ready;
+    corrupt = 16'hffff;
+    words(39);
+    report("clock_word_not_a_token", ok && lanes_on_clock - start == wake_lanes_on && token_clock == start + 2
+                                     && first_valid_clock - start == 3 + PREAMBLE + LATENCY && valid_while_off == 0
+                                     && idle_entries == entries + 1 && rx_lanes_on && rx_valid,
+           $sformatf("(clock word %0d, lanes on at %0d, %0d expected, first valid word at %0d, entries %0d)", ok,
+                     lanes_on_clock - start, wake_lanes_on, first_valid_clock - start, idle_entries - entries));
+
+    // Low words in the clock word, token and preamble never count towards idle
+    // Valid drops again right after the request, and three more low words follow
+    // once the TX is ready, so counting any earlier word would enter idle.
+    entries = idle_entries;
+    tx_valid = 1'b0;
+    words(IDLE_WORDS + PARK_DELAY + 4);
+    clear_marks();
+    start = tx_clocks;
+    tx_valid = 1'b1;
+    word_clock();
+    tx_valid = 1'b0;
+    while (!tx_ready && tx_clocks < start + 40) word_clock();
+    ready_fall_clock = -1;
+    lanes_off_clock = -1;
+    words(IDLE_WORDS - 1);
+    tx_valid = 1'b1;
+    words(LATENCY + 4);
+    report("clock_word_not_counted", ready_rise_clock - start == 3 + PREAMBLE && ready_fall_clock < 0
+                                     && lanes_off_clock < 0 && idle_entries == entries + 1 && rx_lanes_on && rx_valid,
+           $sformatf("(ready at %0d, ready fell %0d, lanes off %0d, entries %0d)", ready_rise_clock - start,
+                     ready_fall_clock, lanes_off_clock, idle_entries - entries));
+
+    // A request on the last hold word sends the clock word without a park
+    entries = idle_entries;
+    clear_marks();
+    start = tx_clocks;
+    tx_valid = 1'b0;
+    words(IDLE_WORDS + PARK_DELAY - 1);
+    tx_valid = 1'b1;
+    words(30);
+    report("token_on_last_hold_word", token_clock - start == IDLE_WORDS + PARK_DELAY + 1 && park_rise_clock < 0
+                                      && rx_stop_clock < 0 && idle_entries == entries + 1 && rx_lanes_on && rx_valid
+                                      && ready_rise_clock - token_clock == 1 + PREAMBLE,
+           $sformatf("(token at %0d, %0d expected, park %0d, RX stopped %0d, ready %0d after the token, entries %0d)",
+                     token_clock - start, IDLE_WORDS + PARK_DELAY + 1, park_rise_clock, rx_stop_clock,
+                     ready_rise_clock - token_clock, idle_entries - entries));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "idle controller tests failed");
