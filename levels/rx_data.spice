@@ -37,6 +37,6 @@ xline front line4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 xtaper line4 taper vdd vss data_taper
 xdelay taper dout vdd vss delay_inverter
 cw2 taper vss {wire_scale*2f}
-* 3 um: the rest of a leaf's load
-xdummy vss dout vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+* 7 um: the rest of a leaf's load, which puts both data edges within 1.6 ps of a clock leaf's
+xdummy vss dout vss vss sg13_lv_nmos w=7u l=0.13u ng=1
 .ends rx_data

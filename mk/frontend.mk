@@ -21,34 +21,7 @@ frontend-pattern:
 frontend-bias-corners:
 	$(call deck_corners,frontend-bias-corners,benches/blocks/rx_front_bias.sp,$(FRONTEND_CORNERS),$(FRONTEND_RUNS)/rx_front_bias)
 
-.PHONY: frontend-loop frontend-loop-corners
-
-# Open the trim loop at the replica trim source's gate and take its gain and phase margin
-# The loop is opened in a copy of the run folder's netlist, so the cell itself stays closed.
-frontend-loop:
-	@set -e; run=$(FRONTEND_RUNS)/rx_front_loop-$(CORNER); \
-	tools/runfolder $(CORNER) $$run; \
-	sed -e 's/^\.subckt rx_frontend in en out vdd vss$$/.subckt rx_frontend_open in en out vdd vss trimr/' \
-	    -e 's/^\.ends rx_frontend$$/.ends rx_frontend_open/' \
-	    -e 's/^xm13 repgate trim /xm13 repgate trimr /' $$run/cells.spice > $$run/cells_open.spice; \
-	if [ $$(grep -c -E '^(\.subckt rx_frontend_open|\.ends rx_frontend_open|xm13 repgate trimr )' $$run/cells_open.spice) -ne 3 ]; then \
-	  echo "frontend-loop: the replica trim source was not found in cells.spice"; exit 1; \
-	fi; \
-	cp benches/blocks/rx_front_loop.sp $$run/; \
-	echo "frontend-loop: $(CORNER) in $$run"; \
-	$(call ngspice_here,frontend-loop,rx_front_loop); \
-	grep -E '^[a-z_]+ = ' rx_front_loop.log | awk '{print $$1, "=", $$3}'; \
-	grep -q '^failed_measures = 0$$' rx_front_loop.log
-
-frontend-loop-corners:
-	@for c in $(FRONTEND_CORNERS); do \
-	  $(MAKE) --no-print-directory frontend-loop CORNER=$$c || exit 1; \
-	done
-
-FRONTEND_SHARE_GROUPS ?= pair:xm21,xm22 mirror:xm23,xm24 tail:xm25 trim:xm10,xm13,xm29,xm30 sink:xr3,xr7 \
-  inverter:xm3,xm4,xm5,xm6 replica_inverter:xm14,xm15,xm16,xm17 resistors:xr1,xr2,xr6 divider:xr4,xr5,xm11,xm12 \
-  output:xm8,xm9 replica_output:xm18,xm19 reference:xr8,xr9,xm20 \
-  switches_park:xm1,xm2,xm7,xm26,xr10,xm27,xm28,xc1 termination:termination none:
+FRONTEND_SHARE_GROUPS ?= input:xm1,xm2 foot_clamp:xm3,xm4 output:xm5,xm6 termination:termination none:
 
 .PHONY: frontend-shares
 

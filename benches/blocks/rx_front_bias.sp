@@ -31,15 +31,10 @@ set num_threads=1
 op
 let term_mid_v = v(pad)
 let term_current_ma = i(vtermsupply) * 1e3
-let trip_v = v(xfront.gate)
 let amp_bias_v = v(xfront.amp)
-let trim_v = v(xfront.trim)
 let front_current_ua = i(vfrontsupply) * 1e6
 echo "term_current_ma = $&term_current_ma"
-echo "front_trip_v = $&trip_v"
 echo "front_amp_bias_v = $&amp_bias_v"
-echo "front_trim_v = $&trim_v"
-set trim_value = $&trim_v
 echo "front_current_ua = $&front_current_ua"
 dc vprobe 0.5 0.7 0.1
 let term_ohm = -0.2 / (i(vprobe)[2] - i(vprobe)[0])
@@ -67,12 +62,8 @@ alter venable dc = 0
 op
 let term_idle_ua = i(vtermsupply) * 1e6
 let front_idle_ua = i(vfrontsupply) * 1e6
-let trim_park_v = v(xfront.trim)
-let trim_park_error_mv = (trim_park_v - $trim_value) * 1e3
 echo "term_idle_ua = $&term_idle_ua"
 echo "front_idle_ua = $&front_idle_ua"
-echo "front_trim_park_v = $&trim_park_v"
-echo "trim_park_error_mv = $&trim_park_error_mv"
 echo "failed_measures = $failed_value"
 .endc
 .end

@@ -113,11 +113,6 @@ meas tran pad_high max v(pad) from=4n to=66n
 meas tran pad_low min v(pad) from=4n to=66n
 meas tran idata avg i(vdata) from=4n to=66n
 
-* Ripple on the threshold trim node, which rings under data when the trim loop lacks phase margin
-let trim_high = -1
-let trim_low = -1
-meas tran trim_high max v(xdata.xfront.trim) from=4n to=66n
-meas tran trim_low min v(xdata.xfront.trim) from=4n to=66n
 
 * Delay of edge pairs 3 to 32, counted from the quiet start
 * Skip the first two pairs, because the floating plates of the off units start from the operating point.
@@ -126,7 +121,7 @@ let edges = 30
 let rises = vector(edges)
 let falls = vector(edges)
 let failed = 0
-if (pad_high < 0) | (pad_low < 0) | (idata <= 0) | (trim_low <= 0)
+if (pad_high < 0) | (pad_low < 0) | (idata <= 0)
   let failed = 1
 end
 let edge = 3
@@ -190,7 +185,6 @@ let fall_minus_rise_ps = duty_error * 1e12
 let dout_one_min_v = one_low
 let dout_zero_max_v = zero_high
 let data_current_ma = idata * 1e3
-let trim_ripple_mv = (trim_high - trim_low) * 1e3
 echo "pad_swing_mv = $&pad_swing_mv"
 echo "delay_mean_ps = $&delay_mean_ps"
 echo "rise_spread_ps = $&rise_spread_ps"
@@ -201,7 +195,6 @@ echo "dout_zero_max_v = $&dout_zero_max_v"
 echo "bits_compared = $&bits"
 echo "bit_errors = $&errors"
 echo "data_current_ma = $&data_current_ma"
-echo "trim_ripple_mv = $&trim_ripple_mv"
 echo "failed_measures = $&failed"
 .endc
 .end
