@@ -1,5 +1,5 @@
 * Clock leg buffer
-.subckt clock_buffer in out vdd vss
+.subckt clock_buffer in en out vdd vss
 
 * Deskew replica at code 16
 * The data line's own stages, so that every parasitic of the data path is repeated. Code 16 fills
@@ -13,10 +13,18 @@ xstage4 line3 line4 vss vss vss vss vss vss vss vss vdd vss deskew_stage
 * Four stages of fanout about 2.5, from a first stage that reads the last RC node as the data
 * path's reader does up to the spine's 0.34 pF. Four rather than three keep the leg's polarity,
 * so the samplers, the divider and every table see the same edges as before.
-* 2 um: the data path's first taper stage, so both RC lines end in the same load
-xm1 tap1 line4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* 4.4 um: trip point at mid-rail on the slow RC edge
-xm2 tap1 line4 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1
+* The first stage is the clock gate, a NAND2 with the enable. While en is low it holds tap1 high, so the
+* spine sits low and every leaf holds its lane's clock pins low. The data path's copy carries the same
+* gate with en tied high, so both paths keep the same gates.
+* 2.6 um: the clock input next to tap1, whose stack node the enable device keeps discharged. With 2.6 and
+* 5 um the stage's fall and rise stay within 2 ps of the 2 um and 4.4 um inverter's at every corner.
+xm1 tap1 line4 stack vss sg13_lv_nmos w=2.6u l=0.13u ng=1
+* 8 um: the enable device at the rail, wide so that the stack costs the clock edge little
+xm1e stack en vss vss sg13_lv_nmos w=8u l=0.13u ng=1
+* 5 um: trip point at mid-rail on the slow RC edge, with the enable devices' drains on tap1
+xm2 tap1 line4 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+* 1 um: holds tap1 high while the gate is closed and adds little load to tap1
+xm2e tap1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * 5 um: fanout 2.5
 xm3 tap2 tap1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 * 11 um: the stage ratio of 2.2

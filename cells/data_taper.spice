@@ -4,10 +4,16 @@
 * Stages
 * The spine driver's four stages at its first stage's size. Each stage carries a dummy that brings its
 * load to the spine stage's fanout of 2.5, so each gate delay follows its twin over supply and temperature.
-* 2 um: the spine driver's first stage, the reader of the last RC node
-xm1 tap1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* 4.4 um: trip point at mid-rail on the slow RC edge
-xm2 tap1 in vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1
+* The spine driver's first stage is the clock gate's NAND2, so the copy has the same NAND2 with its
+* enable tied high.
+* 2.6 um: the spine driver's first stage, the reader of the last RC node
+xm1 tap1 in stack vss sg13_lv_nmos w=2.6u l=0.13u ng=1
+* 8 um: the enable device, always on
+xm1e stack vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=1
+* 5 um: trip point at mid-rail on the slow RC edge
+xm2 tap1 in vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+* 1 um: the enable's pull-up, always off, for its drain load on tap1
+xm2e tap1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * 2 um: unit stages from here on
 xm3 tap2 tap1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * 4.4 um: the stage ratio

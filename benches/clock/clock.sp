@@ -34,8 +34,8 @@ rrxrst rxrst_src rxrst 1k
 set num_threads=1
 save v(padp) v(padn) v(ckp) v(ckn) v(xclock.ckp9) v(xclock.ckn9) v(xclock.ckp17) v(xclock.ckn17)
 + v(xclock.xslice.frontp) v(xclock.xslice.frontn) v(xclock.xslice.xbufferp.line4) v(xclock.xslice.xbuffern.line4)
-+ v(xclock.xslice.spinep) v(xclock.xslice.spinen) v(xclock.xslice.xspinep.s0) v(xclock.xslice.xspinen.s0)
-+ v(xclock.xslice.xspinep.s17) v(xclock.xslice.xspinen.s17)
++ v(xclock.xslice.spinep) v(xclock.xslice.spinen) v(xclock.xslice.xspines.sp0) v(xclock.xslice.xspines.sn0)
++ v(xclock.xslice.xspines.sp17) v(xclock.xslice.xspines.sn17)
 run
 let half = @VDD@ / 2
 let failed = 0
@@ -61,8 +61,8 @@ foreach leg p n
   meas tran tfront when v(xclock.xslice.front$leg)=$&half rise=1 td=$&tpad
   meas tran tline when v(xclock.xslice.xbuffer{$leg}.line4)=$&half rise=1 td=$&tfront
   meas tran tcentre when v(xclock.xslice.spine$leg)=$&half rise=1 td=$&tline
-  meas tran tend0 when v(xclock.xslice.xspine{$leg}.s0)=$&half rise=1 td=$&tline
-  meas tran tend17 when v(xclock.xslice.xspine{$leg}.s17)=$&half rise=1 td=$&tline
+  meas tran tend0 when v(xclock.xslice.xspines.s{$leg}0)=$&half rise=1 td=$&tline
+  meas tran tend17 when v(xclock.xslice.xspines.s{$leg}17)=$&half rise=1 td=$&tline
   meas tran tfar when v(ck$leg)=$&half rise=1 td=$&tcentre
   meas tran tnear when v(xclock.ck{$leg}9)=$&half rise=1 td=$&tcentre
   meas tran tother when v(xclock.ck{$leg}17)=$&half rise=1 td=$&tcentre

@@ -131,7 +131,7 @@ rq4 ckq2_far vterm 50
 * The data lane is on the spine's far leaves (lane 0) and Valid and Track on the leaves beside the tap
 * (lanes 8 and 9). The other 15 lanes' clock pins are load cells on the clock supply.
 xrxc rxckp rxckn sckp ckp1 ckp2 ckp3 ckp4 ckp5 ckp6 ckp7 sckpv sckpt ckp10 ckp11 ckp12 ckp13 ckp14 ckp15 ckp16 ckp17
-+ sckn ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 scknv scknt ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 ckn17 vdd_ckr 0 rx_clock_slice
++ sckn ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 scknv scknt ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 ckn17 vdd_ckr vdd_ckr 0 rx_clock_slice
 xloadp1 ckp1 vdd_ckr 0 clock_load
 xloadn1 ckn1 vdd_ckr 0 clock_load
 xloadp2 ckp2 vdd_ckr 0 clock_load

@@ -2,7 +2,9 @@
 
 The clock bench runs the RX forwarded-clock path of the slice in transistors: the pads, the clock receiver, both leg buffers with their spine drivers, both spines and all 36 clock leaves. Lane 0, at the far end of the spine, carries its own back end (`rx_back`) at the corner's own supply and temperature and a `clock_load` cell at the other points, and the other 17 lanes' clock pins are `clock_load` cells. The pads are driven from 30 ohm sources with 100 ps edges, about the edge rate that the channel leaves at the RX pads, and both legs start at mid-rail so that the front ends' trim loops start balanced.
 
-The spine is TopMetal1, 2 um wide and 990 um long across 18 lanes at a 55 um pitch (0.018 ohm a square, +0.35%/K, about 0.2 fF/um with the crossings below), and the driver taps it between lanes 8 and 9. The Track lane sits on lane 9, next to the tap, and the simulated data lane on lane 0.
+The spine is TopMetal1, 2 um wide and 990 um long across 18 lanes at a 55 um pitch (0.018 ohm a square, +0.35%/K, about 0.2 fF/um with the crossings below), and the driver taps it between lanes 8 and 9. The CKP and CKN spines run 10 um apart, and each lane's two spine sections are coupled by 0.86 fF (15.7 aF/um, the kit's Magic side-wall rule for TopMetal1 at that spacing). The Track lane sits on lane 9, next to the tap, and the simulated data lane on lane 0.
+
+The first stage of each spine driver is the RX clock gate, a NAND2 with the enable `en` of `rx_clock_slice`. With `en` low the spines sit low and every clock pin of the slice is held low. The one-lane wrapper `rx_clock`, which this bench and the lane, match and drift benches use, ties `en` high.
 
 ## Running it
 
@@ -30,4 +32,4 @@ With `CLOCK_POINTS=corner` the script runs the corner's own point alone, in `bui
 | `spine_rc_max_ps` | `spine_rc_ps` at the worst point (row spine_rc) |
 | `bench_cpu_s` | CPU seconds of the bench's ngspice runs, user and system |
 
-Two short decks go with it. `benches/blocks/clock_pins.sp` (bench clock_pins) compares the charge that the load cell and a lane's back end take on each edge of each leg, and `benches/blocks/rx_back_start.sp` (bench back_start) starts two lanes' back ends at the spine's two far ends in opposite divider states and compares their word clocks and words, once with the common reset released while the clock is parked and once without it.
+Two short decks go with it. `benches/blocks/clock_pins.sp` (bench clock_pins) compares the charge that the load cell and a lane's back end take on each edge of each leg, and `benches/blocks/rx_back_start.sp` (bench back_start) starts two lanes' back ends at the spine's two far ends in opposite divider states and compares their word clocks and words in three starts. In the first the other die parks its clock, and the resets and the clock gate open before it starts. In the second the other die's clock runs from the start, lane 17's reset is released 50 ps after lane 0's, and the gate opens after both, halfway through the CKP leg's low half at the gate's input. The third is the first without the resets, and shows that the divider states differ without them. `word_bits_apart` and `word_clock_apart_ps` are the worse of the first two starts, whose own figures carry the prefixes `parked_` and `running_`, and `gate_after_ckp_fall_ps` and `gate_before_ckp_rise_ps` give where the gate opened in the second.
