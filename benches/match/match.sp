@@ -93,17 +93,18 @@ xdraws3 draws mismatch_draws1
 xdraws4 draws mismatch_draws1
 rdraws draws 0 1
 
-* Words, 1010 while training, then PRBS7 words 3 to 6 of x^7 + x^6 + 1 from the all-zero state
+* Words, 1010 while training, then PRBS7 words 44 to 60 of x^7 + x^6 + 1 from the all-zero state
 * The words change 250 ps after a clk250 rise and so 1.7 ns clear of the lane's retiming edge. The
-* control block checks that clk250 rises within 0.5 ns of the first change.
-vd0 d0 0 pwl(0 {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0)
-vd1 d1 0 pwl(0 0 7.89n 0 7.93n {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0)
-vd2 d2 0 pwl(0 {vdd} 7.89n {vdd} 7.93n 0)
-vd3 d3 0 pwl(0 0 7.89n 0 7.93n {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd})
-vd4 d4 0 pwl(0 {vdd} 7.89n {vdd} 7.93n 0 11.89n 0 11.93n {vdd} 15.89n {vdd} 15.93n 0)
-vd5 d5 0 pwl(0 0 7.89n 0 7.93n {vdd} 15.89n {vdd} 15.93n 0 19.89n 0 19.93n {vdd})
-vd6 d6 0 pwl(0 {vdd} 11.89n {vdd} 11.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0)
-vd7 d7 0 pwl(0 0 7.89n 0 7.93n {vdd})
+* control block checks that clk250 rises within 0.5 ns of the first two changes. Word 44 starts
+* with three ones after the training's last zero, which marks the first PRBS7 bit at both ends.
+vd0 d0 0 pwl(0 {vdd} 11.89n {vdd} 11.93n 0 23.89n 0 23.93n {vdd} 35.89n {vdd} 35.93n 0 39.89n 0 39.93n {vdd} 47.89n {vdd} 47.93n 0 51.89n 0 51.93n {vdd} 59.89n {vdd} 59.93n 0 67.89n 0 67.93n {vdd})
+vd1 d1 0 pwl(0 0 3.89n 0 3.93n {vdd} 7.89n {vdd} 7.93n 0 15.89n 0 15.93n {vdd} 19.89n {vdd} 19.93n 0 23.89n 0 23.93n {vdd} 27.89n {vdd} 27.93n 0 35.89n 0 35.93n {vdd} 39.89n {vdd} 39.93n 0 55.89n 0 55.93n {vdd} 59.89n {vdd} 59.93n 0 67.89n 0 67.93n {vdd})
+vd2 d2 0 pwl(0 {vdd} 15.89n {vdd} 15.93n 0 23.89n 0 23.93n {vdd} 27.89n {vdd} 27.93n 0 31.89n 0 31.93n {vdd} 39.89n {vdd} 39.93n 0 43.89n 0 43.93n {vdd} 47.89n {vdd} 47.93n 0 59.89n 0 59.93n {vdd} 63.89n {vdd} 63.93n 0)
+vd3 d3 0 pwl(0 0 11.89n 0 11.93n {vdd} 19.89n {vdd} 19.93n 0 27.89n 0 27.93n {vdd} 35.89n {vdd} 35.93n 0 39.89n 0 39.93n {vdd} 43.89n {vdd} 43.93n 0 47.89n 0 47.93n {vdd} 51.89n {vdd} 51.93n 0 55.89n 0 55.93n {vdd} 59.89n {vdd} 59.93n 0)
+vd4 d4 0 pwl(0 {vdd} 3.89n {vdd} 3.93n 0 23.89n 0 23.93n {vdd} 47.89n {vdd} 47.93n 0 51.89n 0 51.93n {vdd})
+vd5 d5 0 pwl(0 0 3.89n 0 3.93n {vdd} 7.89n {vdd} 7.93n 0 15.89n 0 15.93n {vdd} 31.89n {vdd} 31.93n 0 35.89n 0 35.93n {vdd} 39.89n {vdd} 39.93n 0 43.89n 0 43.93n {vdd} 55.89n {vdd} 55.93n 0)
+vd6 d6 0 pwl(0 {vdd} 3.89n {vdd} 3.93n 0 7.89n 0 7.93n {vdd} 15.89n {vdd} 15.93n 0 19.89n 0 19.93n {vdd} 31.89n {vdd} 31.93n 0 35.89n 0 35.93n {vdd} 39.89n {vdd} 39.93n 0 47.89n 0 47.93n {vdd} 55.89n {vdd} 55.93n 0 67.89n 0 67.93n {vdd})
+vd7 d7 0 pwl(0 0 3.89n 0 3.93n {vdd} 7.89n {vdd} 7.93n 0 11.89n 0 11.93n {vdd} 15.89n {vdd} 15.93n 0 19.89n 0 19.93n {vdd} 27.89n {vdd} 27.93n 0 47.89n 0 47.93n {vdd} 51.89n {vdd} 51.93n 0 55.89n 0 55.93n {vdd})
 
 * Impedance codes from calibration
 vpu0 pu0s 0 {vdd*(pucode-2*floor(pucode/2))}
@@ -149,7 +150,9 @@ rtu2 vdd nb2_far 100
 rtd2 nb2_far 0 100
 
 * Data channel, victim in the middle
-xchd nb1 txd nb2 nb1_far rxd nb2_far 0 stripline3
+xchd nb1 txd_line nb2 nb1_far rxd nb2_far 0 stripline3
+* Lifted for the operating point that gives the data pad's own mid-rail
+rlift txd txd_line 1m
 
 * Clock channel, the pair between two quiet lines
 xchc ckq1 txckp txckn ckq2 ckq1_far rxckp rxckn ckq2_far 0 stripline4
@@ -186,17 +189,31 @@ xrxb sdata sckp sckn rxrst q0 q1 q2 q3 q4 q5 q6 q7 rclk250 vdd 0 rx_back
 * Factor with KLU, which saves 7% to 17% of the run
 * vntol and abstol: looser Newton limits save 7% of the iterations and move no edge by 0.05 ps
 .options klu vntol=1e-4 abstol=1e-9
-* Step at most 6 ps, which keeps every edge within 1.3 ps of a run with 2 ps steps. With 10 ps
-* steps the sampler's edges fall 3.4 ps late.
-.tran 2p 23n 0 6p
 
 .control
 set num_threads=1
 save v(vdd) v(clk250) v(train) v(txd) v(txckp) v(txckn) v(rxd) v(rxckp) v(rxckn) v(sdata) v(sckp) v(sckn)
-echo "match: transient"
-run
 
-* Reference level and the mode switch
+* Time this many bits after the first PRBS7 bit, at most a whole period of 127
+set window_bits = 27
+
+* Take the data pad's mid-rail with the TX lane lifted from the channel
+* The front ends trip near this level, so every RX pad, data and each clock leg, is timed from it.
+alter rlift = 1e12
+op
+let level = v(rxd)
+set undriven = "$curplot"
+alter rlift = 1e-3
+
+* Run to 2.6 ns past the window's last bit at the TX pad
+* Step at most 6 ps, which keeps every edge within 1.3 ps of a run with 2 ps steps. With 10 ps
+* steps the sampler's edges fall 3.4 ps late.
+let tstop = 12.5n + $window_bits * 500p
+echo "match: transient to $&tstop s"
+tran 2p $&tstop 0 6p
+let level = {$undriven}.level
+
+* Reference levels and the mode switch
 let vsupply = -1
 meas tran vsupply avg v(vdd) from=1n to=2n
 if vsupply < 0.5
@@ -204,6 +221,12 @@ if vsupply < 0.5
   quit 1
 end
 let half = vsupply / 2
+if (level < 0.3 * vsupply) | (level > 0.7 * vsupply)
+  echo "match: the undriven data pad sits at $&level V"
+  quit 1
+end
+let level_mv = level / 1m
+echo "match: RX pads timed at $&level_mv mV, the undriven data pad"
 let tswitch = -1
 meas tran tswitch when v(train)=$&half fall=1
 if tswitch < 0
@@ -211,314 +234,396 @@ if tswitch < 0
   quit 1
 end
 
-* Check that the second clk250 rise lies within 0.5 ns of the word change at 7.89 ns
+* Check that clk250 rises within 0.5 ns of the word changes at 3.89 and 7.89 ns
+let tclk250 = -1
+meas tran tclk250 when v(clk250)=$&half rise=1
+if (tclk250 < 3.39n) | (tclk250 > 4.39n)
+  echo "match: the first clk250 rise at $&tclk250 s is not within 0.5 ns of the word change"
+  quit 1
+end
 let tclk250 = -1
 meas tran tclk250 when v(clk250)=$&half rise=2
 if (tclk250 < 7.39n) | (tclk250 > 8.39n)
   echo "match: the second clk250 rise at $&tclk250 s is not within 0.5 ns of the word change"
   quit 1
 end
-let tstop = time[length(time) - 1]
 let failed = 0
 
 * Find the last crossing of every node, so that no search below runs off the end
 let last_txd = -1
 meas tran last_txd when v(txd)=$&half cross=last
-let last_txck = -1
-meas tran last_txck when v(txckp)=v(txckn) cross=last
+let last_txckp = -1
+meas tran last_txckp when v(txckp)=$&half rise=last
+let last_txckn = -1
+meas tran last_txckn when v(txckn)=$&half rise=last
 let last_rxd = -1
-meas tran last_rxd when v(rxd)=$&half cross=last
+meas tran last_rxd when v(rxd)=$&level cross=last
 let last_sdata = -1
 meas tran last_sdata when v(sdata)=$&half cross=last
 let last_rxckp = -1
-meas tran last_rxckp when v(rxckp)=v(rxckn) rise=last
+meas tran last_rxckp when v(rxckp)=$&level rise=last
 let last_rxckn = -1
-meas tran last_rxckn when v(rxckn)=v(rxckp) rise=last
+meas tran last_rxckn when v(rxckn)=$&level rise=last
 let last_sckp = -1
 meas tran last_sckp when v(sckp)=$&half rise=last
 let last_sckn = -1
 meas tran last_sckn when v(sckn)=$&half rise=last
 let last_clock = min(last_sckp, last_sckn)
-if (last_txd < tswitch) | (last_txck < tswitch) | (last_rxd < tswitch) | (last_sdata < tswitch) | (last_clock < tswitch)
+let last_txck = min(last_txckp, last_txckn)
+let last_rxck = min(last_rxckp, last_rxckn)
+if (last_txd < tswitch) | (last_txck < tswitch) | (last_rxd < tswitch) | (last_sdata < tswitch) | (last_clock < tswitch) | (last_rxck < tswitch)
   echo "match: a node stops switching before the end of training"
   quit 1
 end
 
-* Time every data edge at the TX pads against its clock crossing
-* A training edge leaves with a crossing and a mission edge 250 ps before one. Edges in the nanosecond
-* after the switch are left out, because the data lane's select changes phase there.
-echo "match: launch at the TX pads"
-let launch_sum = vector(8) * 0
-let launch_count = vector(8) * 0
-let launch_worst = 0
-let mode = 0
-while mode < 2
-  if mode = 0
-    let tnext = tswitch - 3.5n
-    let tend = tswitch - 0.1n
-    let nominal = 0
-  else
-    let tnext = tswitch + 1n
-    let tend = tstop - 1.5n
-    let nominal = 250p
-  end
-  while tnext < min(tend, last_txd)
-    let tedge = -1
-    meas tran tedge when v(txd)=$&half td=$&tnext cross=1
-    let tlook = tedge + nominal - 125p
-    if (tedge < 0) | (tedge > tend) | (tlook >= last_txck)
-      break
-    end
-    let tclock = -1
-    meas tran tclock when v(txckp)=v(txckn) td=$&tlook cross=1
-    if (tclock < 0) | (tclock > tlook + 250p)
-      echo "match: no clock crossing for the TX edge at $&tedge s"
-      let failed = failed + 1
-      break
-    end
-    let tafter = tedge + 20p
-    meas tran vdata find v(txd) at=$&tafter
-    let tafter = tclock + 20p
-    meas tran vckp find v(txckp) at=$&tafter
-    meas tran vckn find v(txckn) at=$&tafter
-    let index = 4 * mode
-    if vckn > vckp
-      let index = index + 2
-    end
-    if vdata < half
-      let index = index + 1
-    end
-    let error = tclock - tedge - nominal
-    let launch_sum[index] = launch_sum[index] + error
-    let launch_count[index] = launch_count[index] + 1
-    if abs(error) > launch_worst
-      let launch_worst = abs(error)
-    end
-    let tnext = tedge + 100p
-  end
-  let mode = mode + 1
+* Build the expected bits from word 44, x^7 + x^6 + 1 from its first seven
+let bits = $window_bits
+let prbs = vector(128) * 0
+let prbs[0] = 1
+let prbs[1] = 1
+let prbs[2] = 1
+let prbs[5] = 1
+let index = 7
+while index < 128
+  let prbs[index] = 1 - abs(prbs[index - 6] - prbs[index - 7])
+  let index = index + 1
 end
 
-* Find the delay of one RX data edge from the first run of two bits
-* Gaps under 900 ps are single bits, so the first longer gap is the same bit pair at both ends.
-echo "match: pairing the RX edges"
-let tfrom = tswitch + 3n
-let tpad = -1
-let tnext = tfrom
-let tprevious = -1
-while tnext < last_rxd
-  let tedge = -1
-  meas tran tedge when v(rxd)=$&half td=$&tnext cross=1
-  if tedge < 0
-    break
+* Find the first PRBS7 bit at the TX pad, the RX pad and the sampler input
+* The training's last zero and word 44's three ones give the first gap of over 900 ps at each node,
+* and the edge before it starts bit 0. The pads are searched from 1 ns after the switch, where the
+* data lane's select has settled, and the sampler input from 300 ps after the RX pad's bit 0,
+* because the RX path swallows the short bit that the switch leaves.
+let node = 0
+let anchor = vector(3) * 0 - 1
+while node < 3
+  let tnext = tswitch + 1n
+  if node = 2
+    let tnext = anchor[1] + 300p
   end
-  if (tprevious > 0) & (tedge - tprevious > 900p)
-    let tpad = tedge
-    break
+  let tprevious = -1
+  let tlast = last_txd
+  if node = 1
+    let tlast = last_rxd
   end
-  let tprevious = tedge
-  let tnext = tedge + 100p
+  if node = 2
+    let tlast = last_sdata
+  end
+  while tnext < tlast
+    let tedge = -1
+    if node = 0
+      meas tran tedge when v(txd)=$&half td=$&tnext cross=1
+    end
+    if node = 1
+      meas tran tedge when v(rxd)=$&level td=$&tnext cross=1
+    end
+    if node = 2
+      meas tran tedge when v(sdata)=$&half td=$&tnext cross=1
+    end
+    if tedge < 0
+      break
+    end
+    if (tprevious > 0) & (tedge - tprevious > 900p)
+      let anchor[node] = tprevious
+      break
+    end
+    let tprevious = tedge
+    let tnext = tedge + 100p
+  end
+  let node = node + 1
 end
-let tsampler = -1
-let tnext = tfrom
-let tprevious = -1
-while tnext < last_sdata
-  let tedge = -1
-  meas tran tedge when v(sdata)=$&half td=$&tnext cross=1
-  if tedge < 0
-    break
-  end
-  if (tprevious > 0) & (tedge - tprevious > 900p)
-    let tsampler = tedge
-    break
-  end
-  let tprevious = tedge
-  let tnext = tedge + 100p
-end
-if (tpad < 0) | (tsampler < 0)
-  echo "match: no run of two bits at the RX pad or the sampler"
+if (anchor[0] < 0) | (anchor[1] < 0) | (anchor[2] < 0)
+  echo "match: no first PRBS7 bit at the TX pad, the RX pad or the sampler input"
   quit 1
 end
-let rough = tsampler - tpad
-
-* Time every data edge at the sampler against its pad edge and its sampling clock
-echo "match: RX data edges"
-let data_sum = vector(2) * 0
-let data_count = vector(2) * 0
-let sample_sum = vector(4) * 0
-let sample_count = vector(4) * 0
-let tnext = tfrom + rough
-while tnext < last_sdata
-  let tedge = -1
-  meas tran tedge when v(sdata)=$&half td=$&tnext cross=1
-  if (tedge < 0) | (tedge >= last_clock)
-    break
-  end
-  let tlook = tedge - rough - 250p
-  if tlook >= last_rxd
-    echo "match: no pad edge for the RX edge at $&tedge s"
-    let failed = failed + 1
-    break
-  end
-  let tpadedge = -1
-  meas tran tpadedge when v(rxd)=$&half td=$&tlook cross=1
-  let tp = -1
-  meas tran tp when v(sckp)=$&half td=$&tedge rise=1
-  let tn = -1
-  meas tran tn when v(sckn)=$&half td=$&tedge rise=1
-  if (tpadedge < 0) | (tpadedge > tlook + 500p) | (tp < 0) | (tn < 0)
-    echo "match: no pad edge or sampling clock for the RX edge at $&tedge s"
-    let failed = failed + 1
-    break
-  end
-  let tafter = tedge + 20p
-  meas tran vdata find v(sdata) at=$&tafter
-  let falling = 0
-  if vdata < half
-    let falling = 1
-  end
-  let data_sum[falling] = data_sum[falling] + tedge - tpadedge
-  let data_count[falling] = data_count[falling] + 1
-  let index = falling
-  let tclock = tp
-  if tn < tp
-    let index = index + 2
-    let tclock = tn
-  end
-  let error = tclock - tedge - 250p
-  if abs(error) > 125p
-    echo "match: the sampling clock is $&error s from the RX edge at $&tedge s"
-    let failed = failed + 1
-  end
-  let sample_sum[index] = sample_sum[index] + error
-  let sample_count[index] = sample_count[index] + 1
-  let tnext = tedge + 100p
+let rough = anchor[2] - anchor[1]
+if (rough < 300p) | (rough > 3n)
+  echo "match: the RX data path appears to take $&rough s"
+  quit 1
+end
+let tend = anchor[0] + bits * 500p + 250p
+if (tend > last_txd) | (anchor[1] + bits * 500p + 250p > last_rxd) | (anchor[2] + bits * 500p + 250p > last_sdata)
+  echo "match: the transient ends inside the window"
+  quit 1
 end
 
-* Time the clock legs from the RX pads to the samplers
-echo "match: RX clock edges"
-let clock_sum = vector(2) * 0
-let clock_count = vector(2) * 0
-let leg = 0
-while leg < 2
-  let tnext = tfrom + rough
-  let tend = last_sckp
-  let tpadlast = last_rxckp
-  if leg = 1
-    let tend = last_sckn
-    let tpadlast = last_rxckn
-  end
-  while tnext < tend
-    let tedge = -1
-    if leg = 0
-      meas tran tedge when v(sckp)=$&half td=$&tnext rise=1
-    else
-      meas tran tedge when v(sckn)=$&half td=$&tnext rise=1
-    end
-    let tlook = tedge - rough - 250p
-    if (tedge < 0) | (tlook >= tpadlast)
-      echo "match: no pad crossing for the clock edge at $&tedge s"
-      let failed = failed + 1
-      break
-    end
-    let tpadedge = -1
-    if leg = 0
-      meas tran tpadedge when v(rxckp)=v(rxckn) td=$&tlook rise=1
-    else
-      meas tran tpadedge when v(rxckn)=v(rxckp) td=$&tlook rise=1
-    end
-    if (tpadedge < 0) | (tpadedge > tlook + 500p)
-      echo "match: no pad crossing for the clock edge at $&tedge s"
-      let failed = failed + 1
-      break
-    end
-    let clock_sum[leg] = clock_sum[leg] + tedge - tpadedge
-    let clock_count[leg] = clock_count[leg] + 1
-    let tnext = tedge + 100p
-  end
-  let leg = leg + 1
-end
-
-* Every class needs two edges
+* Check every bit of the window at both pads and the sampler input, at the bit centres
+echo "match: checking $&bits bits at the TX and RX pads and the sampler input"
 let index = 0
-while index < 4
-  if (launch_count[index + 4] < 2) | (sample_count[index] < 2)
-    echo "match: mission class $&index has too few edges"
+while index <= bits
+  let tcentre = anchor[0] + index * 500p + 250p
+  let vbit = -1
+  meas tran vbit find v(txd) at=$&tcentre
+  if vbit < -0.5
+    echo "match: no TX pad level at bit $&index"
+    quit 1
+  end
+  let seen = 0
+  if vbit > half
+    let seen = 1
+  end
+  let tcentre = anchor[1] + index * 500p + 250p
+  let vbit = -1
+  meas tran vbit find v(rxd) at=$&tcentre
+  if vbit < -0.5
+    echo "match: no RX pad level at bit $&index"
+    quit 1
+  end
+  let seen_rx = 0
+  if vbit > level
+    let seen_rx = 1
+  end
+  let tcentre = anchor[2] + index * 500p + 250p
+  let vbit = -1
+  meas tran vbit find v(sdata) at=$&tcentre
+  if vbit < -0.5
+    echo "match: no sampler input level at bit $&index"
+    quit 1
+  end
+  let seen_sampler = 0
+  if vbit > half
+    let seen_sampler = 1
+  end
+  if (abs(seen - prbs[index]) > 0.5) | (abs(seen_rx - prbs[index]) > 0.5) | (abs(seen_sampler - prbs[index]) > 0.5)
+    echo "match: bit $&index of the window differs at a pad or the sampler input"
     let failed = failed + 1
   end
   let index = index + 1
 end
-if (launch_count[0] < 2) | (launch_count[3] < 2)
-  echo "match: too few training edges"
-  let failed = failed + 1
+if failed > 0
+  echo "match: $&failed bit(s) wrong"
+  quit 1
 end
-if (data_count[0] < 2) | (data_count[1] < 2) | (clock_count[0] < 2) | (clock_count[1] < 2)
-  echo "match: too few RX edges"
-  let failed = failed + 1
+
+* List the launch edges: training from 3.5 ns to 0.1 ns before the switch, mission over the window
+let edge_time = vector(200) * 0
+let edge_mode = vector(200) * 0
+let edges = 0
+let tnext = tswitch - 3.5n
+while tnext < tswitch - 0.1n
+  let tedge = -1
+  meas tran tedge when v(txd)=$&half td=$&tnext cross=1
+  if (tedge < 0) | (tedge > tswitch - 0.1n)
+    break
+  end
+  let edge_time[edges] = tedge
+  let edges = edges + 1
+  let tnext = tedge + 100p
+end
+let index = 1
+while index <= bits
+  if abs(prbs[index] - prbs[index - 1]) > 0.5
+    let tlook = anchor[0] + index * 500p - 250p
+    let tedge = -1
+    meas tran tedge when v(txd)=$&half td=$&tlook cross=1
+    if (tedge < 0) | (tedge > tlook + 500p)
+      echo "match: no TX edge into bit $&index"
+      quit 1
+    end
+    let edge_time[edges] = tedge
+    let edge_mode[edges] = 1
+    let edges = edges + 1
+  end
+  let index = index + 1
+end
+
+* Time each launch edge against the pair's crossing and its own leg's rise through VDD/2
+* A training edge leaves with a crossing and a mission edge 250 ps before one.
+echo "match: launch at the TX pads"
+let index = 0
+while index < edges
+  let tedge = edge_time[index]
+  let mode = edge_mode[index]
+  let nominal = 250p * mode
+  let tlook = tedge + nominal - 125p
+  let tclock = -1
+  if tlook < last_txck
+    meas tran tclock when v(txckp)=v(txckn) td=$&tlook cross=1
+  end
+  if (tclock < 0) | (tclock > tlook + 250p)
+    echo "match: no clock crossing for the TX edge at $&tedge s"
+    quit 1
+  end
+  let tafter = tclock + 20p
+  let vckp = -1
+  let vckn = -1
+  meas tran vckp find v(txckp) at=$&tafter
+  meas tran vckn find v(txckn) at=$&tafter
+  let tafter = tedge + 20p
+  let vdata = -1
+  meas tran vdata find v(txd) at=$&tafter
+  if (vckp < -0.5) | (vckn < -0.5) | (vdata < -0.5)
+    echo "match: no level after the TX edge at $&tedge s"
+    quit 1
+  end
+  let leg = 0
+  let town = -1
+  if vckn > vckp
+    let leg = 1
+    meas tran town when v(txckn)=$&half td=$&tlook rise=1
+  else
+    meas tran town when v(txckp)=$&half td=$&tlook rise=1
+  end
+  if (town < 0) | (town > tlook + 250p)
+    echo "match: no leg rise for the TX edge at $&tedge s"
+    quit 1
+  end
+  let rising = 0
+  if vdata > half
+    let rising = 1
+  end
+  let pair_ps = (tclock - tedge - nominal) / 1p
+  let own_ps = (town - tedge - nominal) / 1p
+  echo "edge: launch $&mode $&rising $&leg $&pair_ps $&own_ps"
+  let index = index + 1
+end
+
+* Time every window edge from the RX pad to the sampler input and to its sampling clock
+* The sampler input follows the pad edge by about the RX data path's delay, and the sampling clock
+* rises about 250 ps later. Its leg must alternate with the bits.
+echo "match: RX data edges"
+let clock_first = -1
+let clock_last = -1
+let parity = -1
+let index = 1
+while index <= bits
+  if abs(prbs[index] - prbs[index - 1]) > 0.5
+    let tlook = anchor[1] + index * 500p - 250p
+    let tpad = -1
+    meas tran tpad when v(rxd)=$&level td=$&tlook cross=1
+    if (tpad < 0) | (tpad > tlook + 500p)
+      echo "match: no RX pad edge into bit $&index"
+      quit 1
+    end
+    let tlook = tpad + rough - 250p
+    let tdata = -1
+    if tlook < last_sdata
+      meas tran tdata when v(sdata)=$&half td=$&tlook cross=1
+    end
+    if (tdata < 0) | (tdata > tlook + 500p)
+      echo "match: no sampler input edge for bit $&index"
+      quit 1
+    end
+    let tafter = tdata + 20p
+    let vdata = -1
+    meas tran vdata find v(sdata) at=$&tafter
+    if vdata < -0.5
+      echo "match: no sampler input level after bit $&index"
+      quit 1
+    end
+    let rising = 0
+    if vdata > half
+      let rising = 1
+    end
+    if abs(rising - prbs[index]) > 0.5
+      echo "match: the sampler input edge of bit $&index runs the wrong way"
+      quit 1
+    end
+    let tp = -1
+    let tn = -1
+    if tdata < last_clock
+      meas tran tp when v(sckp)=$&half td=$&tdata rise=1
+      meas tran tn when v(sckn)=$&half td=$&tdata rise=1
+    end
+    if (tp < 0) | (tn < 0)
+      echo "match: no sampling clock after the sampler input edge of bit $&index"
+      quit 1
+    end
+    let leg = 0
+    let tclock = tp
+    if tn < tp
+      let leg = 1
+      let tclock = tn
+    end
+    let sample_ps = (tclock - tdata - 250p) / 1p
+    if abs(sample_ps) > 125
+      echo "match: the sampling clock is $&sample_ps ps from its place after bit $&index"
+      let failed = failed + 1
+    end
+    let bit_parity = index - 2 * floor(index / 2)
+    let this_parity = abs(leg - bit_parity)
+    if parity < 0
+      let parity = this_parity
+    end
+    if abs(this_parity - parity) > 0.5
+      echo "match: bit $&index is sampled by the other leg's clock"
+      let failed = failed + 1
+    end
+    let tlook = tclock - rough - 250p
+    let tckpad = -1
+    if leg = 0
+      if tlook < last_rxckp
+        meas tran tckpad when v(rxckp)=$&level td=$&tlook rise=1
+      end
+    else
+      if tlook < last_rxckn
+        meas tran tckpad when v(rxckn)=$&level td=$&tlook rise=1
+      end
+    end
+    if (tckpad < 0) | (tckpad > tlook + 500p)
+      echo "match: no clock pad rise for the sampling clock of bit $&index"
+      quit 1
+    end
+    let data_ps = (tdata - tpad) / 1p
+    let clock_ps = (tclock - tckpad) / 1p
+    echo "edge: rx $&index $&rising $&leg $&data_ps $&clock_ps $&sample_ps"
+    if clock_first < 0
+      let clock_first = tclock
+    end
+    let clock_last = tclock
+  end
+  let index = index + 1
 end
 if failed > 0
   echo "match: $&failed measurement(s) failed"
   quit 1
 end
-let train_edges = launch_count[0] + launch_count[1] + launch_count[2] + launch_count[3]
-let mission_edges = launch_count[4] + launch_count[5] + launch_count[6] + launch_count[7]
-let rx_edges = data_count[0] + data_count[1]
-echo "match: $&train_edges training and $&mission_edges mission edges at the TX pads, $&rx_edges at the sampler"
 
-* Launch error by mode, edge and leg, in ps
-let launch_train_ps = (launch_sum[0] + launch_sum[1] + launch_sum[2] + launch_sum[3])
-let launch_train_ps = launch_train_ps / (launch_count[0] + launch_count[1] + launch_count[2] + launch_count[3]) / 1p
-let launch_mission_ps = (launch_sum[4] + launch_sum[5] + launch_sum[6] + launch_sum[7])
-let launch_mission_ps = launch_mission_ps / (launch_count[4] + launch_count[5] + launch_count[6] + launch_count[7]) / 1p
-let launch_train_rise_ckp_ps = launch_sum[0] / launch_count[0] / 1p
-let launch_train_fall_ckn_ps = launch_sum[3] / launch_count[3] / 1p
-let launch_mission_rise_ckp_ps = launch_sum[4] / launch_count[4] / 1p
-let launch_mission_fall_ckp_ps = launch_sum[5] / launch_count[5] / 1p
-let launch_mission_rise_ckn_ps = launch_sum[6] / launch_count[6] / 1p
-let launch_mission_fall_ckn_ps = launch_sum[7] / launch_count[7] / 1p
-let launch_error_ps = launch_worst / 1p
-echo "launch_train_ps = $&launch_train_ps"
-echo "launch_mission_ps = $&launch_mission_ps"
-echo "launch_train_rise_ckp_ps = $&launch_train_rise_ckp_ps"
-echo "launch_train_fall_ckn_ps = $&launch_train_fall_ckn_ps"
-echo "launch_mission_rise_ckp_ps = $&launch_mission_rise_ckp_ps"
-echo "launch_mission_fall_ckp_ps = $&launch_mission_fall_ckp_ps"
-echo "launch_mission_rise_ckn_ps = $&launch_mission_rise_ckn_ps"
-echo "launch_mission_fall_ckn_ps = $&launch_mission_fall_ckn_ps"
-echo "launch_error_ps = $&launch_error_ps"
-
-* RX path delays and clock against data, in ps
-let data_rise_ps = data_sum[0] / data_count[0] / 1p
-let data_fall_ps = data_sum[1] / data_count[1] / 1p
-let ckp_delay_ps = clock_sum[0] / clock_count[0] / 1p
-let ckn_delay_ps = clock_sum[1] / clock_count[1] / 1p
-let path_rise_ckp_ps = ckp_delay_ps - data_rise_ps
-let path_fall_ckp_ps = ckp_delay_ps - data_fall_ps
-let path_rise_ckn_ps = ckn_delay_ps - data_rise_ps
-let path_fall_ckn_ps = ckn_delay_ps - data_fall_ps
-let skew_ps = max(max(abs(path_rise_ckp_ps), abs(path_fall_ckp_ps)), max(abs(path_rise_ckn_ps), abs(path_fall_ckn_ps)))
-let leg_skew_ps = ckp_delay_ps - ckn_delay_ps
-let leg_skew_abs_ps = abs(leg_skew_ps)
-echo "data_rise_ps = $&data_rise_ps"
-echo "data_fall_ps = $&data_fall_ps"
-echo "ckp_delay_ps = $&ckp_delay_ps"
-echo "ckn_delay_ps = $&ckn_delay_ps"
-echo "path_rise_ckp_ps = $&path_rise_ckp_ps"
-echo "path_fall_ckp_ps = $&path_fall_ckp_ps"
-echo "path_rise_ckn_ps = $&path_rise_ckn_ps"
-echo "path_fall_ckn_ps = $&path_fall_ckn_ps"
-echo "skew_ps = $&skew_ps"
-echo "leg_skew_ps = $&leg_skew_ps"
-echo "leg_skew_abs_ps = $&leg_skew_abs_ps"
-
-* Sampling clock against the data edge at the sampler, less 250 ps, in ps
-let sample_rise_ckp_ps = sample_sum[0] / sample_count[0] / 1p
-let sample_fall_ckp_ps = sample_sum[1] / sample_count[1] / 1p
-let sample_rise_ckn_ps = sample_sum[2] / sample_count[2] / 1p
-let sample_fall_ckn_ps = sample_sum[3] / sample_count[3] / 1p
-echo "sample_rise_ckp_ps = $&sample_rise_ckp_ps"
-echo "sample_fall_ckp_ps = $&sample_fall_ckp_ps"
-echo "sample_rise_ckn_ps = $&sample_rise_ckn_ps"
-echo "sample_fall_ckn_ps = $&sample_fall_ckn_ps"
+* Time every clock rise over the window from its own pad, and each CKP rise to the next CKN rise
+echo "match: RX clock edges"
+let leg = 0
+while leg < 2
+  let tnext = clock_first - 10p
+  while tnext < clock_last
+    let tclock = -1
+    if leg = 0
+      meas tran tclock when v(sckp)=$&half td=$&tnext rise=1
+    else
+      meas tran tclock when v(sckn)=$&half td=$&tnext rise=1
+    end
+    if (tclock < 0) | (tclock > clock_last + 10p)
+      break
+    end
+    let tlook = tclock - rough - 250p
+    let tckpad = -1
+    if leg = 0
+      meas tran tckpad when v(rxckp)=$&level td=$&tlook rise=1
+    else
+      meas tran tckpad when v(rxckn)=$&level td=$&tlook rise=1
+    end
+    if (tckpad < 0) | (tckpad > tlook + 500p)
+      echo "match: no clock pad rise for the clock rise at $&tclock s"
+      quit 1
+    end
+    let delay_ps = (tclock - tckpad) / 1p
+    echo "edge: clock $&leg $&delay_ps"
+    if leg = 0
+      let tn = -1
+      if tclock < last_sckn
+        meas tran tn when v(sckn)=$&half td=$&tclock rise=1
+      end
+      if (tn < 0) | (tn > tclock + 1n)
+        echo "match: no CKN rise after the CKP rise at $&tclock s"
+        quit 1
+      end
+      let spacing_ps = (tn - tclock - 500p) / 1p
+      echo "edge: spacing $&spacing_ps"
+    end
+    let tnext = tclock + 100p
+  end
+  let leg = leg + 1
+end
+echo "pad_level_mv = $&level_mv"
+echo "match: done"
 .endc
 .end
