@@ -51,7 +51,7 @@ test-channel: meas
 	  --tran $(BUILD)/run/channel-pulse/channel_pulse.txt --pulse 500e-12 --edge 16e-12 --start 100e-12
 
 # tests and sign-off
-test: test-meas test-logic test-channel test-lane test-layout
+test: test-meas test-logic test-channel test-lane test-layout test-frontend
 
 signoff: all
 	signoff run signoff/saulane.toml

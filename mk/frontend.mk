@@ -59,3 +59,9 @@ frontend-sigma-seeds:
 	  $(MAKE) --no-print-directory frontend-sigma CORNER=$(CORNER) FRONTEND_SEED=$$seed \
 	    FRONTEND_SIGMA_RUN=$(FRONTEND_RUNS)/frontend_sigma-$(CORNER)-s$$seed; \
 	done
+
+.PHONY: test-frontend
+
+# Measurement decks of the front end's timing and the clock receiver's wake on known signals
+test-frontend:
+	tools/deck_cases tests/cases/frontend/*.sp
