@@ -51,7 +51,13 @@ test-channel: meas
 	  --tran $(BUILD)/run/channel-pulse/channel_pulse.txt --pulse 500e-12 --edge 16e-12 --start 100e-12
 
 # tests and sign-off
-test: test-meas test-logic test-channel test-lane test-layout test-frontend
+test: test-meas test-logic test-channel test-lane test-layout test-frontend test-bench-figures
+
+# Figure picks of the match and back_start decks on set values
+.PHONY: test-bench-figures
+test-bench-figures:
+	benches/match/test_figures
+	benches/clock/test_back_start_worst
 
 signoff: all
 	signoff run signoff/saulane.toml
