@@ -29,7 +29,7 @@ The words are ideal sources that change 250 ps after a `clk250` rise, which leav
 | 22.6 ns | the window's last edge at the TX pad (27 bits) |
 | 26 ns | end of the transient, 12.5 ns plus 500 ps a window bit (76 ns for 127 bits) |
 
-The training launch is timed from 3.5 ns to 0.1 ns before the switch, which holds 4 edges at typical (2 rising on CKP and 2 falling on CKN) and 5 at slow. The first PRBS7 bit is found at the TX pad, the RX pad and the sampler input as the start of the first run of more than two bit times after the switch: the training's last zero, then word 44's three ones. Every bit of the window is then read at its centre at all three nodes and compared with the sequence, so a window that slipped by a bit fails.
+The training launch is timed from 3.5 ns to 0.1 ns before the switch, which holds 4 edges at typical (2 rising on CKP and 2 falling on CKN) and 5 at slow. The first PRBS7 bit is found at the TX pad, the RX pad and the sampler input as the edge before the first gap of more than 900 ps after the switch: the training's last zero, then word 44's three ones. Every bit of the window is then read at its centre at all three nodes and compared with the sequence, so a window that slipped by a bit fails.
 
 The forwarded clock starts from the operating point, and the channel's lowest skin-loss branch has a time constant of about 5 ns, so the RX clock legs are still settling at the start of the window. Each leg's delay moves by about 2.5 ps over the 27 bits, and the CKP-to-CKN spacing at the samplers moves from -13.4 ps at the window's first CKP rise to -6.9 ps at its last at typical, then holds between -6.9 and -5.9 ps over the rest of the whole period (`build/run/matchref-new127-typical`). Over the 27-bit window `ck_spacing_error_ps` therefore reads about 3 ps more negative than the settled spacing, and moving the window against the clock's start moves it and the `sample_*` figures.
 
