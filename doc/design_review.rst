@@ -561,32 +561,52 @@ whose fixes are not built say so.
        clock front end trips off its own pad's crossing and multiplies the
        TX's edge imbalance by 2.2 to 2.6.
      - high
-     - Each clock pad terminated as a data pad, 50 ohm to the data
-       termination's mid-rail. Not built yet.
-     - path_match (``saulane:spec:path_match`` in ``signoff/pending``).
+     - Each clock pad is terminated as a data pad is, with 50 ohm of rsil to a
+       centre tap that two 40 kohm rppd legs hold at mid-rail and 9.6 pF of MIM
+       holds to ground, so the pair sees 100 ohm differential and each leg 50
+       ohm to AC ground (``cells/clock_receiver.spice``). Without mismatch at
+       typical, on the old match bench references and before the clock gate,
+       path_match read 10.5 ps with the centre tap against 19.6 ps with the
+       floating termination (schematic, ``build/run/fe-match-typical`` and
+       ``build/run/cpu-match-treeB``).
+     - path_match in CI with its 10 samples, and ``clock_wake_edges`` for the
+       tap's recovery after a park.
    * - 30
      - The front end takes about 190 ps, moves 0.25 ps a mV with the pad's
        starting level and has about 7.7 mV of threshold sigma, 11 of the
        path's 21 ps rms of split spread.
      - high
-     - A faster front end with longer threshold devices and a per-lane offset
-       trim. Not built yet.
-     - frontend_offset, rise_fall_split and path_match;
-       ``frontend_trim_line`` in ``signoff/pending``.
+     - The front end is two inverters. The pad drives a 6 um by 0.2 um NMOS and
+       a 17.4 um by 0.15 um PMOS directly, and the threshold replica loop with
+       its 2.9 pF capacitor is gone. At typical it takes 94.7 ps (rise) and
+       97.1 ps (fall) into the first deskew stage and moves 0.139 ps a mV with
+       the pad's level (schematic, ``build/run/fe-timing2-typical``). No
+       per-lane offset trim is built (finding 46).
+     - frontend_delay, frontend_split and frontend_level (own rows on the
+       frontend_timing bench), frontend_offset with the planted fault
+       ``frontend_half_pmos.patch``, rise_fall_split and path_match.
    * - 31
      - path_match was called unmet after three attempts while its two largest
        terms sat in the RX's own input stage.
      - high
-     - The row stays pending, not out of reach, until findings 29 and 30 are
-       built. Its three attempts now have entries with runs
-       (doc/design_notes.rst, Path match).
+     - Findings 29, 30, 32 and 43 are built. The row stays pending until CI
+       reads it on them with its samples. Its three earlier attempts have
+       entries with runs (doc/design_notes.rst, Path match).
      - path_match in CI with its 10 samples.
    * - 32
      - The match bench times data from its pad at VDD/2 and the clock from
        the pair's differential crossing, over a window of 13 edges.
      - medium
-     - Not built yet.
-     - The match bench's figures.
+     - Built. The RX data pad and each clock leg are timed from their own
+       crossing of the undriven data pad's mid-rail, which an operating point
+       on the same mismatch sample sets. The window is 27 bits of PRBS7 from
+       word 44, balanced to 4 edges in each of the four classes, and every
+       class prints its spread and rms. A whole PRBS7 period costs 2.6 times
+       the CPU of the old deck (1,155.2 against 443.6 CPU s at typical, load 5
+       to 10 on 8 cores, ``build/run/matchref-new127-typical`` and
+       ``matchref-base-typical``) and is not in CI.
+     - The match bench's figures, and ``benches/match/test_figures`` in
+       ``make test``. ``MATCH_WINDOW_BITS=127`` runs the whole period by hand.
    * - 33
      - The model's late margin at the sampler is 42 to 74 ps above the lane's
        on the bits that CKP samples, because even bits leave the TX about 25
@@ -598,13 +618,25 @@ whose fixes are not built say so.
      - Nothing holds the CKP-to-CKN spacing (480 ps at slow), and the leg-
        skew row sees identical legs.
      - high
-     - Not built yet.
-     - ``ck_spacing_slow`` in ``signoff/pending``.
+     - The ck_spacing row is built: CKP rise to the next CKN rise at the
+       samplers within 12.5 ps of 500 ps, mean and 3 sigma of the match bench's
+       10 samples. It misses at slow, -22.2 ps without mismatch against -9.5 ps
+       at typical (schematic with the cells before this release's front end,
+       ``build/run/matchref-new27-slow`` and ``matchref-new27-typical``). The
+       trim of one leg from both-direction codes is not built.
+     - ck_spacing in CI, and ``ck_spacing_slow`` in ``signoff/pending``.
    * - 35
      - The dividers start together only if the clock is parked.
      - high
-     - Not built yet.
-     - back_start_bits.
+     - The first stage of each spine driver is a NAND2 on the clock enable,
+       which holds both spines and every lane's clock pins low until it opens
+       after the dividers' resets. back_start also starts the lanes under a
+       running clock, with lane 17's reset released 50 ps after lane 0's. The
+       bench opens the gate at a fixed time in the CKP leg's low half. The
+       logic that retimes the enable on the ungated clock is not built.
+     - back_start_bits, the worse of the parked and running starts (0 bits at
+       typical, schematic, ``build/run/clockgate-head-back_start``), and
+       ``benches/clock/test_back_start_worst`` in ``make test``.
    * - 36
      - Supply noise reaches a 1.5 ns clock path that the data does not share.
      - medium
@@ -631,10 +663,19 @@ whose fixes are not built say so.
      - The drawn cells' neighbours lost their wire estimates, and delay_match
        and sampler_offset sit inside their sampling error.
      - medium
-     - The layout plot now shows the sampler's core and its input pair with
-       scale bars. The rest is not built yet.
-     - delay_match (``delay_inverter:spec:delay_match``) and sampler_offset
-       in their configurations.
+     - ``rx_back`` has wire estimates again, 2 fF on each sampler output and 6
+       fF on each latch output. delay_match takes each sample's larger edge
+       magnitude over 30 samples, and the data path's dummy gate is 7 um, which
+       puts both data edges within 1.6 ps of the clock leaf at every corner
+       without mismatch. The sampler's reference switch is 16 um, which took
+       about 1 mV of its systematic offset. The layout plot shows the sampler's
+       core and its input pair with scale bars. The kickback part of the
+       sampler's offset, about 4 mV through the bench's 50 ohm source, is not
+       mended.
+     - delay_match and sampler_offset in their configurations
+       (``build/run/backcells-signoff-delay_inverter`` and
+       ``backcells-signoff-sampler``, extracted layout), and the delay
+       measure's cases in ``make test-layout``.
    * - 41
      - The records disagreed: design notes out of place, attempts without
        entries, datasheet figures unlike the README's, pending rows older
@@ -661,14 +702,21 @@ whose fixes are not built say so.
      - A clock gate after the clock front ends adds a stage that the data
        path lacks.
      - high
-     - Not built yet.
-     - path_match and drift.
+     - The gate is the first stage of each spine driver, a NAND2 in place of
+       the inverter, and the data path's ``data_taper`` carries the same NAND2
+       with its enable tied on, so both paths have the stage. It adds about 2.6
+       ps to each path at typical. The CKP and CKN spines run 10 um apart, and
+       their coupling adds about 2 ps to the clock path alone, which the data
+       path's copy does not carry (schematic,
+       ``build/run/clockgate-after-match``).
+     - path_match and drift in CI.
    * - 44
      - A spacing trim from one pattern's edge codes measures the split and
        offsets as spacing.
      - high
-     - Not built yet.
-     - None yet.
+     - No spacing trim is built. The spacing is judged directly by the
+       ck_spacing row (finding 34).
+     - ck_spacing.
    * - 45
      - The changed budget fell short and counted the leg mismatch twice.
      - medium
@@ -678,13 +726,26 @@ whose fixes are not built say so.
    * - 46
      - The offset trim has no mid-rail to find in training.
      - high
-     - Not built yet.
-     - None yet.
+     - No offset trim is built. The untrimmed trip point, mean and 3 sigma of
+       10 samples, spans -3.6 to +7.0, -2.3 to +7.9 and -6.0 to +5.6 mV at
+       typical, slow and fast, inside the budget's 10 mV line. At the crossed
+       corners the trip point without mismatch moves up to +32.8 mV (sf_hot)
+       and -20.4 mV (fs_cold) from mid-rail, which is open.
+     - frontend_offset (schematic, ``signoff sim`` at each corner). The crossed
+       corners have hand runs alone (``build/run/xc-DECK-CORNER``).
    * - 47
      - Wake starts with the clock termination's tap at the park level.
      - medium
-     - Not built yet.
-     - ``wake_settle`` and ``clock_restart_model`` in ``signoff/pending``.
+     - The TX runs the clock for one quiet word before the wake token, also for
+       a request on the last hold word, and the RX ignores Valid on that word.
+       Wake takes 11 word clocks on the model. After a restart the tap comes
+       within 2 mV of its running level in 9.0, 9.5 and 8.6 ns at typical, slow
+       and fast, and from one word after the restart every clock edge is within
+       1.2 ps of steady state (schematic, ``build/run/clock-wake-CORNER``). No
+       transistor run wakes the clock receiver with the Valid lane.
+     - ``clock_wake_edges`` (own row), the clock-word cases of ``idle_ctrl_tb``
+       and the logic bench's ``idle_entry_and_wake``, and ``wake_stretch`` and
+       ``clock_restart_model`` in ``signoff/pending``.
    * - 48
      - The CPU target did not add up: 15,000 CPU s can't fit a 30-minute CI
        at the last release's packing.
