@@ -44,8 +44,10 @@ Block diagram
                                                                    |                    <-- deskew_stage x4
                                                   18 lanes' leaves |                    <-- rx_frontend
     rxckp/rxckn --> clock_receiver --> clock_buffer --> spine --> delay_inverter        <-- rx_termination 50R
-                    (100R diff)        (RC replica,    (centre-     per lane and leg
-                                        spine driver)   tapped)
+                    (50R a leg to a    (RC replica,    (centre-     per lane and leg
+                     centre tap on      NAND2 gate,     tapped,
+                     9.6 pF)            spine driver)   CKP and CKN
+                                                        10 um apart)
 
 The Track lane leaves through the same 90 degree path as the forwarded clock
 and is received like a data lane. The Valid lane is a data lane whose words
@@ -55,7 +57,11 @@ of the driver with the same codes and compares its node against VDD/2.
 Clock distribution
 ------------------
 
-Each leg of the forwarded clock passes the clock receiver's front end and a
+The clock receiver terminates each clock pad as a data pad is terminated,
+with 50 ohm of rsil to a centre tap. Two 40 kohm rppd legs hold the tap at
+mid-rail and 9.6 pF of MIM holds it to AC ground, so the pair sees 100 ohm
+differential and each leg sees 50 ohm, as a data pad does. Each leg then
+passes a front end like the data lanes' and a
 replica of the deskew line at code 16, and then a spine driver of four stages
 that drives the leg's spine from its centre, between lanes 8 and 9. The spine
 is assumed in TopMetal1, 2 um wide and 990 um long across the 18 lanes at a
@@ -66,6 +72,10 @@ driver (``data_taper``) and its own ``delay_inverter`` after the deskew line,
 so that the data and clock paths have the same gates and follow each other
 over supply and temperature. The Track lane sits next to the tap, on lane 9,
 so that its leaf and the far lanes' leaves differ only by the spine's RC.
+The CKP and CKN spines run 10 um apart, and their coupling is part of the
+spine model. The data path's copy has no such coupling, so the clock path
+alone is about 2 ps slower for it at typical (schematic,
+``build/run/clockgate-after-match`` against ``clockgate-before-match``).
 
 .. list-table::
    :header-rows: 1
@@ -74,12 +84,20 @@ so that its leaf and the far lanes' leaves differ only by the spine's RC.
    * - Item
      - Value
      - Note
+   * - Clock termination
+     - 50 ohm a pad to the centre tap
+     - tap held by 9.6 pF of MIM and two 40 kohm rppd legs to the rails
    * - Spine driver stages
      - 4, fanout about 2.5
-     - first stage 2/4.4 um, last 32/70 um
+     - first stage the clock gate, a NAND2 (clock 2.6/5 um, enable 8/1 um),
+       last 32/70 um
    * - Spine
      - 990 um, 0.2 fF/um
      - TopMetal1, 0.018 ohm a square, driven from its centre
+   * - Spine spacing
+     - 10 um, 0.86 fF a 55 um section
+     - CKP to CKN, edge to edge, coupling an upper estimate from the kit's
+       side-wall extraction rule
    * - Leaf
      - 2/4.4 um, then 6/11 um
      - the same cell ends every data path
@@ -87,11 +105,18 @@ so that its leaf and the far lanes' leaves differ only by the spine's RC.
      - about 36 fF
      - sampler tail, reset devices, divider and deserialiser inverters, wire
 
-Your integration must start every lane's divider in one state. The dividers
-take a common reset (``rx_back``'s ``rst``), which must be released while
-the forwarded clock is parked low, for example before the other die starts
-the clock. The dividers then hold their state through every park, so the
-words of all 18 lanes change at one phase of the RX word clock.
+Your integration must start every lane's divider in one state. The first
+stage of each spine driver is the RX clock gate, a NAND2 on the clock enable
+(``en`` of ``rx_clock_slice``), and the data path's copy carries the same
+NAND2 with its enable tied on. While the enable is low both spines, and so
+every lane's clock pins, are held low. Keep the enable low until every lane's
+divider reset (``rx_back``'s ``rst``) has been released, and raise it while
+the CKP leg is low at the gate. The dividers then start on one edge whether
+or not the other die's clock is running, and they hold their state through
+every park, so the words of all 18 lanes change at one phase of the RX word
+clock. The logic that times the enable on the ungated clock is not built
+yet. The back_start bench opens the gate at a fixed time, after resets
+released 50 ps apart under a running clock.
 
 Ports
 -----
@@ -117,7 +142,8 @@ Pads and clocks of the slice. Data pads are single-ended.
        idle except on Valid
    * - ``rxckp``, ``rxckn``
      - in, pad
-     - 100 ohm differential termination
+     - 50 ohm of rsil from each pad to a centre tap held at mid-rail, 100 ohm
+       differential, always on
    * - ``zq``
      - analog
      - Off-chip 300 ohm 1% resistor to VSS
@@ -143,8 +169,9 @@ is Valid and lane 17 is Track wherever a port has 18 entries.
    * - ``clk``, ``tx_clk``, ``rst``
      - in
      - RX and TX word clocks, asynchronous reset. Release ``rst`` while the
-       forwarded clock and the TX divider are parked, so that every lane's
-       gearbox divider starts on the same edge.
+       RX clock gate is closed or the forwarded clock is parked, and while
+       the TX divider is parked, so that every lane's gearbox divider starts
+       on the same edge.
    * - ``tx_word[15:0][15:0]``, ``tx_valid``
      - in
      - Your TX words for the 16 data lanes, and Valid. A word is taken only
@@ -352,8 +379,8 @@ Idle
    receiver stay on. The TX holds the data lanes and Valid low and keeps the
    forwarded clock running for eight more word clocks, because the RX sees the
    fourth low word a few word clocks after it was sent. Both clock legs then
-   park at one level on a word boundary, so that no current flows in the
-   100 ohm differential termination. Track is frozen and its vote count
+   park low on a word boundary. With both pads low, about 30 uA flows through
+   the centre tap's bias legs. Track is frozen and its vote count
    cleared while the lanes are off, and it resumes 9 word clocks after they
    are back on, because a disabled front end gives constant, one-sided votes.
 
@@ -380,21 +407,33 @@ input register.
    * - W
      - ``tx_valid`` high again, the wake request
    * - W + 1
-     - Clock restarts. The wake token is sent, one word with Valid high and
-       1010 on the data lanes.
-   * - W + 2 to W + 5
+     - Clock restarts. The clock word is sent, one word with Valid and the
+       data lanes held low.
+   * - W + 2
+     - The wake token is sent, one word with Valid high and 1010 on the data
+       lanes.
+   * - W + 3 to W + 6
      - Preamble, four words with Valid low and 1010 on the data lanes. The RX
-       turns its lanes on when it reads the token (W + 6 in the bench) and
+       turns its lanes on when it reads the token (W + 7 in the bench) and
        ignores Valid for four word clocks.
-   * - W + 6
+   * - W + 7
      - ``tx_ready`` high, the first word of yours is sent
-   * - W + 10
+   * - W + 11
      - The first word leaves the RX right, on ``rx_data`` with ``rx_valid``
-       (``wake_word_clocks`` = 10)
+       (``wake_word_clocks`` = 11)
 
-A wake request that comes before the clock has parked still sends the token
-and the preamble. The RX reads Valid by a majority of the word's 16 bits, so a
-bit lost at the clock restart does not hide the token. It clears its low-word
+The clock word is there because the first clock edges after a park move
+while the clock termination's tap recovers from the park level. The tap
+comes within 2 mV of its running level 9.0, 9.5 and 8.6 ns after the
+restart at typical, slow and fast, and from one word after the restart every
+clock edge is within 1.2 ps of its steady place (schematic,
+``build/run/clock-wake-CORNER``). The RX ignores Valid on the word after the
+eight hold words that it counts from its own idle entry, which is the clock
+word whether or not the clock parked. A wake request on the last hold word
+also goes through the clock word. A request earlier in the hold, before the
+clock has parked, goes straight to the token and the preamble. The RX reads
+Valid by a majority of the word's 16 bits, so a bit lost at the clock restart
+does not hide the token. It clears its low-word
 count on entering and on leaving idle, so preamble words never count towards
 a new idle.
 
@@ -872,16 +911,21 @@ Every figure is of CI of 9a3853f unless its run column names another run.
 
 Three rows need a word beside their figures:
 
-- ``path_match`` reads |path_match typical| at typical. The front end's rise
-  and fall split follows the pad's level, which moves with the recent bits
-  through the channel's DC loss, and under mismatch the split and the legs
-  spread widely (``saulane:spec:path_match`` under Open items).
+- ``path_match`` reads |path_match typical| at typical. In that run the
+  front end's split followed the pad's level, which moves with the recent
+  bits through the channel's DC loss, and under mismatch the split and the
+  legs spread widely (``saulane:spec:path_match`` under Open items). This
+  release's front end moves 0.139 ps a mV with the level at typical, and the
+  match bench now times each pad from the undriven data pad's mid-rail
+  (schematic, ``build/run/fe-timing2-typical``).
 - ``prbs`` counts the errors of one lane run a corner, which compares
   |prbs_bits typical|, |prbs_bits slow| and |prbs_bits fast| at typical, slow
   and fast. So few bits prove no low error rate.
 - ``wake`` is |wake typical| at typical, against the stretch goal of 8. A
-  shorter preamble would leave the front ends no time to settle
-  (``wake_stretch`` under Open items).
+  shorter preamble would leave the front ends no time to settle, and this
+  release adds the clock word before the token, which makes the wake 11 word
+  clocks on the model at every corner (``build/run/wake-model-tables``,
+  ``wake_stretch`` under Open items).
 
 The model bench holds the link idle for 20,000 word clocks while the
 temperature moves by 50 C and the supply by 5%, and then counts the bit errors
@@ -961,19 +1005,23 @@ them once by hand (schematic), and the whole lane was not run there.
      - Largest step 8.2 to 13.7 ps, range 221 to 368 ps, with this release's
        cells (``build/run/deskew_line-CORNER``)
    * - Data path split, ``rise_fall.sp``
-     - Fall minus rise, worst of codes 0, 7, 16, 23 and 31, up to 12.7 ps at
-       sf_hot and ff_hot with the termination-copy replica, before the clock
-       distribution (``build/run/fe-new/rise_fall-CORNER``,
+     - Fall minus rise, worst of codes 0, 7, 16, 23 and 31, with this
+       release's front end: 24.4 ps (sf_cold), 28.0 ps (sf_hot), 23.2 ps
+       (fs_cold), 13.5 ps (fs_hot), 4.0 ps (ss_cold), 15.4 ps (ff_hot),
+       3.4 ps (ss_bcs) and 1.6 ps (ff_wcs) (``build/run/xc-rise_fall-CORNER``,
        ``frontend_split_skew``)
-   * - Front end, ``frontend_offset.sp``, ``frontend_sigma.sp``,
-       ``rx_front_bias.sp``, ``rx_front_pad.sp``, ``rx_front_loop.sp``,
-       ``frontend_wake.sp``
-     - Trip point without mismatch -2.2 to +2.4 mV and at most 27.5 mV with
-       3 sigma pooled over 64 copies (ff_hot), PRBS7 delay spread at most
-       9.6 ps (rise) and 7.1 ps (fall) at slow with 0 errors, trim loop phase margin
-       50.5 to 81.3 degrees, wake settled within 22.9 ns (fs_hot), idle
-       current 5.0 to 8.3 uA a front end (``make frontend-offset-corners``
-       and the front end's sixth-round hand runs in ``build/run/fe-new``)
+   * - Front end, ``frontend_offset.sp``, ``frontend_timing.sp``
+     - Trip point against mid-rail without mismatch from -20.4 mV (fs_cold)
+       to +32.8 mV (sf_hot), and -0.8 to +11.7 mV at ss_cold, ff_hot, ss_bcs
+       and ff_wcs. The front end's own split from -21.7 ps (sf_hot) to
+       +23.4 ps (fs_cold), delay at most 125 ps (ss_bcs), level slope up to
+       0.233 ps/mV (sf_cold) (``build/run/xc-frontend_offset-CORNER``,
+       ``xc-frontend_timing-CORNER``)
+   * - Clock receiver wake, ``clock_wake.sp``
+     - Tap within 2 mV of its running level 8.3 to 9.6 ns after the restart,
+       first word's edges moved by up to 375 ps (ff_hot and ss_bcs), every
+       edge from one word after the restart within 1.52 ps of steady state
+       (``build/run/xc-clock_wake-CORNER``)
    * - Calibration, ``run_zcal``
      - Pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm without
        mismatch, with this release's cells (``build/run/zcal-CORNER``)
@@ -1000,6 +1048,13 @@ them once by hand (schematic), and the whole lane was not run there.
        most 29.3 ps, with this release's cells
        (``build/run/tx_clock_spacing-CORNER``)
 
+The sf and fs shifts of the front end's trip point are the skew between its
+NMOS and PMOS, which the earlier front end's threshold replica loop took out.
+They set the data path's split at those corners, which goes past the 15 ps of
+the ``rise_fall_split`` row at sf_cold, sf_hot, fs_cold and ff_hot. A per-lane
+trim or a light loop on the new stage would take them out, and neither is
+built.
+
 Timing budget at the sampler
 ----------------------------
 
@@ -1023,13 +1078,16 @@ another.
      - 175 ps
      - half of |eye_width slow|
      - results table, ``eye_width``
-   * - Front-end trip-point offset after its trim on the slowest PRBS7
-       crossing (1.95 mV/ps)
+   * - Front-end trip-point offset on the slowest PRBS7 crossing
+       (1.95 mV/ps)
      - 5 ps (10 mV), 15 ps at the row's 30 mV
-     - |frontend_offset typical|. The 64-instance spread gives at most
-       27.5 mV (14.1 ps) with the offset without mismatch, at ff_hot.
-     - results table, ``frontend_offset``, and the front end's sixth-round
-       hand runs (schematic, ``build/run/fe-new``)
+     - Without a trim, mean and 3 sigma of 10 samples, -3.6 to +7.0, -2.3 to
+       +7.9 and -6.0 to +5.6 mV at typical, slow and fast. At the crossed
+       corners the trip point moves up to +32.8 mV (sf_hot) and -20.4 mV
+       (fs_cold) without mismatch.
+     - schematic, ``signoff sim`` of the frontend bench at each corner
+       (fast in ``build/signoff/saulane.sim.frontend``), crossed corners by
+       hand (``build/run/xc-frontend_offset-CORNER``)
    * - Sampler aperture and clock-path jitter
      - 20 ps
      - half the aperture is 12.4, 22.3 and 7.3 ps at typical, slow and fast
@@ -1053,9 +1111,13 @@ another.
        493 ps at typical and fast in CI of 982c692 (``ck_spacing_slow``).
        Under mismatch
        the CKN leg of sample 9 came 32 ps after its CKP leg, and the legs
-       spread by 14.2 ps rms over the ten samples at typical.
-     - results table (match bench), and the match bench's samples in CI of
-       f998479 (schematic, design notes, Path match, third attempt)
+       spread by 14.2 ps rms over the ten samples at typical. The new
+       ``ck_spacing`` row reads -9.5 ps at typical and -22.2 ps at slow
+       without mismatch, on the cells before this release's front end and
+       clock gate.
+     - results table (match bench), the match bench's samples in CI of
+       f998479 (schematic, design notes, Path match, third attempt), and
+       ``build/run/matchref-new27-CORNER`` for ``ck_spacing``
    * - Track step against a lane's own code over the ramp and supply step
      - 2 ps
      - not run as a term of its own
@@ -1080,13 +1142,14 @@ another.
      - 7.5 ps
      - |rise_fall_split typical|, |rise_fall_split slow| and
        |rise_fall_split fast| at typical, slow and fast on a 1010 from an
-       ideal 30 ohm source, and up to 12.7 ps at the crossed corners. On the
-       match bench's PRBS7 window through the lane's own driver the fall
-       comes 24.6 ps after the rise at typical without mismatch, RX pad to
-       sampler.
+       ideal 30 ohm source. With this release's front end the split reaches
+       28.0 ps at the crossed corners (sf_hot), and the front end alone
+       splits by +2.4, +0.5 and +4.0 ps over one PRBS7 period through the
+       channel at typical, slow and fast.
      - results table, ``rise_fall_split``. Crossed corners by hand
-       (schematic, ``build/run/fe-new``). The PRBS7 window from a hand run
-       of the match deck (schematic, ``build/run/pm-wave-typical``)
+       (schematic, ``build/run/xc-rise_fall-CORNER``). The front end's
+       split from ``frontend_timing`` (schematic,
+       ``build/run/fe-timing2-CORNER``)
    * - Sampler decision point, rising against falling data
      - not in the plan
      - 12.1, 18.7 and 8.0 ps at typical, slow and fast (rising data is
@@ -1108,23 +1171,22 @@ another.
      - not run, because no bench runs supply noise
      -
    * - Left over on the budget, against 0.15 UI (75 ps)
-     - 84.5 ps (0.17 UI) with the front end trimmed to 10 mV, 74.5 ps with
-       it at 30 mV
+     - 84.5 ps (0.17 UI) with the front end's offset inside 10 mV, 74.5 ps
+       with it at 30 mV
      -
      -
 
 The launch line holds while the difference of the two launch rows stays under
-8 ps at every corner. The split line of 7.5 ps holds on a 1010 at typical and slow but not at
-fast, and the mission split through the lane's own driver is about three
-times the line, because the front end's split follows the pad's level, which
-moves with the recent bits (path_match in Open items). The leg mismatch line
+8 ps at every corner. The split line of 7.5 ps held on a 1010 at typical and slow but not at fast
+in |results run|, with the earlier front end. This release's front end splits
+by at most 4.0 ps on its own at the three corners and by up to 23.4 ps at the
+crossed corners sf and fs. The leg mismatch line
 holds without mismatch but not across the match bench's samples, and the
-CKP to CKN spacing at slow alone takes more than the line. The front end's
-offset in |results run| is over its trimmed 10 mV line and within the row's
-30 mV.
+CKP to CKN spacing at slow alone takes more than the line (``ck_spacing``).
+The front end's offset without a trim is inside its 10 mV line at the three
+corners and outside it at sf and fs.
 Half the sampler's aperture at slow is larger than the 20 ps allowed for it with the
-clock jitter, and the front end's 64-instance spread is close to its 30 mV
-line. Neither the decision-point term nor the run-length term is in the
+clock jitter. Neither the decision-point term nor the run-length term is in the
 plan's lines. The budget's first line is conservative, because the first lane
 measured about 200 ps a side at the sampler inputs at slow, so the model's
 margin rows decide. They carry the measured tables and the random terms
