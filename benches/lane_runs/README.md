@@ -118,7 +118,7 @@ These parts of the wake are not modelled:
 
 - The Valid lane and `idle_ctrl` itself. The stated enable stands for the token's detection.
 - The wires and buffers that carry `rx_lanes_on` to the lanes, beyond the 0.17 ns allowance.
-- The clock park. The bench clocks start from the operating point at 0 ns, about one word before the token, as the TX restarts them with it.
+- The clock park. The bench clocks start from the operating point at 0 ns, about one word before the token, as the TX restarts them for its clock word. They start from a running clock's operating point, so the clock termination's recovery from the park is not in the run (`benches/blocks/clock_wake.sp` runs it alone).
 - The neighbours' idle. Both neighbours switch PRBS7 on their own seeds throughout, where the logic would hold them low and then send the preamble in step with the data lane.
 
 The words are compared as the logic takes them. The bits received from the enable on are aligned with the data bits sent after the preamble by `lanemeas compare`, which finds the slip, and every error among them counts. Each word sent from the token on is then compared alone with the word that the RX holds at the rise that holds its last bit. The run fails on any error after the preamble, on fewer than 127 data bits, on a first word after reset that does not start a word, or on token and preamble words that are not 1010.
