@@ -1,6 +1,6 @@
 # Clock distribution bench
 
-The clock bench runs the RX forwarded-clock path of the slice in transistors: the pads, the clock receiver, both leg buffers with their spine drivers, both spines and all 36 clock leaves. Lane 0, at the far end of the spine, carries its own back end (`rx_back`) at the corner's own supply and temperature and a `clock_load` cell at the other points, and the other 17 lanes' clock pins are `clock_load` cells. The pads are driven from 30 ohm sources with 100 ps edges, about the edge rate that the channel leaves at the RX pads, and both legs start at mid-rail so that the front ends' trim loops start balanced.
+The clock bench runs the RX forwarded-clock path of the slice in transistors: the pads, the clock receiver, both leg buffers with their spine drivers, both spines and all 36 clock leaves. Lane 0, at the far end of the spine, carries its own back end (`rx_back`) at the corner's own supply and temperature and a `clock_load` cell at the other points, and the other 17 lanes' clock pins are `clock_load` cells. The pads are driven from 30 ohm sources with 100 ps edges, about the edge rate that the channel leaves at the RX pads, and both legs start at mid-rail, where a running clock holds the centre tap, so the clock termination starts at its running level.
 
 The spine is TopMetal1, 2 um wide and 990 um long across 18 lanes at a 55 um pitch (0.018 ohm a square, +0.35%/K, about 0.2 fF/um with the crossings below), and the driver taps it between lanes 8 and 9. The CKP and CKN spines run 10 um apart, and each lane's two spine sections are coupled by 0.86 fF (15.7 aF/um, the kit's Magic side-wall rule for TopMetal1 at that spacing). The Track lane sits on lane 9, next to the tap, and the simulated data lane on lane 0.
 
