@@ -61,8 +61,8 @@ The clock receiver terminates each clock pad as a data pad is terminated,
 with 50 ohm of rsil to a centre tap. Two 40 kohm rppd legs hold the tap at
 mid-rail and 9.6 pF of MIM holds it to AC ground, so the pair sees 100 ohm
 differential and each leg sees 50 ohm, as a data pad does. Each leg then
-passes a front end like the data lanes' and a
-replica of the deskew line at code 16, and then a spine driver of four stages
+passes a front end like the data lanes' and a replica of the deskew line at
+code 16, and then a spine driver of four stages
 that drives the leg's spine from its centre, between lanes 8 and 9. The spine
 is assumed in TopMetal1, 2 um wide and 990 um long across the 18 lanes at a
 55 um pitch. Every lane takes each leg from its own leaf, a ``delay_inverter``
@@ -73,8 +73,8 @@ so that the data and clock paths have the same gates and follow each other
 over supply and temperature. The Track lane sits next to the tap, on lane 9,
 so that its leaf and the far lanes' leaves differ only by the spine's RC.
 The CKP and CKN spines run 10 um apart, and their coupling is part of the
-spine model. The data path's copy has no such coupling, so the clock path
-alone is about 2 ps slower for it at typical (schematic,
+spine model. The data path's copy has no such coupling, so the coupling
+makes the clock path alone about 2 ps slower at typical (schematic,
 ``build/run/clockgate-after-match`` against ``clockgate-before-match``).
 
 .. list-table::
