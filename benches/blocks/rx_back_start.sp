@@ -92,7 +92,9 @@ set start_failures = 0
 * parked: the other die parks its clock for 3 ns, and the reset and the gate open before it starts
 * unreset: as parked, with the resets held low, to show that the divider states differ without them
 * running: the other die's clock runs from the start, lane 17's reset releases 50 ps after lane 0's,
-* and the gate opens midway through the CKP leg's low half at the gate, after both resets
+* and the gate opens after both resets while the CKP leg is low at the gate
+* The opening is a fixed time, so it sits in the CKP leg's low half only where that half overlaps at
+* every corner: 2.77 to 2.84 ns at the gate over typical, slow and fast, opened at its middle.
 * The running case reads its words 4 ns sooner, since its dividers start 1.2 ns sooner, to keep the
 * deck's CPU near the two-case deck's.
 foreach case parked unreset running
@@ -120,7 +122,7 @@ foreach case parked unreset running
     alterparam held = 1
     alterparam clock_start = 0
     alterparam reset_skew = 50e-12
-    alterparam gate_open = 2.87e-9
+    alterparam gate_open = 2.757e-9
     set stop = 11.1n
     set read = 11n
   end

@@ -32,4 +32,4 @@ With `CLOCK_POINTS=corner` the script runs the corner's own point alone, in `bui
 | `spine_rc_max_ps` | `spine_rc_ps` at the worst point (row spine_rc) |
 | `bench_cpu_s` | CPU seconds of the bench's ngspice runs, user and system |
 
-Two short decks go with it. `benches/blocks/clock_pins.sp` (bench clock_pins) compares the charge that the load cell and a lane's back end take on each edge of each leg, and `benches/blocks/rx_back_start.sp` (bench back_start) starts two lanes' back ends at the spine's two far ends in opposite divider states and compares their word clocks and words in three starts. In the first the other die parks its clock, and the resets and the clock gate open before it starts. In the second the other die's clock runs from the start, lane 17's reset is released 50 ps after lane 0's, and the gate opens after both, halfway through the CKP leg's low half at the gate's input. The third is the first without the resets, and shows that the divider states differ without them. `word_bits_apart` and `word_clock_apart_ps` are the worse of the first two starts, whose own figures carry the prefixes `parked_` and `running_`, and `gate_after_ckp_fall_ps` and `gate_before_ckp_rise_ps` give where the gate opened in the second.
+Two short decks go with it. `benches/blocks/clock_pins.sp` (bench clock_pins) compares the charge that the load cell and a lane's back end take on each edge of each leg, and `benches/blocks/rx_back_start.sp` (bench back_start) starts two lanes' back ends at the spine's two far ends in opposite divider states and compares their word clocks and words in three starts. In the first the other die parks its clock, and the resets and the clock gate open before it starts. In the second the other die's clock runs from the start, lane 17's reset is released 50 ps after lane 0's, and the gate opens after both while the CKP leg is low at the gate's input. The opening is a fixed time in the middle of the 63 ps over which that low half overlaps at typical, slow and fast. A change of the clock path's insertion delay needs a new opening time, and the two placement figures show how far the opening sat from the CKP leg's edges. The third is the first without the resets, and shows that the divider states differ without them. `word_bits_apart` and `word_clock_apart_ps` are the worse of the first two starts, whose own figures carry the prefixes `parked_` and `running_`, and `gate_after_ckp_fall_ps` and `gate_before_ckp_rise_ps` give where the gate opened in the second.
