@@ -816,6 +816,38 @@ Every figure is of CI of 9a3853f unless its run column names another run.
      - schematic
      - CI of 9a3853f
      - met
+   * - ``frontend_delay`` (own row)
+     - at most 125 ps
+     - not measured
+     - not measured
+     - not measured
+     - none
+     - CI of 9a3853f, not measured
+     - not measured
+   * - ``frontend_split`` (own row)
+     - at most 7.5 ps
+     - not measured
+     - not measured
+     - not measured
+     - none
+     - CI of 9a3853f, not measured
+     - not measured
+   * - ``frontend_level`` (own row)
+     - at most 0.15 ps/mV
+     - not measured
+     - not measured
+     - not measured
+     - none
+     - CI of 9a3853f, not measured
+     - not measured
+   * - ``clock_wake_edges`` (own row)
+     - at most 2 ps
+     - not measured
+     - not measured
+     - not measured
+     - none
+     - CI of 9a3853f, not measured
+     - not measured
    * - ``clock_leaf_low`` (own row)
      - at most 10%
      - -2.1%
@@ -872,6 +904,14 @@ Every figure is of CI of 9a3853f unless its run column names another run.
      - schematic and extracted layout
      - CI of 9a3853f
      - met
+   * - ``ck_spacing`` (own row)
+     - within 12.5 ps, mean and 3 sigma of 10 samples at typical
+     - not measured
+     - not in the row
+     - not in the row
+     - none
+     - CI of 9a3853f, not measured
+     - not measured
 
 .. |results run| replace:: CI of 9a3853f
 .. |path_match typical| replace:: 11.6 to 53.7 ps over 10 mismatch samples
@@ -886,7 +926,6 @@ Every figure is of CI of 9a3853f unless its run column names another run.
 .. |idle_codes slow| replace:: 0 codes
 .. |idle_codes fast| replace:: 0 codes
 .. |eye_width slow| replace:: 0.849 UI
-.. |frontend_offset typical| replace:: -14.6 and +15.5 mV, mean and 3 sigma of 10 samples
 .. |deskew_step slow| replace:: 14.0 ps
 .. |leg_skew typical| replace:: -5.5 ps
 .. |leg_skew slow| replace:: -1.7 ps

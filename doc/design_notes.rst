@@ -1112,6 +1112,202 @@ and 3 sigma of 10 mismatch samples at each corner against 10 ps.
        twice the area would bring 3 sigma of each difference to about 4 to
        5.5 ps, but its first stage loads the spine twice as much, so the
        spine driver and its copy in the data path would be sized again.
+   * - The row still read near 10 ps at slow with any single dummy
+       (third attempt).
+     - The figure's worse signed edge flips sign from sample to sample, so
+       its set has two humps, and 10 samples leave its sigma uncertain by
+       about a quarter.
+     - The figure is each sample's larger edge magnitude over 30 samples,
+       and the dummy is 7 um in both the bench and ``rx_data``, which puts
+       every edge within 1.6 ps of the leaf without mismatch: +5.1, +7.1
+       and +4.4 ps (mean plus 3 sigma) at typical, slow and fast
+       (extracted, ``build/run/backcells-signoff-delay_inverter``).
+
+Front end, seventh round
+------------------------
+
+The front end was rebuilt as two inverters with the pad on the first one's
+gates, so that no input RC holds the pad's last level. The runs named here are
+hand runs from the schematic with the extracted sampler, SR latch and delay
+inverter, in ``build/run/fe2`` (sizing), ``build/run/fe-timing2-CORNER``
+(``frontend_timing.sp``), ``build/run/rf-CORNER-W`` (``rise_fall.sp``) and
+``build/run/xc-DECK-CORNER`` (crossed corners), unless an entry names another
+folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The sixth round's front end took about 190 ps from pad to output,
+       moved 0.25 ps a mV with the pad's starting level and had about
+       7.7 mV of threshold sigma. It carried 11 of the 21 ps rms of
+       path_match's split spread.
+     - A 3 kohm input resistor into a gain-of-2 feedback stage put an RC on
+       the pad's signal, which remembers the pad's last level, and its
+       minimum-length devices set the threshold.
+     - The pad drives a 6 um by 0.2 um NMOS and a 17.4 um by 0.15 um PMOS
+       straight, into an output inverter. 94.7 and 97.1 ps (rise, fall) at
+       typical, 0.139 ps a mV, split 2.4 ps; 119 and 120 ps at slow; 75.3
+       and 79.3 ps at fast. frontend_offset reads -3.6 to +7.0, -2.3 to
+       +7.9 and -6.0 to +5.6 mV at typical, slow and fast (10 samples,
+       ``signoff sim``), inside the budget's 10 mV line with no trim.
+   * - With both input devices at 0.3 um the trip point moved 15 mV against
+       the termination's mid-rail between slow and fast.
+     - The NMOS and PMOS trip points follow supply and temperature
+       differently at equal lengths.
+     - 0.2 um NMOS against 0.15 um PMOS in a 2.9 ratio: +0.5, +1.4 and
+       -1.0 mV at typical, slow and fast (DC sweeps of 27 length and width
+       pairs, ``fe2/*/grid.sp`` and ``grid4.sp``).
+   * - At 4 um and 12 um the delay's slope against the pad's starting level
+       reached 0.150 ps a mV at fast.
+     - The first stage's own drain and the second stage's gate slow its
+       output, so a slower pad edge costs more delay.
+     - 6 um and 17.4 um: 0.13 to 0.145 ps a mV at the three corners, for
+       about 71 fF of input capacitance over a 400 mV swing at typical
+       (117 fF of Miller capacitance at the trip point alone), on top of the
+       pad's 125 fF.
+   * - With a 1.5 um output NMOS the whole data path's fall came 9 to 14 ps
+       before its rise (rise_fall.sp at slow 14.0 ps against 15).
+     - The path downstream was balanced on the sixth round's slower output
+       edge.
+     - 1.25 um. 1.2 and 1.3 um gave 5.0 and 4.3 ps at slow
+       (``rf-slow-1.2u``, ``rf-slow-1.3u``).
+   * - At the crossed corners the trip point sits +24.7 and +32.8 mV (sf
+       cold and hot) and -20.4 and -17.9 mV (fs) from the mid-rail, and
+       rise_fall.sp's split reaches 24.4, 28.0, 23.2, 13.5 and 15.4 ps at
+       sf_cold, sf_hot, fs_cold, fs_hot and ff_hot (1.6 to 4.0 ps at the
+       other three).
+     - An inverter's trip point follows the NMOS against PMOS skew, which
+       the replica loop used to take out.
+     - Open. The replica loop did not move to the new stage (below). A
+       per-lane offset trim found in training, or a light replica loop on
+       the new stage, is the route; neither is built.
+   * - The replica loop would have to be rebuilt for the new stage.
+     - It cost 316 uA, a 2.9 pF capacitor and set the 22.9 ns wake, and
+       added about 3.3 mV of sigma.
+     - Dropped. The new stage alone meets the 10 mV line at typical, slow
+       and fast. Its wake settles in 2.5 ns at typical (edges within 2 ps,
+       ``fe7-wake-typical``). The planted fault frontend_replica_sink went
+       with it.
+   * - The first slip planted in the new stage, the input PMOS typed as one
+       2.9 um finger, was not caught but crashed the offset bench.
+     - The trip point fell beyond the bench's 80 mV ramp, so no crossing
+       was found (``build/run/fault-fw-typical``).
+     - The fault is the PMOS drawn with three fingers instead of six, -41.3
+       mV at typical, which the offset row catches
+       (``tests/faults/frontend_half_pmos.patch``).
+
+Clock receiver and clock gate
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Each clock leg's pad rise at the data's mid-rail lagged the pair's
+       crossing by 12 ps (CKP) and 19 ps (CKN) against 5.4 and 7.4 ps at
+       the TX pads (design review, finding 29). The match bench's own
+       references now show 9.8 and 17.2 ps (``build/run/matchref-new27-typical``).
+     - A floating 100 ohm left the pair's common mode unterminated, so each
+       single-ended front end tripped off its own pad's crossing of a level
+       that the TX's imbalance moved.
+     - Each pad 50 ohm (rsil, 4 um by 28 um) to a centre tap held by a
+       9.6 pF MIM capacitor and biased by two 40 kohm rppd. path_match at
+       typical without mismatch went from 19.6 ps (new front end, floating
+       termination, ``build/run/cpu-match-treeB``) to 10.5 ps
+       (``build/run/fe-match-typical``), both before the clock gate.
+   * - After a park of both legs low the first clock edges moved by 120.6,
+       274.3 and 143.8 ps at typical, slow and fast, and up to 375 ps at
+       the crossed corners (``clock_wake.sp``, ``build/run/clock-wake-CORNER``
+       and ``xc-clock_wake-CORNER``).
+     - The tap follows the parked legs and recovers through the legs, the
+       drivers and the line's skin branches: within 2 mV in 8.3 to 9.6 ns.
+     - The TX runs the clock for one word before the wake token and the RX
+       ignores that word. From one word after the restart every edge is
+       within 1.2 ps of the steady state at the three corners and within
+       1.52 ps at the crossed ones (row clock_wake_edges, 2 ps). Without the
+       tap capacitor the first word moved by 67 ps (``cw_n.sp`` in
+       ``clock-wake-typical``), but the common mode would again be
+       unterminated.
+   * - A gate after the clock front ends would add one or two gates that the
+       data path lacks.
+     - The plan needs every lane's divider to leave reset with its clock
+       stopped even while the other die's clock runs.
+     - The first stage of each spine driver is a NAND2 with the enable
+       (2.6 um clock NMOS on top, 8 um enable NMOS at the rail, 5 um and
+       1 um PMOS), and the data path's taper copy carries the same NAND2
+       tied on. Both paths move by about 2.3 ps at typical; with the gate
+       closed both spines hold low. An equal-device NAND2 had slowed the
+       stage by 11 ps rising and the taper by 20 ps
+       (``build/run/clockgate-sizing``).
+   * - With the CKP and CKN spines 10 um apart the clock path runs 2.0 ps
+       slower than the data path's copy at typical (path_match 22.9 to 24.9
+       ps on the release before the new front end, ``clockgate-after-match``).
+     - The legs switch in opposite directions, so their 0.86 fF a section of
+       coupling (Magic's TopMetal1 side-wall rule at 10 um, an upper
+       estimate) counts twice on each edge, and the copy has none.
+     - Kept. It is inside path_match's room.
+   * - back_start released one reset with the clock parked, so a lane whose
+       reset came 1 ps after the clock's fall started two bits apart.
+     - Nothing held the dividers' clock while their resets released.
+     - back_start's running case: the clock runs from the start, the lanes'
+       resets release 50 ps apart and the gate opens after both, 0 bits
+       apart at typical (``clockgate-head-back_start``). The bench's gate
+       opens at a fixed time, centred at typical only; the logic that
+       retimes it is not built.
+
+Sampler reference switch
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Without mismatch the sampler read 5.25, 3.75 and 7.0 mV of offset at
+       typical, slow and fast (extracted).
+     - The reference's enable switch sat in its lower leg alone and raised
+       the reference by about 1 mV (1.5 mV of offset at typical). About 4 mV
+       is the input pair's kickback on the data input through the bench's
+       50 ohm source (0.75 mV from 0 ohm, 18 mV from 200 ohm), and about
+       1 mV is the reference node holding part of each kick.
+     - The switch at 16 um instead of 4 um, redrawn with eight fingers:
+       4.25, 2.75 and 6.25 mV (``build/run/backcells-so-after-nominal``).
+       A switch on each side of the reference read -14.25 mV
+       (``backcells-so-split2-typical``) and was not kept. The kickback part
+       is not mended, and the bench keeps its 50 ohm source.
+
+Wake with the clock termination
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The clock termination's tap sits at the park level when the clock
+       restarts, so the first clock edges move by 120 to 375 ps (Clock
+       receiver and clock gate) and the token's first bits could read as
+       idle.
+     - In idle the tap follows both legs, parked low.
+     - The TX sends one word with the clock running and every lane and
+       Valid held low before the token, also for a request on the last hold
+       word, and the RX ignores Valid on the word after its eight hold words.
+       The model's wake goes from 10 to 11 word clocks at typical, slow and
+       fast (model on the committed tables, ``build/run/wake-model-tables``),
+       with 0 bit errors. The RX finds that word by counting from its idle
+       entry, so a Valid word misread so as to delay the entry by one word
+       would make it skip the token; no run covers that.
 
 Lean slice logic and the flow
 -----------------------------

@@ -38,7 +38,7 @@ STATISTICS = {"mean": 1, "sigma": 1, "sigma/mean": 1, "3sigma": 2}
 
 # decimals a unit is printed with; counts are whole numbers
 DECIMALS = {
-    "ps": 1, "ns": 3, "mV": 1, "UI": 3, "%": 1, "dB": 2, "ohm": 1, "pJ/bit": 2,
+    "ps": 1, "ns": 3, "mV": 1, "UI": 3, "%": 1, "dB": 2, "ohm": 1, "pJ/bit": 2, "ps/mV": 3,
     "errors": 0, "bits": 0, "cases": 0, "failures": 0, "violations": 0, "word clocks": 0,
     "codes": 0, "listed misses": 0,
 }
