@@ -711,7 +711,7 @@ Every figure is of CI of 9a3853f unless its run column names another run.
      - 32.9 ps without mismatch
      - schematic and extracted layout
      - CI of 9a3853f
-     - missed, pending
+     - missed
    * - ``launch_offset``
      - at most 50 ps
      - 14.3 ps
@@ -911,7 +911,7 @@ Every figure is of CI of 9a3853f unless its run column names another run.
      - not in the row
      - none
      - CI of 9a3853f, not measured
-     - not measured
+     - not measured, pending
 
 .. |results run| replace:: CI of 9a3853f
 .. |path_match typical| replace:: 11.6 to 53.7 ps over 10 mismatch samples
@@ -1390,30 +1390,26 @@ is written from that file with the results table, by ``make tables``.
 
    * - Item
      - State
-   * - ``saulane:spec:path_match``
-     - unmet after three attempts, best figure 53.7 ps at mismatch sample 9 (44.6 at sample 7, 38.1 at sample 2, 37.1 at sample 5, 11.6 to 31.8 ps at the other six; 22.9, 24.5 and 32.9 ps without mismatch at typical, slow and fast; CI of 9a3853f, schematic and extracted layout). The front end's rise and fall split follows the pad waveform's level against its threshold at about 1.4 ps a mV, and the channel's DC loss lets that level follow the recent bits, so the split is 24.6 ps on the match bench's PRBS7 window and -0.5 ps on a 1010 from the same driver; under mismatch the split spreads by 21 ps rms and the legs by 14 ps rms, with no one cell group carrying the spread (doc/design_notes.rst, Path match). Attempt 1: 52.1 ps at sample 2 (CI of 668bb3e); attempt 2: the clock distribution, which was not aimed at path_match (CI of f998479); attempt 3: a front-end output retune (rejected, it moves the split to the 1010 pattern of rise_fall) and a clock shift (about 6 ps would leave 48.6 ps, too close to count; build/run/pm-\*). A front end with less delay than its 190 ps is the remaining route
-   * - ``delay_inverter:spec:delay_match``
-     - -10.7 ps at slow, mean and 3 sigma of 10 mismatch samples, against 10 ps; -8.2 ps at typical and -6.7 ps at fast (extracted cells, CI of 9a3853f, the same as CI of d368f0b). Attempt 1: without mismatch the data path's cell runs 4.3 ps ahead of the clock leaf at slow, because its load is lighter than a leaf's; a 4 um dummy in rx_data takes 0.7 ps of it. Attempt 2: the dummy at 5, 7 and 9 um gives -11.4, -10.8 and +12.4 ps at slow (signoff sim on copies of the deck, build/signoff/dm_W.sim.match), because each sample takes the worse of its rising and falling data edge, which part by 2.7 to 3.9 ps and spread by 1.9 and 2.6 ps rms, so the figure's 3 sigma stays near 10 ps whatever the load (doc/design_notes.rst, Delay match). The route left is a cell with about twice the device area, with the spine driver and its data-path copy sized again
+   * - ``saulane:spec:ck_spacing``
+     - CKP rise to the next CKN rise at the samplers against 500 ps reads -38.2 and +10.3 ps at typical, mean and 3 sigma of 10 mismatch samples (-27.3 to -2.0 ps, -14.3 ps without mismatch; signoff sim of the match bench, build/signoff/pm4-samples), and -22.2 ps at slow without mismatch on the release before this front end (build/run/matchref-new27-slow), against 12.5 ps. The TX's kit buf_4 before each leg's select delays a clk90 rise 4 to 15 ps more than a fall, so CKN leaves early at slow (472.5 to 495.7 ps at the TX pads over eleven corners, make tx-spacing, build/run/tx_clock_spacing-CORNER); a balanced buffer on the select clocks lost a training edge at the TX pads in 3 of 10 match mismatch samples and was taken out, and the leg trim set from both-direction edge codes is not built
    * - ``wire_doubling``
      - run by hand on the benches of cd81e22, before the bench cost cuts of CI of 9a3853f, with every remaining estimated wire load doubled and the drawn cells extracted (make wire-doubling, build/run/wire2-BENCH-CORNER; the match bench's ten mismatch samples with signoff sim on a copy of the release with wire_scale = 2, build/signoff/wire2-match-samples): path_match misses, 23.7 to 70.5 ps over the ten samples at typical with 3 of 10 above 50 ps (52.2, 62.7 and 70.5 ps at samples 2, 7 and 9), and 38.8, 44.7 and 44.5 ps without mismatch at typical, slow and fast; every other row with a figure stays met, the lane counts 0 errors in 144, 128 and 144 bits, and drift reaches 23.6 ps at slow (figures in the README). The miss follows path_match's own, whose cause is the front end's level-dependent split (saulane:spec:path_match)
    * - ``valid_track_lanes``
      - the Valid lane is not in the transistor lane deck; the Track lane runs on transistors outside CI (make lane-track) but not in the lane deck or a row
    * - ``wake_settle``
-     - the termination and front end settle after enable (trip point within 1 mV, and the edges within 2 ps sooner at every corner) in 4.2, 8.3 and 4.2 ns at typical, slow and fast and within 22.9 ns at every crossed corner (fs_hot sets it, sf_hot 16.3 ns; make frontend-wake-corners, schematic, build/run/fe-new/frontend_wake-CORNER), inside the 32 ns preamble; one whole data lane woken on transistors at typical only (make lane-wake, schematic with the extracted sampler, SR latch and delay inverter, build/run/lanevar-wake-typical): 0 errors in the 144 data bits after the preamble, first correct word (the last preamble word) 23.8 ns after the enable; slow and fast not run to the end, the Valid lane, the clock park and the neighbours' idle not modelled, and neither the front-end deck (about 210 s a corner) nor the lane's wake deck (2,707 CPU s at typical, load 3 to 12 on 8 cores) is in the configuration
+     - the termination and front end settle after enable with the first pad edge's delay already within 2 ps at typical, slow, fast and the eight crossed corners, and the trip point within 1 mV in 0.14 to 1.19 ns (make frontend-wake and hand runs of frontend_wake.sp, schematic, build/run/fe7-wake-CORNER), inside the 32 ns preamble; one whole data lane woken on transistors at typical only, on the release before this front end (make lane-wake, build/run/lanevar-wake-typical): 0 errors in the 144 data bits after the preamble; slow and fast not run to the end, the Valid lane and the neighbours' idle not modelled, and neither deck is in the configuration
    * - ``clock_restart_model``
-     - the model does not model the first forwarded-clock edges after a park
+     - the model does not model the first forwarded-clock edges after a park; the logic sends one quiet word of running clock before the token, and the clock receiver's edges are within 1.2 ps of steady state from one word after a restart at typical, slow and fast (clock_wake_edges), but no run wakes the clock receiver with the Valid lane on transistors
    * - ``track_idle_power``
      - Track keeps sending 1010 in idle, and the power deck holds it low, so the idle figure leaves out about 4 mW of Track pad switching (estimate)
    * - ``tx_fall_edge``
      - the RX data path's fall is 21.1, 26.1 and 23.2 ps slower than its rise in the match bench at typical, slow and fast without mismatch. The cause is the front end's level sensitivity (about 1.4 ps a mV at typical) with a pad level that follows the recent bits through the channel's DC loss: 24.6 ps on the match bench's PRBS7 window, -0.5 ps at the pad on a 1010 from the same driver (build/run/pm-fe, pm-rf-tx-typical; doc/design_notes.rst, Path match, third attempt). Apart from it the TX pad's falls leave 20.0 ps before its rises at typical (tx_edge, build/run/pm-tx_edge-typical), so the driver launches short ones; the pull-down's NOR predriver stack at 1.5 um instead of 3 um makes it 2.6 ps (pm-txe-pc1.5) but is not in the cells, because it raises the RX split by 3.9 ps
    * - ``wake_stretch``
-     - wake_word_clocks is 10 in the model at typical, slow and fast with the RX input register (CI of 9a3853f), against the stretch goal of 8; a shorter preamble leaves the front ends no time to settle
+     - wake_word_clocks is 11 in the model at typical, slow and fast on the committed tables (build/run/wake-model-tables) against the stretch goal of 8: the preamble and the word of running clock before the token, which lets the clock termination's tap recover after a park, hold it there
    * - ``deskew_step_under_data``
      - run by hand outside CI at slow only (make lane-step, build/run/lanevar-step-slow): code 15 to 16 to 15 under PRBS7, 0 errors in 224 bits; typical and fast not run
    * - ``track_lane_transistor``
      - with this release's cells and the model's 1010 term, make lane-track puts the Track lane's rising edges (the ones that meet CKP) 8.0, 19.1 and 10.6 ps ahead of the sampler's decision points at typical, slow and fast (Track codes 21, 20 and 21), against deskew steps of 10.0, 12.0 and 7.7 ps, so only typical is inside one step; the falling edges sit 9.8, 20.2 and 22.6 ps ahead, and every CKP vote is late at every corner (16, 24 and 16 votes; schematic, build/run/lanevar-track-CORNER, 1,305, 1,132 and 1,191 CPU s at load 2 to 5 on 8 cores). Cause not established: the data path under 1010 is 2.8, 5.2 and 1.0 ps faster on rising edges than the model's 1010 term (make lane-track-pattern, same folders), and the rest lies outside it, in the direction of model_sampler_late. An earlier typical run with code 22 gave 3.7 and 7.2 ps
-   * - ``ck_spacing_slow``
-     - CKP rise to the next CKN rise at the samplers is 480.7 ps at slow against 493.8 and 494.2 ps at typical and fast in the lane bench (ck_spacing_ps, CI of 9a3853f), 472.5 to 495.7 ps at the TX pads over eleven corners with this release's cells (make tx-spacing, build/run/tx_clock_spacing-CORNER); the kit's buf_4 before each leg's select delays a clk90 rise 4 to 15 ps more than a fall, and the data lane's own buf_4 gives its odd bits the same, so launch stays matched; a balanced buffer (tx_clock_spacing.sp: 495.9 to 501.7 ps) on the select clocks too lost a training edge at the TX pads in 3 of 10 match mismatch samples and was taken out
    * - ``lane_cpu``
      - the lane deck costs 4.16, 4.10 and 4.37 CPU s a simulated bit at typical, slow and fast (732.8, 721.8 and 768.8 CPU s for 88 ns, CI of 9a3853f at a load of about 8 on 8 cores), against the aim of 4; with the 88 ns run and the one-point characterisation each corner's whole chain took 899 to 957 CPU s there. Attempts at the CPU a bit (doc/design_notes.rst, Lane bench and TX): xtrtol and KLU (build/run/lane-new-typical); a 20 ps step, which moved edges by 4.7 ps and has no recorded run; and a set of step and tolerance trials, four of them with runs (lanecpu-base, lanecpu-full-typical, lanecpu-ref, lanecpu-step7), which kept the 7 ps step that holds the edges within 2 ps. Each Newton iteration costs about 21 ms for about 1,600 PSP transistors and a time point takes about 3.8 iterations, and something switches at nearly every instant, so 4 CPU s a bit needs about a 7.5 ps average step
    * - ``char_cpu``
@@ -1429,7 +1425,7 @@ is written from that file with the results table, by ``make tables``.
    * - ``model_sampler_late``
      - the model's late margin at the sampler input lies 56.2 ps above the transistor lane's at slow on the lane bench's PRBS7 bits (model_less_lane_late_ps, CI of 9a3853f), and 17.5, 47 and 17.5 ps above it at typical, slow and fast on PRBS15 (build/run/lane-prbs15-CORNER, clock distribution); the early margins agree within 0 to 12 ps; cause not established
    * - ``frontend_split_skew``
-     - with the front end's trip point on the termination's mid-rail, rise_fall.sp's fall minus rise split reaches 4.8, 10.1, 12.7 and 12.7 ps at typical, fast, sf_hot and ff_hot (2.6, 2.6, 7.5 and 5.5 ps before; hand runs build/run/fe-base and fe-new of the front end's sixth round, before the clock distribution); inside the 15 ps row, over the timing budget's 7.5 ps line at fast and at those crossed corners
+     - the front end's trip point follows the NMOS against PMOS skew, which the replica loop of the release before took out: without mismatch it sits +24.7 and +32.8 mV (sf_cold, sf_hot) and -20.4 and -17.9 mV (fs_cold, fs_hot) from the termination's mid-rail, over the 30 mV frontend_offset row at sf_hot, and rise_fall.sp's split reaches 24.4, 28.0, 23.2, 13.5 and 15.4 ps at sf_cold, sf_hot, fs_cold, fs_hot and ff_hot, over the 15 ps row at four crossed corners (hand runs, schematic, build/run/xc-frontend_offset-CORNER and xc-rise_fall-CORNER); the locked corners read 1.7 to 2.4 ps; a per-lane offset trim found in training (with a TX off state or a termination replica for the mid-rail) or a light replica loop on the new stage is the route, and neither is built
    * - ``datasheet_eye_plots``
      - the datasheet plots the RX-pad eye at slow only (doc/lane_eye.png, CI of 9a3853f); the RX-pad eyes at typical and fast and the sampler-input eyes at each corner are not plotted yet, though each lane run of CI leaves the RX-pad folded eye (eye_fold.txt) that tools/plot_eye.py reads
    * - ``sampler_aperture_budget``
@@ -1440,5 +1436,11 @@ is written from that file with the results table, by ``make tables``.
      - the front end's trip point spreads -14.6 and +15.5 mV, mean and 3 sigma of 10 samples (frontend_offset, CI of 9a3853f), inside the row's 30 mV but above the timing budget's 10 mV line for a trimmed front end; no offset trim is built
    * - ``ci_time``
      - CI of 9a3853f (.ci/run on a clean clone, empty HOME) took 2,034 s (34 minutes) and CI of 21b3531 2,149 s (36 minutes) on 8 cores with nothing else running, inside the 60 minutes that the release holds it to but above the specification's aim of 30 minutes: the slice's benches took 1,899 s and its faults 107 s, and the lane chains (about 20 minutes each from the start) and the twelve match runs set the time (README, Timing of the runs)
+   * - ``match_whole_period``
+     - the match bench times its data and clock paths over a balanced 27-bit window of PRBS7 (4 edges in each of the four rise, fall, CKP and CKN classes), not a whole period: at typical the whole period (MATCH_WINDOW_BITS=127) read path_match 15.5 against 17.3 ps on the release before this front end and cost 1,155 against 508 CPU s a run at a load of 7 to 10 (build/run/matchref-new127-typical, matchref-new27-typical), about 8,700 CPU s for the bench's 13 runs against its 4,000 budget
+   * - ``sampler_kickback``
+     - about 4 mV of the sampler's 4.25 mV systematic offset at typical (extracted, build/run/backcells-so-after-nominal) is its input pair's kickback on the data input through the offset bench's 50 ohm source (0.75 mV from 0 ohm, 18 mV from 200 ohm); it is not mended, and the bench keeps its 50 ohm source
+   * - ``clock_gate_logic``
+     - back_start opens the RX clock gate from a bench source at a fixed time, placed where the CKP leg is low at the gate at typical, slow and fast; the logic that holds the gate through the dividers' reset and opens it on a known edge of the ungated clock is not built
 
 .. open items: end

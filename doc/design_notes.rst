@@ -1016,6 +1016,27 @@ figure here is from the schematic at typical. The runs are in
        pad's slopes (3.25 against 3.26 mV/ps, ``pm-txe-cn6``) and leaves the
        split at 25.0 ps. Neither is in the cells.
 
+Fourth attempt
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - path_match still missed at sample 9 (53.7 ps, CI of 9a3853f).
+     - The two largest terms sat in the RX's input stage: the front end's
+       level-dependent split and the clock pads' unterminated common mode
+       (Front end, seventh round; Clock receiver and clock gate).
+     - The two-inverter front end and the centre-tapped clock termination,
+       with the clock gate and the match bench's per-pad references: 5.9 to
+       15.9 ps over the 10 samples at typical, 11.0 ps without mismatch
+       (``signoff sim`` of the match bench with its samples,
+       ``build/signoff/pm4-samples``), met with 34 ps to spare. No common
+       clock shift was needed.
+
 Drawn cells
 -----------
 
