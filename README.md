@@ -126,13 +126,13 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 
 | block and bench | crossed-corner result (schematic) |
 |---|---|
-| deskew line, `deskew_line.sp` | largest step 8.2 to 13.7 ps, range 221 to 368 ps, with this release's cells (`build/run/deskew_line-CORNER`) |
+| deskew line, `deskew_line.sp` | largest step 8.0 to 13.4 ps, range 219 to 364 ps, with this release's cells and the clock gate's NAND2 in the taper copy (`build/run/xc-deskew-CORNER`) |
 | data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 24.4 ps (sf_cold), 28.0 ps (sf_hot), 23.2 ps (fs_cold), 13.5 ps (fs_hot), 4.0 ps (ss_cold), 15.4 ps (ff_hot), 3.4 ps (ss_bcs) and 1.6 ps (ff_wcs), with this release's front end (`build/run/xc-rise_fall-CORNER`, `frontend_split_skew`) |
 | front end, `frontend_offset.sp`, `frontend_timing.sp` | trip point against mid-rail without mismatch from -20.4 mV (fs_cold) to +32.8 mV (sf_hot), and -0.8 to +11.7 mV at ss_cold, ff_hot, ss_bcs and ff_wcs; the front end's own split from -21.7 ps (sf_hot) to +23.4 ps (fs_cold); delay at most 125 ps (ss_bcs); level slope up to 0.233 ps/mV (sf_cold) (`build/run/xc-frontend_offset-CORNER`, `xc-frontend_timing-CORNER`) |
 | clock receiver wake, `clock_wake.sp` | tap within 2 mV of its running level 8.3 to 9.6 ns after the restart, first word's edges moved by up to 375 ps (ff_hot and ss_bcs), every edge from one word after the restart within 1.52 ps of steady state (`build/run/xc-clock_wake-CORNER`) |
 | sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset without mismatch 3.0 to 8.8 mV (ff_wcs), 0 errors, least setup 321 ps, least hold 114 ps, with this release's sampler (`build/run/int5-crossed`) |
 | calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm without mismatch, with this release's cells (`build/run/zcal-CORNER`) |
-| clock distribution, `clock.sp`, `clock_pins.sp`, `rx_back_start.sp` | highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart (`make clock-crossed`, `build/run/BENCH-CORNER`) |
+| clock distribution, `clock.sp`, `clock_pins.sp`, `rx_back_start.sp` | highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart (`make clock-crossed`, `build/run/BENCH-CORNER`), on the release before the clock gate and this front end; not run again |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
 | TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF, with this release's driver (`build/run/int5-BLOCK-CORNER`) |
 | forwarded clock at the TX pads, `tx_clock_spacing.sp` | CKP rise to the next CKN rise 472.5 ps at sf_hot to 495.7 ps at fs_cold (`ck_spacing_slow`), launch error of a single data edge at most 29.3 ps, with this release's cells (`build/run/tx_clock_spacing-CORNER`) |
