@@ -1036,6 +1036,20 @@ Fourth attempt
        (``signoff sim`` of the match bench with its samples,
        ``build/signoff/pm4-samples``), met with 34 ps to spare. No common
        clock shift was needed.
+   * - The match bench timed data from its pad at VDD/2 and the clock from
+       the pair's crossing over 13 edges, so the TX's intra-pair skew entered
+       the RX figure and the class means carried about 2.5 ps of window
+       error. Its first rework found the first PRBS7 bit at the sampler 39 ps
+       before the pad's and stopped.
+     - The RX path swallows the short bit that the launch switch leaves, so
+       a search that starts 1 ns after the switch lands on the wrong gap.
+     - Each path is timed from its own pad's crossing of the undriven data
+       pad's mid-rail over a balanced 27-bit window (4 edges in each class),
+       the sampler's first bit searched from 300 ps after the pad's, and every
+       window bit checked against the sequence. On the cells of the release
+       before, path_match read 17.3 ps at typical against 22.9 ps on the old
+       references (``build/run/matchref-new27-typical``,
+       ``matchref-base-typical``).
 
 Drawn cells
 -----------
