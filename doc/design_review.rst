@@ -589,9 +589,11 @@ whose fixes are not built say so.
      - path_match was called unmet after three attempts while its two largest
        terms sat in the RX's own input stage.
      - high
-     - Findings 29, 30, 32 and 43 are built. The row stays pending until CI
-       reads it on them with its samples. Its three earlier attempts have
-       entries with runs (doc/design_notes.rst, Path match).
+     - Findings 29, 30, 32 and 43 are built, and path_match is met: 5.9 to
+       15.9 ps over the 10 samples at typical and 11.0, 16.7 and 5.9 ps
+       without mismatch at typical, slow and fast (CI of a94387f), with no
+       common clock shift. Its four attempts have entries with runs
+       (doc/design_notes.rst, Path match).
      - path_match in CI with its 10 samples.
    * - 32
      - The match bench times data from its pad at VDD/2 and the clock from
