@@ -1433,7 +1433,7 @@ is written from that file with the results table, by ``make tables``.
    * - ``budget_terms_unmeasured``
      - five lines of the timing budget have no run of their own. Track dither (15 ps): the model's margin rows run with Track dithering but do not separate its share, and no transistor run holds Track locked over the votes that it needs. Track step against a lane's own code over the ramp and supply step (2 ps): the drift bench runs at fixed codes and make lane-track at fixed supply and temperature. Clock-path jitter (inside the 20 ps aperture line) and supply-induced jitter of the clock path against the data path (5 ps): ngspice's devices are silent in transient and no bench runs supply noise, so the model carries 2 ps rms of data-edge jitter as an assumption and no clock-path term. Even against odd bit width at the TX pads (5 ps): no bench of the configuration prints it (tx_fall_edge and the findings on the select clock's buffer give about 25 ps at slow)
    * - ``ci_time``
-     - CI of a94387f (.ci/run on a clean clone, empty HOME) took 3,846 s (64 minutes) on 8 cores with nothing else running, over the 60 minutes that the release holds it to and the specification's aim of 30 minutes. The machine ran about twice as slow as for CI of 9a3853f (2,034 s): the zcal bench, whose cells and deck did not change, took 1,315 CPU s against 542, clock_pins 159 against 68 and the flow 2,397 against 1,126, and the benches' own CPU came to about 25,400 s against about 13,700. This release adds a 27-bit window to the match bench (about 14% a run), a running-clock case to back_start (about 1.5 times) and two short benches (frontend_timing, clock_wake, 153 CPU s). back_start's chain, which signoff starts late, set the tail; its rows now come first among the project's own rows
+     - CI of a94387f (.ci/run on a clean clone, empty HOME) took 3,846 s (64 minutes) on 8 cores with nothing else running, over the 60 minutes that the release holds it to and the specification's aim of 30 minutes. The machine ran about twice as slow as for CI of 9a3853f (2,034 s): the zcal bench, whose cells and deck did not change, took 1,315 CPU s against 542, clock_pins 159 against 68 and the flow 2,397 against 1,126, and the benches' own CPU came to about 25,400 s against about 13,700. This release adds a 27-bit window to the match bench (about 14% a run), a running-clock case to back_start (about 1.5 times) and two short benches (frontend_timing, clock_wake, 153 CPU s). back_start's chain, which signoff starts behind the locked rows' runs, set the tail; with its row first among the project's own rows CI of 5eb99a1 took 3,828 s, so the order did not shorten it. The benches' CPU would have to fall by about a fifth to fit 60 minutes on this machine
    * - ``match_whole_period``
      - the match bench times its data and clock paths over a balanced 27-bit window of PRBS7 (4 edges in each of the four rise, fall, CKP and CKN classes), not a whole period: at typical the whole period (MATCH_WINDOW_BITS=127) read path_match 15.5 against 17.3 ps on the release before this front end and cost 1,155 against 508 CPU s a run at a load of 7 to 10 (build/run/matchref-new127-typical, matchref-new27-typical), about 8,700 CPU s for the bench's 13 runs against its 4,000 budget
    * - ``sampler_kickback``

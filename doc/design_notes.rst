@@ -1866,3 +1866,12 @@ move. Run folders are under ``build/run``.
        (``midbench-frontend-ref``).
      - The crossing is read between steps.
      - 20 ps steps, within 1 ps at every corner tried.
+   * - CI of a94387f took 3,846 s against the 60 minutes that the release
+       holds CI to.
+     - The machine ran about twice as slow as for CI of 9a3853f (the
+       unchanged zcal bench 1,315 against 542 CPU s), the release added a
+       27-bit match window, back_start's running-clock case and two short
+       benches, and back_start's chain started 48 minutes in.
+     - Not mended. back_start's row first among the project's own rows
+       left CI of 5eb99a1 at 3,828 s, because its chain still starts behind
+       the locked rows' runs (``ci_time`` in ``signoff/pending``).

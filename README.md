@@ -255,7 +255,7 @@ The flow took the layout to 0 route violations, +0.228 ns setup and +0.105 ns ho
 
 ## Timing of the runs
 
-CI (`.ci/run`) took 3,846 s (64 minutes) on 8 cores for CI of a94387f, on a clean clone with an empty HOME and nothing else running on the machine (load 7 to 14 from its own runs), exit 0. That is over the 60 minutes that the release holds CI to and over the specification's aim of 30 minutes (`ci_time` in the pending list). The machine ran about twice as slow as for CI of 9a3853f, which took 2,034 s: the zcal bench, whose cells and deck did not change, took 1,315 CPU s against 542, and the flow 2,397 against 1,126. Installing and building took about 2 minutes, and `make test` ran beside the sign-off. The slice's configuration took 3,614 s for its benches and 191 s for its three planted faults, which signoff runs after them, and the delay inverter, sampler and SR latch configurations ran beside it on two cores. signoff starts the runs in the order of the rows of `signoff/saulane.limits.toml` and then of the project's own rows. The lane chains ran 34 minutes from the start, the match runs ended 46 minutes in, and back_start, whose row came last among the project's own rows, ran from about 48 to 59 minutes with most cores idle. Its row now comes first among them.
+CI (`.ci/run`) took 3,846 s (64 minutes) on 8 cores for CI of a94387f, on a clean clone with an empty HOME and nothing else running on the machine (load 7 to 14 from its own runs), exit 0. That is over the 60 minutes that the release holds CI to and over the specification's aim of 30 minutes (`ci_time` in the pending list). The machine ran about twice as slow as for CI of 9a3853f, which took 2,034 s: the zcal bench, whose cells and deck did not change, took 1,315 CPU s against 542, and the flow 2,397 against 1,126. Installing and building took about 2 minutes, and `make test` ran beside the sign-off. The slice's configuration took 3,614 s for its benches and 191 s for its three planted faults, which signoff runs after them, and the delay inverter, sampler and SR latch configurations ran beside it on two cores. signoff starts the runs in the order of the rows of `signoff/saulane.limits.toml` and then of the project's own rows. The lane chains ran 34 minutes from the start, the match runs ended 46 minutes in, and back_start, whose row came last among the project's own rows, ran from about 48 to 59 minutes with most cores idle. CI of 5eb99a1, the same benches with back_start's row first among the project's own rows, took 3,828 s, exit 0, with every value of its values file equal to that of CI of a94387f: back_start still started 47 minutes in, behind the locked rows' runs, so the order did not shorten the tail.
 
 Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its whole chain (calibration, characterisation, the model, every deck and the measures). The table gives them for CI of a94387f beside CI of 9a3853f, with the budget that each bench is held to. The budgets add up to 18,310 core-seconds against the 20,000 allowed and were set on the speed of CI of 9a3853f's machine (back_start's rises from 600 to 750 for its running-clock case, about 1.5 times the deck in side-by-side runs); on the machine of CI of a94387f every bench took 1.6 to 2.4 times its CPU there, the unchanged ones included, so the budgets are not met on that machine.
 
