@@ -114,8 +114,8 @@ The front end, the clock termination, the clock gate, the match bench's referenc
 | front-end trip point against the termination mid-rail (`frontend_offset`) | -3.6 and +7.0 mV | -2.3 and +7.9 mV | -6.0 and +5.6 mV | within 30 mV, mean and 3 sigma of 10 samples at typical | schematic, `signoff sim` of the frontend bench at each corner (fast in `build/signoff/saulane.sim.frontend`) |
 | clock edges one word after a restart from the park, against steady state (`clock_wake_edges`) | 1.15 ps | 1.19 ps | 1.20 ps | own row, at most 2 ps | schematic, `build/run/clock-wake-CORNER` |
 | clock termination's tap within 2 mV of its running level after a restart | 9.0 ns | 9.5 ns | 8.6 ns | no row | same runs |
-| CKP rise to the next CKN rise at the samplers against 500 ps, no mismatch (`ck_spacing`) | -9.5 ps | -22.2 ps | not run | within 12.5 ps, mean and 3 sigma of 10 samples | `build/run/matchref-new27-CORNER`, on the cells before this release's front end and clock gate |
-| word bits apart, worse of the parked and running starts (`back_start_bits`) | 0 bits | not run | not run | own row, 0 bits | `build/run/clockgate-head-back_start` |
+| CKP rise to the next CKN rise at the samplers against 500 ps, no mismatch (`ck_spacing`) | -9.5 ps | -22.2 ps | not run | within 12.5 ps, mean and 3 sigma of 10 samples | schematic, `build/run/matchref-new27-CORNER`, on the cells before this release's front end and clock gate (this release's figures are in the results table, CI of a94387f) |
+| word bits apart, worse of the parked and running starts (`back_start_bits`) | 0 bits | not run | not run | own row, 0 bits | schematic and extracted layout, `build/run/clockgate-head-back_start` (0 bits at every corner in the results table, CI of a94387f) |
 | idle exit to error-free data (`wake`) | 11 word clocks | 11 word clocks | 11 word clocks | at most 8 word clocks (stretch) | model on the committed tables, `build/run/wake-model-tables` |
 
 The wake takes one word more than before, because the TX now runs the clock for one quiet word before the token (see Training). The ck_spacing row misses at slow, where the TX's select-clock buffers leave CKN early (`ck_spacing_slow` in the pending list). The drawn cells' own rows are under [Drawn cells](#drawn-cells).
