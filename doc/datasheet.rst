@@ -664,7 +664,7 @@ Every figure is of CI of a94387f unless its run column names another run.
      - typical: schematic and extracted layout; slow: schematic
      - typical: CI of a94387f; slow: ``make power`` on an earlier release (``build/run/txbench-power-slow``)
      - met
-   * - ``drift``
+   * - ``drift``, deskew code 16, a repeating 11001100 word, both neighbours quiet; the span under PRBS traffic with both neighbours switching has not been run
      - at most 50 ps
      - 8.1 ps
      - 5.9 ps
@@ -672,7 +672,7 @@ Every figure is of CI of a94387f unless its run column names another run.
      - schematic and extracted layout
      - CI of a94387f
      - met
-   * - ``drift_stretch``
+   * - ``drift_stretch``, deskew code 16, a repeating 11001100 word, both neighbours quiet; not run under PRBS traffic with both neighbours switching
      - at most 25 ps (stretch)
      - 8.1 ps
      - 5.9 ps
@@ -1083,7 +1083,7 @@ them once by hand (schematic), and the whole lane was not run there.
        (``build/run/int5-BLOCK-CORNER``)
    * - Forwarded clock at the TX pads, ``tx_clock_spacing.sp``
      - CKP rise to the next CKN rise 472.5 ps at sf_hot to 495.7 ps at
-       fs_cold (``ck_spacing_slow``), launch error of a single data edge at
+       fs_cold (``saulane:spec:ck_spacing``), launch error of a single data edge at
        most 29.3 ps, with this release's cells
        (``build/run/tx_clock_spacing-CORNER``)
 
@@ -1147,7 +1147,7 @@ another.
      - |leg_skew typical|, |leg_skew slow| and |leg_skew fast| of leg skew
        through the channel without mismatch at typical, slow and fast. CKP
        rise to the next CKN rise at the samplers was 480 ps at slow and
-       493 ps at typical and fast in CI of 982c692 (``ck_spacing_slow``).
+       493 ps at typical and fast in CI of 982c692 (``saulane:spec:ck_spacing``).
        Under mismatch
        the CKN leg of sample 9 came 32 ps after its CKP leg, and the legs
        spread by 14.2 ps rms over the ten samples at typical. The new
@@ -1321,8 +1321,9 @@ reset through training into idle before the decks (``benches/power/power_enables
 With those enables a hand run at typical gave 8.884 pJ/bit and an idle power of
 6.601% of active (``build/run/power-logic``, schematic), the same as CI of
 d368f0b. One gap remains in the idle figure. The Track TX keeps sending 1010 in
-idle, while the power deck holds it low, so the figure leaves out about 4 mW of
-Track pad switching (an estimate, ``track_idle_power``).
+idle, while the power deck holds its words low, so the figure leaves out the
+Track lane's switching in idle, which has not been measured
+(``track_idle_power``).
 
 Plots
 -----
@@ -1401,7 +1402,7 @@ is written from that file with the results table, by ``make tables``.
    * - ``clock_restart_model``
      - the model does not model the first forwarded-clock edges after a park; the logic sends one quiet word of running clock before the token, and the clock receiver's edges are within 1.2 ps of steady state from one word after a restart at typical, slow and fast (clock_wake_edges), but no run wakes the clock receiver with the Valid lane on transistors
    * - ``track_idle_power``
-     - Track keeps sending 1010 in idle, and the power deck holds it low, so the idle figure leaves out about 4 mW of Track pad switching (estimate)
+     - the logic keeps the Track lane sending 1010 in idle, and the power deck holds its words low, so the Track lane's switching in idle is left out of the idle figure and has not been measured
    * - ``tx_fall_edge``
      - the RX data path's fall is 9.5, 9.8 and 7.9 ps slower than its rise over the match bench's 27-bit window at typical, slow and fast without mismatch (data_rise_ps and data_fall_ps, CI of a94387f), against 21.1, 26.1 and 23.2 ps on the release before with the sixth-round front end, while the 1010 pattern of rise_fall.sp reads 1.7 to 2.3 ps; the rest follows the pad's level through the channel's DC loss and the TX pad's falls, which leave 20.0 ps before its rises at typical (tx_edge, build/run/pm-tx_edge-typical). The pull-down's NOR predriver stack at 1.5 um instead of 3 um makes it 2.6 ps (pm-txe-pc1.5) but is not in the cells
    * - ``wake_stretch``
@@ -1434,6 +1435,8 @@ is written from that file with the results table, by ``make tables``.
      - five lines of the timing budget have no run of their own. Track dither (15 ps): the model's margin rows run with Track dithering but do not separate its share, and no transistor run holds Track locked over the votes that it needs. Track step against a lane's own code over the ramp and supply step (2 ps): the drift bench runs at fixed codes and make lane-track at fixed supply and temperature. Clock-path jitter (inside the 20 ps aperture line) and supply-induced jitter of the clock path against the data path (5 ps): ngspice's devices are silent in transient and no bench runs supply noise, so the model carries 2 ps rms of data-edge jitter as an assumption and no clock-path term. Even against odd bit width at the TX pads (5 ps): no bench of the configuration prints it (tx_fall_edge and the findings on the select clock's buffer give about 25 ps at slow)
    * - ``ci_time``
      - CI of a94387f (.ci/run on a clean clone, empty HOME) took 3,846 s (64 minutes) on 8 cores with nothing else running, over the 60 minutes that the release holds it to and the specification's aim of 30 minutes. The machine ran about twice as slow as for CI of 9a3853f (2,034 s): the zcal bench, whose cells and deck did not change, took 1,315 CPU s against 542, clock_pins 159 against 68 and the flow 2,397 against 1,126, and the benches' own CPU came to about 25,400 s against about 13,700. This release adds a 27-bit window to the match bench (about 14% a run), a running-clock case to back_start (about 1.5 times) and two short benches (frontend_timing, clock_wake, 153 CPU s). back_start's chain, which signoff starts behind the locked rows' runs, set the tail; with its row first among the project's own rows CI of 5eb99a1 took 3,828 s, so the order did not shorten it. The benches' CPU would have to fall by about a fifth to fit 60 minutes on this machine
+   * - ``drift_traffic``
+     - the drift rows hold deskew code 16 on a repeating 11001100 word with both neighbours quiet; the span under PRBS traffic with both neighbours switching, and at the trained codes, has not been run
    * - ``match_whole_period``
      - the match bench times its data and clock paths over a balanced 27-bit window of PRBS7 (4 edges in each of the four rise, fall, CKP and CKN classes), not a whole period: at typical the whole period (MATCH_WINDOW_BITS=127) read path_match 15.5 against 17.3 ps on the release before this front end and cost 1,155 against 508 CPU s a run at a load of 7 to 10 (build/run/matchref-new127-typical, matchref-new27-typical), about 8,700 CPU s for the bench's 13 runs against its 4,000 budget
    * - ``sampler_kickback``

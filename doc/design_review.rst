@@ -260,7 +260,7 @@ is the finding's, with the repair's letter.
        and stays open.
      - The lane prints ck_spacing_ps at every corner: 480 ps at slow
        against 493 ps at typical and fast (schematic, CI of 982c692). Open as
-       ck_spacing_slow in signoff/pending.
+       saulane:spec:ck_spacing in signoff/pending.
    * - 11, d
      - Idle parked CKP high and CKN low, about 5.5 mA (6.5 mW) through
        the 100 ohm differential termination.
@@ -626,7 +626,7 @@ whose fixes are not built say so.
        at typical (schematic with the cells before this release's front end,
        ``build/run/matchref-new27-slow`` and ``matchref-new27-typical``). The
        trim of one leg from both-direction codes is not built.
-     - ck_spacing in CI, and ``ck_spacing_slow`` in ``signoff/pending``.
+     - ck_spacing in CI, pending as ``saulane:spec:ck_spacing``.
    * - 35
      - The dividers start together only if the clock is parked.
      - high
@@ -763,3 +763,10 @@ whose fixes are not built say so.
      - high
      - Not built yet.
      - ``model_sampler_late`` in ``signoff/pending``.
+   * - 50
+     - The drift rows named no conditions, and the idle figure carried a 4 mW
+       Track estimate.
+     - low
+     - Both tables name code 16, the 11001100 word and quiet neighbours; the
+       estimate is withdrawn.
+     - ``drift_traffic`` and ``track_idle_power`` in ``signoff/pending``.

@@ -349,7 +349,7 @@ class Extra:
 
 def read_extras(path, rows, corners, values, prints, run_name, check=False):
     data = read_toml(path)
-    if unknown := set(data) - {"source", "status", "extra", "figure"}:
+    if unknown := set(data) - {"source", "status", "condition", "extra", "figure"}:
         raise Fault(f"{path}: unknown tables {', '.join(sorted(unknown))}")
     sources = data.get("source", {})
     if unknown := set(sources) - {"bench", "row"}:
@@ -365,6 +365,10 @@ def read_extras(path, rows, corners, values, prints, run_name, check=False):
     for name, note in notes.items():
         if name not in rows or not isinstance(note, str) or not note:
             raise Fault(f"{path}: [status] takes a row's name and words, not {name} = {note!r}")
+    conditions = data.get("condition", {})
+    for name, words in conditions.items():
+        if name not in rows or not isinstance(words, str) or not words:
+            raise Fault(f"{path}: [condition] takes a row's name and words, not {name} = {words!r}")
     extras = {}
     for entry in data.get("extra", []):
         if not isinstance(entry, dict):
@@ -384,7 +388,7 @@ def read_extras(path, rows, corners, values, prints, run_name, check=False):
             if corner in figures.setdefault(name, {}):
                 raise Fault(f"{path}: {name} at {corner} is given twice")
             figures[name][corner] = cell
-    return sources, notes, extras, figures
+    return sources, notes, conditions, extras, figures
 
 
 def check_source(source, where):
@@ -535,8 +539,9 @@ def join_words(words):
 class Line:
     """One table row: cells by corner, the sources and runs they come from, and a status."""
 
-    def __init__(self, key, label, limit, cells, parts, status):
+    def __init__(self, key, label, limit, cells, parts, status, condition=""):
         self.key, self.label, self.limit, self.cells, self.parts, self.status = key, label, limit, cells, parts, status
+        self.condition = condition
 
 
 def source_of(row, entry, sources):
@@ -565,7 +570,7 @@ def group_parts(sourced, corners):
     return parts
 
 
-def spec_line(row, corners, values, figures, sources, notes, pending, run_name):
+def spec_line(row, corners, values, figures, sources, notes, conditions, pending, run_name):
     cells, sourced, judged, other = {}, {}, [], []
     measured = values.get(row.name, {})
     for corner in corners:
@@ -598,8 +603,12 @@ def spec_line(row, corners, values, figures, sources, notes, pending, run_name):
         status += ", " + notes[row.name]
     if row.name in pending:
         status += ", pending"
-    label = (row.about or row.name.replace("_", " ")) + f" (`{row.name}`)"
-    return Line(row.name, label, limit_text(row), cells, group_parts(sourced, corners), status)
+    label = row.about or row.name.replace("_", " ")
+    if row.name in conditions:
+        label += "; " + conditions[row.name]
+    label += f" (`{row.name}`)"
+    return Line(row.name, label, limit_text(row), cells, group_parts(sourced, corners), status,
+                conditions.get(row.name, ""))
 
 
 def extra_line(extra, corners, figures):
@@ -616,13 +625,13 @@ def extra_line(extra, corners, figures):
     return Line(extra.name, extra.label, extra.limit, cells, group_parts(sourced, corners), "")
 
 
-def table_lines(rows, corners, values, figures, extras, sources, notes, pending, run_name):
+def table_lines(rows, corners, values, figures, extras, sources, notes, conditions, pending, run_name):
     after = {}
     for extra in extras.values():
         after.setdefault(extra.after, []).append(extra)
     lines = []
     for row in rows.values():
-        lines.append(spec_line(row, corners, values, figures, sources, notes, pending, run_name))
+        lines.append(spec_line(row, corners, values, figures, sources, notes, conditions, pending, run_name))
         lines += [extra_line(extra, corners, figures) for extra in after.pop(row.name, [])]
     lines += [extra_line(extra, corners, figures) for extra in after.pop(None, [])]
     return lines
@@ -694,6 +703,8 @@ def datasheet_region(lines, corners, rows, run_name, origin, quoted):
         else:
             source_cell, run_cell = "none", f"{run_name}, not measured"
         name = f"``{row.name}``" + (" (own row)" if row.own else "")
+        if line.condition:
+            name += ", " + line.condition
         cells = [name, line.limit, *(line.cells[corner] for corner in corners), source_cell, run_cell, line.status]
         for index, cell in enumerate(cells):
             out.append(("   * - " if index == 0 else "     - ") + rst_cell(cell))
@@ -844,7 +855,7 @@ def main():
                 prints = FilePrints(place(args.printed))
                 if prints.run_name != run_name:
                     raise Fault(f"{args.printed} holds the prints of {prints.run_name}, not of {run_name}")
-        sources, notes, extras, figures = read_extras(place(args.extras), rows, corners, values, prints, run_name, args.check)
+        sources, notes, conditions, extras, figures = read_extras(place(args.extras), rows, corners, values, prints, run_name, args.check)
         if prints:
             prints.finish()
         missing = [name for name in rows if name not in values]
@@ -852,7 +863,7 @@ def main():
             print(f"results_tables: not measured in {run_name}: {', '.join(missing)}")
 
         # Write both tables, the datasheet's quoted figures and its open items
-        lines = table_lines(rows, corners, values, figures, extras, sources, notes, pending, run_name)
+        lines = table_lines(rows, corners, values, figures, extras, sources, notes, conditions, pending, run_name)
         readme = read_document(place(args.readme))
         datasheet = read_document(place(args.datasheet))
         quoted = quoted_figures(datasheet, lines, corners, run_name, args.datasheet, args.check)

@@ -6,6 +6,9 @@ bench = {model = "model"}
 [status]
 prbs_typical = "on schematic samplers"
 
+[condition]
+deskew_step = "at a load of 30 fF"
+
 [[extra]]
 name = "leg_skew"
 label = "CKP against CKN leg skew"
