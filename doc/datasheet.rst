@@ -904,6 +904,14 @@ Every figure is of CI of a94387f unless its run column names another run.
      - schematic and extracted layout
      - CI of a94387f
      - met
+   * - ``deskew_step_cold`` (own row)
+     - at most 15 ps at slow
+     - not in the row
+     - 13.9 ps
+     - not in the row
+     - schematic
+     - hand run of ``deskew_line.sp`` at ss, 1.14 V and -40 C (``build/run/g29-deskew-ss_cold_low``)
+     - met in another run
    * - ``ck_spacing`` (own row)
      - within 12.5 ps, mean and 3 sigma of 10 samples at typical
      - -38.2 and +10.3 ps, mean and 3 sigma of 10 samples
@@ -927,6 +935,7 @@ Every figure is of CI of a94387f unless its run column names another run.
 .. |idle_codes fast| replace:: 0 codes
 .. |eye_width slow| replace:: 0.848 UI
 .. |deskew_step slow| replace:: 13.7 ps
+.. |deskew_step_cold slow| replace:: 13.9 ps (hand run of ``deskew_line.sp`` at ss, 1.14 V and -40 C (``build/run/g29-deskew-ss_cold_low``))
 .. |leg_skew typical| replace:: 2.1 ps
 .. |leg_skew slow| replace:: 4.3 ps
 .. |leg_skew fast| replace:: 1.6 ps
@@ -1041,8 +1050,10 @@ them once by hand (schematic), and the whole lane was not run there.
    * - Block and bench
      - Result at the eight crossed corners
    * - Deskew line, ``deskew_line.sp``
-     - Largest step 8.2 to 13.7 ps, range 221 to 368 ps, with this release's
-       cells (``build/run/deskew_line-CORNER``)
+     - Largest step 7.2 ps (ff_hot_high) to 13.9 ps (ss_cold_low), range
+       207 ps (ff_hot_high) to 411 ps (ss_cold_low), with this release's
+       graded units (``build/run/g29-deskew-CORNER``). ss_cold_low is also
+       the own row ``deskew_step_cold``
    * - Data path split, ``rise_fall.sp``
      - Fall minus rise, worst of codes 0, 7, 16, 23 and 31, with this
        release's front end: 24.4 ps (sf_cold), 28.0 ps (sf_hot), 23.2 ps
@@ -1135,8 +1146,9 @@ another.
        (``tests/cases/model/CORNER/sampler.txt``)
    * - Deskew quantisation, half the largest step
      - 7.5 ps
-     - half of |deskew_step slow| at slow
-     - results table, ``deskew_step``
+     - half of |deskew_step slow| at slow, and half of
+       |deskew_step_cold slow| at slow, 1.14 V and -40 C
+     - results table, ``deskew_step`` and ``deskew_step_cold``
    * - Track dither
      - 15 ps
      - not run as a term of its own

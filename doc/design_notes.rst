@@ -1749,6 +1749,47 @@ first three attempts has a recorded run.
        against 12.5 ps) in every CI run. No fault aimed at a model row is
        built (``fault_circuit_model``).
 
+Deskew step at slow, low supply and cold
+----------------------------------------
+
+The runs are hand runs of ``deskew_line.sp`` from the schematic with the
+extracted delay inverter, at ss with wcs passives, 1.14 V and -40 C
+(``ss_cold_low`` in ``tools/corner_header``), unless an entry names another
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The largest step was 15.25 ps, code 1 to 2 (rising), against 15 ps,
+       with 411 ps of range (``signoff sim`` at slow with temp=-40,
+       ``build/run/dsk29-slowcold``). The same bench gave 13.7 ps at slow and
+       7.9 ps at fast.
+     - Each unit's step is its own RC term plus a rise in the next stage's
+       delay as this node's edge slows, and that second term is the larger
+       one at this corner (6.3 and 7.9 ps for the first unit of stage 1,
+       ``build/run/dx``). It grows less than linearly with the node's load,
+       and most where the reading inverter has the least overdrive, so the
+       first unit of each stage stepped 14.7 to 15.3 ps and the last 12.6 to
+       12.8 ps.
+     - Unit widths graded 1.63 to 1.93 um in the code's order with the same
+       total, so the steps lie within 12.7 to 14.0 ps: 13.94 ps largest step
+       and 411 ps of range here, 9.73, 12.48 and 7.40 ps at typical, slow and
+       fast with the ranges unchanged (286, 370 and 215 ps), and the reach
+       above code 24 at fast from 46.7 to 49.3 ps
+       (``build/run/var/grade-CORNER``, ``base-CORNER`` before). At the ten
+       crossed corners the steps are 7.2 to 13.9 ps and the ranges 207 to
+       411 ps (``build/run/g29-deskew-CORNER``). The case is kept as the own
+       row ``deskew_step_cold``.
+   * - Input inverters of twice the width (4 and 8.8 um) or a predriver of
+       half (2 and 4.4 um) gave 14.68 and 14.48 ps.
+     - Both cut every step and the range together, by 10% at fast for the
+       wider inverter, and left the first units the largest.
+     - Not kept (``build/run/var/inv2x-CORNER``, ``pre_half-CORNER``).
+
 Bench cost
 ----------
 

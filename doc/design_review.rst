@@ -770,3 +770,8 @@ whose fixes are not built say so.
      - Both tables name code 16, the 11001100 word and quiet neighbours; the
        estimate is withdrawn.
      - ``drift_traffic`` and ``track_idle_power`` in ``signoff/pending``.
+   * - 51
+     - The deskew step reached 15.3 ps at ss, 1.14 V and -40 C.
+     - medium
+     - Unit widths graded in the code's order: 13.9 ps there, range kept.
+     - ``deskew_step_cold`` (own row).

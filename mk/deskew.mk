@@ -1,6 +1,6 @@
 # RX data path: rise and fall split, deskew reach, crossed corners
 
-RX_CROSSED := sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
+RX_CROSSED := sf_cold sf_hot fs_cold fs_hot ss_cold ss_cold_low ff_hot ff_hot_high ss_bcs ff_wcs
 RX_BENCHES := rise_fall rx_front_bias rx_front_pad deskew_line
 
 .PHONY: rise-fall rx-crossed

@@ -1,7 +1,7 @@
 # Front-end wake and PRBS7 delay spread
 
-FRONTEND_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
-FRONTEND_PATTERN_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
+FRONTEND_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ss_cold_low ff_hot ff_hot_high ss_bcs ff_wcs
+FRONTEND_PATTERN_CORNERS ?= typical slow fast sf_cold sf_hot fs_cold fs_hot ss_cold ss_cold_low ff_hot ff_hot_high ss_bcs ff_wcs
 FRONTEND_RUNS ?= $(BUILD)/run
 
 .PHONY: frontend-wake frontend-wake-corners frontend-pattern frontend-bias-corners

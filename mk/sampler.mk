@@ -1,7 +1,7 @@
 # Sampler, back end and front-end trip point
 
 SAMPLER_CORNERS ?= typical slow fast
-CROSSED_CORNERS ?= sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
+CROSSED_CORNERS ?= sf_cold sf_hot fs_cold fs_hot ss_cold ss_cold_low ff_hot ff_hot_high ss_bcs ff_wcs
 FRONTEND_SEED ?= 1
 SAMPLER_RUNS ?= $(BUILD)/run
 

@@ -1,7 +1,7 @@
 # TX block benches
 
 TX_PREFIX  ?=
-TX_CROSSED := sf_cold sf_hot fs_cold fs_hot ss_cold ff_hot ss_bcs ff_wcs
+TX_CROSSED := sf_cold sf_hot fs_cold fs_hot ss_cold ss_cold_low ff_hot ff_hot_high ss_bcs ff_wcs
 TX_BLOCKS  := tx_divider tx_clock_select tx_driver_z pad_cap
 
 .PHONY: tx-slice tx-park tx-crossed tx-spacing tx-spacing-corners tx-edge tx-edge-corners

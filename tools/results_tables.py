@@ -83,8 +83,16 @@ class Row:
         self.stretch = entry.get("stretch", False)
         self.own = own
         self.every_corner = len(corners)
-        if entry.get("at"):
-            raise Fault(f"row {self.name} sweeps conditions (at), which the tables do not show")
+        # a row at one fixed point (at) is shown in its corners' columns; a sweep is not
+        self.at = {}
+        for key, value in (entry.get("at") or {}).items():
+            if isinstance(value, list):
+                if len(value) != 1:
+                    raise Fault(f"row {self.name} sweeps conditions (at), which the tables do not show")
+                value = value[0]
+            if not isinstance(value, (int, float)):
+                raise Fault(f"row {self.name}: at {key} takes a number, not {value!r}")
+            self.at[key] = float(value)
         if self.unit not in DECIMALS:
             raise Fault(f"row {self.name}: no format for the unit {self.unit!r}")
         for corner in entry.get("corners", []):
@@ -218,7 +226,9 @@ def read_values(path, rows, corners):
             raise Fault(f"{where}: unit {unit!r}, the row's is {row.unit!r}")
         if netlist not in ("schematic", "configured", "layout"):
             raise Fault(f"{where}: netlist {netlist!r} is none of schematic, configured, layout")
-        corner, sample, statistic = parse_where(place, corners, where)
+        corner, sample, statistic, point = parse_where(place, corners, where)
+        if point != row.at:
+            raise Fault(f"{where}: {name} at {place!r}, the row's point is {point_text(row.at) or 'its corner alone'}")
         value = parse_number(text, where)
         entry = found.setdefault(name, {}).setdefault(corner, {"numbers": [], "samples": set(), "statistic": statistic, "netlist": netlist})
         if entry["statistic"] != statistic or entry["netlist"] != netlist:
@@ -236,12 +246,21 @@ def read_values(path, rows, corners):
 
 
 def parse_where(text, corners, where):
-    # 'corner', 'corner sample N' or 'corner, STATISTIC of N samples'
-    match = re.fullmatch(r"(\w[\w.+-]*)(?: sample (\d+)|, (mean|sigma|sigma/mean|3sigma) of (\d+) samples)?", text)
+    # 'corner', 'corner sample N' or 'corner, STATISTIC of N samples', the corner followed by any 'NAME=NUMBER' of a row's at
+    match = re.fullmatch(r"(\w[\w.+-]*)((?: [a-z_]\w*=[-+0-9.eE]+)*)"
+                         r"(?: sample (\d+)|, (mean|sigma|sigma/mean|3sigma) of (\d+) samples)?", text)
     if not match or match[1] not in corners:
         raise Fault(f"{where}: cannot read the place {text!r}")
-    statistic = (match[3], int(match[4])) if match[3] else None
-    return match[1], int(match[2]) if match[2] else None, statistic
+    point = {}
+    for pair in match[2].split():
+        key, number = pair.split("=")
+        point[key] = parse_number(number, where)
+    statistic = (match[4], int(match[5])) if match[4] else None
+    return match[1], int(match[3]) if match[3] else None, statistic, point
+
+
+def point_text(point):
+    return " ".join(f"{key}={value:g}" for key, value in point.items())
 
 
 def check_row_values(row, by_corner, path):
