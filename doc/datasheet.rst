@@ -1038,55 +1038,69 @@ sampler input is 17 to 47 ps (0.035 to 0.094 UI) above the lane's on the same bi
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-No row covers the crossed corners sf and fs at both ends of supply and
-temperature, ss at 1.26 V and -40 C, ff at 1.14 V and 125 C, or ss and ff with
-their passives at the opposite ends. Each block's shortest bench was run at
-them once by hand (schematic), and the whole lane was not run there.
+Each block's shortest bench was run once by hand (schematic) at ten crossed
+corners: sf and fs at both ends of supply and temperature, ss at -40 C and ff
+at 125 C at both ends of supply, and ss and ff with their passives at the
+opposite ends. ss_cold_low and ff_hot_high are ss at 1.14 V and ff at 1.26 V.
+Only the own row ``deskew_step_cold`` covers one of them, the deskew line at
+ss_cold_low, and the whole lane was not run there. The runs at ss_cold_low
+and ff_hot_high are of this release (``build/run/xc2-BENCH-CORNER``), and the
+folders below hold the other eight.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
    * - Block and bench
-     - Result at the eight crossed corners
+     - Result at the ten crossed corners
    * - Deskew line, ``deskew_line.sp``
      - Largest step 7.2 ps (ff_hot_high) to 13.9 ps (ss_cold_low), range
        207 ps (ff_hot_high) to 411 ps (ss_cold_low), with this release's
-       graded units (``build/run/g29-deskew-CORNER``). ss_cold_low is also
-       the own row ``deskew_step_cold``
+       graded units (``build/run/g29-deskew-CORNER``)
    * - Data path split, ``rise_fall.sp``
      - Fall minus rise, worst of codes 0, 7, 16, 23 and 31, with this
        release's front end: 24.4 ps (sf_cold), 28.0 ps (sf_hot), 23.2 ps
-       (fs_cold), 13.5 ps (fs_hot), 4.0 ps (ss_cold), 15.4 ps (ff_hot),
-       3.4 ps (ss_bcs) and 1.6 ps (ff_wcs) (``build/run/xc-rise_fall-CORNER``,
-       ``frontend_split_skew``)
+       (fs_cold), 13.5 ps (fs_hot), 4.0 ps (ss_cold), 9.2 ps (ss_cold_low),
+       15.4 ps (ff_hot), 19.3 ps (ff_hot_high), 3.4 ps (ss_bcs) and 1.6 ps
+       (ff_wcs) (``build/run/xc-rise_fall-CORNER``, ``frontend_split_skew``)
    * - Front end, ``frontend_offset.sp``, ``frontend_timing.sp``
      - Trip point against mid-rail without mismatch from -20.4 mV (fs_cold)
-       to +32.8 mV (sf_hot), and -0.8 to +11.7 mV at ss_cold, ff_hot, ss_bcs
-       and ff_wcs. The front end's own split from -21.7 ps (sf_hot) to
-       +23.4 ps (fs_cold), delay at most 125 ps (ss_bcs), level slope up to
-       0.233 ps/mV (sf_cold) (``build/run/xc-frontend_offset-CORNER``,
+       to +32.8 mV (sf_hot), and -3.2 mV (ss_cold_low) to +19.1 mV
+       (ff_hot_high) at the ss and ff corners. The front end's own split from
+       -21.7 ps (sf_hot) to +23.4 ps (fs_cold), and 12.1 ps at ff_hot_high.
+       Delay up to 152.0 ps and level slope up to 0.294 ps/mV, both at
+       ss_cold_low (``build/run/xc-frontend_offset-CORNER``,
        ``xc-frontend_timing-CORNER``)
    * - Clock receiver wake, ``clock_wake.sp``
      - Tap within 2 mV of its running level 8.3 to 9.6 ns after the restart,
-       first word's edges moved by up to 375 ps (ff_hot and ss_bcs), every
-       edge from one word after the restart within 1.52 ps of steady state
-       (``build/run/xc-clock_wake-CORNER``)
+       first word's edges moved by up to 376 ps (ff_hot, ff_hot_high and
+       ss_bcs), every edge from one word after the restart within 1.73 ps of
+       steady state (ss_cold_low) (``build/run/xc-clock_wake-CORNER``)
    * - Calibration, ``run_zcal``
-     - Pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm without
+     - Pull-up 29.8 to 31.1 ohm, pull-down 29.8 to 31.5 ohm without
        mismatch, with this release's cells (``build/run/zcal-CORNER``)
    * - Clock distribution, ``clock.sp``, ``clock_pins.sp``,
        ``rx_back_start.sp``
-     - Highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg
-       skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay
-       at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart
-       (``make clock-crossed``, ``build/run/BENCH-CORNER``)
+     - At eight corners, on the release before the clock gate and this
+       front end: highest leaf low -2.1% and lowest leaf high 103.0% of the
+       supply, leg skew at most 0.03 ps, spread move at most 0.26 ps, spine
+       wire delay at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word
+       bits apart (``make clock-crossed``, ``build/run/BENCH-CORNER``). At
+       ss_cold_low and ff_hot_high on this release: leaf low -2.3%, leaf
+       high 103.2%, leg skew at most 0.005 ps, spread move at most 0.25 ps,
+       spine wire delay at most 0.57 ps, charge -7.3 and -6.5%, and 0 word
+       bits apart at ff_hot_high. At ss_cold_low the bench's fixed clock-gate
+       opening falls outside the CKP leg's low half, so the running-clock
+       case finds no CKP edge there and fails (``clock_gate_logic``)
    * - Sampler and back end, ``sampler_offset.sp``, ``rx_back.sp``
-     - Offset without mismatch 3.0 to 8.8 mV (ff_wcs setting it), 0 errors,
-       least setup 321 ps, least hold 114 ps, with this release's sampler
-       (``build/run/int5-crossed``)
+     - Offset without mismatch 1.25 to 8.8 mV (ff_wcs setting it). 0 errors,
+       least setup 321 ps and least hold 114 ps at the eight corners
+       (``build/run/int5-crossed``). At ss_cold_low the back end's clock
+       phase sweep errs at +200 ps (24 errors, an error-free window of 300 ps
+       against 400 ps at ff_hot_high) and the least setup is 198.7 ps
    * - Driver, ``tx_driver_z.sp``
-     - 30 ohm at codes 11 to 19, at least 5 codes spare at each end
+     - 30 ohm at codes 11 to 21 (pull-up 21 at ss_cold_low), at least 5
+       codes spare at each end
    * - TX blocks, ``tx_slice.sp``, ``tx_divider.sp``, ``tx_clock_select.sp``,
        ``pad_cap.sp``
      - 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps,
@@ -1094,16 +1108,18 @@ them once by hand (schematic), and the whole lane was not run there.
        (``build/run/int5-BLOCK-CORNER``)
    * - Forwarded clock at the TX pads, ``tx_clock_spacing.sp``
      - CKP rise to the next CKN rise 472.5 ps at sf_hot to 495.7 ps at
-       fs_cold (``saulane:spec:ck_spacing``), launch error of a single data edge at
-       most 29.3 ps, with this release's cells
+       fs_cold (``saulane:spec:ck_spacing``), launch error of a single data
+       edge at most 29.3 ps, with this release's cells
        (``build/run/tx_clock_spacing-CORNER``)
 
 The sf and fs shifts of the front end's trip point are the skew between its
 NMOS and PMOS, which the earlier front end's threshold replica loop took out.
 They set the data path's split at those corners, which goes past the 15 ps of
-the ``rise_fall_split`` row at sf_cold, sf_hot, fs_cold and ff_hot. A per-lane
-trim or a light loop on the new stage would take them out, and neither is
-built.
+the ``rise_fall_split`` row at sf_cold, sf_hot, fs_cold, ff_hot and
+ff_hot_high. At ss_cold_low the front end is at its slowest, past its own
+rows' 125 ps of delay and 0.15 ps/mV of level slope. A per-lane trim or a
+light loop on the new stage would take out the shifts, and neither is built
+(``frontend_split_skew``).
 
 Timing budget at the sampler
 ----------------------------
@@ -1438,7 +1454,7 @@ is written from that file with the results table, by ``make tables``.
    * - ``model_sampler_late``
      - the model's late margin at the sampler input lies 13.6, 40.3 and 12.3 ps above the transistor lane's at typical, slow and fast on the lane bench's PRBS7 bits (model_less_lane_late_ps, CI of a94387f; 56.2 ps at slow in CI of 9a3853f), and 17.5, 47 and 17.5 ps above it at typical, slow and fast on PRBS15 on the release before (build/run/lane-prbs15-CORNER); the early margins agree within 1.5 to 8.0 ps; the even bits' short width at the TX pads carries part of it (design review, finding 33), the rest is not established
    * - ``frontend_split_skew``
-     - the front end's trip point follows the NMOS against PMOS skew, which the replica loop of the release before took out: without mismatch it sits +24.7 and +32.8 mV (sf_cold, sf_hot) and -20.4 and -17.9 mV (fs_cold, fs_hot) from the termination's mid-rail, over the 30 mV frontend_offset row at sf_hot, and rise_fall.sp's split reaches 24.4, 28.0, 23.2, 13.5 and 15.4 ps at sf_cold, sf_hot, fs_cold, fs_hot and ff_hot, over the 15 ps row at four crossed corners (hand runs, schematic, build/run/xc-frontend_offset-CORNER and xc-rise_fall-CORNER); the locked corners read 1.7 to 2.4 ps; a per-lane offset trim found in training (with a TX off state or a termination replica for the mid-rail) or a light replica loop on the new stage is the route, and neither is built
+     - the front end's trip point follows the NMOS against PMOS skew, which the replica loop of the release before took out: without mismatch it sits +24.7 and +32.8 mV (sf_cold, sf_hot) and -20.4 and -17.9 mV (fs_cold, fs_hot) from the termination's mid-rail, over the 30 mV frontend_offset row at sf_hot, and rise_fall.sp's split reaches 24.4, 28.0, 23.2, 13.5 and 15.4 ps at sf_cold, sf_hot, fs_cold, fs_hot and ff_hot, over the 15 ps row at four crossed corners (hand runs, schematic, build/run/xc-frontend_offset-CORNER and xc-rise_fall-CORNER); at ff_hot_high (ff, 1.26 V, 125 C) the split is 19.3 ps and the front end's own split 12.1 ps, and at ss_cold_low (ss, 1.14 V, -40 C) the front end takes 152.0 ps with a level slope of 0.294 ps/mV, past its own rows' 125 ps and 0.15 ps/mV (build/run/xc2-BENCH-CORNER); the locked corners read 1.7 to 2.4 ps; a per-lane offset trim found in training (with a TX off state or a termination replica for the mid-rail) or a light replica loop on the new stage is the route, and neither is built
    * - ``datasheet_eye_plots``
      - the datasheet plots the RX-pad eye at slow only (doc/lane_eye.png, CI of 9a3853f); the RX-pad eyes at typical and fast and the sampler-input eyes at each corner are not plotted yet, though each lane run of CI leaves the RX-pad folded eye (eye_fold.txt) that tools/plot_eye.py reads
    * - ``sampler_aperture_budget``
@@ -1454,7 +1470,7 @@ is written from that file with the results table, by ``make tables``.
    * - ``sampler_kickback``
      - about 4 mV of the sampler's 4.25 mV systematic offset at typical (extracted, build/run/backcells-so-after-nominal) is its input pair's kickback on the data input through the offset bench's 50 ohm source (0.75 mV from 0 ohm, 18 mV from 200 ohm); it is not mended, and the bench keeps its 50 ohm source
    * - ``clock_gate_logic``
-     - back_start opens the RX clock gate from a bench source at a fixed time, placed where the CKP leg is low at the gate at typical, slow and fast; the logic that holds the gate through the dividers' reset and opens it on a known edge of the ungated clock is not built
+     - back_start opens the RX clock gate from a bench source at a fixed time, placed where the CKP leg is low at the gate at typical, slow and fast; at ss_cold_low (ss, 1.14 V, -40 C) that time falls outside the CKP leg's low half, so the running-clock case finds no CKP edge and fails (hand run, build/run/xc2-rx_back_start-ss_cold_low); the logic that holds the gate through the dividers' reset and opens it on a known edge of the ungated clock is not built
    * - ``bench_cpu_budgets``
      - on the machine of CI of a94387f every bench's CPU exceeded the README's budget, set on the speed of CI of 9a3853f's machine, by 1.6 to 2.4 times, the unchanged zcal bench by 2.4 (README, Timing of the runs); on that machine's speed the benches' CPU would need about 25,400 core-seconds against the 20,000 that the budgets share
 

@@ -123,22 +123,22 @@ The wake takes one word more than before, because the TX now runs the clock for 
 
 ## Corners not in the table
 
-The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Each block's shortest bench was also run once by hand at the crossed corners sf and fs at both ends of supply and temperature, ss at 1.26 V and -40 C, ff at 1.14 V and 125 C, and ss and ff with their passives at the opposite ends (`tools/corner_header` names them). No row of the configuration covers them, and the whole lane was not run there.
+The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Each block's shortest bench was also run once by hand at ten crossed corners: sf and fs at both ends of supply and temperature, ss at -40 C and ff at 125 C at both ends of supply, and ss and ff with their passives at the opposite ends (`tools/corner_header` names them, ss_cold_low and ff_hot_high being ss at 1.14 V and ff at 1.26 V). Only the own row `deskew_step_cold` covers one of them, the deskew line at ss_cold_low, and the whole lane was not run there. The runs at ss_cold_low and ff_hot_high are of this release (`build/run/xc2-BENCH-CORNER`), and the folders below hold the other eight.
 
 | block and bench | crossed-corner result (schematic) |
 |---|---|
-| deskew line, `deskew_line.sp` | largest step 7.2 ps (ff_hot_high) to 13.9 ps (ss_cold_low), range 207 ps (ff_hot_high) to 411 ps (ss_cold_low), with this release's graded units (`build/run/g29-deskew-CORNER`); ss_cold_low is also the own row `deskew_step_cold` |
-| data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 24.4 ps (sf_cold), 28.0 ps (sf_hot), 23.2 ps (fs_cold), 13.5 ps (fs_hot), 4.0 ps (ss_cold), 15.4 ps (ff_hot), 3.4 ps (ss_bcs) and 1.6 ps (ff_wcs), with this release's front end (`build/run/xc-rise_fall-CORNER`, `frontend_split_skew`) |
-| front end, `frontend_offset.sp`, `frontend_timing.sp` | trip point against mid-rail without mismatch from -20.4 mV (fs_cold) to +32.8 mV (sf_hot), and -0.8 to +11.7 mV at ss_cold, ff_hot, ss_bcs and ff_wcs; the front end's own split from -21.7 ps (sf_hot) to +23.4 ps (fs_cold); delay at most 125 ps (ss_bcs); level slope up to 0.233 ps/mV (sf_cold) (`build/run/xc-frontend_offset-CORNER`, `xc-frontend_timing-CORNER`) |
-| clock receiver wake, `clock_wake.sp` | tap within 2 mV of its running level 8.3 to 9.6 ns after the restart, first word's edges moved by up to 375 ps (ff_hot and ss_bcs), every edge from one word after the restart within 1.52 ps of steady state (`build/run/xc-clock_wake-CORNER`) |
-| sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset without mismatch 3.0 to 8.8 mV (ff_wcs), 0 errors, least setup 321 ps, least hold 114 ps, with this release's sampler (`build/run/int5-crossed`) |
-| calibration, `run_zcal` | pull-up 29.8 to 31.0 ohm, pull-down 29.8 to 31.5 ohm without mismatch, with this release's cells (`build/run/zcal-CORNER`) |
-| clock distribution, `clock.sp`, `clock_pins.sp`, `rx_back_start.sp` | highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart (`make clock-crossed`, `build/run/BENCH-CORNER`), on the release before the clock gate and this front end; not run again |
-| driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 19, at least 5 codes spare at each end |
+| deskew line, `deskew_line.sp` | largest step 7.2 ps (ff_hot_high) to 13.9 ps (ss_cold_low), range 207 ps (ff_hot_high) to 411 ps (ss_cold_low), with this release's graded units (`build/run/g29-deskew-CORNER`) |
+| data path split, `rise_fall.sp` | fall minus rise, worst of codes 0, 7, 16, 23 and 31: 24.4 ps (sf_cold), 28.0 ps (sf_hot), 23.2 ps (fs_cold), 13.5 ps (fs_hot), 4.0 ps (ss_cold), 9.2 ps (ss_cold_low), 15.4 ps (ff_hot), 19.3 ps (ff_hot_high), 3.4 ps (ss_bcs) and 1.6 ps (ff_wcs), with this release's front end (`build/run/xc-rise_fall-CORNER`, `frontend_split_skew`) |
+| front end, `frontend_offset.sp`, `frontend_timing.sp` | trip point against mid-rail without mismatch from -20.4 mV (fs_cold) to +32.8 mV (sf_hot), and -3.2 mV (ss_cold_low) to +19.1 mV (ff_hot_high) at the ss and ff corners; the front end's own split from -21.7 ps (sf_hot) to +23.4 ps (fs_cold), and 12.1 ps at ff_hot_high; delay up to 152.0 ps and level slope up to 0.294 ps/mV, both at ss_cold_low (`build/run/xc-frontend_offset-CORNER`, `xc-frontend_timing-CORNER`) |
+| clock receiver wake, `clock_wake.sp` | tap within 2 mV of its running level 8.3 to 9.6 ns after the restart, first word's edges moved by up to 376 ps (ff_hot, ff_hot_high and ss_bcs), every edge from one word after the restart within 1.73 ps of steady state (ss_cold_low) (`build/run/xc-clock_wake-CORNER`) |
+| sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset without mismatch 1.25 to 8.8 mV (ff_wcs), 0 errors, least setup 321 ps and least hold 114 ps at the eight corners (`build/run/int5-crossed`); at ss_cold_low the back end's clock phase sweep errs at +200 ps (24 errors, an error-free window of 300 ps against 400 ps at ff_hot_high) and the least setup is 198.7 ps |
+| calibration, `run_zcal` | pull-up 29.8 to 31.1 ohm, pull-down 29.8 to 31.5 ohm without mismatch, with this release's cells (`build/run/zcal-CORNER`) |
+| clock distribution, `clock.sp`, `clock_pins.sp`, `rx_back_start.sp` | on the release before the clock gate and this front end at eight corners (`make clock-crossed`, `build/run/BENCH-CORNER`): highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart. At ss_cold_low and ff_hot_high on this release: leaf low -2.3%, leaf high 103.2%, leg skew at most 0.005 ps, spread move at most 0.25 ps, spine wire delay at most 0.57 ps, charge -7.3 and -6.5%, 0 word bits apart at ff_hot_high; at ss_cold_low the bench's fixed clock-gate opening falls outside the CKP leg's low half, so the running-clock case finds no CKP edge there and fails (`clock_gate_logic`) |
+| driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 21 (pull-up 21 at ss_cold_low), at least 5 codes spare at each end |
 | TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF, with this release's driver (`build/run/int5-BLOCK-CORNER`) |
 | forwarded clock at the TX pads, `tx_clock_spacing.sp` | CKP rise to the next CKN rise 472.5 ps at sf_hot to 495.7 ps at fs_cold (`saulane:spec:ck_spacing`), launch error of a single data edge at most 29.3 ps, with this release's cells (`build/run/tx_clock_spacing-CORNER`) |
 
-The sf and fs shifts of the front end's trip point are the skew between its NMOS and PMOS, which the earlier front end's threshold replica loop took out. They set the data path's split at those corners, which goes past the 15 ps of the `rise_fall_split` row at sf_cold, sf_hot, fs_cold and ff_hot. A per-lane trim or a light loop on the new stage would take them out, and neither is built.
+The sf and fs shifts of the front end's trip point are the skew between its NMOS and PMOS, which the earlier front end's threshold replica loop took out. They set the data path's split at those corners, which goes past the 15 ps of the `rise_fall_split` row at sf_cold, sf_hot, fs_cold, ff_hot and ff_hot_high. At ss_cold_low the front end is at its slowest, past its own rows' 125 ps of delay and 0.15 ps/mV of level slope. A per-lane trim or a light loop on the new stage would take out the shifts, and neither is built (`frontend_split_skew`).
 
 ## Using it
 
@@ -258,7 +258,7 @@ The flow took the layout to 0 route violations, +0.228 ns setup and +0.105 ns ho
 
 CI (`.ci/run`) took 3,846 s (64 minutes) on 8 cores for CI of a94387f, on a clean clone with an empty HOME and nothing else running on the machine (load 7 to 14 from its own runs), exit 0. That is over the 60 minutes that the release holds CI to and over the specification's aim of 30 minutes (`ci_time` in the pending list). The machine ran about twice as slow as for CI of 9a3853f, which took 2,034 s: the zcal bench, whose cells and deck did not change, took 1,315 CPU s against 542, and the flow 2,397 against 1,126. Installing and building took about 2 minutes, and `make test` ran beside the sign-off. The slice's configuration took 3,614 s for its benches and 191 s for its three planted faults, which signoff runs after them, and the delay inverter, sampler and SR latch configurations ran beside it on two cores. signoff starts the runs in the order of the rows of `signoff/saulane.limits.toml` and then of the project's own rows. The lane chains ran 34 minutes from the start, the match runs ended 46 minutes in, and back_start, whose row came last among the project's own rows, ran from about 48 to 59 minutes with most cores idle. CI of 5eb99a1, the same benches with back_start's row first among the project's own rows, took 3,828 s, exit 0, with every value of its values file equal to that of CI of a94387f: back_start still started 47 minutes in, behind the locked rows' runs, so the order did not shorten the tail.
 
-Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its whole chain (calibration, characterisation, the model, every deck and the measures). The table gives them for CI of a94387f beside CI of 9a3853f, with the budget that each bench is held to. The budgets add up to 18,310 core-seconds against the 20,000 allowed and were set on the speed of CI of 9a3853f's machine (back_start's rises from 600 to 750 for its running-clock case, about 1.5 times the deck in side-by-side runs); on the machine of CI of a94387f every bench took 1.6 to 2.4 times its CPU there, the unchanged ones included, so the budgets are not met on that machine.
+Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its whole chain (calibration, characterisation, the model, every deck and the measures). The table gives them for CI of a94387f beside CI of 9a3853f, with the budget that each bench is held to. The budgets add up to 18,390 core-seconds against the 20,000 allowed and were set on the speed of CI of 9a3853f's machine (back_start's rises from 600 to 750 for its running-clock case, about 1.5 times the deck in side-by-side runs); on the machine of CI of a94387f every bench took 1.6 to 2.4 times its CPU there, the unchanged ones included, so the budgets are not met on that machine.
 
 | bench | runs in CI | CPU s in CI of a94387f | CPU s in CI of 9a3853f | budget, CPU s |
 |---|---|---|---|---|
@@ -271,7 +271,7 @@ Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its
 | back_start | 3 corners | 1,199 (380 to 411 a corner, with the running-clock case) | 493 | 750 |
 | sampler | 20 samples | 872 (37 to 54 a run) | 434 | 550 |
 | clock | 3 corners | 814 | 423 | 500 |
-| deskew | 3 corners | 338 | 192 | 250 |
+| deskew | 3 corners (slow at 1.14 V and -40 C added since) | 338 | 192 | 330 |
 | clock_skew | 3 corners | 218 | 116 | 150 |
 | rise_fall | 3 corners | 169 | 112 | 150 |
 | clock_pins | 3 corners | 159 | 68 | 100 |
