@@ -248,7 +248,7 @@ The flow took the layout to 0 route violations, +0.228 ns setup and +0.105 ns ho
 
 ## Timing of the runs
 
-CI (`.ci/run`) took 4,516 s (75 minutes) on 8 cores for CI of 2aeecbf, on a clean clone with an empty HOME and nothing else running on the machine, exit 0. That is over the 60 minutes that the release holds CI to and over the specification's aim of 30 minutes (`ci_time` in the pending list). CI of a94387f took 3,846 s on the same kind of machine, and CI of 9a3853f 2,034 s on a faster one: the zcal bench, whose cells and deck did not change, took 1,441, 1,315 and 542 CPU s in the three runs, and the flow 2,688, 2,397 and 1,126. Installing and building took about 2 minutes, and `make test` ran beside the sign-off. The slice's configuration took 4,172 s for its benches and 287 s for its three planted faults, which signoff runs after them, and the delay inverter, sampler and SR latch configurations ran beside it on two cores. signoff starts the runs in the order of the rows of `signoff/saulane.limits.toml` and then of the project's own rows. In CI of 2aeecbf the lane chains ended 44 minutes from the start, the match runs 61 minutes in and back_start 70 minutes in.
+CI (`.ci/run`) took 4,516 s (75 minutes) on 8 cores for CI of 2aeecbf, on a clean clone with an empty HOME and nothing else running on the machine (load 5 to 14 from its own runs), exit 0. That is over the 60 minutes that the release holds CI to and over the specification's aim of 30 minutes (`ci_time` in the pending list). CI of a94387f took 3,846 s on the same kind of machine, and CI of 9a3853f 2,034 s on a faster one: the zcal bench, whose cells and deck did not change, took 1,441, 1,315 and 542 CPU s in the three runs, and the flow 2,688, 2,397 and 1,126. Installing and building took about 2 minutes, and `make test` ran beside the sign-off. The slice's configuration took 4,172 s for its benches and 287 s for its three planted faults, which signoff runs after them, and the delay inverter, sampler and SR latch configurations ran beside it on two cores. signoff starts the runs in the order of the rows of `signoff/saulane.limits.toml` and then of the project's own rows. In CI of 2aeecbf the lane chains ended 44 minutes from the start, the match runs 61 minutes in and back_start 70 minutes in.
 
 Every bench prints its own CPU as `bench_cpu_s`, the user and system time of its whole chain (calibration, characterisation, the model, every deck and the measures). The table gives them for CI of 2aeecbf beside CI of 9a3853f, with the budget that each bench is held to. The budgets add up to 18,390 core-seconds against the 20,000 allowed and were set on the speed of CI of 9a3853f's machine (back_start's rises from 600 to 750 for its running-clock case, about 1.5 times the deck in side-by-side runs, and the deskew bench's from 250 to 330 for its run at slow, 1.14 V and -40 C); on the machine of CI of 2aeecbf every bench with a budget of 150 CPU s or more but the flow took 1.4 to 2.1 times its budget, the unchanged ones included, so the budgets are not met on that machine.
 
