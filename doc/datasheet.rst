@@ -106,17 +106,22 @@ makes the clock path alone about 2 ps slower at typical (schematic,
      - sampler tail, reset devices, divider and deserialiser inverters, wire
 
 Your integration must start every lane's divider in one state. The first
-stage of each spine driver is the RX clock gate, a NAND2 on the clock enable
-(``en`` of ``rx_clock_slice``), and the data path's copy carries the same
-NAND2 with its enable tied on. While the enable is low both spines, and so
-every lane's clock pins, are held low. Keep the enable low until every lane's
-divider reset (``rx_back``'s ``rst``) has been released, and raise it while
-the CKP leg is low at the gate. The dividers then start on one edge whether
-or not the other die's clock is running, and they hold their state through
-every park, so the words of all 18 lanes change at one phase of the RX word
-clock. The logic that times the enable on the ungated clock is not built
-yet. The back_start bench opens the gate at a fixed time, after resets
-released 50 ps apart under a running clock.
+stage of each spine driver is the RX clock gate, a NAND2 on the gate's
+enable, and the data path's copy carries the same NAND2 with its enable tied
+on. While the enable is low both spines, and so every lane's clock pins, are
+held low. The enable comes from ``clock_gate_sync``, which takes the slice
+logic's request (``request`` of ``rx_clock_slice``) and raises the enable in
+the CKP leg's low half at the gate, one to two clock periods after the
+request rises, and drops it about 145 ps after the request falls. The slice
+logic holds every lane's divider reset (``rx_back_reset``, to ``rx_back``'s
+``rst``) for four TX word clocks after its own reset and raises the request
+(``rx_clock_request``) four word clocks after releasing it. The dividers then
+start on one edge whether or not the other die's clock is running, and they
+hold their state through every park, so the words of all 18 lanes change at
+one phase of the RX word clock. The synchroniser's tap on the CKP front end
+and an equal dummy on the CKN front end are copied onto the data front end,
+so the three front ends carry the same load. The back_start bench raises the
+request from a bench source at 2.5 ns in each case.
 
 Ports
 -----
@@ -211,6 +216,14 @@ is Valid and lane 17 is Track wherever a port has 18 entries.
    * - ``rx_lanes_on``
      - out
      - Enables the data and Track lanes' terminations and front ends
+   * - ``rx_back_reset``
+     - out
+     - Divider reset of every lane's back end, high from reset for four TX
+       word clocks
+   * - ``rx_clock_request``
+     - out
+     - Request to open the RX clock gate, raised four TX word clocks after
+       ``rx_back_reset`` falls
    * - ``zcal_comp``
      - in
      - Decision of the replica's comparator
@@ -1089,9 +1102,11 @@ folders below hold the other eight.
        ss_cold_low and ff_hot_high on this release: leaf low -2.3%, leaf
        high 103.2%, leg skew at most 0.005 ps, spread move at most 0.25 ps,
        spine wire delay at most 0.57 ps, charge -7.3 and -6.5%, and 0 word
-       bits apart at ff_hot_high. At ss_cold_low the bench's fixed clock-gate
-       opening falls outside the CKP leg's low half, so the running-clock
-       case finds no CKP edge there and fails (``clock_gate_logic``)
+       bits apart at ff_hot_high. At ss_cold_low, where the bench's fixed
+       opening before the clock gate synchroniser fell outside the CKP leg's
+       low half, back_start reads 0 bits apart with the synchroniser, which
+       opens the gate 120 ps after the CKP fall there (hand run, schematic,
+       ``build/run/gate-bs-ss_cold_low``)
    * - Sampler and back end, ``sampler_offset.sp``, ``rx_back.sp``
      - Offset without mismatch 1.25 to 8.8 mV (ff_wcs setting it). 0 errors,
        least setup 321 ps and least hold 114 ps at the eight corners
@@ -1420,7 +1435,7 @@ is written from that file with the results table, by ``make tables``.
    * - Item
      - State
    * - ``saulane:spec:ck_spacing``
-     - CKP rise to the next CKN rise at the samplers against 500 ps reads -38.3 and +10.3 ps at typical, mean and 3 sigma of 10 mismatch samples (CI of 2aeecbf), -14.3, -25.2 and -13.7 ps at typical, slow and fast without mismatch (ck_spacing_error_ps, same run), against 12.5 ps. The TX's kit buf_4 before each leg's select delays a clk90 rise 4 to 15 ps more than a fall, so CKN leaves early at slow (472.5 to 495.7 ps at the TX pads over eleven corners, make tx-spacing, build/run/tx_clock_spacing-CORNER); a balanced buffer on the select clocks lost a training edge at the TX pads in 3 of 10 match mismatch samples and was taken out, and the leg trim set from both-direction edge codes is not built
+     - CKP rise to the next CKN rise at the samplers against 500 ps reads -38.3 and +10.3 ps at typical, mean and 3 sigma of 10 mismatch samples (CI of 2aeecbf), -14.3, -25.2 and -13.7 ps at typical, slow and fast without mismatch (ck_spacing_error_ps, same run), against 12.5 ps. The TX's kit buf_4 before each leg's select delays a clk90 rise 4 to 15 ps more than a fall, so CKN leaves early at slow (472.5 to 495.7 ps at the TX pads over eleven corners, make tx-spacing, build/run/tx_clock_spacing-CORNER); a balanced buffer on the select clocks lost a training edge at the TX pads in 3 of 10 match mismatch samples and was taken out (first attempt). Second attempt (doc/design_notes.rst, Clock spacing at the samplers): one buffer cell with both stages at 2.2 to 1 on the divider and select clocks put the TX pads at 501.6, 499.1 and 498.7 ps at typical, slow and fast and the samplers at -1.5 ps at typical, but over nine samples the sigma stayed 8.0 ps (-25.4 and +22.6 ps, build/signoff/dcd-ms), because the random part lies in the TX select, latch, mux and driver legs (sigma 4.6 ps) and the RX legs (4.7 ps), and one sample launched a start-up runt (tx_training_race); it was not kept. A leg trim set from both-direction edge codes sees the RX part only, and is not built
    * - ``wire_doubling``
      - run by hand on the benches of cd81e22, before the bench cost cuts of CI of 9a3853f, with every remaining estimated wire load doubled and the drawn cells extracted (make wire-doubling, build/run/wire2-BENCH-CORNER; the match bench's ten mismatch samples with signoff sim on a copy of the release with wire_scale = 2, build/signoff/wire2-match-samples): path_match misses, 23.7 to 70.5 ps over the ten samples at typical with 3 of 10 above 50 ps (52.2, 62.7 and 70.5 ps at samples 2, 7 and 9), and 38.8, 44.7 and 44.5 ps without mismatch at typical, slow and fast; every other row with a figure stays met, the lane counts 0 errors in 144, 128 and 144 bits, and drift reaches 23.6 ps at slow (figures in the README). The miss follows path_match's own, whose cause is the front end's level-dependent split (saulane:spec:path_match)
    * - ``valid_track_lanes``
@@ -1469,9 +1484,9 @@ is written from that file with the results table, by ``make tables``.
      - the match bench times its data and clock paths over a balanced 27-bit window of PRBS7 (4 edges in each of the four rise, fall, CKP and CKN classes), not a whole period: at typical the whole period (MATCH_WINDOW_BITS=127) read path_match 15.5 against 17.3 ps on the release before this front end and cost 1,155 against 508 CPU s a run at a load of 7 to 10 (build/run/matchref-new127-typical, matchref-new27-typical), about 8,700 CPU s for the bench's 13 runs against its 4,000 budget
    * - ``sampler_kickback``
      - about 4 mV of the sampler's 4.25 mV systematic offset at typical (extracted, build/run/backcells-so-after-nominal) is its input pair's kickback on the data input through the offset bench's 50 ohm source (0.75 mV from 0 ohm, 18 mV from 200 ohm); it is not mended, and the bench keeps its 50 ohm source
-   * - ``clock_gate_logic``
-     - back_start opens the RX clock gate from a bench source at a fixed time, placed where the CKP leg is low at the gate at typical, slow and fast; at ss_cold_low (ss, 1.14 V, -40 C) that time falls outside the CKP leg's low half, so the running-clock case finds no CKP edge and fails (hand run, build/run/xc2-rx_back_start-ss_cold_low); the logic that holds the gate through the dividers' reset and opens it on a known edge of the ungated clock is not built
    * - ``bench_cpu_budgets``
      - on the machine of CI of 2aeecbf every bench with a budget of 150 CPU s or more but the flow exceeded the README's budget, set on the speed of CI of 9a3853f's machine, by 1.4 to 2.1 times, the unchanged zcal bench by 2.1 (README, Timing of the runs); on that machine's speed the benches' CPU would need about 27,800 core-seconds against the 20,000 that the budgets share
+   * - ``tx_training_race``
+     - in training the lane's odd latch closes on the training select's fall as the 500 MHz odd bit changes, so the first odd bit after the idle level leaves whole or as a runt depending on mismatch: with the balanced select-clock buffer of the second ck_spacing attempt, typical sample 8 launched a 310 ps runt at 5.05 ns and the match bench stopped (build/run/dcd-s8), while the run without mismatch caught the bit one select period later; with the kit buf_4 none of the ten samples left a runt (build/signoff/ms-base). Only the start of training from the idle level and the switch to mission see a changing odd bit, and neither has a run that measures the margin
 
 .. open items: end

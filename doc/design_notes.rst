@@ -1296,6 +1296,43 @@ Clock receiver and clock gate
        apart at typical (``clockgate-head-back_start``). The bench's gate
        opens at a fixed time, centred at typical only; the logic that
        retimes it is not built.
+   * - back_start's running case failed at ss_cold_low (ss, 1.14 V, -40
+       C), where no CKP edge came at the gate around the opening
+       (``build/run/xc2-rx_back_start-ss_cold_low``, an earlier hand run).
+     - The bench raised the enable at a fixed 2.757 ns. The deskew replica
+       takes 576 ps (fast) to 978 ps (ss_cold_low) from the CKP front end
+       to the gate, more than a half period, so that time lies in the CKP
+       leg's low half at the gate only at typical, slow and fast
+       (``build/run/gate-dev/CORNER``).
+     - The slice's enable is now a request, and ``clock_gate_sync`` drives
+       both leg buffers' enable. Two flops with the request as their reset
+       are clocked on the CKP front end's rise through three 0.2 um long
+       inverters, and a NAND2 with the request closes the gate 145 ps after
+       it falls. The CKN front end carries an equal dummy, and the flops
+       start open, so decks that tie the request high see their first clock
+       edge as before. back_start raises the request at 2.5 ns in every case
+       and reads 0 bits apart at typical, slow, fast
+       (``build/signoff/gate-bs-CORNER``) and ss_cold_low
+       (``build/run/gate-bs-ss_cold_low``). Its running case opens the gate
+       224 to 267 ps after the gate's CKP fall at the three corners and 120
+       ps after it at ss_cold_low, at least 213 ps before the next rise. On
+       a slice with load cells alone the opening came 153 to 326 ps after
+       the fall and 168 to 338 ps before the rise at the three corners and
+       the ten crossed ones (``build/run/gate-dev/CORNER-0.2u``). At typical
+       the leg skew stays 0.004 ps, the insertion delay grows by 2.7 ps
+       (``build/signoff/gate-skew-typical`` against
+       ``gate-base-skew-typical``) and the energy from 8.432 to 8.435 pJ/bit
+       (``build/signoff/gate-power-typical`` against
+       ``gate-base-power-typical``). The data path now carries the same tap
+       and delay stage behind its front end, and the match bench without
+       mismatch at typical reads path_rise_ckp -0.68 and path_fall_ckn
+       -11.47 ps against -0.70 and -10.97 ps before
+       (``build/signoff/gate-ms`` against ``ms-base``). The 66 new devices
+       draw their own mismatch, so every later device's draw moves and the
+       ten samples are a new draw: path_match 5.9 to 29.9 ps against 5.9 to
+       15.9 ps, and ck_spacing -41.4 and +9.3 ps against -38.3 and +10.3
+       ps. The lane at typical counts 0 errors in 128 bits
+       (``build/signoff/gate-lane-typical``).
 
 Sampler reference switch
 ------------------------
@@ -1748,6 +1785,16 @@ first three attempts has a recorded run.
        which the clock bench's ``clock_leg_skew`` row catches (173 ps
        against 12.5 ps) in every CI run. No fault aimed at a model row is
        built (``fault_circuit_model``).
+   * - Fifth attempt, on the data path: the last stage of ``data_taper``
+       a decade small (0.2 and 0.44 um for 2 and 4.4 um). The model bench
+       at typical gave margins of 0.349 and 0.470 UI against 0.389 and
+       0.466 UI in CI of 2aeecbf, and then failed its wake case, with no
+       right word within 1000 word clocks of the wake request, so the bench
+       exited without figures (``build/signoff/fm-taper``, schematic).
+     - The slower edge into the delay inverter costs the early side about
+       20 ps, far from the 0.26 UI that the row needs, and the wake case
+       fails first.
+     - None kept.
 
 Deskew step at slow, low supply and cold
 ----------------------------------------
@@ -1789,6 +1836,60 @@ corner.
      - Both cut every step and the range together, by 10% at fast for the
        wider inverter, and left the first units the largest.
      - Not kept (``build/run/var/inv2x-CORNER``, ``pre_half-CORNER``).
+
+Clock spacing at the samplers
+-----------------------------
+
+The row is ``ck_spacing``: CKP rise to the next CKN rise at the samplers
+within 12.5 ps of 500 ps, mean and 3 sigma of the match bench's ten typical
+samples. The figures are from the schematic with the extracted sampler, SR
+latch and delay inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First attempt: the spacing was 481 ps at the TX pads at slow (see
+       Lane bench and TX).
+     - The kit buf_4 on each select clock delays a rise more than a fall.
+     - A balanced two-stage buffer, taken out after 3 of 10 typical
+       samples lost a training edge at the TX pads. No kept run.
+   * - -38.3 and +10.3 ps, mean -14.0 and sigma 8.1 ps over the ten
+       samples, -14.3 ps without mismatch (``build/signoff/ms-base``,
+       the same figures as CI of 2aeecbf).
+     - Split per sample into the TX pads' spacing (the spacing plus the
+       RX leg skew) and the RX leg skew: the TX part has a mean of -11.9
+       ps and a sigma of 4.9 ps, and the RX part a sigma of 4.3 ps, with
+       11.9 ps in sample 3.
+     - Second attempt, below.
+   * - Second attempt: the kit buf_4 on the divider clock, both clock legs'
+       selects and the lane's two select clocks replaced by one cell of
+       two inverters at the same 2.2 to 1 ratio (1.5 and 3.3 um, then 4 and
+       8.8 um). The TX pads read 501.6, 499.1 and 498.7 ps at typical, slow
+       and fast against 489.0, 480.0 and 489.7 ps with buf_4
+       (``build/run/dcd-e-CORNER`` against ``dcd-d-CORNER``,
+       tx_clock_spacing.sp), and the launch figures did not move. The match
+       bench gave -1.5 ps at typical without mismatch, and over nine
+       samples a mean of -1.4 ps and a sigma of 8.0 ps, so -25.4 and +22.6
+       ps (``build/signoff/dcd-ms``). Sample 8 stopped on a TX edge
+       with no clock crossing.
+     - The buffer took out the systematic part but not the random part:
+       the TX part's sigma stayed 4.6 ps, so it lies in the select, latch,
+       mux and driver legs, and the RX part's is 4.7 ps. In sample 8 the
+       lane's odd latch closed on the training select's fall just as the
+       500 MHz odd bit changed, and the first odd bit left as a 310 ps runt
+       at 5.05 ns (``build/run/dcd-s8``). The run without mismatch
+       caught that bit one select period later (``build/run/dcd-n0`` of the
+       same buffer), and with buf_4 none of the ten samples left a runt
+       (``build/signoff/ms-base``), so the margin is small in both.
+     - Not kept. Meeting the row needs the random part cut to about a
+       third: a trim on one leg set from both edge directions sees the RX
+       part but not the TX part, which the lane's own select shares only in
+       its systematic part. The training launch's race between the odd bit
+       and the select's fall is listed with the row.
 
 Bench cost
 ----------

@@ -775,3 +775,10 @@ whose fixes are not built say so.
      - medium
      - Unit widths graded in the code's order: 13.9 ps there, range kept.
      - ``deskew_step_cold`` (own row).
+   * - 52
+     - At ss, 1.14 V and -40 C the fixed clock-gate opening missed the CKP
+       leg's low half, and back_start's running case failed.
+     - medium
+     - ``clock_gate_sync`` opens the gate on the CKP front end's rise; the
+       logic releases the dividers' reset before it requests the gate.
+     - ``back_start_bits`` and the logic bench's ``slice_back_start``.

@@ -151,7 +151,7 @@ xleafn17 sn17 n17 vdd vss delay_inverter
 
 * Whole distribution, every leaf out
 .subckt rx_clock_slice padp padn ckp0 ckp1 ckp2 ckp3 ckp4 ckp5 ckp6 ckp7 ckp8 ckp9 ckp10 ckp11 ckp12 ckp13 ckp14 ckp15 ckp16 ckp17
-+ ckn0 ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 ckn8 ckn9 ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 ckn17 en vdd vss
++ ckn0 ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 ckn8 ckn9 ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 ckn17 request vdd vss
 
 * Pads
 xpadp padp vdd vss pad
@@ -161,6 +161,11 @@ xpadn padn vdd vss pad
 xreceiver padp padn frontp frontn vdd vss clock_receiver
 cw1 frontp vss {wire_scale*3f}
 cw2 frontn vss {wire_scale*3f}
+
+* Clock gate synchroniser
+* The slice logic's request is asynchronous to the forwarded clock. The synchroniser raises en only
+* inside the CKP leg's low half at the gate and drops it as soon as the request falls.
+xsync request frontp frontn en vdd vss clock_gate_sync
 
 * Leg buffers
 * Both buffers share the gate's enable. With en low every clock pin of the slice is held low.

@@ -27,6 +27,15 @@ xterm pad en vdd vss rx_termination
 xfront pad en front vdd vss rx_frontend
 cw1 front vss {wire_scale*3f}
 
+* Clock gate tap copy
+* Each clock front end carries the clock gate synchroniser's tap and its first delay stage. The data
+* front end carries the same, so the tap delays both paths alike.
+xtap1n tap1 front vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xtap1p tap1 front vdd vdd sg13_lv_pmos w=0.65u l=0.13u ng=1
+xtap2n tap2 tap1 vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1
+xtap2p tap2 tap1 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1
+cw3 tap1 vss {wire_scale*1f}
+
 * Deskew line
 xline front line4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss deskew_line

@@ -15,7 +15,9 @@ module slice_logic #(
   parameter int IDLE_WORDS   = 4,
   parameter int PARK_DELAY   = 8,
   parameter int PREAMBLE     = 4,
-  parameter int TRACK_RESUME = 9
+  parameter int TRACK_RESUME = 9,
+  parameter int BACK_RESET   = 4,
+  parameter int GATE_DELAY   = 4
 ) (
   input  logic              clk,
   input  logic              tx_clk,
@@ -26,6 +28,8 @@ module slice_logic #(
   output logic [17:0][3:0]  rx_slip,
   output logic [17:0][4:0]  deskew_code,
   output logic              rx_lanes_on,
+  output logic              rx_back_reset,
+  output logic              rx_clock_request,
   input  logic              zcal_comp,
   output logic              zcal_swap,
   output logic              zcal_pulldown,
@@ -251,6 +255,25 @@ module slice_logic #(
     for (int lane = 0; lane < 17; lane++)
       deskew_code[lane] = deskew_override ? deskew_override_code[lane] : followed_code[lane];
     deskew_code[TRACK] = deskew_override ? deskew_override_code[TRACK] : track_code;
+  end
+
+  // RX back-end start, on the TX word clock
+  // clk comes from the RX dividers, so it cannot time their own reset. Hold every lane's back end
+  // in reset with the RX clock gate closed, release the reset, and only then ask for the gate,
+  // which the slice's synchroniser opens on a known edge of the forwarded clock.
+  localparam int START_CLOCKS = BACK_RESET + GATE_DELAY;
+  logic [$clog2(START_CLOCKS + 1)-1:0] start_count;
+
+  always_ff @(posedge tx_clk or posedge rst) begin
+    if (rst) begin
+      start_count      <= '0;
+      rx_back_reset    <= 1'b1;
+      rx_clock_request <= 1'b0;
+    end else begin
+      if (start_count != START_CLOCKS[$bits(start_count)-1:0]) start_count <= start_count + 1'b1;
+      rx_back_reset    <= start_count < BACK_RESET[$bits(start_count)-1:0];
+      rx_clock_request <= start_count == START_CLOCKS[$bits(start_count)-1:0];
+    end
   end
 
   // TX side, on the TX word clock, driven by the far die's request

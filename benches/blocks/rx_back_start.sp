@@ -7,7 +7,7 @@ saulane two lanes' back ends from power-up
 .include levels/rx_back.spice
 .include channel/stripline.spice
 
-.param held=1 clock_start=3n reset_skew=0 gate_open=2.5n
+.param held=1 clock_start=3n reset_skew=0
 
 * Supply
 vdd vdd 0 {vdd}
@@ -31,7 +31,7 @@ xch q1 txp txn q2 qfar1 padp padn qfar2 0 stripline4
 
 * Distribution with lanes 0 and 17, the two far ends, as back ends
 xclock padp padn ckpa ckp1 ckp2 ckp3 ckp4 ckp5 ckp6 ckp7 ckp8 ckp9 ckp10 ckp11 ckp12 ckp13 ckp14 ckp15 ckp16 ckpb
-+ ckna ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 ckn8 ckn9 ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 cknb en vdd 0 rx_clock_slice
++ ckna ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 ckn8 ckn9 ckn10 ckn11 ckn12 ckn13 ckn14 ckn15 ckn16 cknb request vdd 0 rx_clock_slice
 xloadp1 ckp1 vdd 0 clock_load
 xloadn1 ckn1 vdd 0 clock_load
 xloadp2 ckp2 vdd 0 clock_load
@@ -71,9 +71,11 @@ rrsta rstagen rsta 1k
 vrstb rstbgen 0 pwl(0 {held*vdd} {2n+reset_skew} {held*vdd} {2.05n+reset_skew} 0)
 rrstb rstbgen rstb 1k
 
-* Clock gate enable from the slice logic, closed from the start and opened at gate_open
-ven engen 0 pwl(0 0 {gate_open} 0 {gate_open+50p} {vdd})
-ren engen en 1k
+* Clock gate request from the slice logic
+* It rises at 2.5 ns in every case, after both resets and before the parked clock starts. The slice's
+* synchroniser then opens the gate in the CKP leg's low half at the gate, whatever the clock's phase.
+vrequest requestgen 0 pwl(0 0 2.5n 0 2.55n {vdd})
+rrequest requestgen request 1k
 
 * Two back ends on PRBS-like data from one source
 vdata datagen 0 pwl(0 0 3.6n 0 3.65n {vdd} 4.6n {vdd} 4.65n 0 5.1n 0 5.15n {vdd} 6.1n {vdd} 6.15n 0) r=3.65n
@@ -89,14 +91,11 @@ xbackb din ckpb cknb rstb qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 clkb vdd 0 rx_back
 set num_threads=1
 set start_failures = 0
 
-* parked: the other die parks its clock for 3 ns, and the reset and the gate open before it starts
+* parked: the other die parks its clock for 3 ns, and the resets release and the request rises before
+* it starts, so the gate opens on the synchroniser's edge after the clock's start
 * unreset: as parked, with the resets held low, to show that the divider states differ without them
 * running: the other die's clock runs from the start, lane 17's reset releases 50 ps after lane 0's,
-* and the gate opens after both resets while the CKP leg is low at the gate
-* The opening is a fixed time, so it sits in the CKP leg's low half only where that half overlaps at
-* every corner: 2.77 to 2.84 ns at the gate over typical, slow and fast, opened at its middle.
-* The running case reads its words 4 ns sooner, since its dividers start 1.2 ns sooner, to keep the
-* deck's CPU near the two-case deck's.
+* and the gate opens on the synchroniser's edge after the request
 foreach case parked unreset running
   let failures = $start_failures
   strcmp other "$case" "parked"
@@ -104,7 +103,6 @@ foreach case parked unreset running
     alterparam held = 1
     alterparam clock_start = 3e-9
     alterparam reset_skew = 0
-    alterparam gate_open = 2.5e-9
     set stop = 15.1n
     set read = 15n
   end
@@ -113,7 +111,6 @@ foreach case parked unreset running
     alterparam held = 0
     alterparam clock_start = 3e-9
     alterparam reset_skew = 0
-    alterparam gate_open = 2.5e-9
     set stop = 15.1n
     set read = 15n
   end
@@ -122,9 +119,8 @@ foreach case parked unreset running
     alterparam held = 1
     alterparam clock_start = 0
     alterparam reset_skew = 50e-12
-    alterparam gate_open = 2.757e-9
-    set stop = 11.1n
-    set read = 11n
+    set stop = 15.1n
+    set read = 15n
   end
   reset
   * Stop just after the words are read. With a 20 ps step the edges moved up to 5 ps.
@@ -177,7 +173,7 @@ foreach case parked unreset running
     let open = -1
     let ckp_fall = -1
     let ckp_rise = -1
-    meas tran open when v(en)=0.6 rise=1
+    meas tran open when v(xclock.en)=0.6 rise=1
     if open < 0
       echo "rx_back_start: the clock gate never opened"
       let failures = failures + 1

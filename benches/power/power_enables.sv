@@ -38,6 +38,7 @@ module power_enables_tb;
   logic [17:0][3:0]  rx_slip;
   logic [17:0][4:0]  deskew_code;
   logic              rx_lanes_on, zcal_swap, zcal_pulldown, zcal_enable;
+  logic              rx_back_reset, rx_clock_request;
   logic [4:0]        pu_code, pd_code;
   logic              sb_req, tx_mission_ack, tx_train;
   logic [17:0][15:0] tx_lane_word;

@@ -21,6 +21,7 @@ module reset_tb;
   logic [17:0][3:0]  rx_slip;
   logic [17:0][4:0]  deskew_code;
   logic              rx_lanes_on, zcal_swap, zcal_pulldown, zcal_enable;
+  logic              rx_back_reset, rx_clock_request;
   logic [4:0]        pu_code, pd_code;
   logic              sb_req, tx_mission_ack, tx_train;
   logic [17:0][15:0] tx_lane_word;
@@ -35,11 +36,11 @@ module reset_tb;
   slice_logic dut (.*);
 
   // Every output bit, in port order
-  localparam int OUTPUT_BITS = 16 * 16 + 1 + 18 * 4 + 18 * 5 + 1 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 1 + 1 + 18 * 16 + 1
+  localparam int OUTPUT_BITS = 16 * 16 + 1 + 18 * 4 + 18 * 5 + 1 + 1 + 1 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 1 + 1 + 18 * 16 + 1
                               + 1 + 1 + 1 + 1 + 18 + 16;
 
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {rx_data, rx_valid, rx_slip, deskew_code, rx_lanes_on, zcal_swap, zcal_pulldown, zcal_enable, pu_code, pd_code,
+  assign outputs = {rx_data, rx_valid, rx_slip, deskew_code, rx_lanes_on, rx_back_reset, rx_clock_request, zcal_swap, zcal_pulldown, zcal_enable, pu_code, pd_code,
                     sb_req, tx_mission_ack, tx_train, tx_ready, tx_lane_word, tx_clock_park, trained, zcal_fail,
                     track_locked, track_saturated, lane_timeout, reg_rdata};
 

@@ -37,6 +37,7 @@ module slice_tb;
   logic [17:0][3:0]  rx_slip;
   logic [17:0][4:0]  deskew_code;
   logic              rx_lanes_on, zcal_swap, zcal_pulldown, zcal_enable;
+  logic              rx_back_reset, rx_clock_request;
   logic [4:0]        pu_code, pd_code;
   logic              sb_req, tx_mission_ack, tx_train;
   logic [17:0][15:0] tx_lane_word;
@@ -63,6 +64,15 @@ module slice_tb;
   int split_ps[18];
   int offset_bits[18];
   int drift_ps = 0;
+
+  // RX back-end start: the clock gate request must rise only after the back ends' reset is released
+  int reset_released = -1, request_raised = -1, request_dropped = 0, start_clocks = 0;
+  always @(posedge tx_clk) if (!rst) begin
+    start_clocks++;
+    if (!rx_back_reset && reset_released < 0) reset_released = start_clocks;
+    if (rx_clock_request && request_raised < 0) request_raised = start_clocks;
+    if (!rx_clock_request && request_raised >= 0) request_dropped++;
+  end
 
   // Scenario from the command line
   string scenario = "normal";
@@ -203,6 +213,8 @@ module slice_tb;
     for (int k = 0; k < 20000 && !trained; k++) @(negedge clk);
     $display("slice_tb: trained %0d after %0d word clocks", trained, word_index);
     report("slice_trained", trained === 1'b1, $sformatf("(%0d word clocks)", word_index));
+    report("slice_back_start", reset_released > 0 && request_raised > reset_released && request_dropped == 0,
+           $sformatf("(reset released at TX word clock %0d, gate requested at %0d)", reset_released, request_raised));
     report("slice_zcal_enable", zcal_enabled && zcal_enable === 1'b0,
            $sformatf("(enabled during calibration %0d, enable after training %b)", zcal_enabled, zcal_enable));
     if (zcal_open)

@@ -28,7 +28,7 @@ TX die                                                                RX die
 
 The clock receiver terminates each clock pad as a data pad is terminated, with 50 ohm of rsil to a centre tap. Two 40 kohm rppd legs hold the tap at mid-rail and 9.6 pF of MIM holds it to AC ground, so the pair sees 100 ohm differential and each leg sees 50 ohm, as a data pad does. Each leg then runs through a front end like the data lanes' and a replica of the deskew line at code 16, then a four-stage spine driver (fanout about 2.5 a stage) that drives the leg's spine from its centre. The spine is assumed in TopMetal1, 2 um wide and 990 um long across the 18 lanes at a 55 um pitch, and each lane takes its clock from its own leaf, a `delay_inverter` cell, which drives that lane's sampler, divider and deserialiser clock pins (about 36 fF). Four stages rather than three keep the leg's polarity. Every data path carries a stage-for-stage copy of the spine driver (`data_taper`) and its own `delay_inverter` behind the deskew line, so the two paths have the same gates.
 
-The first stage of each spine driver is the RX clock gate, a NAND2 on the slice's clock enable (`en` of `rx_clock_slice`), and the data path's copy carries the same NAND2 with its enable tied on. While the enable is low both spines, and so every lane's clock pins, are held low. You must keep the enable low until every lane's divider reset has been released and raise it while the CKP leg is low at the gate, so that every lane's words change at one phase of the word clock whether or not the other die's clock is running. The logic that times the enable on the ungated clock is not built yet, and the back_start bench opens the gate at a fixed time. The CKP and CKN spines run 10 um apart, and the spine model couples each 55 um section of one to the other with 0.86 fF, an upper estimate from the kit's side-wall extraction rule. The data path's copy has no such coupling, so it adds about 2 ps to the clock path alone at typical (schematic with the extracted drawn cells, `build/run/clockgate-after-match` against `clockgate-before-match`). The benches that time the clock hold both spine drivers and all 36 leaves, with the simulated lane at the spine's far end and the other lanes' clock pins as `clock_load` cells (`benches/clock/README.md`).
+The first stage of each spine driver is the RX clock gate, a NAND2 on the gate's enable, and the data path's copy carries the same NAND2 with its enable tied on. While the enable is low both spines, and so every lane's clock pins, are held low. The enable comes from `clock_gate_sync`, which takes the slice logic's request (`request` of `rx_clock_slice`, `rx_clock_request` of the logic) through two flops clocked on the CKP front end's rise and a short delay, and opens the gate in the CKP leg's low half at the gate, one to two clock periods after the request rises. A falling request closes it about 145 ps later. The logic holds every lane's divider reset (`rx_back_reset`) for four TX word clocks after its own reset and raises the request four word clocks after releasing it, so every lane's words change at one phase of the word clock whether or not the other die's clock is running. The synchroniser's tap loads the CKP front end, an equal dummy loads the CKN front end, and the data path carries the same copy behind its front end. The CKP and CKN spines run 10 um apart, and the spine model couples each 55 um section of one to the other with 0.86 fF, an upper estimate from the kit's side-wall extraction rule. The data path's copy has no such coupling, so it adds about 2 ps to the clock path alone at typical (schematic with the extracted drawn cells, `build/run/clockgate-after-match` against `clockgate-before-match`). The benches that time the clock hold both spine drivers and all 36 leaves, with the simulated lane at the spine's far end and the other lanes' clock pins as `clock_load` cells (`benches/clock/README.md`).
 
 ## Results
 
@@ -125,7 +125,7 @@ The specification's corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125
 | clock receiver wake, `clock_wake.sp` | tap within 2 mV of its running level 8.3 to 9.6 ns after the restart, first word's edges moved by up to 376 ps (ff_hot, ff_hot_high and ss_bcs), every edge from one word after the restart within 1.73 ps of steady state (ss_cold_low) (`build/run/xc-clock_wake-CORNER`) |
 | sampler and back end, `sampler_offset.sp`, `rx_back.sp` | offset without mismatch 1.25 to 8.8 mV (ff_wcs), 0 errors, least setup 321 ps and least hold 114 ps at the eight corners (`build/run/int5-crossed`); at ss_cold_low the back end's clock phase sweep errs at +200 ps (24 errors, an error-free window of 300 ps against 400 ps at ff_hot_high) and the least setup is 198.7 ps |
 | calibration, `run_zcal` | pull-up 29.8 to 31.1 ohm, pull-down 29.8 to 31.5 ohm without mismatch, with this release's cells (`build/run/zcal-CORNER`) |
-| clock distribution, `clock.sp`, `clock_pins.sp`, `rx_back_start.sp` | on the release before the clock gate and this front end at eight corners (`make clock-crossed`, `build/run/BENCH-CORNER`): highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart. At ss_cold_low and ff_hot_high on this release: leaf low -2.3%, leaf high 103.2%, leg skew at most 0.005 ps, spread move at most 0.25 ps, spine wire delay at most 0.57 ps, charge -7.3 and -6.5%, 0 word bits apart at ff_hot_high; at ss_cold_low the bench's fixed clock-gate opening falls outside the CKP leg's low half, so the running-clock case finds no CKP edge there and fails (`clock_gate_logic`) |
+| clock distribution, `clock.sp`, `clock_pins.sp`, `rx_back_start.sp` | on the release before the clock gate and this front end at eight corners (`make clock-crossed`, `build/run/BENCH-CORNER`): highest leaf low -2.1% and lowest leaf high 103.0% of the supply, leg skew at most 0.03 ps, spread move at most 0.26 ps, spine wire delay at most 0.60 ps, load cell charge -1.3 to +3.7%, 0 word bits apart. At ss_cold_low and ff_hot_high on this release: leaf low -2.3%, leaf high 103.2%, leg skew at most 0.005 ps, spread move at most 0.25 ps, spine wire delay at most 0.57 ps, charge -7.3 and -6.5%, 0 word bits apart at ff_hot_high; at ss_cold_low, where the bench's fixed opening before the clock gate synchroniser fell outside the CKP leg's low half, back_start reads 0 bits apart with the synchroniser, which opens the gate 120 ps after the CKP fall there (hand run, schematic, `build/run/gate-bs-ss_cold_low`) |
 | driver, `tx_driver_z.sp` | 30 ohm at codes 11 to 21 (pull-up 21 at ss_cold_low), at least 5 codes spare at each end |
 | TX blocks, `tx_slice.sp`, `tx_divider.sp`, `tx_clock_select.sp`, `pad_cap.sp` | 0 errors in 40 bits, launch 225 to 260 ps, select skew within 2.8 ps, pad 122 to 128 fF, with this release's driver (`build/run/int5-BLOCK-CORNER`) |
 | forwarded clock at the TX pads, `tx_clock_spacing.sp` | CKP rise to the next CKN rise 472.5 ps at sf_hot to 495.7 ps at fs_cold (`saulane:spec:ck_spacing`), launch error of a single data edge at most 29.3 ps, with this release's cells (`build/run/tx_clock_spacing-CORNER`) |
