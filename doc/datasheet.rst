@@ -1395,6 +1395,11 @@ results table, such as the least margins ``margin_early`` and
      - ``tools/plot_eye.py``
      - RX-pad eye at slow, the lane bench of the run (``spec/lane/slow``),
        with the 250 mV by 0.7 UI limit
+   * - ``doc/lane_eye_typical.png``, ``doc/lane_eye_fast.png``
+     - ``tools/plot_eye.py``
+     - RX-pad eyes at typical and fast, the lane bench of the run
+       (``spec/lane/typical`` and ``spec/lane/fast``), without limits,
+       which hold at slow
    * - ``doc/model_margins.png``
      - ``tools/plot_margins.py``
      - Each data lane's least margins before and after the sampling point at

@@ -51,10 +51,14 @@ plot-channel: plot-source
 	/usr/bin/python3 tools/plot_channel.py $(SIGNOFF_SPEC)/channel/typical doc/channel_loss.png \
 	  --name "channel bench of $(PLOT_RUN)"
 
-# The limits of the eye hold at slow, so the plot takes the slow lane.
+# The limits of the eye hold at slow, so the first plot takes the slow lane; typical and fast follow it.
 plot-eye: plot-source
 	/usr/bin/python3 tools/plot_eye.py $(SIGNOFF_SPEC)/lane/slow doc/lane_eye.png \
 	  --name "lane bench at slow of $(PLOT_RUN), extracted drawn cells"
+	for corner in typical fast; do \
+	  /usr/bin/python3 tools/plot_eye.py $(SIGNOFF_SPEC)/lane/$$corner doc/lane_eye_$$corner.png \
+	    --name "lane bench at $$corner of $(PLOT_RUN), extracted drawn cells" || exit 1; \
+	done
 
 # The model bench draws each lane's front-end offset from its own spread run, as the margin rows do.
 plot-margins: plot-source

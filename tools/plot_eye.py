@@ -50,16 +50,17 @@ def read_figures(path):
     return figures
 
 
-def read_supply(path):
-    # the limits hold at the slow corner alone, so refuse any other run
+def read_corner(path):
+    # the limits hold at the slow corner alone, so only that run gets them drawn
     text = open(path).read()
     vdd = re.search(r"^\.param vdd=([0-9.]+)", text, re.M)
     temp = re.search(r"^\.temp (\S+)", text, re.M)
-    if not (vdd and temp and re.search(r"mos_ss\b", text)):
-        raise ValueError(f"{path}: no ss process, .temp and vdd")
-    if float(vdd[1]) != 1.14 or float(temp[1]) != 125:
-        raise ValueError(f"{path}: the run is at {vdd[1]} V and {temp[1]} C, not at the slow corner")
-    return float(vdd[1])
+    process = re.search(r"mos_(tt|ss|ff|sf|fs)\b", text)
+    if not (vdd and temp and process):
+        raise ValueError(f"{path}: no process, .temp and vdd")
+    vdd, temp, process = float(vdd[1]), float(temp[1]), process[1]
+    slow = process == "ss" and vdd == 1.14 and temp == 125
+    return process, vdd, temp, slow
 
 
 def in_view(phase):
@@ -101,7 +102,7 @@ def main():
     try:
         traces = read_traces(os.path.join(args.run, "eye_fold.txt"))
         figures = read_figures(os.path.join(args.run, "eye.txt"))
-        vdd = read_supply(os.path.join(args.run, "header.spice"))
+        process, vdd, temp, slow = read_corner(os.path.join(args.run, "header.spice"))
     except (OSError, ValueError) as error:
         sys.exit(f"plot_eye: {error}")
 
@@ -120,22 +121,28 @@ def main():
     gaps += [(later - earlier, earlier) for earlier, later in zip(crossings, crossings[1:])]
     gap, start = max(gaps)
     centre = in_view(start + gap / 2)
-    axes.errorbar([centre], [middle], xerr=[WIDTH_LIMIT_UI / 2], color="black", capsize=6, linewidth=1.2)
-    axes.annotate(f"{WIDTH_LIMIT_UI} UI limit at mid-rail", (centre - WIDTH_LIMIT_UI / 2, middle),
-                  textcoords="offset points", xytext=(2, -14), fontsize=9)
+    if slow:
+        axes.errorbar([centre], [middle], xerr=[WIDTH_LIMIT_UI / 2], color="black", capsize=6, linewidth=1.2)
+        axes.annotate(f"{WIDTH_LIMIT_UI} UI limit at mid-rail", (centre - WIDTH_LIMIT_UI / 2, middle),
+                      textcoords="offset points", xytext=(2, -14), fontsize=9)
 
     # Draw the height limit at the best instant, about the middle of the opening there
     best = figures["eye_phase_ui"]
     upper, lower = opening_at(traces, best, middle)
     height = HEIGHT_LIMIT_MV / 1000
-    axes.errorbar([in_view(best)], [(upper + lower) / 2], yerr=[height / 2], color="black", capsize=6, linewidth=1.2)
-    axes.annotate(f"{HEIGHT_LIMIT_MV} mV limit at the best instant", (in_view(best), (upper + lower) / 2 + height / 2),
-                  textcoords="offset points", xytext=(4, 4), fontsize=9)
+    if slow:
+        axes.errorbar([in_view(best)], [(upper + lower) / 2], yerr=[height / 2], color="black", capsize=6,
+                      linewidth=1.2)
+        axes.annotate(f"{HEIGHT_LIMIT_MV} mV limit at the best instant",
+                      (in_view(best), (upper + lower) / 2 + height / 2),
+                      textcoords="offset points", xytext=(4, 4), fontsize=9)
 
     axes.set_xlim(0, 2)
     axes.set_xlabel("time (UI of 500 ps)")
     axes.set_ylabel("RX pad (V)")
-    axes.set_title(f"RX-pad eye at slow (ss, 1.14 V, 125 C), neighbours switching\n"
+    corners = {("ss", 1.14, 125.0): "slow", ("tt", 1.2, 25.0): "typical", ("ff", 1.26, -40.0): "fast"}
+    corner = corners.get((process, vdd, temp), "a crossed corner")
+    axes.set_title(f"RX-pad eye at {corner} ({process}, {vdd:g} V, {temp:g} C), neighbours switching\n"
                    f"run {name}: {figures['eye_height_mv']:.0f} mV high, {figures['eye_width_ui']:.3f} UI wide")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

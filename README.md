@@ -370,6 +370,7 @@ Every unmet row and every part not built yet is listed in `signoff/pending`, wit
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/channel_loss.png` | channel insertion loss and crosstalk with the 4.5 to 5.5 dB limit, made by `tools/plot_channel.py` from the channel bench of the run in `doc/results_values.csv` (`make plot-channel`) |
 | `doc/lane_eye.png` | RX-pad eye at slow with the 250 mV by 0.7 UI limit, made by `tools/plot_eye.py` from the lane bench at slow of the run in `doc/results_values.csv` (`make plot-eye`) |
+| `doc/lane_eye_typical.png`, `doc/lane_eye_fast.png` | RX-pad eyes at typical and fast without limits, made the same way from the lane bench at each corner (`make plot-eye`) |
 | `doc/model_margins.png` | each data lane's model margins at typical, slow and fast with the 0.15 UI limit, made by `tools/plot_margins.py` from the model bench at each corner of the run in `doc/results_values.csv` (`make plot-margins`) |
 | `doc/training_trace.png` | every lane's deskew code through training on the model at typical, with the sequencer's phases, made by `tools/plot_training.py` from `saulane_model run --trace` on the tables of that run's model bench at typical (`make plot-training`) |
 | `doc/layout_sampler.png` | the sampler's core and its input pair in the order AABBBBAA with a dummy at each end, with a scale bar, made by `tools/plot_layout.py` from `build/gds/sampler.gds` (`make plot-layout`) |
