@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""RX-pad eye figure from the folded traces of a slow-corner lane run (lanemeas eye --dump)"""
+"""RX-pad eye figure from the folded traces of a lane run (lanemeas eye --dump)"""
 
 import argparse
 import os
@@ -50,8 +50,11 @@ def read_figures(path):
     return figures
 
 
+CORNERS = {("ss", 1.14, 125.0): "slow", ("tt", 1.2, 25.0): "typical", ("ff", 1.26, -40.0): "fast"}
+
+
 def read_corner(path):
-    # the limits hold at the slow corner alone, so only that run gets them drawn
+    # name the run's corner; the limits hold at slow alone, so only that run gets them drawn
     text = open(path).read()
     vdd = re.search(r"^\.param vdd=([0-9.]+)", text, re.M)
     temp = re.search(r"^\.temp (\S+)", text, re.M)
@@ -59,8 +62,7 @@ def read_corner(path):
     if not (vdd and temp and process):
         raise ValueError(f"{path}: no process, .temp and vdd")
     vdd, temp, process = float(vdd[1]), float(temp[1]), process[1]
-    slow = process == "ss" and vdd == 1.14 and temp == 125
-    return process, vdd, temp, slow
+    return process, vdd, temp, CORNERS.get((process, vdd, temp), "a crossed corner")
 
 
 def in_view(phase):
@@ -102,7 +104,7 @@ def main():
     try:
         traces = read_traces(os.path.join(args.run, "eye_fold.txt"))
         figures = read_figures(os.path.join(args.run, "eye.txt"))
-        process, vdd, temp, slow = read_corner(os.path.join(args.run, "header.spice"))
+        process, vdd, temp, corner = read_corner(os.path.join(args.run, "header.spice"))
     except (OSError, ValueError) as error:
         sys.exit(f"plot_eye: {error}")
 
@@ -121,7 +123,7 @@ def main():
     gaps += [(later - earlier, earlier) for earlier, later in zip(crossings, crossings[1:])]
     gap, start = max(gaps)
     centre = in_view(start + gap / 2)
-    if slow:
+    if corner == "slow":
         axes.errorbar([centre], [middle], xerr=[WIDTH_LIMIT_UI / 2], color="black", capsize=6, linewidth=1.2)
         axes.annotate(f"{WIDTH_LIMIT_UI} UI limit at mid-rail", (centre - WIDTH_LIMIT_UI / 2, middle),
                       textcoords="offset points", xytext=(2, -14), fontsize=9)
@@ -130,7 +132,7 @@ def main():
     best = figures["eye_phase_ui"]
     upper, lower = opening_at(traces, best, middle)
     height = HEIGHT_LIMIT_MV / 1000
-    if slow:
+    if corner == "slow":
         axes.errorbar([in_view(best)], [(upper + lower) / 2], yerr=[height / 2], color="black", capsize=6,
                       linewidth=1.2)
         axes.annotate(f"{HEIGHT_LIMIT_MV} mV limit at the best instant",
@@ -140,8 +142,6 @@ def main():
     axes.set_xlim(0, 2)
     axes.set_xlabel("time (UI of 500 ps)")
     axes.set_ylabel("RX pad (V)")
-    corners = {("ss", 1.14, 125.0): "slow", ("tt", 1.2, 25.0): "typical", ("ff", 1.26, -40.0): "fast"}
-    corner = corners.get((process, vdd, temp), "a crossed corner")
     axes.set_title(f"RX-pad eye at {corner} ({process}, {vdd:g} V, {temp:g} C), neighbours switching\n"
                    f"run {name}: {figures['eye_height_mv']:.0f} mV high, {figures['eye_width_ui']:.3f} UI wide")
     axes.grid(True, alpha=0.3)
